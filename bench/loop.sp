@@ -1,0 +1,41 @@
+* loop bench: the whole transistor loop (ip/bosring_core.sp) at one reference frequency.
+* Included by bench/pll.py after the signoff header and netlist and ip/bosring_core.sp, with
+* .param b0..b4 (the band, from the script's own ring measurement at this corner), fref, trel
+* (the reference edge on which the controls release), tstop and tstep.
+* Until the logic exists the controls come from ideal sources, as the logic's states set them:
+*   RESET, FORCE (0 .. trel): force_mid on, pfd_rst high, cp_en low, div_rst high; ring_en rises at 1 ns
+*   ALIGN (trel): force_mid, pfd_rst and div_rst fall and cp_en rises together, 40 ps after a
+*   reference rising edge (a flop's clock-to-output), so the first fb edge meets the next one.
+* rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
+* between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
+* rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
+* of vctrl), and itl1 allows the operating point more iterations (docs/failures.md).
+.options rshunt=1e12 itl1=1000
+Vdd     vdd     0 {vdd}
+Iibias  vdd     ibias 10u
+Vref    ref     0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})
+Vb0     b0      0 {b0*vdd}
+Vb1     b1      0 {b1*vdd}
+Vb2     b2      0 {b2*vdd}
+Vb3     b3      0 {b3*vdd}
+Vb4     b4      0 {b4*vdd}
+Vforce  force_mid 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vdivrst div_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
+Vringen ring_en 0 pwl(0 0 1n 0 1.02n {vdd})
+Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
++ vdd 0 bosring_core
+.save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias)
+.tran {tstep} {tstop} 0 {tstep}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let tend = tran1.time[length(tran1.time)-1]
+echo "t_end = $&tend"
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(Vdd)
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,54 @@
+* ring bench: one band's frequency at one control voltage, ring loaded as in the core.
+* Included by bench/ring.py after the signoff header and netlist, with .param band bits b0..b4
+* (0 or 1) and vc (the control voltage). Every ring node carries one lane buffer (20 fF) and one
+* aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs.
+* rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
+* between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
+* rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
+* of vctrl), and itl1 allows the operating point more iterations (docs/failures.md).
+.options rshunt=1e12 itl1=1000
+Vdd   vdd   0 {vdd}
+Iib   vdd   ibias 10u
+Vctrl vctrl 0 {vc}
+Ven   en    0 pwl(0 0 100p 0 120p {vdd})
+Vb0   b0    0 {b0*vdd}
+Vb1   b1    0 {b1*vdd}
+Vb2   b2    0 {b2*vdd}
+Vb3   b3    0 {b3*vdd}
+Vb4   b4    0 {b4*vdd}
+Vrst  drst  0 {vdd}
+Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
+Vcp   ib_cp  0 {vdd/2}
+Vota  ib_ota 0 {vdd/2}
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
+Xring pbias nbias en n0 n1 n2 n3 n4 vdd 0 ring
+Xl0 n0 ph0 vdd 0 phase_buf
+Xl1 n2 ph1 vdd 0 phase_buf
+Xl2 n4 ph2 vdd 0 phase_buf
+Xl3 n1 ph3 vdd 0 phase_buf
+Xl4 n3 ph4 vdd 0 phase_buf
+Cl0 ph0 0 {20f*cscale}
+Cl1 ph1 0 {20f*cscale}
+Cl2 ph2 0 {20f*cscale}
+Cl3 ph3 0 {20f*cscale}
+Cl4 ph4 0 {20f*cscale}
+Xa0 n0 aux0 vdd 0 phase_buf
+Xa1 n1 aux1 vdd 0 phase_buf
+Xa2 n2 aux2 vdd 0 phase_buf
+Xa3 n3 aux3 vdd 0 phase_buf
+Xa4 n4 aux4 vdd 0 phase_buf
+Xdiv aux0 drst fb vdd 0 div16
+Xd1 aux1 vdd 0 divload
+Xd2 aux2 vdd 0 divload
+Xd3 aux3 vdd 0 divload
+Xd4 aux4 vdd 0 divload
+.tran 2p 3.5n 0 2p
+* f = 4 / (t2 - t1): four periods of the lane phase ph0, from its 2nd rising edge
+.meas tran t1 when v(ph0)={vdd/2} rise=2
+.meas tran t2 when v(ph0)={vdd/2} rise=6
+.control
+run
+let tend = tran1.time[length(tran1.time)-1]
+echo "t_end = $&tend"
+.endc
+.end

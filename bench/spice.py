@@ -1,0 +1,68 @@
+"""One ngspice run of a bench deck under signoff: the wrapper deck, the run, its checks.
+
+A wrapper deck in its own run folder includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, a .param line
+and the bench's own deck files. A run counts only if ngspice exits 0 and the transient reached
+its stop time (an aborted ASAP7 transient can exit 0).
+
+Operating point: with the kit's devices (BSIM-CMG through OSDI), the operating point of the
+stopped ring, the bias chain and the divider's dynamic nodes now and then diverges to NaN at
+-40 C from ngspice's default start (docs/failures.md, "operating point at -40 C"). Such a run is
+retried with another operating-point start only (more iterations, no initial plain Newton step,
+a smaller gmin); the transient's own accuracy settings are the same in every attempt. Each
+attempt's log is kept.
+"""
+import os, re, subprocess, time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OP_STARTS = ["", ".options noopiter", ".options gmin=1e-13", ".options noopiter gmin=1e-13"]
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
+
+
+class SimError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise SimError(f"{name} is not set: run the bench under signoff")
+    return v
+
+
+def run(folder, title, params, decks, stop, timeout=None):
+    """Run the wrapper deck; return (log, wall seconds of the successful attempt)."""
+    os.makedirs(folder, exist_ok=True)
+    for k, extra in enumerate(OP_STARTS):
+        with open(os.path.join(folder, "deck.sp"), "w") as f:
+            f.write(f"{title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n")
+            f.write(f".param {params}\n")
+            if extra:
+                f.write(f"{extra}\n")
+            for d in decks:
+                f.write(f".include {ROOT}/{d}\n")
+        t0 = time.time()
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout)
+        wall = time.time() - t0
+        log = r.stdout + r.stderr
+        open(os.path.join(folder, f"run{k}.log"), "w").write(log)
+        if OP_FAILED.search(log):
+            continue
+        tend = re.search(r"^t_end = ([-\d.eE+]+)", log, re.M)
+        if r.returncode != 0 or not tend or float(tend.group(1)) < stop * 0.999:
+            raise SimError(f"{title}: transient did not reach {stop:g} s (see {folder}/run{k}.log)")
+        return log, wall
+    raise SimError(f"{title}: no operating point in {len(OP_STARTS)} starts (see {folder}/run*.log)")
+
+
+def measures(log, names):
+    """Values of .meas results; a failed or missing measure raises."""
+    if re.search(r"meas.*(failed|out of interval)", log):
+        raise SimError("a measure failed")
+    out = []
+    for n in names:
+        m = re.search(rf"^{n}\s*=\s*([-\d.eE+]+)", log, re.M)
+        if not m:
+            raise SimError(f"measure {n} missing")
+        out.append(float(m.group(1)))
+    return out
