@@ -3,17 +3,17 @@
 * Run: bench/blocks/run.sh bench/behav_loop.sp tt   (or ss, ff)
 * run.sh puts the corner's header (models, .temp, vdd rscale cscale cwire mm
 * sigvt) and every ip/*.sp, the real lpf among them, after this title line.
-* The behavioural blocks are not in ip/*.sp: they are included here by
-* absolute path for now (the deck runs in /tmp/bosring-blocks/behav_loop-CORNER);
-* the lead will fix the path scheme.
-.include /work/main/ip/behav/pfd.sp
-.include /work/main/ip/behav/cp.sp
-.include /work/main/ip/behav/vco.sp
-.include /work/main/ip/behav/div16.sp
+* The behavioural blocks are included by their path from the project's root
+* (run.sh sets ngspice's sourcepath to it).
+* bench/behav_loop.py --swap BLOCK,... swaps blocks for their transistor leaves.
+.include ip/behav/pfd.sp
+.include ip/behav/cp.sp
+.include ip/behav/vco.sp
+.include ip/behav/div16.sp
 
-* fref: reference; f0 kvco v0: the oscillator's line (plan's design point).
+* fref: reference; f0 kvco v0: the oscillator's line (the ring bench's measured gain at tt, band 7).
 * bench/behav_loop.py overrides fref and f0 for the 220 and 280 MHz cases.
-.param fref=250e6 f0=4e9 kvco=1.6e9 v0=0.35
+.param fref=250e6 f0=4e9 kvco=2.0e9 v0=0.35
 .param tref={1/fref} tdref=0.25n tforce=200n
 * release on the first reference rising edge after force_mid ends, 30 ps
 * after its mid-swing, as from a flop clocked by the reference

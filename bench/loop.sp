@@ -36,6 +36,6 @@ run
 let tend = tran1.time[length(tran1.time)-1]
 echo "t_end = $&tend"
 wrdata loop.dat v(ref) v(fb) v(vctrl) i(Vdd)
-rusage totaltime
+rusage all
 .endc
 .end

@@ -9,14 +9,15 @@
 2. Loop: bench/loop.sp from reset, force_mid for T_FORCE, then the pump on (controls released
    on one reference edge), until T_STOP.
 3. From the detector's inputs (ref and fb rising edges at vdd/2): phase error e_k = t_fb - t_ref.
-   phase_locked = 1 when |e_k| <= 10 ps for 64 reference cycles in a row; lock_time_ns is the
-   start of the first such run, measured from the release; static_phase_error_ps = |mean e_k|
-   over those 64 cycles; power_mw = vdd x mean supply current over the same cycles.
+   phase_locked = 1 when |e_k| <= 10 ps for at least 64 reference cycles in a row, to the end of
+   the transient (the loop settled and stayed); lock_time_ns is the start of that run, from the
+   release; static_phase_error_ps = |mean e_k| over its last 64 cycles; power_mw = vdd x mean
+   supply current (the ideal 10 uA reference included) over the same 64 cycles.
 Prints name = number; exits non-zero when a simulation fails. The model figures (locked,
 model_error_pct, wake_relock_ns) need the logic and the models: not printed here yet.
-Env: LOOP_TSTEP (default 2e-12), LOOP_TSTOP (default 1.1e-6), LOOP_PLOT (a PNG path).
+Env: LOOP_TSTEP (default 2e-12), LOOP_TSTOP (default 640e-9: the force, some 300 ns to lock and 64 locked cycles), LOOP_PLOT (a PNG path).
 """
-import os, sys
+import os, sys, time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -25,7 +26,10 @@ import spice  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
 N = 16
-T_FORCE = 100e-9          # force_mid; the operating point already holds vctrl at mid-rail
+# force_mid: the operating point already holds vctrl at mid-rail (vmid is on at t = 0), and the
+# ring runs from 1 ns, so 40 ns covers the ring's start; a longer force would only cost time
+# (docs/review.md, DR-8).
+T_FORCE = 40e-9
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
 
@@ -77,13 +81,32 @@ def rising_edges(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def phase_errors(tr, tf, trel):
+    """Detector phase error e_k = t_fb - t_ref (ps) of each reference edge after the release,
+    paired with the nearest feedback edge, and the index where the last run of cycles with
+    |e_k| <= LOCK_PS begins, if that run lasts to the end of the transient and is at least
+    LOCK_CYCLES long (None otherwise): the loop settled and stayed."""
+    tr = tr[tr > trel]
+    tf = tf[tf > trel]
+    if len(tr) < LOCK_CYCLES or len(tf) < 2:
+        raise ValueError("too few reference or feedback edges after the release")
+    tr = tr[tr < tf[-1] + 0.5 * (tf[-1] - tf[-2])]   # reference edges the fb edges cover
+    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
+    e = (near - tr) * 1e12
+    bad = np.nonzero(np.abs(e) > LOCK_PS)[0]
+    start = bad[-1] + 1 if len(bad) else 0
+    return tr, e, (start if len(e) - start >= LOCK_CYCLES else None)
+
+
 def main():
     if len(sys.argv) < 2 or sys.argv[1] != "loop":
         fail("usage: pll.py loop")
+    t_start = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     out = os.path.join(env("SIGNOFF_DIR"), "runs")
     tstep = float(os.environ.get("LOOP_TSTEP", "2e-12"))
-    tstop = float(os.environ.get("LOOP_TSTOP", "1.1e-6"))
+    tstop = float(os.environ.get("LOOP_TSTOP", "640e-9"))
     target = N * FREF
 
     band, fmeas = search_band(vdd, target, out)
@@ -107,22 +130,10 @@ def main():
     t, vref, vfb, vctrl, idd = data.T
     tr = rising_edges(t, vref, vdd / 2)
     tf = rising_edges(t, vfb, vdd / 2)
-    tr = tr[tr > trel]
-    tf = tf[tf > trel]
-    if len(tr) < LOCK_CYCLES or len(tf) < LOCK_CYCLES:
-        fail("too few reference or feedback edges after the release")
-    # pair each reference edge with the nearest feedback edge
-    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
-    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
-    e = (near - tr) * 1e12          # ps; positive: fb lags ref
-    ok = np.abs(e) <= LOCK_PS
-    start = None
-    run = 0
-    for i, good in enumerate(ok):
-        run = run + 1 if good else 0
-        if run == LOCK_CYCLES:
-            start = i - LOCK_CYCLES + 1
-            break
+    try:
+        tr, e, start = phase_errors(tr, tf, trel)
+    except ValueError as err:
+        fail(str(err))
     print(f"sim_wall_s = {wall:.1f}")
     print(f"sim_s_per_us = {wall / (tstop * 1e6):.1f}")
     print(f"tstep_ps = {tstep * 1e12:g}")
@@ -133,14 +144,18 @@ def main():
     if start is None:
         print("phase_locked = 0")
     else:
-        t0, t1 = tr[start], tr[start + LOCK_CYCLES - 1] + 1 / FREF
+        last = slice(len(e) - LOCK_CYCLES, len(e))      # the last 64 locked cycles
+        t0, t1 = tr[last][0], tr[last][-1] + 1 / FREF
         sel = (t >= t0) & (t < t1)
-        p = -vdd * np.trapezoid(idd[sel], t[sel]) / (t1 - t0)
+        p = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
         print("phase_locked = 1")
-        print(f"lock_time_ns = {(t0 - trel) * 1e9:.1f}")
-        print(f"static_phase_error_ps = {abs(np.mean(e[start:start + LOCK_CYCLES])):.3f}")
-        print(f"mean_phase_error_ps = {np.mean(e[start:start + LOCK_CYCLES]):.3f}")
+        print(f"lock_time_ns = {(tr[start] - trel) * 1e9:.1f}")
+        print(f"locked_cycles = {len(e) - start}")
+        print(f"static_phase_error_ps = {abs(np.mean(e[last])):.3f}")
+        print(f"mean_phase_error_ps = {np.mean(e[last]):.3f}")
+        print(f"phase_error_rms_ps = {np.std(e[last]):.3f}")
         print(f"power_mw = {p * 1e3:.4f}")
+    print(f"wall_s = {time.time() - t_start:.0f}")
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "lock.png")
     plot(png, t, vctrl, tr, e, trel, start)
 

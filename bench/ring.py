@@ -7,7 +7,7 @@ bench/ring.sp. Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band 
 next, its span across the window and its Kvco/f (design review, DR-1).
 Standalone: python3 bench/ring.py --plot docs/plots/tuning_tt.png (needs the signoff env).
 """
-import os, sys, subprocess, concurrent.futures as cf
+import os, sys, time, subprocess, concurrent.futures as cf
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
@@ -37,10 +37,11 @@ def simulate(band, vc, tag, out):
 
 
 def main():
+    t_start = time.time()
     vdd = float(os.environ["SIGNOFF_VDD"])
     out = os.path.join(os.environ["SIGNOFF_DIR"], "runs")
     points = {"low": 0.20, "mid": vdd / 2, "high": vdd - 0.20}
-    jobs = int(os.environ.get("RING_JOBS", "2"))
+    jobs = int(os.environ.get("RING_JOBS", "1"))  # signoff runs the corners side by side
     with cf.ThreadPoolExecutor(jobs) as ex:
         fut = {(b, t): ex.submit(simulate, b, v, t, out) for b in BANDS for t, v in points.items()}
         f = {k: v.result() for k, v in fut.items()}
@@ -72,6 +73,7 @@ def main():
     print(f"kvco_per_v_min = {min(kv):.4f}")
     print(f"kvco_per_v_max = {max(kv):.4f}")
     print(f"monotonic = {int(min(steps) > 0)}")
+    print(f"wall_s = {time.time() - t_start:.0f}")
     tag = f"{os.environ.get('SIGNOFF_CORNER')}_{os.environ.get('SIGNOFF_TEMP')}"
     with open(os.path.join(os.environ["SIGNOFF_DIR"], f"tuning_{tag}.csv"), "w") as fh:
         fh.write("band,vctrl,f_ghz\n")

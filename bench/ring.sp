@@ -1,7 +1,9 @@
 * ring bench: one band's frequency at one control voltage, ring loaded as in the core.
 * Included by bench/ring.py after the signoff header and netlist, with .param band bits b0..b4
 * (0 or 1) and vc (the control voltage). Every ring node carries one lane buffer (20 fF) and one
-* aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs.
+* aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs; and
+* every net carries the wire load it has in ip/bosring_core.sp. (Without them the ring ran 7.5%
+* faster here than in the loop: 0.15 fF is some 7% of a ring node; docs/failures.md.)
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
 * rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
@@ -42,6 +44,25 @@ Xd1 aux1 vdd 0 divload
 Xd2 aux2 vdd 0 divload
 Xd3 aux3 vdd 0 divload
 Xd4 aux4 vdd 0 divload
+Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
+Cw_pbias pbias 0 {cwire*cscale}
+Cw_nbias nbias 0 {cwire*cscale}
+Cw_n0 n0 0 {cwire*cscale}
+Cw_n1 n1 0 {cwire*cscale}
+Cw_n2 n2 0 {cwire*cscale}
+Cw_n3 n3 0 {cwire*cscale}
+Cw_n4 n4 0 {cwire*cscale}
+Cw_ph0 ph0 0 {cwire*cscale}
+Cw_ph1 ph1 0 {cwire*cscale}
+Cw_ph2 ph2 0 {cwire*cscale}
+Cw_ph3 ph3 0 {cwire*cscale}
+Cw_ph4 ph4 0 {cwire*cscale}
+Cw_aux0 aux0 0 {cwire*cscale}
+Cw_aux1 aux1 0 {cwire*cscale}
+Cw_aux2 aux2 0 {cwire*cscale}
+Cw_aux3 aux3 0 {cwire*cscale}
+Cw_aux4 aux4 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
 .tran 2p 3.5n 0 2p
 * f = 4 / (t2 - t1): four periods of the lane phase ph0, from its 2nd rising edge
 .meas tran t1 when v(ph0)={vdd/2} rise=2

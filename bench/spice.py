@@ -29,15 +29,19 @@ def env(name):
     return v
 
 
-def run(folder, title, params, decks, stop, timeout=None):
-    """Run the wrapper deck; return (log, wall seconds of the successful attempt)."""
+def run(folder, title, params, decks, stop, timeout=None, lines=()):
+    """Run the wrapper deck; return (log, wall seconds of the successful attempt).
+
+    lines: cards written after the .param line (e.g. a .temp that overrides the header's).
+    """
     os.makedirs(folder, exist_ok=True)
     for k, extra in enumerate(OP_STARTS):
         with open(os.path.join(folder, "deck.sp"), "w") as f:
             f.write(f"{title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n")
             f.write(f".param {params}\n")
-            if extra:
-                f.write(f"{extra}\n")
+            for line in (extra, *lines):
+                if line:
+                    f.write(f"{line}\n")
             for d in decks:
                 f.write(f".include {ROOT}/{d}\n")
         t0 = time.time()

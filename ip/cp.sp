@@ -39,13 +39,13 @@ NPu  gpo up  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ t
 NNu  gpo up  enb vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ switch on, ~ one TG delay
 * gpd = NOT upb, pull-up returned to en: en = 0 holds gpd low (vdum source switch closed)
 NPv  gpd upb en  vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ the inverter on UPB, same size
-NNv  gpd upb vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNv  gpd upb vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ its NMOS half, same size as NPv
 * gno = dn through a transmission gate (en); gnm = dnb likewise
 NNt1 gno en  dn  vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ TG on DN: delay of the inverter on UP
-NPt1 gno enb dn  vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NPt1 gno enb dn  vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS half of the TG on DN, same size as NNt1
 NNk1 gno enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en = 0: vctrl sink switch open
 NNt2 gnm en  dnb vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ TG on DNB, same size
-NPt2 gnm enb dnb vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NPt2 gnm enb dnb vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS half of the TG on DNB, as NPt1
 NPk2 gnm en  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en = 0: vdum sink switch closed
 Cdum vdum vss {100f*cscale}  $ vdum reservoir: a 50 uA, 50 ps step moves it < 25 mV while the OTA catches up
 Cw_nbm nbm vss {cwire*cscale}

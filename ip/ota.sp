@@ -15,34 +15,34 @@ NB2  ib  nb  nbm vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ 
 NBs  ib  en  nb  vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ en = 1 ties the gate to ib (diode)
 NBk  nb  enb vss vss nmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en = 0 grounds the NMOS bias
 NR1  nrm nb  vss vss nmos_rvt  l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ 10 uA into the PMOS diode
-NR2  pb  nb  nrm vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NR2  pb  nb  nrm vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the stack: cascodes NR1
 NPD1 pbm pb  vdd vdd pmos_rvt  l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS diode, self-cascode
-NPD2 pb  pb  pbm vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NPD2 pb  pb  pbm vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the self-cascode diode
 NPe  enb en  vdd vdd pmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NOT en, static
-NNe  enb en  vss vss nmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNe  enb en  vss vss nmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT en, minimum
 * NMOS-input half: works from about 0.3 V up
 NT1  ntm nb  vss vss nmos_rvt  l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ tail 10 uA
-NT2  tn  nb  ntm vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NT2  tn  nb  ntm vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the NMOS tail stack
 NI1a i1m inp tn  vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ pair, each a stack of two (40 nm):
 NI1b a1  inp i1m vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ weak inversion, gm/I ~ 25 per volt,
 NI2a i2m inn tn  vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ and its current moves less with
 NI2b out inn i2m vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ its drain (out vs a1)
 NLa1 a1m a1  vdd vdd pmos_rvt  l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ mirror load, diode side
-NLa2 a1  a1  a1m vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NLa2 a1  a1  a1m vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the diode-side load stack
 NLb1 a2m a1  vdd vdd pmos_rvt  l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ mirror load, output side
-NLb2 out a1  a2m vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NLb2 out a1  a2m vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the output-side load stack
 * PMOS-input half: works from about vdd - 0.3 V down
 NPT1 ptm pb  vdd vdd pmos_rvt  l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ tail 10 uA
-NPT2 tp  pb  ptm vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NPT2 tp  pb  ptm vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the PMOS tail stack
 NJ1a j1m inp tp  vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ pair, stacks of two as above
-NJ1b b1  inp j1m vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 
-NJ2a j2m inn tp  vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 
-NJ2b out inn j2m vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NJ1b b1  inp j1m vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ upper half of the PMOS pair device on inp
+NJ2a j2m inn tp  vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS pair device on inn, as NJ1a
+NJ2b out inn j2m vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ upper half of the PMOS pair device on inn
 NKa1 b1m b1  vss vss nmos_rvt  l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ mirror load, diode side, 32 fins:
 *                                                                              3 mV offset at 0.2 V, ss (12 fins: 6 mV)
-NKa2 b1  b1  b1m vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NKa2 b1  b1  b1m vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the NMOS diode-side load stack
 NKb1 b2m b1  vss vss nmos_rvt  l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ mirror load, output side
-NKb2 out b1  b2m vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NKb2 out b1  b2m vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ slvt upper half of the NMOS output-side load stack
 Cw_nb  nb  vss {cwire*cscale}
 Cw_nbm nbm vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}

@@ -41,19 +41,19 @@ NPg1 g1  ya  dn  vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ g
 NNg1a g1  ya  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ minimum: keeps the load on ya small; lvt in the delay
 NNg1b g1  yb  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ chain: spreads less from ss to ff than rvt
 NPg2 g2  g1  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, minimum inverter
-NNg2 g2  g1  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNg2 g2  g1  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, NMOS half, 1 fin
 NPg3 g3  g2  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, minimum inverter
-NNg3 g3  g2  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNg3 g3  g2  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, NMOS half, 1 fin
 NPg4 g4  g3  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, minimum inverter
-NNg4 g4  g3  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNg4 g4  g3  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, NMOS half, 1 fin
 NPg5a r   g4  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 5, NAND: r drives four reset
 NPg5b r   rsb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ devices (~1.5 fF), 3 fins
 NNg5a r   g4  g5n vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS, 3 fins
-NNg5b g5n rsb vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNg5b g5n rsb vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS on NOT rst, 3 fins as NNg5a
 NPrb rb  r    vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ rb = NOT r: the precharge rail of both flops
-NNrb rb  r    vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNrb rb  r    vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT r, 2 fins
 NPrs rsb rst  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NOT rst, static: minimum size
-NNrs rsb rst  vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
+NNrs rsb rst  vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT rst, minimum
 Cw_xab xab vss {cwire*cscale}
 Cw_xa  xa  vss {cwire*cscale}
 Cw_ya  ya  vss {cwire*cscale}

@@ -8,35 +8,35 @@
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
-N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
+N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
 N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 2 fins: a switch, not the limit
 N03 xs0 en xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS, 2 fins: small drop when on
 N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 2 fins: a switch, not the limit
-N06 xn0 nbias vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
+N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
 N05 n0 en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: 1 fin holds the output high
-N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
+N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
 N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 2 fins: a switch, not the limit
 N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS, 2 fins: small drop when on
 N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 2 fins: a switch, not the limit
-N16 xn1 nbias vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
+N16 xn1 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
 N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: 1 fin holds the output high
-N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
+N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
 N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 2 fins: a switch, not the limit
 N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS, 2 fins: small drop when on
 N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 2 fins: a switch, not the limit
-N26 xn2 nbias vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
+N26 xn2 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
 N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: 1 fin holds the output high
-N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
+N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
 N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 2 fins: a switch, not the limit
 N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS, 2 fins: small drop when on
 N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 2 fins: a switch, not the limit
-N36 xn3 nbias vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
+N36 xn3 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
 N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: 1 fin holds the output high
-N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
+N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve: 4 fins at 1/4 of the 16-fin diode current
 N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 2 fins: a switch, not the limit
 N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS, 2 fins: small drop when on
 N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 2 fins: a switch, not the limit
-N46 xn4 nbias vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
+N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve: 4 fins, 1/4 of the 16-fin nbias diode
 N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: 1 fin holds the output high
 Cw_xp0 xp0 vss {cwire*cscale}
 Cw_xs0 xs0 vss {cwire*cscale}

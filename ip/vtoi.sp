@@ -27,9 +27,9 @@ N11 nbias b1 l1 vss nmos_slvt   l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $
 N12 nbias b2 l2 vss nmos_slvt   l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ drop at gate = vdd; sized
 N13 nbias b3 l3 vss nmos_slvt   l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ with the leg so the drop
 N14 nbias b4 l4 vss nmos_slvt   l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ is alike in every leg
-N15 nbias nbias vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 16 fins: ring stages run at 1/4 of Iref
-N16 pbias nbias vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 copy of Iref into the PMOS diode
-N17 pbias pbias vdd vdd pmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 16 fins: P starve at 1/4 too
+N15 nbias nbias vss vss nmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 16 fins: ring stages run at 1/4 of Iref
+N16 pbias nbias vss vss nmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 copy of Iref into the PMOS diode
+N17 pbias pbias vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 16 fins: P starve at 1/4 too
 Cw_gfix gfix vss {cwire*cscale}
 Cw_pu pu vss {cwire*cscale}
 Cw_sv sv vss {cwire*cscale}

@@ -2,7 +2,8 @@
 # Runs one block design deck outside signoff, with a header like signoff's:
 #   bench/blocks/run.sh DECK CORNER [PARAM=VALUE ...]
 # CORNER is tt, ss or ff with the specification's supply, temperature and R/C scales.
-# The deck instantiates cells by name; every ip/*.sp leaf and ip/behav/*.sp is included.
+# The deck instantiates cells by name; every ip/*.sp leaf is included, and the deck may .include
+# other project files by their path from the project's root (ngspice's sourcepath).
 # Design aid only: the specification's figures come from `signoff run`.
 set -eu
 deck=$1; corner=${2:-tt}; shift 2 || true
@@ -13,7 +14,7 @@ case $corner in
   ff) model=FF; vdd=0.735; temp=-40; rs=0.8; cs=0.8 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
-out=${OUT:-/tmp/bosring-blocks/$(basename "$deck" .sp)-$corner}
+out=${OUT:-$root/build/blocks/$(basename "$deck" .sp)-$corner}
 mkdir -p "$out"
 {
   echo "* header: $corner"
@@ -27,6 +28,7 @@ cat > "$out/.spiceinit" <<EOI
 set num_threads=1
 set ng_nomodcheck
 osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+setcs sourcepath = ( \$sourcepath '$root' )
 EOI
 {
   head -n 1 "$root/$deck"

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while building bosring: what failed, its cause, its fix. Newest last within a
+block.
+
+## Simulator and benches
+
+- **Transient aborts above a 3 ps step.** A ring with bias and loads stopped with "Timestep too
+  small" (trouble with a bias node or vdd) at a maximum step of 4 ps or more, at any integration
+  method or iteration limit tried; 3 ps ran, 2 ps always. Cause: not found; the kit's devices
+  (BSIM-CMG through OSDI) fail to converge after a long step. Fix: every transistor bench holds
+  its maximum step to 2 ps (the div16 design deck at ff needed 1.5 ps, below).
+- **Ring bench measures read as invalid.** `meas ... when v(ph0)={vdd/2}` inside `.control`
+  does not substitute the parameter. Fix: the measures are `.meas` cards, and the driver parses
+  their printed values, failing on any that failed.
+- **"Trouble with node ibias" at the first time point** (ss, -40 C). The ideal 10 uA into the
+  bias block's diode had nothing but device capacitance on it. Fix: the bias block decouples its
+  mirror gate line with 50 fF, as a long reference line would be anyway.
+- **Operating point at -40 C: every node NaN.** Ring-bench runs at ss and tt at -40 C failed
+  their operating point now and then, whatever the start. Cause: the first divload was four
+  devices with drain, source and bulk tied to one rail, at Vds = 0 exactly, where the kit's model
+  gave NaN during the Newton iterations at -40 C. Fix: divload is two unloaded inverters of the
+  same four gates. The decks also set rshunt = 1 TOhm (0.7 pA at most) and itl1 = 1000, and the
+  bench driver retries a failed operating point with other starts only (bench/spice.py).
+- **cp and pfd operating point at ff (-40 C)** (block decks). Nodes between two off devices in
+  series float at DC, and at -40 C leakage is essentially zero. Fix: no series stacks in them that
+  can both be off at DC.
+- **Operating point at ff with three dividers in one deck** (div16 design deck). Fix there:
+  `.option klu`.
+- **div16 deck at ff stopped at 8.9 ns** at a 2 ps step (7.5 GHz buffers), at any method. Cause
+  not found. Fix: 1.5 ps maximum step in that deck.
+- **A node named `gnd`** in the pump was ngspice's global ground, so a switch never turned on.
+  Fix: renamed. Likewise a deck node `vdD` was the supply `vdd` (names are case-insensitive).
+
+## Ring and V-to-I
+
+- **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
+  divider on its nodes, the first cut (2-fin inverters, 4-fin starve devices, 16-fin bias diodes)
+  ran at 1.7 to 2.7 GHz, against a prototype with lighter loads at 4.4 to 7 GHz. Fix: 6-fin slvt
+  inverter devices and stop devices, 8-fin starve devices, and bias diodes sized for the bands.
+- **Top bands saturating.** With 4-fin lvt inverters the top band flattened near 4 to 5 GHz (Kvco/f
+  0.1 per volt at band 31, tt) and at ss, -40 C (0.665 V, cold: FinFET temperature inversion) it
+  reached only 3.8 GHz. Fix: slvt inverter devices (lighter starving at the top) and more current
+  (diodes of 16 fins for 8-fin starve devices): ss, -40 C now reaches 4.66 GHz in band 31.
+- **Kvco/f too high in the low bands** (0.74 per volt at band 0, tt). The vctrl-dependent share of
+  the current was too large there. Fix: Ifix 10 to 15 uA and the always-on base leg 20 to 28 units.
+
+## Pump side (pfd, cp, ota, vmid)
+
+- **cp: Iup fell 25% at vdd - 0.2 V, ss.** The 4-fin PMOS switch dropped 118 mV and starved the
+  source. Fix: PMOS switches 16 fins, NMOS 8.
+- **ota: 25 mV offset at 0.2 V, ss.** The loads left saturation and the single-device pair showed
+  DIBL. Fix: larger weak-inversion loads and stacked pair devices: 3.3 mV.
+- **vmid: midpoint 20 mV off.** The switches were mis-sized (PMOS lvt ~7.7 kOhm fin, NMOS lvt
+  ~5.2 kOhm fin). Fix: P 192/256 and N 128/176 fins with 400 Ohm resistors.
+- **pfd: reset pulse 75 ps at ss** with rvt delay gates. Fix: lvt delay gates, 64.5 ps.
+
+## Divider and buffers
+
+- **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
+  NMOS drive per fin. Fix: P = 1.25 N and a 16-fin output stage.
+
+## Behavioural loop
+
+- **XSPICE detector and divider at a 1 ps step reached 560 ns in 10 minutes.** The pump switched
+  in under 1 ps and each XSPICE step cost about 0.25 ms. Fix: analog behavioural latches for the
+  detector, a pump threshold 0.2 vdd wide.
+- **Behavioural detector stuck at mid-level**: its RC reset delay let go as the flops began to
+  clear, and the latches had no keeper. Fix: keepers, and a matched lossless line as the delay.
+- **B-sources at about 1 ms a time point**, from thresholds written inline in every source. Fix:
+  each threshold its own node; gear integration (3 Newton iterations a point, not 10).
+- **Analog behavioural dividers miscounted** (15 to 14 under gear; divide by about 6 at a 20 ps
+  step, the loop then pulled vctrl to 0). Fix: an XSPICE divider with every delay set, 5 ps step.
