@@ -41,7 +41,7 @@ class Ring:
             d = os.path.join(self.out, f"t{temp}_b{band:02d}_v{vc:.4f}")
             try:
                 log, _ = spice.run(d, f"drift bench, band {band}, vctrl {vc:.4f} V, {temp} C",
-                                   f"{bits} vc={vc:.5f}", ["bench/ring.sp"], 3.5e-9,
+                                   f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP,
                                    timeout=600, lines=[f".temp {temp}"])
                 t1, t2 = spice.measures(log, ["t1", "t2"])
             except spice.SimError as e:

@@ -51,7 +51,7 @@ def ring_freq(band, vc, out):
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
     try:
         log, _ = spice.run(os.path.join(out, f"ring_b{band:02d}"), f"ring at band {band}",
-                           f"{bits} vc={vc:.5f}", ["bench/ring.sp"], 3.5e-9)
+                           f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP)
         t1, t2 = spice.measures(log, ["t1", "t2"])
     except spice.SimError as e:
         fail(f"ring at band {band}: {e}")

@@ -28,7 +28,7 @@ def simulate(band, vc, tag, out):
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
     try:
         log, _ = spice.run(os.path.join(out, f"b{band:02d}_{tag}"), f"ring bench, band {band}, "
-                           f"vctrl {vc:.4f} V", f"{bits} vc={vc:.5f}", ["bench/ring.sp"], 3.5e-9,
+                           f"vctrl {vc:.4f} V", f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP,
                            timeout=600)
         t1, t2 = spice.measures(log, ["t1", "t2"])
     except (spice.SimError, subprocess.TimeoutExpired) as e:

@@ -14,6 +14,8 @@ attempt's log is kept.
 import os, re, subprocess, time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the stop time of bench/ring.sp's .tran: six rising edges of ph0 in the slowest band (2.42 GHz at ff, -40 C: 2.8 ns)
+RING_TSTOP = 3.0e-9
 OP_STARTS = ["", ".options noopiter", ".options gmin=1e-13", ".options noopiter gmin=1e-13"]
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
 

@@ -42,6 +42,12 @@ block.
   0.1 per volt at band 31, tt) and at ss, -40 C (0.665 V, cold: FinFET temperature inversion) it
   reached only 3.8 GHz. Fix: slvt inverter devices (lighter starving at the top) and more current
   (diodes of 16 fins for 8-fin starve devices): ss, -40 C now reaches 4.66 GHz in band 31.
+- **The loop's ring ran 7.5% slower than the ring bench's.** The first transistor loop at tt
+  settled at vctrl = 0.51 V, not mid-rail, and took 700 ns to lock, as the band the bench chose
+  gave 3.70 GHz in the loop, not 4.01. Cause: the ring bench left out the wire loads the core puts
+  on every net; 0.15 fF is some 7% of a ring node's capacitance here. Fix: the ring bench carries
+  the core's wire loads, and the ring was resized for range with them (12-fin starve devices on
+  24-fin bias diodes).
 - **Kvco/f too high in the low bands** (0.74 per volt at band 0, tt). The vctrl-dependent share of
   the current was too large there. Fix: Ifix 10 to 15 uA and the always-on base leg 20 to 28 units.
 
@@ -53,6 +59,14 @@ block.
   DIBL. Fix: larger weak-inversion loads and stacked pair devices: 3.3 mV.
 - **vmid: midpoint 20 mV off.** The switches were mis-sized (PMOS lvt ~7.7 kOhm fin, NMOS lvt
   ~5.2 kOhm fin). Fix: P 192/256 and N 128/176 fins with 400 Ohm resistors.
+- **vmid kicked vctrl by 60 mV at release.** In the first transistor loop vctrl jumped from
+  0.352 to 0.417 V within 0.5 ns of force_mid falling, so the loop started 3% off frequency.
+  Cause: the first vmid made vctrl the midpoint of a 400 Ohm divider with 128 to 256-fin switches
+  (40 Ohm, for a 0.3 us preset); their channel charge (some 100 fC) reached the filter at turn-off,
+  through 400 Ohm. Fix: an 8 kOhm divider with 12 to 20-fin switches at the rails: 0.5 mV kick,
+  off leakage 0.03 nA at tt and 0.08 nA at ss (was 0.38 and 1.0), 41 uA while forced. The slower
+  preset costs nothing the plan can have: R1 C1 alone (127 ns) already keeps C1 from settling to
+  5 mV in 0.3 us (docs/review.md).
 - **pfd: reset pulse 75 ps at ss** with rvt delay gates. Fix: lvt delay gates, 64.5 ps.
 
 ## Divider and buffers
@@ -60,7 +74,13 @@ block.
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
   NMOS drive per fin. Fix: P = 1.25 N and a 16-fin output stage.
 
-## Behavioural loop
+## Behavioural loop and the swaps
+
+- The behavioural loop (bench/behav_loop.sp) locks at tt, ss, ff and at 220 and 280 MHz. Swapping
+  in the transistor divider (with its 2 ps step) kept lock: 216 ns, 3.3 ps static error at tt;
+  adding the transistor detector kept lock: 244 ns, 5.2 ps (the detector's own up/down offset,
+  about 4.5 ps in its design deck). The swap of the pump, OTA and vmid was stopped before it
+  ended, when vmid's kick (Pump side, above) was found and vmid rebuilt; it is run again on the new vmid; the ring's swap is the loop bench.
 
 - **XSPICE detector and divider at a 1 ps step reached 560 ns in 10 minutes.** The pump switched
   in under 1 ps and each XSPICE step cost about 0.25 ms. Fix: analog behavioural latches for the

@@ -7,8 +7,56 @@ or part that builds it). Cases of the second review of the plan are in doc/desig
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-DR_ROWS
+| DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step to the next, its span across the window and its Kvco/f at every corner and temperature of the range rows; the model's assertion (locked vctrl inside the window at 220 and 280 MHz) is not built | **shown** for the band figures (DR1_FIGS); the plan's Kvco/f of 0.32 to 0.6 per volt in every band is not met (top bands below 0.32, pending with the jitter and phase margin work); model assertion **pending** (model bench) |
+| DR-2 | search keeps the wrong pair | logic bench cases beside bands with c mod 4 = 0 and 3, band 0, the top band, beyond each end | **pending** (logic and its bench); the loop bench's own band choice (bench/pll.py) already ends on the bracketing pair and keeps the nearer |
+| DR-3 | static phase error used up by the block budgets | pump bench product at both window ends; model assertion | **pending** (pump bench); the pump's design deck (bench/blocks/cp.sp) gives 0.8 to 1.0 ps at tt, 0.4 ps at ff and 3.3 to 3.5 ps at ss against 3 ps; the transistor loop at tt measures the whole static error (STATIC_TT) |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state: bench/blocks/div16_first_edge.sp (first rising fb on the 16th clk edge) at tt, ss and ff in the tests, with the planted fault div16_first_edge_8 (fb from NOT q4, first edge on the 8th) caught by `signoff run`; the ring's own stop: ip/ring.sp (the same stop devices in every stage, n0 held high and the rest settled, one known state; every ring bench run starts from it); vtoi has no enable, so it stays on in standby; the standby and wake on transistors | divider reset state and ring stop **built and shown**; the loop deck's standby and wake (row wake_relock) **pending** (logic) |
+| DR-5 | lock flag returns 2 us after every wake | model assertion, logic bench | **pending** (logic, model) |
+| DR-6 | a lost reference leaves lock high | logic bench: reference stopped while locked | **pending** (logic) |
+| DR-7 | endless re-search | logic bench with a band that cannot hold the target | **pending** (logic) |
+| DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
+| DR-9 | phase margin closes at 49 deg | model.pm_min_deg over every band, every corner | **pending** (model bench); its premise, Kvco/f 0.32 to 0.6 per volt in every band, does not hold yet (DR-1) |
+| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | **pending** (phases bench); the ring's starve devices are single instances in this first cut, the buffers single instances by their designer's estimate (under 0.5 ps a device) |
 
 ## DR-8: what the transistor loop costs to simulate
 
-DR8_TEXT
+Measured for the first issue (design review, DR-8), on this machine (8 cores), one thread a run.
+
+**The deck.** bench/loop.sp around ip/bosring_core.sp: 256 transistor instances (bias 6, pfd 37,
+cp 26, ota 30, vmid 8, vtoi 18, ring 30, ten phase_buf 40, div16 45, four divload 16) plus the
+filter's ideal R and C. Each BSIM-CMG instance (OSDI) costs about 9 us a Newton iteration, and the
+deck takes 3.5 to 4 iterations a time point; device evaluation is 90% of the run.
+
+**The step.** A maximum step above about 3 ps aborts ("Timestep too small", docs/failures.md), so
+the candidates are 3 ps and below. Three 800 ns runs of the loop at tt, at 1.5, 2 and 3 ps
+(`LOOP_TSTEP=... LOOP_TSTOP=800e-9`, bench/pll.py's loop with the signoff header at tt, run side
+by side), compared cycle by cycle. These runs were of the earlier state of the design (ring bench
+without the core's wire loads, the first vmid), which did not lock within 800 ns, so the
+comparison is of the settling phase error, not of a locked static error:
+
+| step | s a simulated us | mean phase error, last 16 cycles, minus the 1.5 ps run | same, last 64 cycles |
+|---|---|---|---|
+| 1.5 ps | 5519 | - | - |
+| 2 ps | 4189 | -0.09 ps | -0.69 ps |
+| 3 ps | 3390 | -0.36 ps | -2.61 ps |
+
+So 2 ps is the largest step here that keeps the phase error within 0.2 ps of the 1.5 ps run over
+the last 16 cycles; over the faster-moving 64 before them it is not (0.69 ps). That the static
+error of a locked loop holds to 0.2 ps at 2 ps is not shown yet: it needs locked runs at 1.5 and
+2 ps, each about 45 minutes of one core. The loop bench runs at 2 ps.
+
+**What a loop run costs.** 4.2 ks a simulated us at 2 ps (runs sharing the machine; 4.7 ks in a
+20 ns run). This issue's deck is 640 ns (40 ns of force, some 300 ns to lock, 64 locked cycles):
+LOOP_RUN_TIME
+
+**The plan's full loop sequence.** About 4.5 us (reset, search with M = 64 and Tband 40 ns, lock
+with W = 32 and K = 2, 64 cycles, a 50 ps reference step, standby and wake): 4.5 x 4.19 ks =
+18.9 ks, **5.2 hours** a corner at 2 ps (4.2 hours at 3 ps). Three corners side by side on 8 cores
+take as long as one: 5.2 hours of wall time, against the plan's 25 minutes a corner and CI's
+120 minutes for the whole run. DR-8's plan does not close by a factor of 12. Ways to close it,
+for the issue that builds the logic: run the sequence as segments from saved states (each segment
+starting from the last one's node voltages through .ic, so a corner's 4.5 us becomes four or five
+runs side by side); keep the search out of the transistor deck (the search is a count: the ring
+bench's band figures decide it, and the model covers it); shorten what remains (lock at W = 32,
+K = 2 is already short); and trim the deck's instance count (the OTA's 30 and the detector's 37
+devices are the largest after the buffers).
