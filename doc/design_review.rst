@@ -11,7 +11,19 @@ docs/review.md.
 
 The band is searched once, at power-up, and kept. The plan leaves 45 mV (1.4% of frequency) of
 the half-window for drift, and no block limits how far a fixed band moves with temperature.
-CASE1_RESULT
+Shown by bench/drift.py (in `signoff run signoff/bosring.toml`, 2026-12-20): at each corner's
+process and supply the band is searched at -40 or 125 C, as the logic does, for 3.52, 4.0 and
+4.48 GHz, then kept at the other extreme, where the vctrl that holds the target is found from
+the ring bench's f(vctrl). Margin to the window (negative: outside it):
+
+- tt: searched at -40 C, kept at 125 C: -43, -43, -32 mV; searched at 125 C, kept at -40 C:
+  +2, -25, -17 mV.
+- ss: -43, -289, -757 mV; +49, -124, -186 mV.
+- ff: -87, -85, -75 mV; -36, -49, -31 mV.
+
+The ring, starved lightly and biased from a V-to-I whose slvt device follows temperature, moves
+by some 5% (tt, ff) to 13% (ss) at a fixed band between -40 and 125 C, against the 1.4% the plan
+leaves. The case holds; it stays open on the pending list with the row's figure.
 
 The case is kept as a row of the project's own configuration: ``fixed_code_drift``
 (``drift.window_margin_mv >= 0``, bench/drift.py): at every corner the band is searched at one

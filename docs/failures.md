@@ -29,6 +29,18 @@ block.
   `.option klu`.
 - **div16 deck at ff stopped at 8.9 ns** at a 2 ps step (7.5 GHz buffers), at any method. Cause
   not found. Fix: 1.5 ps maximum step in that deck.
+- **Ring bench over its 30 minutes in CI.** With eight corners side by side each ring run took
+  12 to 21 s, and 96 runs a corner passed the bench's 30 minutes: signoff ended every ring job.
+  Fix: runs of 3 ns (the slowest band's six edges), one thread a job, 45 minutes; the runs took
+  about 23 minutes a corner in the next CI run.
+- **The loop at ff aborts at 20.5 ns** ("Timestep too small", trouble with vcpen#branch) at a
+  2 ps step, on a reference edge while the detector is held in reset. Cause not found; the
+  div16 deck at ff needed 1.5 ps too. Not fixed here: the loop's rows at ff stand pending.
+- **The tt loop had not locked when its run ended.** In 640 ns the detector error fell from 230 ps
+  to 8.3 ps, but it stayed within 10 ps only for the last 35 cycles, not 64. Cause: a slow tail
+  (the filter's zero at fc/4) approaching a static error near 8 ps, most of it the detector's own
+  up/down offset (about 4.5 ps in its design deck). Not fixed here: the run is to be 900 ns
+  (about 45 minutes) and the detector's offset halved.
 - **A node named `gnd`** in the pump was ngspice's global ground, so a switch never turned on.
   Fix: renamed. Likewise a deck node `vdD` was the supply `vdd` (names are case-insensitive).
 
