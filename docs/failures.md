@@ -92,7 +92,7 @@ block.
   in the transistor divider (with its 2 ps step) kept lock: 216 ns, 3.3 ps static error at tt;
   adding the transistor detector kept lock: 244 ns, 5.2 ps (the detector's own up/down offset,
   about 4.5 ps in its design deck). The swap of the pump, OTA and vmid was stopped before it
-  ended, when vmid's kick (Pump side, above) was found and vmid rebuilt; it is run again on the new vmid; the ring's swap is the loop bench.
+  ended, when vmid's kick (Pump side, above) was found and vmid rebuilt; its rerun on the new vmid (`bench/behav_loop.py tt --swap div,pfd,cp,vmid`) had not finished after 85 minutes when this was written. The ring's swap is the loop bench.
 
 - **XSPICE detector and divider at a 1 ps step reached 560 ns in 10 minutes.** The pump switched
   in under 1 ps and each XSPICE step cost about 0.25 ms. Fix: analog behavioural latches for the
