@@ -72,7 +72,9 @@ On a fresh machine with the tools below:
                  # plot, docs/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
-`make lock` takes about 45 minutes on one core (the loop deck's cost is in docs/review.md, DR-8).
+`make lock` takes about 35 minutes on one core (the loop deck's cost is in docs/review.md, DR-8).
+At present the loop converges within its 640 ns run (to 8.3 ps of detector error) but does not
+yet hold 10 ps for 64 cycles before the run ends, so the bench prints phase_locked = 0.
 
 ## Tools the project needs
 
