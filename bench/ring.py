@@ -5,7 +5,7 @@ Run by signoff (command bench) at each corner and temperature of the range rows;
 wrapper deck a run in $SIGNOFF_DIR/runs, each including $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 bench/ring.sp. Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the
 next, its span across the window and its Kvco/f (design review, DR-1).
-Standalone: python3 bench/ring.py --plot docs/plots/tuning_tt.png (needs the signoff env).
+Writes tuning_CORNER_TEMP.csv in $SIGNOFF_DIR; bench/plot_tuning.py plots it (make tuning).
 """
 import os, sys, time, subprocess, concurrent.futures as cf
 
