@@ -1,11 +1,18 @@
 * loop bench: the whole transistor loop (ip/bosring_core.sp) at one reference frequency.
 * Included by bench/pll.py after the signoff header and netlist and ip/bosring_core.sp, with
-* .param b0..b4 (the band, from the script's own ring measurement at this corner), fref, trel
-* (the reference edge on which the controls release), tstop and tstep.
-* Until the logic exists the controls come from ideal sources, as the logic's states set them:
-*   RESET, FORCE (0 .. trel): force_mid on, pfd_rst high, cp_en low, div_rst high; ring_en rises at 1 ns
-*   ALIGN (trel): force_mid, pfd_rst and div_rst fall and cp_en rises together, 40 ps after a
-*   reference rising edge (a flop's clock-to-output), so the first fb edge meets the next one.
+* .param b0..b4 (the band, from the script's own ring measurement at this corner), fref, tring,
+* trel, tstop and tstep, and an .ic line that charges C1 and C2 to the script's locked vctrl.
+* Until the logic drives the core (d_cosim), the controls come from ideal sources:
+*   0 .. tring: the ring stopped (ring_en low), the divider in reset, the detector in reset, the
+*     pump off; the filter holds the .ic charge (force_mid low: vmid off, the start is the
+*     locked state's, not mid-rail's).
+*   tring: ring_en rises and div_rst falls together (the design review's DR-4), so the first
+*     rising fb edge comes a fixed delay D after tring; the script sets tring so that it lands on
+*     the reference edge after trel.
+*   trel: pfd_rst falls and cp_en rises together, 40 ps after a reference rising edge (a flop's
+*     clock-to-output), so the first comparison pairs the first fb edge with the next one.
+*   The script's open-loop run sets trel beyond tstop: the ring and divider run, the pump stays off.
+* fb carries the logic's input load (one clock-tree buffer's input and its route, 2 fF).
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
 * rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
@@ -19,13 +26,14 @@ Vb1     b1      0 {b1*vdd}
 Vb2     b2      0 {b2*vdd}
 Vb3     b3      0 {b3*vdd}
 Vb4     b4      0 {b4*vdd}
-Vforce  force_mid 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vforce  force_mid 0 0
 Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
-Vdivrst div_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
-Vringen ring_en 0 pwl(0 0 1n 0 1.02n {vdd})
+Vdivrst div_rst 0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
+Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
 + vdd 0 bosring_core
+Cfb_logic fb 0 {2f*cscale}
 .save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias)
 .tran {tstep} {tstop} 0 {tstep}
 .control

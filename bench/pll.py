@@ -3,19 +3,29 @@
 
     python3 bench/pll.py loop      (run by signoff at each corner of the loop rows)
 
+The run starts as near the locked state as ideal control sources allow (architecture,
+"Frequency plan and loop": the zero's 127 ns tail sets how long any settling takes), so that
+the 64 locked cycles fit in about 300 ns of simulation:
 1. Band: the script's own ring measurement at this corner (bench/ring.sp at vctrl = vdd/2), a
    binary search over band[4:0] as the logic's SEARCH does, ending on the bracketing pair and
-   keeping the nearer band (design review, DR-2).
-2. Loop: bench/loop.sp from reset, force_mid for T_FORCE, then the pump on (controls released
-   on one reference edge), until T_STOP.
-3. From the detector's inputs (ref and fb rising edges at vdd/2): phase error e_k = t_fb - t_ref.
+   keeping the nearer band (design review, DR-2). The same deck at vdd/2 + 20 mV gives the band's
+   gain, and from both the control voltage v_est that gives N fref.
+2. Open loop: bench/loop.sp with C1 and C2 charged to v_est and the pump off, the ring and
+   divider started together (ring_en, div_rst): the core's own frequency at v_est, from its fb
+   edges, corrects v_est to v_lock; and D, the time from the start to the first rising fb edge.
+3. Closed loop: bench/loop.sp with C1 and C2 at v_lock, the ring and divider started D before a
+   reference edge, so the first fb edge meets it, and the detector and pump released 40 ps after
+   the reference edge before; run for T_RUN.
+4. From the detector's inputs (ref and fb rising edges at vdd/2): phase error e_k = t_fb - t_ref.
    phase_locked = 1 when |e_k| <= 10 ps for at least 64 reference cycles in a row, to the end of
    the transient (the loop settled and stayed); lock_time_ns is the start of that run, from the
-   release; static_phase_error_ps = |mean e_k| over its last 64 cycles; power_mw = vdd x mean
-   supply current (the ideal 10 uA reference included) over the same 64 cycles.
-Prints name = number; exits non-zero when a simulation fails. The model figures (locked,
-model_error_pct, wake_relock_ns) need the logic and the models: not printed here yet.
-Env: LOOP_TSTEP (default 2e-12), LOOP_TSTOP (default 640e-9: the force, some 300 ns to lock and 64 locked cycles), LOOP_PLOT (a PNG path).
+   release; static_phase_error_ps = |mean e_k| over its last 64 cycles, with the means of the
+   window's two halves (settled when they agree within 0.3 ps, design review RV-3);
+   power_mw = vdd x mean supply current (the ideal 10 uA reference included) over the same cycles.
+Prints name = number; exits non-zero when a simulation fails. The figures that need the logic
+and the models (locked, the step and wake benches) are not printed here.
+Env: LOOP_TSTEP (default 2e-12), LOOP_TRUN (closed-loop time after the release, default 300e-9),
+LOOP_PLOT (a PNG path).
 """
 import os, sys, time
 import numpy as np
@@ -26,10 +36,9 @@ import spice  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
 N = 16
-# force_mid: the operating point already holds vctrl at mid-rail (vmid is on at t = 0), and the
-# ring runs from 1 ns, so 40 ns covers the ring's start; a longer force would only cost time
-# (docs/review.md, DR-8).
-T_FORCE = 40e-9
+T_RUN = 300e-9            # closed loop after the release: 75 reference cycles, 64 of them locked
+T_OPEN = 22e-9            # open-loop run: the first fb edge near 5 ns, then four fb periods
+DV_GAIN = 0.02            # the band's gain from the ring deck at vdd/2 and vdd/2 + 20 mV
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
 
@@ -46,11 +55,11 @@ def env(name):
         fail(str(e))
 
 
-def ring_freq(band, vc, out):
+def ring_freq(band, vc, out, tag="mid"):
     """The ring bench's deck at one band and control voltage: frequency in Hz."""
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
     try:
-        log, _ = spice.run(os.path.join(out, f"ring_b{band:02d}"), f"ring at band {band}",
+        log, _ = spice.run(os.path.join(out, f"ring_b{band:02d}_{tag}"), f"ring at band {band}",
                            f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP)
         t1, t2 = spice.measures(log, ["t1", "t2"])
     except spice.SimError as e:
@@ -99,6 +108,18 @@ def phase_errors(tr, tf, trel):
     return tr, e, (start if len(e) - start >= LOCK_CYCLES else None)
 
 
+def run_core(d, title, bits, tring, trel, tstop, tstep, v0):
+    """One run of bench/loop.sp; returns its columns and the wall seconds of the run."""
+    ic = f".ic v(vctrl)={v0:.6f} v(xcore.xlpf.nz)={v0:.6f}"
+    try:
+        log, wall = spice.run(d, title, f"{bits} fref={FREF:g} tring={tring:.6e} trel={trel:.6e} "
+                              f"tstop={tstop:.6e} tstep={tstep:g}",
+                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop, lines=[ic])
+    except spice.SimError as e:
+        fail(str(e))
+    return np.loadtxt(os.path.join(d, "loop.dat"), skiprows=1).T, wall
+
+
 def main():
     if len(sys.argv) < 2 or sys.argv[1] != "loop":
         fail("usage: pll.py loop")
@@ -106,28 +127,49 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     out = os.path.join(env("SIGNOFF_DIR"), "runs")
     tstep = float(os.environ.get("LOOP_TSTEP", "2e-12"))
-    tstop = float(os.environ.get("LOOP_TSTOP", "640e-9"))
+    trun = float(os.environ.get("LOOP_TRUN", str(T_RUN)))
     target = N * FREF
 
+    # 1. band and the band's gain, from the ring deck
     band, fmeas = search_band(vdd, target, out)
     print(f"# band search at vctrl = vdd/2: " +
           ", ".join(f"{b}: {fmeas[b]/1e9:.3f} GHz" for b in sorted(fmeas)))
     print(f"band = {band}")
     print(f"band_error_pct = {100 * (fmeas[band] / target - 1):.3f}")
-
-    # release 40 ps after the reference rising edge that follows T_FORCE (ref rises at 0.5 ns + k/fref)
-    k = int(np.ceil((T_FORCE - 0.5e-9) * FREF))
-    trel = 0.5e-9 + k / FREF + 40e-12
+    kvco = (ring_freq(band, vdd / 2 + DV_GAIN, out, "gain") - fmeas[band]) / DV_GAIN
+    if kvco <= 0:
+        fail(f"band {band}: gain {kvco:g} Hz/V is not positive")
+    v_est = vdd / 2 + (target - fmeas[band]) / kvco
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"vctrl_ring_deck_v = {v_est:.5f}")
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
+
+    # 2. open loop at v_est: the core's own frequency and the start-to-first-fb delay D
+    t0 = 1e-9
+    (t, vref, vfb, vctrl, idd), wall_open = run_core(
+        os.path.join(out, "open"), "loop bench, open loop", bits, t0, 2 * T_OPEN, T_OPEN, tstep, v_est)
+    tf = rising_edges(t, vfb, vdd / 2)
+    tf = tf[tf > t0]
+    if len(tf) < 4:
+        fail("open loop: fewer than four rising fb edges")
+    f_open = N * (len(tf) - 2) / (tf[-1] - tf[1])   # from the second edge: the start is settled
+    delay = tf[0] - t0
+    v_lock = v_est + (target - f_open) / kvco
+    print(f"f_open_ghz = {f_open / 1e9:.5f}")
+    print(f"start_to_fb_ns = {delay * 1e9:.4f}")
+    print(f"open_vctrl_drift_mv = {1e3 * (vctrl[-1] - vctrl[0]):.3f}")
+    print(f"vctrl_start_v = {v_lock:.5f}")
+
+    # 3. closed loop: fb's first edge on the reference edge after the release
+    tref1 = 0.5e-9 + 10e-12 + 1 / FREF               # the second reference rising edge, at vdd/2
+    trel = tref1 + 40e-12
+    delay_lock = delay - N / f_open + N / target     # D with the ring at N fref
+    tring = tref1 + 1 / FREF - delay_lock
+    if not 0.2e-9 < tring < trel:
+        fail(f"start {tring:g} s is not before the release {trel:g} s")
+    tstop = trel + trun
     d = os.path.join(out, "loop")
-    try:
-        log, wall = spice.run(d, "loop bench", f"{bits} fref={FREF:g} trel={trel:.6e} "
-                              f"tstop={tstop:g} tstep={tstep:g}",
-                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop)
-    except spice.SimError as e:
-        fail(str(e))
-    data = np.loadtxt(os.path.join(d, "loop.dat"), skiprows=1)
-    t, vref, vfb, vctrl, idd = data.T
+    (t, vref, vfb, vctrl, idd), wall = run_core(d, "loop bench", bits, tring, trel, tstop, tstep, v_lock)
     tr = rising_edges(t, vref, vdd / 2)
     tf = rising_edges(t, vfb, vdd / 2)
     try:
@@ -135,8 +177,11 @@ def main():
     except ValueError as err:
         fail(str(err))
     print(f"sim_wall_s = {wall:.1f}")
+    print(f"open_wall_s = {wall_open:.1f}")
     print(f"sim_s_per_us = {wall / (tstop * 1e6):.1f}")
     print(f"tstep_ps = {tstep * 1e12:g}")
+    print(f"first_phase_error_ps = {e[0]:.2f}")
+    print(f"peak_phase_error_ps = {np.max(np.abs(e)):.2f}")
     print(f"vctrl_final_v = {vctrl[-1]:.4f}")
     print(f"last_phase_error_ps = {e[-1]:.2f}")
     np.savetxt(os.path.join(env("SIGNOFF_DIR"), "phase_error.csv"),
@@ -148,11 +193,16 @@ def main():
         t0, t1 = tr[last][0], tr[last][-1] + 1 / FREF
         sel = (t >= t0) & (t < t1)
         p = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        half = LOCK_CYCLES // 2
+        m1, m2 = np.mean(e[last][:half]), np.mean(e[last][half:])
         print("phase_locked = 1")
         print(f"lock_time_ns = {(tr[start] - trel) * 1e9:.1f}")
         print(f"locked_cycles = {len(e) - start}")
         print(f"static_phase_error_ps = {abs(np.mean(e[last])):.3f}")
         print(f"mean_phase_error_ps = {np.mean(e[last]):.3f}")
+        print(f"first_half_mean_ps = {m1:.3f}")
+        print(f"second_half_mean_ps = {m2:.3f}")
+        print(f"halves_agree = {int(abs(m1 - m2) <= 0.3)}")
         print(f"phase_error_rms_ps = {np.std(e[last]):.3f}")
         print(f"power_mw = {p * 1e3:.4f}")
     print(f"wall_s = {time.time() - t_start:.0f}")
@@ -171,13 +221,14 @@ def plot(png, t, vctrl, tr, e, trel, start):
     ax[0].axvline(trel * 1e9, color="grey", ls=":", lw=0.8)
     ax[1].plot(tr * 1e9, e, ".", ms=2)
     ax[1].set_ylabel("ref-to-fb (ps)")
-    ax[1].set_ylim(-200, 200)
+    lim = max(25.0, min(250.0, 1.2 * float(np.max(np.abs(e)))))
+    ax[1].set_ylim(-lim, lim)
     ax[1].axhspan(-LOCK_PS, LOCK_PS, color="green", alpha=0.15)
     if start is not None:
         ax[1].axvline(tr[start] * 1e9, color="green", lw=0.8)
     ax[1].set_xlabel("time (ns)")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    ax[0].set_title(f"bosring transistor loop, {corner}, 250 MHz reference (bench/pll.py loop)")
+    ax[0].set_title(f"bosring transistor loop, {corner}, 250 MHz, from a start near lock (bench/pll.py loop)", fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 
