@@ -4,7 +4,7 @@
 * each), here as two unloaded inverters: Cin(divload) ~ Cin(div16 clk), and each device's drain
 * moves with its gate as in the divider. A device with drain, source and bulk tied to one rail
 * (the first cut) sits at Vds = 0 exactly, where the kit's model gave NaN in the operating point
-* at -40 C (docs/failures.md, "operating point at -40 C").
+* at -40 C (Design failures, Simulator and benches).
 .subckt divload in vdd vss
 N1 m1 in vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ as N2a: clocked pull-up of x1
 N2 m2 in vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ as N3a: precharge of y1

@@ -8,7 +8,8 @@
 *   x = NOT(clk OR r) (held while clk = 1),  y falls on the clock edge if x = 1,  q = NOT y.
 * Reset path, five gates: NOR(ya, yb) = AND(up, dn), three inverters, NAND with NOT rst -> r.
 *   Reset pulse (up and dn both high) = t(5 gates) + t(x fall, y rise, q fall) - t(inverter)
-*   ~ 8 gate delays of 4 to 6 ps: 45 ps at tt, 33 (ff) to 64 ps (ss), inside 30 to 70 ps.
+*   ~ 8 gate delays of 4 to 8 ps: 45 ps at tt, 33 (ff) to 64 ps (ss) in the design deck; the plan
+*   asks 30 to 45 ps, so ss is 19 ps over.
 *   Flops rvt (low leakage on the dynamic nodes at 125 C); the delay gates lvt, whose delay
 *   spreads less from ss to ff. No series stacks in the flops: precharge from rb = NOT r,
 *   evaluate into NOT x, NOR pull-up from dn, so no node floats at DC (ngspice stalls at ff).
@@ -21,19 +22,19 @@ NPa3 ya  xa  vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ x
 NNa2 ya  ref xab vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on ref rising into xab = NOT xa: y falls if x = 1
 NPa3b xab xa vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xab = NOT xa: the evaluate device's ground, so no node
 NNa3b xab xa vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
-NPa4 up  ya  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ output inverter, drives the pump's
-NNa4 up  ya  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ NAND input (~1 fF) plus wire
+NPa4 up  ya  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ output inverter, 4 P / 3 N fins: drives the pump's
+NNa4 up  ya  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter on UP (2 + 2 fins of gate) plus wire
 NPa5 upb vss ya  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ always-on gate y -> upb: delay matches
-NNa5 upb vdd ya  vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ the output inverter (skew < 5 ps)
+NNa5 upb vdd ya  vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ the output inverter (skew 2 to 3 ps over corners; plan: <= 1)
 * fb flop, same as the ref flop
-NPb2 xb  fb rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ precharge x when fb = 0, from rb = NOT r (no series stack:
+NPb2 xb  fb rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa2: precharge x when fb = 0, from rb = NOT r
 NNb1 xb  r   vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
 NPb3 yb  xb  vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa3
 NNb2 yb  fb xbb vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on fb rising into xbb = NOT xb: y falls if x = 1
 NPb3b xbb xb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xbb = NOT xb: the evaluate device's ground, so no node
 NNb3b xbb xb vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
-NPb4 dn  yb  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa4
-NNb4 dn  yb  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa4
+NPb4 dn  yb  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa4: dn drives the pump's TG on DN (NNo's 8-fin gate behind it)
+NNb4 dn  yb  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa4: and gate 1's pull-up (NPg1's source) plus wire
 NPb5 dnb vss yb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa5
 NNb5 dnb vdd yb  vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa5
 * reset delay: g1 = NOR(ya, yb) = AND(up, dn), g2..g4 inverters, g5 = NAND(g4, NOT rst) = r
@@ -47,7 +48,7 @@ NNg3 g3  g2  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ g
 NPg4 g4  g3  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, minimum inverter
 NNg4 g4  g3  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, NMOS half, 1 fin
 NPg5a r   g4  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 5, NAND: r drives four reset
-NPg5b r   rsb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ devices (~1.5 fF), 3 fins
+NPg5b r   rsb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ devices (9 fins of gate) plus wire, 3 fins
 NNg5a r   g4  g5n vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS, 3 fins
 NNg5b g5n rsb vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS on NOT rst, 3 fins as NNg5a
 NPrb rb  r    vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ rb = NOT r: the precharge rail of both flops
