@@ -11,21 +11,20 @@ on a wake). At this corner's process and supply, for each target (16 x 220, 250 
   3. its margin to the window: min(vctrl - 0.20, vdd - 0.20 - vctrl), in mV; negative when the
      band cannot reach the target inside the window.
 Prints window_margin_mv (the least over the six cases) and each case as a comment.
-Uses bench/ring.sp, with a .temp card after the header's.
+Each frequency is one short run of the ring bench's sweep deck (bench/ring_sweep.sp through
+bench/ring.py's sweep, one point, 4 periods as bench/ring.sp), with a .temp card after the
+header's; the ring bench's own checks fail the run (exit 1). About 35 points a corner: 250 to
+280 s of one core, against 470 to 520 s with bench/ring.sp, which runs its transient twice.
 """
 import os, sys, time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import ring as ring_bench  # noqa: E402
 
 TEMPS = (-40, 125)
 TARGETS = (16 * 220e6, 16 * 250e6, 16 * 280e6)
 LOW = 0.20
-
-
-def fail(msg):
-    print(f"drift.py: {msg}", file=sys.stderr)
-    sys.exit(1)
 
 
 class Ring:
@@ -37,16 +36,10 @@ class Ring:
     def freq(self, band, vc, temp):
         key = (band, round(vc, 5), temp)
         if key not in self.f:
-            bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
             d = os.path.join(self.out, f"t{temp}_b{band:02d}_v{vc:.4f}")
-            try:
-                log, _ = spice.run(d, f"drift bench, band {band}, vctrl {vc:.4f} V, {temp} C",
-                                   f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP,
-                                   timeout=600, lines=[f".temp {temp}"])
-                t1, t2 = spice.measures(log, ["t1", "t2"])
-            except spice.SimError as e:
-                fail(str(e))
-            self.f[key] = 4 / (t2 - t1)
+            f, _ = ring_bench.sweep([(band, vc)], d, f"drift bench, band {band}, vctrl {vc:.4f} V, {temp} C",
+                                    lines=[f".temp {temp}"])
+            self.f[key] = f[(band, vc)] * 1e9
         return self.f[key]
 
 
@@ -79,6 +72,7 @@ def case(ring, vdd, t1, target):
 def main():
     t_start = time.time()
     vdd = float(spice.env("SIGNOFF_VDD"))
+    ring_bench.check_decks()
     ring = Ring(os.path.join(spice.env("SIGNOFF_DIR"), "runs"))
     res = [case(ring, vdd, t, f) for t in TEMPS for f in TARGETS]
     print("# searched at  kept at   target_ghz  band  vctrl_v  margin_mv")

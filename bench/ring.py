@@ -1,13 +1,31 @@
 #!/usr/bin/env python3
 """Ring bench: every band's frequency at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V.
 
-Run by signoff (command bench) at each corner and temperature of the range rows; writes one
-wrapper deck a run in $SIGNOFF_DIR/runs, each including $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-bench/ring.sp. Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the
-next, its span across the window and its Kvco/f (design review, DR-1).
+Run by signoff (command bench) at each corner and temperature of the range rows. One transient
+(bench/ring_sweep.sp, in $SIGNOFF_DIR/runs/sweep) steps the band and vctrl through all 96
+points: the wrapper deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the sweep deck, and
+carries the PWL sources of b0..b4 and vctrl and one .meas pair a segment. Each segment measures
+f = N_PERIODS / span, the span of N_PERIODS periods of the lane phase ph0 from its first rising
+edge at least SETTLE after the step's ramp (the bias nodes' settling, bench/ring_sweep.sp), and
+the time that span ends, which must fall inside the segment. Bands go up one by one and vctrl
+sweeps up and down in turn, so that a band change never comes with a vctrl change. The old
+bench's 96 runs of bench/ring.sp took 23 minutes of one core a corner and temperature (design
+review, RV-9): 288 ns in all, each run simulated twice (ngspice in batch mode runs the .tran card
+again after .control), with 96 operating points. This one: 206 ns once, one operating point,
+5 to 7 minutes (wall_s 307 to 415 s over the nine corners and temperatures).
+Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the next, its span
+across the window and its Kvco/f (design review, DR-1).
 Writes tuning_CORNER_TEMP.csv in $SIGNOFF_DIR; bench/plot_tuning.py plots it (make tuning).
+
+Fails (exit 1) if the transient stops short, a measure fails, or a measure runs past its own
+segment (the ring slower than F_FLOOR_GHZ allows for: raise the segments, not the tolerance).
+
+Design aids, not for sign-off: RING_BANDS=0,1,2 (a subset of bands; no figures printed),
+RING_JOBS=3 (the bands split over 3 transients run side by side; signoff runs the corners side
+by side, one core each, so the default is 1), RING_ORDER=shuffled (the points in a fixed-seed
+random order: the figures must not depend on the order of the steps).
 """
-import os, sys, time, subprocess, concurrent.futures as cf
+import os, sys, time, random, subprocess, concurrent.futures as cf
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
@@ -17,37 +35,120 @@ BANDS = range(32)
 if os.environ.get("RING_BANDS"):  # design aid only: a subset of bands
     BANDS = [int(b) for b in os.environ["RING_BANDS"].split(",")]
 
+N_PERIODS = 4       # periods a measure, as in bench/ring.sp
+RAMP = 20e-12       # band bits and vctrl move in 20 ps
+SETTLE = 200e-12    # the first measure after a ramp starts 200 ps on (bench/ring_sweep.sp)
+EN_UP = 120e-12     # the ring starts as en rises, 100 to 120 ps (bench/ring_sweep.sp)
+# The slowest the ring may run in band b: F_FLOOR_GHZ in band 0, rising as the square root of the
+# band's share (K0 + b) / K0 of the V-to-I current (K0 = 20 units; f rises about as I^0.65).
+# Band 0 at 0.20 V runs at 2.42 GHz at its slowest (ff, -40 C; design review, DR-1).
+F_FLOOR_GHZ, K0 = 2.0, 20
+
 
 def fail(msg):
     print(f"ring.py: {msg}", file=sys.stderr)
     sys.exit(1)
 
 
-def simulate(band, vc, tag, out):
-    """One ngspice run: frequency of ph0 for this band at control voltage vc."""
-    bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
+def cards(deck, drop=()):
+    """The circuit cards of a deck (elements and .options), comments and spacing removed."""
+    out, control = [], False
+    for line in open(os.path.join(ROOT, deck)):
+        line = " ".join(line.split("$")[0].split()).lower()
+        control = (control or line.startswith(".control")) and not line.startswith(".endc")
+        if control or not line or line[0] in "*+":
+            continue
+        if (line[0].isalpha() or line.startswith(".option")) and line.split()[0] not in drop:
+            out.append(line)
+    return sorted(out)
+
+
+def check_decks():
+    """The sweep must measure the ring that bench/pll.py's band search sees in bench/ring.sp."""
+    if cards("bench/ring.sp", drop=("vctrl", "vb0", "vb1", "vb2", "vb3", "vb4")) != cards("bench/ring_sweep.sp"):
+        fail("bench/ring_sweep.sp's circuit differs from bench/ring.sp's: make them alike")
+
+
+def f_floor(band):
+    return F_FLOOR_GHZ * 1e9 * ((K0 + band) / K0) ** 0.5
+
+
+def pwl(name, node, pts):
+    body = [f"+ {t * 1e12:.3f}p {v}" for t, v in pts]
+    return "\n".join([f"{name} {node} 0 pwl("] + body + ["+ )"])
+
+
+def sweep(points, folder, title, lines=()):
+    """One transient through points [(band, vc), ...]; returns ({point: f in GHz}, its stop time).
+
+    lines: cards for the wrapper deck besides the sources and measures (bench/drift.py's .temp).
+    """
+    vc_pts, bit_pts, meas, segs = [], [[] for _ in range(5)], [], []
+    bit = lambda b, i: "{vdd}" if (b >> i) & 1 else "0"
+    t = 0.0
+    for k, (b, vc) in enumerate(points):
+        if k == 0:
+            start = EN_UP
+            vc_pts.append((0, f"{vc:.5f}"))
+            for i in range(5):
+                bit_pts[i].append((0, bit(b, i)))
+        else:
+            start = t + RAMP
+            pb, pvc = points[k - 1]
+            vc_pts += [(t, f"{pvc:.5f}"), (start, f"{vc:.5f}")]
+            for i in range(5):
+                bit_pts[i] += [(t, bit(pb, i)), (start, bit(b, i))]
+        td = start + SETTLE
+        # the span as one trig/targ measure: .meas prints 6 digits, 1 ps at 100 ns but 1e-16 s here
+        at = f"v(ph0) val={{vdd/2}} td={td * 1e12:.3f}p"
+        meas.append(f".meas tran tp{k:03d} trig {at} rise=1 targ {at} rise={1 + N_PERIODS}")
+        meas.append(f".meas tran te{k:03d} when v(ph0)={{vdd/2}} rise={1 + N_PERIODS} td={td * 1e12:.3f}p")
+        # the segment: up to one period to the first edge, then N_PERIODS, at the band's slowest
+        t = td + (N_PERIODS + 1) / f_floor(b)
+        segs.append(t)
+    lines = [*lines, pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)] + meas
     try:
-        log, _ = spice.run(os.path.join(out, f"b{band:02d}_{tag}"), f"ring bench, band {band}, "
-                           f"vctrl {vc:.4f} V", f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP,
-                           timeout=600)
-        t1, t2 = spice.measures(log, ["t1", "t2"])
+        log, _ = spice.run(folder, title, f"tstop={t:.6e}", ["bench/ring_sweep.sp"], t,
+                           timeout=1800, lines=lines)
+        names = [f"t{x}{k:03d}" for k in range(len(points)) for x in "pe"]
+        v = dict(zip(names, spice.measures(log, names)))
     except (spice.SimError, subprocess.TimeoutExpired) as e:
-        fail(f"band {band} vctrl {vc:.4f}: {e}")
-    return 4 / (t2 - t1) / 1e9
+        fail(str(e) if title in str(e) else f"{title}: {e}")
+    f = {}
+    for k, (p, end) in enumerate(zip(points, segs)):
+        span, te = v[f"tp{k:03d}"], v[f"te{k:03d}"]
+        if not (0 < span and te < end):
+            fail(f"{title}: band {p[0]} vctrl {p[1]:.4f}: its measure ends at {te:.4e} s, past its "
+                 f"segment's end {end:.4e} s (ring slower than F_FLOOR_GHZ allows for)")
+        f[p] = N_PERIODS / span / 1e9
+    return f, t
 
 
 def main():
     t_start = time.time()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    out = os.path.join(os.environ["SIGNOFF_DIR"], "runs")
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    out = os.path.join(spice.env("SIGNOFF_DIR"), "runs")
+    check_decks()
     points = {"low": 0.20, "mid": vdd / 2, "high": vdd - 0.20}
+    vcs = list(points.values())
+    # bands up one by one, vctrl up in one band and down in the next
+    order = [(b, vc) for n, b in enumerate(BANDS) for vc in (vcs if n % 2 == 0 else vcs[::-1])]
+    if os.environ.get("RING_ORDER") == "shuffled":
+        random.Random(1).shuffle(order)
+    elif os.environ.get("RING_ORDER"):
+        fail(f"RING_ORDER={os.environ['RING_ORDER']}: only 'shuffled' is known")
     jobs = int(os.environ.get("RING_JOBS", "1"))  # signoff runs the corners side by side
+    chunks = [[p for p in order if list(BANDS).index(p[0]) % jobs == i] for i in range(jobs)]
     with cf.ThreadPoolExecutor(jobs) as ex:
-        fut = {(b, t): ex.submit(simulate, b, v, t, out) for b in BANDS for t, v in points.items()}
-        f = {k: v.result() for k, v in fut.items()}
+        runs = list(ex.map(lambda i: sweep(chunks[i], os.path.join(out, f"sweep{i}" if jobs > 1 else "sweep"),
+                                           f"ring sweep {i + 1} of {jobs}"), range(jobs)))
+    fv = {k: x for r, _ in runs for k, x in r.items()}
+    f = {(b, t): fv[(b, v)] for b in BANDS for t, v in points.items()}
     window = points["high"] - points["low"]
     print(f"# ring bench at {os.environ.get('SIGNOFF_CORNER')} {os.environ.get('SIGNOFF_TEMP')} C, "
           f"window {points['low']:.3f}..{points['high']:.3f} V")
+    print(f"# {len(order)} points in {jobs} transient(s) of {', '.join(f'{t * 1e9:.1f}' for _, t in runs)} ns, "
+          f"{N_PERIODS} periods a point, order {os.environ.get('RING_ORDER') or 'band by band'}")
     print("# band  f_low  f_mid  f_high (GHz)  span_pct  kvco_per_v  step_pct")
     steps, overlaps, kv = [], [], []
     for b in BANDS:

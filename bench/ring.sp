@@ -1,5 +1,5 @@
 * ring bench: one band's frequency at one control voltage, ring loaded as in the core.
-* Included by bench/ring.py after the signoff header and netlist, with .param band bits b0..b4
+* Included by bench/pll.py (its band search) after the signoff header and netlist, with .param band bits b0..b4
 * (0 or 1) and vc (the control voltage). Every ring node carries one lane buffer (20 fF) and one
 * aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs; and
 * every net carries the wire load it has in ip/bosring_core.sp. (Without them the ring ran 7.5%
@@ -72,5 +72,7 @@ Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
 run
 let tend = tran1.time[length(tran1.time)-1]
 echo "t_end = $&tend"
+* quit: in batch mode ngspice would run the .tran card a second time after this block
+quit
 .endc
 .end
