@@ -1,0 +1,769 @@
+// The logic bench: bosring_ctrl (rtl/) closed around the real-number models (model/) in Verilator
+// with --timing. One case a run, chosen by +case=NAME; each prints its checks and ends with
+//   RESULT NAME PASS|FAIL
+// and, for the two short-band cases, FLAG (1 if the case ended in the fail flag) and FALSE_LOCKS
+// (rising edges of lock). Every wait is bounded by a count of reference cycles or of simulated
+// ns; a case that runs past its bound fails. Cases and their reasons: bench/logic/README.md.
+module tb;
+  timeunit 1ns; timeprecision 1fs;
+
+  localparam real VDD   = 0.70;
+  localparam real VMID  = VDD / 2.0;
+  localparam real TCQ   = 0.020;            // ns: the logic's clock-to-output, seen by the models
+  localparam real WIN_LO = 0.20, WIN_HI = VDD - 0.20;   // the control window, V
+
+  // ---- the logic ----------------------------------------------------------------------------
+  logic        clk_ref = 1'b0, rst_n = 1'b0, sleep = 1'b0, cfg_we = 1'b0;
+  logic [3:0]  cfg_addr = 4'h8;
+  logic [15:0] cfg_wdata = '0;
+  logic [15:0] cfg_rdata;
+  logic [4:0]  band;
+  logic        cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail;
+  logic        fb, pd_wide;
+
+  bosring_ctrl dut (.clk_ref, .rst_n, .fb, .sleep, .pd_wide, .cfg_we, .cfg_addr, .cfg_wdata,
+                    .cfg_rdata, .band, .cp_en, .pfd_rst, .force_mid, .ring_en, .div_rst,
+                    .lock, .fail);
+
+  // ---- the analog blocks, a clock-to-output after the logic ---------------------------------
+  logic [4:0] band_d = 5'd16;
+  logic       cp_en_d = 1'b0, pfd_rst_d = 1'b1, force_mid_d = 1'b1, ring_en_d = 1'b1,
+              div_rst_d = 1'b0;
+  always @(band)      band_d      <= #(TCQ) band;
+  always @(cp_en)     cp_en_d     <= #(TCQ) cp_en;
+  always @(pfd_rst)   pfd_rst_d   <= #(TCQ) pfd_rst;
+  always @(force_mid) force_mid_d <= #(TCQ) force_mid;
+  always @(ring_en)   ring_en_d   <= #(TCQ) ring_en;
+  always @(div_rst)   div_rst_d   <= #(TCQ) div_rst;
+
+  // v_lo, v_hi: the control range the loop can hold. The pump's self-cascoded sources leave
+  // saturation about 0.15 V from either rail (ip/cp.sp), so past these the ring model runs no
+  // faster or slower and a band that needs more cannot hold its target (DR-7).
+  real  speed = 1.0, v_lo = 0.15, v_hi = VDD - 0.15, v_init = 0.0;
+  real  i_cp, g_mid, v_th, vctrl, v_c1;
+  logic ck, up, dn, load = 1'b0, tick;
+
+  ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .v_lo, .v_hi, .ck);
+  div16 u_div  (.clk(ck), .rst(div_rst_d), .fb);
+  pfd   u_pfd  (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
+  cp    u_cp   (.up, .dn, .en(cp_en_d), .i_out(i_cp));
+  vmid  u_vmid (.force_mid(force_mid_d), .g(g_mid), .v_th);
+  assign tick = ck ^ clk_ref;
+  lpf   u_lpf  (.i_cp, .g(g_mid), .v_th, .tick, .load, .v_init, .vctrl, .v_c1);
+
+  // ---- the reference ------------------------------------------------------------------------
+  real  fref = 250e6;                       // Hz
+  logic ref_on = 1'b1;
+  initial forever begin
+    #(0.5e9 / fref);
+    if (ref_on) clk_ref = !clk_ref;
+    else        clk_ref = 1'b0;             // stopped low
+  end
+
+  // ---- states (the STATUS encoding) ---------------------------------------------------------
+  localparam int S_RESET = 0, S_FORCE = 1, S_SEARCH = 2, S_ALIGN = 3, S_ACQUIRE = 4,
+                 S_LOCKED = 5, S_STOP = 6, S_STANDBY = 7, S_WAKE = 8, S_HOLD = 9, S_FAIL = 10;
+  function automatic int st();
+    return int'(dut.state);
+  endfunction
+
+  // ---- bookkeeping ----------------------------------------------------------------------------
+  string case_name;
+  int    errs = 0;
+  int    cyc = 0;                           // reference cycles since time 0
+  int    lock_rises = 0, fail_rises = 0, searches = 0, wakes = 0;
+  int    lock_high = 0, lock_high_max = 0;  // reference cycles of the current and longest lock
+  int    kept = -1;                         // band kept by the last search
+  int    wide_seen = 0;                     // cycles with pd_wide high while cp_en
+  int    prev_state = S_RESET;
+  logic  p_cp_en = 0, p_pfd_rst = 1, p_ring_en = 1, p_div_rst = 0, p_lock = 0, p_fail = 0;
+  real   t_wake = -1.0, t_lock = -1.0;      // ns
+  int    c_wake = 0, c_lock = 0;            // their cycles
+  real   vctrl_at_lock = 0.0;
+  real   t_fb_first = -1.0;             // first fb edge after the last wake, ns
+  int    seen[11];
+  int    win_total = 0, win_count_ok = 0, win_ok = 0;   // windows of W in ACQUIRE and LOCKED
+
+  // time now, ns (now() is read into a real first: Verilator 5.046 truncates it to whole
+  // time units inside an expression)
+  function automatic real now();
+    real t;
+    t = $realtime;
+    return t;
+  endfunction
+
+  task automatic error(input string msg);
+    errs++;
+    $display("  check failed: %s (t = %0.1f ns, state %0d)", msg, now(), st());
+  endtask
+
+  // Sampled a nanosecond after each rising reference edge, when the logic has settled.
+  // Checks that hold in every case: the plan's output combinations and orderings.
+  always @(posedge clk_ref) begin
+    #(0.2);
+    cyc++;
+    seen[st()]++;
+    if (cp_en && (pfd_rst || !ring_en || div_rst || force_mid))
+      error("cp_en high with the detector, ring or divider not released, or force_mid on");
+    if (fail && (lock || cp_en)) error("fail with lock or cp_en high");
+    if (lock && st() != S_LOCKED) error("lock high outside LOCKED");
+    // STANDBY: edge k turns the pump off and resets the detector, edge k + 1 stops the ring
+    if (p_ring_en && !ring_en) begin
+      if (p_cp_en || !p_pfd_rst) error("ring stopped on the same edge as the pump (edge k, k + 1)");
+      if (!div_rst) error("ring stopped without the divider reset");
+    end
+    // WAKE: ring, divider, detector and pump on one edge
+    if (!p_ring_en && ring_en && st() == S_WAKE) begin
+      t_fb_first = -1.0;
+      if (!(cp_en && !pfd_rst && !div_rst && !p_cp_en && p_pfd_rst && p_div_rst))
+        error("wake: ring_en, div_rst, pfd_rst and cp_en not on one edge");
+      wakes++;
+      t_wake = now();  c_wake = cyc;
+    end
+    if (st() == S_SEARCH && prev_state != S_SEARCH) searches++;
+    if (prev_state == S_SEARCH && (st() == S_ALIGN || st() == S_FAIL)) kept = int'(band);
+    if (lock && !p_lock) begin
+      lock_rises++;
+      t_lock = now();  c_lock = cyc;  vctrl_at_lock = vctrl;
+      if (vctrl < WIN_LO || vctrl > WIN_HI)
+        error($sformatf("locked with vctrl %0.3f V outside the window (DR-1)", vctrl));
+    end
+    if (fail && !p_fail) fail_rises++;
+    lock_high = lock ? lock_high + 1 : 0;
+    if (lock_high > lock_high_max) lock_high_max = lock_high;
+    if (pd_wide && cp_en) wide_seen++;
+    if (dut.ld_done && (st() == S_ACQUIRE || st() == S_LOCKED)) begin
+      int w;
+      w = 1 << int'(dut.w_log2);
+      win_total++;
+      if (int'(dut.count) >= w - 1 && int'(dut.count) <= w + 1) win_count_ok++;
+      if (dut.ld_ok) win_ok++;
+    end
+    p_cp_en = cp_en;  p_pfd_rst = pfd_rst;  p_ring_en = ring_en;  p_div_rst = div_rst;
+    p_lock = lock;  p_fail = fail;  prev_state = st();
+  end
+
+  // +trace=N: a line every N reference cycles, for debugging a case
+  int trace_every = 0;
+  initial void'($value$plusargs("trace=%d", trace_every));
+  always @(posedge clk_ref) begin
+    #(0.25);
+    if (trace_every > 0 && cyc % trace_every == 0)
+      $display("  %9.1f ns st %0d band %0d vctrl %0.4f v1 %0.4f count %0d wide %0b cp %0b up %0b dn %0b i %0.1e f %0.4f GHz",
+               now(), st(), band, vctrl, v_c1, dut.count, pd_wide, cp_en, up, dn, i_cp,
+               u_ring.f_hz(band, vctrl) / 1e9);
+  end
+
+  // ---- stimulus helpers ---------------------------------------------------------------------
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk_ref);
+    #(0.3);
+  endtask
+
+  // a register write on the next reference edge; the address parks on STATUS0
+  task automatic wr(input logic [3:0] a, input logic [15:0] d);
+    @(negedge clk_ref);
+    cfg_addr = a;  cfg_wdata = d;  cfg_we = 1'b1;
+    @(negedge clk_ref);
+    cfg_we = 1'b0;  cfg_addr = 4'h8;
+  endtask
+
+  task automatic rdt(input logic [3:0] a, output logic [15:0] d);
+    @(negedge clk_ref);
+    cfg_addr = a;
+    #(0.1);
+    d = cfg_rdata;
+    cfg_addr = 4'h8;
+  endtask
+
+  task automatic power_up(input int hold = 10);
+    rst_n = 1'b0;
+    repeat (hold) @(posedge clk_ref);
+    #(0.5);
+    rst_n = 1'b1;
+  endtask
+
+  // wait for lock, fail or a state, each at most n reference cycles; 1 if it came
+  task automatic wait_lock(input int n, output bit got);
+    got = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (lock) begin got = 1; break; end
+    end
+  endtask
+  task automatic wait_fail(input int n, output bit got);
+    got = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (fail) begin got = 1; break; end
+    end
+  endtask
+  task automatic wait_state(input int s, input int n, output bit got);
+    got = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (st() == s) begin got = 1; break; end
+    end
+  endtask
+
+  // ---- the model ring's mid-rail frequencies, for targets and expected bands -----------------
+  function automatic real f_mid(input int b);        // Hz at vdd/2, at this speed
+    return u_ring.f_hz(5'(b), VMID);
+  endfunction
+  // target at band position p (between bands by frequency ratio; beyond the ends by the end step)
+  function automatic real f_at(input real p);
+    int  b;
+    real x;
+    b = (p < 0.0) ? 0 : (p >= 31.0) ? 30 : int'($floor(p));
+    x = p - real'(b);
+    return f_mid(b) * $pow(f_mid(b + 1) / f_mid(b), x);
+  endfunction
+  function automatic real f_dist(input real a, input real b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+  function automatic int nearest_band(input real f_target);
+    int  best = 0;
+    real d, dbest = 1e30;
+    for (int b = 0; b < 32; b++) begin
+      d = (f_mid(b) > f_target) ? f_mid(b) - f_target : f_target - f_mid(b);
+      if (d < dbest) begin dbest = d; best = b; end
+    end
+    return best;
+  endfunction
+  // vctrl at which band b runs at f (bisection on the model's curve; the ring is monotonic in v)
+  function automatic real v_for(input int b, input real f);
+    real lo = 0.0, hi = VDD, m;
+    repeat (40) begin
+      m = 0.5 * (lo + hi);
+      if (u_ring.f_hz(5'(b), m) < f) lo = m; else hi = m;
+    end
+    return 0.5 * (lo + hi);
+  endfunction
+
+  // ---- reusable case bodies -----------------------------------------------------------------
+  localparam int LOCK_BOUND = 20000;        // reference cycles, cold start to lock
+
+  // cold start to lock; checks the kept band against exp_band (-1: not checked)
+  task automatic cold_lock(input int exp_band, output bit ok);
+    bit got;
+    power_up();
+    wait_lock(LOCK_BOUND, got);
+    ok = got;
+    if (!got) error($sformatf("no lock within %0d reference cycles", LOCK_BOUND));
+    // the nearer of the pair as the search can tell it: within one count of M (DR-2: the search
+    // lands within half a step plus one count), so a target nearly midway may keep either band
+    if (exp_band >= 0 && kept != exp_band && !(kept >= 0 && kept < 32 &&
+        f_dist(f_mid(kept), 16.0 * fref) <= f_dist(f_mid(exp_band), 16.0 * fref) + 16.0 * fref / 128.0))
+      error($sformatf("search kept band %0d, the nearer of the pair is %0d (more than one count nearer)",
+                      kept, exp_band));
+    if (fail_rises) error("fail raised");
+  endtask
+
+  // lock holds for n more reference cycles
+  task automatic holds(input int n);
+    int drops = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (!lock) drops++;
+    end
+    if (drops) error($sformatf("lock low for %0d of %0d cycles after it rose", drops, n));
+  endtask
+
+  // DR-2: a target at band position p; the kept band is the nearer one, and the loop locks
+  task automatic case_target(input real p);
+    bit ok;
+    int exp_band;
+    fref = f_at(p) / 16.0;
+    exp_band = nearest_band(f_at(p));
+    $display("  target at band position %0.2f: fref %0.2f MHz, nearest band %0d", p, fref / 1e6,
+             exp_band);
+    cold_lock(exp_band, ok);
+    if (ok) holds(1024);
+    $display("  kept %0d, lock after %0.2f us, vctrl %0.3f V", kept, t_lock / 1e3, vctrl_at_lock);
+  endtask
+
+  // a reference of f: cold lock, nearest band, and the lock holds
+  task automatic case_ref(input real f);
+    bit ok;
+    fref = f;
+    cold_lock(nearest_band(16.0 * f), ok);
+    if (ok) holds(2048);
+    $display("  fref %0.0f MHz: band %0d, lock after %0.2f us, vctrl %0.3f V", f / 1e6, kept,
+             t_lock / 1e3, vctrl_at_lock);
+  endtask
+
+  // every band short of the target (speed < 1) or beyond it (speed > 1): fail, never lock
+  task automatic case_short(input real spd);
+    bit got;
+    speed = spd;
+    power_up();
+    wait_fail(LOCK_BOUND, got);
+    if (!got) error("no fail flag");
+    cycles(4096);                                       // stays failed, pump off, no lock
+    if (!fail) error("fail flag dropped");
+    if (lock_rises) error($sformatf("lock rose %0d times", lock_rises));
+    $display("  speed %0.2f: kept band %0d, fail %0d, lock rises %0d", spd, kept, fail, lock_rises);
+    $display("FLAG %0d", got && fail);
+    $display("FALSE_LOCKS %0d", lock_rises);
+  endtask
+
+  // the top band, its V-to-I at its limit v_hi, short of 4 GHz by `short` (a fraction)
+  task automatic top_band_short(input real vh, input real short);
+    v_hi  = vh;
+    speed = 1.0;
+    speed = 4.0e9 * (1.0 - short) / u_ring.f_hz(5'd31, vh);
+    fref  = 250e6;
+    $display("  ring speed %0.4f: band 31 %0.4f GHz at its limit %0.2f V, %0.4f GHz at mid-rail",
+             speed, u_ring.f_hz(5'd31, VDD) / 1e9, vh, f_mid(31) / 1e9);
+  endtask
+
+  // lock, sleep 10 us and wake; lock comes back within 1 us, after one window of 64 that follows
+  // the settling time (DR-5), with no search
+  task automatic case_wake(input real f);
+    bit got;
+    real v_sleep;
+    int  c_sleep;
+    fref = f;
+    cold_lock(nearest_band(16.0 * f), got);
+    if (!got) return;
+    holds(512);
+    @(negedge clk_ref);
+    sleep = 1'b1;
+    wait_state(S_STANDBY, 8, got);
+    if (!got) error("STANDBY not reached within 8 cycles of sleep");
+    v_sleep = vctrl;
+    c_sleep = cyc;
+    cycles(int'(10e-6 * fref));                           // 10 us asleep
+    if (ring_en || cp_en || !div_rst || !pfd_rst) error("standby outputs wrong");
+    $display("  droop over 10 us of standby: %0.2f mV", (v_sleep - vctrl) * 1e3);
+    if (v_sleep - vctrl > 25e-3) error("filter droop over 25 mV");
+    @(negedge clk_ref);
+    sleep = 1'b0;
+    lock_rises = 0;
+    wait_lock(int'(2e-6 * fref), got);
+    if (!got) error("no lock within 2 us of the wake");
+    else begin
+      $display("  wake to lock: %0.1f ns, %0d cycles (settling 128 + window 64)",
+               t_lock - t_wake, c_lock - c_wake);
+      if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
+      if (c_lock - c_wake < 128 + 64) error("lock before settling and a window of 64 (DR-5)");
+      holds(1024);
+    end
+    if (searches != 1) error($sformatf("%0d searches: a wake must not search", searches));
+  endtask
+
+  // ---- DR-4: the first fb edge after a wake meets reference edge j + 1 within a ring period ----
+  always @(posedge fb)
+    if (t_wake > 0.0 && t_fb_first < 0.0 && now() > t_wake) t_fb_first = now();
+  always @(posedge clk_ref) begin
+    #(0.25);
+    if (t_wake > 0.0 && cyc == c_wake + 2) begin
+      real err, t_ring;
+      err    = t_fb_first - (t_wake - 0.2 + 1e9 / fref);
+      t_ring = 1e9 / u_ring.f_hz(band, vctrl);
+      $display("  wake at %0.1f ns: first fb edge %0.1f ps from reference edge j + 1 (ring period %0.1f ps)",
+               t_wake, err * 1e3, t_ring * 1e3);
+      if (t_fb_first < 0.0 || err > t_ring || err < -t_ring)
+        error($sformatf("first fb edge after the wake %0.1f ps from reference edge j + 1 (DR-4)",
+                        err * 1e3));
+    end
+  end
+
+  // ---- the cases ----------------------------------------------------------------------------
+  initial begin
+    bit got;
+    logic [15:0] d, r_before[4], r_after[4];
+    real t_stop, t_cp, t_lk, v_hold;
+    if (!$value$plusargs("case=%s", case_name)) case_name = "none";
+    $display("# case %s", case_name);
+    case (case_name)
+      // DR-2: targets beside bands with c mod 4 = 0 and 3, at band 0, at band 31, beyond the ends
+      "dr2_c8_near8":     case_target(8.25);
+      "dr2_c8_near9":     case_target(8.75);
+      "dr2_c11_near11":   case_target(11.25);
+      "dr2_c11_near12":   case_target(11.75);
+      "dr2_band0_near0":  case_target(0.25);
+      "dr2_band0_near1":  case_target(0.75);
+      "dr2_band31_near30":case_target(30.25);
+      "dr2_band31_near31":case_target(30.75);
+      "dr2_beyond_low":   case_target(-0.6);
+      "dr2_beyond_high":  case_target(31.6);
+
+      // every band short of the target, every band beyond it: fail, no lock flag
+      "short_all_short":  case_short(0.45);
+      "short_all_beyond": case_short(1.5);
+
+      // the top band 0.3% short with vctrl at its limit: the loop slips a cycle every ~330;
+      // its count is within one of W in every window, its detector pulses are not
+      "slip_0p3pct": begin
+        top_band_short(0.38, 0.003);
+        power_up();
+        wait_fail(60000, got);
+        if (lock_high_max > 256 + 16)
+          error($sformatf("lock held %0d cycles while slipping (one window is 256)", lock_high_max));
+        if (wide_seen == 0) error("no wide detector pulse: the case does not slip");
+        if (win_count_ok == 0) error("no window within one of W: the case does not test the pulse rule");
+        if (win_ok != 0) error($sformatf("%0d windows judged good while slipping", win_ok));
+        if (!got) error("no fail flag after two acquisitions on the band (DR-7)");
+        $display("  kept %0d, lock rises %0d (longest %0d cycles), searches %0d, fail %0d",
+                 kept, lock_rises, lock_high_max, searches, fail);
+        $display("  windows of W: %0d, %0d of them within one count of W, %0d good (no wide pulse)",
+                 win_total, win_count_ok, win_ok);
+      end
+
+      // DR-7: a band that cannot hold the target: the second failed acquisition ends in fail
+      "dr7_band_cannot_hold": begin
+        top_band_short(0.37, 0.015);
+        power_up();
+        wait_fail(60000, got);
+        if (!got) error("no fail flag within 60000 cycles");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (lock_rises) error("lock rose");
+        cycles(4096);
+        if (searches != 2 || !fail) error("searched again after fail");
+        $display("  kept %0d, searches %0d, fail %0d after %0.1f us", kept, searches, fail,
+                 now() / 1e3);
+      end
+
+      // references across the range
+      "ref_220": case_ref(220e6);
+      "ref_250": case_ref(250e6);
+      "ref_280": case_ref(280e6);
+
+      // DR-5: wake from standby, at the slowest and the fastest reference
+      "dr5_wake_220": case_wake(220e6);
+      "dr5_wake_280": case_wake(280e6);
+
+      // DR-5: sleep held through reset: STANDBY with the band register's code, woken without a
+      // search, the filter charged as a stored part's would be
+      "dr5_wake_from_reset": begin
+        int code;
+        fref = 250e6;
+        code = nearest_band(16.0 * fref);
+        v_init = v_for(code, 16.0 * fref) - 0.005;     // locked vctrl less a short standby's droop
+        #(0.1);  load = 1'b1;  #(1.0);  load = 1'b0;
+        sleep = 1'b1;
+        power_up();
+        wait_state(S_STANDBY, 16, got);
+        if (!got) error("not in STANDBY after reset with sleep held");
+        if (ring_en || cp_en) error("ring or pump on in STANDBY");
+        if (band != 5'd16) error("band after reset is not the band register's 16");
+        wr(4'h0, 16'((code << 2) | 2));                  // CTRL: band override, the stored code
+        cycles(4);
+        if (int'(band) != code) error("band override not loaded in STANDBY");
+        cycles(256);
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_lock(int'(2e-6 * fref), got);
+        if (!got) error("no lock within 2 us of the wake");
+        else begin
+          $display("  wake to lock: %0.1f ns, %0d cycles", t_lock - t_wake, c_lock - c_wake);
+          if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
+          if (c_lock - c_wake < 128 + 64) error("lock before settling and a window of 64");
+          holds(1024);
+        end
+        if (searches != 0) error($sformatf("%0d searches after a wake with a stored code", searches));
+        if (int'(band) != code) error("band changed");
+        if (wakes != 1) error($sformatf("%0d wakes, not 1", wakes));
+      end
+
+      // DR-6: the reference stops while locked, then returns
+      "dr6_ref_lost": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(512);
+          @(posedge clk_ref);
+          $display("  vctrl %0.4f V locked, before the reference stops", vctrl);
+          t_stop = now();
+          ref_on = 1'b0;
+          t_cp = -1.0;  t_lk = -1.0;
+          repeat (400) begin                              // 400 ns, in steps of 0.25 ns
+            #(0.25);
+            if (t_cp < 0.0 && !cp_en) t_cp = now();
+            if (t_lk < 0.0 && !lock) t_lk = now();
+          end
+          $display("  reference stopped: cp_en low after %0.1f ns, lock low after %0.1f ns",
+                   t_cp - t_stop, t_lk - t_stop);
+          if (t_cp < 0.0 || t_cp - t_stop > 100.0) error("cp_en not low within 100 ns (DR-6)");
+          if (t_lk < 0.0 || t_lk - t_stop > 100.0) error("lock not low within 100 ns (DR-6)");
+          d = cfg_rdata;                                  // parked on STATUS0; no clock to read on
+          if (!d[11]) error("STATUS.ref_lost not set while the reference is away");
+          v_hold = vctrl;
+          #(2000.0);
+          $display("  holdover: vctrl %0.4f V at cp_en low + 400 ns, %0.4f V 2 us later",
+                   v_hold, vctrl);
+          if (v_hold - vctrl > 2e-3 || vctrl - v_hold > 2e-3) error("filter not held");
+          wakes = 0;  lock_rises = 0;
+          ref_on = 1'b1;
+          wait_lock(LOCK_BOUND, got);
+          if (!got) error("no lock after the reference returned");
+          if (wakes != 1) error($sformatf("%0d realignments as on a wake, not 1", wakes));
+          if (seen[S_HOLD] == 0) error("HOLD not passed");
+          rdt(4'h8, d);
+          if (!d[11]) error("STATUS.ref_lost not held after the return");
+          wr(4'h8, 16'h0800);
+          rdt(4'h8, d);
+          if (d[11]) error("STATUS.ref_lost not cleared by writing 1");
+          if (searches != 1) error("searched again");
+          $display("  relocked %0.2f us after the return, %0d wake", (t_lock - t_stop - 2400.0) / 1e3,
+                   wakes);
+        end
+      end
+
+      // DR-7 above; sleep in odd places
+      "sleep_one_cycle": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(256);
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b1;
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b0;
+          wait_state(S_STANDBY, 8, got);
+          if (!got) error("STANDBY not reached after a one-cycle sleep");
+          lock_rises = 0;
+          wait_lock(4000, got);
+          if (!got) error("no lock after a one-cycle sleep");
+          else $display("  one-cycle sleep: standby, wake, lock again %0.1f ns after the wake",
+                        t_lock - t_wake);
+          if (wakes != 1) error($sformatf("%0d wakes, not 1", wakes));
+          if (searches != 1) error("searched again");
+          holds(512);
+        end
+      end
+      "sleep_in_search": begin
+        fref = 250e6;
+        power_up();
+        wait_state(S_SEARCH, 2000, got);
+        cycles(300);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        cycles(500);
+        if (st() != S_STANDBY) error("not in STANDBY while asleep");
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after sleeping in the search");
+        if (searches != 2) error($sformatf("%0d searches, not 2 (the interrupted one is redone)", searches));
+        if (kept != nearest_band(16.0 * fref)) error("wrong band kept");
+        if (got) holds(512);
+      end
+      "sleep_in_acquire": begin
+        fref = 250e6;
+        power_up();
+        wait_state(S_ACQUIRE, 8000, got);
+        cycles(100);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        cycles(500);
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after sleeping in acquisition");
+        if (searches != 1) error("searched again");
+        if (wakes != 1) error($sformatf("%0d wakes, not 1", wakes));
+        if (got) holds(512);
+      end
+      "sleep_released_early": begin
+        // two cycles of sleep in FORCE: released before STANDBY is reached
+        fref = 250e6;
+        power_up();
+        wait_state(S_FORCE, 100, got);
+        cycles(50);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        cycles(2);
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock");
+        if (seen[S_STANDBY] == 0) error("STANDBY not passed");
+        if (kept != nearest_band(16.0 * fref)) error("wrong band kept");
+        if (got) holds(512);
+      end
+
+      // CTRL band override: written in FORCE, it loads the band and FORCE goes straight to ALIGN
+      "ovr_band_loaded": begin
+        int code;
+        fref = 250e6;
+        code = nearest_band(16.0 * fref);
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h0, 16'((code << 2) | 2));
+        cycles(2);
+        if (int'(band) != code) error("override band not loaded in FORCE");
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock on the override band");
+        if (searches != 0) error($sformatf("%0d searches with the band override", searches));
+        if (seen[S_ALIGN] == 0) error("ALIGN not passed");
+        if (int'(band) != code) error("band moved");
+        if (got) holds(1024);
+        $display("  override band %0d: lock after %0.2f us, no search", code, t_lock / 1e3);
+      end
+      // an override band that cannot hold the target: the re-search ignores the override (DR-7)
+      "ovr_band_wrong": begin
+        fref = 250e6;
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h0, 16'((2 << 2) | 2));                      // band 2: 9 bands short of 4 GHz
+        wait_lock(40000, got);
+        if (!got) error("no lock after the override band failed");
+        if (searches != 1) error($sformatf("%0d searches, not 1", searches));
+        if (kept != nearest_band(16.0 * fref)) error("wrong band kept by the re-search");
+        if (got) holds(1024);
+        $display("  override band 2 failed; re-search kept %0d, lock after %0.2f us", kept,
+                 t_lock / 1e3);
+      end
+      // FAIL holds the pump off and lock low until a search is asked for; then it searches again
+      "fail_search_request": begin
+        speed = 0.45;
+        power_up();
+        wait_fail(LOCK_BOUND, got);
+        if (!got) error("no fail flag");
+        cycles(2000);
+        if (!fail || cp_en || lock) error("FAIL not held");
+        wr(4'h0, 16'h0001);
+        cycles(4);
+        if (fail) error("fail flag not cleared by the search request");
+        wait_fail(LOCK_BOUND, got);
+        if (!got) error("no fail flag after the second search");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (lock_rises) error("lock rose");
+      end
+
+      // register writes: 0 and too large to M, W, K and Tforce; every undefined address
+      "regs_zero", "regs_too_large": begin
+        bit zero;
+        logic [15:0] m_v, w_v, k_v, tf_v;
+        zero = (case_name == "regs_zero");
+        fref = 250e6;
+        power_up();
+        cycles(8);
+        m_v = zero ? 16'd0 : 16'd15;  w_v = zero ? 16'd0 : 16'd15;
+        k_v = zero ? 16'd0 : 16'd15;  tf_v = zero ? 16'd0 : 16'hFFFF;
+        wr(4'h1, (16'd16 << 8) | (16'd10 << 4) | m_v);   // SEARCH0: Tband 16, threshold 10, M
+        wr(4'h2, tf_v);                                   // SEARCH1: Tforce
+        wr(4'h3, (16'd8 << 8) | (k_v << 4) | w_v);        // LOCK: Tacq 8, K, W
+        rdt(4'h1, d);
+        if (d[3:0] != (zero ? 4'd6 : 4'd8)) error($sformatf("M_LOG2 read %0d", d[3:0]));
+        if (d[15:4] != 12'h10A) error("SEARCH0's other fields moved");
+        rdt(4'h2, d);
+        if (d != (zero ? 16'd16 : 16'd1023)) error($sformatf("TFORCE read %0d", d));
+        rdt(4'h3, d);
+        if (d[3:0] != (zero ? 4'd5 : 4'd10)) error($sformatf("W_LOG2 read %0d", d[3:0]));
+        if (d[7:4] != (zero ? 4'd1 : 4'd8)) error($sformatf("K read %0d", d[7:4]));
+        begin
+          logic [15:0] s0, s1, lk;
+          rdt(4'h1, s0);  rdt(4'h2, s1);  rdt(4'h3, lk);
+          $display("  read back: M 2^%0d, W 2^%0d, K %0d, Tforce %0d", s0[3:0], lk[3:0], lk[7:4], s1);
+        end
+        wr(4'h0, 16'h0001);                               // search request with these values
+        wait_lock(60000, got);
+        if (!got) error("no lock with the clamped values");
+        else holds(zero ? 256 : 4096);
+        if (fail_rises) error("fail raised");
+      end
+      "regs_undefined": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        for (int a = 0; a < 4; a++) rdt(4'(a), r_before[a]);
+        for (int a = 0; a < 16; a++)
+          if (a >= 4 && a != 8) begin
+            wr(4'(a), 16'hFFFF);
+            rdt(4'(a), d);
+            if (a != 9 && d != 16'd0) error($sformatf("undefined address %0d reads %h", a, d));
+          end
+        for (int a = 0; a < 4; a++) begin
+          rdt(4'(a), r_after[a]);
+          if (r_after[a] != r_before[a]) error($sformatf("register %0d changed", a));
+        end
+        if (got) holds(2048);
+      end
+
+      default: begin
+        if (case_name.substr(0, 8) == "reset_in_") reset_case(case_name.substr(9, case_name.len() - 1));
+        else error("unknown case");
+      end
+    endcase
+    $display("RESULT %s %s", case_name, errs == 0 ? "PASS" : "FAIL");
+    $finish;
+  end
+
+  // ---- reset in every state: outputs at once to RESET's, then a normal start --------------------
+  task automatic reset_case(input string s_name);
+    bit got;
+    int s;
+    case (s_name)
+      "reset": s = S_RESET;     "force": s = S_FORCE;       "search": s = S_SEARCH;
+      "align": s = S_ALIGN;     "acquire": s = S_ACQUIRE;   "locked": s = S_LOCKED;
+      "stop": s = S_STOP;       "standby": s = S_STANDBY;   "wake": s = S_WAKE;
+      "hold": s = S_HOLD;       "fail": s = S_FAIL;
+      default: begin error("unknown state"); return; end
+    endcase
+    fref = 250e6;
+    if (s == S_FAIL) speed = 0.45;
+    power_up();
+    case (s)
+      S_RESET: begin @(posedge clk_ref); #(0.5); got = (st() == S_RESET); end
+      S_STOP, S_STANDBY, S_WAKE: begin
+        wait_lock(LOCK_BOUND, got);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        if (s == S_STOP) wait_state(S_STOP, 8, got);
+        else if (s == S_STANDBY) begin wait_state(S_STANDBY, 8, got); cycles(20); end
+        else begin
+          wait_state(S_STANDBY, 8, got);
+          cycles(20);
+          @(negedge clk_ref);
+          sleep = 1'b0;
+          wait_state(S_WAKE, 8, got);
+          cycles(60);
+        end
+      end
+      S_HOLD: begin
+        wait_lock(LOCK_BOUND, got);
+        ref_on = 1'b0;
+        #(500.0);
+        ref_on = 1'b1;
+        wait_state(S_HOLD, 8, got);
+      end
+      default: wait_state(s, LOCK_BOUND, got);
+    endcase
+    if (!got) begin error($sformatf("state %s not reached", s_name)); return; end
+    #(0.3);
+    $display("  reset asserted at %0.1f ns in state %0d", now(), st());
+    if (st() != s) error("not in the state under test when reset was asserted");
+    rst_n = 1'b0;
+    #(0.5);
+    if (band != 5'd16 || cp_en || !pfd_rst || !force_mid || !ring_en || div_rst || lock || fail)
+      error("outputs not at RESET's values at once");
+    cycles(8);
+    if (st() != S_RESET) error("not in RESET");
+    sleep = 1'b0;
+    lock_rises = 0;  fail_rises = 0;  searches = 0;  kept = -1;
+    #(0.5);
+    rst_n = 1'b1;
+    if (s == S_FAIL) begin
+      wait_fail(LOCK_BOUND, got);
+      if (!got) error("no fail flag after reset (all bands short)");
+      if (lock_rises) error("lock rose");
+    end else begin
+      wait_lock(LOCK_BOUND, got);
+      if (!got) error("no lock after reset");
+      if (kept != nearest_band(16.0 * fref)) error("wrong band kept after reset");
+      if (searches != 1) error($sformatf("%0d searches after reset, not 1", searches));
+    end
+  endtask
+
+  // every case ends within its own bounds; this is the last guard (simulated time, not wall)
+  initial begin
+    real max_ns;
+    if (!$value$plusargs("max_ns=%f", max_ns)) max_ns = 400000.0;
+    #(max_ns);
+    error($sformatf("ran past %0.0f ns of simulated time", max_ns));
+    $display("RESULT %s FAIL", case_name);
+    $finish;
+  end
+endmodule

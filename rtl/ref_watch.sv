@@ -1,0 +1,57 @@
+// ref_watch: the reference watchdog (the architecture, "Logic: bosring_ctrl"; the design review,
+// DR-6). The reference cannot watch itself, so fb does: a 3-bit Gray count of reference edges is
+// read in the fb domain, and LOST_FB fb cycles with no change in it raise ref_lost_fb, a flop that
+// clears lock and cp_en asynchronously (the pump stops, the filter holds: holdover).
+// A 3-bit count is read as changed unless fb is slower than an eighth of the reference, which no
+// band does; a 1-bit toggle would alias at fb = fref / 2.
+// lost_ref is ref_lost_fb brought into the reference domain: set at once, cleared two reference
+// edges after the fb domain has seen the reference again.
+module ref_watch #(
+  parameter int LOST_FB = 8                // fb cycles without a reference edge
+) (
+  input  logic clk_ref,
+  input  logic rst_ref_n,                  // reference domain reset, released on clk_ref
+  input  logic fb,
+  input  logic rst_fb_n,                   // fb domain reset, released on fb
+  output logic ref_lost_fb,                // fb domain flop: no reference edge for LOST_FB fb cycles
+  output logic lost_ref                    // reference domain: set with ref_lost_fb, cleared 2 edges after it
+);
+  // reference side: Gray count of reference edges, from a flop
+  logic [2:0] ref_bin, ref_gray;
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      ref_bin  <= '0;
+      ref_gray <= '0;
+    end else begin
+      ref_bin  <= ref_bin + 3'd1;
+      ref_gray <= (ref_bin + 3'd1) ^ ((ref_bin + 3'd1) >> 1);
+    end
+
+  // fb side: synchronise the Gray count, count fb cycles with no change in it
+  logic [2:0] gray_s, gray_prev;
+  logic [3:0] idle;
+  sync #(.W(3)) u_gray (.clk(fb), .rst_n(rst_fb_n), .d(ref_gray), .q(gray_s));
+
+  always_ff @(posedge fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      gray_prev   <= '0;
+      idle        <= '0;
+      ref_lost_fb <= 1'b0;
+    end else begin
+      gray_prev <= gray_s;
+      if (gray_s != gray_prev) begin
+        idle        <= '0;
+        ref_lost_fb <= 1'b0;
+      end else if (idle == 4'(LOST_FB - 1)) begin
+        ref_lost_fb <= 1'b1;
+      end else begin
+        idle <= idle + 4'd1;
+      end
+    end
+
+  // reference side: a synchroniser whose two flops ref_lost_fb sets asynchronously (no reference
+  // edge is needed to see the loss); once the reference is back and the fb domain has seen it, the
+  // reference clocks ref_lost_fb's 0 through. In reset, ref_lost_fb is 0 and the reference
+  // flushes both flops on the same two edges that release rst_ref_n.
+  sync #(.RST_VAL(1'b1)) u_lost (.clk(clk_ref), .rst_n(~ref_lost_fb), .d(ref_lost_fb), .q(lost_ref));
+endmodule

@@ -1,0 +1,299 @@
+// seq: the start-up sequencer, standby, wake and divider realignment (the architecture, "Logic:
+// bosring_ctrl"; the design review, DR-4 to DR-7). Every output to the analog blocks is a flop,
+// set from the state being entered, so the signals that the plan moves together move on one
+// reference edge. cp_en and lock are also cleared asynchronously by ref_lost_fb (DR-6): the
+// reference that clocks them has stopped.
+module seq #(
+  parameter int RESET_CYC   = 4,       // cycles in RESET after reset: the synchronisers fill
+  parameter int ALIGN_CYC   = 4,       // cycles of divider and detector reset in ALIGN
+  parameter int WAKE_SETTLE = 128      // cycles after a wake before its window of 64 (DR-5)
+) (
+  input  logic        clk_ref,
+  input  logic        rst_ref_n,
+  input  logic        ref_lost_fb,     // fb domain flop: clears cp_en and lock at once
+  input  logic        lost_ref,        // the loss, in the reference domain
+  input  logic        sleep_s,         // sleep, synchronised
+  // registers
+  input  logic        search_req,
+  input  logic        ovr,
+  input  logic [4:0]  ovr_band,
+  input  logic        ovr_load,
+  input  logic [15:0] tforce,
+  input  logic [3:0]  w_log2,
+  input  logic [3:0]  k_win,
+  input  logic [3:0]  tacq,
+  // band_search
+  output logic        bs_run,
+  output logic        bs_start,
+  input  logic [4:0]  bs_trial,
+  input  logic        bs_done,
+  input  logic [4:0]  bs_kept,
+  input  logic        bs_fail,
+  // lock_detect
+  output logic        ld_run,
+  output logic        ld_start,
+  output logic [3:0]  ld_log2,
+  input  logic        ld_done,
+  input  logic        ld_ok,
+  // to the analog blocks, each from a flop
+  output logic [4:0]  band,
+  output logic        cp_en,
+  output logic        pfd_rst,
+  output logic        force_mid,
+  output logic        ring_en,
+  output logic        div_rst,
+  output logic        lock,
+  output logic        fail,
+  output logic [3:0]  state            // for STATUS
+);
+  typedef enum logic [3:0] {
+    RESET   = 4'd0,  FORCE  = 4'd1,  SEARCH  = 4'd2, ALIGN = 4'd3,
+    ACQUIRE = 4'd4,  LOCKED = 4'd5,  STOP    = 4'd6, STANDBY = 4'd7,
+    WAKE    = 4'd8,  HOLD   = 4'd9,  FAILED  = 4'd10
+  } st_t;
+
+  st_t         st, nst;
+  logic [15:0] timer, ntimer;          // RESET, FORCE, ALIGN, WAKE settling
+  logic [13:0] acq, nacq;              // reference cycles since ALIGN or the wake
+  logic [13:0] acq_limit;              // Tacq = 256 tacq + K W
+  logic [3:0]  good, ngood;            // windows in a row that passed
+  logic        wake_win, nwake_win;    // WAKE: the window of 64 is running
+  logic        do_search, ndo_search;  // FORCE goes to SEARCH even with ovr (a re-search)
+  logic        need_force, nneed_force;// the wake goes to FORCE: no band was found yet
+  logic        fail_seen, nfail_seen;  // DR-7: an acquisition failed on fail_band
+  logic [4:0]  fail_band, nfail_band;
+  logic [1:0]  acq_fails, nacq_fails;  // failed acquisitions since the last lock or request
+  logic [4:0]  nband;
+  logic        nbs_start, nld_start;
+
+  assign acq_limit = {2'd0, tacq, 8'd0} + (14'(k_win) << w_log2);
+
+  always_comb begin
+    nst         = st;
+    ntimer      = (timer == 16'hFFFF) ? timer : timer + 16'd1;
+    nacq        = acq;
+    ngood       = good;
+    nwake_win   = wake_win;
+    ndo_search  = do_search;
+    nneed_force = need_force;
+    nfail_seen  = fail_seen;
+    nfail_band  = fail_band;
+    nacq_fails  = acq_fails;
+    nband       = band;
+    nbs_start   = 1'b0;
+    nld_start   = 1'b0;
+
+    case (st)
+      RESET:
+        if (timer == 16'(RESET_CYC - 1)) begin
+          nst = sleep_s ? STOP : FORCE;            // asleep through reset: STANDBY, band kept
+          ndo_search  = 1'b0;
+          nneed_force = 1'b0;
+        end
+
+      FORCE:
+        if (lost_ref) begin
+          nst = HOLD;  nneed_force = 1'b1;
+        end else if (sleep_s) begin
+          nst = STOP;  nneed_force = 1'b1;
+        end else if (search_req) begin
+          ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (timer >= tforce - 16'd1) begin
+          if (ovr && !do_search) begin
+            nst = ALIGN;  nband = ovr_band;        // band override: no search
+          end else begin
+            nst = SEARCH;  nbs_start = 1'b1;
+          end
+          ntimer = '0;
+        end else if (ovr_load) begin
+          nband = ovr_band;
+        end
+
+      SEARCH: begin
+        nband = bs_trial;
+        if (lost_ref) begin
+          nst = HOLD;  nneed_force = 1'b1;
+        end else if (sleep_s) begin
+          nst = STOP;  nneed_force = 1'b1;
+        end else if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (bs_done) begin
+          nband  = bs_kept;
+          nst    = bs_fail ? FAILED : ALIGN;
+          ntimer = '0;
+        end
+      end
+
+      ALIGN:
+        if (lost_ref) begin
+          nst = HOLD;
+        end else if (sleep_s) begin
+          nst = STOP;
+        end else if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (timer == 16'(ALIGN_CYC - 1)) begin
+          nst = ACQUIRE;  nacq = '0;  ngood = '0;  nld_start = 1'b1;
+        end
+
+      ACQUIRE: begin
+        nacq = acq + 14'd1;
+        if (lost_ref) begin
+          nst = HOLD;
+        end else if (sleep_s) begin
+          nst = STOP;
+        end else if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (ld_done && ld_ok && (good + 4'd1 >= k_win)) begin
+          nst = LOCKED;  nld_start = 1'b1;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (acq >= acq_limit - 14'd1) begin
+          // not locked within Tacq: search again; a second time on this band is a failure (DR-7)
+          if ((fail_seen && fail_band == band) || acq_fails == 2'd3) begin
+            nst = FAILED;
+          end else begin
+            nst = FORCE;  ntimer = '0;  ndo_search = 1'b1;
+            nfail_seen = 1'b1;  nfail_band = band;  nacq_fails = acq_fails + 2'd1;
+          end
+        end else if (ld_done) begin
+          ngood = ld_ok ? good + 4'd1 : '0;
+          nld_start = 1'b1;
+        end
+      end
+
+      LOCKED:
+        if (lost_ref) begin
+          nst = HOLD;
+        end else if (sleep_s) begin
+          nst = STOP;
+        end else if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (ld_done) begin
+          nld_start = 1'b1;
+          if (!ld_ok) begin                        // loss of lock
+            nst = ACQUIRE;  nacq = '0;  ngood = '0;
+          end
+        end
+
+      STOP:                                         // edge k done: pump off, detector reset
+        nst = STANDBY;
+
+      STANDBY: begin                                // edge k + 1 done: ring stopped, divider reset
+        if (search_req) begin
+          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end
+        if (ovr_load) nband = ovr_band;
+        if (!sleep_s) begin
+          if (need_force || search_req) begin
+            nst = FORCE;  ntimer = '0;  nneed_force = 1'b0;
+          end else begin
+            nst = WAKE;  ntimer = '0;  nacq = '0;  ngood = '0;  nwake_win = 1'b0;
+          end
+        end
+      end
+
+      WAKE: begin                                   // edge j done: ring, divider, detector, pump
+        nacq = acq + 14'd1;
+        if (lost_ref) begin
+          nst = HOLD;
+        end else if (sleep_s) begin
+          nst = STOP;
+        end else if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (!wake_win) begin
+          if (timer == 16'(WAKE_SETTLE - 1)) begin
+            nwake_win = 1'b1;  nld_start = 1'b1;   // the window of 64 (DR-5)
+          end
+        end else if (ld_done) begin
+          nld_start = 1'b1;  ngood = '0;
+          if (ld_ok) begin
+            nst = LOCKED;  nfail_seen = 1'b0;  nacq_fails = '0;
+          end else begin
+            nst = ACQUIRE;                          // Tacq still counts from the wake
+          end
+        end
+      end
+
+      HOLD: begin                                   // reference lost: pump off, filter holds
+        if (search_req) begin
+          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end
+        if (!lost_ref) nst = STOP;                  // back: realign as on a wake
+      end
+
+      FAILED:
+        if (search_req) begin
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        end else if (ovr_load) begin
+          nband = ovr_band;
+        end
+
+      default: nst = RESET;
+    endcase
+
+    if (nst != st) ntimer = '0;                   // each state times from its entry
+  end
+
+  // state and bookkeeping
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      st         <= RESET;
+      timer      <= '0;
+      acq        <= '0;
+      good       <= '0;
+      wake_win   <= 1'b0;
+      do_search  <= 1'b0;
+      need_force <= 1'b0;
+      fail_seen  <= 1'b0;
+      fail_band  <= '0;
+      acq_fails  <= '0;
+      bs_start   <= 1'b0;
+      ld_start   <= 1'b0;
+    end else begin
+      st         <= nst;
+      timer      <= ntimer;
+      acq        <= nacq;
+      good       <= ngood;
+      wake_win   <= nwake_win;
+      do_search  <= ndo_search;
+      need_force <= nneed_force;
+      fail_seen  <= nfail_seen;
+      fail_band  <= nfail_band;
+      acq_fails  <= nacq_fails;
+      bs_start   <= nbs_start;
+      ld_start   <= nld_start;
+    end
+
+  // outputs to the analog blocks, from the state being entered
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      band      <= 5'd16;
+      pfd_rst   <= 1'b1;
+      force_mid <= 1'b1;
+      ring_en   <= 1'b1;
+      div_rst   <= 1'b0;
+      fail      <= 1'b0;
+    end else begin
+      band      <= nband;
+      pfd_rst   <= !(nst == ACQUIRE || nst == LOCKED || nst == WAKE);
+      force_mid <= (nst == RESET || nst == FORCE || nst == SEARCH || nst == FAILED);
+      ring_en   <= (nst != STANDBY);
+      div_rst   <= (nst == ALIGN || nst == STANDBY);
+      fail      <= (nst == FAILED);
+    end
+
+  // cp_en and lock: also cleared at once while the reference is lost (DR-6)
+  logic run_n;
+  assign run_n = rst_ref_n & ~ref_lost_fb;
+  always_ff @(posedge clk_ref or negedge run_n)
+    if (!run_n) begin
+      cp_en <= 1'b0;
+      lock  <= 1'b0;
+    end else begin
+      cp_en <= (nst == ACQUIRE || nst == LOCKED || nst == WAKE);
+      lock  <= (nst == LOCKED);
+    end
+
+  assign state    = st;
+  assign bs_run   = (st == SEARCH);
+  assign ld_run   = (st == SEARCH || st == ACQUIRE || st == LOCKED || st == WAKE);
+  assign ld_log2  = (st == WAKE) ? 4'd6 : w_log2;
+endmodule

@@ -1,20 +1,144 @@
-# bosring_ctrl: the logic (not built yet)
+# bosring_ctrl: the logic
 
-The control logic is SystemVerilog on the reference clock, as the plan lays it out (architecture,
-"Logic: bosring_ctrl"): a start-up sequencer, the band search, lock and loss-of-lock detection,
-a small register block, standby, and divider realignment on a wake. None of it is written yet;
-until it is, the loop bench (bench/loop.sp) drives the controls from ideal sources in the order
-the logic's states would. The rows that need it stand in signoff/pending.
+The control logic is synthesisable SystemVerilog on the reference clock, as the plan lays it out
+(the architecture, "Logic: bosring_ctrl"), one module a file:
 
-Rules the logic must keep, beyond the plan's text, each from a review case:
+| module | what it does |
+|---|---|
+| bosring_ctrl | top: wires the others; resets released on each domain's own clock |
+| seq | start-up sequencer, standby, wake and divider realignment; owns every output to the analog blocks |
+| band_search | binary search of band[4:0], ending on the nearer of the bracketing pair (the design review, DR-2) |
+| lock_detect | fb counted in its own domain by a Gray counter, read through a two-flop synchroniser; windows judged by count and by pd_wide |
+| ref_watch | reference watchdog in the fb domain (DR-6) |
+| regs | CTRL, SEARCH, LOCK, STATUS |
+| sync | two-flop synchroniser (reset release, sleep, pd_wide, the Gray counts, the loss flag) |
+
+Every output to the analog blocks (band, cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail)
+is a flop in seq, set from the state being entered, so the signals the plan moves together change
+on one reference edge. No latches, no initial blocks: every flop has an asynchronous reset (or,
+for the two flops that carry the loss of the reference, an asynchronous set), released on its own
+clock. `verilator --lint-only -Wall` is clean, and Yosys (read_slang, synth) finds no latch; the
+logic bench runs both and counts what they find.
+
+## Ports
+
+clk_ref, rst_n (asynchronous, active low), fb, sleep, cfg_we, cfg_addr[3:0], cfg_wdata[15:0],
+cfg_rdata[15:0], band[4:0], cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail: the plan's
+list. One input is added:
+
+- **pd_wide** (asynchronous): 1 when the last detector pulse, up or dn, was wider than 200 ps. The
+  rule below (lock is never judged by count alone) asks that every detector pulse in a lock window
+  be under 200 ps, and no logic clocked by a 4 ns reference can time a 200 ps pulse. So a window
+  flop beside the detector (built in transistors in a later issue) sets pd_wide when a pulse is
+  still high 200 ps after it rose, and clears it when a pulse ends narrower; the logic
+  synchronises it, and a 1 in any cycle of a window fails that window. The real-number detector
+  (model/pfd.sv) gives it the same way. pfd_rst clears it.
+
+## States (STATUS.STATE)
+
+| code | state | cp_en | pfd_rst | force_mid | ring_en | div_rst | lock | fail |
+|---|---|---|---|---|---|---|---|---|
+| 0 | RESET | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| 1 | FORCE | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| 2 | SEARCH | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| 3 | ALIGN | 0 | 1 | 0 | 1 | 1 | 0 | 0 |
+| 4 | ACQUIRE | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 5 | LOCKED | 1 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 6 | STOP (standby edge k) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
+| 7 | STANDBY (edge k + 1) | 0 | 1 | 0 | 0 | 1 | 0 | 0 |
+| 8 | WAKE | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 9 | HOLD (reference lost) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
+| 10 | FAIL | 0 | 1 | 1 | 1 | 0 | 0 | 1 |
+
+- RESET: band 16; 4 cycles for the synchronisers to fill, then FORCE, or STOP and STANDBY when
+  sleep is held through reset (the band register's code is kept; no search on that wake).
+- FORCE: Tforce cycles (vctrl to mid-rail through vmid). Then SEARCH, or, with CTRL.BAND_OVR,
+  straight to ALIGN on CTRL.BAND (a re-search after a failed acquisition searches regardless).
+- SEARCH: trials from 16 down the bits; each waits Tband cycles, then counts fb over M cycles. A
+  count at most M keeps the trial's bit. After five trials the kept code c and c + 1 bracket the
+  target; the one not measured is measured (only band 0 can be left unmeasured, when every trial
+  was rejected), and the nearer to M is kept, a tie keeping c. FAIL when the kept band misses M by
+  more than FAIL_THR/256 of M (every band short, or every band beyond).
+- ALIGN: force_mid off, divider and detector held in reset for 4 cycles, then div_rst, pfd_rst
+  and cp_en released on one edge into ACQUIRE.
+- ACQUIRE: windows of W cycles; K windows in a row with |count - W| <= 1 and no pd_wide raise
+  lock (LOCKED). Not locked within Tacq = 256 x TACQ + K x W cycles: FORCE and SEARCH again; a
+  second failed acquisition on the same band, or a fourth since the last lock or search request,
+  ends in FAIL (DR-7).
+- LOCKED: windows go on; one with |count - W| >= 2 or a pd_wide drops lock (back to ACQUIRE).
+- STANDBY: on sleep, edge k (STOP) turns the pump off and resets the detector; edge k + 1 stops
+  the ring and resets the divider. The band stays. Once STOP is entered, STANDBY is always
+  reached, however short the sleep was (a one-cycle sleep gives one cycle of standby and a wake).
+  Sleep in FORCE or SEARCH (no band yet) wakes into FORCE and searches again.
+- WAKE: ring_en, div_rst, pfd_rst and cp_en on one edge j, so the first fb edge (the 16th ring
+  edge, DR-4) meets reference edge j + 1. Lock waits 128 cycles of settling, then one window of
+  64 with both tests (DR-5): pass, LOCKED; fail, ACQUIRE, Tacq counting from the wake.
+- HOLD: ref_watch, in the fb domain, sees no reference edge for 8 fb cycles and clears cp_en and
+  lock at once (asynchronously: their clock has stopped) and sets STATUS.REF_LOST; the filter
+  holds. When the reference returns the logic passes HOLD, STOP and STANDBY (one cycle) and wakes
+  as above (DR-6). A loss during FORCE or SEARCH searches again after the return.
+- FAIL: pump off, lock low, force_mid on, until CTRL.SEARCH_REQ.
+- CTRL.SEARCH_REQ restarts at FORCE from any state but RESET (in STANDBY, STOP or HOLD it is taken
+  at the wake), and clears the DR-7 memory; FAIL ignores sleep.
+
+Counts are in reference cycles. The wake's 128 cycles of settling are what the pulse and count
+tests need after a wake from a held filter (0.58 us at 220 MHz). The plan's 0.8 us is its budget
+for settling to 10 ps, which is the wake bench's figure; 0.8 us and a window of 64 would put the
+lock flag at 1.09 us at 220 MHz, past DR-5's 1 us. Settling 128 and a window of 64 give the flag
+194 cycles after the wake: 0.88 us at 220 MHz, 0.69 us at 280 MHz.
+
+## Register map
+
+Writes land on the rising clk_ref edge with cfg_we high. Values out of range are clamped as they
+are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Undefined addresses
+(0x4 to 0x7, 0xA to 0xF) read 0 and ignore writes.
+
+| addr | name | bits | field | range | reset |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | SEARCH_REQ: 1 restarts at FORCE (reads 0) | - | 0 |
+| | | 1 | BAND_OVR: FORCE goes straight to ALIGN on BAND; a write with it set loads BAND onto band[4:0] at once in FORCE, STANDBY and FAIL | - | 0 |
+| | | 6:2 | BAND | 0 to 31 | 16 |
+| 0x1 | SEARCH (word 0) | 3:0 | M_LOG2: M = 2^M_LOG2 (64, 128, 256) | 6 to 8 | 7 |
+| | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | 1 to 15 | 10 (3.9%) |
+| | | 15:8 | TBAND: settling cycles before each count | 4 to 255 | 16 |
+| 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 16 to 1023 | 300 (1.2 us at 250 MHz) |
+| 0x3 | LOCK | 3:0 | W_LOG2: W = 2^W_LOG2 | 5 to 10 | 8 (256) |
+| | | 7:4 | K | 1 to 8 | 2 |
+| | | 11:8 | TACQ: Tacq = 256 x TACQ + K x W cycles | 1 to 15 | 8 |
+| 0x8 | STATUS (word 0) | 3:0 | STATE (table above) | ro | |
+| | | 8:4 | BAND: band[4:0] | ro | |
+| | | 9 | LOCK | ro | |
+| | | 10 | FAIL | ro | |
+| | | 11 | REF_LOST: the reference was lost; set at once, held until written 1 | w1c | 0 |
+| 0x9 | STATUS (word 1) | 11:0 | COUNT: fb count of the last window or search count | ro | |
+
+M, W and Tforce as fields of their own registers let a write of 0 or of all ones be clamped
+(M_LOG2 0 reads 6, 15 reads 8; W_LOG2 0 reads 5, 15 reads 10; K 0 reads 1, 15 reads 8; TFORCE 0
+reads 16, 0xFFFF reads 1023). The plan's SEARCH register is two words, its STATUS two.
+
+## Rules the logic keeps, beyond the plan's text, each from a review case
 
 - Lock is not judged by frequency count alone (second review of the plan, case 2). A window of W
   reference cycles whose fb count is within one of W is not enough: a band just short of the
   target, with vctrl at its limit, counts W - 1 or W in every window while the loop slips a
   whole cycle every few hundred. Lock also requires that no detector pulse (up or dn) is wider
-  than 200 ps in any reference cycle of the window; a wider pulse in a window drops lock (loss
-  of lock), as a count off by two or more does.
-- After a wake, lock stays low until the settling budgeted in the plan (0.8 us at the slowest
-  loop) has passed and one window of 64 has then met both tests above.
-- The band search and these tests are checked in the logic bench, with a model ring whose top
-  band is 0.3% short of the target (slipping) as well as the plan's bands well short and beyond.
+  than 200 ps in any reference cycle of the window (pd_wide); a wider pulse in a window drops lock
+  (loss of lock), as a count off by two or more does.
+- After a wake, lock stays low until the settling time has passed and one window of 64 has then
+  met both tests above.
+- The band search and these tests are checked in the logic bench (bench/logic/README.md), with a
+  model ring whose top band is 0.3% short of the target (slipping) as well as the plan's bands
+  well short and beyond.
+
+## Clock domains
+
+- fb domain: the 6-bit Gray counter of fb (lock_detect), the watchdog (ref_watch), each with the
+  reset released by fb.
+- Reference domain: everything else. Crossings: the fb Gray count (6 bits, two flops), the
+  reference's own 3-bit Gray count into the fb domain (two flops), pd_wide and sleep (two flops),
+  and ref_lost_fb, which clears cp_en and lock asynchronously and sets the two flops of its
+  synchroniser asynchronously (they need no reference edge to see the loss).
+- fb may run up to about 2.5 times the reference in the search (the ring's spread at a band far
+  from the target): a 6-bit count sampled each reference cycle never wraps between samples. The
+  watchdog's 3-bit count of reference edges reads as changed unless fb is slower than an eighth
+  of the reference.
