@@ -2,26 +2,43 @@
 #   make lock    the main job: the transistor loop locking at typical, with its plot
 #   make test    what .ci/run calls: the sign-off and the project's own tests
 #   make tuning  the ring bench at typical, with the tuning curves' plot
+#   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
+#   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
+#   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
 CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic clean
 
-lock:
+# Every package a bench, model or test imports, installed into the Python that runs them before
+# anything else starts (design review, RV-12), then imported once to prove it. Works with an
+# empty HOME: no user site, no cache.
+deps:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -c "import numpy, scipy, control, matplotlib, pytest"
+
+lock: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p docs/plots
 	cp $(SIM).loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
 
-tuning:
+tuning: deps
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	$(PYTHON) bench/plot_tuning.py $(SIM).ring/spec/ring/tt_temp_25/tuning_tt_25.csv docs/plots/tuning_tt.png
 
-behav:
+model-table: deps
+	$(MAKE) -f model/Makefile model-table $(if $(CSV),CSV=$(CSV))
+
+logic:
+	bench/logic/run.sh
+
+behav: deps
 	$(PYTHON) bench/behav_loop.py tt
 
-test: signoff pytest
+test: deps
+	$(MAKE) signoff pytest
 
 signoff:
 	mkdir -p build

@@ -4,7 +4,8 @@ bosring is a 4 GHz five-phase clock IP for the receive side of a multi-lane seri
 integer-N charge-pump PLL (N = 16, reference 220 to 280 MHz) on the ASAP7 predictive FinFET kit,
 whose five buffered ring phases, 72 degrees (50 ps) apart, feed the lanes' phase interpolators.
 It finds its band once at power-up and is meant to sleep and wake within 1 us. Every analog block
-is a hand-written ngspice subcircuit in `ip/`, one leaf a file.
+is a hand-written ngspice subcircuit in `ip/`, one leaf a file; the logic that calibrates, locks,
+sleeps and wakes it is SystemVerilog in `rtl/`.
 
 ```
   ibias 10 uA --[bias]--ib_cp, ib_ota, ib_vtoi
@@ -16,7 +17,7 @@ is a hand-written ngspice subcircuit in `ip/`, one leaf a file.
         |                                                                 n0 n1 n2 n3 n4
         |             lane [phase_buf] x5: n0 n2 n4 n1 n3 --> ph0..ph4 (0..288 deg, 20 fF each)
         |             aux  [phase_buf] x5: aux0 --> [div16] --> fb ; aux1..4 --> [divload]
-        +--> [bosring_ctrl] (SystemVerilog, on ref; not built yet) <-- fb, sleep, rst_n, cfg bus
+        +--> [bosring_ctrl] (SystemVerilog, on ref) <-- fb, sleep, rst_n, pd_wide, cfg bus
                --> band[4:0] cp_en pfd_rst force_mid ring_en div_rst lock fail
 ```
 
@@ -72,9 +73,10 @@ On a fresh machine with the tools below:
                  # plot, docs/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
-`make lock` takes about 35 minutes on one core (the loop deck's cost is in docs/review.md, DR-8).
-At present the loop converges within its 640 ns run (to 8.3 ps of detector error) but does not
-yet hold 10 ps for 64 cycles before the run ends, so the bench prints phase_locked = 0.
+Both start with `make deps`, which installs the Python packages of requirements.txt into the
+Python that runs them. `make lock` takes about 20 minutes on one core: the band from the ring
+deck, a 22 ns open-loop run of the core that finds the locked vctrl, then 300 ns of closed loop
+from that start (docs/review.md, DR-8). `make logic` runs the logic bench alone (about a minute).
 
 ## Tools the project needs
 
@@ -82,16 +84,18 @@ yet hold 10 ps for 64 cycles before the run ends, so the bench prints phase_lock
   root runs every bench at every corner and judges every row of the specification. Only a last
   line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fails stands on
   the pending list, `signoff/pending`, with its reason.
-- ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Python 3 with numpy,
-  and from PyPI scipy, control, matplotlib and pytest (.ci/run installs them).
+- ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Verilator 5 and
+  Yosys with read_slang (the logic bench), Python 3, and from PyPI numpy, scipy, control,
+  matplotlib and pytest (`make deps` installs them).
 
 ## Layout
 
 | folder | what |
 |---|---|
 | `ip/` | the leaves (pfd cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
-| `bench/` | benches: `ring.sp`/`ring.py` (tuning, range, overlap, DR-1), `loop.sp`/`pll.py` (the transistor loop), `drift.py` (fixed-code drift over temperature), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
+| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `loop.sp`/`pll.py` (the transistor loop), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
 | `docs/` | `review.md` (the design review, finding by finding), `failures.md`, `plots/` |
-| `rtl/` | the logic's description; the logic is not built yet |
-| `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic, the behavioural loop) |
+| `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |
+| `model/` | the first real-number models of the blocks (SystemVerilog, for Verilator) and the generator of the ring's tuning table |
+| `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic, the behavioural loop, the divider's first edge, the Python prerequisites) and `faults/`, the planted faults' patches |

@@ -39,10 +39,39 @@ block.
 - **The tt loop had not locked when its run ended.** In 640 ns the detector error fell from 230 ps
   to 8.3 ps, but it stayed within 10 ps only for the last 35 cycles, not 64. Cause: a slow tail
   (the filter's zero at fc/4) approaching a static error near 8 ps, most of it the detector's own
-  up/down offset (about 4.5 ps in its design deck). Not fixed here: the run is to be 900 ns
-  (about 45 minutes) and the detector's offset halved.
+  up/down offset (about 4.5 ps in its design deck). Fixed by the next two entries: the static
+  error halved (fb's edge matched at the detector) and a start near lock; the tt loop then held
+  10 ps from its first comparison (0.3 ps) and settled at 4.2 ps in a 300 ns run.
+- **The loop's static error was 7.7 ps, not the detector's 4.2 ps.** The loop approached a static
+  error near 8 ps, against 4.2 ps from the detector and pump's design deck (bench/blocks/pfd.sp,
+  both inputs ideal 20 ps ramps). Cause: the detector's flops fire at a point of the input edge
+  that moves with its slope, and fb came from the divider with a 4 ps edge (2-fin driver, no
+  load) against the reference's 12 ps (20-80 %): bench/blocks/spe.sp, the detector and pump
+  with fb from the divider, gave 7.7 ps at tt (the OTA and vctrl moved it by under 0.1 ps). Fix:
+  fb carries the logic's input load (2 fF, in the decks), and the divider's output driver is
+  sized so that fb's edge matches the reference's: 3 fins, 12.7 ps, 3.4 ps of static error at tt
+  (4 fins: 9.8 ps and 4.9 ps; 2 fins with 3 fF: 26 ps and -0.7 ps).
+- **The way into 10 ps took 460 ns from mid-rail.** Cause: the zero's 127 ns tail, from a start
+  230 ps and 0.8% away from lock. Fix: the loop bench starts as near the locked state as the
+  case allows (architecture, "Frequency plan and loop"): C1 and C2 charged to the vctrl at which
+  the core itself runs at N fref (a 22 ns open-loop run of the core corrects the ring deck's
+  estimate), and the ring and divider started so that the first fb edge meets a reference edge.
+  A first try put the first fb edge on the reference pulse's start, not its 50 % point, 10 ps
+  early: the loop then rose to 6.2 ps and settled for 300 ns (halves of the window 0.8 ps apart);
+  aimed at the 50 % point the first error was 0.3 ps and the halves 0.2 ps apart.
 - **A node named `gnd`** in the pump was ngspice's global ground, so a switch never turned on.
   Fix: renamed. Likewise a deck node `vdD` was the supply `vdd` (names are case-insensitive).
+
+- **Every ring-deck run simulated its transient twice.** In batch mode ngspice ran the deck's
+  `.tran` card again after the `.control` block's `run`: two initial solutions in each log, twice
+  the cost (the loop deck, which writes its data and ends with `rusage`, ran once). Fix: the ring
+  decks end their `.control` block with `quit`.
+- **Stepped ring sweep read 1200 ppm off.** `.meas` prints six digits, so an edge time near 150 ns
+  reads to 1 ps only. Fix: each measured span is one trig/targ measure of four periods.
+- **Stepped ring sweep read fast after a large band jump** (140 ppm from 110 ps after the step,
+  band 0 to 27, in a shuffled order): the V-to-I's bias nodes settle. Fix: each segment is measured
+  from its first rising edge 200 ps or more after its step, and the bands are stepped one at a time
+  (a shuffled order then agrees within 61 ppm a point).
 
 ## Ring and V-to-I
 
@@ -103,3 +132,25 @@ block.
   each threshold its own node; gear integration (3 Newton iterations a point, not 10).
 - **Analog behavioural dividers miscounted** (15 to 14 under gear; divide by about 6 at a 20 ps
   step, the loop then pulled vctrl to 0). Fix: an XSPICE divider with every delay set, 5 ps step.
+
+## Logic and models
+
+- **Model delays truncated to whole time units.** Verilator 5.046 truncates `$realtime` to whole
+  units inside an arithmetic expression, so edge times computed from it jumped by 1 ps. Fix: the
+  models read `$realtime` into a real variable first, then compute.
+- **Yosys's read_slang rejected a flop with both an asynchronous set and an asynchronous reset**
+  (the first ref_lost flag). Fix: the flag is a synchroniser with an asynchronous set only.
+- **Lock after a wake at 1.09 us at 220 MHz.** Waiting out the plan's 0.8 us of settling before
+  the window of 64 (the review case on lock after a wake) puts the lock flag past DR-5's 1 us at
+  220 MHz (0.8 us + 64 x 4.55 ns). Fix: the logic waits 128 reference cycles (0.58 us at 220 MHz)
+  and then judges one window of 64 by count and by pd_wide: lock 882 ns after the wake at 220 MHz
+  and 693 ns at 280 MHz in the logic bench.
+- **Three logic-bench cases failed on the ring bench's real tuning table** (they had passed on a
+  stand-in). ref_220 and dr5_wake_220: the target, 3.52 GHz, lies 0.28% nearer band 4 than band
+  3, less than one count of M = 128 (0.78%), so the search may keep either; the bench demanded
+  the exactly nearer band. Fix: the bench accepts the other band of the pair when it is within one
+  count (DR-2's own landing bound). ovr_band_wrong: a band override six bands short "locked" at
+  vctrl = 0.66 V, because the ring model extrapolated its tuning to the rail. Fix: the model ring
+  runs no faster beyond the range the pump can hold (0.15 V from either rail, where its
+  self-cascoded sources leave saturation), so the band fails and the logic searches again.
+

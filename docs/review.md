@@ -3,20 +3,43 @@
 One row per finding of the plan's design review (DR-1 to DR-10): the fix the plan carries, the
 test or run that shows it here, and its state: **shown** (a run here shows the fix holding),
 **built** (the part is in, its showing run is still to come), or **pending** (with the issue
-or part that builds it). Cases of the second review of the plan are in doc/design_review.rst.
+or part that builds it). The cases of the second review of the plan are at the end of this page,
+under "Second review of the plan".
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step to the next, its span across the window and its Kvco/f at every corner and temperature of the range rows; the model's assertion (locked vctrl inside the window at 220 and 280 MHz) is not built | **shown** for the band figures (largest step 3.25 to 3.80% against 4%; least overlap 3.2% (ss, 125 C) to 19.9%; Kvco/f 0.16 to 0.73 per volt over all bands and corners; monotonic at tt and ff, not at ss, where one step is -2.0% at -40 C, -0.9% at 25 C and -0.01% at 125 C (a leg-weight carry), pending; table below); the plan's Kvco/f of 0.32 to 0.6 per volt in every band is not met (top bands below 0.32, pending with the jitter and phase margin work); model assertion **pending** (model bench) |
-| DR-2 | search keeps the wrong pair | logic bench cases beside bands with c mod 4 = 0 and 3, band 0, the top band, beyond each end | **pending** (logic and its bench); the loop bench's own band choice (bench/pll.py) already ends on the bracketing pair and keeps the nearer |
-| DR-3 | static phase error used up by the block budgets | pump bench product at both window ends; model assertion | **pending** (pump bench); the pump's design deck (bench/blocks/cp.sp) gives 0.8 to 1.0 ps at tt, 0.4 ps at ff and 3.3 to 3.5 ps at ss against 3 ps; the transistor loop at tt measures the whole static error (not yet: the tt loop had not held lock for 64 cycles within its run, its error settling through 8.3 ps) |
+| DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
+| DR-3 | static phase error used up by the block budgets | pump bench product at both window ends; model assertion | **pending** (pump bench); the pump's design deck (bench/blocks/cp.sp) gives 0.8 to 1.0 ps at tt, 0.4 ps at ff and 3.3 to 3.5 ps at ss against 3 ps; the detector and pump with fb from the divider (bench/blocks/spe.sp) gave 7.7 ps at tt until fb's edge was matched to the reference's, 3.4 ps after; the transistor loop at tt measures 4.2 ps in all (loop bench, static_phase_error_ps) |
 | DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state: bench/blocks/div16_first_edge.sp (first rising fb on the 16th clk edge) at tt, ss and ff in the tests, with the planted fault div16_first_edge_8 (fb from NOT q4, first edge on the 8th) caught by `signoff run`; the ring's own stop: ip/ring.sp (the same stop devices in every stage, n0 held high and the rest settled, one known state; every ring bench run starts from it); vtoi has no enable, so it stays on in standby; the standby and wake on transistors | divider reset state and ring stop **built and shown**; the loop deck's standby and wake (row wake_relock) **pending** (logic) |
-| DR-5 | lock flag returns 2 us after every wake | model assertion, logic bench | **pending** (logic, model) |
-| DR-6 | a lost reference leaves lock high | logic bench: reference stopped while locked | **pending** (logic) |
-| DR-7 | endless re-search | logic bench with a band that cannot hold the target | **pending** (logic) |
+| DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280 and dr5_wake_from_reset (a wake straight out of reset with a stored band code, no search); model assertion | **shown** in the logic bench: lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz, 776 ns from reset, each confirmed by one window of 64 after 128 cycles of settling (the plan's 0.8 us of settling would put it at 1.09 us at 220 MHz: Design failures, "Logic and models"); model assertion **pending** (model bench) |
+| DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost: the reference stops while locked, lock and cp_en low within 100 ns, the filter held, and on its return a realignment as on a wake | **shown** in the logic bench: lock and cp_en low 44 ns after the last reference edge; in those 44 ns the detector's held DN pulls the model's vctrl down 73 mV, and the loop relocks 0.5 us after the reference returns; the model run of holdover **pending** (model bench) |
+| DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
 | DR-9 | phase margin closes at 49 deg | model.pm_min_deg over every band, every corner | **pending** (model bench); its premise, Kvco/f 0.32 to 0.6 per volt in every band, does not hold yet (DR-1) |
 | DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | **pending** (phases bench); the ring's starve devices are single instances in this first cut, the buffers single instances by their designer's estimate (under 0.5 ps a device) |
+
+## Review of the first transistor loop (RV-1 to RV-12)
+
+The findings of the review held on the first loop (design review, "Review of the first
+transistor loop"), with the test or run that shows each fixed here and its state. The second
+review of the plan's case on lock by count alone (the slipping case) is entered with them.
+
+| # | finding | test or run that shows it | state |
+|---|---|---|---|
+| RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | loop bench **built and shown** at tt: 22 ns open and 304.5 ns closed loop from a start near lock, 1052 s in all (DR-8, below); step and wake benches **pending** (the issue that puts the logic in the transistor decks) |
+| RV-2 | static phase error at its limit | pump bench: the static error estimate at both window ends at every corner; loop bench at three corners | **pending** (pump bench); a first part here: fb's edge matched to the reference's at the detector (the detector's static error 7.7 to 3.4 ps in bench/blocks/spe.sp at tt; the loop at tt 4.2 ps) |
+| RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **pending** (the issue that runs the loop at three corners) |
+| RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | **pending** (same issue) |
+| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | **pending** (pump and phases benches); the comments of ip/ now state the devices' real gm/I and sigma (RV-8): pending rows cp-current-ss, phase-buf-sigma, ring-starve-gm |
+| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **pending** (model bench, V-to-I redesign) |
+| RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **pending** (V-to-I redesign); ring bench prints both |
+| RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
+| RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged |
+| RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands) |
+| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **pending** (phases bench, V-to-I and bias redesign) |
+| RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
+| case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is not yet in transistors (pending pd-wide-window) |
 
 ## DR-1: the ring bench's band figures
 
@@ -72,6 +95,14 @@ error of a locked loop holds to 0.2 ps at 2 ps is not shown yet: it needs locked
 20 ns run). This issue's deck is 640 ns (40 ns of force, some 300 ns to lock, 64 locked cycles):
 in the CI run of 2026-12-20 the tt loop took 1940 s and the ss loop 1872 s (2.9 ks a simulated us, band search included, beside the drift and ring benches), within the bench's 60 minutes; the ring bench took 1230 to 1570 s a corner and temperature, the drift bench 470 to 520 s. The tt loop had not held lock for 64 cycles by 640 ns; 900 ns (about 45 minutes) is the next run.
 
+**The loop bench from a start near lock** (`signoff sim signoff/bosring.toml loop --corner tt`,
+2026-12-20, with three to four other jobs on the machine): 256 instances plus the logic's 2 fF
+on fb; the band search and the band's gain, seven ring-deck runs (95 s); a 22 ns open-loop run of
+the core (84 s); 304.5 ns of closed loop at 2 ps (873 s, 2.87 ks a simulated us); 1052 s in all,
+against the bench's 45 minutes. The three corners run side by side, one core each, so the loop
+bench costs about 18 minutes of CI's wall time. Its figures at tt: phase_locked 1 from the first
+comparison (0.3 ps), static_phase_error_ps 4.20 (halves 4.31 and 4.10 ps), power_mw 0.554.
+
 **The plan's full loop sequence.** About 4.5 us (reset, search with M = 64 and Tband 40 ns, lock
 with W = 32 and K = 2, 64 cycles, a 50 ps reference step, standby and wake): 4.5 x 4.19 ks =
 18.9 ks, **5.2 hours** a corner at 2 ps (4.2 hours at 3 ps). Three corners side by side on 8 cores
@@ -83,3 +114,66 @@ runs side by side); keep the search out of the transistor deck (the search is a 
 bench's band figures decide it, and the model covers it); shorten what remains (lock at W = 32,
 K = 2 is already short); and trim the deck's instance count (the OTA's 30 and the detector's 37
 devices are the largest after the buffers).
+
+## Second review of the plan: cases that held
+
+Cases from the second review of the plan (read from the plan and the specification, nothing
+simulated then), each checked here with the shortest simulation that shows it. Only the cases
+that held for the plan are entered. The project's own review table, finding by finding, is
+at the top of this page.
+
+### 1. A band kept over temperature runs out of control window
+
+The band is searched once, at power-up, and kept. The plan leaves 45 mV (1.4% of frequency) of
+the half-window for drift, and no block limits how far a fixed band moves with temperature.
+Shown by bench/drift.py (in `signoff run signoff/bosring.toml`, 2026-12-20): at each corner's
+process and supply the band is searched at -40 or 125 C, as the logic does, for 3.52, 4.0 and
+4.48 GHz, then kept at the other extreme, where the vctrl that holds the target is found from
+the ring bench's f(vctrl). Margin to the window (negative: outside it):
+
+- tt: searched at -40 C, kept at 125 C: -43, -43, -32 mV; searched at 125 C, kept at -40 C:
+  +2, -25, -17 mV.
+- ss: -43, -289, -757 mV; +49, -124, -186 mV.
+- ff: -87, -85, -75 mV; -36, -49, -31 mV.
+
+The ring, starved lightly and biased from a V-to-I whose slvt device follows temperature, moves
+by some 5% (tt, ff) to 13% (ss) at a fixed band between -40 and 125 C, against the 1.4% the plan
+leaves. The case holds; it stays open on the pending list with the row's figure.
+
+The case is kept as a row of the project's own configuration: `fixed_code_drift`
+(`drift.window_margin_mv >= 0`, bench/drift.py): at every corner the band is searched at one
+temperature extreme for 3.52, 4.0 and 4.48 GHz and kept, and at the other extreme the vctrl that
+holds the target must lie inside 0.20 V .. vdd - 0.20 V.
+
+### 2. Lock judged by count alone stays high while the loop slips
+
+With W = 256 and a band whose top is 0.3% short of the target, each window counts 255 or 256 fb
+edges, so `|count - W| <= 1` holds in every window while the phase slips a whole reference
+cycle about every 333 cycles. After a wake, one window of 64 accepts 1.5% and raises lock at
+0.3 us, before the plan's own 0.8 us of settling. This holds by the plan's arithmetic; nothing
+could be simulated, as the logic is not built. The rule is now in the logic's description
+(rtl/README.md): lock also needs every detector pulse in the window under 200 ps, and after a
+wake lock waits out the 0.8 us settling; the case stands on the pending list until the logic and
+its bench exist.
+
+### 3. Bias and V-to-I noise is left out of the jitter budget
+
+The ring's current is mirrored from the 10 uA reference through the bias block and the V-to-I;
+every device on that path adds current noise that the ring turns into frequency noise, and the
+plan's budget counts only the ring, the pump and the filter.
+
+Shown at ss (125 C) by bench/blocks/vtoi_noise.sp, a .noise run of bias and vtoi feeding a
+replica of one ring starve device: nbias carries 12.4 nV/rtHz at 1 MHz and 10 nV/rtHz at
+10 MHz. At the starve device's gm/I of 12.8 per volt that is 1.6e-7 of its current per rtHz, the
+same order as the case's 1.5e-7, and from the N side alone. By the case's arithmetic (f x 0.7,
+the ring's d ln f / d ln I, times that; phase variance Sf pi / (2 fc) at 5 MHz) it is about
+10 ps rms against the 4 ps limit. The case holds.
+
+Filtering the 10 uA mirror line into vtoi (16 kOhm and 100 pF, 100 kHz, now in vtoi) takes the
+bias chain's part out: 41 to 31 nV/rtHz at 100 kHz, but only 12.6 to 12.4 nV/rtHz at 1 MHz. The
+rest is the V-to-I's own mirrors and the nbias and pbias diodes. Scaling every vtoi device and
+current ten times (same current density, so the same bias voltages and ring) cut it to
+4.0 nV/rtHz at 1 MHz (measured, in a copy; 1.6 mW more), still about 3 ps by the same
+arithmetic for the N side alone. The case stays open on the pending list: the fix the budget
+needs (a filtered fixed path beside a small unfiltered vctrl path, or a larger and quieter V-to-I)
+goes with model/jitter.py, which must count bias and V-to-I noise.
