@@ -9,6 +9,7 @@
 #                           that cannot run counts as a failure
 #   short_band_flagged      of the two short-band cases, how many ended in the fail flag
 #   short_band_false_locks  rising edges of lock in those two cases
+#   wall_s                  the bench's own wall seconds (CI prints every bench's)
 # and a comment line a case: `# case NAME pass|fail`. Every wait in a case is bounded by a count of
 # reference cycles or of simulated ns (bench/logic/tb.sv); nothing here is timed by the wall clock.
 set -u
@@ -104,5 +105,6 @@ echo "short_band_flagged = $flagged"
 if [ "$fl_missing" -eq 0 ] && [ "$built" -eq 1 ]; then
   echo "short_band_false_locks = $false_locks"
 fi
+echo "wall_s = $SECONDS"
 if [ "$built" -eq 0 ] || [ "$crashed" -gt 0 ]; then exit 1; fi
 exit 0
