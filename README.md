@@ -24,37 +24,43 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-4322edc on 2026-12-20 (its spec/table.md, as printed). It ended in SIGNOFF FAIL, as four rows that
-missed (locks_typical, power, static_phase_error, fixed_code_drift) were not yet on the pending
-list; they are now, each with its reason, in signoff/pending. No row is signed off: the loop at
-typical converges (docs/plots/lock_tt.png, from that run's loop bench at tt: the detector error
-falls from 230 ps to 8.3 ps) but had not held 10 ps for 64 cycles when its 640 ns run ended.
+e184f5b on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF OPEN**: nothing
+is signed off, and every row that is missed or not measured stands in signoff/pending with its
+reason. Met on the schematic: the range rows at every corner and temperature; the transistor loop
+at typical locks (within 10 ps from its first comparison, docs/plots/lock_tt.png); the static
+phase error at tt, ss and ff (4.20, 0.46 and 5.23 ps; at ff the window's two halves are 0.56 ps
+apart, so the loop was still settling there); power at tt (0.554 mW); and the three logic rows
+(42 cases of the logic bench on the first real-number models). Missed: the project's own
+fixed_code_drift row (-757 mV at ss). The rest are benches of later issues.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1136 | GHz | ss temp=125 | 2.4222 | 3.1136 | met on the schematic |
-| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 4.7103 | GHz | ss temp=-40 | 4.7103 | 6.619 | met on the schematic |
-| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 3.219 | % | ss temp=125 | 3.219 | 19.915 | met on the schematic |
+| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1135 | GHz | ss temp=125 | 2.4222 | 3.1135 | met on the schematic |
+| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 4.7103 | GHz | ss temp=-40 | 4.7103 | 6.6189 | met on the schematic |
+| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 3.218 | % | ss temp=125 | 3.218 | 19.909 | met on the schematic |
 | reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 |  | dBc |  |  |  | not measured |
 | up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 |  | % |  |  |  | not measured |
+| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 |  | ps |  |  |  | not measured (stretch) |
 | worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 |  | ps |  |  |  | not measured |
 | least duty cycle of any phase at its 20 fF load, same seeds | at least 45 |  | % |  |  |  | not measured |
 | greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 |  | % |  |  |  | not measured |
-| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
-| transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz: phase_locked and the logic's lock flag (1 = yes) | at least 1 |  |  |  |  |  | not measured |
-| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 |  | ps |  |  |  | not measured |
-| real-number model against the transistor loop on a reference phase step and on a wake: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
-| transistor loop woken after a short standby: time to within 10 ps of final phase | at most 1000 |  | ns |  |  |  | not measured |
-| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 |  | mW |  |  |  | not measured |
+| seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 |  |  |  |  |  | not measured |
+| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 |  |  |  |  |  | not measured |
+| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 | 5.233 | ps | ff | 0.459 | 5.233 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
+| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
+| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 |  | ns |  |  |  | not measured |
+| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 0.554 | mW | tt | 0.554 | 0.554 | met on the schematic |
 | random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 |  | ps rms |  |  |  | not measured |
 | random-jitter estimate at every corner | at most 4 |  | ps rms |  |  |  | not measured (stretch) |
 | wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 |  | ns |  |  |  | not measured |
 | assertions of the real-number models that fired in every model run | at most 0 |  |  |  |  |  | not measured |
 | least phase margin over every band and 220 to 280 MHz | at least 50 |  | deg |  |  |  | not measured (stretch) |
 | reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 |  | us |  |  |  | not measured (stretch) |
-| failed checks of the logic bench on the real-number models | at most 0 |  |  |  |  |  | not measured |
-| band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 |  |  |  |  |  | not measured |
-| lock flags raised in those two cases | at most 0 |  |  |  |  |  | not measured |
+| failed checks of the logic bench on the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
+| band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
+| lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 |  | ps |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ps |  |  |  | not measured |
@@ -63,7 +69,9 @@ falls from 230 ps to 8.3 ps) but had not held 10 ps for 64 cycles when its 640 n
 | band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -757 | mV | ss | -757 | -43.3 | missed on the schematic |
 
 Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on that run's ring bench at tt, 25 C) and
-docs/plots/lock_tt.png (bench/pll.py in that run's loop bench at tt).
+docs/plots/lock_tt.png (bench/pll.py in that run's loop bench at tt). CI's wall time for that run
+was 32 minutes on 8 cores: ring bench 359 to 412 s a corner and temperature, loop bench 1094 to
+1253 s a corner, drift 227 to 242 s, logic 90 s.
 
 ## Two commands
 

@@ -102,6 +102,10 @@ the core (84 s); 304.5 ns of closed loop at 2 ps (873 s, 2.87 ks a simulated us)
 against the bench's 45 minutes. The three corners run side by side, one core each, so the loop
 bench costs about 18 minutes of CI's wall time. Its figures at tt: phase_locked 1 from the first
 comparison (0.3 ps), static_phase_error_ps 4.20 (halves 4.31 and 4.10 ps), power_mw 0.554.
+In CI (.ci/run in a clean clone of e184f5b, 2026-12-21, every bench side by side on 8 cores) the
+loop bench took 1101 s at tt, 1094 s at ss and 1253 s at ff, the ring bench 359 to 412 s a
+corner and temperature, the drift bench 227 to 242 s and the logic bench 90 s; the whole .ci/run
+32 minutes.
 
 **The plan's full loop sequence.** About 4.5 us (reset, search with M = 64 and Tband 40 ns, lock
 with W = 32 and K = 2, 64 cycles, a 50 ps reference step, standby and wake): 4.5 x 4.19 ks =
