@@ -73,6 +73,12 @@ block.
   from its first rising edge 200 ps or more after its step, and the bands are stepped one at a time
   (a shuffled order then agrees within 61 ppm a point).
 
+- **`make lock` failed on a clean clone after a locked run.** The loop locked at tt (locks_typical
+  met, 4.2 ps), but `signoff sim` exits 1 while any row of its bench is not measured, and
+  loop_locks waits for the logic in the transistor deck; make stopped before copying the plot.
+  Fix: `make lock` judges its own row, locks_typical, from what `signoff sim` prints, then copies
+  the plot (checked with the clean clone's printed output, and with a printed miss, which fails).
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
