@@ -40,10 +40,10 @@ all four together (independent: their powers add).
 
 Not counted: the reference's own noise (ideal here), the buffers' and divider's own jitter
 (a buffer's noise adds at the phase, not in the loop), noise of the bias lines near harmonics of
-f0 (only their baseband noise is counted, as frequency modulation), the vctrl share of the
-V-to-I's input from the OTA beside the pump, and correlation between the bias chain's part in the
-pump and in the V-to-I. Flicker: the kit's model cards carry no noise parameters, so BSIM-CMG's
-default flicker coefficients act (they are not fitted to any silicon).
+f0 (only their baseband noise is counted, as frequency modulation), and correlation between the
+bias chain's part in the pump and in the V-to-I (counted as independent).
+Flicker: the kit's model cards carry no noise parameters, so BSIM-CMG's default flicker
+coefficients act (a 1overf source in every device, fitted to no silicon).
 
 Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set) it runs its decks in
 $SIGNOFF_DIR/jitter/ through bench/spice.py's run(); with --corner and no SIGNOFF_* it writes its
@@ -65,9 +65,10 @@ import spice  # noqa: E402
 F_TARGET = 4.000e9        # the ring's frequency at the point (N fref at 250 MHz)
 F_LO, F_HI = 10e3, 125e6  # the integration band of the specification's jitter row
 # ISF transient (bench/noise/isf.sp)
-K_KICKS = 40              # kicks, spread over the cycle (the brief: 20 to 50)
+K_KICKS = 40              # kicks, spread over the cycle (architecture, Benches and models: 20 to 50)
 M_PERIODS = 3             # periods from one kick to the next: the ring's amplitude settles in one
-Q_KICK = 2e-17            # C a kick: about 1% of a ring node's charge swing (linear region)
+Q_KICK = 2e-17            # C a kick: moves an edge 0.72 ps at most (ss); twice it gives the same
+                          # rms ISF within 0.5% at tt (jitter notes, Checks of the method): linear
 W_KICK = 4e-12            # s, the kick's triangle base
 T_STEP = 1e-12            # s, the ISF transient's maximum step
 T_START = 2.0e-9          # the ring runs from 0.12 ns; its bias lines settle by 2 ns
@@ -179,9 +180,8 @@ def find_point(wd, vdd):
     dv = 0.05
     pts = [(lo, vm - dv), (lo, vm), (lo, vm + dv), (hi, vm + dv), (hi, vm), (hi, vm - dv)]
     f2 = sweep(pts, "point2")
-    if not (f2[(lo, vm)] <= F_TARGET <= f2[(hi, vm)]):
-        # the coarse interpolation missed by a band: take the one whose span holds the target
-        pass
+    # the nearer of the pair at mid-rail, as the logic keeps it (design review, DR-2); should the
+    # coarse interpolation miss the bracket by a band, the nearer is still within one step
     band = min((lo, hi), key=lambda b: abs(f2[(b, vm)] - F_TARGET))
     v = np.array([vm - dv, vm, vm + dv])
     fv = np.array([f2[(band, x)] for x in v])
@@ -477,7 +477,7 @@ def plot_pn(path, f, pn, title):
     ax.set_xlim(F_LO, F_HI)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(title, fontsize=9)
+    ax.set_title(title, fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
@@ -532,8 +532,10 @@ def estimate(workdir, icp, kvco, r1, c1, c2, n, fref, band, vctrl, plot=None):
                top_fm=ln["top_fm"], top_cp=ln["top_cp"], f=f, pn=pn)
     if plot:
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        plot_pn(plot, f, pn, f"bosring phase noise by source (estimate), {corner}, band {band}, "
-                f"vctrl {vctrl:.3f} V: rj {res['total']:.2f} ps rms, 10 kHz to 125 MHz")
+        plot_pn(plot, f, pn, f"bosring phase noise by source, an estimate (model/jitter.py), {corner}, "
+                f"band {band}, vctrl {vctrl:.3f} V\nrj {res['total']:.2f} ps rms, 10 kHz to 125 MHz: "
+                f"ring {res['ring']:.1f}, V-to-I and bias {res['vtoi']:.1f}, pump {res['pump']:.2f}, "
+                f"R1 {res['filter']:.2f} ps")
     return out
 
 
