@@ -1,22 +1,31 @@
 // div16: the feedback divider, by 16 (ip/div16.sp; the design review, DR-4). Real-number model.
-//   n = rising clk edges since rst fell, mod 16;  fb = 1 while n < 8, else 0.
+//   n = rising clk edges since rst fell, mod 16;  fb = 1 while n < 8, else 0, T_DIV after the
+//   clk edge that moves it (clk is ring node n0: T_DIV covers the aux buffer and the ripple).
 // So fb is high in reset, falls on the 8th rising clk edge and first rises on the 16th.
-module div16 (
+// Fitted parameter (bench/model/run.py, from bench/model/blocks_tran.sp group D): T_DIV; the
+// default 0 is the logic bench's ideal divider.
+module div16 #(
+  parameter real T_DIV = 0.0               // s, clk rising edge to fb edge
+) (
   input  logic clk,
   input  logic rst,
   output logic fb
 );
   timeunit 1ns; timeprecision 1fs;
   logic [3:0] n;
+  logic       q;                           // fb before the delay
   always @(posedge clk or posedge rst)
     if (rst) begin
-      n  = 4'd0;
-      fb = 1'b1;
+      n = 4'd0;
+      q = 1'b1;
     end else begin
-      n  = n + 4'd1;
-      fb = !n[3];
+      n = n + 4'd1;
+      q = !n[3];
     end
+  always @(q)
+    if (T_DIV > 0.0) fb <= #(T_DIV * 1e9) q;
+    else             fb = q;
   initial begin
-    n = 4'd0; fb = 1'b1;
+    n = 4'd0; q = 1'b1; fb = 1'b1;
   end
 endmodule

@@ -1,21 +1,31 @@
 // lpf: the loop filter, R1 in series with C1, with C2 across, driven by the pump's current and
-// the vmid source, and leaking I_LEAK off vctrl (pump off-state, V-to-I gate and vmid leakage,
-// which tell in standby). Real-number model, exact over each interval in which its inputs hold:
-//   C2 dv/dt  = i - I_LEAK - (v - v1) / R1 - g (v - v_th)       v:  vctrl, on C2
+// the vmid source, and leaking I_LEAK(v) off vctrl (the pump's off-state leakage, the V-to-I's
+// input, vmid's off switches and the OTA: what droops the filter in standby). Real-number model,
+// exact over each interval in which its inputs hold:
+//   C2 dv/dt  = i - I_LEAK(v) - (v - v1) / R1 - g (v - v_th)    v:  vctrl, on C2
 //   C1 dv1/dt = (v - v1) / R1                                    v1: C1's plate
 // g = 0 (vmid off): the charge q = C1 v1 + C2 v grows by (i - I_LEAK) h, and the difference
 //   d = v - v1 relaxes to (i - I_LEAK) tau / C2 with tau = R1 C1 C2 / (C1 + C2).
 // g > 0 (vmid on): x = (v, v1) relaxes to its equilibrium v = v1 = v_th + (i - I_LEAK) / g as
 //   x(h) = x_eq + exp(A h) (x - x_eq), exp(A h) by Putzer's formula from A's two real roots.
+// I_LEAK(v) is the parabola through (V0, ILK0), (V1, ILK1), (V2, ILK2), taken at v at the start
+// of each interval (intervals are at most half a reference period: the bench ticks the filter
+// on the reference's edges, and in standby on nothing else).
 // The state is brought up to date at every change of an input and at every edge of tick (the
 // bench ties it to the ring and the reference, whose next edge needs vctrl). The pump cannot
 // drive vctrl beyond its rails: v is held inside 0 to VDD.
 // load = 1 sets v and v1 to v_init (a transistor deck's .ic).
+// Fitted parameters (bench/model/run.py): R1, C1, C2 from ip/lpf.sp with the corner's rscale
+// and cscale; ILK0..2 from bench/model/blocks_dc.sp group L (the net current into vctrl in
+// standby, with its sign turned: off vctrl). The defaults are the first loop's values at tt and
+// a flat 2 nA, as the logic bench uses them.
 module lpf #(
   parameter real R1     = 4.9e3,           // Ohm
   parameter real C1     = 26e-12,          // F
   parameter real C2     = 1.62e-12,        // F
-  parameter real I_LEAK = 2e-9,            // A off vctrl (<= 5 nA net: the plan's droop budget)
+  parameter real V0 = 0.20, V1 = 0.35, V2 = 0.50,             // V: the leakage fit's points
+  parameter real ILK0 = 2e-9, ILK1 = 2e-9, ILK2 = 2e-9,        // A off vctrl at V0, V1, V2
+                                                               // (<= 5 nA net: the plan's droop budget)
   parameter real VDD    = 0.70             // V
 ) (
   input  real  i_cp,                       // A into vctrl
@@ -38,12 +48,19 @@ module lpf #(
     return t * 1e-9;
   endfunction
 
+  // I_LEAK(v): Lagrange's parabola through the three fitted points
+  function automatic real i_leak(input real v);
+    return ILK0 * (v - V1) * (v - V2) / ((V0 - V1) * (V0 - V2))
+         + ILK1 * (v - V0) * (v - V2) / ((V1 - V0) * (V1 - V2))
+         + ILK2 * (v - V0) * (v - V1) / ((V2 - V0) * (V2 - V1));
+  endfunction
+
   task automatic advance();
     real h, i, q, d, d_inf, tau, e;
     real a11, a12, a21, a22, tr, det, rt, l1, l2, e1, e2, p, r, x_eq, x2, x1;
     h = now_s() - t_last;
     if (h > 0.0) begin
-      i = i_held - I_LEAK;
+      i = i_held - i_leak(vctrl);
       if (g_held == 0.0) begin
         tau   = R1 * C1 * C2 / (C1 + C2);
         q     = C1 * v_c1 + C2 * vctrl + i * h;

@@ -1,10 +1,15 @@
 // pfd: the phase-frequency detector, as two reset flops and its reset delay, and the window flop
-// beside it that gives pd_wide (rtl/README.md). Real-number model at tt.
+// beside it that gives pd_wide (rtl/README.md). Real-number model.
 //   ref rising: up = 1;  fb rising: dn = 1;  up and dn both 1: both cleared T_RST later.
 //   The leading pulse lasts |t_fb - t_ref| + T_RST, the other T_RST.
 //   pd_wide: set when a pulse is still high T_WIDE after it rose; at each reset, 1 if the pulse
 //   that ended was wider than T_WIDE, else 0. rst (pfd_rst) clears up, dn and pd_wide and holds
 //   them.
+// Fitted parameter (bench/model/run.py, from bench/model/blocks_tran.sp group P): T_RST, the time
+// both outputs are high at zero phase; the default is the logic bench's.
+// The reset clears up and dn by nonblocking writes: in Verilator 5.046 the blocking writes that
+// followed the reset delay reached no other process's sensitivity list, so the pump never saw
+// its pulses end and the fitted loop settled 78 ps off (Design failures, model).
 module pfd #(
   parameter real T_RST  = 35e-12,          // reset pulse, s (30 to 45 ps over corners)
   parameter real T_WIDE = 200e-12          // the window flop's limit, s
@@ -50,9 +55,9 @@ module pfd #(
     if (up && dn) begin
       #(T_RST * 1e9);
       if (up && dn) begin
-        pd_wide = (now_s() - ((t_up < t_dn) ? t_up : t_dn)) > T_WIDE;
-        up = 1'b0;
-        dn = 1'b0;
+        pd_wide <= (now_s() - ((t_up < t_dn) ? t_up : t_dn)) > T_WIDE;
+        up <= 1'b0;
+        dn <= 1'b0;
       end
     end
 

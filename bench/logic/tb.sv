@@ -46,7 +46,7 @@ module tb;
   ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .v_lo, .v_hi, .ck);
   div16 u_div  (.clk(ck), .rst(div_rst_d), .fb);
   pfd   u_pfd  (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
-  cp    u_cp   (.up, .dn, .en(cp_en_d), .i_out(i_cp));
+  cp    u_cp   (.up, .dn, .en(cp_en_d), .vctrl, .i_out(i_cp));
   vmid  u_vmid (.force_mid(force_mid_d), .g(g_mid), .v_th);
   assign tick = ck ^ clk_ref;
   lpf   u_lpf  (.i_cp, .g(g_mid), .v_th, .tick, .load, .v_init, .vctrl, .v_c1);
