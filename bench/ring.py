@@ -78,11 +78,15 @@ def pwl(name, node, pts):
     return "\n".join([f"{name} {node} 0 pwl("] + body + ["+ )"])
 
 
-def sweep(points, folder, title, lines=()):
+def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, floor=None):
     """One transient through points [(band, vc), ...]; returns ({point: f in GHz}, its stop time).
 
     lines: cards for the wrapper deck besides the sources and measures (bench/drift.py's .temp).
+    n_periods, settle: periods a measure and the wait after a step's ramp (shorter for the model
+    bench, bench/model/run.py); floor: the slowest frequency (Hz) a band may run at, as a function
+    of the band (default f_floor), which sets each segment's length.
     """
+    floor = floor or f_floor
     vc_pts, bit_pts, meas, segs = [], [[] for _ in range(5)], [], []
     bit = lambda b, i: "{vdd}" if (b >> i) & 1 else "0"
     t = 0.0
@@ -98,13 +102,13 @@ def sweep(points, folder, title, lines=()):
             vc_pts += [(t, f"{pvc:.5f}"), (start, f"{vc:.5f}")]
             for i in range(5):
                 bit_pts[i] += [(t, bit(pb, i)), (start, bit(b, i))]
-        td = start + SETTLE
+        td = start + settle
         # the span as one trig/targ measure: .meas prints 6 digits, 1 ps at 100 ns but 1e-16 s here
         at = f"v(ph0) val={{vdd/2}} td={td * 1e12:.3f}p"
-        meas.append(f".meas tran tp{k:03d} trig {at} rise=1 targ {at} rise={1 + N_PERIODS}")
-        meas.append(f".meas tran te{k:03d} when v(ph0)={{vdd/2}} rise={1 + N_PERIODS} td={td * 1e12:.3f}p")
-        # the segment: up to one period to the first edge, then N_PERIODS, at the band's slowest
-        t = td + (N_PERIODS + 1) / f_floor(b)
+        meas.append(f".meas tran tp{k:03d} trig {at} rise=1 targ {at} rise={1 + n_periods}")
+        meas.append(f".meas tran te{k:03d} when v(ph0)={{vdd/2}} rise={1 + n_periods} td={td * 1e12:.3f}p")
+        # the segment: up to one period to the first edge, then n_periods, at the band's slowest
+        t = td + (n_periods + 1) / floor(b)
         segs.append(t)
     lines = [*lines, pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)] + meas
     try:
@@ -120,7 +124,7 @@ def sweep(points, folder, title, lines=()):
         if not (0 < span and te < end):
             fail(f"{title}: band {p[0]} vctrl {p[1]:.4f}: its measure ends at {te:.4e} s, past its "
                  f"segment's end {end:.4e} s (ring slower than F_FLOOR_GHZ allows for)")
-        f[p] = N_PERIODS / span / 1e9
+        f[p] = n_periods / span / 1e9
     return f, t
 
 
