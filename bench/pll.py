@@ -121,8 +121,17 @@ def run_core(d, title, bits, tring, trel, tstop, tstep, v0):
 
 
 def main():
+    if len(sys.argv) >= 2 and sys.argv[1] == "model":
+        # the model bench: blocks measured at the corner, models fitted, RTL and models in
+        # Verilator (bench/model/run.py)
+        import importlib.util
+        spec = importlib.util.spec_from_file_location(
+            "model_bench", os.path.join(ROOT, "bench", "model", "run.py"))
+        model_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(model_bench)
+        return model_bench.main()
     if len(sys.argv) < 2 or sys.argv[1] != "loop":
-        fail("usage: pll.py loop")
+        fail("usage: pll.py loop | model")
     t_start = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     out = os.path.join(env("SIGNOFF_DIR"), "runs")

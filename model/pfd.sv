@@ -1,17 +1,20 @@
 // pfd: the phase-frequency detector, as two reset flops and its reset delay, and the window flop
 // beside it that gives pd_wide (rtl/README.md). Real-number model.
 //   ref rising: up = 1;  fb rising: dn = 1;  up and dn both 1: both cleared T_RST later.
-//   The leading pulse lasts |t_fb - t_ref| + T_RST, the other T_RST.
+//   The leading pulse lasts |t_fb - t_ref + T_SKEW| + T_RST, the other T_RST: T_SKEW, up's rise
+//   after dn's when ref and fb rise together, is the detector's own offset (its two halves'
+//   delays differ), which the loop turns into static phase error one for one.
 //   pd_wide: set when a pulse is still high T_WIDE after it rose; at each reset, 1 if the pulse
 //   that ended was wider than T_WIDE, else 0. rst (pfd_rst) clears up, dn and pd_wide and holds
 //   them.
-// Fitted parameter (bench/model/run.py, from bench/model/blocks_tran.sp group P): T_RST, the time
-// both outputs are high at zero phase; the default is the logic bench's.
+// Fitted parameters (bench/model/run.py, from bench/model/blocks_tran.sp group P): T_RST, the
+// time both outputs are high at zero phase, and T_SKEW; the defaults are the logic bench's.
 // The reset clears up and dn by nonblocking writes: in Verilator 5.046 the blocking writes that
 // followed the reset delay reached no other process's sensitivity list, so the pump never saw
 // its pulses end and the fitted loop settled 78 ps off (Design failures, model).
 module pfd #(
   parameter real T_RST  = 35e-12,          // reset pulse, s (30 to 45 ps over corners)
+  parameter real T_SKEW = 0.0,             // s, up's rise after dn's with ref and fb together
   parameter real T_WIDE = 200e-12          // the window flop's limit, s
 ) (
   input  logic ref_clk,
@@ -40,14 +43,26 @@ module pfd #(
     up = 1'b0; dn = 1'b0; pd_wide = 1'b0;
   end
 
+  // T_SKEW > 0: up rises T_SKEW after its ref edge; T_SKEW < 0: dn rises -T_SKEW after its fb
+  // edge (nonblocking after the delay, as in the reset below)
   always @(posedge ref_clk)
     if (!rst && !up) begin
-      up = 1'b1; t_up = now_s();
+      if (T_SKEW > 0.0) begin
+        #(T_SKEW * 1e9);
+        if (!rst && !up) begin up <= 1'b1; t_up = now_s(); end
+      end else begin
+        up = 1'b1; t_up = now_s();
+      end
     end
 
   always @(posedge fb)
     if (!rst && !dn) begin
-      dn = 1'b1; t_dn = now_s();
+      if (T_SKEW < 0.0) begin
+        #(-T_SKEW * 1e9);
+        if (!rst && !dn) begin dn <= 1'b1; t_dn = now_s(); end
+      end else begin
+        dn = 1'b1; t_dn = now_s();
+      end
     end
 
   // reset: the AND of up and dn through the reset delay

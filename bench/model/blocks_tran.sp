@@ -1,0 +1,53 @@
+* model bench, transient: the detector's reset pulse and the divider's delay
+* P: the detector drives a pump (en = 1) whose vctrl and vdum sit at vdd/2, with its bias block;
+*    ref and fb are the same 250 MHz square (0 to vdd, 20 ps edges, the reference's): at zero
+*    phase both outputs rise together and the reset pulse is the time both are high, at vdd/2,
+*    on the second comparison (5 ns). The model's T_RST (model/pfd.sv) is that overlap.
+* D: the divider clocked through its aux buffer, as in the core, from an ideal 4 GHz trapezoid
+*    (25 ps edges) that stands in for ring node n0; fb carries its wire and the logic's 2 fF.
+*    rst falls at 1.0125 ns, 50 ps before a trapezoid edge (70 ps before it reaches the divider,
+*    past its 20 ps recovery, ip/div16.sp), so that edge is the divider's edge 1; the first
+*    rising fb edge follows edge 16 by the divider's delay, the model's T_DIV (model/div16.sv:
+*    its clock is ring node n0).
+.options rshunt=1e12 itl1=1000
+Vdd   vdd 0 {vdd}
+Vhi   hi  0 {vdd}
+Vmid  mid 0 {vdd/2}
+Vmidb midb 0 {vdd/2}
+* P
+Vrst  prst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vref  ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+Vfbp  fbp 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+XpP   ref fbp prst up upb dn dnb vdd 0 pfd
+IbP   vdd ibiasP 10u
+XbP   ibiasP ibcpP midb midb vdd 0 bias
+XcpP  up upb dn dnb hi ibcpP mid mid vdd 0 cp
+* D
+Vck   ck 0 pulse(0 {vdd} 50p 25p 25p 100p 250p)
+Vdrst drst 0 pwl(0 {vdd} 1.0025n {vdd} 1.0225n 0)
+XaD   ck aux0 vdd 0 phase_buf
+XdD   aux0 drst fb vdd 0 div16
+Cfb_logic fb 0 {2f*cscale}
+Cw_up   up   0 {cwire*cscale}
+Cw_upb  upb  0 {cwire*cscale}
+Cw_dn   dn   0 {cwire*cscale}
+Cw_dnb  dnb  0 {cwire*cscale}
+Cw_ibcpP ibcpP 0 {cwire*cscale}
+Cw_aux0 aux0 0 {cwire*cscale}
+Cw_fb   fb   0 {cwire*cscale}
+* 1.5 ps: the divider's design deck at ff aborts at 2 ps on its fastest clock (Design failures)
+.tran 1.5p 6.6n 0 1.5p
+.meas tran upr  when v(up)={vdd/2} rise=1 from=4.5n
+.meas tran upf  when v(up)={vdd/2} fall=1 from=4.5n
+.meas tran dnr  when v(dn)={vdd/2} rise=1 from=4.5n
+.meas tran dnf  when v(dn)={vdd/2} fall=1 from=4.5n
+.meas tran drst when v(drst)={vdd/2} fall=1
+.meas tran ck16 when v(ck)={vdd/2} rise=16 td=1.0125n
+.meas tran fb1  when v(fb)={vdd/2} rise=1 td=1.0125n
+.control
+run
+let tend = time[length(time)-1]
+echo "t_end = $&tend"
+quit
+.endc
+.end

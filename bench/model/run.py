@@ -1,0 +1,464 @@
+"""Model bench: the blocks measured at this corner, the real-number models fitted to them, and the
+loop run as RTL and models in Verilator (the architecture, "Benches and models": model).
+
+    python3 bench/pll.py model     (run by signoff at every corner, and at -40, 25 and 125 C)
+
+1. Measure, at this corner and temperature (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
+   - the ring: every band at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, in one stepped transient of
+     bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point measured from
+     150 ps after each step, where the ring bench takes four from 200 ps);
+   - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
+     into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
+     source, each at the same three control voltages;
+   - bench/model/blocks_tran.sp: the detector's reset pulse, and the divider's delay.
+2. Fit: the parameters go to model_fit.svh and ring_table.svh in $SIGNOFF_DIR/fit (generated,
+   and saying so), each printed as `# fit: name = value  (from ...)`; R1, C1, C2 are ip/lpf.sp's
+   with the corner's rscale and cscale.
+3. Run bench/model/tb.sv (the RTL and the fitted models, Verilator) at 220, 250 and 280 MHz:
+   cold lock with the band search, the static error while locked, 100 us of standby and a wake,
+   and a holdover with the reference stopped; model/checks.sv's assertions count in every run.
+4. The loop's gain with the fitted Kvco, Icp and R1 C1 C2: crossover and closed-loop bandwidth
+   at 250 MHz (the band the model's search kept, at its locked vctrl), and the least phase
+   margin over every band wherever it holds a target of 16 x 220 to 280 MHz inside the window.
+5. Jitter: model/jitter.py with the fitted Icp, the Kvco of the band at 4.000 GHz at 250 MHz
+   and R1 C1 C2; its figures are passed through.
+Prints figures as `name = number`; a figure that cannot be made is not printed, and the bench then
+exits 1 (after printing what it could).
+"""
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import spice  # noqa: E402
+import ring  # noqa: E402
+import gen_ring_table  # noqa: E402
+
+N = 16
+FREFS = (220e6, 250e6, 280e6)
+WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
+RING_PERIODS = 1              # periods a ring point (ring bench: 4)
+RING_SETTLE = 150e-12         # after each step's ramp (ring bench: 200 ps)
+JITTER_TIMEOUT = 600          # s: model/jitter.py's budget is 4 minutes of one core
+
+
+def fail(msg):
+    print(f"model bench: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def figure(name, value, fmt="{:.4f}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def fit(name, value, source, unit=""):
+    print(f"# fit: {name} = {value:.6g}{(' ' + unit) if unit else ''}  (from {source})")
+    return value
+
+
+def corner_param(name, header):
+    """A corner parameter: $SIGNOFF_<NAME>, else the header's .param line."""
+    v = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if v is not None:
+        return float(v)
+    m = re.search(rf"^\.param\s+{name}\s*=\s*([-\d.eE+]+)", open(header).read(), re.M | re.I)
+    if not m:
+        fail(f"corner parameter {name} not set")
+    return float(m.group(1))
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(s):
+    m = re.fullmatch(r"([-+\d.eE]+)(meg|[fpnumkg])?", s.strip().lower())
+    if not m:
+        raise ValueError(s)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def lpf_values(rscale, cscale):
+    """R1, C1, C2 of ip/lpf.sp with the corner's scales: `R1 a b {4.9k*rscale}`."""
+    vals = {}
+    for line in open(os.path.join(ROOT, "ip", "lpf.sp")):
+        m = re.match(r"^(R1|C1|C2)\s+\S+\s+\S+\s+\{\s*([\d.eE+-]+[a-zA-Z]*)\s*\*\s*(rscale|cscale)\s*\}",
+                     line, re.I)
+        if m:
+            vals[m.group(1).upper()] = spice_number(m.group(2)) * (rscale if m.group(3).lower() == "rscale" else cscale)
+    if sorted(vals) != ["C1", "C2", "R1"]:
+        fail(f"ip/lpf.sp: R1, C1, C2 not found as {{value*rscale}} / {{value*cscale}} ({vals})")
+    return vals["R1"], vals["C1"], vals["C2"]
+
+
+def par3(x, y, v):
+    """Lagrange's parabola through (x[k], y[k]) at v (the models' own interpolation)."""
+    x0, x1, x2 = x
+    y0, y1, y2 = y
+    return (y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def dpar3(x, y, v):
+    x0, x1, x2 = x
+    y0, y1, y2 = y
+    return (y0 * (2 * v - x1 - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (2 * v - x0 - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (2 * v - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+# ---- 1. measurements -------------------------------------------------------------------------
+def measure_ring(vdd, out):
+    pts = [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
+    order = [(b, vc) for b in range(32) for vc in (pts if b % 2 == 0 else pts[::-1])]
+    t0 = time.time()
+    f, tstop = ring.sweep(order, os.path.join(out, "runs", "ring"), "model bench: ring sweep",
+                          n_periods=RING_PERIODS, settle=RING_SETTLE)
+    print(f"# ring: 96 points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
+          f"from {RING_SETTLE * 1e12:.0f} ps after each step, {time.time() - t0:.0f} s")
+    csv = os.path.join(out, "fit", "ring_fit.csv")
+    with open(csv, "w") as fh:
+        fh.write("band,vctrl,f_ghz\n")
+        for b in range(32):
+            for v in pts:
+                fh.write(f"{b},{v:.4f},{f[(b, v)]:.6f}\n")
+    table = np.array([[f[(b, v)] * 1e9 for v in pts] for b in range(32)])
+    return pts, table, csv
+
+
+def run_dc(out):
+    """bench/model/blocks_dc.sp: the dc_point lines, with the operating-point retries of
+    bench/spice.py (the sweep's first point is an operating point)."""
+    folder = os.path.join(out, "runs", "blocks_dc")
+    os.makedirs(folder, exist_ok=True)
+    for k, extra in enumerate(spice.OP_STARTS):
+        with open(os.path.join(folder, "deck.sp"), "w") as fh:
+            fh.write(f"model bench: pump, leakage and vmid, DC\n.include {spice.env('SIGNOFF_HEADER')}\n"
+                     f".include {spice.env('SIGNOFF_NETLIST')}\n")
+            if extra:
+                fh.write(extra + "\n")
+            fh.write(f".include {ROOT}/bench/model/blocks_dc.sp\n")
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        log = r.stdout + r.stderr
+        open(os.path.join(folder, f"run{k}.log"), "w").write(log)
+        rows = re.findall(r"^dc_point (\d+) vc = (\S+) iup = (\S+) idn = (\S+) inet = (\S+) "
+                          r"ileak = (\S+) ivmid = (\S+)", log, re.M)
+        if r.returncode == 0 and len(rows) == 3:
+            try:
+                vals = np.array([[float(x) for x in row[1:]] for row in rows])
+            except ValueError:
+                continue
+            if np.all(np.isfinite(vals)):
+                return vals
+    fail(f"blocks_dc: no complete DC sweep in {len(spice.OP_STARTS)} starts (see {folder}/run*.log)")
+
+
+def run_tran(out):
+    try:
+        log, _ = spice.run(os.path.join(out, "runs", "blocks_tran"), "model bench: detector and divider",
+                           "", ["bench/model/blocks_tran.sp"], 6.6e-9)
+        upr, upf, dnr, dnf, drst, ck16, fb1 = spice.measures(log, ["upr", "upf", "dnr", "dnf", "drst",
+                                                                   "ck16", "fb1"])
+    except spice.SimError as e:
+        fail(str(e))
+    t_rst = min(upf, dnf) - max(upr, dnr)
+    t_div = fb1 - ck16
+    if not (0 < t_rst < 200e-12):
+        fail(f"detector reset pulse {t_rst * 1e12:.1f} ps is not a pulse")
+    if not (0 < t_div < 250e-12):
+        fail(f"divider delay {t_div * 1e12:.1f} ps: fb's first edge is not edge 16's (ck16 {ck16:g}, fb1 {fb1:g})")
+    return t_rst, t_div, upr - dnr
+
+
+# ---- 4. the loop's gain ----------------------------------------------------------------------
+def loop_gain(f, icp, kvco, r1, c1, c2):
+    """The architecture's L(s) = Icp Z(s) Kvco / (N s) at s = j 2 pi f, exact:
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))).
+    Kvco in Hz/V: the detector's Icp / (2 pi) A/rad and the ring's 2 pi Kvco rad/s/V, so that
+    fc ~ Icp R1 Kvco / (2 pi N)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return icp * z * kvco / (N * s)
+
+
+def crossover(icp, kvco, r1, c1, c2):
+    """Unity-gain frequency (|L| falls through 1 once) and the phase margin there."""
+    lo, hi = 1e3, 1e10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(loop_gain(mid, icp, kvco, r1, c1, c2)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    fc = math.sqrt(lo * hi)
+    pm = 180 + math.degrees(np.angle(loop_gain(fc, icp, kvco, r1, c1, c2)))
+    return fc, pm
+
+
+def closed_loop_bw(icp, kvco, r1, c1, c2):
+    """-3 dB frequency of H = L / (1 + L), reference phase to divided phase (H(0) = 1)."""
+    fs = np.logspace(4, 10, 6001)
+    L = loop_gain(fs, icp, kvco, r1, c1, c2)
+    h = np.abs(L / (1 + L))
+    above = np.nonzero(h >= 1 / math.sqrt(2))[0]
+    if len(above) == 0 or above[-1] == len(fs) - 1:
+        return None
+    k = above[-1]
+    lo, hi = fs[k], fs[k + 1]
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        Lm = loop_gain(mid, icp, kvco, r1, c1, c2)
+        if abs(Lm / (1 + Lm)) >= 1 / math.sqrt(2):
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+# ---- 3. the Verilator runs -------------------------------------------------------------------
+def build(out, fitdir):
+    obj = os.path.join(out, "obj")
+    cmd = (["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "-Wno-fatal", "-Wno-lint",
+            "-Wno-style", "--top-module", "tb", f"-I{fitdir}", f"-I{ROOT}/model"]
+           + sorted(os.path.join(ROOT, "rtl", x) for x in os.listdir(os.path.join(ROOT, "rtl")) if x.endswith(".sv"))
+           + sorted(os.path.join(ROOT, "model", x) for x in os.listdir(os.path.join(ROOT, "model")) if x.endswith(".sv"))
+           + [os.path.join(HERE, "tb.sv"), "-Mdir", obj, "--build-jobs", "1", "-o", "sim"])
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    open(os.path.join(out, "build.log"), "w").write(r.stdout + r.stderr)
+    sim = os.path.join(obj, "sim")
+    if r.returncode != 0 or not os.access(sim, os.X_OK):
+        fail(f"the model loop did not build (see {out}/build.log)")
+    return sim
+
+
+def run_model(sim, out, fref):
+    r = subprocess.run([sim, "+verilator+seed+1", "+verilator+rand+reset+2", f"+fref={fref:.6e}"],
+                       capture_output=True, text=True, cwd=out, timeout=600)
+    log = r.stdout + r.stderr
+    open(os.path.join(out, f"model_{fref / 1e6:.0f}.log"), "w").write(log)
+    vals = {}
+    for line in log.splitlines():
+        m = re.match(r"^([A-Z_]+) (.*)$", line)
+        if m and m.group(1) not in ("ASSERT",):
+            vals[m.group(1)] = m.group(2)
+    asserts = [l for l in log.splitlines() if l.startswith("ASSERT ")]
+    return vals, asserts, log
+
+
+def main():
+    t_start = time.time()
+    missing = []              # figures that could not be made
+    out = spice.env("SIGNOFF_DIR")
+    header = spice.env("SIGNOFF_HEADER")
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temp = os.environ.get("SIGNOFF_TEMP", "?")
+    rscale = corner_param("rscale", header)
+    cscale = corner_param("cscale", header)
+    fitdir = os.path.join(out, "fit")
+    os.makedirs(fitdir, exist_ok=True)
+    print(f"# model bench at {corner}, {temp} C, vdd {vdd} V, rscale {rscale}, cscale {cscale}")
+
+    # 1. measurements
+    pts, table, csv = measure_ring(vdd, out)
+    downs = gen_ring_table.write(csv, os.path.join(fitdir, "ring_table.svh"), measured=True)
+    for d in downs:
+        print(f"# ring: not monotonic: {d}")
+    t0 = time.time()
+    dc = run_dc(out)
+    vc = dc[:, 0]
+    if np.max(np.abs(vc - np.array(pts))) > 1e-6:
+        fail(f"blocks_dc: points {vc} are not the ring's {pts}")
+    iup, idn, inet, ileak, ivmid = dc[:, 1], dc[:, 2], dc[:, 3], dc[:, 4], dc[:, 5]
+    t_rst, t_div, skew = run_tran(out)
+    print(f"# blocks: DC and transient decks, {time.time() - t0:.0f} s")
+
+    # 2. fit
+    src_ring = f"bench/ring_sweep.sp, {RING_PERIODS} period a point"
+    for b in range(32):
+        print(f"# fit: ring band {b:2d} = {table[b, 0] / 1e9:.4f} {table[b, 1] / 1e9:.4f} "
+              f"{table[b, 2] / 1e9:.4f} GHz at {pts[0]:.3f} {pts[1]:.4f} {pts[2]:.3f} V  (from {src_ring})")
+    src_a, src_b, src_e = ("bench/model/blocks_dc.sp group A: up alone", "bench/model/blocks_dc.sp group B: dn alone",
+                           "bench/model/blocks_dc.sp group E: both on, vdum from the OTA")
+    for k, v in enumerate(pts):
+        fit(f"iup_{k}", iup[k], f"{src_a}, vctrl {v:.4f} V", "A")
+        fit(f"idn_{k}", idn[k], f"{src_b}, vctrl {v:.4f} V", "A")
+        fit(f"inet_{k}", inet[k], f"{src_e}, vctrl {v:.4f} V", "A")
+        fit(f"ileak_{k}", -ileak[k], f"bench/model/blocks_dc.sp group L: standby, off vctrl, vctrl {v:.4f} V, {temp} C", "A")
+    # vmid: i = (V_TH - v) / RS, least squares over the three points
+    slope, icpt = np.polyfit(vc, ivmid, 1)
+    if slope >= 0:
+        fail(f"vmid: current into vctrl rises with vctrl ({slope:g} S): not a source")
+    rs = fit("vmid_rs", -1 / slope, "bench/model/blocks_dc.sp group M: force = 1, slope of i(vctrl)", "Ohm")
+    vth = fit("vmid_vth", icpt * rs, "bench/model/blocks_dc.sp group M: i(vctrl) = 0", "V")
+    fit("t_rst", t_rst, "bench/model/blocks_tran.sp group P: up and dn both high at zero phase", "s")
+    fit("t_div", t_div, "bench/model/blocks_tran.sp group D: edge 16 to the first rising fb", "s")
+    fit("t_skew", skew, "bench/model/blocks_tran.sp group P: up's rise after dn's at zero phase", "s")
+    r1, c1, c2 = lpf_values(rscale, cscale)
+    fit("r1", r1, f"ip/lpf.sp x rscale {rscale}", "Ohm")
+    fit("c1", c1, f"ip/lpf.sp x cscale {cscale}", "F")
+    fit("c2", c2, f"ip/lpf.sp x cscale {cscale}", "F")
+    icp_mid = 0.5 * (iup[1] + idn[1])
+    print(f"# pump: Icp {icp_mid * 1e6:.2f} uA at mid-rail; (Iup - Idn) / Icp with both on "
+          f"{100 * inet[0] / icp_mid:.2f}, {100 * inet[1] / icp_mid:.2f}, {100 * inet[2] / icp_mid:.2f} % "
+          f"at the three points; x T_RST: {inet[0] / icp_mid * t_rst * 1e12:.2f}, "
+          f"{inet[1] / icp_mid * t_rst * 1e12:.2f}, {inet[2] / icp_mid * t_rst * 1e12:.2f} ps")
+    with open(os.path.join(fitdir, "model_fit.svh"), "w") as fh:
+        fh.write("// model_fit.svh: GENERATED by bench/model/run.py (the model bench); do not edit.\n")
+        fh.write(f"// Fitted at {corner}, {temp} C, vdd {vdd} V from the block measurements of this run.\n")
+        fh.write("// Included by bench/model/tb.sv, which passes each value to its model's parameter.\n")
+        def sv(name, x, why):
+            fh.write(f"localparam real FIT_{name} = {float(x)!r};  // {why}\n")
+        sv("VDD", vdd, "V, the corner's supply")
+        for k in range(3):
+            sv(f"V{k}", pts[k], "V, fit point: the control window's ends and mid-rail")
+        for name, arr, why in (("IUP", iup, "A, Iup alone (group A)"), ("IDN", idn, "A, Idn alone (group B)"),
+                               ("INET", inet, "A, Iup - Idn, both on (group E)"),
+                               ("ILK", -ileak, f"A off vctrl in standby at {temp} C (group L)")):
+            for k in range(3):
+                sv(f"{name}{k}", arr[k], f"{why} at V{k}")
+        sv("T_RST", t_rst, "s, detector reset pulse (blocks_tran.sp group P)")
+        sv("T_SKEW", skew, "s, up's rise after dn's at zero phase (blocks_tran.sp group P)")
+        sv("T_DIV", t_div, "s, divider delay from ring node n0 (blocks_tran.sp group D)")
+        sv("RS", rs, "Ohm, vmid's source resistance (group M)")
+        sv("VTH", vth, "V, vmid's source voltage (group M)")
+        sv("R1", r1, "Ohm, ip/lpf.sp x rscale")
+        sv("C1", c1, "F, ip/lpf.sp x cscale")
+        sv("C2", c2, "F, ip/lpf.sp x cscale")
+
+    # 3. the model runs
+    t0 = time.time()
+    sim = build(out, fitdir)
+    print(f"# model loop built in {time.time() - t0:.0f} s")
+    runs = {}
+    assert_failures = 0
+    complete = True
+    t0 = time.time()
+    for fref in FREFS:
+        vals, asserts, log = run_model(sim, out, fref)
+        runs[fref] = vals
+        n_fail = int(vals["ASSERT_FAILS"]) if "ASSERT_FAILS" in vals else None
+        for a in asserts:
+            print(f"# {fref / 1e6:.0f} MHz: {a}")
+        ring_chk = float(vals.get("RING_CHECK_GHZ", "nan"))
+        if abs(ring_chk - table[16, 1] / 1e9) > 1e-3:
+            fail(f"the model ring's table is not this run's ({ring_chk} GHz in band 16 at mid-rail, "
+                 f"fitted {table[16, 1] / 1e9:.4f})")
+        if n_fail is None or not re.search(r"^DONE$", log, re.M):
+            complete = False
+            print(f"# {fref / 1e6:.0f} MHz: model run incomplete: {vals.get('STAGE_FAILED', 'no end')}")
+        if n_fail is not None:
+            assert_failures += n_fail
+        print(f"# {fref / 1e6:.0f} MHz: band {vals.get('BAND')}, cold lock {vals.get('COLD_LOCK_US')} us, "
+              f"vctrl {vals.get('VCTRL_LOCKED')} V, static error {vals.get('SPE_PS')} ps "
+              f"(worst window {vals.get('SPE_WORST_PS')} ps, {vals.get('SPE_WINDOWS_ALL')} windows), "
+              f"droop {vals.get('DROOP_MV')} mV in 100 us, wake: first error {vals.get('WAKE_FIRST_ERR_PS')} ps, "
+              f"relock {vals.get('RELOCK_NS')} ns; asserts by kind (DR-1 DR-3 DR-4 DR-5 DR-6) {vals.get('FAILS_DR')}")
+    print(f"# model runs: {time.time() - t0:.1f} s")
+
+    # 4. the loop's gain
+    def icp_at(v):
+        return 0.5 * (par3(pts, iup, v) + par3(pts, idn, v))
+    r250 = runs[250e6]
+    kvco250 = None
+    if "BAND" in r250 and "VCTRL_LOCKED" in r250:
+        b250, v250 = int(r250["BAND"]), float(r250["VCTRL_LOCKED"])
+        kvco250 = dpar3(pts, table[b250], min(max(v250, 0.15), vdd - 0.15))
+        fc, pm = crossover(icp_at(v250), kvco250, r1, c1, c2)
+        bw = closed_loop_bw(icp_at(v250), kvco250, r1, c1, c2)
+        print(f"# 250 MHz: band {b250} at {v250:.4f} V, Kvco {kvco250 / 1e9:.4f} GHz/V, "
+              f"Icp {icp_at(v250) * 1e6:.2f} uA, phase margin {pm:.2f} deg")
+        figure("crossover_mhz", fc / 1e6)
+        figure("pm_250_deg", pm, "{:.2f}")
+        if bw is None:
+            missing.append("bandwidth_mhz")
+        else:
+            figure("bandwidth_mhz", bw / 1e6)
+    else:
+        missing += ["crossover_mhz", "bandwidth_mhz"]
+    pm_min, where, n_pts = None, None, 0
+    fmin, fmax = N * FREFS[0], N * FREFS[-1]
+    for b in range(32):
+        for v in np.linspace(pts[0], pts[2], 61):
+            fv = par3(pts, table[b], v)
+            if fmin <= fv <= fmax:
+                kv = dpar3(pts, table[b], v)
+                if kv <= 0:
+                    pm = -180.0
+                else:
+                    _, pm = crossover(icp_at(v), kv, r1, c1, c2)
+                n_pts += 1
+                if pm_min is None or pm < pm_min:
+                    pm_min, where = pm, (b, v, fv, kv)
+    if pm_min is None:
+        missing.append("pm_min_deg")
+    else:
+        b, v, fv, kv = where
+        print(f"# phase margin: {n_pts} points (band, vctrl) holding 3.52 to 4.48 GHz inside the window; "
+              f"least at band {b}, {v:.4f} V, {fv / 1e9:.3f} GHz, Kvco {kv / 1e9:.3f} GHz/V")
+        figure("pm_min_deg", pm_min, "{:.2f}")
+
+    # the model runs' figures
+    if complete:
+        figure("relock_ns", max(float(runs[f]["RELOCK_NS"]) for f in FREFS), "{:.1f}")
+        figure("cold_lock_us", max(float(runs[f]["COLD_LOCK_US"]) for f in FREFS), "{:.3f}")
+        figure("droop_mv", max(float(runs[f]["DROOP_MV"]) for f in FREFS), "{:.3f}")
+        figure("model_spe_ps", max(float(runs[f]["SPE_WORST_PS"]) for f in FREFS), "{:.3f}")
+        figure("wake_first_error_ps", max(float(runs[f]["WAKE_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
+    else:
+        missing += ["relock_ns", "cold_lock_us"]
+    if complete or assert_failures > 0:
+        # an incomplete run's count is a floor: printed only when it already fails its row
+        figure("assert_failures", assert_failures, "{:d}")
+    else:
+        missing.append("assert_failures")
+
+    # 5. jitter
+    jit = os.path.join(ROOT, "model", "jitter.py")
+    if kvco250 is None:
+        missing.append("rj_ps")
+    elif not os.path.exists(jit):
+        print("# jitter: model/jitter.py does not exist: no jitter figures")
+        missing.append("rj_ps")
+    else:
+        v250 = float(r250["VCTRL_LOCKED"])
+        cmd = [sys.executable, jit, "--icp", f"{icp_at(v250):.6e}", "--kvco", f"{kvco250:.6e}",
+               "--r1", f"{r1:.6e}", "--c1", f"{c1:.6e}", "--c2", f"{c2:.6e}", "--n", str(N),
+               "--fref", "250e6", "--band", str(int(r250["BAND"])), "--vctrl", f"{v250:.5f}"]
+        print("# jitter: " + " ".join(cmd[1:]))
+        t0 = time.time()
+        try:
+            r = subprocess.run(cmd, capture_output=True, text=True, timeout=JITTER_TIMEOUT, cwd=ROOT)
+            jlog = r.stdout + r.stderr
+            rc = r.returncode
+        except subprocess.TimeoutExpired:
+            jlog, rc = "timed out", -1
+        open(os.path.join(out, "jitter.log"), "w").write(jlog)
+        got = dict(re.findall(r"^(rj_ps|rj_ring_ps|rj_vtoi_ps|rj_pump_ps|rj_filter_ps|jitter_wall_s)\s*=\s*"
+                              r"([-\d.eE+]+)\s*$", jlog, re.M))
+        if rc != 0 or "rj_ps" not in got:
+            print(f"# jitter: model/jitter.py failed (exit {rc}, {time.time() - t0:.0f} s; see {out}/jitter.log)")
+            missing.append("rj_ps")
+        else:
+            for k in ("rj_ps", "rj_ring_ps", "rj_vtoi_ps", "rj_pump_ps", "rj_filter_ps", "jitter_wall_s"):
+                if k in got:
+                    print(f"{k} = {got[k]}")
+            print("# jitter: an estimate (model/jitter.py)")
+
+    ru = resource.getrusage(resource.RUSAGE_SELF)
+    rc_ = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", ru.ru_utime + ru.ru_stime + rc_.ru_utime + rc_.ru_stime, "{:.0f}")
+    figure("wall_s", time.time() - t_start, "{:.0f}")
+    if missing:
+        print(f"# not made: {', '.join(missing)}")
+        sys.exit(1)

@@ -1,17 +1,21 @@
 # Real-number models of bosring's blocks
 
 SystemVerilog, one module a block, each written as its equations with the plan's names (the
-architecture, "Frequency plan and loop" and "Blocks"). Values are the first loop's at tt: Icp
-50 uA, R1 4.9 kOhm, C1 26 pF, C2 1.62 pF, N = 16, vdd 0.70 V, control window 0.20 to 0.50 V.
+architecture, "Frequency plan and loop" and "Blocks"). Every model takes its values as parameters.
+Their defaults are the first loop's values at tt (Icp 50 uA, no mismatch, R1 4.9 kOhm, C1 26 pF,
+C2 1.62 pF, a flat 2 nA leakage, no divider delay, N = 16, vdd 0.70 V), which the logic bench
+uses. The model bench (`python3 bench/pll.py model`, bench/model/) fits them at every corner and
+temperature from the blocks as they stand (below, "Fitted at every corner").
 
 | file | block | equations |
 |---|---|---|
-| pfd.sv | detector and the window flop beside it | ref rising sets up, fb rising sets dn, both high clears both T_RST (35 ps) later; pd_wide = 1 when a pulse is still high 200 ps after it rose, 0 when a pulse ends narrower; pfd_rst clears all three |
-| cp.sv | charge pump | i = Icp (up - dn) while en, else 0: each comparison delivers Q = Icp (t_fb - t_ref), as Icp for the leading pulse's width |
-| lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below) |
-| vmid.sv | vdd/2 preset | Thevenin source vdd/2 through RS = 4.4 kOhm while force_mid, open otherwise |
+| pfd.sv | detector and the window flop beside it | ref rising sets up (T_SKEW later if T_SKEW > 0), fb rising sets dn (-T_SKEW later if T_SKEW < 0), both high clears both T_RST later; pd_wide = 1 when a pulse is still high 200 ps after it rose, 0 when a pulse ends narrower; pfd_rst clears all three |
+| cp.sv | charge pump | i = Iup(v) with up alone, -Idn(v) with dn alone, Inet(v) = Iup - Idn with both on (the reset pulse), 0 with neither or en = 0; each a parabola in vctrl through three fitted points: a comparison delivers Iup (t_fb - t_ref) + Inet T_RST, so the loop settles at the static error -Inet T_RST / Icp (DR-3) |
+| lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK(v) - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below); I_LEAK(v) a parabola through three fitted points |
+| vmid.sv | vdd/2 preset | Thevenin source V_TH through RS while force_mid, open otherwise |
 | ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge half a period after en rises |
-| div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 8: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
+| div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 8, T_DIV after the clk edge: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
+| checks.sv | the loop's assertions and phase meter | e = t_fb - t_ref of each comparison; DR-1 vctrl inside the window while locked; DR-3 \|mean e\| <= 8 ps over each window of 256 comparisons once lock has held 512; DR-4 the first fb edge after a wake within one ring period of reference edge j + 1; DR-5 lock within 1 us of a wake; DR-6 no lock more than 100 ns after the last reference edge. Each counts and prints `ASSERT DR-n: ...` when it fires |
 | ring_table.svh | tuning table | generated, see below |
 
 ## The filter's exact update
@@ -45,7 +49,10 @@ wake and realignment act on. At 4 GHz the event rate is about 10 per ns; the log
 about 110 us of simulated time a second of one core.
 
 Verilator 5.046 reads `$realtime` as whole time units inside an arithmetic expression (`$realtime
-* 1e-9` at 3.875 ns gives 3e-9); the models read it into a real first (now_s()).
+* 1e-9` at 3.875 ns gives 3e-9); the models read it into a real first (now_s()). In the same
+Verilator, blocking writes made after a delay (`#(T_RST)`) inside an `always @(posedge ...)` block
+reached no other process's sensitivity list: the pump model kept its reset-pulse current after the
+detector's pulses ended. The detector's reset now uses nonblocking writes (pfd.sv).
 
 ## The tuning table
 
@@ -60,10 +67,31 @@ The committed table is generated from model/ring_tt_25.csv, the ring bench's tun
 25 C (bench/ring.py under `signoff sim signoff/bosring.toml ring --corner tt`, 2026-12-20, the
 stepped sweep of the design review's RV-9): every band at 0.20, 0.35 and 0.50 V, mid-rail from
 3.134 GHz (band 0) to 5.886 GHz (band 31). `make -f model/Makefile model-table` regenerates it
-from that file. Fitting the models at every corner is a later issue's.
+from that file. The model bench generates its own at each corner (above).
+
+## Fitted at every corner
+
+The model bench measures the leaves as they stand at its corner and temperature, writes
+`model_fit.svh` and `ring_table.svh` into `$SIGNOFF_DIR/fit/` (both say they are generated), and
+builds bench/model/tb.sv with that folder first on the include path (it checks that the built ring
+runs from its own table). It prints each value with its source, `# fit: name = value  (from ...)`:
+
+| parameter | model | from |
+|---|---|---|
+| the ring table: 32 bands at 0.20 V, vdd/2, vdd - 0.20 V | ring.sv | bench/ring_sweep.sp through bench/ring.py's sweep(), one period a point from 150 ps after each step (the ring bench: four from 200 ps). At tt, 25 C, 90.5 ns simulated against 206 ns; every point within 92 ppm of the ring bench's (35 ppm rms) |
+| IUP, IDN, INET at the three points | cp.sv | bench/model/blocks_dc.sp: up alone, dn alone (vdum ideal), both on (vdum from the OTA), each pump on its own bias block |
+| ILK at the three points | lpf.sv | blocks_dc.sp: the net current into vctrl in standby (pump tristated with the detector in reset, OTA on, vmid off, the V-to-I's input), at the run's temperature |
+| RS, V_TH | vmid.sv | blocks_dc.sp: vmid forced, the current into vctrl at the three points, a straight-line fit |
+| T_RST, T_SKEW | pfd.sv | bench/model/blocks_tran.sp: the detector driving its pump, ref and fb together: the time both outputs are high, and up's rise after dn's (vdd/2 crossings); the loop turns T_SKEW into static phase error one for one |
+| T_DIV | div16.sv | blocks_tran.sp: the divider through its aux buffer from an ideal 4 GHz trapezoid, edge 16 to the first rising fb |
+| R1, C1, C2 | lpf.sv | ip/lpf.sp times the corner's rscale, cscale |
+
+A ring table that is not monotonic is written as measured (gen_ring_table.py --measured) and named
+in the bench's output: the search then meets the step as a real part would.
 
 ## What the models leave out
 
-Pump mismatch and the detector's offset (static phase error), noise and jitter (model/jitter.py,
-a later issue), temperature and corners (speed stands for a corner's spread), the ring's start-up
-delay beyond half a period, and the divider's 20 ps recovery after reset.
+Noise and jitter (model/jitter.py), the charge the switches inject at each edge (the detector
+and pump are modelled by their currents, reset pulse and skew only), the ring's start-up delay beyond half a period, the divider's 20 ps
+recovery after reset, and the ring's speed beyond the three table points (a parabola, held
+inside 0.15 V to vdd - 0.15 V).
