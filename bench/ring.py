@@ -78,13 +78,16 @@ def pwl(name, node, pts):
     return "\n".join([f"{name} {node} 0 pwl("] + body + ["+ )"])
 
 
-def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, floor=None):
+def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, floor=None,
+          extra_meas=()):
     """One transient through points [(band, vc), ...]; returns ({point: f in GHz}, its stop time).
 
     lines: cards for the wrapper deck besides the sources and measures (bench/drift.py's .temp).
     n_periods, settle: periods a measure and the wait after a step's ramp (shorter for the model
     bench, bench/model/run.py); floor: the slowest frequency (Hz) a band may run at, as a function
     of the band (default f_floor), which sets each segment's length.
+    extra_meas: (name, card) pairs, more .meas cards for the wrapper deck; when given, sweep()
+    returns their values as a third item, {name: value}, and fails as for its own if one fails.
     """
     floor = floor or f_floor
     vc_pts, bit_pts, meas, segs = [], [[] for _ in range(5)], [], []
@@ -110,12 +113,14 @@ def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, f
         # the segment: up to one period to the first edge, then n_periods, at the band's slowest
         t = td + (n_periods + 1) / floor(b)
         segs.append(t)
-    lines = [*lines, pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)] + meas
+    lines = ([*lines, pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)]
+             + meas + [card for _, card in extra_meas])
     try:
         log, _ = spice.run(folder, title, f"tstop={t:.6e}", ["bench/ring_sweep.sp"], t,
                            timeout=1800, lines=lines)
         names = [f"t{x}{k:03d}" for k in range(len(points)) for x in "pe"]
         v = dict(zip(names, spice.measures(log, names)))
+        ex = dict(zip([n for n, _ in extra_meas], spice.measures(log, [n for n, _ in extra_meas])))
     except (spice.SimError, subprocess.TimeoutExpired) as e:
         fail(str(e) if title in str(e) else f"{title}: {e}")
     f = {}
@@ -125,6 +130,8 @@ def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, f
             fail(f"{title}: band {p[0]} vctrl {p[1]:.4f}: its measure ends at {te:.4e} s, past its "
                  f"segment's end {end:.4e} s (ring slower than F_FLOOR_GHZ allows for)")
         f[p] = n_periods / span / 1e9
+    if extra_meas:
+        return f, t, ex
     return f, t
 
 

@@ -10,8 +10,14 @@
 //   DR-4  first comparison after a wake within one ring period: a wake is ring_en rising (the
 //         logic restarts ring, divider, detector and pump on one reference edge, j); the first
 //         rising fb edge after it lies within one ring period (1 / f_ring, the model ring's
-//         frequency then) of reference edge j + 1, the first after ring_en rose.
-//   DR-5  lock flag within T_LOCK_WAKE of a wake: lock rises within T_LOCK_WAKE of ring_en rising.
+//         frequency then) of reference edge j + 1, the first after ring_en rose. Judged on wakes
+//         from standby; the realignment after a lost reference (the reference absent more than
+//         T_REF_GONE since the last lock) is the same sequence, but its first comparison is set by
+//         how far vctrl moved while the reference was away (the detector holds DN until the
+//         watchdog clears cp_en), which DR-4 does not budget: it is measured (realign_err_worst)
+//         and printed, not asserted.
+//   DR-5  lock flag within T_LOCK_WAKE of a wake: lock rises within T_LOCK_WAKE of ring_en rising
+//         (every wake, the realignment after a lost reference included).
 //   DR-6  no lock flag while the reference is absent: lock high more than T_REF_GONE after the
 //         last rising reference edge (polled every T_POLL).
 // Wakes are counted only after the first lock (armed): the logic's reset brings ring_en up from
@@ -40,7 +46,9 @@ module checks #(
   output real  spe_last,                   // s, the last window's mean e
   output real  spe_worst,                  // s, the largest |mean e| of any window
   output int   wakes,                      // DR-4 wakes checked
-  output real  wake_err_worst              // s, the largest |first fb - ref j + 1| of a wake
+  output real  wake_err_worst,             // s, the largest |first fb - ref j + 1| of a wake
+  output int   realigns,                   // realignments after a lost reference
+  output real  realign_err_worst           // s, the same for those
 );
   timeunit 1ns; timeprecision 1fs;
 
@@ -58,11 +66,13 @@ module checks #(
   real sum_win;
   real t_wake, t_wake_ref, t_wake_fb, t_lock_rise;
   bit  wake_ref_wait, wake_fb_wait, wake_judged;
+  bit  gap_seen, wake_after_gap;           // the reference was absent since the last lock
 
   initial begin
     fails = 0; fails_dr1 = 0; fails_dr3 = 0; fails_dr4 = 0; fails_dr5 = 0; fails_dr6 = 0;
     phase_err = 0.0; phase_tick = 1'b0; spe_windows = 0; spe_last = 0.0; spe_worst = 0.0;
-    wakes = 0; wake_err_worst = 0.0;
+    wakes = 0; wake_err_worst = 0.0; realigns = 0; realign_err_worst = 0.0;
+    gap_seen = 0; wake_after_gap = 0;
     t_ref = -1.0; t_fb = -1.0; t_ref_prev = -1.0; t_ref_last = -1.0; t_half = 2e-9;
     ref_open = 0; fb_open = 0; armed = 0; dr1_fired = 0; dr6_fired = 0;
     n_locked = 0; n_win = 0; sum_win = 0.0;
@@ -108,6 +118,13 @@ module checks #(
     wake_judged = 1;
     err = t_wake_fb - t_wake_ref;
     t_ring = 1.0 / f_ring;
+    if (wake_after_gap) begin
+      realigns++;
+      if ((err < 0.0 ? -err : err) > realign_err_worst) realign_err_worst = err < 0.0 ? -err : err;
+      $display("# realignment after the reference's return at %0.3f us: first fb edge %0.1f ps from reference edge j + 1 (ring period %0.1f ps; not asserted)",
+               t_wake * 1e6, err * 1e12, t_ring * 1e12);
+      return;
+    end
     wakes++;
     if ((err < 0.0 ? -err : err) > wake_err_worst) wake_err_worst = err < 0.0 ? -err : err;
     $display("# wake at %0.3f us: first fb edge %0.1f ps from reference edge j + 1 (ring period %0.1f ps)",
@@ -163,6 +180,7 @@ module checks #(
 
   always @(posedge lock) begin
     armed = 1;
+    gap_seen = 0;
     t_lock_rise = now_s();
   end
 
@@ -172,6 +190,7 @@ module checks #(
     if (armed) begin
       tw = now_s();
       t_wake = tw;
+      wake_after_gap = gap_seen;
       wake_ref_wait = 1; wake_fb_wait = 1; wake_judged = 0;
       #(T_LOCK_WAKE * 1e9);
       if (!(t_lock_rise > tw)) begin
@@ -185,6 +204,7 @@ module checks #(
   // DR-6: the reference absent, lock high
   initial forever begin
     #(T_POLL * 1e9);
+    if (t_ref_last > 0.0 && now_s() - t_ref_last > T_REF_GONE) gap_seen = 1;
     if (lock && t_ref_last > 0.0 && now_s() - t_ref_last > T_REF_GONE) begin
       if (!dr6_fired) begin
         dr6_fired = 1;

@@ -6,11 +6,16 @@
 //   f(band, vctrl) = speed * the parabola through the band's three points (0.20 V, vdd/2,
 //   0.50 V), evaluated at vctrl held inside [v_lo, v_hi]: the V-to-I's input range, beyond which
 //   the ring runs no faster (or slower).
-//   en = 0 stops the ring with ck low; the first rising edge comes half a period after en rises,
+//   en = 0 stops the ring with ck low; the first rising edge comes FIRST periods after en rises,
 //   then ck toggles every half period, each half period taken at vctrl as it then is.
+//   ck is the divider's clock: in the model bench, aux0 (ring node n0 through its aux buffer),
+//   and FIRST is fitted from the ring's own start (bench/model/run.py: en rising to aux0's first
+//   rising edge, in periods of that ring); the default, half a period, is the logic bench's.
 // speed (1 at tt) and v_lo, v_hi are inputs so that one build serves a bench's rings: the ring's
 // speed spreads +-35% over corners, and a narrow range gives a band that cannot reach a target.
-module ring (
+module ring #(
+  parameter real FIRST = 0.5               // first rising edge after en rises, in periods
+) (
   input  logic       en,
   input  logic [4:0] band,
   input  real        vctrl,               // V
@@ -39,9 +44,12 @@ module ring (
       if (!en) begin
         ck = 1'b0;
         @(posedge en);
+        #(FIRST * 1e9 / f_hz(band, vctrl));
+        ck = en;
+      end else begin
+        #(0.5e9 / f_hz(band, vctrl));
+        ck = en ? !ck : 1'b0;
       end
-      #(0.5e9 / f_hz(band, vctrl));
-      ck = en ? !ck : 1'b0;
     end
   end
 endmodule

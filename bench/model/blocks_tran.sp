@@ -42,7 +42,7 @@ Cw_fb   fb   0 {cwire*cscale}
 .meas tran dnr  when v(dn)={vdd/2} rise=1 from=4.5n
 .meas tran dnf  when v(dn)={vdd/2} fall=1 from=4.5n
 .meas tran drst when v(drst)={vdd/2} fall=1
-.meas tran ck16 when v(ck)={vdd/2} rise=16 td=1.0125n
+.meas tran ck16 when v(aux0)={vdd/2} rise=16 td=1.0125n
 .meas tran fb1  when v(fb)={vdd/2} rise=1 td=1.0125n
 .control
 run

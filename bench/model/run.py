@@ -49,6 +49,7 @@ FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
 RING_PERIODS = 1              # periods a ring point (ring bench: 4)
 RING_SETTLE = 150e-12         # after each step's ramp (ring bench: 200 ps)
+EN_50 = 110e-12               # bench/ring_sweep.sp: en's 50 % point
 JITTER_TIMEOUT = 600          # s: model/jitter.py's budget is 4 minutes of one core
 
 
@@ -122,8 +123,11 @@ def measure_ring(vdd, out):
     pts = [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
     order = [(b, vc) for b in range(32) for vc in (pts if b % 2 == 0 else pts[::-1])]
     t0 = time.time()
-    f, tstop = ring.sweep(order, os.path.join(out, "runs", "ring"), "model bench: ring sweep",
-                          n_periods=RING_PERIODS, settle=RING_SETTLE)
+    # the ring's start: en rises at 110 ps (bench/ring_sweep.sp's Ven, 50 %) from the ring's stop
+    # state; aux0's first rising edge is the divider's first clock edge
+    f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", "ring"), "model bench: ring sweep",
+                              n_periods=RING_PERIODS, settle=RING_SETTLE,
+                              extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
     print(f"# ring: 96 points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
           f"from {RING_SETTLE * 1e12:.0f} ps after each step, {time.time() - t0:.0f} s")
     csv = os.path.join(out, "fit", "ring_fit.csv")
@@ -133,7 +137,10 @@ def measure_ring(vdd, out):
             for v in pts:
                 fh.write(f"{b},{v:.4f},{f[(b, v)]:.6f}\n")
     table = np.array([[f[(b, v)] * 1e9 for v in pts] for b in range(32)])
-    return pts, table, csv
+    first = (ex["aux0_first"] - EN_50) * f[order[0]] * 1e9
+    if not 0 < first < 3:
+        fail(f"ring start: aux0 first rises {ex['aux0_first']:g} s, {first:.2f} periods after en")
+    return pts, table, csv, first
 
 
 def run_dc(out):
@@ -270,7 +277,7 @@ def main():
     print(f"# model bench at {corner}, {temp} C, vdd {vdd} V, rscale {rscale}, cscale {cscale}")
 
     # 1. measurements
-    pts, table, csv = measure_ring(vdd, out)
+    pts, table, csv, first = measure_ring(vdd, out)
     downs = gen_ring_table.write(csv, os.path.join(fitdir, "ring_table.svh"), measured=True)
     for d in downs:
         print(f"# ring: not monotonic: {d}")
@@ -301,8 +308,10 @@ def main():
         fail(f"vmid: current into vctrl rises with vctrl ({slope:g} S): not a source")
     rs = fit("vmid_rs", -1 / slope, "bench/model/blocks_dc.sp group M: force = 1, slope of i(vctrl)", "Ohm")
     vth = fit("vmid_vth", icpt * rs, "bench/model/blocks_dc.sp group M: i(vctrl) = 0", "V")
+    fit("ring_first", first, f"bench/ring_sweep.sp: en rising to aux0's first rising edge, band 0 at "
+        f"{pts[0]:.2f} V, in its periods", "periods")
     fit("t_rst", t_rst, "bench/model/blocks_tran.sp group P: up and dn both high at zero phase", "s")
-    fit("t_div", t_div, "bench/model/blocks_tran.sp group D: edge 16 to the first rising fb", "s")
+    fit("t_div", t_div, "bench/model/blocks_tran.sp group D: aux0's 16th rising edge to the first rising fb", "s")
     fit("t_skew", skew, "bench/model/blocks_tran.sp group P: up's rise after dn's at zero phase", "s")
     r1, c1, c2 = lpf_values(rscale, cscale)
     fit("r1", r1, f"ip/lpf.sp x rscale {rscale}", "Ohm")
@@ -329,7 +338,8 @@ def main():
                 sv(f"{name}{k}", arr[k], f"{why} at V{k}")
         sv("T_RST", t_rst, "s, detector reset pulse (blocks_tran.sp group P)")
         sv("T_SKEW", skew, "s, up's rise after dn's at zero phase (blocks_tran.sp group P)")
-        sv("T_DIV", t_div, "s, divider delay from ring node n0 (blocks_tran.sp group D)")
+        sv("T_DIV", t_div, "s, divider delay from aux0 (blocks_tran.sp group D)")
+        sv("FIRST", first, "periods, en rising to aux0's first rising edge (bench/ring_sweep.sp)")
         sv("RS", rs, "Ohm, vmid's source resistance (group M)")
         sv("VTH", vth, "V, vmid's source voltage (group M)")
         sv("R1", r1, "Ohm, ip/lpf.sp x rscale")
@@ -415,6 +425,8 @@ def main():
         figure("droop_mv", max(float(runs[f]["DROOP_MV"]) for f in FREFS), "{:.3f}")
         figure("model_spe_ps", max(float(runs[f]["SPE_WORST_PS"]) for f in FREFS), "{:.3f}")
         figure("wake_first_error_ps", max(float(runs[f]["WAKE_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
+        figure("holdover_first_error_ps", max(float(runs[f]["REALIGN_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
+        figure("holdover_lock_ns", max(float(runs[f]["HOLDOVER_LOCK_NS"]) for f in FREFS), "{:.1f}")
     else:
         missing += ["relock_ns", "cold_lock_us"]
     if complete or assert_failures > 0:

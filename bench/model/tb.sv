@@ -51,7 +51,7 @@ module tb;
   real  i_cp, g_mid, v_th, vctrl, v_c1, f_ring;
   logic ck, up, dn, load = 1'b0, tick;
 
-  ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .v_lo, .v_hi, .ck);
+  ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .v_lo, .v_hi, .ck);
   div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb);
   pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   cp    #(.V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),
@@ -67,13 +67,13 @@ module tb;
   always @(vctrl or band_d) f_ring = u_ring.f_hz(band_d, vctrl);
 
   // ---- the assertions and the phase meter ---------------------------------------------------
-  int   fails, fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6, spe_windows, wakes;
-  real  phase_err, spe_last, spe_worst, wake_err_worst;
+  int   fails, fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6, spe_windows, wakes, realigns;
+  real  phase_err, spe_last, spe_worst, wake_err_worst, realign_err_worst;
   logic phase_tick;
   checks #(.WIN_LO(WIN_LO), .WIN_HI(WIN_HI)) u_chk (
     .ref_clk(clk_ref), .fb, .ring_en(ring_en_d), .lock, .vctrl, .f_ring, .fails, .fails_dr1,
     .fails_dr3, .fails_dr4, .fails_dr5, .fails_dr6, .phase_err, .phase_tick, .spe_windows,
-    .spe_last, .spe_worst, .wakes, .wake_err_worst);
+    .spe_last, .spe_worst, .wakes, .wake_err_worst, .realigns, .realign_err_worst);
 
   // ---- the reference ------------------------------------------------------------------------
   real  fref = 250e6;                       // Hz
@@ -184,14 +184,20 @@ module tb;
     ref_on = 1'b0;
     #(2400.0);
     ref_on = 1'b1;
+    t_wake = now();
     wait_lock(20000.0, got);
     if (!got) stage_failed("no lock within 20 us of the reference's return");
+    $display("HOLDOVER_LOCK_NS %0.1f", now() - 0.3 - t_wake);
     repeat (1024) @(posedge clk_ref);
     #(0.3);
     $display("HOLDOVER_RELOCKED 1");
+    if (wakes != 1 || realigns != 1)
+      stage_failed($sformatf("%0d wakes and %0d realignments judged, not 1 and 1", wakes, realigns));
 
     $display("WAKES_CHECKED %0d", wakes);
     $display("WAKE_ERR_WORST_PS %0.2f", wake_err_worst * 1e12);
+    $display("REALIGNS %0d", realigns);
+    $display("REALIGN_ERR_WORST_PS %0.2f", realign_err_worst * 1e12);
     $display("SPE_WORST_PS %0.4f", spe_worst * 1e12);
     $display("SPE_WINDOWS_ALL %0d", spe_windows);
     $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);

@@ -13,9 +13,9 @@ temperature from the blocks as they stand (below, "Fitted at every corner").
 | cp.sv | charge pump | i = Iup(v) with up alone, -Idn(v) with dn alone, Inet(v) = Iup - Idn with both on (the reset pulse), 0 with neither or en = 0; each a parabola in vctrl through three fitted points: a comparison delivers Iup (t_fb - t_ref) + Inet T_RST, so the loop settles at the static error -Inet T_RST / Icp (DR-3) |
 | lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK(v) - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below); I_LEAK(v) a parabola through three fitted points |
 | vmid.sv | vdd/2 preset | Thevenin source V_TH through RS while force_mid, open otherwise |
-| ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge half a period after en rises |
+| ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge FIRST periods after en rises (default half a period) |
 | div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 8, T_DIV after the clk edge: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
-| checks.sv | the loop's assertions and phase meter | e = t_fb - t_ref of each comparison; DR-1 vctrl inside the window while locked; DR-3 \|mean e\| <= 8 ps over each window of 256 comparisons once lock has held 512; DR-4 the first fb edge after a wake within one ring period of reference edge j + 1; DR-5 lock within 1 us of a wake; DR-6 no lock more than 100 ns after the last reference edge. Each counts and prints `ASSERT DR-n: ...` when it fires |
+| checks.sv | the loop's assertions and phase meter | e = t_fb - t_ref of each comparison; DR-1 vctrl inside the window while locked; DR-3 \|mean e\| <= 8 ps over each window of 256 comparisons once lock has held 512; DR-4 the first fb edge after a wake from standby within one ring period of reference edge j + 1 (after a lost reference's return the same error is printed, not asserted: it is set by the holdover's drift); DR-5 lock within 1 us of every wake; DR-6 no lock more than 100 ns after the last reference edge. Each counts and prints `ASSERT DR-n: ...` when it fires |
 | ring_table.svh | tuning table | generated, see below |
 
 ## The filter's exact update
@@ -83,7 +83,8 @@ runs from its own table). It prints each value with its source, `# fit: name = v
 | ILK at the three points | lpf.sv | blocks_dc.sp: the net current into vctrl in standby (pump tristated with the detector in reset, OTA on, vmid off, the V-to-I's input), at the run's temperature |
 | RS, V_TH | vmid.sv | blocks_dc.sp: vmid forced, the current into vctrl at the three points, a straight-line fit |
 | T_RST, T_SKEW | pfd.sv | bench/model/blocks_tran.sp: the detector driving its pump, ref and fb together: the time both outputs are high, and up's rise after dn's (vdd/2 crossings); the loop turns T_SKEW into static phase error one for one |
-| T_DIV | div16.sv | blocks_tran.sp: the divider through its aux buffer from an ideal 4 GHz trapezoid, edge 16 to the first rising fb |
+| T_DIV | div16.sv | blocks_tran.sp: the divider through its aux buffer from an ideal 4 GHz trapezoid, aux0's 16th rising edge to the first rising fb (the model ring's ck stands for aux0) |
+| FIRST | ring.sv | the ring sweep's own start (bench/ring_sweep.sp): en rising to aux0's first rising edge, in periods of band 0 at 0.20 V, the sweep's first point |
 | R1, C1, C2 | lpf.sv | ip/lpf.sp times the corner's rscale, cscale |
 
 A ring table that is not monotonic is written as measured (gen_ring_table.py --measured) and named
