@@ -25,7 +25,14 @@ pump, detector, V-to-I and bias redesigns of the other helpers are not in it).
   architecture): crossover and closed-loop bandwidth at 250 MHz, pm_min_deg over every band and
   every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window.
 - model/jitter.py is called as the brief says; while it is absent the bench prints every other
-  figure and exits 1 (`# not made: rj_ps`), so signoff takes none of its figures.
+  figure and exits 1 (`# not made: rj_ps`), so signoff takes none of its figures. Checked once
+  with the jitter helper's working copy of model/jitter.py and bench/noise/ copied in for the
+  run and removed after (not committed; md5 a9311532 of jitter.py, 04:24 UTC):
+  `signoff sim signoff/bosring.toml model --corner tt --at temp=25 -j 1 --out build/signoff/model_tt_j`
+  and the same at ss, 125 C, side by side: the whole bench 334 s of one core each (jitter 158
+  and 161 s of it); rj_ps 19.19 (tt) and 20.10 ps (ss) (ring 8.65 / 11.00, V-to-I 17.12 /
+  16.82, pump 0.34 / 0.35, filter 0.42 / 0.39 ps), passed through; signoff then judged relock,
+  model_assertions, phase_margin and cold_lock met and jitter missed at both corners.
 
 The shortened ring sweep: at tt, 25 C, one period from 150 ps after each step reads every one of
 the 96 points within 92 ppm of the ring bench's four periods from 200 ps (35 ppm rms), for
@@ -121,9 +128,10 @@ aux0 edge 0.63 to 0.67 periods after en.
 ## signoff/pending rows this work should change
 
 - bosring:spec:relock, bosring:spec:model_assertions: the figures are made (relock 257 ns worst,
-  0 assertions) but the bench exits 1 until model/jitter.py is on the branch: reason "model
-  bench built; its runs wait for model/jitter.py".
-- bosring:spec:jitter: model/jitter.py (the jitter helper).
+  0 assertions at every corner and temperature) but the bench exits 1 until model/jitter.py is
+  merged; with it (checked at tt and ss) both rows are met: remove them after the merge's run.
+- bosring:spec:jitter: missed, 20.1 ps at ss with the jitter helper's estimate (V-to-I 16.8 ps:
+  the design review's RV-6), not "no model bench yet".
 - model-blocks and bench-model: built (this branch); remove once the bench runs whole.
 - stretch-rows: phase_margin (57.9 deg worst) and cold_lock (8.28 us worst) are printed by the
   model bench now.
