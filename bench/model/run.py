@@ -446,7 +446,8 @@ def main():
         v250 = float(r250["VCTRL_LOCKED"])
         cmd = [sys.executable, jit, "--icp", f"{icp_at(v250):.6e}", "--kvco", f"{kvco250:.6e}",
                "--r1", f"{r1:.6e}", "--c1", f"{c1:.6e}", "--c2", f"{c2:.6e}", "--n", str(N),
-               "--fref", "250e6", "--band", str(int(r250["BAND"])), "--vctrl", f"{v250:.5f}"]
+               "--fref", "250e6", "--band", str(int(r250["BAND"])), "--vctrl", f"{v250:.5f}",
+               "--plot", os.path.join(out, "pn.png")]  # phase noise by source (docs/plots/pn_ss.png from ss)
         print("# jitter: " + " ".join(cmd[1:]))
         t0 = time.time()
         try:
