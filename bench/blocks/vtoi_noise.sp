@@ -1,49 +1,100 @@
-* vtoi noise: relative noise of the ring's starve current from the bias chain, bias and vtoi
-* (second review of the plan, case 3). A replica of one ring NMOS starve device (8 fins, rvt, gate
-* nbias) sinks its current through Vsense; H1 turns that current into a voltage (1 V per A) for
-* .noise. Printed: the DC current and the current noise density at 10 kHz, 100 kHz, 1 MHz and
-* 10 MHz, with the product's mirror-line filter, then with its resistor altered to 1 Ohm.
+* vtoi noise: the ring's starve-current noise from the bias chain, bias and vtoi, and its jitter
+* Second review of the plan, case 3; design review RV-6. .noise of bias and vtoi, vctrl quiet
+* (its noise is the pump's and the filter's, counted apart). Replicas of one ring N starve
+* device (12 fins rvt on nbias) and one P starve device (12 fins rvt on pbias), drains at vdd/2,
+* give each line's gm/I at its operating point; the replicas' own noise is not in the figure (the
+* outputs are the gate lines, not the replicas' currents).
+* A stage's delay is half the N side's and half the P side's, so the relative noise of the ring's
+* current is  x = 0.5 (gm/I)_N v(nbias) - 0.5 (gm/I)_P v(pbias),  with the two lines' correlation
+* (they share the chain): three .noise runs give S(nbias), S(pbias) and S(nbias + pbias), so
+*   S_x = kn^2 S_nn + kp^2 S_pp - 2 kn kp Re S_np,  Re S_np = (S_ss - S_nn - S_pp) / 2.
+* Jitter by the case's arithmetic: frequency noise a f0 sqrt(S_x), a = d ln f / d ln I = 0.7,
+* phase high-passed by the loop at fc = 5 MHz (first order):
+*   sigma_t = a / (2 pi) sqrt( integral from 10 kHz to 125 MHz of S_x / (f^2 + fc^2) df ).
+* (White S_x of 1.6e-7 a root hertz gives 10 ps, the case's figure.) Printed: gm/I of each line,
+* sqrt(S_x) at 10 kHz, 100 kHz, 1 MHz and 10 MHz, each side's part alone and vtoi_rj_ps.
+* Band 8, vctrl vdd/2 (run.sh's PARAM lines come before this deck's .param card, which wins: another
+* band is an edit of it). Run: bench/blocks/run.sh bench/blocks/vtoi_noise.sp ss   (under a second)
+.param b0=0 b1=0 b2=0 b3=1 b4=0 vc={vdd/2}
 .options sparse
 Vdd   vdd  0 {vdd}
 Iib   vdd  ibias 10u
-Vctrl vctrl 0 {vdd/2} ac 0
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 {vdd}
-Vb4 b4 0 0
+Vctrl vctrl 0 {vc} ac 0
+Vb0 b0 0 {b0*vdd}
+Vb1 b1 0 {b1*vdd}
+Vb2 b2 0 {b2*vdd}
+Vb3 b3 0 {b3*vdd}
+Vb4 b4 0 {b4*vdd}
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
 Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
-Vsense vd 0 {vdd/2}
-Nrep vd nbias 0 0 nmos_rvt l=20n nfin=8
-H1 out 0 Vsense 1
-Rout out 0 1k
+Vsn vdn 0 {vdd/2}
+Nrepn vdn nbias 0 0 nmos_rvt l=20n nfin=12
+Vsp vdp 0 {vdd/2}
+Nrepp vdp pbias vdd vdd pmos_rvt l=20n nfin=12
+Esum vsum 0 vol='v(nbias) + v(pbias)'
+Rsum vsum 0 1k
 .control
 op
-let idc = abs(i(Vsense))
+let idn = abs(@nrepn[ids])
+let idp = abs(@nrepp[ids])
+let kn = 0.5 * @nrepn[gm] / idn
+let kp = 0.5 * @nrepp[gm] / idp
+let gmi_n = 2 * kn
+let gmi_p = 2 * kp
+echo "starve_n_ua = $&idn  (x1e6)"
+echo "starve_p_ua = $&idp  (x1e6)"
+echo "gm_over_i_n = $&gmi_n"
+echo "gm_over_i_p = $&gmi_p"
 let vnb = v(nbias)
-echo "idc_a = $&idc"
-echo "vnbias = $&vnb"
-noise v(nbias) Vctrl dec 10 1k 100meg
+let vpb = v(pbias)
+echo "vnbias = $&vnb  vpbias = $&vpb"
+noise v(nbias) Vctrl dec 20 1k 1g
 setplot noise1
-let in = onoise_spectrum
-let n10k = in[10]
-let n100k = in[20]
-let n1m = in[30]
-let n10m = in[40]
-let f30 = frequency[30]
-echo "check: point 30 is at $&f30 Hz"
-echo "filtered: nbias noise (V/rtHz) at 10k 100k 1M 10M = $&n10k $&n100k $&n1m $&n10m"
-alter r.xvtoi.rf resistance=1
-noise v(nbias) Vctrl dec 10 1k 100meg
+let snn = onoise_spectrum^2
+noise v(pbias) Vctrl dec 20 1k 1g
 setplot noise3
-let in = onoise_spectrum
-let u10k = in[10]
-let u100k = in[20]
-let u1m = in[30]
-let u10m = in[40]
-echo "unfiltered (Rf = 1 Ohm): nbias noise (V/rtHz) at 10k 100k 1M 10M = $&u10k $&u100k $&u1m $&u10m"
+let spp = onoise_spectrum^2
+noise v(vsum) Vctrl dec 20 1k 1g
+setplot noise5
+let sss = onoise_spectrum^2
+let f = frequency
+let rnp = (sss - noise1.snn - noise3.spp) / 2
+let sx = op1.kn^2 * noise1.snn + op1.kp^2 * noise3.spp - 2 * op1.kn * op1.kp * rnp
+let sxn = op1.kn^2 * noise1.snn
+let sxp = op1.kp^2 * noise3.spp
+let rx = sqrt(sx)
+let fc = 5e6
+let g = sx / (f^2 + fc^2)
+* trapezoid over 10 kHz .. 125 MHz on the 20-a-decade grid (points 20 .. 102; f[102] = 126 MHz)
+let acc = 0
+let k = 20
+while k < 102
+  let acc = acc + 0.5 * (g[k] + g[k+1]) * (f[k+1] - f[k])
+  let k = k + 1
+end
+let rj = 0.7 / (2 * pi) * sqrt(acc) * 1e12
+let accn = 0
+let accp = 0
+let k = 20
+while k < 102
+  let accn = accn + 0.5 * (sxn[k] / (f[k]^2 + fc^2) + sxn[k+1] / (f[k+1]^2 + fc^2)) * (f[k+1] - f[k])
+  let accp = accp + 0.5 * (sxp[k] / (f[k]^2 + fc^2) + sxp[k+1] / (f[k+1]^2 + fc^2)) * (f[k+1] - f[k])
+  let k = k + 1
+end
+let rjn = 0.7 / (2 * pi) * sqrt(accn) * 1e12
+let rjp = 0.7 / (2 * pi) * sqrt(accp) * 1e12
+let f20 = f[20]
+let f102 = f[102]
+echo "check: grid 10 kHz .. 125 MHz is $&f20 .. $&f102 Hz"
+let r10k = rx[20]
+let r100k = rx[40]
+let r1m = rx[60]
+let r10m = rx[80]
+echo "rel_noise_per_rthz at 10k 100k 1M 10M = $&r10k $&r100k $&r1m $&r10m"
+echo "rj_n_side_alone_ps = $&rjn"
+echo "rj_p_side_alone_ps = $&rjp"
+echo "vtoi_rj_ps = $&rj"
 .endc
 .end
