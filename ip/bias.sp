@@ -1,16 +1,18 @@
 * bias: mirrors the chip's 10 uA reference to the pump, the OTA and the V-to-I.
 * Ports: ibias ib_cp ib_ota ib_vtoi vdd vss
-* ibias: an ideal 10 uA flows into this pin. Each ib_* output sources 10 uA (1:1 PMOS mirror)
-* into the NMOS diode of the block it feeds; at tt it delivers 9.4 (cp), 9.1 (ota) and 8.9 uA
-* (vtoi), as the 20 nm mirrors follow their drain voltages. Rvt devices at 5 uA a fin: Vgs - Vth
-* 0.05 V (NMOS) and 0.10 V (PMOS) at tt, gm/I 14 and 12 per volt.
+* ibias: an ideal 10 uA flows into this pin. ib_cp and ib_ota each source 10 uA (1:1 PMOS mirror)
+* into the NMOS diode of the block they feed: 9.94 uA into the pump at tt, 9.94 at ss, 10.16 at
+* ff (it was 9.40, 9.18, 9.64): the PMOS diode's Vsg at 2 uA a fin puts pg near vdd minus the
+* pump's input diode, so the diode and its copies see alike drain voltages. ib_vtoi sinks 10 uA
+* (NMOS copy of the input diode) from the V-to-I's PMOS input diode: one mirror stage fewer on
+* the way to the ring (design review RV-11); the V-to-I filters that line.
 .subckt bias ibias ib_cp ib_ota ib_vtoi vdd vss
-N0  ibias ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, 2 fins: 10 uA at 5 uA a fin
+N0  ibias ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, 2 fins: 10 uA at 5 uA a fin, gm/I 14
 N1  pg    ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1 copy into the PMOS diode, 2 fins as N0
-N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS diode, 2 fins: 10 uA at 5 uA a fin
-N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the pump (x5 there)
-N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the OTA
-N5  ib_vtoi pg  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the V-to-I (filtered there)
+N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS diode, 5 fins: Vsg 0.36 V at tt, pg 0.34 V, near ibias (0.41 V)
+N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the pump (x5 there); 2 fins gave 9.4 uA
+N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the OTA
+N5  ib_vtoi ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 of N0, sinks 10 uA from the V-to-I's input diode
 Cd  ibias vss {50f*cscale}  $ decouples the mirror gate line; without it the first transient point
 *                              failed at ss, -40 C (Design failures, Simulator and benches)
 Cw_pg pg vss {cwire*cscale}

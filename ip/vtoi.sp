@@ -1,47 +1,131 @@
 * vtoi: V-to-I and five switched band legs; biases the ring's starved stages. On in standby.
 * Ports: vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss
-* Iu   = Ifix + Iv(vctrl): Ifix = 3/2 ib (15 uA from the 10 uA in; 13 uA at tt, where the bias
-*        delivers 8.9), Iv from a source-degenerated slvt device:
-*        Iv ~ (vctrl - Vgs) / Rv, near-linear over the window 0.20 V .. vdd - 0.20 V.
-* Iref = Iu (K0 + band) / D, K0 = 28 unit fins always on, legs of 1 2 4 8 16 unit fins, D = 8:
-*        the band scales the whole current (a ratio per step), so Kvco/f changes with the band
-*        only through a, the ring's d ln f / d ln I.
-*        Step f(k+1)/f(k) - 1 ~ a / (K0 + k) <= a / 28: 3.3% at a = 0.92 (band 0, tt); the ring
-*        bench measures up to 3.6% at tt, 3.8% at ff (the project's review table, DR-1).
-* Kvco/f ~ a (dIv/dvctrl) / Iu, and (dIv/dvctrl) / Iu = 9.2 uA/V / 14.8 uA = 0.62 per volt (tt,
-*        mid-rail): the ring bench's 0.32 to 0.57 per volt at tt is a = 0.5 (top bands) to 0.92.
-*        Ifix sets it: with 10 uA and K0 = 20 the low bands reached 0.74 per volt (Design
-*        failures, Ring and V-to-I).
-* The Ifix mirror line is filtered (Rf Cf, 100 kHz) so that neither the bias chain's nor the input
-* diode's noise reaches the ring (second review of the plan, case 3); the operating point settles it.
+* ib: the bias block sinks 10 uA from this pin (its NMOS output); b0..b4: band[4:0], 0 or vdd.
+* Two alike sides, each the sum of two currents into its own diode (design review RV-6):
+*   I_side = (K0 + band) Iu + (S0 + sum of w_k b_k) Is(vctrl),   K0 = 30 units, S0 = 28 units
+*   - Iu, the fixed unit (47 uA at tt): a mirror whose gate line (gp, gn) is filtered at 530 Hz,
+*     far below the loop's 5 MHz crossover, so the bias chain's and the input diodes' noise never
+*     reaches the ring; the legs' own noise is all that passes.
+*   - Is(vctrl), the share for Kvco (4.4 uA a unit at mid-rail, tt, about 9% of I_side):
+*     one degenerated transconductor, Is ~ (vctrl - Vgs) / 1.25 kOhm, mirrored to both sides,
+*     unfiltered. Its legs weigh 1.8, 3.6, 7.8, 15.1, 30.2 units against the fixed legs' 1, 2, 4,
+*     8, 16, so the share grows with the band: the ring's d ln f / d ln I falls from about 1.1
+*     (band 0) to 0.75 (band 31 at ss), and the share's growth keeps Kvco/f = a dlnI/dvctrl
+*     inside 0.32 to 0.6 per volt in every band (RV-7).
+*   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
+*     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (ss 0.20 to ff 0.73 per
+*     volt in the first cut, Design failures "Ring and V-to-I").
+*   nbias: the N side's PMOS legs into an NMOS diode (6 x 112 fins); pbias: the P side's NMOS legs
+*   out of a PMOS diode (6 x 112 fins). The ring's 12-fin starve devices take 12 / 672 of I_side:
+*   33 uA at tt, band 8, mid-rail (4.09 GHz). The diodes run at the starve devices' density
+*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 1.9 mA, split
+*   into six instances each (15 mV a device averages to 6 mV; design review RV-11).
+*   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
+*   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
+* Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
+* have an always-on switch of the same size a unit, so every leg sees the same drop, 21 mV at
+* tt); P side in the NMOS legs' drains (gate b_k). A drain switch on the N side left too little
+* gate drive at ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
+* Power 2.8 mW at tt, band 8, mid-rail (bias included); 1.9 mA a side.
+* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic): 0.92 ps rms, band 8.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss
-N0  ib   ib   vss vss nmos_rvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, 10 uA: the 2 of Ifix's 3:2 mirror
-Rf  ib   gfix {16k*rscale}                                                      $ mirror-line filter, with Cf
-Cf  gfix vss  {100p*cscale}                                                     $ 1/(2 pi Rf Cf) = 100 kHz
-N1  pu   gfix vss vss nmos_rvt  l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ 3:2 of N0: Ifix = 15 uA, the fixed share of Iu
-N2  pu   vctrl sv vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, 1 fin slvt: conducts from vctrl = 0.2 V (0.4 to 3 uA, tt)
-Rv  sv   vss  {80k*rscale}                                                      $ degeneration: linear Iv, about 9 uA/V (7 near 0.2 V)
-N3  pu   pu   vdd vdd pmos_rvt  l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ D = 8 unit fins carry Iu
-N4  nbias pu  vdd vdd pmos_rvt  l=20n nfin=28 delvtrand={mm*agauss(0,sigvt,1)} $ K0 = 28 units, always on: caps the step at a / 28
-N5  l0   pu   vdd vdd pmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ band leg b0: 1 unit
-N6  l1   pu   vdd vdd pmos_rvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b1: 2 units
-N7  l2   pu   vdd vdd pmos_rvt  l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b2: 4 units
-N8  l3   pu   vdd vdd pmos_rvt  l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b3: 8 units
-N9  l4   pu   vdd vdd pmos_rvt  l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)} $ b4: 16 units
-N10 nbias b0 l0 vss nmos_slvt   l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch, slvt, gate at vdd: 1 fin, the minimum; <= 4 units a fin in each
-N11 nbias b1 l1 vss nmos_slvt   l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch: 1 fin, the minimum
-N12 nbias b2 l2 vss nmos_slvt   l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch: 1 fin for 4 units
-N13 nbias b3 l3 vss nmos_slvt   l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 switch: 2 fins, 4 units a fin as b2
-N14 nbias b4 l4 vss nmos_slvt   l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch: 4 fins, 4 units a fin as b2 (0.1 V drop, tt)
-N15 nbias nbias vss vss nmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 24 fins: the 12-fin N starve devices run at Iref / 2
-N16 pbias nbias vss vss nmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 copy of Iref into the PMOS diode
-N17 pbias pbias vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 24 fins: the 12-fin P starve devices at Iref / 2 too
-Cw_gfix gfix vss {cwire*cscale}
-Cw_pu pu vss {cwire*cscale}
-Cw_sv sv vss {cwire*cscale}
-Cw_l0 l0 vss {cwire*cscale}
-Cw_l1 l1 vss {cwire*cscale}
-Cw_l2 l2 vss {cwire*cscale}
-Cw_l3 l3 vss {cwire*cscale}
-Cw_l4 l4 vss {cwire*cscale}
+* input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
+NPin0 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, half of 22 uA: 11 uA a fin, gm/I 7.6 (strong inversion)
+NPin1 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ second instance: two offsets average
+Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 12 uA at tt: Iu tracks rscale and vdd as Is does
+Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 530 Hz; its own noise is 2% of the figure
+Cf1   gp vdd {100p*cscale}                                                    $ to vdd: the PMOS gate line follows the supply
+NPc0  nm gp vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ copy of the input diode into nm: 9.2 uA, gm/I 6.9
+NPc1  nm gp vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ second instance
+NNm0  nm nm vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ NMOS reference diode of the P side: 9.2 uA a fin, gm/I 9.8
+NNm1  nm nm vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ second instance
+Rf2   nm gn {3meg*rscale}                                                     $ gate filter of the P side's fixed legs, 530 Hz
+Cf2   gn vss {100p*cscale}
+* share: Is(vctrl), one transconductor mirrored to both sides
+NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 87 uA at mid-rail, tt
+Rtv   stv vss {1.25k*rscale}                                                  $ degeneration: I Rtv = 0.11 V, so Is follows Rtv (and Rx) more than Vt
+NPv   gv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ share diode: 32 fins, a unit of the N legs is 2.35 fins of it
+NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ 1:1 copy of the share into the P side's share diode
+NNv   nv nv vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ P side's share diode: a unit of the P legs is 1.8 fins of it
+* N side: PMOS legs into the nbias diode, switched in their sources
+NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=480 delvtrand={mm*agauss(0,sigvt,1)} $ base legs' switch, always on: 16 fins a unit, as the band switches
+NPf   nbias gp tb vdd pmos_rvt l=20n nfin=168 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.6 fins: 1.4 mA, gm/I 8.1
+NPs   nbias gv tb vdd pmos_rvt l=20n nfin=66 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 2.35 fins
+NIp0  bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter: NOT b0 for the PMOS switch, the minimum
+NIn0  bb0 b0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter, the minimum
+NPf0  nbias gp t0 vdd pmos_rvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}   $ b0 fixed leg: 1 unit
+NPs0  nbias gv t0 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}   $ b0 share leg: 1.8 units
+NSn0  t0 bb0 vdd vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 16 fins a unit, 21 mV
+NIp1  bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NIn1  bb1 b1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NPf1  nbias gp t1 vdd pmos_rvt l=20n nfin=11 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units
+NPs1  nbias gv t1 vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}   $ b1 share leg: 3.6 units
+NSn1  t1 bb1 vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
+NIp2  bb2 b2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NIn2  bb2 b2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NPf2  nbias gp t2 vdd pmos_rvt l=20n nfin=22 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units
+NPs2  nbias gv t2 vdd pmos_rvt l=20n nfin=18 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 7.8 units
+NSn2  t2 bb2 vdd vdd pmos_slvt l=20n nfin=64 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
+NIp3  bb3 b3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NIn3  bb3 b3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NPf3  nbias gp t3 vdd pmos_rvt l=20n nfin=45 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units
+NPs3  nbias gv t3 vdd pmos_rvt l=20n nfin=35 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.1 units
+NSn3  t3 bb3 vdd vdd pmos_slvt l=20n nfin=128 delvtrand={mm*agauss(0,sigvt,1)} $ b3 switch
+NIp4  bb4 b4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
+NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
+NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
+NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
+NDn0  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 672 fins in all for the 12-fin starve devices (1:56)
+NDn1  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (2.8 uA a fin, gm/I 18.6 at tt); six instances
+NDn2  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
+NDn3  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn4  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn5  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+* P side: NMOS legs out of the pbias diode, switched in their drains
+NNf   pbias gn vss vss nmos_rvt l=20n nfin=156 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.2 fins: 1.4 mA, gm/I 9.8
+NNs   pbias nv vss vss nmos_rvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 1.8 fins
+NNf0  m0 gn vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}     $ b0 fixed leg: 1 unit
+NNs0  m0 nv vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}     $ b0 share leg: 1.8 units
+NSp0  pbias b0 m0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 6 fins a unit
+NNf1  m1 gn vss vss nmos_rvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}    $ b1 fixed leg: 2 units
+NNs1  m1 nv vss vss nmos_rvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}     $ b1 share leg: 3.6 units
+NSp1  pbias b1 m1 vss nmos_slvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)} $ b1 switch
+NNf2  m2 gn vss vss nmos_rvt l=20n nfin=21 delvtrand={mm*agauss(0,sigvt,1)}    $ b2 fixed leg: 4 units
+NNs2  m2 nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}    $ b2 share leg: 7.8 units
+NSp2  pbias b2 m2 vss nmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ b2 switch
+NNf3  m3 gn vss vss nmos_rvt l=20n nfin=42 delvtrand={mm*agauss(0,sigvt,1)}    $ b3 fixed leg: 8 units
+NNs3  m3 nv vss vss nmos_rvt l=20n nfin=27 delvtrand={mm*agauss(0,sigvt,1)}    $ b3 share leg: 15.1 units
+NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $ b3 switch
+NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
+NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
+NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
+NDp0  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 672 fins for the 12-fin P starve devices (1:56)
+NDp1  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (gm/I 15.1 at tt); six instances
+NDp2  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
+NDp3  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp4  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp5  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+Cw_gp gp vss {cwire*cscale}
+Cw_nm nm vss {cwire*cscale}
+Cw_gn gn vss {cwire*cscale}
+Cw_gv gv vss {cwire*cscale}
+Cw_stv stv vss {cwire*cscale}
+Cw_nv nv vss {cwire*cscale}
+Cw_tb tb vss {cwire*cscale}
+Cw_t0 t0 vss {cwire*cscale}
+Cw_t1 t1 vss {cwire*cscale}
+Cw_t2 t2 vss {cwire*cscale}
+Cw_t3 t3 vss {cwire*cscale}
+Cw_t4 t4 vss {cwire*cscale}
+Cw_bb0 bb0 vss {cwire*cscale}
+Cw_bb1 bb1 vss {cwire*cscale}
+Cw_bb2 bb2 vss {cwire*cscale}
+Cw_bb3 bb3 vss {cwire*cscale}
+Cw_bb4 bb4 vss {cwire*cscale}
+Cw_m0 m0 vss {cwire*cscale}
+Cw_m1 m1 vss {cwire*cscale}
+Cw_m2 m2 vss {cwire*cscale}
+Cw_m3 m3 vss {cwire*cscale}
+Cw_m4 m4 vss {cwire*cscale}
 .ends vtoi
