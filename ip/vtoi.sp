@@ -13,12 +13,12 @@
 *     (band 0) to 0.75 (band 31 at ss), and the share's growth keeps Kvco/f = a dlnI/dvctrl
 *     inside 0.32 to 0.6 per volt in every band (RV-7).
 *   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
-*     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (ss 0.20 to ff 0.73 per
-*     volt in the first cut, Design failures "Ring and V-to-I").
-*   nbias: the N side's PMOS legs into an NMOS diode (6 x 112 fins); pbias: the P side's NMOS legs
-*   out of a PMOS diode (6 x 112 fins). The ring's 12-fin starve devices take 12 / 672 of I_side:
-*   33 uA at tt, band 8, mid-rail (4.09 GHz). The diodes run at the starve devices' density
-*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 1.9 mA, split
+*     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (per
+*     volt in the first cut: 0.16 at ss to 0.73 at ff; now 0.38 to 0.49, ring bench).
+*   nbias: the N side's PMOS legs into an NMOS diode (6 x 118 fins); pbias: the P side's NMOS legs
+*   out of a PMOS diode (6 x 118 fins). The ring's 12-fin starve devices take 12 / 708 of I_side:
+*   33 uA at tt, band 8, mid-rail (4.08 GHz). The diodes run at the starve devices' density
+*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, split
 *   into six instances each (15 mV a device averages to 6 mV; design review RV-11).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
@@ -26,8 +26,10 @@
 * have an always-on switch of the same size a unit, so every leg sees the same drop, 21 mV at
 * tt); P side in the NMOS legs' drains (gate b_k). A drain switch on the N side left too little
 * gate drive at ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
-* Power 2.8 mW at tt, band 8, mid-rail (bias included); 1.9 mA a side.
-* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic): 0.92 ps rms, band 8.
+* Power 2.9 mW at tt, band 8, mid-rail (bias included); 2.0 mA a side.
+* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7): 0.89 ps rms at
+* band 8, 0.86 ps at band 14 (4 GHz at ss, 125 C); with the ring's measured a (1.0, 0.93) 1.27 and
+* 1.14 ps. The diodes' part needs the starve devices' density: lower gm/I there (RV-5) or more current.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
 NPin0 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, half of 22 uA: 11 uA a fin, gm/I 7.6 (strong inversion)
@@ -76,7 +78,7 @@ NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ 
 NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
 NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
 NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDn0  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 672 fins in all for the 12-fin starve devices (1:56)
+NDn0  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 708 fins in all for the 12-fin starve devices (1:59)
 NDn1  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (2.8 uA a fin, gm/I 18.6 at tt); six instances
 NDn2  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
 NDn3  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
@@ -100,7 +102,7 @@ NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $
 NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
 NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
 NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDp0  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 672 fins for the 12-fin P starve devices (1:56)
+NDp0  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 708 fins for the 12-fin P starve devices (1:59)
 NDp1  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (gm/I 15.1 at tt); six instances
 NDp2  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
 NDp3  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode

@@ -96,5 +96,7 @@ echo "rel_noise_per_rthz at 10k 100k 1M 10M = $&r10k $&r100k $&r1m $&r10m"
 echo "rj_n_side_alone_ps = $&rjn"
 echo "rj_p_side_alone_ps = $&rjp"
 echo "vtoi_rj_ps = $&rj"
+let rja = rj / 0.7
+echo "per unit of a (multiply by the ring's measured d ln f / d ln I): $&rja ps"
 .endc
 .end
