@@ -92,9 +92,11 @@ path (Ntv, Pv, Pcv, Nv, gm/I 15 to 19, 9% of the current).
 | design | f at mm = 0 | 20 seeds | mean, sigma | CPU |
 |---|---|---|---|---|
 | before (HEAD 22cd84e) | 3.97 GHz | one seed below 0.6 GHz; the others 0.73 to 6.85 GHz | 3.36, 1.90 GHz | 390 s |
-| after | 4.08 GHz | SEEDS_AFTER | MEAN_AFTER | CPU_AFTER |
+| after | 4.08 GHz | all 20 from 2.96 to 5.78 GHz (none slow) | 4.01, 0.66 GHz | 613 s |
 
-(Seeds 1 to 9 before are the review's 9: 1.23 to 6.85 GHz.)
+(Seeds 1 to 9 before are the review's 9: 1.23 to 6.85 GHz.) The 16% left is about half the ring's
+own starve devices (single 12-fin instances at gm/I 18.6: 28% a device, RV-5) and half the
+weak-inversion single devices listed above; the phases bench will say whether every seed tunes.
 
 ## Design failures met (what, cause, fix)
 
@@ -131,4 +133,4 @@ path (Ntv, Pv, Pcv, Nv, gm/I 15 to 19, 9% of the current).
 |---|---|---|
 | RV-6 | bench/blocks/vtoi_noise.sp at ss: 0.89 ps (band 8), 0.86 ps (band 14, 4 GHz) by the review's arithmetic (a = 0.7), from 10.9 ps; 1.27 and 1.14 ps with the ring's measured a (1.00, 0.93); model.rj_ps with every source named pending (model/jitter.py) | **built**; met by the review's arithmetic, not with the measured a (best 1.14 ps) |
 | RV-7 | signoff sim ring at tt, ss, ff (nine corner-temperatures): Kvco/f 0.379 to 0.487 per volt, steps 1.13 to 3.79%, monotonic 1, range and overlap met (table above); filter recomputed from tt, band 7 (1.815 GHz/V) | **shown** for the ring bench; model pm_min_deg pending |
-| RV-11 | stages 5 and 6 -> 3 and 4; bench/blocks/ring_seeds.sp, band 8, tt, 20 seeds: before one seed below 0.6 GHz and 0.73 to 6.85 GHz; after SEEDS_AFTER; phases bench (spacing, duty, tuned_seeds) pending | **built**; spread shown on the ring alone |
+| RV-11 | stages 5 and 6 -> 3 and 4; bench/blocks/ring_seeds.sp, band 8, tt, 20 seeds: before one seed below 0.6 GHz and 0.73 to 6.85 GHz (sigma 1.90 GHz); after 2.96 to 5.78 GHz (sigma 0.66 GHz, 16%); phases bench (spacing, duty, tuned_seeds) pending | **built**; spread shown on the ring alone |
