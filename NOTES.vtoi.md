@@ -134,3 +134,36 @@ weak-inversion single devices listed above; the phases bench will say whether ev
 | RV-6 | bench/blocks/vtoi_noise.sp at ss: 0.89 ps (band 8), 0.86 ps (band 14, 4 GHz) by the review's arithmetic (a = 0.7), from 10.9 ps; 1.27 and 1.14 ps with the ring's measured a (1.00, 0.93); model.rj_ps with every source named pending (model/jitter.py) | **built**; met by the review's arithmetic, not with the measured a (best 1.14 ps) |
 | RV-7 | signoff sim ring at tt, ss, ff (nine corner-temperatures): Kvco/f 0.379 to 0.487 per volt, steps 1.13 to 3.79%, monotonic 1, range and overlap met (table above); filter recomputed from tt, band 7 (1.815 GHz/V) | **shown** for the ring bench; model pm_min_deg pending |
 | RV-11 | stages 5 and 6 -> 3 and 4; bench/blocks/ring_seeds.sp, band 8, tt, 20 seeds: before one seed below 0.6 GHz and 0.73 to 6.85 GHz (sigma 1.90 GHz); after 2.96 to 5.78 GHz (sigma 0.66 GHz, 16%); phases bench (spacing, duty, tuned_seeds) pending | **built**; spread shown on the ring alone |
+
+## Findings in files this part does not own
+
+- model/lpf.sv still holds R1 = 4.9 kOhm, C1 = 26 pF, C2 = 1.62 pF; ip/lpf.sp is now 5.54 kOhm,
+  23 pF, 1.44 pF (R1 C1 stays 127 ns).
+- bench/ring_sweep.sp's comment speaks of "the Ifix line (gfix, 100 kHz)": the filtered lines are
+  now gp and gn at 530 Hz, and neither moves with band or vctrl. bench/ring.py's F_FLOOR comment
+  says K0 = 20; the floor (2.0 GHz in band 0) is still below every measured band (2.58 GHz least).
+- The architecture's "Frequency plan and loop" (first loop's 2.05 GHz/V, 4.9 kOhm, 26 pF, 1.62 pF),
+  its "Simulation cost" and docs/review.md's DR-8 (256 instances, vtoi 18) now read 1.815 GHz/V,
+  5.54 kOhm, 23 pF, 1.44 pF, and 305 instances (vtoi 67).
+- Band 31 at vdd - 0.20 V reaches 7.52 GHz at ff, -40 C, above div16's planned 2 to 7.5 GHz (the
+  ring bench's divider is held in reset, so no row sees it).
+- The ring bench's wall time at ff, -40 C is 626 s, past the plan's 10 minutes a run (RV-9; the
+  bench's own limit, 12 minutes, holds): the deck has 204 instances, was 155.
+- Power: the core's supply rises by about 2.8 mW at tt (vtoi and bias 0.13 -> 2.90 mW), within the
+  plan's "quiet V-to-I up to 3" and the 20 mW row.
+- Start-up: the gate filters (3 MOhm, 100 pF, 0.3 ms) need about 1.5 ms to settle after power-up;
+  standby keeps them (vtoi stays on), so wakes are untouched, but a cold start from power-off is
+  not in the plan's cold-lock budget.
+- bias's ib_cp accuracy was measured with a throwaway deck (bias into ip/cp.sp's ib pin, op at tt,
+  ss, ff), not committed: 9.94, 9.94, 10.16 uA.
+
+## signoff/pending rows this work should change
+
+- ring-kvco-monotonic: remove (Kvco/f 0.379 to 0.487 per volt and monotonic at every corner and
+  temperature, table above).
+- review-case-3: the fix is built (filtered fixed path beside a small vctrl share):
+  bench/blocks/vtoi_noise.sp at ss 0.86 to 0.89 ps by the case's arithmetic (a = 0.7), 1.14 to
+  1.27 ps with the ring's measured a; its count in model/jitter.py still pending.
+- cp-current-ss: "the bias block's real current" is now 9.94 uA at ss (was 9.18); the pump's own
+  Iup at the window's top is the pump helper's to rerun.
+- No new row: RV-11's showing row (phases bench, tuned_seeds) is still pending.
