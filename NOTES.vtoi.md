@@ -19,6 +19,8 @@ project's review table. Commands run from the worktree's root on 2026-12-21, ngs
   PMOS input diode (one stage fewer); the PMOS diode and its copies 5 fins, not 2: ib_cp 9.94 uA at
   tt, 9.94 at ss, 10.16 at ff (was 9.40, 9.18, 9.64), into the pump's own diode (design deck
   below). ib_cp and ib_ota are still 10 uA sources.
+- vctrl's input leakage (the transconductor's gate, vctrl = vdd - 0.2 V, op): 1.3 pA at tt,
+  1.8 pA at ss, 2.2 pA at ff, 125 C (plan: <= 0.5 nA); throwaway deck, not committed.
 - ip/lpf.sp: 5.54 kOhm, 23 pF, 1.44 pF from the new gain (below).
 - ip/ring.sp: unchanged (its starve devices' split, RV-5, is a later issue).
 - bench/blocks/vtoi_noise.sp: both gate lines, their correlation, and the review's jitter
