@@ -35,12 +35,15 @@ BANDS = range(32)
 if os.environ.get("RING_BANDS"):  # design aid only: a subset of bands
     BANDS = [int(b) for b in os.environ["RING_BANDS"].split(",")]
 
-N_PERIODS = 4       # periods a measure, as in bench/ring.sp
+N_PERIODS = 2       # periods a measure (bench/ring.sp takes 4): two keep the bench within its
+                    # 10 minutes with the V-to-I of RV-6 (204 instances); compared below
 RAMP = 20e-12       # band bits and vctrl move in 20 ps
 SETTLE = 200e-12    # the first measure after a ramp starts 200 ps on (bench/ring_sweep.sp)
 EN_UP = 120e-12     # the ring starts as en rises, 100 to 120 ps (bench/ring_sweep.sp)
 # The slowest the ring may run in band b: F_FLOOR_GHZ in band 0, rising as the square root of the
-# band's share (K0 + b) / K0 of the V-to-I current (K0 = 20 units; f rises about as I^0.65).
+# band's share (K0 + b) / K0 of the V-to-I current (K0 = 20 units, the first V-to-I's; f rises
+# about as I^0.65). An empirical floor: with the V-to-I of RV-6 (K0 = 30) every band still runs
+# above it at every corner and temperature (the bench fails a segment the ring outruns).
 # Band 0 at 0.20 V runs at 2.42 GHz at its slowest (ff, -40 C; design review, DR-1).
 F_FLOOR_GHZ, K0 = 2.0, 20
 

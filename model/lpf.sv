@@ -17,12 +17,12 @@
 // load = 1 sets v and v1 to v_init (a transistor deck's .ic).
 // Fitted parameters (bench/model/run.py): R1, C1, C2 from ip/lpf.sp with the corner's rscale
 // and cscale; ILK0..2 from bench/model/blocks_dc.sp group L (the net current into vctrl in
-// standby, with its sign turned: off vctrl). The defaults are the first loop's values at tt and
+// standby, with its sign turned: off vctrl). The defaults are ip/lpf.sp's values at tt and
 // a flat 2 nA, as the logic bench uses them.
 module lpf #(
-  parameter real R1     = 4.9e3,           // Ohm
-  parameter real C1     = 26e-12,          // F
-  parameter real C2     = 1.62e-12,        // F
+  parameter real R1     = 5.54e3,           // Ohm
+  parameter real C1     = 23e-12,           // F
+  parameter real C2     = 1.44e-12,        // F
   parameter real V0 = 0.20, V1 = 0.35, V2 = 0.50,             // V: the leakage fit's points
   parameter real ILK0 = 2e-9, ILK1 = 2e-9, ILK2 = 2e-9,        // A off vctrl at V0, V1, V2
                                                                // (<= 5 nA net: the plan's droop budget)

@@ -53,6 +53,16 @@ EN_50 = 110e-12               # bench/ring_sweep.sp: en's 50 % point
 JITTER_TIMEOUT = 600          # s: model/jitter.py's budget is 4 minutes of one core
 
 
+def corner_temp(name):
+    """The corner's own temperature in the locked limits (signoff/bosring.limits.toml)."""
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "bosring.limits.toml"), "rb") as f:
+        for c in tomllib.load(f).get("corner", []):
+            if c.get("name") == name:
+                return float(c["temp"])
+    fail(f"corner {name} not in signoff/bosring.limits.toml")
+
+
 def fail(msg):
     print(f"model bench: {msg}", file=sys.stderr)
     sys.exit(1)
@@ -435,9 +445,14 @@ def main():
     else:
         missing.append("assert_failures")
 
-    # 5. jitter
+    # 5. jitter: its rows (jitter at ss, the stretch jitter_all) stand at each corner's own
+    # temperature only; the relock row's other temperatures ask no jitter figure
     jit = os.path.join(ROOT, "model", "jitter.py")
-    if kvco250 is None:
+    own_temp = corner_temp(spice.env("SIGNOFF_CORNER"))
+    if own_temp is not None and abs(float(spice.env("SIGNOFF_TEMP")) - own_temp) > 0.01:
+        print(f"# jitter: not run at {float(spice.env('SIGNOFF_TEMP')):g} C: the jitter rows stand at "
+              f"the corner's own {own_temp:g} C (signoff/bosring.limits.toml)")
+    elif kvco250 is None:
         missing.append("rj_ps")
     elif not os.path.exists(jit):
         print("# jitter: model/jitter.py does not exist: no jitter figures")

@@ -98,6 +98,32 @@ block.
 - **Kvco/f too high in the low bands** (0.74 per volt at band 0, tt). The vctrl-dependent share of
   the current was too large there. Fix: Ifix 10 to 15 uA and the always-on base leg 20 to 28 units.
 
+- **The quiet V-to-I's first cut at 1.18 ps** (RV-6). Filtered fixed legs and a vctrl share
+  summed into each side's diode, 1 mA a side. Cause: the side diodes and legs carry the full
+  current unfiltered (the ring's two gate lines carry both paths). Fix: 1.5 times the current and
+  a share generator of twice the current: 0.89 ps by the review's arithmetic (1.14 ps with the
+  ring's measured d ln f / d ln I).
+- **The first gate filter's resistor.** With 1 MOhm and 100 pF (1.6 kHz) the resistor's thermal
+  noise set the 10 kHz point. Fix: 3 MOhm (530 Hz); 10 MOhm moved the figure by 2% only, so the
+  rest is the legs' and diodes' own flicker.
+- **The N side's share starved in the top bands at ss, -40 C.** NMOS band switches in the PMOS
+  legs' drains had 0.25 V of gate drive: 0.14 to 0.21 V across them, the legs in triode, and the
+  side's dlnI/dvctrl fell from 0.34 to 0.14 per volt over the bands. Fix: PMOS switches in the
+  legs' sources driven by NOT b_k (five inverters), the base legs with an always-on switch alike.
+- **The P side's share in triode at high bands.** Direct vctrl transconductors as legs sat 0.1 to
+  0.2 V up on their resistors while pbias fell to 0.23 V at ss. Fix: one transconductor, mirrored
+  to both sides through diodes.
+- **Kvco/f followed the resistors' spread.** The share went as 1/R and the fixed current did not
+  (ibias is ideal): dlnI/dvctrl 0.24 (ss, 125 C) to 0.53 per volt (ff, -40 C). Fix: Rx adds
+  (vdd - Vsg) / Rx to the reference line, so the fixed unit follows R and vdd as the share does:
+  Kvco/f 0.38 to 0.49 per volt at every corner and temperature.
+- **Largest step 4.04% at ff, -40 C** (base leg K0 = 28 units). Fix: K0 = 30 (3.79%).
+- **A five-band subset of the ring sweep stopped at ff, -40 C** ("Timestep too small" at 23 to
+  27 ns, jumps of 8 bands a step); the whole bench, one band a step, ran. Cause not found; a design
+  aid only.
+- **The ring bench's run at ff, -40 C took 626 s** with the V-to-I of RV-6 (204 instances against
+  155), past the plan's 10 minutes a run. Fix: two periods a point, not four (bench/ring.py).
+
 ## Pump side (pfd, cp, ota, vmid)
 
 - **cp: Iup fell 25% at vdd - 0.2 V, ss.** The 4-fin PMOS switch dropped 118 mV and starved the
@@ -159,4 +185,39 @@ block.
   vctrl = 0.66 V, because the ring model extrapolated its tuning to the rail. Fix: the model ring
   runs no faster beyond the range the pump can hold (0.15 V from either rail, where its
   self-cascoded sources leave saturation), so the band fails and the logic searches again.
+- **The fitted loop settled 78 ps off.** With a pump mismatch in the model the loop locked with
+  fb 78 ps early, against the 0.9 ps that Inet T_RST / Icp gives. Cause: in Verilator 5.046 the
+  detector model's blocking writes after its `#(T_RST)` delay reached no other process's
+  sensitivity list, so the pump model kept the both-on current after every pulse (the logic
+  bench's pump gave 0 A with both on, so it never showed). Fix: nonblocking writes in model/pfd.sv.
+- **Crossover 20 MHz and phase margin 42 degrees at tt in the model bench.** The loop gain
+  carried 2 pi Kvco without the detector's 1 / (2 pi). Fix: L(s) = Icp Z(s) Kvco / (N s) with
+  Kvco in Hz/V, as the architecture writes it; checked against its own design point (4.75 MHz,
+  62.7 deg).
+- **The generated parameter file did not compile**: numpy's repr wrote `np.float64(...)` into
+  model_fit.svh. Fix: every value written through float().
+- **The table generator refused the ring measured at ss, 125 C** (the first V-to-I: steps down of
+  0.01 to 0.22%). Fix: gen_ring_table.py --measured writes the table as measured and names each
+  step down; the model's search meets it as a real part would.
+- **The DR-4 assertion fired at ff, 220 MHz, on the realignment after a lost reference**: the
+  first fb edge 306 ps from its reference edge against a 305.6 ps ring period. Cause: while the
+  reference is away the detector holds DN until the watchdog clears cp_en (8 fb cycles and the
+  synchroniser), which pulls vctrl down and the ring 7% slow before the filter holds; DR-4 budgets
+  a wake from standby, where the filter kept its charge. Fix in the model bench: the DR-4
+  assertion judges wakes from standby; the realignment's first error is printed
+  (holdover_first_error_ps) and DR-5's lock within 1 us still judges it. Written down in the
+  review table (DR-4, DR-6).
 
+## Jitter estimate
+
+- **The loop-noise deck wrote no spectra.** ngspice leaves the integrated-noise plot current
+  after .noise, so `wrdata onoise_spectrum` found no vector, and the driver let "no such vector"
+  pass. Fix: setplot to each run's spectrum plot, and any line starting with Error fails the run.
+- **Plot names shifted**: a .noise at one frequency makes one plot, not two. Fix: the plot
+  numbering written out in the deck for ngspice 45; a wrong plot fails the run.
+- **The pulse deck's operating point was NaN on every node**: with ref = fb = 0 and rst = 0 the
+  detector's dynamic flops had no defined state. Fix: the detector held in reset at the operating
+  point and released 0.2 reference periods before the first edge (as bench/blocks/spe.sp).
+- **Kicks in pairs.** A stride of M + 1/K + 0.0137 periods wrapped the cycle in 26 kicks, so the
+  40 kick places came in pairs 1.4 ps apart. Fix: a stride of exactly M + 1/K periods (40 places
+  about 6.2 ps apart).
