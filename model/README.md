@@ -64,9 +64,10 @@ point. From the project's root:
     make -f model/Makefile model-table CSV=path/to/ring_tt_25.csv
 
 The committed table is generated from model/ring_tt_25.csv, the ring bench's tuning CSV at tt,
-25 C (bench/ring.py under `signoff sim signoff/bosring.toml ring --corner tt`, 2026-12-20, the
-stepped sweep of the design review's RV-9): every band at 0.20, 0.35 and 0.50 V, mid-rail from
-3.134 GHz (band 0) to 5.886 GHz (band 31). `make -f model/Makefile model-table` regenerates it
+25 C (bench/ring.py under `signoff sim signoff/bosring.toml ring --corner tt --at temp=25`,
+2026-12-21, commit 4382de1: the V-to-I of the design review's RV-6, two periods a point): every
+band at 0.20, 0.35 and 0.50 V, mid-rail from 3.163 GHz (band 0) to 6.227 GHz (band 31).
+`make -f model/Makefile model-table` regenerates it
 from that file. The model bench generates its own at each corner (above).
 
 ## Fitted at every corner
