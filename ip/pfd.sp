@@ -6,51 +6,58 @@
 *            delay matches the output inverter, so each pair switches together.
 * Each flop is a dynamic D = 1 flop (precharge node x, evaluate node y, output inverter):
 *   x = NOT(clk OR r) (held while clk = 1),  y falls on the clock edge if x = 1,  q = NOT y.
-* Reset path, five gates: NOR(ya, yb) = AND(up, dn), three inverters, NAND with NOT rst -> r.
+* Reset path, five gates: g1 = AND(up, dn), three inverters, NAND with NOT rst -> r.
+*   g1 is symmetric in the two halves (design review RV-2): one pull-up from dn gated by ya and
+*   its mirror image from up gated by yb, one pull-down on each of ya and yb.
 *   Reset pulse (up and dn both high) = t(5 gates) + t(x fall, y rise, q fall) - t(inverter)
-*   ~ 8 gate delays of 4 to 8 ps: 45 ps at tt, 33 (ff) to 64 ps (ss) in the design deck; the plan
-*   asks 30 to 45 ps, so ss is 19 ps over.
-*   Flops rvt (low leakage on the dynamic nodes at 125 C); the delay gates lvt, whose delay
-*   spreads less from ss to ff. No series stacks in the flops: precharge from rb = NOT r,
-*   evaluate into NOT x, NOR pull-up from dn, so no node floats at DC (ngspice stalls at ff).
+*   ~ 8 gate delays. Each output drives a transmission gate into a 32-fin pump switch, so the
+*   chain, the reset devices of the flops and the outputs are slvt: 32 ps at tt, 45 ps at ss
+*   and 25 ps at ff (pump bench). The plan's 30 to 45 ps over corners asks for an ss/ff ratio
+*   of 1.5; an slvt inverter's delay moves 1.80 times from ff (-40 C) to ss (125 C) (rvt 1.98,
+*   lvt 1.86), so a gate chain holds 45 ps at ss only with about 25 ps at ff, where the pump's
+*   switches turn on in about 5 ps (NOTES.pump.md, reset pulse).
+*   The precharge and evaluate devices stay rvt (low leakage on the dynamic nodes at 125 C).
+*   No series stacks in the flops: precharge from rb = NOT r, evaluate into NOT x, and g1's
+*   pull-ups from the outputs, so no node floats at DC (ngspice stalls at ff).
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 * ref flop
 NPa2 xa  ref rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ precharge x when ref = 0, from rb = NOT r (no series stack:
 *                                                                            no node floats at DC, which stalls ngspice at ff)
-NNa1 xa  r   vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ reset pulls x low: one gate of the reset delay
-NPa3 ya  xa  vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ x low (reset) restores y high
+NNa1 xa  r   vss vss nmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ reset pulls x low, 5 fins slvt: the flop's share of the reset pulse (x's leak at 125 C: NOTES.pump.md)
+NPa3 ya  xa  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ x low (reset) restores y high, 8 fins slvt: y carries the output inverter's 18 fins
 NNa2 ya  ref xab vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on ref rising into xab = NOT xa: y falls if x = 1
 NPa3b xab xa vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xab = NOT xa: the evaluate device's ground, so no node
 NNa3b xab xa vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
-NPa4 up  ya  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ output inverter, 4 P / 3 N fins: drives the pump's
-NNa4 up  ya  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter on UP (2 + 2 fins of gate) plus wire
-NPa5 upb vss ya  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ always-on gate y -> upb: delay matches
-NNa5 upb vdd ya  vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ the output inverter (skew 2 to 3 ps over corners; plan: <= 1)
+NPa4 up  ya  vdd vdd pmos_slvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}  $ output inverter, 10 P / 8 N fins slvt: drives the pump's TG into a 32-fin
+NNa4 up  ya  vss vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ switch gate (gpd), g1's pull-up (NPg1b's source) and wire
+NPa5 upb vss ya  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ always-on gate y -> upb, 2 + 2 fins: its delay into the same TG and 32-fin
+NNa5 upb vdd ya  vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ switch gate (gpo) matches the output inverter's: up/upb within 1.2 ps (pump bench)
 * fb flop, same as the ref flop
 NPb2 xb  fb rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa2: precharge x when fb = 0, from rb = NOT r
-NNb1 xb  r   vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
-NPb3 yb  xb  vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa3
+NNb1 xb  r   vss vss nmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
+NPb3 yb  xb  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa3
 NNb2 yb  fb xbb vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on fb rising into xbb = NOT xb: y falls if x = 1
 NPb3b xbb xb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xbb = NOT xb: the evaluate device's ground, so no node
 NNb3b xbb xb vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
-NPb4 dn  yb  vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa4: dn drives the pump's TG on DN (NNo's 8-fin gate behind it)
-NNb4 dn  yb  vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa4: and gate 1's pull-up (NPg1's source) plus wire
-NPb5 dnb vss yb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa5
-NNb5 dnb vdd yb  vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa5
+NPb4 dn  yb  vdd vdd pmos_slvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa4: dn drives the TG into gno (32-fin NMOS switch)
+NNb4 dn  yb  vss vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa4: and g1's pull-up (NPg1a's source) plus wire
+NPb5 dnb vss yb  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa5
+NNb5 dnb vdd yb  vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa5
 * reset delay: g1 = NOR(ya, yb) = AND(up, dn), g2..g4 inverters, g5 = NAND(g4, NOT rst) = r
-NPg1 g1  ya  dn  vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 1, NOR(ya, yb): pull-up from dn = NOT yb
-NNg1a g1  ya  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ minimum: keeps the load on ya small; lvt in the delay
-NNg1b g1  yb  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ chain: spreads less from ss to ff than rvt
-NPg2 g2  g1  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, minimum inverter
-NNg2 g2  g1  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, NMOS half, 1 fin
-NPg3 g3  g2  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, minimum inverter
-NNg3 g3  g2  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, NMOS half, 1 fin
-NPg4 g4  g3  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, minimum inverter
-NNg4 g4  g3  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, NMOS half, 1 fin
-NPg5a r   g4  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 5, NAND: r drives four reset
-NPg5b r   rsb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ devices (9 fins of gate) plus wire, 3 fins
-NNg5a r   g4  g5n vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS, 3 fins
-NNg5b g5n rsb vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS on NOT rst, 3 fins as NNg5a
+NPg1a g1  ya  dn  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 1 pull-up from dn while ya = 0 (up high): 2 fins slvt
+NPg1b g1  yb  up  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ its mirror image, pull-up from up while yb = 0: same size
+NNg1a g1  ya  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 1 pull-down on ya, minimum: keeps the load on ya small
+NNg1b g1  yb  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 1 pull-down on yb, same as NNg1a
+NPg2 g2  g1  vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, minimum inverter, slvt: the chain's delay spreads least from ss to ff
+NNg2 g2  g1  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 2, NMOS half, 1 fin
+NPg3 g3  g2  vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, minimum inverter, slvt
+NNg3 g3  g2  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 3, NMOS half, 1 fin
+NPg4 g4  g3  vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, minimum inverter, slvt
+NNg4 g4  g3  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 4, NMOS half, 1 fin
+NPg5a r   g4  vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ gate 5, NAND: r drives four reset devices (10 fins
+NPg5b r   rsb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ of gate) and NOT r (5 fins) plus wire: 4 fins
+NNg5a r   g4  g5n vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS, 4 fins
+NNg5b g5n rsb vss vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ series NMOS on NOT rst, 4 fins as NNg5a
 NPrb rb  r    vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ rb = NOT r: the precharge rail of both flops
 NNrb rb  r    vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT r, 2 fins
 NPrs rsb rst  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NOT rst, static: minimum size
