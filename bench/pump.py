@@ -44,8 +44,8 @@ KVCO_GUESS = 0.45       # Kvco/f per volt, for the first v_est only (architectur
 T_SETTLE = 30e-9        # closed loop before the Fourier window
 N_FOURIER = 10          # whole reference cycles of vctrl in the Fourier window
 SEEDS = int(os.environ.get("PUMP_SEEDS", "20"))
-T_EDGE = 0.35e-9        # ref and fb rise together here in the part deck; rst released 300 ps before
-T_PART = 0.52e-9        # the part deck's stop: the switch gates are back 100 ps after the edge
+T_EDGE = 0.25e-9        # ref and fb rise together here in the part deck; rst released 200 ps before
+T_PART = 0.42e-9        # the part deck's stop: the switch gates are back 100 ps after the edge
 # The behavioural start: vco_b's first rising edge 0.25 / f0 + 4.7 ps after en crosses vdd/2
 # (10 ps into its 20 ps ramp), div16_b's first rising fb on the 16th clk edge: 15 more periods,
 # 1 ps in its bridge, four 5 ps stages, 1 ps out and 5 ps to the dac ramp's middle.
@@ -182,10 +182,12 @@ def part(vdd, out, tag, seed=None):
     pre = [f".option seed={seed}"] if seed is not None else []
     lines = [".param mm=1"] if seed is not None else []
     log, wall = run_deck(d, f"pump bench, part {tag}",
-                         f"vlo=0.2 vhi={vdd - 0.2:.4f} tedge={T_EDGE:g} tstop={T_PART:g}",
+                         f"vlo=0.2 vhi={vdd - 0.2:.4f} tedge={T_EDGE:g} tstop={T_PART:g} "
+                         f"leak={int(seed is None)}",
                          ["bench/pump_spe.sp"], T_PART, pre=pre, lines=lines)
     ends = ("lo", "hi")
-    v = values(log, [f"op_{k}_{e}" for k in ("net", "up", "ib", "leak1", "leak0") for e in ends])
+    keys = ("net", "up", "ib") + (("leak1", "leak0") if seed is None else ())
+    v = values(log, [f"op_{k}_{e}" for k in keys for e in ends])
     v.update(values(log, [f"t_end_{e}" for e in ends]))
     if min(v[f"t_end_{e}"] for e in ends) < T_PART * 0.999:
         fail(f"part {tag}: a transient stopped short")
@@ -219,7 +221,8 @@ def part(vdd, out, tag, seed=None):
         icp = (iup + idn) / 2
         res[e] = dict(iup=iup * 1e6, idn=idn * 1e6, icp=icp * 1e6, mis=100 * abs(net) / icp,
                       ib=abs(v[f"op_ib_{e}"]) * 1e6,
-                      leak=1e9 * max(abs(v[f"op_leak1_{e}"]), abs(v[f"op_leak0_{e}"])),
+                      leak=(1e9 * max(abs(v[f"op_leak1_{e}"]), abs(v[f"op_leak0_{e}"]))
+                            if seed is None else float("nan")),
                       pulse=pulse * 1e12, sk_up=sk_up * 1e12, sk_dn=sk_dn * 1e12, path=path * 1e12,
                       spe=(-net / icp * pulse + path) * 1e12)
     return res, wall

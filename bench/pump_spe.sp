@@ -7,9 +7,10 @@
 * pump's gate load) or, for the DC currents, from static levels (selected by ksel = 0):
 *   op 1: up = dn = 1        -> i(Vc*) = Iup - Idn
 *   op 2: up = 1, dn = 0     -> i(Vc*) = Iup (the sink's current goes to vdum)
-*   op 3: en = 0, up = dn = 1 and op 4: en = 0, up = dn = 0 -> leakage into vctrl
+*   op 3: en = 0, up = dn = 1 and op 4: en = 0, up = dn = 0 -> leakage into vctrl (leak = 1:
+*   the nominal part only; the seeds skip them)
 * The transient: ref and fb rise together at tedge (ideal, 0..vdd, 20 ps edges), rst released
-* 300 ps before; bench/pump.py reads the crossings of up, upb, dn, dnb (the detector's outputs)
+* 200 ps before; bench/pump.py reads the crossings of up, upb, dn, dnb (the detector's outputs)
 * and of the pump's switch gates gpo and gno from pump_spe_lo.dat and pump_spe_hi.dat.
 * Every analysis sees the same devices, so under mm = 1 the DC currents, the reset pulse and the
 * skews are those of one part (bench/pump.py sets the seed before the header).
@@ -27,7 +28,7 @@ Bsd  sd   0 V = v(kdn)*{vdd}
 Bsdb sdb  0 V = (1-v(kdn))*{vdd}
 Vref ref  0 pwl(0 0 {tedge-10p} 0 {tedge+10p} {vdd})
 Vfb  fb   0 pwl(0 0 {tedge-10p} 0 {tedge+10p} {vdd})
-Vrst rst  0 pwl(0 {vdd} {tedge-300p} {vdd} {tedge-280p} 0)
+Vrst rst  0 pwl(0 {vdd} {tedge-200p} {vdd} {tedge-180p} 0)
 .model swsel sw(vt=0.5 vh=0 ron=1 roff=1e12)
 .subckt spe_end vc ref fb rst ksel kselb su sub sd sdb en vdd
 Iib vdd ibias 10u
@@ -59,6 +60,7 @@ Xpt vc ref fb rst ksel kselb su sub sd sdb en vdd spe_end
 .csparam tstop={tstop}
 .csparam vlo={vlo}
 .csparam vhi={vhi}
+.csparam leak={leak}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -78,6 +80,7 @@ alter vkdn dc=0
 op
 let up = i(v.xpt.vo)
 echo "op_up_lo = $&up"
+if leak > 0
 alter vken dc=0
 alter vkdn dc=1
 op
@@ -88,6 +91,7 @@ alter vkdn dc=0
 op
 let lk = i(v.xpt.vo)
 echo "op_leak0_lo = $&lk"
+end
 alter vken dc=1
 alter vksel dc=1
 tran 1p $&tstop 0 1p
@@ -109,6 +113,7 @@ alter vkdn dc=0
 op
 let up = i(v.xpt.vo)
 echo "op_up_hi = $&up"
+if leak > 0
 alter vken dc=0
 alter vkdn dc=1
 op
@@ -119,6 +124,7 @@ alter vkdn dc=0
 op
 let lk = i(v.xpt.vo)
 echo "op_leak0_hi = $&lk"
+end
 alter vken dc=1
 alter vksel dc=1
 tran 1p $&tstop 0 1p
