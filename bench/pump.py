@@ -24,8 +24,10 @@
        e = -(Iup - Idn) / Icp x W + s          (design review DR-3, RV-2; the estimate).
    window_mismatch_pct = |Iup - Idn| / Icp at the worse end; static_error_est_ps = the worse |e|.
 4. The same part deck for SEEDS fixed seeds with mm = 1 (the seed set before the header, so that
-   the DC analyses and the transient see the same devices): spe_seeds_ps, the worst |e| of any
-   seed at either end (the stretch row static_error_seeds, design review RV-5).
+   the DC analyses and the transient see the same devices; the en = 0 points are left out):
+   spe_seeds_ps, the worst |e| of any seed at either end (the stretch row static_error_seeds,
+   design review RV-5), and mismatch_seeds_sigma_pct, the spread of (Iup - Idn) / Icp.
+About 8 minutes of one core (ring 46 to 76 s, loop 117 to 142 s, a part 11 to 20 s).
 Prints name = number; exits non-zero when a simulation fails or a measure is missing.
 Env (design aids): PUMP_SEEDS (default 20), PUMP_SKIP_LOOP=1 (no ring and loop: no spur printed).
 """

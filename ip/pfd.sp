@@ -11,19 +11,19 @@
 *   its mirror image from up gated by yb, one pull-down on each of ya and yb.
 *   Reset pulse (up and dn both high) = t(5 gates) + t(x fall, y rise, q fall) - t(inverter)
 *   ~ 8 gate delays. Each output drives a transmission gate into a 32-fin pump switch, so the
-*   chain, the reset devices of the flops and the outputs are slvt: 32 ps at tt, 45 ps at ss
-*   and 25 ps at ff (pump bench). The plan's 30 to 45 ps over corners asks for an ss/ff ratio
+*   chain, y's pull-up and the outputs are slvt: 34 ps at tt, 48 ps at ss (125 C) and 26 ps at
+*   ff (-40 C) (pump bench). The plan's 30 to 45 ps over corners asks for an ss/ff ratio
 *   of 1.5; an slvt inverter's delay moves 1.80 times from ff (-40 C) to ss (125 C) (rvt 1.98,
-*   lvt 1.86), so a gate chain holds 45 ps at ss only with about 25 ps at ff, where the pump's
-*   switches turn on in about 5 ps (NOTES.pump.md, reset pulse).
-*   The precharge and evaluate devices stay rvt (low leakage on the dynamic nodes at 125 C).
+*   lvt 1.86), so a gate chain holds 45 ps at ss only with about 25 ps at ff (NOTES.pump.md).
+*   The precharge, evaluate and x-reset devices stay rvt: x is dynamic while the clock is high,
+*   and an slvt reset device leaked it and ended a long pulse early at 125 C.
 *   No series stacks in the flops: precharge from rb = NOT r, evaluate into NOT x, and g1's
 *   pull-ups from the outputs, so no node floats at DC (ngspice stalls at ff).
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 * ref flop
 NPa2 xa  ref rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ precharge x when ref = 0, from rb = NOT r (no series stack:
 *                                                                            no node floats at DC, which stalls ngspice at ff)
-NNa1 xa  r   vss vss nmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ reset pulls x low, 5 fins slvt: the flop's share of the reset pulse (x's leak at 125 C: NOTES.pump.md)
+NNa1 xa  r   vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ reset pulls x low, 5 fins rvt: slvt leaked x and ended a 3.7 ns UP pulse 1 ns early at ss, 125 C (bench/pump_pfd_hold.sp)
 NPa3 ya  xa  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ x low (reset) restores y high, 8 fins slvt: y carries the output inverter's 18 fins
 NNa2 ya  ref xab vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on ref rising into xab = NOT xa: y falls if x = 1
 NPa3b xab xa vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xab = NOT xa: the evaluate device's ground, so no node
@@ -34,7 +34,7 @@ NPa5 upb vss ya  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 
 NNa5 upb vdd ya  vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ switch gate (gpo) matches the output inverter's: up/upb within 1.2 ps (pump bench)
 * fb flop, same as the ref flop
 NPb2 xb  fb rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa2: precharge x when fb = 0, from rb = NOT r
-NNb1 xb  r   vss vss nmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
+NNb1 xb  r   vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
 NPb3 yb  xb  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa3
 NNb2 yb  fb xbb vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on fb rising into xbb = NOT xb: y falls if x = 1
 NPb3b xbb xb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xbb = NOT xb: the evaluate device's ground, so no node
