@@ -5,15 +5,15 @@ Everything below was run on branch pump; each figure names its command. Corner r
 bench were made with `signoff sim signoff/bosring.toml pump --corner C --at temp=T` from copies
 of this worktree at commits de97001 (tt 25, ss 125, ff -40, ss 25, ff 25, tt 125) and 8c62f28
 (tt -40, ss -40, ff 125: the same circuit, a shorter part transient), one core each. The last
-commit (d250497) puts the detector's two x-reset devices back to rvt (Design failures, last
-entry); after it only the part deck was rerun at the three corners (PUMP_SKIP_LOOP=1
+commit (d250497) puts the detector's two x-reset devices back to rvt (Design failures, 'slvt x-reset
+devices'); after it only the part deck was rerun at the three corners (PUMP_SKIP_LOOP=1
 PUMP_SEEDS=0, table below): the spur, the seeds and the loop bench are of de97001's detector.
 
 ## What was built
 
 - bench/pump.py, bench/pump_loop.sp, bench/pump_spe.sp: the pump bench (signoff bench "pump").
   1. The ring's gain: bench/ring.py's sweep() three times (bands 0, 4, .., 28, 31 at vdd/2; the
-     bands inside the bracketing pair; the nearest band at v_est -+ 20 mV): 46 to 61 s.
+     bands inside the bracketing pair; the nearest band at v_est -+ 20 mV): 46 to 76 s.
   2. The locked loop: transistor pfd, cp, ota, lpf, vmid (force tied low) and bias, around
      ip/behav's vco_b (f0 = 4 GHz at the ring's vctrl for 4 GHz, gain = the ring's Kvco there)
      and div16_b; ideal 250 MHz reference (20 ps edges); fb loaded with the logic's 2 fF; C1 and
@@ -137,7 +137,7 @@ as above (`signoff sim signoff/bosring.toml pump --corner C --at temp=T`), the l
 
 | # | test or run that shows it | state |
 |---|---|---|
-| DR-3 | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature (table above) | **shown** for the product: at most 0.9 ps at tt, 2.8 ps at ss (125 C; 3.0 ps with the rvt x-reset devices, 6.2% x 48.4 ps), 0.4 ps at ff (-40 C), and at most 1.8 ps at ff, 125 C, against the plan's 3 ps; the model assertion **pending** (model bench) |
+| DR-3 | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature (table above) | **shown** for the product at every corner and temperature: at most 2.1 ps (tt, 125 C), 2.8 ps (ss, 125 C; 3.0 ps with the rvt x-reset devices, 6.2% x 48.4 ps) and 1.8 ps (ff, 125 C), against the plan's 3 ps; the model assertion **pending** (model bench) |
 | RV-2 | pump bench: static error estimate at both window ends at every corner; loop bench at tt | **shown** at the three corners (tt 3.11, ss 1.96, ff 2.37 ps at the worse end, after d250497), **not** at every temperature: ss at -40 C 5.33 ps and at 25 C 4.50 ps (low window end, path skew 5.8 and 5.5 ps; de97001/8c62f28), the rest within 3.6 ps and the loop at tt (static_phase_error_ps 2.05, halves 2.10 and 2.00 ps; was 4.20); drives alike (transmission gates on all four switch gates, no one-sided enable stack) and a symmetric reset gate **built**; the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, up/upb skew up to 2.1 ps and dn/dnb up to 3.2 ps against 1 ps (Design failures above); loop at ss and ff **pending** (not run here) |
 | RV-5 (pump) | pump bench, stretch row static_error_seeds (20 seeds, mm = 1, both ends) | **built**, stretch **missed** at tt and ss: spe_seeds_ps 8.9 to 9.2 (tt), 10.4 to 11.1 (ss), 7.80 to 7.83 (ff) ps against 8 (de97001/8c62f28); sigma((Iup - Idn) / Icp) 9.2 to 12.6% over 20 seeds (the review measured 82% on the old pump); mirrors split in ten units each, at moderate, not strong, inversion (the window's headroom at ss, Design failures above) |
 
