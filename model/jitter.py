@@ -65,7 +65,8 @@ import spice  # noqa: E402
 F_TARGET = 4.000e9        # the ring's frequency at the point (N fref at 250 MHz)
 F_LO, F_HI = 10e3, 125e6  # the integration band of the specification's jitter row
 # ISF transient (bench/noise/isf.sp)
-K_KICKS = 40              # kicks, spread over the cycle (architecture, Benches and models: 20 to 50)
+K_KICKS = 30              # kicks, spread over the cycle (architecture, Benches and models: 20 to 50);
+                          # 40 kicks gave the ring share 0.6% higher at tt (8.65 against 8.60 ps) for 35% more ISF time
 M_PERIODS = 3             # periods from one kick to the next: the ring's amplitude settles in one
 Q_KICK = 2e-17            # C a kick: moves an edge 0.72 ps at most (ss); twice it gives the same
                           # rms ISF within 0.5% at tt (jitter notes, Checks of the method): linear
@@ -75,7 +76,7 @@ T_START = 2.0e-9          # the ring runs from 0.12 ns; its bias lines settle by
 SKIP = 1.2                # periods after a kick whose edges are left out of the fit
 DV_BIAS = 3e-3            # V, the steps of nbias_r and pbias_r for kn and kp
 DV_CTRL = 10e-3           # V, the step of vctrl for Kvco at the point
-T_SEG = 2.0e-9            # s, each step's segment; its first SEG_SETTLE not measured
+T_SEG = 1.5e-9            # s, each step's segment; its first SEG_SETTLE not measured
 SEG_SETTLE = 0.5e-9
 K_NOISE = 40              # bias points of the cycle for .noise
 NOISE_SWEEP = "dec 10 1k 1g"    # the loop-noise deck

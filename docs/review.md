@@ -28,16 +28,16 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
 | RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | loop bench **built and shown** at tt: 22 ns open and 304.5 ns closed loop from a start near lock, 1052 s in all (DR-8, below); step and wake benches **pending** (the issue that puts the logic in the transistor decks) |
-| RV-2 | static phase error at its limit | pump bench: the static error estimate at both window ends at every corner; loop bench at three corners | **pending** (pump bench); a first part here: fb's edge matched to the reference's at the detector (the detector's static error 7.7 to 3.4 ps in bench/blocks/spe.sp at tt; the loop at tt 4.2 ps) |
+| RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); loop bench at tt 2.05 ps on the pump branch (was 4.20), three corners in the sign-off run (README) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **pending** (the issue that runs the loop at three corners) |
 | RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | **pending** (same issue) |
-| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | **pending** (pump and phases benches); the comments of ip/ now state the devices' real gm/I and sigma (RV-8): pending rows cp-current-ss, phase-buf-sigma, ring-starve-gm |
-| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **pending** (model bench, V-to-I redesign) |
-| RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **pending** (V-to-I redesign); ring bench prints both |
+| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten separate unit stacks (ip/cp.sp); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers **pending** (phases bench, next issue) |
+| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
+| RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
 | RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
 | RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged |
 | RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands) |
-| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **pending** (phases bench, V-to-I and bias redesign) |
+| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **pending** (next issue) |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
 | case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is not yet in transistors (pending pd-wide-window) |
 
@@ -181,3 +181,15 @@ current ten times (same current density, so the same bias voltages and ring) cut
 arithmetic for the N side alone. The case stays open on the pending list: the fix the budget
 needs (a filtered fixed path beside a small unfiltered vctrl path, or a larger and quieter V-to-I)
 goes with model/jitter.py, which must count bias and V-to-I noise.
+
+**The fix (issue 7).** ip/vtoi.sp now carries most of the ring's current through fixed mirrors
+whose gate lines are filtered at 530 Hz (3 MOhm and 100 pF), on two alike sides (one for nbias,
+one for pbias), with a small unfiltered vctrl share (about 9% at mid-rail) for Kvco. The design
+deck (`bench/blocks/run.sh bench/blocks/vtoi_noise.sp ss`, both bias lines with their
+correlation) gives 0.89 ps by the case's arithmetic, from 10.9 ps. model/jitter.py counts both
+lines from .noise through the real loop: at ss, 125 C the V-to-I and bias share was 16.8 ps on
+the first V-to-I (larger than the case's 10 ps: the case counted the N side only, the loop at ss
+crosses at 3.7 MHz, not 5, and flicker adds below the crossover) and is 1.15 ps on the new one
+(model bench, `signoff sim signoff/bosring.toml model --corner ss --at temp=125`, commit 4382de1),
+against the plan's 1 ps. The case's own concern is closed; the jitter row is now held by the
+ring's own devices (8.97 ps of 9.07 ps at ss), pending.
