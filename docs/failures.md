@@ -142,6 +142,36 @@ block.
   5 mV in 0.3 us (docs/review.md).
 - **pfd: reset pulse 75 ps at ss** with rvt delay gates. Fix: lvt delay gates, 64.5 ps.
 
+- **Strong-inversion pump mirrors lost 12 to 20% at the window's ends at ss** (RV-5). Unit
+  stacks at 5 uA a fin matched well over seeds but left saturation with 0.2 V less the switch's
+  drop at 0.665 V, 125 C. Cause: the control window leaves the sources under 0.2 V. Fix: moderate
+  inversion (NMOS 2.5 uA a fin, PMOS 1.25) in ten separate unit stacks, 32-fin switches: 7.1% at
+  ss; over 20 seeds sigma((Iup - Idn) / Icp) is about 10%, so the stretch row static_error_seeds
+  is missed (pending).
+- **Heavier switch gates lengthened the reset pulse** to 73.5 ps at ss. Fix: output inverters of
+  10 P / 8 N fins, larger flop reset devices, slvt through the reset path: 45.7 ps at ss.
+- **slvt x-reset devices ended long detector pulses early at 125 C** (bench/pump_pfd_hold.sp, ref
+  3.7 ns ahead of fb and the reverse): at ss, 125 C, UP and DN fell about 1 ns before the late
+  edge, so the detector could not hold a pulse across a cycle during acquisition. Cause: x is
+  dynamic while the clock is high, and the slvt device that resets it leaks it down. Fix: rvt,
+  5 fins: the pulses end 70 ps after the late edge; the reset pulse is 48.4 ps at ss.
+- **A reset pulse of 30 to 45 ps over corners is out of a gate chain's reach here.** An
+  inverter's delay moves 1.80 (slvt), 1.86 (lvt) and 1.98 (rvt) times from ff, -40 C to ss,
+  125 C (five-inverter chains in each flavour); 45/30 asks 1.5. Attempts: rvt chain (75 ps at
+  ss), lvt (64.5 ss, 33 ff), slvt (45.7 ss, 24.2 ff; 48.4 and 25.3 with the rvt x-reset
+  devices). Open (pending pfd-reset-pulse): a delay that tracks the corner needs a bias input.
+- **upb led up by 5 to 7 ps** once upb drove a transmission gate into a 32-fin gate. Fix: the
+  always-on gate 2 + 2 fins: up/upb within 2.1 ps at every corner (the plan's 1 ps not met).
+- **The pump's path skew moves with vctrl** (+2.3 to +5.9 ps at 0.20 V, -1.2 to +1.9 ps at the
+  top): the switch gates' Miller charge depends on the switch's drain and source voltages. Not
+  fixed: it puts the estimate over 4 ps at ss, -40 C and 25 C (pending pump-spe-ss).
+- **The pump bench's first part deck failed its DC points** ("singular matrix"): the static-level
+  switches were controlled by (0, ksel), never on. Fix: a complementary control.
+- **Seeds came out as 40 parts, not 20**: two copies of the part in one deck draw separate
+  devices. Fix: one copy, both window ends by `alter` of vctrl's source.
+- **A later `.option seed` does not override the sign-off header's** (ngspice keeps the first).
+  Fix: the pump bench writes its seed before the header's include.
+
 ## Divider and buffers
 
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
@@ -221,3 +251,7 @@ block.
 - **Kicks in pairs.** A stride of M + 1/K + 0.0137 periods wrapped the cycle in 26 kicks, so the
   40 kick places came in pairs 1.4 ps apart. Fix: a stride of exactly M + 1/K periods (40 places
   about 6.2 ps apart).
+- **The model bench's own-corner runs took 586 to 603 s of one core** at ss and ff (the jitter
+  estimate 240 to 270 s of it) beside seven other jobs, against the plan's 10 minutes. Fix: the
+  impulse sensitivity function from 30 kicks, not 40, and 1.5 ns segments for the bias-line
+  steps: 136 s against 185 s for the ISF at tt, the ring's share 8.60 ps against 8.65.

@@ -8,15 +8,15 @@ under "Second review of the plan".
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step to the next, its span across the window and its Kvco/f at every corner and temperature of the range rows; the model's assertion (locked vctrl inside the window at 220 and 280 MHz) is not built | **shown** for the band figures (largest step 3.25 to 3.80% against 4%; least overlap 3.2% (ss, 125 C) to 19.9%; Kvco/f 0.16 to 0.73 per volt over all bands and corners; monotonic at tt and ff, not at ss, where one step is -2.0% at -40 C, -0.9% at 25 C and -0.01% at 125 C (a leg-weight carry), pending; table below); the plan's Kvco/f of 0.32 to 0.6 per volt in every band is not met (top bands below 0.32, pending with the jitter and phase margin work); model assertion **pending** (model bench) |
+| DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step, span and Kvco/f at every corner and temperature; the model's assertion: locked vctrl inside the window at 220 and 280 MHz (model/checks.sv) | **shown**: the band figures at every corner and temperature after the V-to-I's redesign (RV-7; table below): steps 1.13 to 3.79%, Kvco/f 0.379 to 0.487 per volt, monotonic everywhere; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
-| DR-3 | static phase error used up by the block budgets | pump bench product at both window ends; model assertion | **pending** (pump bench); the pump's design deck (bench/blocks/cp.sp) gives 0.8 to 1.0 ps at tt, 0.4 ps at ff and 3.3 to 3.5 ps at ss against 3 ps; the detector and pump with fb from the divider (bench/blocks/spe.sp) gave 7.7 ps at tt until fb's edge was matched to the reference's, 3.4 ps after; the transistor loop at tt measures 4.2 ps in all (loop bench, static_phase_error_ps) |
-| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state: bench/blocks/div16_first_edge.sp (first rising fb on the 16th clk edge) at tt, ss and ff in the tests, with the planted fault div16_first_edge_8 (fb from NOT q4, first edge on the 8th) caught by `signoff run`; the ring's own stop: ip/ring.sp (the same stop devices in every stage, n0 held high and the rest settled, one known state; every ring bench run starts from it); vtoi has no enable, so it stays on in standby; the standby and wake on transistors | divider reset state and ring stop **built and shown**; the loop deck's standby and wake (row wake_relock) **pending** (logic) |
-| DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280 and dr5_wake_from_reset (a wake straight out of reset with a stored band code, no search); model assertion | **shown** in the logic bench: lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz, 776 ns from reset, each confirmed by one window of 64 after 128 cycles of settling (the plan's 0.8 us of settling would put it at 1.09 us at 220 MHz: Design failures, "Logic and models"); model assertion **pending** (model bench) |
-| DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost: the reference stops while locked, lock and cp_en low within 100 ns, the filter held, and on its return a realignment as on a wake | **shown** in the logic bench: lock and cp_en low 44 ns after the last reference edge; in those 44 ns the detector's held DN pulls the model's vctrl down 73 mV, and the loop relocks 0.5 us after the reference returns; the model run of holdover **pending** (model bench) |
+| DR-3 | static phase error used up by the block budgets | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature; model assertion: static phase error <= 8 ps wherever it locks | **shown**: the product is at most 3.0 ps (ss, 125 C: 6.2% of Icp x 48.4 ps), 2.1 ps at tt and 1.9 ps at ff (pump bench, `signoff sim signoff/bosring.toml pump --corner C`) against the plan's 3 ps; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (the model's worst static error 2.2 ps, ff, 125 C); the transistor loop at tt 1.69 ps (loop bench, same commit) |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake (row wake_relock) **pending** (next issue) |
+| DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280, dr5_wake_from_reset; the model assertion: lock within 1 us of every wake | **shown** in the logic bench (lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz) and by the assertion, which never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (also after a lost reference's return: 916 to 920 ns) |
+| DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost; the model's holdover: the reference stopped 2.4 us while locked, no lock flag more than 100 ns after its last edge (assertion) and a relock after its return | **shown** in the logic bench (lock and cp_en low 44 ns after the last reference edge) and in the model: the assertion never fired and every run relocked within 920 ns of the return, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
-| DR-9 | phase margin closes at 49 deg | model.pm_min_deg over every band, every corner | **pending** (model bench); its premise, Kvco/f 0.32 to 0.6 per volt in every band, does not hold yet (DR-1) |
+| DR-9 | phase margin (stretch) closes at 49 deg | model.pm_min_deg: the exact loop gain at every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window, with the fitted Kvco, Icp and R1 C1 C2 at the corner | **shown** (stretch met): least 51.99 deg (ff, 125 C), 54.69 at ff, -40 C, 59.32 at ss, 125 C, 61.64 at tt, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner); crossover at 250 MHz 4.10 (ff) to 5.08 MHz (ss, 25 C) |
 | DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | **pending** (phases bench); the ring's starve devices are single instances in this first cut, the buffers single instances by their designer's estimate (under 0.5 ps a device) |
 
 ## Review of the first transistor loop (RV-1 to RV-12)
@@ -35,7 +35,7 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
 | RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
-| RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged |
+| RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged; with the V-to-I of RV-6 (204 instances in the ring deck, was 155) four periods a point took 626 s at ff, -40 C: now two periods a point (bench/ring.py), 398 s there and 333 s at tt, 25 C, with the same figures to 0.2% (ff, -40 C: f_low 3.1785 against 3.179 GHz, f_high 7.5161 against 7.516, overlap 11.39% both, largest step 3.783 against 3.79%) |
 | RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands) |
 | RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **pending** (next issue) |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
