@@ -101,9 +101,9 @@ from that start (docs/review.md, DR-8). `make logic` runs the logic bench alone 
 | folder | what |
 |---|---|
 | `ip/` | the leaves (pfd cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
-| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `loop.sp`/`pll.py` (the transistor loop), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
+| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the transistor loop with `loop.sp`, and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
 | `docs/` | `review.md` (the design review, finding by finding), `failures.md`, `plots/` |
 | `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |
-| `model/` | the first real-number models of the blocks (SystemVerilog, for Verilator) and the generator of the ring's tuning table |
+| `model/` | the real-number models of the blocks (SystemVerilog, for Verilator; fitted at each corner by the model bench, with their assertions in `checks.sv`), the generator of the ring's tuning table, and `jitter.py`, the random-jitter estimate (impulse sensitivity function and .noise, shaped by the loop; an estimate) |
 | `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic, the behavioural loop, the divider's first edge, the Python prerequisites) and `faults/`, the planted faults' patches |
