@@ -172,9 +172,9 @@ block.
 - **A later `.option seed` does not override the sign-off header's** (ngspice keeps the first).
   Fix: the pump bench writes its seed before the header's include.
 
-- **The transistor loop at ss settled to 8.06 ps with the redesigned detector and pump** (loop
-  bench, halves -8.29 and -7.84 ps, still falling), against 0.46 ps with the first ones; tt 1.69
-  and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the fitted model's 1.36,
+- **The transistor loop at ss settled to 8.06 ps after this issue's redesigns** (detector, pump,
+  V-to-I and filter; loop bench, halves -8.29 and -7.84 ps, still falling), against 0.46 ps
+  before them; tt 1.69 and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the fitted model's 1.36,
   so some 6 ps come from what neither holds (the ring-driven divider's fb edge into the new
   detector's larger input devices, or the 32-fin switches' charge into vctrl). Cause not found;
   pending with its figure (static_phase_error).
