@@ -24,40 +24,45 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-e184f5b on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF OPEN**: nothing
+4808c98 on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF OPEN**: nothing
 is signed off, and every row that is missed or not measured stands in signoff/pending with its
-reason. Met on the schematic: the range rows at every corner and temperature; the transistor loop
-at typical locks (within 10 ps from its first comparison, docs/plots/lock_tt.png); the static
-phase error at tt, ss and ff (4.20, 0.46 and 5.23 ps; at ff the window's two halves are 0.56 ps
-apart, so the loop was still settling there); power at tt (0.554 mW); and the three logic rows
-(42 cases of the logic bench on the first real-number models). Missed: the project's own
-fixed_code_drift row (-757 mV at ss). The rest are benches of later issues.
+reason. Met on the schematic: the range rows at every corner and temperature, with monotonic bands
+and Kvco/f of 0.38 to 0.49 per volt everywhere; the reference spur (-91 dBc at worst) and the
+pump's window mismatch (7.1% at worst) at every corner and temperature; the transistor loop at
+typical locks (docs/plots/lock_tt.png) with a static phase error of 1.69 ps at tt and 0.31 ps at ff;
+power at tt (3.32 mW, of which the quiet V-to-I and bias take 2.9); relock after 100 us of standby
+(111 ns at worst) and the models' assertions (none fired) at every corner and temperature; the
+stretch rows phase_margin (54.7 deg) and cold_lock (8.95 us); the three logic rows; and the
+project's own fixed_code_drift at tt and ff. Missed: the static phase error at ss (8.06 ps, not
+settled), the jitter estimate at ss (9.16 ps rms, of which the ring's own devices 9.07:
+docs/plots/pn_ss.png), fixed_code_drift at ss (-58.7 mV) and the stretch rows jitter_all and
+static_error_seeds. The rest are benches of later issues.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1135 | GHz | ss temp=125 | 2.4222 | 3.1135 | met on the schematic |
-| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 4.7103 | GHz | ss temp=-40 | 4.7103 | 6.6189 | met on the schematic |
-| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 3.218 | % | ss temp=125 | 3.218 | 19.909 | met on the schematic |
-| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 |  | dBc |  |  |  | not measured |
-| up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 |  | % |  |  |  | not measured |
-| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 |  | ps |  |  |  | not measured (stretch) |
+| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1904 | GHz | ff temp=125 | 2.5845 | 3.1904 | met on the schematic |
+| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.4251 | GHz | ss temp=125 | 5.4251 | 7.5161 | met on the schematic |
+| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.936 | % | ss temp=125 | 7.936 | 11.39 | met on the schematic |
+| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -91.35 | dBc | ff temp=-40 | -119.12 | -91.35 | met on the schematic |
+| up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 7.065 | % | ss | 1.664 | 7.065 | met on the schematic |
+| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 11.313 | ps | ss | 8.076 | 11.313 | missed on the schematic (stretch) |
 | worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 |  | ps |  |  |  | not measured |
 | least duty cycle of any phase at its 20 fF load, same seeds | at least 45 |  | % |  |  |  | not measured |
 | greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 |  | % |  |  |  | not measured |
 | seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 |  |  |  |  |  | not measured |
 | transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 |  |  |  |  |  | not measured |
-| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 | 5.233 | ps | ff | 0.459 | 5.233 | met on the schematic |
+| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 | 8.062 | ps | ss | 0.311 | 8.062 | missed on the schematic |
 | real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
 | real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
 | transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 |  | ns |  |  |  | not measured |
-| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 0.554 | mW | tt | 0.554 | 0.554 | met on the schematic |
-| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 |  | ps rms |  |  |  | not measured |
-| random-jitter estimate at every corner | at most 4 |  | ps rms |  |  |  | not measured (stretch) |
-| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 |  | ns |  |  |  | not measured |
-| assertions of the real-number models that fired in every model run | at most 0 |  |  |  |  |  | not measured |
-| least phase margin over every band and 220 to 280 MHz | at least 50 |  | deg |  |  |  | not measured (stretch) |
-| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 |  | us |  |  |  | not measured (stretch) |
+| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.3175 | mW | tt | 3.3175 | 3.3175 | met on the schematic |
+| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 9.1558 | ps rms | ss | 9.1558 | 9.1558 | missed on the schematic |
+| random-jitter estimate at every corner | at most 4 | 9.1558 | ps rms | ss | 8.2802 | 9.1558 | missed on the schematic (stretch) |
+| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 110.7 | ns | ss temp=125 | 28.6 | 110.7 | met on the schematic |
+| assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| least phase margin over every band and 220 to 280 MHz | at least 50 | 54.69 | deg | ff | 54.69 | 61.64 | met on the schematic (stretch) |
+| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.954 | us | ff | 7.287 | 8.954 | met on the schematic (stretch) |
 | failed checks of the logic bench on the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -66,12 +71,14 @@ fixed_code_drift row (-757 mV at ss). The rest are benches of later issues.
 | worst hold slack of the routed logic | at least 0 |  | ps |  |  |  | not measured |
 | detailed-route DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
 | slew, capacitance and fanout violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -757 | mV | ss | -757 | -43.3 | missed on the schematic |
+| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -58.7 | mV | ss | -58.7 | 126.4 | missed on the schematic |
 
-Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on that run's ring bench at tt, 25 C) and
-docs/plots/lock_tt.png (bench/pll.py in that run's loop bench at tt). CI's wall time for that run
-was 32 minutes on 8 cores: ring bench 359 to 412 s a corner and temperature, loop bench 1094 to
-1253 s a corner, drift 227 to 242 s, logic 90 s.
+Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on that run's ring bench at tt, 25 C),
+docs/plots/lock_tt.png (bench/pll.py in that run's loop bench at tt) and docs/plots/pn_ss.png
+(phase noise by source, model/jitter.py in that run's model bench at ss, 125 C; an estimate).
+CI's wall time for that run was 44 minutes on 8 cores: ring bench 234 to 287 s a corner and
+temperature, pump bench 284 to 332 s, model bench 206 to 675 s (the four runs with the jitter
+estimate 395 to 675 s), loop bench 1489 to 1834 s a corner, drift 252 to 291 s, logic 99 s.
 
 ## Two commands
 
@@ -82,7 +89,7 @@ On a fresh machine with the tools below:
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
-Python that runs them. `make lock` takes about 20 minutes on one core: the band from the ring
+Python that runs them. `make lock` takes about 25 to 30 minutes on one core: the band from the ring
 deck, a 22 ns open-loop run of the core that finds the locked vctrl, then 300 ns of closed loop
 from that start (docs/review.md, DR-8). `make logic` runs the logic bench alone (about a minute).
 

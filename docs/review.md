@@ -43,26 +43,27 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 
 ## DR-1: the ring bench's band figures
 
-From `signoff run signoff/bosring.toml` on 2026-12-20 (the commit that adds this table's run,
-the ring bench at every corner and temperature of the range rows). f_low is band 0 at
-vctrl = 0.20 V, f_high band 31 at vdd - 0.20 V; steps are of f at mid-rail between adjacent bands.
+From `signoff run signoff/bosring.toml` in .ci/run on a clean clone of commit 4808c98
+(2026-12-21; the V-to-I of RV-6 and RV-7, the ring bench at two periods a point). f_low is band 0
+at vctrl = 0.20 V, f_high band 31 at vdd - 0.20 V; steps are of f at mid-rail between adjacent
+bands; wall s is the bench's own wall time in that run (eight jobs side by side).
 
-| corner, temp | f_low GHz | f_high GHz | least overlap % | largest step % | least step % | Kvco/f per volt |
-|---|---|---|---|---|---|---|
-| tt, -40 C | 2.727 | 5.881 | 8.4 | 3.69 | 0.81 | 0.31 to 0.63 |
-| tt, 25 C | 2.877 | 6.146 | 8.9 | 3.62 | 0.96 | 0.32 to 0.57 |
-| tt, 125 C | 3.067 | 6.307 | 8.1 | 3.51 | 0.97 | 0.30 to 0.50 |
-| ss, -40 C | 2.971 | 4.710 | 4.9 | 3.34 | -2.00 | 0.23 to 0.52 |
-| ss, 25 C | 3.034 | 5.034 | 4.1 | 3.32 | -0.90 | 0.20 to 0.48 |
-| ss, 125 C | 3.114 | 5.381 | 3.2 | 3.25 | -0.01 | 0.16 to 0.43 |
-| ff, -40 C | 2.422 | 6.198 | 19.9 | 3.80 | 1.46 | 0.59 to 0.73 |
-| ff, 25 C | 2.624 | 6.424 | 17.2 | 3.74 | 1.39 | 0.51 to 0.67 |
-| ff, 125 C | 2.889 | 6.619 | 13.5 | 3.64 | 1.26 | 0.42 to 0.58 |
+| corner, temp | f_low GHz | f_high GHz | least overlap % | largest step % | least step % | Kvco/f per volt | monotonic | wall s |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 3.016 | 6.813 | 10.1 | 3.68 | 1.28 | 0.438 to 0.487 | 1 | 260 |
+| tt, 25 C | 2.962 | 6.622 | 9.7 | 3.68 | 1.24 | 0.426 to 0.469 | 1 | 252 |
+| tt, 125 C | 2.901 | 6.323 | 8.8 | 3.64 | 1.18 | 0.389 to 0.431 | 1 | 240 |
+| ss, -40 C | 2.813 | 5.954 | 8.5 | 3.44 | 1.19 | 0.435 to 0.478 | 1 | 254 |
+| ss, 25 C | 2.702 | 5.727 | 8.5 | 3.50 | 1.17 | 0.435 to 0.473 | 1 | 243 |
+| ss, 125 C | 2.584 | 5.425 | 7.9 | 3.53 | 1.13 | 0.398 to 0.445 | 1 | 234 |
+| ff, -40 C | 3.179 | 7.516 | 11.4 | 3.78 | 1.37 | 0.429 to 0.486 | 1 | 287 |
+| ff, 25 C | 3.187 | 7.386 | 10.8 | 3.76 | 1.31 | 0.412 to 0.462 | 1 | 263 |
+| ff, 125 C | 3.190 | 7.125 | 9.7 | 3.68 | 1.23 | 0.379 to 0.417 | 1 | 261 |
 
-The range and overlap rows are met at every corner. The plan's Kvco/f of 0.32 to 0.6 per volt in
-every band is not: the top bands at ss fall to 0.16 (the ring nears its unstarved speed there) and
-the low bands at ff reach 0.73. Bands are not monotonic at ss. Both stay pending (the jitter and
-phase margin work resizes the V-to-I and the legs).
+The range and overlap rows are met at every corner and temperature, every step lies within 1.13
+to 3.78% (the plan's 4%), Kvco/f within 0.379 to 0.487 per volt (the plan's 0.32 to 0.6) and the
+bands are monotonic everywhere (RV-7). The first V-to-I's figures (2026-12-20: Kvco/f 0.16 to
+0.73 per volt, a -2.0% step at ss, -40 C) are in this page's history.
 
 ## DR-8: what the transistor loop costs to simulate
 
@@ -106,6 +107,17 @@ In CI (.ci/run in a clean clone of e184f5b, 2026-12-21, every bench side by side
 loop bench took 1101 s at tt, 1094 s at ss and 1253 s at ff, the ring bench 359 to 412 s a
 corner and temperature, the drift bench 227 to 242 s and the logic bench 90 s; the whole .ci/run
 32 minutes.
+
+**After issue 7** (the sign-off run of 4808c98 in .ci/run, 2026-12-21): the loop deck holds 382
+instances (bias 6, pfd 38, cp 102, ota 30, vmid 8, vtoi 67, ring 30, ten phase_buf 40, div16 45,
+four divload 16): 382 x 326.5 ns = 125,000 instance-ns against the plan's 150,000. The loop bench
+took 1673 s at tt, 1489 s at ss and 1834 s at ff (4.4 to 5.6 ks a simulated us, eight jobs side
+by side), within its 45 minutes. The new benches: pump 284 to 332 s a run (12 runs: each corner's
+own and its three temperatures); model 206 to 675 s (cpu_s the same): the four runs with the
+jitter estimate took 395 to 675 s, and two of them (ff, -40 C and ss, 125 C, the corners' own
+temperatures run a second time under the relock row) passed the plan's 10 minutes of one core
+on the loaded machine (672 and 579 s of CPU; 434 and 393 s for the same work in the corners' own
+runs). The whole .ci/run took 44 minutes.
 
 **The plan's full loop sequence.** About 4.5 us (reset, search with M = 64 and Tband 40 ns, lock
 with W = 32 and K = 2, 64 cycles, a 50 ps reference step, standby and wake): 4.5 x 4.19 ks =
