@@ -114,10 +114,10 @@ four divload 16): 382 x 326.5 ns = 125,000 instance-ns against the plan's 150,00
 took 1673 s at tt, 1489 s at ss and 1834 s at ff (4.4 to 5.6 ks a simulated us, eight jobs side
 by side), within its 45 minutes. The new benches: pump 284 to 332 s a run (12 runs: each corner's
 own and its three temperatures); model 206 to 675 s (cpu_s the same): the four runs with the
-jitter estimate took 395 to 675 s, and two of them (ff, -40 C and ss, 125 C, the corners' own
-temperatures run a second time under the relock row) passed the plan's 10 minutes of one core
-on the loaded machine (672 and 579 s of CPU; 434 and 393 s for the same work in the corners' own
-runs). The whole .ci/run took 44 minutes.
+jitter estimate took 395 to 675 s, and one of them (ff, -40 C, the corner's own temperature
+run a second time under the relock row) passed the plan's 10 minutes of one core on the loaded
+machine: 672 s of CPU, against 434 s for the same work in the corner's own run (ss, 125 C: 579
+against 393 s). The whole .ci/run took 44 minutes.
 
 **The plan's full loop sequence.** About 4.5 us (reset, search with M = 64 and Tband 40 ns, lock
 with W = 32 and K = 2, 64 cycles, a 50 ps reference step, standby and wake): 4.5 x 4.19 ks =
