@@ -4,13 +4,14 @@
 #   make tuning  the ring bench at typical, with the tuning curves' plot
 #   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
 #   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
+#   make search  the logic's band search on transistors, once at tt (hours; not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
 CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav deps model-table logic clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic search clean
 
 # Every package a bench, model or test imports, installed into the Python that runs them before
 # anything else starts (design review, RV-12), then imported once to prove it. Works with an
@@ -28,6 +29,18 @@ lock: deps
 	@grep -q '^row locks_typical, met' build/lock.log || \
 	  { echo "make lock: row locks_typical is not met (build/lock.log)"; exit 1; }
 	cp $(SIM).loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+
+# The band search on transistors (architecture, "Benches and models"): the loop bench's deck with
+# the logic searching on its own (bench/cosim/bosring_search.sv: M = 64, TBAND = 4), about 1.9 us
+# simulated, hours of one core. With BOSRING_SEARCH=1 the loop bench only writes search.sh (its
+# corner's netlist and environment, bench/pll.py), which then runs outside signoff and its
+# time-out; the loop rows that signoff reads as not measured there are not this target's concern.
+search: deps
+	mkdir -p build
+	-BOSRING_SEARCH=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/search > build/search_prep.log 2>&1
+	sh build/search/spec/loop/tt/search.sh 2>&1 | tee build/search.log
+	@grep -q '^search_band = ' build/search.log || \
+	  { echo "make search: the search did not end (build/search.log)"; exit 1; }
 
 tuning: deps
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt

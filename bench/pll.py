@@ -1,33 +1,49 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop, bench/loop.sp around ip/bosring_core.sp.
+"""The whole transistor loop with its logic: the loop, step and wake benches (and the dispatch of
+the model bench and of `make search`).
 
-    python3 bench/pll.py loop      (run by signoff at each corner of the loop rows)
+    python3 bench/pll.py loop | step | wake     (signoff, at each corner of their rows)
+    python3 bench/pll.py model                 (signoff: bench/model/run.py)
+    python3 bench/pll.py search                (make search: once at tt, not in CI)
 
-The run starts as near the locked state as ideal control sources allow (architecture,
-"Frequency plan and loop": the zero's 127 ns tail sets how long any settling takes), so that
-the 64 locked cycles fit in about 300 ns of simulation:
+Each of loop, step and wake runs one transistor deck of the whole core, bench/cosim/core.sp
+around ip/bosring_core.sp, with the logic (rtl/) in Verilator through d_cosim
+(bench/cosim/bosring_cosim.sv, built here by `ngspice vlnggen` into the run folder), at most
+600 ns simulated (architecture, "Benches and models" and "Simulation cost"). Before it:
 1. Band: the script's own ring measurement at this corner (bench/ring.sp at vctrl = vdd/2), a
-   binary search over band[4:0] as the logic's SEARCH does, ending on the bracketing pair and
-   keeping the nearer band (design review, DR-2). The same deck at vdd/2 + 20 mV gives the band's
-   gain, and from both the control voltage v_est that gives N fref.
-2. Open loop: bench/loop.sp with C1 and C2 charged to v_est and the pump off, the ring and
-   divider started together (ring_en, div_rst): the core's own frequency at v_est, from its fb
-   edges, corrects v_est to v_lock; and D, the time from the start to the first rising fb edge.
-3. Closed loop: bench/loop.sp with C1 and C2 at v_lock, the ring and divider started D before a
-   reference edge, so the first fb edge meets it, and the detector and pump released 40 ps after
-   the reference edge before; run for T_RUN.
-4. From the detector's inputs (ref and fb rising edges at vdd/2): phase error e_k = t_fb - t_ref.
-   phase_locked = 1 when |e_k| <= 10 ps for at least 64 reference cycles in a row, to the end of
-   the transient (the loop settled and stayed); lock_time_ns is the start of that run, from the
-   release; static_phase_error_ps = |mean e_k| over its last 64 cycles, with the means of the
-   window's two halves (settled when they agree within 0.3 ps, design review RV-3);
-   power_mw = vdd x mean supply current (the ideal 10 uA reference included) over the same cycles.
-Prints name = number; exits non-zero when a simulation fails. The figures that need the logic
-and the models (locked, the step and wake benches) are not printed here.
-Env: LOOP_TSTEP (default 2e-12), LOOP_TRUN (closed-loop time after the release, default 300e-9),
-LOOP_PLOT (a PNG path).
+   binary search over band[4:0] ending on the bracketing pair and keeping the nearer band (as the
+   logic's SEARCH, design review DR-2); the same deck at vdd/2 + 20 mV gives the band's gain, and
+   from both the control voltage v_est that gives N fref. The host (bench/cosim/cfg_loader.sv)
+   writes the band into CTRL with BAND_OVR.
+2. Step and wake only: an open-loop run of the core (bench/loop.sp, ideal controls, the pump off,
+   C1 and C2 at v_est) measures the core's own frequency and corrects v_est to v_lock, the locked
+   vctrl of this corner.
+Then the deck (reference edges crossing vdd/2 at T_REF0 + k / fref; rst_n rises at 2 ns):
+- loop: the operating point with force_mid on (the logic's reset state: vctrl at mid-rail, as
+  after FORCE); the logic runs RESET, FORCE (16 cycles), ALIGN and ACQUIRE and raises its lock
+  flag after two good windows of 32 cycles. Prints phase_locked (|e_k| <= 10 ps for at least 64
+  reference cycles in a row, to the end), lock_flag (the logic's flag high at the end), locked
+  (both), lock_time_ns (from ACQUIRE to the start of that run of cycles), lock_flag_ns, and over
+  the last 64 cycles static_phase_error_ps = |mean e_k| with the means of the window's halves
+  (settled when they agree within 0.3 ps, design review RV-3: the figure is printed only then),
+  and power_mw = vdd x mean supply current (the ideal 10 uA reference included).
+- step: sleep held through reset (RESET, STOP, STANDBY with the band loaded), C1 and C2 charged
+  by .ic to v_lock, sleep falls and the logic wakes the core (ring, divider, detector and pump on
+  one reference edge, DR-4); once settled the reference steps 50 ps late; the real-number model
+  (bench/model/start.py) runs from the same start. Prints model_error_pct and its parts.
+- wake: the same start with C1 and C2 at v_lock less the droop of a short standby (the filter's
+  measured leakage over T_STANDBY); prints wake_relock_ns (from the wake edge to the first
+  comparison after which the error stays within 10 ps of its final value, the mean of the last
+  16) and model_error_pct against the model's wake from the same start.
+e_k = t_fb - t_ref at the detector's inputs (ref and fb crossing vdd/2), each reference rising
+edge paired with the nearest fb edge. Every run prints its instances, simulated ns and their
+product (the plan's budget is about 150,000), and the wall and CPU seconds.
+Prints name = number; exits non-zero when a simulation fails or a figure cannot be made.
+Env (design aids, not for sign-off): BOSRING_SEARCH=1 turns the loop bench into make search's
+run; LOOP_TSTEP (maximum step, default 2e-12), LOOP_TSTOP (the loop deck's stop
+time), LOOP_PLOT (a PNG path), SEARCH_TSTOP (make search's stop time).
 """
-import os, sys, time
+import os, re, resource, subprocess, sys, time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -36,11 +52,20 @@ import spice  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
 N = 16
-T_RUN = 300e-9            # closed loop after the release: 75 reference cycles, 64 of them locked
 T_OPEN = 22e-9            # open-loop run: the first fb edge near 5 ns, then four fb periods
 DV_GAIN = 0.02            # the band's gain from the ring deck at vdd/2 and vdd/2 + 20 mV
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
+T_REF0 = 0.51e-9          # the reference's first rising edge at vdd/2 (bench/cosim/core.sp)
+T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in STANDBY (the host's
+                          # second CTRL write lands on the ninth reference edge, 36.51 ns)
+T_LOOP = 560e-9           # loop: the deck's stop time
+T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step
+T_POST_STEP = 230e-9      # step: from the step to the end
+T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
+T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
+STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
+T_SEARCH = 1.9e-6         # make search
 
 
 def fail(msg):
@@ -85,61 +110,9 @@ def search_band(vdd, target, out):
     return band, f
 
 
-def rising_edges(t, v, level):
-    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
-def phase_errors(tr, tf, trel):
-    """Detector phase error e_k = t_fb - t_ref (ps) of each reference edge after the release,
-    paired with the nearest feedback edge, and the index where the last run of cycles with
-    |e_k| <= LOCK_PS begins, if that run lasts to the end of the transient and is at least
-    LOCK_CYCLES long (None otherwise): the loop settled and stayed."""
-    tr = tr[tr > trel]
-    tf = tf[tf > trel]
-    if len(tr) < LOCK_CYCLES or len(tf) < 2:
-        raise ValueError("too few reference or feedback edges after the release")
-    tr = tr[tr < tf[-1] + 0.5 * (tf[-1] - tf[-2])]   # reference edges the fb edges cover
-    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
-    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
-    e = (near - tr) * 1e12
-    bad = np.nonzero(np.abs(e) > LOCK_PS)[0]
-    start = bad[-1] + 1 if len(bad) else 0
-    return tr, e, (start if len(e) - start >= LOCK_CYCLES else None)
-
-
-def run_core(d, title, bits, tring, trel, tstop, tstep, v0):
-    """One run of bench/loop.sp; returns its columns and the wall seconds of the run."""
-    ic = f".ic v(vctrl)={v0:.6f} v(xcore.xlpf.nz)={v0:.6f}"
-    try:
-        log, wall = spice.run(d, title, f"{bits} fref={FREF:g} tring={tring:.6e} trel={trel:.6e} "
-                              f"tstop={tstop:.6e} tstep={tstep:g}",
-                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop, lines=[ic])
-    except spice.SimError as e:
-        fail(str(e))
-    return np.loadtxt(os.path.join(d, "loop.dat"), skiprows=1).T, wall
-
-
-def main():
-    if len(sys.argv) >= 2 and sys.argv[1] == "model":
-        # the model bench: blocks measured at the corner, models fitted, RTL and models in
-        # Verilator (bench/model/run.py)
-        import importlib.util
-        spec = importlib.util.spec_from_file_location(
-            "model_bench", os.path.join(ROOT, "bench", "model", "run.py"))
-        model_bench = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(model_bench)
-        return model_bench.main()
-    if len(sys.argv) < 2 or sys.argv[1] != "loop":
-        fail("usage: pll.py loop | model")
-    t_start = time.time()
-    vdd = float(env("SIGNOFF_VDD"))
-    out = os.path.join(env("SIGNOFF_DIR"), "runs")
-    tstep = float(os.environ.get("LOOP_TSTEP", "2e-12"))
-    trun = float(os.environ.get("LOOP_TRUN", str(T_RUN)))
+def band_gain(vdd, out):
+    """Step 1: the band, its gain and v_est, from the ring deck."""
     target = N * FREF
-
-    # 1. band and the band's gain, from the ring deck
     band, fmeas = search_band(vdd, target, out)
     print(f"# band search at vctrl = vdd/2: " +
           ", ".join(f"{b}: {fmeas[b]/1e9:.3f} GHz" for b in sorted(fmeas)))
@@ -151,75 +124,386 @@ def main():
     v_est = vdd / 2 + (target - fmeas[band]) / kvco
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"vctrl_ring_deck_v = {v_est:.5f}")
-    bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
+    return band, kvco, v_est
 
-    # 2. open loop at v_est: the core's own frequency and the start-to-first-fb delay D
+
+def rising_edges(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def falling_edges(t, v, level):
+    return rising_edges(t, -v, -level)
+
+
+def pair_errors(tr, tf, t0):
+    """e_k = t_fb - t_ref (ps) of each reference edge after t0, paired with the nearest feedback
+    edge, over the reference edges the fb edges cover."""
+    tr = tr[tr > t0]
+    tf = tf[tf > t0 - 2e-9]
+    if len(tr) < 8 or len(tf) < 2:
+        raise ValueError("too few reference or feedback edges")
+    tr = tr[tr < tf[-1] + 0.5 * (tf[-1] - tf[-2])]
+    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
+    return tr, (near - tr) * 1e12
+
+
+def settled_run(e):
+    """Index where the last run of |e_k| <= LOCK_PS begins, if it lasts to the end and is at
+    least LOCK_CYCLES long; None otherwise."""
+    bad = np.nonzero(np.abs(e) > LOCK_PS)[0]
+    start = bad[-1] + 1 if len(bad) else 0
+    return start if len(e) - start >= LOCK_CYCLES else None
+
+
+def run_open(d, bits, tring, trel, tstop, tstep, v0):
+    """One run of bench/loop.sp (ideal controls); returns its columns and wall seconds."""
+    ic = f".ic v(vctrl)={v0:.6f} v(xcore.xlpf.nz)={v0:.6f}"
+    try:
+        log, wall = spice.run(d, "loop deck, open loop", f"{bits} fref={FREF:g} tring={tring:.6e} "
+                              f"trel={trel:.6e} tstop={tstop:.6e} tstep={tstep:g}",
+                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop, lines=[ic])
+    except spice.SimError as e:
+        fail(str(e))
+    return np.loadtxt(os.path.join(d, "loop.dat"), skiprows=1).T, wall
+
+
+def open_loop(vdd, out, band, kvco, v_est, tstep):
+    """Step 2: the core's own frequency at v_est (pump off) corrects v_est to v_lock."""
+    bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
     t0 = 1e-9
-    (t, vref, vfb, vctrl, idd), wall_open = run_core(
-        os.path.join(out, "open"), "loop bench, open loop", bits, t0, 2 * T_OPEN, T_OPEN, tstep, v_est)
+    (t, vref, vfb, vctrl, idd), wall = run_open(os.path.join(out, "open"), bits, t0, 2 * T_OPEN,
+                                                T_OPEN, tstep, v_est)
     tf = rising_edges(t, vfb, vdd / 2)
     tf = tf[tf > t0]
     if len(tf) < 4:
         fail("open loop: fewer than four rising fb edges")
     f_open = N * (len(tf) - 2) / (tf[-1] - tf[1])   # from the second edge: the start is settled
-    delay = tf[0] - t0
-    v_lock = v_est + (target - f_open) / kvco
+    v_lock = v_est + (N * FREF - f_open) / kvco
     print(f"f_open_ghz = {f_open / 1e9:.5f}")
-    print(f"start_to_fb_ns = {delay * 1e9:.4f}")
     print(f"open_vctrl_drift_mv = {1e3 * (vctrl[-1] - vctrl[0]):.3f}")
-    print(f"vctrl_start_v = {v_lock:.5f}")
+    print(f"vctrl_lock_v = {v_lock:.5f}")
+    print(f"open_wall_s = {wall:.1f}")
+    return v_lock
 
-    # 3. closed loop: fb's first edge on the reference edge after the release
-    tref1 = 0.5e-9 + 10e-12 + 1 / FREF               # the second reference rising edge, at vdd/2
-    trel = tref1 + 40e-12
-    delay_lock = delay - N / f_open + N / target     # D with the ring at N fref
-    tring = tref1 + 1 / FREF - delay_lock
-    if not 0.2e-9 < tring < trel:
-        fail(f"start {tring:g} s is not before the release {trel:g} s")
-    tstop = trel + trun
-    d = os.path.join(out, "loop")
-    (t, vref, vfb, vctrl, idd), wall = run_core(d, "loop bench", bits, tring, trel, tstop, tstep, v_lock)
-    tr = rising_edges(t, vref, vdd / 2)
-    tf = rising_edges(t, vfb, vdd / 2)
+
+def build_logic(out, top="bosring_cosim"):
+    """The logic for d_cosim: `ngspice vlnggen` (Verilator, -Os, no -march) in out/top. vlnggen
+    names the library after the first .v file it is given, so the top is linked in as top.v."""
+    d = os.path.join(out, top)
+    os.makedirs(d, exist_ok=True)
+    v = os.path.join(d, f"{top}.v")
+    if not os.path.exists(v):
+        os.symlink(os.path.join(ROOT, "bench", "cosim", f"{top}.sv"), v)
+    rtl = sorted(os.path.join(ROOT, "rtl", x) for x in os.listdir(os.path.join(ROOT, "rtl"))
+                 if x.endswith(".sv"))
+    t0 = time.time()
+    r = subprocess.run(["ngspice", "vlnggen", f"{top}.v",
+                        os.path.join(ROOT, "bench", "cosim", "cfg_loader.sv"), *rtl],
+                       cwd=d, capture_output=True, text=True)
+    open(os.path.join(d, "build.log"), "w").write(r.stdout + r.stderr)
+    so = os.path.join(d, f"{top}.so")
+    if r.returncode != 0 or not os.path.exists(so) or re.search(r"^%Error", r.stdout + r.stderr, re.M):
+        fail(f"the logic did not build for d_cosim (see {d}/build.log)")
+    print(f"# logic built for d_cosim in {time.time() - t0:.0f} s ({so})")
+    return so
+
+
+def count_instances():
+    """Device instances (BSIM-CMG, names N...) in one bosring_core, counted through its
+    subcircuits in the sign-off netlist and ip/bosring_core.sp."""
+    subs, cur = {}, None
+    for path in (env("SIGNOFF_NETLIST"), os.path.join(ROOT, "ip", "bosring_core.sp")):
+        for line in open(path):
+            w = line.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0].lower() == ".subckt":
+                cur = w[1].lower()
+                subs[cur] = []
+            elif w[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and w[0][0] in "NnXx":
+                subs[cur].append(w)
+
+    def count(name):
+        n = 0
+        for w in subs.get(name, []):
+            if w[0][0] in "Nn":
+                n += 1
+            else:
+                sub = [x for x in w[1:] if "=" not in x][-1].lower()
+                if sub not in subs:
+                    fail(f"subcircuit {sub} not found while counting instances")
+                n += count(sub)
+        return n
+    return count("bosring_core")
+
+
+COLS = ["t", "ref", "fb", "vctrl", "idd", "lock", "cp_en", "ring_en", "pfd_rst", "force_mid",
+        "div_rst", "b0", "b1", "b2", "b3", "b4", "fail"]
+
+
+def run_cosim(d, title, so, band, tstop, tstep, sleep0, twake=1.0, tshift=1.0, v0=None):
+    """One run of bench/cosim/core.sp; returns its columns (a dict) and the wall seconds."""
+    bits = " ".join(f"bi{i}={(band >> i) & 1}" for i in range(5))
+    lines = [f'.model ctrl d_cosim(simulation="{so}" delay=10p)']
+    if v0 is not None:
+        lines.append(f".ic v(vctrl)={v0:.6f} v(xcore.xlpf.nz)={v0:.6f}")
     try:
-        tr, e, start = phase_errors(tr, tf, trel)
+        log, wall = spice.run(d, title, f"{bits} fref={FREF:g} sleep0={sleep0} twake={twake:.6e} "
+                              f"tshift={tshift:.6e} tstop={tstop:.6e} tstep={tstep:g}",
+                              ["ip/bosring_core.sp", "bench/cosim/core.sp"], tstop, lines=lines)
+    except spice.SimError as e:
+        fail(str(e))
+    data = np.loadtxt(os.path.join(d, "core.dat"), skiprows=1).T
+    if data.shape[0] != len(COLS):
+        fail(f"{title}: core.dat has {data.shape[0]} columns, not {len(COLS)}")
+    return dict(zip(COLS, data)), wall
+
+
+def cost(n_inst, tstop, wall):
+    ns = tstop * 1e9
+    print(f"instances = {n_inst}")
+    print(f"simulated_ns = {ns:.1f}")
+    print(f"instance_ns = {n_inst * ns:.0f}")
+    print(f"sim_wall_s = {wall:.1f}")
+    print(f"sim_s_per_us = {wall / (tstop * 1e6):.1f}")
+
+
+def cpu_s():
+    a = resource.getrusage(resource.RUSAGE_SELF)
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+def first_rise(t, v, level, after=0.0):
+    r = rising_edges(t, v, level)
+    r = r[r > after]
+    return r[0] if len(r) else None
+
+
+def loop_bench(vdd, out, tstep):
+    band, kvco, v_est = band_gain(vdd, out)
+    so = build_logic(out)
+    tstop = float(os.environ.get("LOOP_TSTOP", str(T_LOOP)))
+    n_inst = count_instances()
+    c, wall = run_cosim(os.path.join(out, "loop"), "loop bench", so, band, tstop, tstep, sleep0=0)
+    t = c["t"]
+    t_acq = first_rise(t, c["cp_en"], vdd / 2)
+    if t_acq is None:
+        fail("the logic never released the pump (cp_en stayed low): no ACQUIRE")
+    t_align = first_rise(t, c["div_rst"], vdd / 2)
+    print(f"align_ns = {t_align * 1e9:.2f}" if t_align else "# ALIGN not seen (div_rst never rose)")
+    print(f"acquire_ns = {t_acq * 1e9:.2f}")
+    try:
+        tr, e = pair_errors(rising_edges(t, c["ref"], vdd / 2), rising_edges(t, c["fb"], vdd / 2), t_acq)
     except ValueError as err:
         fail(str(err))
-    print(f"sim_wall_s = {wall:.1f}")
-    print(f"open_wall_s = {wall_open:.1f}")
-    print(f"sim_s_per_us = {wall / (tstop * 1e6):.1f}")
+    np.savetxt(os.path.join(env("SIGNOFF_DIR"), "phase_error.csv"), np.column_stack([tr, e]),
+               delimiter=",", header="t_ref_s,error_ps", fmt="%.6e")
+    cost(n_inst, tstop, wall)
     print(f"tstep_ps = {tstep * 1e12:g}")
     print(f"first_phase_error_ps = {e[0]:.2f}")
     print(f"peak_phase_error_ps = {np.max(np.abs(e)):.2f}")
-    print(f"vctrl_final_v = {vctrl[-1]:.4f}")
     print(f"last_phase_error_ps = {e[-1]:.2f}")
-    np.savetxt(os.path.join(env("SIGNOFF_DIR"), "phase_error.csv"),
-               np.column_stack([tr, e]), delimiter=",", header="t_ref_s,error_ps", fmt="%.6e")
-    if start is None:
-        print("phase_locked = 0")
-    else:
-        last = slice(len(e) - LOCK_CYCLES, len(e))      # the last 64 locked cycles
+    print(f"vctrl_final_v = {c['vctrl'][-1]:.4f}")
+    lock_high = c["lock"][-1] > vdd / 2
+    if lock_high:
+        ups = rising_edges(t, c["lock"], vdd / 2)
+        print(f"lock_flag_ns = {(ups[-1] - t_acq) * 1e9:.1f}")
+    print(f"lock_flag = {int(lock_high)}")
+    start = settled_run(e)
+    print(f"phase_locked = {int(start is not None)}")
+    print(f"locked = {int(start is not None and lock_high)}")
+    if start is not None:
+        last = slice(len(e) - LOCK_CYCLES, len(e))
         t0, t1 = tr[last][0], tr[last][-1] + 1 / FREF
         sel = (t >= t0) & (t < t1)
-        p = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        p = -vdd * np.trapezoid(c["idd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
         half = LOCK_CYCLES // 2
         m1, m2 = np.mean(e[last][:half]), np.mean(e[last][half:])
-        print("phase_locked = 1")
-        print(f"lock_time_ns = {(tr[start] - trel) * 1e9:.1f}")
+        print(f"lock_time_ns = {(tr[start] - t_acq) * 1e9:.1f}")
         print(f"locked_cycles = {len(e) - start}")
-        print(f"static_phase_error_ps = {abs(np.mean(e[last])):.3f}")
         print(f"mean_phase_error_ps = {np.mean(e[last]):.3f}")
         print(f"first_half_mean_ps = {m1:.3f}")
         print(f"second_half_mean_ps = {m2:.3f}")
         print(f"halves_agree = {int(abs(m1 - m2) <= 0.3)}")
         print(f"phase_error_rms_ps = {np.std(e[last]):.3f}")
+        if abs(m1 - m2) <= 0.3:
+            print(f"static_phase_error_ps = {abs(np.mean(e[last])):.3f}")
+        else:
+            print(f"# static_phase_error_ps not printed: the window's halves differ by "
+                  f"{abs(m1 - m2):.2f} ps (not settled, design review RV-3)")
         print(f"power_mw = {p * 1e3:.4f}")
-    print(f"wall_s = {time.time() - t_start:.0f}")
+    else:
+        print(f"# not phase-locked at {tstop * 1e9:.0f} ns: the last {len(e) - (np.nonzero(np.abs(e) > LOCK_PS)[0][-1] + 1)} "
+              f"cycles within {LOCK_PS:g} ps; static_phase_error_ps and power_mw not printed")
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "lock.png")
-    plot(png, t, vctrl, tr, e, trel, start)
+    plot(png, t, c["vctrl"], tr, e, t_acq, start, "from reset with the logic (bench/pll.py loop)")
+    return start is not None and lock_high
 
 
-def plot(png, t, vctrl, tr, e, trel, start):
+def wake_edge_expected():
+    """The reference edge on which the logic wakes the core when sleep falls at T_SLEEP: sleep's
+    two-flop synchroniser takes two edges, and STANDBY leaves on the third (rtl/seq.sv)."""
+    k = int(np.ceil((T_SLEEP - T_REF0) * FREF))          # the first edge after sleep falls
+    return T_REF0 + (k + 2) / FREF
+
+
+def wake_run(vdd, out, tstep, case):
+    """The step and wake benches' deck: sleep held through reset, C1 and C2 charged, the wake.
+    Returns the band, v0, the fit of the model's start, the columns, the wake edge and more."""
+    band, kvco, v_est = band_gain(vdd, out)
+    v_lock = open_loop(vdd, out, band, kvco, v_est, tstep)
+    sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+    import start  # noqa: E402  (bench/model/start.py: the model from the benches' own start)
+    fit = start.fit(out, band)
+    v0 = v_lock
+    if case == "wake":
+        ilk = fit.leak(v_lock)                            # A off vctrl in standby
+        droop = ilk * T_STANDBY / (fit.c1 + fit.c2)
+        v0 = v_lock - droop
+        print(f"standby_leak_na = {ilk * 1e9:.4f}")
+        print(f"droop_mv = {droop * 1e3:.4f}   # over a standby of {T_STANDBY * 1e6:g} us")
+    print(f"vctrl_start_v = {v0:.5f}")
+    so = build_logic(out)
+    t_wake0 = wake_edge_expected()
+    if case == "step":
+        k = int(np.ceil((t_wake0 + T_PRE_STEP - T_REF0 - 3e-9) * FREF))
+        tshift = T_REF0 + 3e-9 + k / FREF                 # inside the reference's low half
+        tstop = tshift + T_POST_STEP
+    else:
+        tshift = 1.0
+        tstop = t_wake0 + T_WAKE_RUN
+    n_inst = count_instances()
+    c, wall = run_cosim(os.path.join(out, case), f"{case} bench", so, band, tstop, tstep, sleep0=1,
+                        twake=T_SLEEP, tshift=tshift, v0=v0)
+    t = c["t"]
+    t_wake = first_rise(t, c["ring_en"], vdd / 2, after=T_SLEEP)
+    if t_wake is None or abs(t_wake - t_wake0) > 0.2e-9:
+        fail(f"the logic did not wake the core on the expected edge ({t_wake0 * 1e9:.2f} ns): "
+             f"ring_en rose at {t_wake}")
+    if first_rise(t, c["cp_en"], vdd / 2) is None:
+        fail("the pump was never enabled after the wake")
+    print(f"wake_edge_ns = {t_wake * 1e9:.3f}")
+    try:
+        tr, e = pair_errors(rising_edges(t, c["ref"], vdd / 2), rising_edges(t, c["fb"], vdd / 2), t_wake)
+    except ValueError as err:
+        fail(str(err))
+    np.savetxt(os.path.join(env("SIGNOFF_DIR"), "phase_error.csv"), np.column_stack([tr, e]),
+               delimiter=",", header="t_ref_s,error_ps", fmt="%.6e")
+    cost(n_inst, tstop, wall)
+    print(f"tstep_ps = {tstep * 1e12:g}")
+    print(f"first_phase_error_ps = {e[0]:.2f}")
+    model = start.run(fit, out, case=case, band=band, v0=v0, t_wake=T_SLEEP,
+                      t_step=(tshift if case == "step" else 0.0), t_end=tstop)
+    return dict(band=band, v0=v0, t=t, c=c, tr=tr, e=e, t_wake=t_wake, tshift=tshift, tstop=tstop,
+                model=model, start=start)
+
+
+def step_bench(vdd, out, tstep):
+    r = wake_run(vdd, out, tstep, "step")
+    tr, e, tshift = r["tr"], r["e"], r["tshift"]
+    pre = e[(tr < tshift)][-16:]
+    if len(pre) < 16:
+        fail("fewer than 16 comparisons before the step")
+    print(f"pre_step_mean_ps = {np.mean(pre):.3f}")
+    print(f"pre_step_spread_ps = {np.ptp(pre):.3f}")
+    cmp = r["start"].compare((tr, e), r["model"], "step", t_event=tshift)
+    for k, v in cmp.items():
+        print(f"{k} = {v:.3f}")
+    png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "step.png")
+    plot(png, r["t"], r["c"]["vctrl"], tr, e, r["t_wake"], None,
+         "50 ps reference step from a charged filter (bench/pll.py step)", model=r["model"])
+    return "model_error_pct" in cmp
+
+
+def wake_bench(vdd, out, tstep):
+    r = wake_run(vdd, out, tstep, "wake")
+    tr, e, t_wake = r["tr"], r["e"], r["t_wake"]
+    if len(e) < 32:
+        fail("fewer than 32 comparisons after the wake")
+    fin = np.mean(e[-16:])
+    out_of = np.nonzero(np.abs(e - fin) > LOCK_PS)[0]
+    first_in = out_of[-1] + 1 if len(out_of) else 0
+    if first_in >= len(e) - 16:
+        fail("not within 10 ps of the final phase before the last 16 comparisons")
+    print(f"final_phase_ps = {fin:.3f}")
+    print(f"wake_relock_ns = {(tr[first_in] - t_wake) * 1e9:.1f}")
+    cmp = r["start"].compare((tr, e), r["model"], "wake", t_event=t_wake)
+    for k, v in cmp.items():
+        print(f"{k} = {v:.3f}")
+    png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "wake.png")
+    plot(png, r["t"], r["c"]["vctrl"], tr, e, t_wake, first_in,
+         "wake from standby with the filter charged (bench/pll.py wake)", model=r["model"])
+    return "model_error_pct" in cmp
+
+
+def search_run(vdd, out, tstep):
+    """make search: the logic's own band search on transistors, once at tt (not in CI)."""
+    so = build_logic(out, "bosring_search")
+    tstop = float(os.environ.get("SEARCH_TSTOP", str(T_SEARCH)))
+    n_inst = count_instances()
+    c, wall = run_cosim(os.path.join(out, "search"), "band search on transistors", so, 0, tstop,
+                        tstep, sleep0=0)
+    t = c["t"]
+    cost(n_inst, tstop, wall)
+    t_align = first_rise(t, c["div_rst"], vdd / 2)
+    if t_align is None:
+        print(f"# the search had not ended at {tstop * 1e9:.0f} ns (no ALIGN)")
+        return False
+    i = np.searchsorted(t, t_align)
+    band = sum(int(c[f"b{k}"][i] > vdd / 2) << k for k in range(5))
+    print(f"search_band = {band}")
+    print(f"search_end_ns = {t_align * 1e9:.1f}")
+    if c["fail"][-1] > vdd / 2:
+        print("search_failed = 1")
+    ups = rising_edges(t, c["lock"], vdd / 2)
+    if len(ups) and c["lock"][-1] > vdd / 2:
+        print(f"search_lock_ns = {ups[-1] * 1e9:.1f}")
+    return True
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) >= 2 else ""
+    if mode == "loop" and os.environ.get("BOSRING_SEARCH") == "1":
+        # make search, a design aid: under signoff (whose time-out is the loop bench's) only
+        # write search.sh, which runs `pll.py search` with this run's environment, outside it
+        d = env("SIGNOFF_DIR")
+        keep = [k for k in sorted(os.environ) if k.startswith("SIGNOFF_") or k in ("SPICE_USERINIT_DIR", "PDK", "PDK_ROOT")]
+        with open(os.path.join(d, "search.sh"), "w") as fh:
+            fh.write("#!/bin/sh\n# written by bench/pll.py (make search): the search run outside signoff\nset -e\n")
+            for k in keep:
+                fh.write(f"export {k}='{os.environ[k]}'\n")
+            fh.write(f"cd '{ROOT}'\nexec python3 bench/pll.py search\n")
+        print(f"# make search: {d}/search.sh written")
+        return
+    if mode == "model":
+        # the model bench: blocks measured at the corner, models fitted, RTL and models in
+        # Verilator (bench/model/run.py)
+        import importlib.util
+        spec = importlib.util.spec_from_file_location(
+            "model_bench", os.path.join(ROOT, "bench", "model", "run.py"))
+        model_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(model_bench)
+        return model_bench.main()
+    benches = {"loop": loop_bench, "step": step_bench, "wake": wake_bench, "search": search_run}
+    if mode not in benches:
+        fail("usage: pll.py loop | step | wake | model | search")
+    t_start = time.time()
+    vdd = float(env("SIGNOFF_VDD"))
+    out = os.path.join(env("SIGNOFF_DIR"), "runs")
+    tstep = float(os.environ.get("LOOP_TSTEP", "2e-12"))
+    ok = benches[mode](vdd, out, tstep)
+    print(f"cpu_s = {cpu_s():.0f}")
+    print(f"wall_s = {time.time() - t_start:.0f}")
+    if not ok:
+        sys.exit(1)
+
+
+def plot(png, t, vctrl, tr, e, t_mark, start, what, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -227,8 +511,11 @@ def plot(png, t, vctrl, tr, e, trel, start):
     step = max(1, len(t) // 20000)
     ax[0].plot(t[::step] * 1e9, vctrl[::step], lw=0.8)
     ax[0].set_ylabel("vctrl (V)")
-    ax[0].axvline(trel * 1e9, color="grey", ls=":", lw=0.8)
-    ax[1].plot(tr * 1e9, e, ".", ms=2)
+    ax[0].axvline(t_mark * 1e9, color="grey", ls=":", lw=0.8)
+    ax[1].plot(tr * 1e9, e, ".", ms=2, label="transistors")
+    if model is not None:
+        ax[1].plot(np.asarray(model[0]) * 1e9, model[1], "-", lw=0.8, label="model")
+        ax[1].legend(fontsize=8)
     ax[1].set_ylabel("ref-to-fb (ps)")
     lim = max(25.0, min(250.0, 1.2 * float(np.max(np.abs(e)))))
     ax[1].set_ylim(-lim, lim)
@@ -237,7 +524,7 @@ def plot(png, t, vctrl, tr, e, trel, start):
         ax[1].axvline(tr[start] * 1e9, color="green", lw=0.8)
     ax[1].set_xlabel("time (ns)")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    ax[0].set_title(f"bosring transistor loop, {corner}, 250 MHz, from a start near lock (bench/pll.py loop)", fontsize=10)
+    ax[0].set_title(f"bosring transistor loop, {corner}, 250 MHz: {what}", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 
