@@ -21,7 +21,9 @@
 //   DR-6  no lock flag while the reference is absent: lock high more than T_REF_GONE after the
 //         last rising reference edge (polled every T_POLL).
 // Wakes are counted only after the first lock (armed): the logic's reset brings ring_en up from
-// unknown flop values, which is no wake.
+// unknown flop values, which is no wake. ARM_AT_START = 1 arms them from the start, for a bench
+// that holds its ring_en input at 1 through the logic's reset and starts in standby (the step and
+// wake benches' start, bench/model/tb_start.sv): its first wake is a wake from standby.
 module checks #(
   parameter real WIN_LO      = 0.20,       // V
   parameter real WIN_HI      = 0.50,       // V: vdd - 0.20 V
@@ -30,7 +32,8 @@ module checks #(
   parameter int  SPE_WIN     = 256,        // comparisons a window
   parameter real T_LOCK_WAKE = 1e-6,       // s
   parameter real T_REF_GONE  = 100e-9,     // s
-  parameter real T_POLL      = 5e-9        // s
+  parameter real T_POLL      = 5e-9,       // s
+  parameter bit  ARM_AT_START = 1'b0       // wakes judged before the first lock
 ) (
   input  logic ref_clk,
   input  logic fb,
@@ -74,7 +77,7 @@ module checks #(
     wakes = 0; wake_err_worst = 0.0; realigns = 0; realign_err_worst = 0.0;
     gap_seen = 0; wake_after_gap = 0;
     t_ref = -1.0; t_fb = -1.0; t_ref_prev = -1.0; t_ref_last = -1.0; t_half = 2e-9;
-    ref_open = 0; fb_open = 0; armed = 0; dr1_fired = 0; dr6_fired = 0;
+    ref_open = 0; fb_open = 0; armed = ARM_AT_START; dr1_fired = 0; dr6_fired = 0;
     n_locked = 0; n_win = 0; sum_win = 0.0;
     t_wake = -1.0; t_wake_ref = -1.0; t_wake_fb = -1.0; t_lock_rise = -1.0;
     wake_ref_wait = 0; wake_fb_wait = 0; wake_judged = 1;
