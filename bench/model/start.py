@@ -25,7 +25,8 @@ $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_CORNER, $SIGNOFF_TEMP), as every bench 
 
     python3 bench/model/start.py demo [BAND]    (in a signoff sim of a bench that runs it)
 
-fits at the corner for BAND (default: $START_BAND, else 7), runs the step and wake cases of the
+fits at the corner for BAND (default: $START_BAND, else 7; "search": the logic's search at
+mid-rail on the ring's own sweep), runs the step and wake cases of the
 transistor benches' timeline, prints their first 20 comparisons and the lock flag, and checks
 compare() on the model against itself (near-equal and different responses). A design aid, not a
 sign-off figure: the step and wake rows need the transistor decks.
@@ -448,8 +449,31 @@ def _pre_step(r, t_step=T_STEP_NS):
     return float(np.mean(e)), float(np.polyfit(np.arange(len(e)), e, 1)[0])
 
 
+def search_band(fref=FREF, out=None):
+    """The demo's band at a corner where none is given: the logic's binary search at mid-rail,
+    keeping the nearer of the bracketing pair (as bench/pll.py's search_band), each trial one
+    point of bench/ring_sweep.sp."""
+    out = out or spice.env("SIGNOFF_DIR")
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    f = {}
+    meas = lambda b: mb.sweep_ring(vdd, out, [(b, vdd / 2)], folder=f"ring_search_{b}")[0][(b, vdd / 2)] * 1e9
+    lo, hi = 0, 31
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        f[mid] = meas(mid)
+        lo, hi = (mid, hi) if f[mid] < N * fref else (lo, mid)
+    for b in (lo, hi):
+        if b not in f:
+            f[b] = meas(b)
+    band = min((lo, hi), key=lambda b: abs(f[b] - N * fref))
+    print(f"# band search at mid-rail: " + ", ".join(f"{b}: {f[b] / 1e9:.4f} GHz" for b in sorted(f)) + f"; kept {band}")
+    return band
+
+
 def demo(band):
     t_start = time.time()
+    if band is None:
+        band = search_band()
     fitted = fit(band)
     sim = build(fitted)
     v_lock, rl = locked_vctrl(sim, fitted, band)
@@ -526,6 +550,7 @@ def demo(band):
 
 if __name__ == "__main__":
     if len(sys.argv) >= 2 and sys.argv[1] == "demo":
-        demo(int(sys.argv[2]) if len(sys.argv) > 2 else int(os.environ.get("START_BAND", "7")))
+        arg = sys.argv[2] if len(sys.argv) > 2 else os.environ.get("START_BAND", "7")
+        demo(None if arg == "search" else int(arg))
     else:
         sys.exit(__doc__)

@@ -91,6 +91,28 @@ runs from its own table). It prints each value with its source, `# fit: name = v
 A ring table that is not monotonic is written as measured (gen_ring_table.py --measured) and named
 in the bench's output: the search then meets the step as a real part would.
 
+## From the transistor benches' start (step and wake)
+
+The step and wake benches compare a transistor deck of the whole core, the logic in Verilator
+through d_cosim, with the models run from the same start (the architecture, "Benches and
+models"). bench/model/tb_start.sv is that model run: bosring_ctrl and the host's register writes
+(bench/cosim/cfg_loader.sv, as the decks run them) closed around the fitted models, with the
+decks' timeline: the reference's rising edges at 0.51 ns + k / fref (a step moves every edge from
+t_step on), rst_n rising at 2.0 ns, sleep high from 0 and falling at t_wake (or low throughout:
+the loop bench's case), C1 and C2 at v0 at t = 0 (lpf.sv's load). It prints every comparison of
+checks.sv's phase meter with its reference edge, the lock flag's rise, the wake, and vctrl at the
+end; checks.sv judges wakes from the start (ARM_AT_START), since the logic starts in standby.
+
+bench/model/start.py (importable by bench/pll.py) fits the models for one band, builds and runs
+tb_start, and compares two responses (compare(), defined in its docstring). Its fit is the model
+bench's, cheaper: the ring only at the band and its neighbours, and at three points 30 mV apart
+about the start's vctrl, not across the window, since a wake integrates the ring's frequency
+error: at tt, band 7, the window's parabola (0.20, 0.35, 0.50 V) is 0.17% slow at the locked
+0.376 V and its slope 1.81 GHz/V against the local 2.04 GHz/V, and one millivolt of start (0.05%
+of frequency) moves the wake's peak error by 12 to 29%. About 80 s of one core at tt, where the
+model bench's measurements take about 290 s (its ring sweep of 96 points 266 s, the block decks 27 s); a
+run of 600 ns takes 15 ms.
+
 ## What the models leave out
 
 Noise and jitter (model/jitter.py), the charge the switches inject at each edge (the detector
