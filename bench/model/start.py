@@ -15,8 +15,8 @@ of three agreements that compare() makes. This module gives them the model's sid
                                  prints (lock flag, wake, vctrl at the end, assertions).
   locked_vctrl(sim, fitted, ...) the model's locked C1 voltage at a band: the loop bench's case
                                  (sleep low, FORCE, ALIGN, ACQUIRE, lock) run long.
-  v0_settled(sim, fitted, ...)   the .ic that leaves C1 at the locked voltage when the core wakes
-                                 (RESET's force_mid pulls it toward mid-rail first).
+  v0_settled(sim, fitted, ...)   the .ic from which the loop has settled before the step (RESET's
+                                 force_mid pulls C1 toward mid-rail first, the wake kicks it).
   model_response(band, v0, ...)  fit, build and run in one, for a bench.
   compare(tran, model, case)     the agreement of two responses, as defined in its docstring.
 
@@ -429,17 +429,25 @@ def _show_cmp(name, c):
         f"{k} {c[k]:.3f}" if isinstance(c[k], float) else f"{k} {c[k]}" for k in keys))
 
 
-def v0_settled(sim, fitted, band, v_lock, t_wake=T_WAKE_NS, iters=4):
-    """The .ic that leaves C1 at v_lock when the core wakes: the logic's RESET holds force_mid on
-    for its first cycles, and vmid pulls C2, and through R1 C1, toward mid-rail before standby.
-    A suggestion for the step bench's start (so that its step meets a settled loop); returns
-    (v0, the last run)."""
-    v0 = v_lock
+def v0_settled(sim, fitted, band, v_lock, t_wake=T_WAKE_NS, t_step=T_STEP_NS, iters=6):
+    """The .ic from which the loop has settled by t_step: the 16 comparisons before it drift by
+    less than 0.01 ps a comparison (a secant search on that drift, from v_lock). The logic's RESET
+    holds force_mid on for its first cycles, so vmid pulls C2, and through R1 C1, toward mid-rail
+    before standby; the wake's first comparison (DR-4) then kicks C1 too. A suggestion for the
+    step bench's start, so that its step meets a settled loop; returns (v0, drift in ps a
+    comparison, the last run)."""
+    def drift(v0):
+        r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_step, tag=f"ic_b{band}_{v0:.6f}")
+        return _pre_step(r, t_step)[1], r
+    x0, (d0, r) = v_lock, drift(v_lock)
+    x1 = v_lock + 0.001
+    d1, r = drift(x1)
     for _ in range(iters):
-        r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_wake + 20.0, tag=f"ic_b{band}_{v0:.6f}")
-        v0 += v_lock - r["vc1_wake"]
-    r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_wake + 20.0, tag=f"ic_b{band}_{v0:.6f}")
-    return v0, r
+        if abs(d1) < 0.01 or d1 == d0:
+            break
+        x0, d0, x1 = x1, d1, x1 - d1 * (x1 - x0) / (d1 - d0)
+        d1, r = drift(x1)
+    return x1, d1, r
 
 
 def _pre_step(r, t_step=T_STEP_NS):
@@ -496,11 +504,11 @@ def demo(band):
         print(f"#   {t:10.3f} {e:9.3f}")
     _show(f"wake (v0 {v_lock - droop:.5f} V, the locked C1 less {droop * 1e3:g} mV)", wake)
     print(f"# wake: at the wake vctrl {wake['vctrl_wake']:.5f} V, C1 {wake['vc1_wake']:.5f} V")
-    v0s, _ = v0_settled(sim, fitted, band, v_lock)
+    v0s, _, _ = v0_settled(sim, fitted, band, v_lock)
     step_s = run(sim, fitted, band, v0s, t_wake=T_WAKE_NS, t_step=T_STEP_NS)
     m, d = _pre_step(step_s)
-    print(f"# step from the .ic {v0s:.5f} V, which leaves C1 at the locked {v_lock:.5f} V at the wake: the 16 "
-          f"comparisons before the step: mean {m:.2f} ps, drifting {d:+.3f} ps a comparison")
+    print(f"# step from the .ic {v0s:.5f} V (C1 {step_s['vc1_wake']:.5f} V at the wake, locked {v_lock:.5f} V): "
+          f"the 16 comparisons before the step: mean {m:.2f} ps, drifting {d:+.3f} ps a comparison")
     post = [(t, e) for t, e in zip(step_s["t"], step_s["e"]) if t >= T_STEP_NS]
     print(f"# step from {v0s:.5f} V: first 20 comparisons from the step (t ns, e ps):")
     for t, e in post[:20]:
