@@ -73,6 +73,9 @@ otherwise; the runs of 854e1e8 (/tmp/model/final_*) gave the same figures but v0
   temp=25 -j 1 --out /tmp/model/mb_tt2` gives the last sign-off's tt figures (pm_min_deg 61.64,
   cold_lock_us 7.287, relock_ns 32.1, assert_failures 0, rj_ps 8.69; cpu_s 630).
 - **model/README.md**: a section "From the transistor benches' start (step and wake)".
+- **tests/test_start_compare.py**: compare() on made-up responses (equal, scaled by 1.1, another
+  base, ringing to the end, a wake with the deck's unpaired edges), no simulation; `python3 -m
+  pytest -q tests` passes (51 tests, 113 s; `make pytest` runs it).
 
 ## How the lead calls it (in bench/pll.py's step and wake modes)
 
