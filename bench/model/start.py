@@ -5,10 +5,11 @@ The step and wake benches (bench/pll.py) run one transistor deck of the whole co
 in Verilator through d_cosim, and the same start in the model; model_error_pct is the worst
 of three agreements that compare() makes. This module gives them the model's side:
 
-  fit(band)                      the blocks measured at this corner and the models fitted, for one
-                                 band: the ring at that band and its neighbours only, at the three
-                                 fit voltages, in one stepped transient (bench/ring.py's sweep);
-                                 the DC and transient block decks as bench/model/run.py has them.
+  fit(band, v_center)            the blocks measured at this corner and the models fitted, for one
+                                 band: the ring at that band and its neighbours only, at three
+                                 points about the start's vctrl, in one stepped transient
+                                 (bench/ring.py's sweep); the DC and transient block decks, at
+                                 the three fit voltages, as bench/model/run.py has them.
   build(fitted)                  bench/model/tb_start.sv with the RTL, bench/cosim/cfg_loader.sv and
                                  the fitted models, in Verilator; returns the binary.
   run(sim, fitted, ...)          one start: the comparisons (t, e) and the rest of what the run
@@ -26,8 +27,8 @@ $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_CORNER, $SIGNOFF_TEMP), as every bench 
     python3 bench/model/start.py demo [BAND]    (in a signoff sim of a bench that runs it)
 
 fits at the corner for BAND (default: $START_BAND, else 7; "search": the logic's search at
-mid-rail on the ring's own sweep), runs the step and wake cases of the
-transistor benches' timeline, prints their first 20 comparisons and the lock flag, and checks
+mid-rail on the ring's own sweep), runs the step and wake cases of the transistor benches'
+timeline, prints their first 20 comparisons and the lock flag, and checks
 compare() on the model against itself (near-equal and different responses). A design aid, not a
 sign-off figure: the step and wake rows need the transistor decks.
 """
@@ -224,8 +225,9 @@ def run(sim, fitted, band, v0, t_wake=0.0, t_step=0.0, t_end=T_END_NS, fref=FREF
     reach the models tcq_ps after its clock edge (set the deck's: d_cosim's delay and its
     bridges' to vdd/2; it moves the first comparison after a wake one for one).
     Returns a dict: t (ns, the reference edge of each comparison), e (ps, t_fb - t_ref), wake_ns
-    (ring_en rising, or None), lock_rise_ns (or None), vctrl_end, vc1_end (V), assert_failures,
-    asserts (their lines), cpu_s, log (its path). Fails (exit 1) if the run did not reach t_end,
+    (ring_en rising, or None) with vctrl_wake and vc1_wake (V), lock_rise_ns (or None), vctrl_end,
+    vc1_end, vctrl_min, vctrl_max (V, after rst_n), ring_extrapolated (vctrl left the ring's fit
+    by more than half an interval), assert_failures, asserts (their lines), cpu_s, log (its path). Fails (exit 1) if the run did not reach t_end,
     the model ring is not the fit's, or the band left band_in."""
     tag = tag or f"b{band}_v{v0:.6f}_w{t_wake:.4f}_s{t_step:.4f}_{step_ps:g}ps_tcq{tcq_ps:g}"
     c0 = cpu_s()
@@ -244,7 +246,7 @@ def run(sim, fitted, band, v0, t_wake=0.0, t_step=0.0, t_end=T_END_NS, fref=FREF
     f_run = float(re.search(r"^RING_BAND_GHZ (\S+)", text, re.M).group(1)) * 1e9
     if abs(f_run - ring_hz(fitted, band, v0)) > 1e6:
         fail(f"model run {tag}: the model ring runs {f_run / 1e9:.4f} GHz at band {band}, {v0:.4f} V; "
-                f"fitted {ring_hz(fitted, band, v0) / 1e9:.4f} GHz (not this fit's table)")
+             f"fitted {ring_hz(fitted, band, v0) / 1e9:.4f} GHz (not this fit's table)")
     te = np.array([[float(a), float(b)] for a, b in re.findall(r"^E (\S+) (\S+)$", text, re.M)
                    if float(a) > 0.0]).reshape(-1, 2)
 
