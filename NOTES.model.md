@@ -2,7 +2,7 @@
 
 Helper "model", branch `model`. Code commits: 9d65e36 (tb_start, start.py, run.py refactor,
 checks.sv), 854e1e8 (the local ring fit, tcq, README), 93c0e7a (v0_settled by the pre-step
-drift). Every figure below is from 93c0e7a (runs /tmp/model/f2_tt, f2_ss, f2_ff) unless said
+drift), aa5e716 (tests), e60a778 (docstrings only). Every figure below is from 93c0e7a (runs /tmp/model/f2_tt, f2_ss, f2_ff) unless said
 otherwise; the runs of 854e1e8 (/tmp/model/final_*) gave the same figures but v0_settled's.
 
 ## What I built
