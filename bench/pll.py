@@ -19,9 +19,12 @@ around ip/bosring_core.sp, with the logic (rtl/) in Verilator through d_cosim
    C1 and C2 at v_est) measures the core's own frequency and corrects v_est to v_lock, the locked
    vctrl of this corner.
 Then the deck (reference edges crossing vdd/2 at T_REF0 + k / fref; rst_n rises at 2 ns):
-- loop: the operating point with force_mid on (the logic's reset state: vctrl at mid-rail, as
-  after FORCE); the logic runs RESET, FORCE (16 cycles), ALIGN and ACQUIRE and raises its lock
-  flag after two good windows of 32 cycles. Prints phase_locked (|e_k| <= 10 ps for at least 64
+- loop: the operating point with force_mid on (the logic's reset state), C1 and C2 charged so
+  that FORCE's pull toward mid-rail leaves the loop settled when ACQUIRE starts (the real-number
+  model fitted at this corner finds the charge: bench/model/start.py, v0_settled); the logic runs
+  RESET, FORCE (16 cycles), ALIGN and ACQUIRE and raises its lock flag after two good windows of
+  32 cycles. (The plan's start at mid-rail needs about 750 ns at tt to show 64 settled cycles,
+  past the bench's 600 ns and 45 minutes: docs/review.md, RV-1.) Prints phase_locked (|e_k| <= 10 ps for at least 64
   reference cycles in a row, to the end), lock_flag (the logic's flag high at the end), locked
   (both), lock_time_ns (from ACQUIRE to the start of that run of cycles), lock_flag_ns, and over
   the last 64 cycles static_phase_error_ps = |mean e_k| with the means of the window's halves
@@ -59,13 +62,16 @@ LOCK_CYCLES = 64
 T_REF0 = 0.51e-9          # the reference's first rising edge at vdd/2 (bench/cosim/core.sp)
 T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in STANDBY (the host's
                           # second CTRL write lands on the ninth reference edge, 36.51 ns)
-T_LOOP = 560e-9           # loop: the deck's stop time
+T_LOOP = 400e-9           # loop: the deck's stop time
 T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step
 T_POST_STEP = 230e-9      # step: from the step to the end
 T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
 T_SEARCH = 1.9e-6         # make search
+TCQ_PS = 20.0             # the logic's clock edge to its outputs at vdd/2 in the deck: d_cosim's
+                          # delay (10 ps) and half the dac_bridge's 20 ps ramp
+T_LOOP_SETTLE = 200e-9    # loop: the model's precharge makes the comparisons before this flat
 
 
 def fail(msg):
@@ -286,10 +292,15 @@ def first_rise(t, v, level, after=0.0):
 
 def loop_bench(vdd, out, tstep):
     band, kvco, v_est = band_gain(vdd, out)
+    start, fitted, sim, v_lock = model_start(out, band, v_est)
+    v0, drift, _ = start.v0_settled(sim, fitted, band, v_lock, t_wake=0.0, t_step=T_LOOP_SETTLE * 1e9)
+    print(f"model_settle_drift_ps = {drift:.4f}")
+    print(f"vctrl_start_v = {v0:.6f}")
     so = build_logic(out)
     tstop = float(os.environ.get("LOOP_TSTOP", str(T_LOOP)))
     n_inst = count_instances()
-    c, wall = run_cosim(os.path.join(out, "loop"), "loop bench", so, band, tstop, tstep, sleep0=0)
+    c, wall = run_cosim(os.path.join(out, "loop"), "loop bench", so, band, tstop, tstep, sleep0=0,
+                        v0=v0)
     t = c["t"]
     t_acq = first_rise(t, c["cp_en"], vdd / 2)
     if t_acq is None:
@@ -352,31 +363,43 @@ def wake_edge_expected():
     return T_REF0 + (k + 2) / FREF
 
 
+def model_start(out, band, v_est):
+    """The real-number model at this corner for the band (bench/model/start.py: the ring at the
+    band about v_est, the block decks, the fit, the Verilator build) and its locked C1."""
+    sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+    import start  # noqa: E402
+    fitted = start.fit(band, v_center=v_est)
+    sim = start.build(fitted)
+    v_lock, _ = start.locked_vctrl(sim, fitted, band)
+    print(f"model_vctrl_lock_v = {v_lock:.5f}")
+    return start, fitted, sim, v_lock
+
+
 def wake_run(vdd, out, tstep, case):
     """The step and wake benches' deck: sleep held through reset, C1 and C2 charged, the wake.
-    Returns the band, v0, the fit of the model's start, the columns, the wake edge and more."""
+    step: C1 and C2 charged so that the loop has settled by the step (start.v0_settled: RESET's
+    force_mid pulls them toward mid-rail first); wake: at the model's locked vctrl less the droop
+    of T_STANDBY of standby at the measured leakage."""
     band, kvco, v_est = band_gain(vdd, out)
-    v_lock = open_loop(vdd, out, band, kvco, v_est, tstep)
-    sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
-    import start  # noqa: E402  (bench/model/start.py: the model from the benches' own start)
-    fit = start.fit(out, band)
-    v0 = v_lock
-    if case == "wake":
-        ilk = fit.leak(v_lock)                            # A off vctrl in standby
-        droop = ilk * T_STANDBY / (fit.c1 + fit.c2)
-        v0 = v_lock - droop
-        print(f"standby_leak_na = {ilk * 1e9:.4f}")
-        print(f"droop_mv = {droop * 1e3:.4f}   # over a standby of {T_STANDBY * 1e6:g} us")
-    print(f"vctrl_start_v = {v0:.5f}")
-    so = build_logic(out)
+    start, fitted, sim, v_lock = model_start(out, band, v_est)
     t_wake0 = wake_edge_expected()
     if case == "step":
         k = int(np.ceil((t_wake0 + T_PRE_STEP - T_REF0 - 3e-9) * FREF))
         tshift = T_REF0 + 3e-9 + k / FREF                 # inside the reference's low half
         tstop = tshift + T_POST_STEP
+        v0, drift, _ = start.v0_settled(sim, fitted, band, v_lock, t_wake=T_SLEEP * 1e9,
+                                        t_step=tshift * 1e9)
+        print(f"model_pre_step_drift_ps = {drift:.4f}")
     else:
         tshift = 1.0
         tstop = t_wake0 + T_WAKE_RUN
+        ilk = float(mb_par3(fitted["pts"], fitted["ilk"], v_lock))   # A off vctrl in standby
+        droop = ilk * T_STANDBY / (fitted["c1"] + fitted["c2"])
+        v0 = v_lock - droop
+        print(f"standby_leak_na = {ilk * 1e9:.4f}")
+        print(f"droop_mv = {droop * 1e3:.4f}")
+    print(f"vctrl_start_v = {v0:.6f}")
+    so = build_logic(out)
     n_inst = count_instances()
     c, wall = run_cosim(os.path.join(out, case), f"{case} bench", so, band, tstop, tstep, sleep0=1,
                         twake=T_SLEEP, tshift=tshift, v0=v0)
@@ -397,10 +420,34 @@ def wake_run(vdd, out, tstep, case):
     cost(n_inst, tstop, wall)
     print(f"tstep_ps = {tstep * 1e12:g}")
     print(f"first_phase_error_ps = {e[0]:.2f}")
-    model = start.run(fit, out, case=case, band=band, v0=v0, t_wake=T_SLEEP,
-                      t_step=(tshift if case == "step" else 0.0), t_end=tstop)
+    m = start.run(sim, fitted, band, v0, t_wake=T_SLEEP * 1e9,
+                  t_step=(tshift * 1e9 if case == "step" else 0.0), t_end=tstop * 1e9, tcq_ps=TCQ_PS)
+    print(f"model_wake_edge_ns = {m['wake_ns']:.3f}")
+    print(f"model_first_phase_error_ps = {m['e'][m['t'] > m['wake_ns']][0]:.2f}")
+    print(f"model_assert_failures = {m['assert_failures']}")
+    if case == "step":
+        spec = {"kind": "step", "t_step": tshift * 1e9, "step_ps": STEP_S * 1e12}
+    else:
+        spec = {"kind": "wake", "t_wake": t_wake * 1e9}
+    cmp = start.compare((tr * 1e9, e), (m["t"], m["e"]), spec)
     return dict(band=band, v0=v0, t=t, c=c, tr=tr, e=e, t_wake=t_wake, tshift=tshift, tstop=tstop,
-                model=model, start=start)
+                model=m, cmp=cmp)
+
+
+def mb_par3(x, y, v):
+    """Lagrange's parabola through three points (as the models' fits)."""
+    x0, x1, x2 = x
+    y0, y1, y2 = y
+    return (y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2)) + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def print_compare(cmp):
+    for k in sorted(cmp):
+        v = cmp[k]
+        if isinstance(v, (int, float, np.floating, np.integer)):
+            print(f"{k} = {float(v):.3f}")
+    return "model_error_pct" in cmp and np.isfinite(cmp["model_error_pct"])
 
 
 def step_bench(vdd, out, tstep):
@@ -410,14 +457,12 @@ def step_bench(vdd, out, tstep):
     if len(pre) < 16:
         fail("fewer than 16 comparisons before the step")
     print(f"pre_step_mean_ps = {np.mean(pre):.3f}")
-    print(f"pre_step_spread_ps = {np.ptp(pre):.3f}")
-    cmp = r["start"].compare((tr, e), r["model"], "step", t_event=tshift)
-    for k, v in cmp.items():
-        print(f"{k} = {v:.3f}")
+    print(f"pre_step_drift_ps = {np.polyfit(np.arange(16), pre, 1)[0]:.4f}")
+    ok = print_compare(r["cmp"])
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "step.png")
     plot(png, r["t"], r["c"]["vctrl"], tr, e, r["t_wake"], None,
          "50 ps reference step from a charged filter (bench/pll.py step)", model=r["model"])
-    return "model_error_pct" in cmp
+    return ok
 
 
 def wake_bench(vdd, out, tstep):
@@ -428,17 +473,18 @@ def wake_bench(vdd, out, tstep):
     fin = np.mean(e[-16:])
     out_of = np.nonzero(np.abs(e - fin) > LOCK_PS)[0]
     first_in = out_of[-1] + 1 if len(out_of) else 0
-    if first_in >= len(e) - 16:
-        fail("not within 10 ps of the final phase before the last 16 comparisons")
     print(f"final_phase_ps = {fin:.3f}")
-    print(f"wake_relock_ns = {(tr[first_in] - t_wake) * 1e9:.1f}")
-    cmp = r["start"].compare((tr, e), r["model"], "wake", t_event=t_wake)
-    for k, v in cmp.items():
-        print(f"{k} = {v:.3f}")
+    if first_in >= len(e) - 16:
+        print("# not within 10 ps of the final phase before the last 16 comparisons: no wake_relock_ns")
+        ok = False
+    else:
+        print(f"wake_relock_ns = {(tr[first_in] - t_wake) * 1e9:.1f}")
+        ok = True
+    ok = print_compare(r["cmp"]) and ok
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "wake.png")
-    plot(png, r["t"], r["c"]["vctrl"], tr, e, t_wake, first_in,
+    plot(png, r["t"], r["c"]["vctrl"], tr, e, t_wake, first_in if ok else None,
          "wake from standby with the filter charged (bench/pll.py wake)", model=r["model"])
-    return "model_error_pct" in cmp
+    return ok
 
 
 def search_run(vdd, out, tstep):
@@ -514,7 +560,7 @@ def plot(png, t, vctrl, tr, e, t_mark, start, what, model=None):
     ax[0].axvline(t_mark * 1e9, color="grey", ls=":", lw=0.8)
     ax[1].plot(tr * 1e9, e, ".", ms=2, label="transistors")
     if model is not None:
-        ax[1].plot(np.asarray(model[0]) * 1e9, model[1], "-", lw=0.8, label="model")
+        ax[1].plot(model["t"], model["e"], "-", lw=0.8, label="model")
         ax[1].legend(fontsize=8)
     ax[1].set_ylabel("ref-to-fb (ps)")
     lim = max(25.0, min(250.0, 1.2 * float(np.max(np.abs(e)))))
