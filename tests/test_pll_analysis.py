@@ -1,4 +1,6 @@
-"""The loop bench's arithmetic on made-up edges: pairing, lock and static error."""
+"""The loop, step and wake benches' arithmetic on made-up edges: pairing and lock; and the
+cosim deck's vectors against the logic's wrapper (bench/cosim/)."""
+import re
 import sys
 from pathlib import Path
 
@@ -25,17 +27,53 @@ def test_rising_edges_interpolate():
 def test_settles_and_stays():
     err = np.r_[np.linspace(200, 20, 30), np.full(80, 3.0)]
     tr, tf = edges(len(err), err)
-    tr2, e, start = pll.phase_errors(tr, tf, 0.5e-9)
+    tr2, e = pll.pair_errors(tr, tf, 0.5e-9)
+    start = pll.settled_run(e)
     assert start == 30 and np.allclose(e[start:], 3.0)
 
 
 def test_a_late_slip_is_not_lock():
     err = np.r_[np.full(100, 2.0), [40.0], np.full(20, 2.0)]
     tr, tf = edges(len(err), err)
-    assert pll.phase_errors(tr, tf, 0.5e-9)[2] is None
+    assert pll.settled_run(pll.pair_errors(tr, tf, 0.5e-9)[1]) is None
 
 
 def test_sign_fb_lagging_is_positive():
     tr, tf = edges(80, np.full(80, -5.0))
-    _, e, start = pll.phase_errors(tr, tf, 0.5e-9)
+    _, e = pll.pair_errors(tr, tf, 0.5e-9)
+    start = pll.settled_run(e)
     assert start == 0 and np.allclose(e, -5.0)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def vector(sv, name):
+    """The signal names of `assign {..} = din` or `assign dout = rst_n ? {..}` in the wrapper."""
+    text = (ROOT / "bench" / "cosim" / sv).read_text()
+    if name == "din":
+        m = re.search(r"assign \{([^}]*)\} = din;", text)
+    else:
+        m = re.search(r"assign dout = rst_n \? \{([^}]*)\}", text, re.S)
+    return [re.sub(r"\[.*\]|~", "", x).strip() for x in m.group(1).split(",")]
+
+
+def test_cosim_vectors_match_the_deck():
+    """d_cosim maps the instance's first input node to din's most significant bit: the deck's
+    bridges must list the wrapper's signals in the wrapper's order, the inverted ones through the
+    inverting bridge (bench/cosim/core.sp)."""
+    deck = (ROOT / "bench" / "cosim" / "core.sp").read_text()
+    deck = re.sub(r"\n\+", " ", deck)
+    actrl = re.search(r"^Actrl \[([^\]]*)\]\s*\[([^\]]*)\] ctrl", deck, re.M)
+    ins, outs = actrl.group(1).split(), actrl.group(2).split()
+    din = vector("bosring_cosim.sv", "din")
+    assert din == ["clk_ref", "rst_n", "fb", "sleep", "pd_wide", "band_in"]
+    assert ins[:5] == ["d_ref", "d_rstn", "d_fb", "d_sleep", "d_pdw"]
+    assert ins[5:] == [f"d_bi{k}" for k in (4, 3, 2, 1, 0)]
+    dout = vector("bosring_cosim.sv", "dout")
+    assert dout == ["band", "band", "cp_en", "pfd_rst", "force_mid", "ring_en", "div_rst", "lock", "fail"]
+    assert outs == ["d_b4", "d_b3", "d_b2", "d_b1", "d_b0", "d_cpen", "d_pfdrst", "d_force",
+                    "d_ringen", "d_divrst", "d_lock", "d_fail"]
+    inv = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M).group(1).split()
+    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_ringen"]
+    assert vector("bosring_search.sv", "dout") == dout

@@ -245,6 +245,33 @@ block.
   (holdover_first_error_ps) and DR-5's lock within 1 us still judges it. Written down in the
   review table (DR-4, DR-6).
 
+- **The cosim deck's operating point diverged (every node NaN).** The first deck with the logic in
+  Verilator through d_cosim (bench/cosim/core.sp) failed its operating point at tt. Cause: the
+  deck's digital nodes are 0 at the operating point, before d_cosim's first output (which comes a
+  delay after its first evaluation), so the dac bridges gave the core pfd_rst = 0, ring_en = 0
+  and force_mid = 0 with the divider out of reset: dynamic nodes floating, not the logic's reset
+  state. Fix: the signals whose reset value is 1 (band[4], pfd_rst, force_mid, ring_en) cross the
+  wrapper inverted and come back through an inverting bridge (bench/cosim/bosring_cosim.sv), so
+  an all-zero digital start is the logic's reset state; the operating point then converged.
+- **The logic's outputs left their reset state for 0.5 ns after t = 0.** With rst_n low from the
+  start, Verilator saw no falling edge of rst_n, so the flops held their zero initial values until
+  the first reference edge applied the reset (ring_en, pfd_rst and force_mid low from 10 ps to
+  0.52 ns). Fix: the wrapper gives the reset state while rst_n is low (its outputs are flops with
+  an asynchronous reset, which in silicon hold that state from power-up).
+- **The plan's loop bench cannot show 64 settled cycles within 600 ns.** From the logic's reset
+  with vctrl at mid-rail, ACQUIRE starts 104 ns in (RESET, FORCE's 16 cycles, ALIGN), with the
+  band's error at mid-rail as the frequency step (-1.18% at tt, +1.55% at ff, -0.23% at ss). A
+  5 MHz loop takes about 380 ns (tt) to 410 ns (ff) from there to stay within 10 ps (a pulse
+  model of the loop at the fitted Icp, Kvco, R1, C1, C2; the fitted real-number model raises the
+  lock flag at 648 ns at tt), and the static error needs 64 more cycles (256 ns): about 750 ns in
+  all, past the bench's 600 ns and, at about 5 s of one core a simulated ns, its 45 minutes. Fix:
+  the loop bench keeps the logic's whole sequence from reset, but C1 and C2 start charged so that
+  FORCE's pull toward mid-rail leaves the loop at its locked vctrl when ACQUIRE starts (the
+  real-number model fitted at the corner finds the charge, bench/model/start.py). The band
+  search from mid-rail runs on transistors in `make search` (not in CI), the acquisition from
+  mid-rail in the model bench's cold lock, and once on transistors as a design run (docs/review.md,
+  RV-1).
+
 ## Jitter estimate
 
 - **The loop-noise deck wrote no spectra.** ngspice leaves the integrated-noise plot current
