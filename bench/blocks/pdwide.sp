@@ -8,7 +8,8 @@ pdwide: the window flop's threshold, pd_wide after pulses of 25 to 400 ps, the l
 *   Prints each pulse, pd_wide after it (1 or 0, and 0.5 when between thirds of vdd) and whether
 *   it is the expected value; wide_set_ps, up's rise to pd_wide's during the 400 ps pulse after a
 *   narrow one; pd_wide's 20-80 % rise and fall times into 1 fF; pd_wide's least value while it
-*   should stay high through a wide pulse's end, and its largest while it should stay low.
+*   should stay high through a wide pulse's end, and its largest while it should stay low; the
+*   cell's supply current at rest in both states and with pfd_rst held (X1 has its own supply).
 * X2, the threshold: a 40 ps or a 400 ps pulse (pd_wide 0 or 1 before), then one pulse of width
 *   W; a bisection over W from 60 to 500 ps (eight runs, 1.7 ps) gives the widest W read as narrow:
 *   threshold_from0_ps, threshold_from1_ps.
@@ -19,6 +20,7 @@ pdwide: the window flop's threshold, pd_wide after pulses of 25 to 400 ps, the l
 
 * ---- Sources
 vdd vdd 0 {vdd}
+vdd1 vdd1 0 {vdd}
 vrst1 rst1 0 pwl(0 {vdd} 1n {vdd} 1.01n 0 40n 0 40.01n {vdd} 41n {vdd} 41.01n 0)
 vup1 up1 0 pwl(0 0 1.995n 0 2.005n {vdd} 2.035n {vdd}
 + 2.045n 0 5.995n 0 6.005n {vdd} 6.245n {vdd}
@@ -54,7 +56,7 @@ vrst3 rst3 0 0
 .options rshunt=1e12 itl1=1000
 
 * ---- Core
-X1 up1 dn1 rst1 pdw1 vdd 0 pdwide
+X1 up1 dn1 rst1 pdw1 vdd1 0 pdwide
 Cl1 pdw1 0 1f
 X2 up2 dn2 rst2 pdw2 vdd 0 pdwide
 Cl2 pdw2 0 1f
@@ -146,6 +148,17 @@ end
 if lmax > $vlo
   set bad = 1
 end
+* supply current at rest (no static current but leakage): after a narrow pulse (pd_wide 0),
+* after a wide one (pd_wide 1), and with pfd_rst held
+meas tran irest0 avg i(vdd1) from=5n to=5.9n
+meas tran irest1 avg i(vdd1) from=16.5n to=17.9n
+meas tran irst avg i(vdd1) from=40.3n to=40.9n
+let ir0 = -irest0 * 1e9
+let ir1 = -irest1 * 1e9
+let irr = -irst * 1e9
+echo "idd_rest_pdwide0_na = $&ir0"
+echo "idd_rest_pdwide1_na = $&ir1"
+echo "idd_pfd_rst_na = $&irr"
 meas tran qur integ i(vup3) from=0.98n to=1.3n
 meas tran quf integ i(vup3) from=1.98n to=2.3n
 meas tran qdr integ i(vdn3) from=2.98n to=3.3n
