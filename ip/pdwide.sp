@@ -26,6 +26,9 @@
 *   takes no part in it.
 * Hysteresis: from pd_wide = 1 the threshold is 15 to 23 ps lower (w's rise at a pulse's start
 * couples into x through NNx; NPk helps arm w only while q = 0).
+* Load on the detector (bench/blocks/pdwide_skew.sp, detector and pump with and without this cell):
+* up's rise after dn's moves by 0.03 ps at most; upb's fall against up's rise and dnb's against
+* dn's both move by -0.33 to -0.57 ps (up and dn are slower, upb and dnb are not).
 * No static current: at rest x = 0 (NNc on) and each latch node has one side on; leakage 0.1 to
 * 94 nA (ff, -40 C to ss, 125 C; design deck).
 .subckt pdwide up dn pfd_rst pd_wide vdd vss
