@@ -166,8 +166,9 @@ commit 0de75b2), each figure without -> with the cell:
   is static between pulses.
 - **Cost in the loop deck:** 24 more BSIM instances (382 -> 406, about +6 % of the loop's time a
   simulated ns).
-- **Step:** none of its nodes needed a step below 2 ps on its own. The 1.5 ps in its deck is for
-  the simulator quirk below.
+- **Step:** at tt the flop alone ran its pulse sequence at a 2 ps maximum step (a scratch deck,
+  not committed). The 1.5 ps in its design deck is for the simulator quirk below, which came with
+  the flop removed too. Its effect on the loop deck's 2 ps step is not yet tried.
 
 ## What failed, and why (for docs/failures.md, a block "Window flop (pdwide)")
 
