@@ -210,9 +210,16 @@ commit 0de75b2), each figure without -> with the cell:
   place, or put an equal load on upb and dnb.
 - **pdwide-wiring.** The cell is not yet in ip/bosring_core.sp or the loop deck (the lead's). It
   is not yet seen by the logic in a transistor run.
-- **pdwide-seeds.** Mismatch is not run: every device carries delvtrand, but the deck runs at
-  mm = 0. The decision pair is sized unequal on purpose (NNq lvt 3 fins against NNk sram 1 fin),
-  so I expect the logic to hold. The threshold's spread over seeds is not known.
+- **pdwide-seeds** (partly done). I ran four fixed seeds at tt only, with mm = 1 and
+  `set rndseed=K`, K = 1 to 4, added to the .spiceinit that run.sh writes. Each seed was
+  `bench/blocks/run.sh bench/blocks/pdwide.sp tt mm=1` (circuit of 0de75b2), then ngspice
+  re-run in that folder.
+  - Every pulse read as expected and no run failed.
+  - Threshold from pd_wide = 0: 205, 195, 202.5, 192.5 ps. From pd_wide = 1: 187.5, 180, 185,
+    172.5 ps.
+  - Set during a pulse: 242 to 254 ps. Load on up: 0.157 to 0.161 fF; on dn: 0.161 to 0.165 fF.
+
+  Left: seeds at ss and ff, and a seed loop in the deck itself (run.sh has no seed option).
 - **pdwide-model.** model/pfd.sv uses T_WIDE = 200 ps and sets pd_wide exactly at T_WIDE. The
   transistors give:
   - a threshold of 158 to 243 ps over corners, with 15 to 23 ps of hysteresis;
