@@ -32,7 +32,7 @@ Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
 Vdivrst div_rst 0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
 Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-+ vdd 0 bosring_core
++ pd_wide vdd 0 bosring_core
 Cfb_logic fb 0 {2f*cscale}
 .save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias)
 .tran {tstep} {tstop} 0 {tstep}

@@ -45,10 +45,9 @@ Adacn [d_b4 d_pfdrst d_force d_ringen] [b4 pfd_rst force_mid ring_en] to_core_n
 .model to_core dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model to_core_n dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=20p t_fall=20p)
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-+ vdd 0 bosring_core
++ pd_wide vdd 0 bosring_core
 * fb's input load in the logic: one clock-tree buffer's input and its route
 Cfb_logic fb 0 {2f*cscale}
-Vpdw    pd_wide 0 0
 .save v(ref) v(fb) v(vctrl) i(Vdd) v(lock) v(cp_en) v(ring_en) v(pfd_rst) v(force_mid) v(div_rst)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(fail)
 .tran {tstep} {tstop} 0 {tstep}
