@@ -62,8 +62,9 @@ LOCK_CYCLES = 64
 T_REF0 = 0.51e-9          # the reference's first rising edge at vdd/2 (bench/cosim/core.sp)
 T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in STANDBY (the host's
                           # second CTRL write lands on the ninth reference edge, 36.51 ns)
-T_LOOP = 400e-9           # loop: the deck's stop time
-T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step
+T_LOOP = 385e-9           # loop: the deck's stop time (ACQUIRE at 104.5 ns, 64 windows' cycles and
+                          # the lock flag's two windows of 32 by about 373 ns)
+T_PRE_STEP = 90e-9        # step: from the wake edge to the reference step (the charge settles the loop)
 T_POST_STEP = 230e-9      # step: from the step to the end
 T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
