@@ -184,6 +184,24 @@ block.
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
   NMOS drive per fin. Fix: P = 1.25 N and a 16-fin output stage.
 
+## Window flop (pdwide)
+
+- **A narrow pulse after a wide one left pd_wide at 1.** Cause: both NMOS of the first latch's
+  cross-coupled pair (q, w) shared one tail on pb; at the pulse's end q (boosted to 0.81 V by w's
+  rise) and w (0.67 V) were both high, so q's old value won. Fix: w is armed from pbd, two gates
+  after pb, so the arming holds w through the decision; the clear device NNq is lvt with 3 fins,
+  NNk 1 fin.
+- **The window shrank and followed the old state.** Cause: w's rise at a pulse's start coupled into
+  x through the x devices' gate-drain capacitance (x rose 0.14 V with w). Fix: Rd and the switch
+  moved to the vdd side, so the switch's and reset's drains (7 fins) sit on x; NNx 1 fin.
+- **Hysteresis of 32 ps.** Cause: NNk (q's old value) took part in the pulse-end decision through
+  the shared tail. Fix: NNk has its own tail on pbd; NNx from 2 fins to 1. Left: 15 to 23 ps.
+- **The design deck stopped with "Timestep too small" at 6.245 ns** at a 2 ps maximum step, at a
+  source's corner, with the flop under test removed too, and not at 1.9 ps. Cause not found (the
+  simulator at the source's breakpoint). Fix: 1.5 ps maximum step in that deck, as div16's.
+- **Operating point failed on the NOR's series node** (tt without rshunt; ff, -40 C with the NOR's
+  PMOS at 1 fin). Fix: the loop deck's rshunt and itl1 in the design deck, the PMOS at 2 fins.
+
 ## Behavioural loop and the swaps
 
 - The behavioural loop (bench/behav_loop.sp) locks at tt, ss, ff and at 220 and 280 MHz. Swapping
@@ -245,6 +263,13 @@ block.
   (holdover_first_error_ps) and DR-5's lock within 1 us still judges it. Written down in the
   review table (DR-4, DR-6).
 
+- **The start's ring fit missed the lock point by 0.17%** (bench/model/start.py, first version):
+  the window's parabola (0.20, vdd/2, vdd - 0.20 V) gave Kvco 1.81 GHz/V at the lock point where
+  the ring's local slope is 2.04 (tt), so the model's locked vctrl moved 3.1 mV and a wake
+  integrated the error. Fix: the start's fit measures the ring at the start's vctrl and 30 mV
+  either side. The model bench's own table is still the window's parabola (pending).
+- **A comparison at t = 0 in the model's output.** checks.sv's phase_tick takes its first value at
+  time 0. Fix: tb_start prints comparisons after t = 0 only.
 - **The cosim deck's operating point diverged (every node NaN).** The first deck with the logic in
   Verilator through d_cosim (bench/cosim/core.sp) failed its operating point at tt. Cause: the
   deck's digital nodes are 0 at the operating point, before d_cosim's first output (which comes a
