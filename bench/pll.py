@@ -43,7 +43,7 @@ edge paired with the nearest fb edge. Every run prints its instances, simulated 
 product (the plan's budget is about 150,000), and the wall and CPU seconds.
 Prints name = number; exits non-zero when a simulation fails or a figure cannot be made.
 Env (design aids, not for sign-off): BOSRING_SEARCH=1 turns the loop bench into make search's
-run; LOOP_TSTEP (maximum step, default 2e-12), LOOP_TSTOP (the loop deck's stop
+run; LOOP_TSTEP (maximum step, default TSTEP), LOOP_TSTOP (the loop deck's stop
 time), LOOP_PLOT (a PNG path), SEARCH_TSTOP (make search's stop time).
 """
 import os, re, resource, subprocess, sys, time
@@ -70,6 +70,10 @@ T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
 T_SEARCH = 1.9e-6         # make search
+TSTEP = 1.97e-12          # maximum step: under 2 ps (design review, RV-3) and no divisor of the
+                          # sources' times (whole multiples of 10 ps): at 2 ps, floating-point
+                          # sums of whole steps landed 1e-24 s short of a source's corner and the
+                          # run stopped there with "Timestep too small" (ff; docs/failures.md)
 TCQ_PS = 20.0             # the logic's clock edge to its outputs at vdd/2 in the deck: d_cosim's
                           # delay (10 ps) and half the dac_bridge's 20 ps ramp
 T_LOOP_SETTLE = 200e-9    # loop: the model's precharge makes the comparisons before this flat
@@ -542,7 +546,7 @@ def main():
     t_start = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     out = os.path.join(env("SIGNOFF_DIR"), "runs")
-    tstep = float(os.environ.get("LOOP_TSTEP", "2e-12"))
+    tstep = float(os.environ.get("LOOP_TSTEP", str(TSTEP)))
     ok = benches[mode](vdd, out, tstep)
     print(f"cpu_s = {cpu_s():.0f}")
     print(f"wall_s = {time.time() - t_start:.0f}")

@@ -58,6 +58,8 @@ N = 16
 FREF = 250e6
 T_REF0_NS = 0.51          # the decks' first rising reference edge (its vdd/2 crossing), ns
 STEP_PS = 50.0            # the step bench's reference phase step (the reference late)
+V0_SPAN = 0.020           # V: v0_settled searches within this of the locked vctrl
+V0_MOVE = 0.005           # V: and moves at most this a step
 T_WAKE_NS = 54.0          # sleep falls (the step and wake benches' timeline)
 T_STEP_NS = 200.0         # the demo's step: between the rising edges at 196.51 and 200.51 ns
 T_END_NS = 600.0          # the transistor benches' length (RV-1)
@@ -441,15 +443,25 @@ def v0_settled(sim, fitted, band, v_lock, t_wake=T_WAKE_NS, t_step=T_STEP_NS, it
     def drift(v0):
         r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_step, tag=f"ic_b{band}_{v0:.6f}")
         return _pre_step(r, t_step)[1], r
+    # the search stays within V0_SPAN of v_lock and moves at most V0_MOVE a step, so that a flat
+    # stretch of the drift cannot throw it out of the ring's fit (at ss, an unguarded secant
+    # once left for 0.73 V), and it keeps the best point seen
+    lo, hi = v_lock - V0_SPAN, v_lock + V0_SPAN
     x0, (d0, r) = v_lock, drift(v_lock)
+    best = (abs(d0), x0, d0, r)
     x1 = v_lock + 0.001
     d1, r = drift(x1)
+    best = min(best, (abs(d1), x1, d1, r), key=lambda b: b[0])
     for _ in range(iters):
         if abs(d1) < 0.01 or d1 == d0:
             break
-        x0, d0, x1 = x1, d1, x1 - d1 * (x1 - x0) / (d1 - d0)
+        step = -d1 * (x1 - x0) / (d1 - d0)
+        step = max(-V0_MOVE, min(V0_MOVE, step))
+        x0, d0, x1 = x1, d1, min(hi, max(lo, x1 + step))
         d1, r = drift(x1)
-    return x1, d1, r
+        best = min(best, (abs(d1), x1, d1, r), key=lambda b: b[0])
+    _, x, d, r = best
+    return x, d, r
 
 
 def _pre_step(r, t_step=T_STEP_NS):

@@ -79,6 +79,17 @@ block.
   Fix: `make lock` judges its own row, locks_typical, from what `signoff sim` prints, then copies
   the plot (checked with the clean clone's printed output, and with a printed miss, which fails).
 
+- **The cosim deck at ff stopped at 6.5 ns with "Timestep too small"** (timestep 2.5e-24 s,
+  "trouble with node adacn#branch_1_0", the wake bench at ff, maximum step 2 ps). 6.5 ns is the
+  start of the reference's falling ramp, a whole number (3250) of 2 ps steps from 0: the sum of
+  whole steps landed a rounding error (2.5e-24 s) short of the source's corner, and the step
+  needed to reach it was below the simulator's least. Shown: the same deck stopped at 6.5 ns at
+  2 ps and ran past it to 12 ns at 1.97 ps (`ngspice -b deck.sp`, the wake bench's deck at ff,
+  2026-12-21). Fix: the loop, step and wake decks run at a 1.97 ps maximum step, no divisor of
+  the sources' times (whole multiples of 10 ps). The same mechanism fits the first loop's abort
+  at ff at 20.5 ns (a reference edge, design review RV-4) and the design decks that needed 1.5 or
+  1.9 ps (div16, pdwide); those were not rerun at 2 ps to show it.
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
