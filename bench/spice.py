@@ -31,15 +31,20 @@ def env(name):
     return v
 
 
-def run(folder, title, params, decks, stop, timeout=None, lines=()):
+def run(folder, title, params, decks, stop, timeout=None, lines=(), pre=()):
     """Run the wrapper deck; return (log, wall seconds of the successful attempt).
 
     lines: cards written after the .param line (e.g. a .temp that overrides the header's).
+    pre: cards written before the header (ngspice keeps the first `.option seed` it reads, and
+    the header sets seed=1: a bench's own seed goes here; bench/phases.py).
     """
     os.makedirs(folder, exist_ok=True)
     for k, extra in enumerate(OP_STARTS):
         with open(os.path.join(folder, "deck.sp"), "w") as f:
-            f.write(f"{title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n")
+            f.write(f"{title}\n")
+            for line in pre:
+                f.write(f"{line}\n")
+            f.write(f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n")
             f.write(f".param {params}\n")
             for line in (extra, *lines):
                 if line:
