@@ -49,7 +49,7 @@ TOL = 5e-4          # |f / F_TARGET - 1| at the set point: 0.05%, 2 MHz, 0.025 p
 MAX_STEPS = 6       # secant steps on vctrl before the bench gives up (exit 1)
 KVF0 = 0.45         # first slope d ln f / d vctrl, per volt (ring bench: 0.38 to 0.49 at every corner)
 SPACING = 50e-12    # the ideal adjacent spacing at 4 GHz, T / 5
-N_F = 2             # periods of a frequency point
+N_F = 1             # periods of a frequency point (for the band only; the set point is a phase point)
 N_PH = 3            # periods of a phase point
 RAMP = 20e-12       # sources step in 20 ps
 SETTLE = 200e-12    # measures start 200 ps after a step's ramp (bench/ring_sweep.sp)
@@ -189,9 +189,9 @@ def tune(seed, fnom):
     folder = lambda n: os.path.join(OUT, f"seed{seed:02d}", f"run{n}")
     nrun = [0]
 
-    def go(points, what):
+    def go(points, what, n_f=N_F):
         nrun[0] += 1
-        return run(folder(nrun[0]), f"phases: seed {seed}, {what}", seed, points)
+        return run(folder(nrun[0]), f"phases: seed {seed}, {what}", seed, points, n_f)
 
     mid = VDD / 2
     lo_v, hi_v = WINDOW_EDGE, VDD - WINDOW_EDGE
@@ -211,7 +211,7 @@ def tune(seed, fnom):
             break
         inside = range(lo_b + 1, hi_b)
         pred = min(inside, key=lambda b: abs(k * fnom[b] - F_TARGET))
-        want = [b for b in (pred - 1, pred, pred + 1) if b in inside and b not in fmid]
+        want = [b for b in range(pred - 2, pred + 3) if b in inside and b not in fmid]
         res = go([("f", b, mid, 0.6 * k * fnom[b]) for b in want], f"bands {want} at vdd/2")
         for b, x in zip(want, res):
             if x is None:
