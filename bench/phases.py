@@ -30,7 +30,9 @@ For each seed:
 Prints spacing_error_ps (worst |spacing - 50 ps| over every tuned seed), duty_min_pct,
 duty_max_pct, untuned_seeds, a comment line a seed, cpu_s (this script's and its ngspice runs'
 CPU) and wall_s. Exits 1 when a simulation fails, a measure fails, or a seed's
-frequency cannot be set within MAX_STEPS secant steps (a figure that cannot be made).
+frequency cannot be set within MAX_STEPS secant steps (a figure that cannot be made). A seed
+whose run finds no operating point in any start (bench/spice.py) is reported and the other
+seeds still run, so that their figures are printed; the bench then exits 1 all the same.
 
 Design aids, not for sign-off: PHASES_SEEDS=1,2,3 (a subset of seeds; figures are printed with a
 comment saying so), PHASES_JOBS=3 (seeds run side by side; signoff runs the corners side by side,
@@ -59,6 +61,10 @@ PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4"]
 
 VDD = float(spice.env("SIGNOFF_VDD"))
 OUT = os.path.join(spice.env("SIGNOFF_DIR"), "runs")
+
+
+class NoOperatingPoint(Exception):
+    """Every operating-point start of a run failed (docs/failures.md, "phases bench at ff")."""
 
 
 def fail(msg):
@@ -114,6 +120,8 @@ def run(folder, title, seed, points, n_f=N_F):
         log, _ = spice.run(folder, title, params, ["bench/phases.sp"], t, timeout=3600,
                            lines=lines, pre=pre)
     except (spice.SimError, subprocess.TimeoutExpired) as e:
+        if "no operating point" in str(e):
+            raise NoOperatingPoint(str(e))
         fail(str(e) if title in str(e) else f"{title}: {e}")
     names = []
     for k, (kind, *_rest) in enumerate(points):
@@ -265,15 +273,25 @@ def main():
     fnom = nominal_table()
     b_nom = min(range(32), key=lambda b: abs(fnom[b] - F_TARGET))
     jobs = int(os.environ.get("PHASES_JOBS", "1"))
+    def tune_or_op(s):
+        try:
+            return tune(s, fnom)
+        except NoOperatingPoint as e:
+            return ("no operating point", str(e))
     with cf.ThreadPoolExecutor(jobs) as ex:
-        results = list(ex.map(lambda s: tune(s, fnom), SEEDS))
+        results = list(ex.map(tune_or_op, SEEDS))
     print(f"# phases bench at {os.environ.get('SIGNOFF_CORNER')} {os.environ.get('SIGNOFF_TEMP')} C, "
           f"{len(SEEDS)} seeds, mm = 1; nominal part at vdd/2: band {b_nom} {fnom[b_nom] / 1e9:.4f} GHz")
     print(f"# set to {F_TARGET / 1e9:.3f} GHz within {TOL * 100:.2f}%; spacings and duty: means over "
           f"{N_PH} periods, rising edges, crossings at vdd/2")
     print("# seed band(search) vctrl_v  f_ghz  spacings ph0>1 1>2 2>3 3>4 4>0 (ps)  worst_err_ps  duty ph0..ph4 (%)  runs")
-    errs, duties, untuned = [], [], 0
-    for s, (band, vc, x, kept, nr) in zip(SEEDS, results):
+    errs, duties, untuned, no_op = [], [], 0, 0
+    for s, res in zip(SEEDS, results):
+        if res[0] == "no operating point":
+            no_op += 1
+            print(f"# seed {s:2d}: not simulated: {res[1]}")
+            continue
+        band, vc, x, kept, nr = res
         if band is None:
             untuned += 1
             print(f"# seed {s:2d}: untuned (no band holds {F_TARGET / 1e9:.3f} GHz inside the window; "
@@ -301,6 +319,9 @@ def main():
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime:.0f}")
     print(f"wall_s = {time.time() - t_start:.0f}")
+    if no_op:
+        print(f"# {no_op} seed(s) found no operating point: the figures above are of the others")
+        fail(f"{no_op} seed(s) found no operating point in any start")
     if not errs:
         fail("no seed could be set: no spacing or duty figure")
 

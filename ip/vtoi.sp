@@ -15,11 +15,13 @@
 *   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
 *     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (per
 *     volt in the first cut: 0.16 at ss to 0.73 at ff; now 0.38 to 0.49, ring bench).
-*   nbias: the N side's PMOS legs into an NMOS diode (6 x 118 fins); pbias: the P side's NMOS legs
-*   out of a PMOS diode (6 x 118 fins). The ring's 12-fin starve devices take 12 / 708 of I_side:
-*   33 uA at tt, band 8, mid-rail (4.08 GHz). The diodes run at the starve devices' density
-*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, split
-*   into six instances each (15 mV a device averages to 6 mV; design review RV-11).
+*   nbias: the N side's PMOS legs into an NMOS diode (177 fins, six instances); pbias: the P
+*   side's NMOS legs out of a PMOS diode (236 fins, six instances). The ring's starve devices
+*   (3 one-fin N, 4 one-fin P a stage) take 3 / 177 and 4 / 236 = 1 / 59 of I_side: 33 uA at tt,
+*   band 8, mid-rail. The diodes run at the starve devices' density (11 uA a fin N, 8.3 P, gm/I
+*   about 8 at tt: design review RV-5; they were 708 fins each at gm/I 18.6 and 15.1), so their
+*   noise and offset are those of I_side = 2.0 mA, split into six instances each (15 mV a device
+*   averages to 6 mV; design review RV-11).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
@@ -45,7 +47,7 @@ Rf2   nm gn {3meg*rscale}                                                     $ 
 Cf2   gn vss {100p*cscale}
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 87 uA at mid-rail, tt
-Rtv   stv vss {1.25k*rscale}                                                  $ degeneration: I Rtv = 0.11 V, so Is follows Rtv (and Rx) more than Vt
+Rtv   stv vss {1.0k*rscale}                                                   $ degeneration, 1.0 kOhm (1.25 before the ring's split, RV-5: the denser starve devices lost 15% of Kvco/f): Is follows Rtv (and Rx) more than Vt
 NPv   gv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ share diode: 32 fins, a unit of the N legs is 2.35 fins of it
 NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ 1:1 copy of the share into the P side's share diode
 NNv   nv nv vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ P side's share diode: a unit of the P legs is 1.8 fins of it
@@ -78,12 +80,12 @@ NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ 
 NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
 NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
 NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDn0  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 708 fins in all for the 12-fin starve devices (1:59)
-NDn1  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (2.8 uA a fin, gm/I 18.6 at tt); six instances
-NDn2  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
-NDn3  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
-NDn4  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
-NDn5  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn0  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 177 fins in all for the 3-fin N starve side (1:59)
+NDn1  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (11 uA a fin, gm/I about 8 at tt); six instances
+NDn2  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
+NDn3  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn4  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn5  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
 * P side: NMOS legs out of the pbias diode, switched in their drains
 NNf   pbias gn vss vss nmos_rvt l=20n nfin=156 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.2 fins: 1.4 mA, gm/I 9.8
 NNs   pbias nv vss vss nmos_rvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 1.8 fins
@@ -102,12 +104,12 @@ NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $
 NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
 NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
 NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDp0  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 708 fins for the 12-fin P starve devices (1:59)
-NDp1  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (gm/I 15.1 at tt); six instances
-NDp2  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
-NDp3  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
-NDp4  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
-NDp5  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp0  pbias pbias vdd vdd pmos_slvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 236 fins for the 4-fin P starve side (1:59)
+NDp1  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (8.3 uA a fin, gm/I about 8 at tt); six instances
+NDp2  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
+NDp3  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp4  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp5  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
 Cw_gp gp vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
 Cw_gn gn vss {cwire*cscale}
