@@ -11,7 +11,7 @@
 * of delay sigma at tt and 1.0 ps at ss, and the lane buffers alone put 1.6 ps rms on the
 * adjacent spacing (tt, band 8, 10 seeds, ring and bias without mismatch). Each device is now two
 * instances of half its fins (the P input device 3 + 2): the same fins, loads and edges, and
-* about 1/sqrt(2) of the delay sigma (about 1.1 ps rms of spacing, same run); the plan's 0.4 ps
+* about 1/sqrt(2) of the delay sigma (0.97 ps rms of spacing, same run); the plan's 0.4 ps
 * would take four instances a device (40 more in the core than these two).
 .subckt phase_buf in out vdd vss
 N1a mid in  vss vss nmos_slvt l=20n nfin=2  delvtrand={mm*agauss(0,sigvt,1)} $ input N, 2 + 2 fins: each ring node sees two of these inputs

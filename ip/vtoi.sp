@@ -15,13 +15,14 @@
 *   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
 *     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (per
 *     volt in the first cut: 0.16 at ss to 0.73 at ff; now 0.38 to 0.49, ring bench).
-*   nbias: the N side's PMOS legs into an NMOS diode (177 fins, six instances); pbias: the P
-*   side's NMOS legs out of a PMOS diode (236 fins, six instances). The ring's starve devices
-*   (3 one-fin N, 4 one-fin P a stage) take 3 / 177 and 4 / 236 = 1 / 59 of I_side: 33 uA at tt,
-*   band 8, mid-rail. The diodes run at the starve devices' density (11 uA a fin N, 8.3 P, gm/I
-*   about 8 at tt: design review RV-5; they were 708 fins each at gm/I 18.6 and 15.1), so their
-*   noise and offset are those of I_side = 2.0 mA, split into six instances each (15 mV a device
-*   averages to 6 mV; design review RV-11).
+*   nbias: the N side's PMOS legs into an NMOS diode (236 fins, six instances); pbias: the P
+*   side's NMOS legs out of a PMOS diode (295 fins, six instances). The ring's starve devices
+*   (4 one-fin N, 5 one-fin P a stage) take 4 / 236 and 5 / 295 = 1 / 59 of I_side, about 33 uA
+*   at tt, band 8, mid-rail. The diodes are slvt and run at the starve devices' density (8.3 uA a
+*   fin N, 6.6 P, gm/I about 10 at tt: design review RV-5; they were 708 rvt fins each at gm/I
+*   18.6 and 15.1; rvt at this density lifted nbias to 0.47 to 0.50 V and starved the legs), so
+*   their noise and offset are those of I_side = 2.0 mA, split into six instances each (15 mV a
+*   device averages to 6 mV; design review RV-11).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
@@ -80,8 +81,8 @@ NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ 
 NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
 NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
 NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDn0  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 177 fins in all for the 3-fin N starve side (1:59)
-NDn1  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (11 uA a fin, gm/I about 8 at tt); six instances
+NDn0  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 236 fins in all for the 4-fin N starve side (1:59)
+NDn1  nbias nbias vss vss nmos_slvt l=20n nfin=40 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (8.3 uA a fin, gm/I about 10 at tt); six instances
 NDn2  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
 NDn3  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
 NDn4  nbias nbias vss vss nmos_slvt l=20n nfin=39 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
@@ -104,8 +105,8 @@ NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $
 NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
 NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
 NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDp0  pbias pbias vdd vdd pmos_slvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 236 fins for the 4-fin P starve side (1:59)
-NDp1  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (8.3 uA a fin, gm/I about 8 at tt); six instances
+NDp0  pbias pbias vdd vdd pmos_slvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 295 fins for the 5-fin P starve side (1:59)
+NDp1  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (6.6 uA a fin, gm/I about 10 at tt); six instances
 NDp2  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
 NDp3  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
 NDp4  pbias pbias vdd vdd pmos_slvt l=20n nfin=49 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
