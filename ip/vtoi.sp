@@ -6,7 +6,8 @@
 *   - Iu, the fixed unit (47 uA at tt): a mirror whose gate line (gp, gn) is filtered at 530 Hz,
 *     far below the loop's 5 MHz crossover, so the bias chain's and the input diodes' noise never
 *     reaches the ring; the legs' own noise is all that passes.
-*   - Is(vctrl), the share for Kvco (4.4 uA a unit at mid-rail, tt, about 9% of I_side):
+*   - Is(vctrl), the share for Kvco (4.4 uA a unit at mid-rail, tt, about 9% of I_side, with
+*     Rtv 1.25 kOhm; Rtv is 1.0 kOhm since the ring's split, up to 25% more, not measured):
 *     one degenerated transconductor, Is ~ (vctrl - Vgs) / 1.25 kOhm, mirrored to both sides,
 *     unfiltered. Its legs weigh 1.8, 3.6, 7.8, 15.1, 30.2 units against the fixed legs' 1, 2, 4,
 *     8, 16, so the share grows with the band: the ring's d ln f / d ln I falls from about 1.1
@@ -14,7 +15,8 @@
 *     inside 0.32 to 0.6 per volt in every band (RV-7).
 *   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
 *     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (per
-*     volt in the first cut: 0.16 at ss to 0.73 at ff; now 0.38 to 0.49, ring bench).
+*     volt in the first cut: 0.16 at ss to 0.73 at ff; 0.38 to 0.49 with the ring before its
+*     split for mismatch, 0.325 to 0.476 after it with Rtv 1.0 kOhm: ring bench).
 *   nbias: the N side's PMOS legs into an NMOS diode (236 fins, six instances); pbias: the P
 *   side's NMOS legs out of a PMOS diode (295 fins, six instances). The ring's starve devices
 *   (4 one-fin N, 5 one-fin P a stage) take 4 / 236 and 5 / 295 = 1 / 59 of I_side, about 33 uA
@@ -32,7 +34,8 @@
 * Power 2.9 mW at tt, band 8, mid-rail (bias included); 2.0 mA a side.
 * Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7): 0.89 ps rms at
 * band 8, 0.86 ps at band 14 (4 GHz at ss, 125 C); with the ring's measured a (1.0, 0.93) 1.27 and
-* 1.14 ps. The diodes' part needs the starve devices' density: lower gm/I there (RV-5) or more current.
+* 1.14 ps, with the side diodes before the ring's split (rvt, gm/I 15 to 19); at the split's
+* density (slvt, gm/I about 10) not measured again.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
 NPin0 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, half of 22 uA: 11 uA a fin, gm/I 7.6 (strong inversion)
@@ -48,7 +51,7 @@ Rf2   nm gn {3meg*rscale}                                                     $ 
 Cf2   gn vss {100p*cscale}
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 87 uA at mid-rail, tt
-Rtv   stv vss {1.0k*rscale}                                                   $ degeneration, 1.0 kOhm (1.25 before the ring's split, RV-5: the denser starve devices lost 15% of Kvco/f): Is follows Rtv (and Rx) more than Vt
+Rtv   stv vss {1.0k*rscale}                                                   $ degeneration, 1.0 kOhm (1.25 before the ring's split, RV-5: the denser starve devices lost 15% of Kvco/f; up to 25% more share): Is follows Rtv (and Rx) more than Vt
 NPv   gv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ share diode: 32 fins, a unit of the N legs is 2.35 fins of it
 NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ 1:1 copy of the share into the P side's share diode
 NNv   nv nv vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ P side's share diode: a unit of the P legs is 1.8 fins of it

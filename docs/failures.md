@@ -79,6 +79,18 @@ block.
   Fix: `make lock` judges its own row, locks_typical, from what `signoff sim` prints, then copies
   the plot (checked with the clean clone's printed output, and with a printed miss, which fails).
 
+- **The phases bench at ff found no operating point for one seed** (the ring before its split,
+  seed 5, -40 C): every node NaN from the first iteration, in all four starts of bench/spice.py,
+  and also with KLU, rshunt = 1 GOhm, 200 gmin and source steps, ngspice's transient operating
+  point (optran) and `.nodeset` from the nominal part's solution. The divider's draws alone bring
+  it on (only div16's mismatch on, the same draws), but no single device of it and neither half
+  does; the divider's reset low at t = 0 did not help. Cause not found. Fix: none yet; the phases
+  bench reports such a seed, prints the other seeds' figures and exits 1.
+- **The ring bench passed its 12 minutes** at tt, 25 C after the ring and buffers were split
+  (279 instances, were 204) on a machine loaded with ten jobs on eight cores (wall_s 506 once
+  given time). Fix: minutes = 18 in signoff/bosring.toml; 9 runs at 10 minutes is no longer the
+  plan's budget (architecture, "Simulation cost"): the lead's call.
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
@@ -123,6 +135,31 @@ block.
   aid only.
 - **The ring bench's run at ff, -40 C took 626 s** with the V-to-I of RV-6 (204 instances against
   155), past the plan's 10 minutes a run. Fix: two periods a point, not four (bench/ring.py).
+
+- **Adjacent spacing 26.6 ps and duty 34 to 61% at tt** (phases bench, 20 seeds; 16.5 ps and
+  38 to 58% at ss) with one 12-fin rvt starve device a side a stage at gm/I 15 to 18: 25% of
+  stage current a sigma. A design deck at tt, band 8, 10 seeds, split the spacing's rms: ring
+  starve devices 10.2 ps with everything of the ring on, 2.8 ps of the 3.3 after the split from
+  the starve devices alone; lane buffers 1.6 ps (one instance a device), 0.97 ps with two. Fix
+  (RV-5, DR-10): starve devices as one-fin instances, buffers two instances a device; 11.8 ps
+  and 46.0 to 53.9% at tt.
+- **Splitting at a fixed stage current stops near 7% of current a sigma.** With one fin an
+  instance, n instances of a 33 uA stage run at 33/n uA a fin, and gm/I rises as the density
+  falls: (gm/I) / sqrt(n) is 5.2, 5.0 and 4.9 per volt at n = 12, 4 and 3 (rvt at tt), so 15 mV a
+  device gives 7 to 8% however the stage is cut. The plan's 0.6 ps an edge (2.4%) needs about 9
+  times the instances and current (the ring scaled with its node loads, as the jitter row also
+  asks): 45 starve instances become about 400, past the loop deck's budget. Not fixed: pending.
+- **The split in rvt slowed the ring 14 to 21%** (tt: band 8 at mid-rail 3.52 GHz, band 31
+  4.91, were 4.08 and 6.23) and Kvco/f fell from 0.46 to 0.39 per volt. Cause: at 11 uA a fin
+  nbias rose to 0.47 to 0.50 V, and the V-to-I's PMOS legs into it lost 15 to 28% of their
+  current (operating point at tt and ss); the denser starve devices also leave saturation sooner
+  in each edge. Fix: slvt starve devices and side diodes (nbias back to 0.35 to 0.39 V), one more
+  instance a side (4 N, 5 P: 8.3 and 6.6 uA a fin, gm/I about 10), and Rtv 1.25 to 1.0 kOhm, 25%
+  more vctrl share for the Kvco/f the ring's d ln f / d ln I lost.
+- **More seeds out of range after the split** (untuned_seeds 3 at tt, was 2): the nominal part
+  now meets 4 GHz at band 6 (was 7), and a part 25 to 35% fast has no band low enough. Cause:
+  the seeds' frequency spread is the bias chain's (three single bias devices in weak inversion,
+  RV-11), not the ring's. Not fixed: pending.
 
 ## Pump side (pfd, cp, ota, vmid)
 
