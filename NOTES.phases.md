@@ -34,7 +34,10 @@ Helper "phases", branch phases. Design review rows RV-5, RV-11 and DR-10.
   12 -> 18 (the split's 75 more instances; one run at tt, 25 C passed 12 minutes on the loaded
   machine).
 - **ip/ring.sp** (Part 2): each starve device is one-fin slvt instances, 5 P and 4 N a stage
-  (were one 12-fin rvt device a side): 6.6 and 8.3 uA a fin, gm/I about 10 at tt.
+  (were one 12-fin rvt device a side): 6.6 and 8.3 uA a fin, gm/I about 10 at tt (one-fin slvt
+  DC sweep, tt, |Vds| 0.3 V: N 9.6 at 9.0 uA, 11.5 at 6.9 uA; P 10.0 at 6.3 uA, 8.6 at 8.0 uA;
+  about 7.5 in band 31's current). The plan's 8 at most would take 3 N and 4 P at 11 and 8.3 uA a
+  fin: tried in rvt (failure 5), not again in slvt for want of time.
 - **ip/vtoi.sp**: side diodes at the starve devices' density, slvt, 295 fins (P) and 236 (N) in
   six instances each (1 : 59, as before); Rtv 1.25 -> 1.0 kOhm (the share 25% larger for the
   Kvco/f the denser ring lost).
