@@ -30,7 +30,7 @@ Helper "phases", branch phases. Design review rows RV-5, RV-11 and DR-10.
 - **bench/spice.py**: `run(..., pre=())`, cards written before the header (the seed option:
   ngspice keeps the first `.option seed` it reads and the header sets seed=1).
 - **signoff/bosring.toml**: `[[bench]] phases`, cells bias vtoi ring phase_buf div16 divload,
-  minutes = 25 (cpu_s 768 to 1038 a corner on the loaded machine, see below); ring bench minutes
+  minutes = 30 (cpu_s 768 to 1038, wall_s up to 1433 a corner on the loaded machine, see below); ring bench minutes
   12 -> 18 (the split's 75 more instances; one run at tt, 25 C passed 12 minutes on the loaded
   machine).
 - **ip/ring.sp** (Part 2): each starve device is one-fin slvt instances, 5 P and 4 N a stage
