@@ -39,11 +39,11 @@ Helper "phases", branch phases. Design review rows RV-5, RV-11 and DR-10.
   about 7.5 in band 31's current). The plan's 8 at most would take 3 N and 4 P at 11 and 8.3 uA a
   fin: tried in rvt (failure 5), not again in slvt for want of time.
 - **ip/vtoi.sp**: side diodes at the starve devices' density, slvt, 295 fins (P) and 236 (N) in
-  six instances each (1 : 59, as before); Rtv 1.25 -> 1.0 kOhm (the share 25% larger for the
-  Kvco/f the denser ring lost).
+  six instances each (1 : 59, as before); Rtv 1.25 -> 1.0 kOhm (the share up to 25% larger, for
+  the Kvco/f the denser ring lost).
 - **ip/phase_buf.sp**: every device two instances of half its fins (P input 3 + 2): same fins,
   loads and edges.
-- docs/failures.md: five entries (below).
+- docs/failures.md: six entries (below).
 
 Instances in the core's hierarchy (ring + 10 phase_buf + vtoi): 137 before, 212 after (+75:
 ring 30 -> 65, buffers 40 -> 80, vtoi 67). Whole loop deck: 382 -> 457; at the loop bench's
@@ -114,10 +114,9 @@ Every row met: range_low worst 3.4258 GHz (ff, -40 C; limit at most 3.52, was 3.
 125 C in the sign-off run of 4808c98), range_high worst 5.0283 GHz (ss, 125 C; at least 4.48, was
 5.4251), band_overlap least 8.013% (ss, 125 C; was 7.936), monotonic everywhere, Kvco/f 0.325 to
 0.476 per volt (plan 0.32 to 0.6; was 0.38 to 0.49), steps at most 3.40% (plan 4%). The range
-moved inward at both ends: 2.1% of margin is left at ff, -40 C on the low side and 12% at ss,
+moved inward at both ends: 2.7% of margin is left at ff, -40 C on the low side and 12% at ss,
 125 C on the high side. Each run took 401 to 632 s of wall time on the loaded machine (one run
 at tt, 25 C passed the old 12-minute limit before, see failures).
-
 
 Kvco at the locked band: before, tt 25 C, band 7 to 8 at mid-rail (3.95 to 4.08 GHz), Kvco/f
 0.459 to 0.462 per volt, Kvco about 1.84 GHz/V. After, tt 25 C: band 6 at mid-rail 3.967 GHz, Kvco/f 0.448 per volt, Kvco
@@ -125,8 +124,9 @@ about 1.78 GHz/V (-2% to -5% against bands 7 and 8 before; band 7 now 4.065 GHz,
 GHz/V). At nominal (mm = 0, tt, 25 C, mid-rail) the bands moved: band 0 3.163 -> 3.343 GHz
 (+5.7%), band 8 4.075 -> 4.173 (+2.4%), band 31 6.227 -> 5.941 (-4.6%); the band that meets 4 GHz
 moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve devices (Kvco/f
-0.39 at band 8 before Rtv's change); Rtv 1.0 kOhm restores most of it. The loop's filter
-(R1 4.9 kOhm, C1 26 pF for 2.05 GHz/V) sees about 13% less Kvco than that design point.
+0.39 to 0.40 at band 8 before Rtv's change, rvt and slvt); Rtv 1.0 kOhm restores most of it. The loop's filter
+(R1 4.9 kOhm, C1 26 pF for 2.05 GHz/V) sees about 13% less Kvco than that design point
+(10% less before the split).
 
 ## What failed (for docs/failures.md; entered there)
 
@@ -143,8 +143,8 @@ moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve 
 5. The split in rvt slowed the ring 14 to 21% and took Kvco/f from 0.46 to 0.39: nbias rose to
    0.47 to 0.50 V and the V-to-I's legs lost 15 to 28% of current. Fix: slvt starve devices and
    diodes, 4 N and 5 P instances, Rtv 1.0 kOhm.
-6. More seeds out of range (tt 3, ff 5): the nominal part meets 4 GHz at band 6 (tt) and 2 (ff),
-   and parts 25 to 35% fast find no band low enough; the spread is the bias chain's.
+6. More seeds out of range (tt 3, was 2; ff 5): the nominal part meets 4 GHz at band 6 (tt) and
+   2 (ff), and parts 29 to 45% fast find no band low enough; the spread is the bias chain's.
 
 ## Left, for the pending list (signoff/pending is not edited here)
 
@@ -158,7 +158,10 @@ moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve 
   point), so ff reads not measured.
 - `bosring:spec:tuned_seeds`: missed, 3 at tt, 0 at ss, 5 at ff: fast parts (bias chain spread,
   RV-11's three single bias devices in weak inversion and the input diodes) find no band low
-  enough; band 0 at 0.20 V would need to reach about 25 to 35% below the nominal 4 GHz band.
+  enough: in the untuned seeds band 0 at 0.20 V runs at 4.02 to 4.26 GHz at tt and 4.23 to 4.97
+  at ff (the nominal part's 3.13 and 3.43), parts 29 to 45% fast. Band 0 could reach lower (the
+  range_low row has 2.7% left at ff, -40 C, only in that direction the row gains), but the spread
+  is the bias chain's to shrink.
 - `phases-ff-op` (new): one seed of 20 at ff finds no operating point at -40 C (divider draws).
 - `bench-phases`: built; remove the row.
 - `ring-starve-gm`: now gm/I about 10 at tt in 4 and 5 one-fin instances (plan: 8 at most): the

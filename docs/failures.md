@@ -157,7 +157,8 @@ block.
   instance a side (4 N, 5 P: 8.3 and 6.6 uA a fin, gm/I about 10), and Rtv 1.25 to 1.0 kOhm, 25%
   more vctrl share for the Kvco/f the ring's d ln f / d ln I lost.
 - **More seeds out of range after the split** (untuned_seeds 3 at tt, was 2): the nominal part
-  now meets 4 GHz at band 6 (was 7), and a part 25 to 35% fast has no band low enough. Cause:
+  now meets 4 GHz at band 6 (was 7), and a part 29 to 36% fast (band 0 at 0.20 V 4.02 to 4.26
+  GHz) has no band low enough; at ff 5 seeds, 23 to 45% fast. Cause:
   the seeds' frequency spread is the bias chain's (three single bias devices in weak inversion,
   RV-11), not the ring's. Not fixed: pending.
 
