@@ -159,9 +159,9 @@ moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve 
 - `bosring:spec:tuned_seeds`: missed, 3 at tt, 0 at ss, 5 at ff: fast parts (bias chain spread,
   RV-11's three single bias devices in weak inversion and the input diodes) find no band low
   enough: in the untuned seeds band 0 at 0.20 V runs at 4.02 to 4.26 GHz at tt and 4.23 to 4.97
-  at ff (the nominal part's 3.13 and 3.43), parts 29 to 45% fast. Band 0 could reach lower (the
-  range_low row has 2.7% left at ff, -40 C, only in that direction the row gains), but the spread
-  is the bias chain's to shrink.
+  at ff (the nominal part's 3.13 and 3.43), parts 29 to 45% fast. Lower bands would meet range_low
+  better still, at the cost of the top bands' margin (12% at ss, 125 C); the spread itself is
+  the bias chain's to shrink.
 - `phases-ff-op` (new): one seed of 20 at ff finds no operating point at -40 C (divider draws).
 - `bench-phases`: built; remove the row.
 - `ring-starve-gm`: now gm/I about 10 at tt in 4 and 5 one-fin instances (plan: 8 at most): the
