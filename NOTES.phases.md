@@ -58,7 +58,7 @@ ring 30 -> 65, buffers 40 -> 80, vtoi 67). Whole loop deck: 382 -> 457; at the l
 |---|---|---|---|---|---|---|
 | tt | 26.593 | 34.031 | 61.285 | 2 | 1020 | `signoff sim signoff/bosring.toml phases --corner tt --out /tmp/phases/ph_base_tt` (commit 5eff82a) |
 | ss | 16.481 | 38.371 | 57.869 | 0 | 768 | same at `--corner ss`, run from an archive of commit 8811998 (the ip of 0b072bb) |
-| ff | BASE_FF | | | | | BASE_FF_CMD |
+| ff | 36.170 (17 seeds) | 30.065 | 64.618 | 1 | 941 | same at `--corner ff`, from an archive of commit 4fd51e4's bench/phases.py and bench/spice.py on the ip of 0b072bb; seeds 5 and 12 found no operating point, so the bench exited 1 (rows not measured) and the figures are over the other 18 |
 
 ### Phases bench, the split ring and buffers (commit 4fd51e4; 488c810 and 1fbe693 change comments only)
 
@@ -130,8 +130,8 @@ moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve 
 
 ## What failed (for docs/failures.md; entered there)
 
-1. The phases bench at ff found no operating point for one seed (old ring seed 5, new ring seed
-   13): every node NaN at -40 C in every start, with KLU, rshunt 1 GOhm, gmin and source steps,
+1. The phases bench at ff found no operating point for some seeds (old ring seeds 5 and 12, new
+   ring seed 13): every node NaN at -40 C in every start, with KLU, rshunt 1 GOhm, gmin and source steps,
    optran and a .nodeset from the nominal part. With only div16's mismatch on (same draws) it
    fails; no single divider device or half of them does. Cause not found; the bench reports it.
 2. The ring bench passed 12 minutes after the split, loaded machine: minutes 18.
@@ -348,4 +348,38 @@ duty_max_pct = 57.869
 untuned_seeds = 0
 cpu_s = 768
 wall_s = 980
+```
+
+### Before the split, ff
+```
+# phases bench at ff -40 C, 20 seeds, mm = 1; nominal part at vdd/2: band 5 4.0624 GHz
+# set to 4.000 GHz within 0.05%; spacings and duty: means over 3 periods, rising edges, crossings at vdd/2
+# seed band(search) vctrl_v  f_ghz  spacings ph0>1 1>2 2>3 3>4 4>0 (ps)  worst_err_ps  duty ph0..ph4 (%)  runs
+# seed  1: band 11 vctrl 0.3952 f 4.00019   53.19  75.99  25.27  37.12  58.43   25.99  56.40 50.45 30.07 54.95 64.37  4
+# seed  2: band  9 vctrl 0.3756 f 4.00025   48.50  47.46  52.64  58.03  43.37    8.03  49.88 53.63 52.42 52.99 45.99  3
+# seed  3: band 10 vctrl 0.3773 f 4.00130   48.98  37.56  47.49  68.92  46.97   18.92  41.88 47.01 52.64 53.01 45.39  4
+# seed  4: band 12 vctrl 0.3659 f 3.99995   45.34  54.97  35.68  68.03  45.97   18.03  47.32 53.19 47.87 54.26 46.92  4
+# seed  5: not simulated: phases: seed 5, band 5 at vdd/2: no operating point in 4 starts (see /tmp/phases/ph_base_ff3/spec/phases/ff/runs/seed05/run1/run*.log)
+# seed  6: band  2 vctrl 0.3912 f 4.00080   62.99  42.21  52.02  38.91  53.82   12.99  57.68 46.29 49.70 56.89 54.44  3
+# seed  7: band  5 vctrl 0.3566 f 4.00011   46.86  63.84  37.09  35.27  66.94   16.94  50.62 46.52 38.20 48.65 54.15  4
+# seed  8: band  7 vctrl 0.3539 f 4.00033   52.46  49.61  65.65  37.14  45.12   15.65  57.46 52.40 48.73 44.49 45.33  4
+# seed  9: band 10 vctrl 0.3702 f 4.00085   32.84  32.52  42.54  55.89  86.17   36.17  32.77 39.49 62.19 64.62 56.32  3
+# seed 10: band  8 vctrl 0.3710 f 4.00001   62.53  49.09  48.64  42.06  47.68   12.53  58.86 47.79 49.59 51.40 49.58  4
+# seed 11: band  6 vctrl 0.3567 f 3.99925   44.23  39.49  59.72  56.14  50.47   10.51  48.85 46.99 58.92 51.13 47.94  3
+# seed 12: not simulated: phases: seed 12, bands [0, 1, 2] at vdd/2: no operating point in 4 starts (see /tmp/phases/ph_base_ff3/spec/phases/ff/runs/seed12/run2/run*.log)
+# seed 13: band 13 vctrl 0.3740 f 3.99997   48.63  39.12  54.83  60.25  47.17   10.88  49.19 47.76 55.21 49.19 47.79  5
+# seed 14: band  9 vctrl 0.3654 f 3.99849   56.42  56.71  38.42  42.29  56.25   11.58  50.31 45.99 41.39 51.66 52.07  3
+# seed 15: band 18 vctrl 0.3788 f 4.00092   44.71  57.70  46.46  54.90  46.17    7.70  51.33 47.79 52.19 48.01 51.08  5
+# seed 16: band  1 vctrl 0.2669 f 4.00138   50.59  40.62  54.96  62.68  41.07   12.68  50.80 51.18 54.16 52.82 40.79  5
+# seed 17: band  6 vctrl 0.3870 f 3.99991   56.76  34.07  58.34  58.13  42.70   15.93  53.34 50.90 57.01 56.37 46.27  4
+# seed 18: band  0 vctrl 0.3936 f 4.00002   60.13  48.41  53.22  50.68  37.56   12.44  54.65 50.12 48.10 47.64 51.39  4
+# seed 19: untuned (no band holds 4.000 GHz inside the window; search band 0), 3 runs
+# seed 20: band  0 vctrl 0.3947 f 3.99981   51.30  48.29  43.49  55.69  51.24    6.51  49.46 48.15 50.33 52.18 50.60  3
+spacing_error_ps = 36.170
+duty_min_pct = 30.065
+duty_max_pct = 64.618
+untuned_seeds = 1
+cpu_s = 941
+wall_s = 964
+# 2 seed(s) found no operating point: the figures above are of the others
 ```

@@ -79,8 +79,8 @@ block.
   Fix: `make lock` judges its own row, locks_typical, from what `signoff sim` prints, then copies
   the plot (checked with the clean clone's printed output, and with a printed miss, which fails).
 
-- **The phases bench at ff found no operating point for one seed** (the ring before its split,
-  seed 5, -40 C): every node NaN from the first iteration, in all four starts of bench/spice.py,
+- **The phases bench at ff found no operating point for some seeds** (seeds 5 and 12 with the
+  ring before its split, seed 13 after it; -40 C): every node NaN from the first iteration, in all four starts of bench/spice.py,
   and also with KLU, rshunt = 1 GOhm, 200 gmin and source steps, ngspice's transient operating
   point (optran) and `.nodeset` from the nominal part's solution. The divider's draws alone bring
   it on (only div16's mismatch on, the same draws), but no single device of it and neither half
