@@ -162,7 +162,9 @@ moved from 7 to 6 at tt. The ring's d ln f / d ln I fell with the denser starve 
   at ff (the nominal part's 3.13 and 3.43), parts 29 to 45% fast. Lower bands would meet range_low
   better still, at the cost of the top bands' margin (12% at ss, 125 C); the spread itself is
   the bias chain's to shrink.
-- `phases-ff-op` (new): one seed of 20 at ff finds no operating point at -40 C (divider draws).
+- `phases-ff-op` (new): at ff one seed of 20 (two with the ring before the split) finds no
+  operating point at -40 C (the divider's draws), so the bench exits 1 there and its rows read
+  not measured; cause not found (docs/failures.md).
 - `bench-phases`: built; remove the row.
 - `ring-starve-gm`: now gm/I about 10 at tt in 4 and 5 one-fin instances (plan: 8 at most): the
   plan's figure is out of headroom in rvt (see failure 5); the row should say so.
