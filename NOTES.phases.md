@@ -62,6 +62,9 @@ ring 30 -> 65, buffers 40 -> 80, vtoi 67). Whole loop deck: 382 -> 457; at the l
 
 ### Phases bench, the split ring and buffers (commit 4fd51e4; 488c810 and 1fbe693 change comments only)
 
+(4fd51e4's message says "4 P, 3+1 N": the circuit it commits has 5 P and 4 N one-fin starve
+devices a stage, as ip/ring.sp's comments say from 488c810 on.)
+
 | corner | spacing_error_ps | duty_min_pct | duty_max_pct | untuned_seeds | cpu_s | wall_s |
 |---|---|---|---|---|---|---|
 | tt | 11.790 | 46.005 | 53.931 | 3 | 968 | 1196 |
