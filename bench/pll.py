@@ -64,8 +64,10 @@ T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in 
                           # second CTRL write lands on the ninth reference edge, 36.51 ns)
 T_LOOP = 385e-9           # loop: the deck's stop time (ACQUIRE at 104.5 ns, 64 windows' cycles and
                           # the lock flag's two windows of 32 by about 373 ns)
-T_PRE_STEP = 90e-9        # step: from the wake edge to the reference step (the charge settles the loop)
-T_POST_STEP = 230e-9      # step: from the step to the end
+T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step: the charge search
+                          # (start.v0_settled) needs the wake's first transient gone from the
+                          # 16 comparisons before the step (at 90 ns it chased that transient)
+T_POST_STEP = 210e-9      # step: from the step to the end
 T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
