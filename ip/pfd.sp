@@ -4,6 +4,16 @@
 *   rst      1 holds both flops reset (up = dn = 0).
 *   upb, dnb complements of up, dn, passed through an always-on transmission gate whose
 *            delay matches the output inverter, so each pair switches together.
+* Input buffers, alike on ref and fb (two inverters each): the flops fire at a point of their
+*   clock edge that moves with its slope (the evaluate device is rvt and y carries the output
+*   inverter), and the two pins' edges differ over corners (the ideal reference's 12 ps 20-80 %
+*   everywhere; fb from the divider 10 ps at ff, 14 ps at tt, 26 ps at ss), which put the loop's
+*   static error at -8 ps at ss. Through alike buffers the flops see edges from alike drivers,
+*   and only the first inverter sees the pin's edge: its threshold is held at vdd/2 (P:N 5:4
+*   slvt, 332.0 mV of 332.5 at ss, 344.7 of 350 at tt, 359.4 of 367.5 at ff) and its load is
+*   light (fanout 0.55), so it switches as the pin crosses vdd/2 whatever the slope. Design deck
+*   bench/blocks/pfd_slope.sp at ss, fb 12 against 26 ps (20-80 %): the static error moves by
+*   1.6 ps (0.16 to -1.39 ps), was 6.3 ps without the buffers.
 * Each flop is a dynamic D = 1 flop (precharge node x, evaluate node y, output inverter):
 *   x = NOT(clk OR r) (held while clk = 1),  y falls on the clock edge if x = 1,  q = NOT y.
 * Reset path, five gates: g1 = AND(up, dn), three inverters, NAND with NOT rst -> r.
@@ -20,12 +30,21 @@
 *   No series stacks in the flops: precharge from rb = NOT r, evaluate into NOT x, and g1's
 *   pull-ups from the outputs, so no node floats at DC (ngspice stalls at ff).
 .subckt pfd ref fb rst up upb dn dnb vdd vss
+* input buffers, ref and fb alike
+NPia refn ref  vdd vdd pmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ input inverter, P:N 5:4 slvt: threshold within 8 mV of vdd/2 at every
+NNia refn ref  vss vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ corner, so it fires where the pin crosses vdd/2, whatever its slope
+NPib refi refn vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ second inverter, 3 P / 2 N fins: light load on the first (fanout 0.55),
+NNib refi refn vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ drives the flop's clock gates (6 fins) at fanout 1.2
+NPfa fbn  fb   vdd vdd pmos_slvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPia: fb's input inverter, the same device as ref's
+NNfa fbn  fb   vss vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNia
+NPfb fbi  fbn  vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPib
+NNfb fbi  fbn  vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNib
 * ref flop
-NPa2 xa  ref rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ precharge x when ref = 0, from rb = NOT r (no series stack:
+NPa2 xa  refi rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ precharge x when ref = 0, from rb = NOT r (no series stack:
 *                                                                            no node floats at DC, which stalls ngspice at ff)
 NNa1 xa  r   vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ reset pulls x low, 5 fins rvt: slvt leaked x and ended a 3.7 ns UP pulse 1 ns early at ss, 125 C (bench/pump_pfd_hold.sp)
 NPa3 ya  xa  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ x low (reset) restores y high, 8 fins slvt: y carries the output inverter's 18 fins
-NNa2 ya  ref xab vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on ref rising into xab = NOT xa: y falls if x = 1
+NNa2 ya  refi xab vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on ref rising into xab = NOT xa: y falls if x = 1
 NPa3b xab xa vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xab = NOT xa: the evaluate device's ground, so no node
 NNa3b xab xa vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
 NPa4 up  ya  vdd vdd pmos_slvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}  $ output inverter, 10 P / 8 N fins slvt: drives the pump's TG into a 32-fin
@@ -33,10 +52,10 @@ NNa4 up  ya  vss vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 
 NPa5 upb vss ya  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ always-on gate y -> upb, 2 + 2 fins: its delay into the same TG and 32-fin
 NNa5 upb vdd ya  vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ switch gate (gpo) matches the output inverter's: up/upb within 1.2 ps (pump bench)
 * fb flop, same as the ref flop
-NPb2 xb  fb rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa2: precharge x when fb = 0, from rb = NOT r
+NPb2 xb  fbi rb  vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa2: precharge x when fb = 0, from rb = NOT r
 NNb1 xb  r   vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ as NNa1
 NPb3 yb  xb  vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa3
-NNb2 yb  fb xbb vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on fb rising into xbb = NOT xb: y falls if x = 1
+NNb2 yb  fbi xbb vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ evaluate on fb rising into xbb = NOT xb: y falls if x = 1
 NPb3b xbb xb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ xbb = NOT xb: the evaluate device's ground, so no node
 NNb3b xbb xb vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ floats at DC; 3 fins sink the evaluate current
 NPb4 dn  yb  vdd vdd pmos_slvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}  $ as NPa4: dn drives the TG into gno (32-fin NMOS switch)
@@ -62,6 +81,10 @@ NPrb rb  r    vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}  $ 
 NNrb rb  r    vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT r, 2 fins
 NPrs rsb rst  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NOT rst, static: minimum size
 NNrs rsb rst  vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ NMOS half of NOT rst, minimum
+Cw_refn refn vss {cwire*cscale}
+Cw_refi refi vss {cwire*cscale}
+Cw_fbn fbn vss {cwire*cscale}
+Cw_fbi fbi vss {cwire*cscale}
 Cw_xab xab vss {cwire*cscale}
 Cw_xa  xa  vss {cwire*cscale}
 Cw_ya  ya  vss {cwire*cscale}
