@@ -72,15 +72,16 @@ N9d  y4 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ res
 N10d q4 y4  vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-up
 N4d  q4 q3  d4  vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-down, clocked
 N11d d4 y4  vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-down, data
-* output buffer: keeps the PFD's input off the dynamic node q4, fb = q4. Its edge is matched to
-* the reference's (20 ps ramp, 12 ps 20-80 %) at the detector, whose flops fire at a point that
-* moves with the input's slope: a 4 ps fb edge (2 fins, no logic load) put the detector's static
-* error at 7.7 ps at tt, a 12.7 ps edge puts it at 3.4 ps (bench/blocks/spe.sp; Design failures,
-* Simulator and benches).
+* output buffer: keeps the PFD's input off the dynamic node q4, fb = q4. Its edge was matched to
+* the reference's (20 ps ramp, 12 ps 20-80 %) at tt for the detector, whose flops fired at a point
+* that moved with the input's slope: a 4 ps fb edge (2 fins, no logic load) put the detector's
+* static error at 7.7 ps at tt, a 12.7 ps edge at 3.4 ps (bench/blocks/spe.sp; Design failures,
+* Simulator and benches). The match held at tt only (fb 25 ps at ss), so the detector now buffers
+* ref and fb alike (ip/pfd.sp): the slope moves its comparison by about 0.07 ps a ps of edge.
 N12 fbb q4  vss vss nmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ 2 fins: drives the 3-fin stage at fanout 1.5; q4 sees 4 fins
 N13 fbb q4  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ 2 fins, as N12
 N14 fb  fbb vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)} $ 3 fins into the PFD, wire and the logic's 2 fF: 12.7 ps 20-80 % at tt,
-N15 fb  fbb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)} $ the reference's edge (3 fins as N14; 4 fins: 9.8 ps, 4.9 ps of error)
+N15 fb  fbb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)} $ the reference's edge (3 fins as N14; 4 fins: 9.8 ps, 4.9 ps of error, before the detector's input buffers)
 Cw_a1 a1 vss {cwire*cscale}
 Cw_x1 x1 vss {cwire*cscale}
 Cw_b1 b1 vss {cwire*cscale}

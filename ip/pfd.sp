@@ -13,7 +13,8 @@
 *   slvt, 332.0 mV of 332.5 at ss, 344.7 of 350 at tt, 359.4 of 367.5 at ff) and its load is
 *   light (fanout 0.55), so it switches as the pin crosses vdd/2 whatever the slope. Design deck
 *   bench/blocks/pfd_slope.sp at ss, fb 12 against 26 ps (20-80 %): the static error moves by
-*   1.6 ps (0.16 to -1.39 ps), was 6.3 ps without the buffers.
+*   1.6 ps (0.16 to -1.39 ps), 5.6 ps without the buffers (0.20 to -5.44); the loop bench at ss
+*   1.54 ps (was 8.06).
 * Each flop is a dynamic D = 1 flop (precharge node x, evaluate node y, output inverter):
 *   x = NOT(clk OR r) (held while clk = 1),  y falls on the clock edge if x = 1,  q = NOT y.
 * Reset path, five gates: g1 = AND(up, dn), three inverters, NAND with NOT rst -> r.

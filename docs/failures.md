@@ -174,10 +174,24 @@ block.
 
 - **The transistor loop at ss settled to 8.06 ps after this issue's redesigns** (detector, pump,
   V-to-I and filter; loop bench, halves -8.29 and -7.84 ps, still falling), against 0.46 ps
-  before them; tt 1.69 and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the fitted model's 1.36,
-  so some 6 ps come from what neither holds (the ring-driven divider's fb edge into the new
-  detector's larger input devices, or the 32-fin switches' charge into vctrl). Cause not found;
-  pending with its figure (static_phase_error).
+  before them; tt 1.69 and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the
+  fitted model's 1.36: both drive the detector with ideal edges of one slope. Cause (measured):
+  the detector's flops fire at a point of their clock edge that moves with its slope (the rvt
+  evaluate device discharges y, which carries the 18-fin slvt output inverter since the
+  redesign), and fb's edge from the divider follows the corner (20-80 %: 10 ps at ff, 14 at tt,
+  22 to 26 at ss) while the ideal reference's is 12 ps everywhere, so the match of the two edges
+  at tt (entry above, "The loop's static error was 7.7 ps") held at tt only. The design deck
+  bench/blocks/pfd_slope.sp (detector and pump, both inputs ideal ramps, vctrl 0.337 V, ss):
+  fb with the reference's edge (12 ps 20-80 %) 0.20 ps, fb at 25.8 ps -5.44 ps; y of the fb flop
+  fell 29.9 ps after fb's vdd/2 crossing against 22.3 ps for the reference's flop. Fix: alike
+  input buffers in the detector, two inverters on each of ref and fb, the first P:N 5:4 slvt
+  (threshold within 8 mV of vdd/2 at every corner) at fanout 0.55, so the flops see edges from
+  alike drivers and only a fast inverter at vdd/2 sees the pin's edge: the same deck gives 0.16
+  and -1.39 ps (the slope's effect 1.6 ps, was 5.6 ps). The loop at ss then settled to 1.54 ps
+  (halves -1.553 and -1.534 ps), 8 more instances in the loop deck (390). What is left, about
+  1.5 ps at ss, is the buffers' own slope sensitivity (0.07 ps a ps of 20-80 % edge) times fb's
+  slower edge (25 ps at ss with the buffers' 9 fins on fb); a stronger fb driver in the divider
+  would cut it, not tried.
 
 ## Divider and buffers
 
