@@ -36,6 +36,21 @@ block.
 - **The loop at ff aborts at 20.5 ns** ("Timestep too small", trouble with vcpen#branch) at a
   2 ps step, on a reference edge while the detector is held in reset. Cause not found; the
   div16 deck at ff needed 1.5 ps too. Not fixed here: the loop's rows at ff stand pending.
+  *Later (design review RV-4), shown by runs:* the abort comes again from the tree of 72e7ef4
+  (`LOOP_TSTOP=24e-9 signoff sim signoff/bosring.toml loop --corner ff`, band 13): time
+  20.5 ns, timestep 2.5e-24, vcpen#branch. The named node is not the cause: the same tree with
+  issue 7's pump alone, with its old pump's one device whose source sat on en (NPv) returned to
+  vdd, with issue 7's detector alone, and with both, still stops at 20.5 ns, the last naming
+  vringen#branch instead (the branch of an ideal control source that drives only gates: the
+  unknown with the least current, not the node that fails). Issue 7's detector and pump with
+  the filter, OTA and vmid of that issue still stop; with the oscillator side of that issue
+  (bias, V-to-I, ring, lane buffers, divider, divload) the old deck runs through 24 ns (band 5
+  there, band 13 before: the new V-to-I moves the band, so the run differs in the ring's
+  frequency too). Today's deck with the detector held in reset over the same edges (release
+  after the 20.5 ns edge, ring and divider running from 1 ns) runs to its stop time, 24.55 ns, and
+  the loop bench at ff runs its 326.5 ns. Inferred, not shown: the abort belonged to the old
+  oscillator side (T6RESULT); the fix is the V-to-I, bias and ring redesign of issue 7 (RV-6,
+  RV-7), not a change to the detector, the pump or the control sources.
 - **The tt loop had not locked when its run ended.** In 640 ns the detector error fell from 230 ps
   to 8.3 ps, but it stayed within 10 ps only for the last 35 cycles, not 64. Cause: a slow tail
   (the filter's zero at fc/4) approaching a static error near 8 ps, most of it the detector's own
@@ -188,7 +203,9 @@ block.
   (threshold within 8 mV of vdd/2 at every corner) at fanout 0.55, so the flops see edges from
   alike drivers and only a fast inverter at vdd/2 sees the pin's edge: the same deck gives 0.16
   and -1.39 ps (the slope's effect 1.6 ps, was 5.6 ps). The loop at ss then settled to 1.54 ps
-  (halves -1.553 and -1.534 ps), 8 more instances in the loop deck (390). What is left, about
+  (halves -1.553 and -1.534 ps), tt 0.52 ps (was 1.69) and ff 1.47 ps (was 0.31: at ff fb's
+  edge, 9 ps, is faster than the reference's, which had offset the pump's own error), 8 more
+  instances in the loop deck (390). What is left, about
   1.5 ps at ss, is the buffers' own slope sensitivity (0.07 ps a ps of 20-80 % edge) times fb's
   slower edge (25 ps at ss with the buffers' 9 fins on fb); a stronger fb driver in the divider
   would cut it, not tried.
