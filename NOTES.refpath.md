@@ -43,13 +43,18 @@ about 370 simulated ns (44 open, 326.5 closed) = 144,300, within the 150,000 bud
 |---|---|---|---|---|---|
 | ss | 1.543 | -1.553, -1.534 (agree) | 0.070 | 8.062 (-8.29, -7.84) | 1723 |
 | tt | 0.521 | 0.548, 0.494 (agree) | 0.035 | 1.69 | 1945 |
-| ff | FFROW |
+| ff | 1.468 | -1.496, -1.441 (agree) | 0.065 | 0.311 | 1639 |
 
-power_mw at ss 2.9208 (was 2.9201), tt 3.318. fb's edge in the ss loop: 25.3 ps 20-80 % (the
+power_mw at ss 2.9208 (was 2.9201), tt 3.318, ff 4.078. At ff the error grew (0.31 to 1.47 ps):
+fb's edge there (9 ps) is faster than the reference's (12 ps), which with the old detector offset
+the pump's own error; the three corners now sit near the pump bench's estimates (1.5 to 2.4 ps).
+fb's 20-80 % edge in these runs: ss 25.3, tt 14.9, ff 9.1 ps (sign-off run: 22.3, 12.7, 7.4 by the same
+measure, /tmp/refpath/ana/edge.py on loop.dat). fb's edge in the ss loop: 25.3 ps 20-80 % (the
 buffers' 9 fins of slvt gate on fb; it was 22.3 ps by the same measure in the sign-off run's
-loop.dat, which the lead's figure gives as 26 ps). What is left at ss, about 1.5 ps, is the
-buffers' own slope sensitivity (about 0.07 ps a ps of edge) times fb's slower edge; a stronger fb
-driver in div16 would cut it (not tried: one more 35-minute ss loop did not fit).
+loop.dat, which the lead's figure gives as 26 ps). What is left (1.5 ps at ss and ff) is near
+the pump bench's estimates of the pump's own error (1.99 ps at ss, 2.37 at ff); the buffers' own
+slope sensitivity (about 0.07 ps a ps of edge) can account for about 1 ps at ss only. A stronger
+fb driver in div16 is the next try (not tried: one more 35-minute ss loop did not fit).
 
 **Pump bench at ss** (`signoff sim /tmp/refpath/patience.toml pump --corner ss --at temp=125 -j 1
 --out /tmp/refpath/fix_pump_ss125`, where patience.toml is `include = "signoff/bosring.toml"`,
@@ -99,14 +104,40 @@ run. Written into docs/review.md (RV-3 row and DR-8).
 
 ## Part 3: RV-4, the ff abort
 
-RUNS3
+Reproduced, then narrowed by swapping leaves into an export of commit 72e7ef4 (the tree of the
+old failure note; its cells are those of 4322edc, the run that failed). Each run:
+`LOOP_TSTOP=24e-9 signoff sim signoff/bosring.toml loop --corner ff --out /tmp/refpath/X` from
+the export's root (band search, then the loop deck to 24 ns; pll.py then fails on too few edges,
+which is expected; what counts is t_end and the abort line in runs/loop/run0.log). About 2.5 to 5
+minutes each.
+
+| run | leaves from 8462f4c (issue 7) | result |
+|---|---|---|
+| old_ff | none | abort at 20.5 ns, timestep 2.5e-24, "vcpen#branch" (reproduced) |
+| oldcp_ff | cp | same abort, vcpen#branch |
+| oldnpv_ff | none; old cp's NPv source moved from en to vdd | same abort |
+| oldpfd_ff | pfd | same abort, vcpen#branch |
+| t1_ff | pfd, cp | same abort, now "vringen#branch" |
+| t3_ff | pfd, cp, vmid, lpf, ota | same abort, vcpen#branch |
+| t4_ff | pfd, cp, bias, vtoi, ring, div16, phase_buf, divload | runs to 24 ns (band 5, was 13) |
+| t5_ff | pfd, cp, bias, vtoi | T5RESULT |
+| t6_ff | pfd, cp, ring, div16, phase_buf, divload | T6RESULT |
+| t2_ff | today's 8462f4c tree, pll.py changed to hold reset over the 0.5..20.5 ns edges, ring and divider from 1 ns | runs to 24.55 ns |
+
+Shown: the abort is not in the detector or the pump (nor in the filter, OTA, vmid), and the
+branch ngspice names is not the failing node (it changed from vcpen to vringen with no change to
+either source: both drive only gates). Shown: issue 7's oscillator side removes it, and today's
+deck no longer aborts on reference edges in reset at ff. Not separated: whether it is the
+oscillator side's circuit or the band it lands on (the new V-to-I moves the band from 13 to 5 at
+ff); the node that fails was not found (ngspice reports only the branch). Written into the
+failure entry (Simulator and benches) and the RV-4 row.
 
 ## For docs/failures.md (done in this branch)
 - Pump side: the ss static error entry now has its cause and fix (above).
 - Simulator and benches: the ff abort entry rewritten with what was shown and what is inferred.
 
 ## For the pending list (signoff/pending, not edited)
-- `bosring:spec:static_phase_error`: met at ss (1.543 ps), tt (0.521), ff (FFSHORT) with commit
+- `bosring:spec:static_phase_error`: met at ss (1.543 ps), tt (0.521), ff (1.468) with commit
   e251206; the row can go once the lead's sign-off run confirms it.
 - static_error_seeds (stretch) at ss: 13.675 ps on a new draw of the 20 parts (was 11.313).
 - pfd-reset-pulse and the skews: unchanged by this work (48.48 ps at ss; 1.27 and 2.73 ps).
@@ -119,6 +150,6 @@ RUNS3
 - signoff/pending's static_phase_error row describes the 8.06 ps miss; it should change as above.
 
 ## Unfinished
-- The buffers' remaining slope sensitivity (1.5 ps at ss) is not cut further (a stronger fb
-  driver is the next try).
+- The buffers' remaining slope sensitivity (up to about 1 ps at ss) is not cut further (a
+  stronger fb driver is the next try).
 - A 64-cycle step comparison (LOOP_TRUN=270e-9 at 1, 2 and 3 ps) was not run.

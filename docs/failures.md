@@ -205,10 +205,10 @@ block.
   and -1.39 ps (the slope's effect 1.6 ps, was 5.6 ps). The loop at ss then settled to 1.54 ps
   (halves -1.553 and -1.534 ps), tt 0.52 ps (was 1.69) and ff 1.47 ps (was 0.31: at ff fb's
   edge, 9 ps, is faster than the reference's, which had offset the pump's own error), 8 more
-  instances in the loop deck (390). What is left, about
-  1.5 ps at ss, is the buffers' own slope sensitivity (0.07 ps a ps of 20-80 % edge) times fb's
-  slower edge (25 ps at ss with the buffers' 9 fins on fb); a stronger fb driver in the divider
-  would cut it, not tried.
+  instances in the loop deck (390). What is left (1.5 ps at ss and ff) is near the pump
+  bench's estimates of the pump's own error (1.99 ps at ss, 2.37 at ff); the buffers' remaining
+  slope sensitivity (0.07 ps a ps of 20-80 % edge) can account for about 1 ps of it at ss only,
+  where fb's edge is 25 ps (the buffers' 9 fins on fb). Not tried: a stronger fb driver.
 
 ## Divider and buffers
 
