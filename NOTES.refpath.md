@@ -120,16 +120,17 @@ minutes each.
 | t1_ff | pfd, cp | same abort, now "vringen#branch" |
 | t3_ff | pfd, cp, vmid, lpf, ota | same abort, vcpen#branch |
 | t4_ff | pfd, cp, bias, vtoi, ring, div16, phase_buf, divload | runs to 24 ns (band 5, was 13) |
-| t5_ff | pfd, cp, bias, vtoi | T5RESULT |
-| t6_ff | pfd, cp, ring, div16, phase_buf, divload | T6RESULT |
+| t5_ff | pfd, cp, bias, vtoi | runs to 24 ns (band 5) |
+| t6_ff | pfd, cp, ring, div16, phase_buf, divload | abort at 20.5 ns, vcpen#branch (band 13) |
 | t2_ff | today's 8462f4c tree, pll.py changed to hold reset over the 0.5..20.5 ns edges, ring and divider from 1 ns | runs to 24.55 ns |
 
 Shown: the abort is not in the detector or the pump (nor in the filter, OTA, vmid), and the
 branch ngspice names is not the failing node (it changed from vcpen to vringen with no change to
-either source: both drive only gates). Shown: issue 7's oscillator side removes it, and today's
-deck no longer aborts on reference edges in reset at ff. Not separated: whether it is the
-oscillator side's circuit or the band it lands on (the new V-to-I moves the band from 13 to 5 at
-ff); the node that fails was not found (ngspice reports only the branch). Written into the
+either source: both drive only gates). Shown: issue 7's bias and V-to-I (RV-6, RV-7) remove it, its ring,
+buffers and divider do not, and today's deck no longer aborts on reference edges in reset at ff.
+Not separated: whether it is the old V-to-I's circuit or the band it lands on (the new V-to-I
+moves the band from 13 to 5 at ff); the node that fails was not found (ngspice reports only the
+branch). Written into the
 failure entry (Simulator and benches) and the RV-4 row.
 
 ## For docs/failures.md (done in this branch)

@@ -48,9 +48,12 @@ block.
   there, band 13 before: the new V-to-I moves the band, so the run differs in the ring's
   frequency too). Today's deck with the detector held in reset over the same edges (release
   after the 20.5 ns edge, ring and divider running from 1 ns) runs to its stop time, 24.55 ns, and
-  the loop bench at ff runs its 326.5 ns. Inferred, not shown: the abort belonged to the old
-  oscillator side (T6RESULT); the fix is the V-to-I, bias and ring redesign of issue 7 (RV-6,
-  RV-7), not a change to the detector, the pump or the control sources.
+  the loop bench at ff runs its 326.5 ns. Narrower: issue 7's bias and V-to-I alone (old ring,
+  buffers and divider) run through 24 ns (band 5); issue 7's ring, buffers and divider alone
+  (old bias and V-to-I) stop at 20.5 ns (band 13). Shown: the abort went with issue 7's bias and
+  V-to-I redesign (RV-6, RV-7), not with the detector, the pump or the control sources. Not
+  shown: which node failed (ngspice names only the branch), nor whether the old V-to-I's circuit
+  or the band it set (13, against 5 with the new one) is the cause.
 - **The tt loop had not locked when its run ended.** In 640 ns the detector error fell from 230 ps
   to 8.3 ps, but it stayed within 10 ps only for the last 35 cycles, not 64. Cause: a slow tail
   (the filter's zero at fc/4) approaching a static error near 8 ps, most of it the detector's own

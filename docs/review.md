@@ -30,7 +30,7 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | loop bench **built and shown** at tt: 22 ns open and 304.5 ns closed loop from a start near lock, 1052 s in all (DR-8, below); step and wake benches **pending** (the issue that puts the logic in the transistor decks) |
 | RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); the transistor loop (loop bench, commit 8462f4c): tt 1.69 ps (was 4.20), ff 0.31 ps, ss 8.06 ps, missed and not settled (halves 0.45 ps apart); cause found (Design failures, Pump side): the detector's flops fired at a point that moved with the edge's slope, and fb's edge follows the corner while the reference's does not; with alike input buffers on ref and fb in the detector (commit e251206) the loop is **shown** within budget: ss 1.54 ps (halves -1.553 and -1.534), tt 0.52 ps (halves 0.548 and 0.494), ff 1.47 ps (halves -1.496 and -1.441; was 0.31: fb's faster edge no longer offsets the pump's own error) (`signoff sim signoff/bosring.toml loop --corner C`), all within the 4 ps budget and near the pump bench's estimates; reset pulse and skews at ss as before (pump bench: 48.48 ps, up/upb 1.27, dn/dnb 2.73 ps, against 48.39, 1.25 and 2.69) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps, the loop bench's step, is the largest that keeps the static error within 0.3 ps |
-| RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's oscillator side (bias, V-to-I, ring, buffers, divider) removes it; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; step and wake **pending** (next issue) |
+| RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; step and wake **pending** (next issue) |
 | RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten separate unit stacks (ip/cp.sp); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers **pending** (phases bench, next issue) |
 | RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
