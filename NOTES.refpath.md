@@ -1,8 +1,10 @@
 # NOTES.refpath: the loop's static error at ss, the step comparison (RV-3), the ff abort (RV-4)
 
 Helper refpath, branch refpath, 2026-12-21 08:34 to 10:50 UTC. Commits on the branch:
-e251206 (the detector's input buffers and the design deck bench/blocks/pfd_slope.sp), b993742
-(failure note, div16 comment), and the docs commit that carries this file.
+e251206 (the detector's input buffers and the design deck bench/blocks/pfd_slope.sp; every loop
+and pump figure below is of this commit's circuits), b993742 (failure note, comments in pfd and
+div16 only), 91b841d, bc71c90 and 76f90d8 (docs/review.md, docs/failures.md, this file).
+Everything asked is done; what is left is under "Unfinished" at the end.
 
 ## Part 1: the static error at ss
 
