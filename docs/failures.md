@@ -36,6 +36,24 @@ block.
 - **The loop at ff aborts at 20.5 ns** ("Timestep too small", trouble with vcpen#branch) at a
   2 ps step, on a reference edge while the detector is held in reset. Cause not found; the
   div16 deck at ff needed 1.5 ps too. Not fixed here: the loop's rows at ff stand pending.
+  *Later (design review RV-4), shown by runs:* the abort comes again from the tree of 72e7ef4
+  (`LOOP_TSTOP=24e-9 signoff sim signoff/bosring.toml loop --corner ff`, band 13): time
+  20.5 ns, timestep 2.5e-24, vcpen#branch. The named node is not the cause: the same tree with
+  issue 7's pump alone, with its old pump's one device whose source sat on en (NPv) returned to
+  vdd, with issue 7's detector alone, and with both, still stops at 20.5 ns, the last naming
+  vringen#branch instead (the branch of an ideal control source that drives only gates: the
+  unknown with the least current, not the node that fails). Issue 7's detector and pump with
+  the filter, OTA and vmid of that issue still stop; with the oscillator side of that issue
+  (bias, V-to-I, ring, lane buffers, divider, divload) the old deck runs through 24 ns (band 5
+  there, band 13 before: the new V-to-I moves the band, so the run differs in the ring's
+  frequency too). Today's deck with the detector held in reset over the same edges (release
+  after the 20.5 ns edge, ring and divider running from 1 ns) runs to its stop time, 24.55 ns, and
+  the loop bench at ff runs its 326.5 ns. Narrower: issue 7's bias and V-to-I alone (old ring,
+  buffers and divider) run through 24 ns (band 5); issue 7's ring, buffers and divider alone
+  (old bias and V-to-I) stop at 20.5 ns (band 13). Shown: the abort went with issue 7's bias and
+  V-to-I redesign (RV-6, RV-7), not with the detector, the pump or the control sources. Not
+  shown: which node failed (ngspice names only the branch), nor whether the old V-to-I's circuit
+  or the band it set (13, against 5 with the new one) is the cause.
 - **The tt loop had not locked when its run ended.** In 640 ns the detector error fell from 230 ps
   to 8.3 ps, but it stayed within 10 ps only for the last 35 cycles, not 64. Cause: a slow tail
   (the filter's zero at fc/4) approaching a static error near 8 ps, most of it the detector's own
@@ -226,10 +244,26 @@ block.
 
 - **The transistor loop at ss settled to 8.06 ps after this issue's redesigns** (detector, pump,
   V-to-I and filter; loop bench, halves -8.29 and -7.84 ps, still falling), against 0.46 ps
-  before them; tt 1.69 and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the fitted model's 1.36,
-  so some 6 ps come from what neither holds (the ring-driven divider's fb edge into the new
-  detector's larger input devices, or the 32-fin switches' charge into vctrl). Cause not found;
-  pending with its figure (static_phase_error).
+  before them; tt 1.69 and ff 0.31 ps. The pump bench's estimate at ss, 125 C is 2.06 ps and the
+  fitted model's 1.36: both drive the detector with ideal edges of one slope. Cause (measured):
+  the detector's flops fire at a point of their clock edge that moves with its slope (the rvt
+  evaluate device discharges y, which carries the 18-fin slvt output inverter since the
+  redesign), and fb's edge from the divider follows the corner (20-80 %: 10 ps at ff, 14 at tt,
+  22 to 26 at ss) while the ideal reference's is 12 ps everywhere, so the match of the two edges
+  at tt (entry above, "The loop's static error was 7.7 ps") held at tt only. The design deck
+  bench/blocks/pfd_slope.sp (detector and pump, both inputs ideal ramps, vctrl 0.337 V, ss):
+  fb with the reference's edge (12 ps 20-80 %) 0.20 ps, fb at 25.8 ps -5.44 ps; y of the fb flop
+  fell 29.9 ps after fb's vdd/2 crossing against 22.3 ps for the reference's flop. Fix: alike
+  input buffers in the detector, two inverters on each of ref and fb, the first P:N 5:4 slvt
+  (threshold within 8 mV of vdd/2 at every corner) at fanout 0.55, so the flops see edges from
+  alike drivers and only a fast inverter at vdd/2 sees the pin's edge: the same deck gives 0.16
+  and -1.39 ps (the slope's effect 1.6 ps, was 5.6 ps). The loop at ss then settled to 1.54 ps
+  (halves -1.553 and -1.534 ps), tt 0.52 ps (was 1.69) and ff 1.47 ps (was 0.31: at ff fb's
+  edge, 9 ps, is faster than the reference's, which had offset the pump's own error), 8 more
+  instances in the loop deck (390). What is left (1.5 ps at ss and ff) is near the pump
+  bench's estimates of the pump's own error (1.99 ps at ss, 2.37 at ff); the buffers' remaining
+  slope sensitivity (0.07 ps a ps of 20-80 % edge) can account for about 1 ps of it at ss only,
+  where fb's edge is 25 ps (the buffers' 9 fins on fb). Not tried: a stronger fb driver.
 
 ## Divider and buffers
 
