@@ -104,9 +104,11 @@ block.
   needed to reach it was below the simulator's least. Shown: the same deck stopped at 6.5 ns at
   2 ps and ran past it to 12 ns at 1.97 ps (`ngspice -b deck.sp`, the wake bench's deck at ff,
   2026-12-21). Fix: the loop, step and wake decks run at a 1.97 ps maximum step, no divisor of
-  the sources' times (whole multiples of 10 ps). The same mechanism fits the first loop's abort
-  at ff at 20.5 ns (a reference edge, design review RV-4) and the design decks that needed 1.5 or
-  1.9 ps (div16, pdwide); those were not rerun at 2 ps to show it.
+  the sources' times (whole multiples of 10 ps). The first loop's abort at ff (20.5 ns, on a
+  reference edge, design review RV-4: the entry under "The loop at ff aborts") has the same
+  signature, a 2.5e-24 s step, and went or stayed with changes that alter the run's step history
+  (the V-to-I and the band it set), as such a coincidence would; so may the design decks that
+  needed 1.5 or 1.9 ps (div16, pdwide). Not shown for those: they were not rerun at 1.97 ps.
 - **The phases bench at ff found no operating point for some seeds** (seeds 5 and 12 with the
   ring before its split, seed 13 after it; -40 C): every node NaN from the first iteration, in all four starts of bench/spice.py,
   and also with KLU, rshunt = 1 GOhm, 200 gmin and source steps, ngspice's transient operating
