@@ -11,7 +11,7 @@ under "Second review of the plan".
 | DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step, span and Kvco/f at every corner and temperature; the model's assertion: locked vctrl inside the window at 220 and 280 MHz (model/checks.sv) | **shown**: the band figures at every corner and temperature after the V-to-I's redesign (RV-7; table below): steps 1.13 to 3.79%, Kvco/f 0.379 to 0.487 per volt, monotonic everywhere; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
 | DR-3 | static phase error used up by the block budgets | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature; model assertion: static phase error <= 8 ps wherever it locks | **shown**: the product is at most 3.0 ps (ss, 125 C: 6.2% of Icp x 48.4 ps), 2.1 ps at tt and 1.9 ps at ff (pump bench, `signoff sim signoff/bosring.toml pump --corner C`) against the plan's 3 ps; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (the model's worst static error 2.2 ps, ff, 125 C); the transistor loop at tt 1.69 ps (loop bench, same commit) |
-| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs at commit 85c96cb's deck with the window flop, `signoff sim ... wake --corner C`); every corner in the sign-off run below (CI) |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); every corner in the sign-off run below (CI) |
 | DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280, dr5_wake_from_reset; the model assertion: lock within 1 us of every wake | **shown** in the logic bench (lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz) and by the assertion, which never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (also after a lost reference's return: 916 to 920 ns) |
 | DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost; the model's holdover: the reference stopped 2.4 us while locked, no lock flag more than 100 ns after its last edge (assertion) and a relock after its return | **shown** in the logic bench (lock and cp_en low 44 ns after the last reference edge) and in the model: the assertion never fired and every run relocked within 920 ns of the return, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
