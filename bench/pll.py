@@ -365,11 +365,22 @@ def loop_bench(vdd, out, tstep):
     start = settled_run(e)
     print(f"phase_locked = {int(start is not None)}")
     print(f"locked = {int(start is not None and lock_high)}")
-    if start is not None:
-        last = slice(len(e) - LOCK_CYCLES, len(e))
-        t0, t1 = tr[last][0], tr[last][-1] + 1 / FREF
-        sel = (t >= t0) & (t < t1)
+    last = slice(len(e) - LOCK_CYCLES, len(e))              # the last 64 cycles
+    t0, t1 = tr[last][0], tr[last][-1] + 1 / FREF
+    sel = (t >= t0) & (t < t1)
+    # the supply power of the loop at 4 GHz: over the last 64 cycles, printed when the core runs
+    # at N fref there (fb's mean frequency within 0.1%), locked in frequency, whether or not its
+    # phase error has come within 10 ps
+    tf = rising_edges(t, c["fb"], vdd / 2)
+    tf = tf[(tf >= t0) & (tf < t1)]
+    f_win = (len(tf) - 1) / (tf[-1] - tf[0]) if len(tf) > 2 else 0.0
+    print(f"window_fb_mhz = {f_win / 1e6:.4f}")
+    if abs(f_win / FREF - 1) <= 1e-3:
         p = -vdd * np.trapezoid(c["idd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        print(f"power_mw = {p * 1e3:.4f}")
+    else:
+        print("# power_mw not printed: the core is not at 4 GHz over the last 64 cycles")
+    if start is not None:
         half = LOCK_CYCLES // 2
         m1, m2 = np.mean(e[last][:half]), np.mean(e[last][half:])
         print(f"lock_time_ns = {(tr[start] - t_acq) * 1e9:.1f}")
@@ -384,10 +395,9 @@ def loop_bench(vdd, out, tstep):
         else:
             print(f"# static_phase_error_ps not printed: the window's halves differ by "
                   f"{abs(m1 - m2):.2f} ps (not settled, design review RV-3)")
-        print(f"power_mw = {p * 1e3:.4f}")
     else:
         print(f"# not phase-locked at {tstop * 1e9:.0f} ns: the last {len(e) - (np.nonzero(np.abs(e) > LOCK_PS)[0][-1] + 1)} "
-              f"cycles within {LOCK_PS:g} ps; static_phase_error_ps and power_mw not printed")
+              f"cycles within {LOCK_PS:g} ps; static_phase_error_ps not printed")
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "lock.png")
     plot(png, t, c["vctrl"], tr, e, t_acq, start, "from reset with the logic (bench/pll.py loop)")
     return True                     # phase_locked and locked are figures either way
