@@ -387,6 +387,21 @@ block.
 
 ## Jitter estimate
 
+- **The loop bench's charge search took a peak for a settled loop.** The real-number model's
+  search for the starting charge (start.v0_settled: the 16 comparisons before a time flat) put
+  the window on the acquisition's peak at tt: the transistor loop then began ACQUIRE 6 mV below
+  lock (70 ps peak, 9 cycles within 10 ps at 385 ns; design run of commit d5d24e0). Fix: the charge
+  is solved from the fitted filter and vmid's source (FORCE's pull on C1 and C2 is linear:
+  bench/pll.py, force_charge); the deck then reached ACQUIRE at 0.3716 V on vctrl where the
+  analytic solution gives 0.3716 V (C2; C1 at the lock point).
+- **ACQUIRE's first comparison is up to a ring period off.** With C1 at its lock point the tt
+  loop bench's first comparison was +41.8 ps (32.9 ps at 124.5 ns), and 64 cycles within 10 ps do
+  not fit in the bench's 385 ns. Cause: ALIGN holds the divider in reset while the ring runs, so
+  the divider's first count waits for the ring's next rising edge after the release: the first fb
+  edge lands anywhere within one ring period (DR-4 budgets this for the wake, where the ring starts
+  from its stop on the release edge and the first edge is the 16th from the start). Not fixed:
+  ALIGN stopping the ring as STANDBY does would make ACQUIRE's release a wake's (rtl/seq.sv, the
+  states table in rtl/README.md, the model bench's count of wakes); pending under loop_locks.
 - **The loop-noise deck wrote no spectra.** ngspice leaves the integrated-noise plot current
   after .noise, so `wrdata onoise_spectrum` found no vector, and the driver let "no such vector"
   pass. Fix: setplot to each run's spectrum plot, and any line starting with Error fails the run.
