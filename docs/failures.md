@@ -392,8 +392,9 @@ block.
   the window on the acquisition's peak at tt: the transistor loop then began ACQUIRE 6 mV below
   lock (70 ps peak, 9 cycles within 10 ps at 385 ns; design run of commit d5d24e0). Fix: the charge
   is solved from the fitted filter and vmid's source (FORCE's pull on C1 and C2 is linear:
-  bench/pll.py, force_charge); the deck then reached ACQUIRE at 0.3716 V on vctrl where the
-  analytic solution gives 0.3716 V (C2; C1 at the lock point).
+  bench/pll.py, force_charge): for the run of d5d24e0 it gives vctrl 0.36680 V at ACQUIRE where the
+  deck had 0.36678 V, and with its own charge the deck reached 0.37160 V where it gives 0.37153 V
+  (C2; C1 at 0.37307 V, the lock point 0.37298 V).
 - **ACQUIRE's first comparison is up to a ring period off.** With C1 at its lock point the tt
   loop bench's first comparison was +41.8 ps (32.9 ps at 124.5 ns), and 64 cycles within 10 ps do
   not fit in the bench's 385 ns. Cause: ALIGN holds the divider in reset while the ring runs, so
