@@ -130,6 +130,16 @@ loop bench took 1101 s at tt, 1094 s at ss and 1253 s at ff, the ring bench 359 
 corner and temperature, the drift bench 227 to 242 s and the logic bench 90 s; the whole .ci/run
 32 minutes.
 
+**The band search on transistors (`make search`, once at tt, not in CI).** The loop bench's deck
+with the logic searching on its own (bench/cosim/bosring_search.sv: the host writes no band;
+M = 64, TBAND = 4 cycles, the shortest the registers allow), from reset with force_mid on, 1.9 us
+simulated at a 2 ps step (the deck of commit 85c96cb: 382 instances, before the window flop and
+the detector's input buffers; pd_wide tied low): the search kept **band 7**, the band the loop
+bench's own ring-deck search keeps at tt, and ALIGN came at **1520.5 ns**; the run ended 380 ns
+into ACQUIRE, before the logic's lock. 10457 s of wall time for the deck (5.5 ks a simulated us,
+the machine shared with four to ten other jobs), 8956 s of CPU, 10478 s in all
+(build/search.log of that run).
+
 **After issue 7** (the sign-off run of 4808c98 in .ci/run, 2026-12-21): the loop deck holds 382
 instances (bias 6, pfd 38, cp 102, ota 30, vmid 8, vtoi 67, ring 30, ten phase_buf 40, div16 45,
 four divload 16): 382 x 326.5 ns = 125,000 instance-ns against the plan's 150,000. The loop bench
