@@ -84,8 +84,9 @@ estimate 395 to 675 s), loop bench 1489 to 1834 s a corner, drift 252 to 291 s, 
 
 On a fresh machine with the tools below:
 
-    make lock    # the main job: the transistor loop locking at typical (250 MHz, 4 GHz), with its
-                 # plot, docs/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
+    make lock    # the main job: the transistor loop with its logic at typical (250 MHz, 4 GHz),
+                 # from reset to lock; prints the row locks_typical, met or missed, and plots the
+                 # lock transient, docs/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
