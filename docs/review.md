@@ -11,13 +11,13 @@ under "Second review of the plan".
 | DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step, span and Kvco/f at every corner and temperature; the model's assertion: locked vctrl inside the window at 220 and 280 MHz (model/checks.sv) | **shown**: the band figures at every corner and temperature after the V-to-I's redesign (RV-7; table below): steps 1.13 to 3.79%, Kvco/f 0.379 to 0.487 per volt, monotonic everywhere; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
 | DR-3 | static phase error used up by the block budgets | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature; model assertion: static phase error <= 8 ps wherever it locks | **shown**: the product is at most 3.0 ps (ss, 125 C: 6.2% of Icp x 48.4 ps), 2.1 ps at tt and 1.9 ps at ff (pump bench, `signoff sim signoff/bosring.toml pump --corner C`) against the plan's 3 ps; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (the model's worst static error 2.2 ps, ff, 125 C); the transistor loop at tt 1.69 ps (loop bench, same commit) |
-| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); every corner in the sign-off run below (CI) |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); in the sign-off run of ffdef2d: first comparison 19.6 ps (tt) and 57.2 ps (ss), wake_relock 152 and 52 ns, model_error_pct 7.94 and 7.54% (ff below, "After issue 8") |
 | DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280, dr5_wake_from_reset; the model assertion: lock within 1 us of every wake | **shown** in the logic bench (lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz) and by the assertion, which never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (also after a lost reference's return: 916 to 920 ns) |
 | DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost; the model's holdover: the reference stopped 2.4 us while locked, no lock flag more than 100 ns after its last edge (assertion) and a relock after its return | **shown** in the logic bench (lock and cp_en low 44 ns after the last reference edge) and in the model: the assertion never fired and every run relocked within 920 ns of the return, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
 | DR-9 | phase margin (stretch) closes at 49 deg | model.pm_min_deg: the exact loop gain at every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window, with the fitted Kvco, Icp and R1 C1 C2 at the corner | **shown** (stretch met): least 51.99 deg (ff, 125 C), 54.69 at ff, -40 C, 59.32 at ss, 125 C, 61.64 at tt, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner); crossover at 250 MHz 4.10 (ff) to 5.08 MHz (ss, 25 C) |
-| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; figures of the sign-off run below (CI) |
+| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run |
 
 ## Review of the first transistor loop (RV-1 to RV-12)
 
@@ -27,10 +27,10 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | **built**: bench/pll.py loop, step and wake, each one deck of the whole core with the logic in Verilator through d_cosim (bench/cosim/core.sp, bench/cosim/bosring_cosim.sv; the host's register writes in bench/cosim/cfg_loader.sv), at most 385 ns simulated, each printing instances, simulated ns, their product and its CPU; the real-number model from each bench's own start (bench/model/start.py). The plan's loop start at mid-rail was run once on transistors (tt, band 7, 600 ns, pd_wide tied low, design run of commit 0b072bb's deck, 4628 s on a loaded machine): ACQUIRE at 104.5 ns, error peak 306 ps at 157 ns, within 10 ps from 472.5 ns, 32 cycles so by 600 ns, the logic's lock flag at 512.5 ns; 64 settled cycles need about 750 ns, past the bench's 600 ns and 45 minutes, so the loop bench starts with C1 and C2 charged so that FORCE leaves the loop at its locked vctrl (Design failures, Logic and models); wall times of the sign-off run below (CI) |
+| RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | **built**: bench/pll.py loop, step and wake, each one deck of the whole core with the logic in Verilator through d_cosim (bench/cosim/core.sp, bench/cosim/bosring_cosim.sv; the host's register writes in bench/cosim/cfg_loader.sv), at most 385 ns simulated, each printing instances, simulated ns, their product and its CPU; the real-number model from each bench's own start (bench/model/start.py). The plan's loop start at mid-rail was run once on transistors (tt, band 7, 600 ns, pd_wide tied low, design run of commit 0b072bb's deck, 4628 s on a loaded machine): ACQUIRE at 104.5 ns, error peak 306 ps at 157 ns, within 10 ps from 472.5 ns, 32 cycles so by 600 ns, the logic's lock flag at 512.5 ns; 64 settled cycles need about 750 ns, past the bench's 600 ns and 45 minutes, so the loop bench starts with C1 and C2 charged so that FORCE leaves the loop at its locked vctrl (Design failures, Logic and models). Sign-off run of ffdef2d (.ci/run in a clean clone, 8 cores, 414 instances): loop 2566 s at tt and 2448 s at ss, and at ff ended by signoff at its 45 minutes (385 ns x 414 = 159,390 instance-ns, past the plan's 150,000 with the window flop and the detector's input buffers); step 2379, 2266 and 2691 s; wake 2013 and 1887 s at tt and ss (ff below, "After issue 8"). The loop runs the logic's whole sequence and its lock flag rises (tt, 272 ns after ACQUIRE) but the detector error is not within 10 ps for 64 cycles by 385 ns: ALIGN releases the divider on a running ring, so the first comparison is up to a ring period off (+41.8 ps at tt, -46.4 ps at ss; pending loop_locks) |
 | RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); the transistor loop (loop bench, commit 8462f4c): tt 1.69 ps (was 4.20), ff 0.31 ps, ss 8.06 ps, missed and not settled (halves 0.45 ps apart); cause found (Design failures, Pump side): the detector's flops fired at a point that moved with the edge's slope, and fb's edge follows the corner while the reference's does not; with alike input buffers on ref and fb in the detector (commit e251206) the loop is **shown** within budget: ss 1.54 ps (halves -1.553 and -1.534), tt 0.52 ps (halves 0.548 and 0.494), ff 1.47 ps (halves -1.496 and -1.441; was 0.31: fb's faster edge no longer offsets the pump's own error) (`signoff sim signoff/bosring.toml loop --corner C`), all within the 4 ps budget and near the pump bench's estimates; reset pulse and skews at ss as before (pump bench: 48.48 ps, up/upb 1.27, dn/dnb 2.73 ps, against 48.39, 1.25 and 2.69) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps is the largest that keeps the static error within 0.3 ps; the loop, step and wake benches run at 1.97 ps, just under it, for the rounding found under RV-4 |
-| RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: their stop times in the sign-off run below (CI) |
+| RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: in the sign-off run of ffdef2d the step at ff reached its stop time (2691 s), the loop at ff was ended by signoff's 45 minutes, not by an abort |
 | RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten separate unit stacks (ip/cp.sp); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw) |
 | RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
@@ -129,6 +129,16 @@ In CI (.ci/run in a clean clone of e184f5b, 2026-12-21, every bench side by side
 loop bench took 1101 s at tt, 1094 s at ss and 1253 s at ff, the ring bench 359 to 412 s a
 corner and temperature, the drift bench 227 to 242 s and the logic bench 90 s; the whole .ci/run
 32 minutes.
+
+**After issue 8** (the sign-off run of ffdef2d in .ci/run, a clean clone, 2026-12-21, 8 cores):
+the loop, step and wake decks hold 414 instances (the 382 of issue 7, the window flop's 24, the
+detector's input buffers' 8) with the logic in Verilator through d_cosim, at a 1.97 ps maximum
+step. Each run, its band search on the ring deck, its block fit and its deck (wall s): loop 2566
+(tt), 2448 (ss), ended at 45 minutes (ff); step 2379, 2266, 2691; wake 2013, 1887, WAKEFF; the
+decks ran at 5.9 to 6.6 ks a simulated us beside seven other jobs (4.0 to 5.0 in the design runs
+beside fewer). The loop and step runs at ff came to 45 minutes, their least length being fixed
+(the logic's 26 cycles to ACQUIRE and 64 cycles of window; the step's settled start and its
+response): the whole .ci/run took CITIME.
 
 **The band search on transistors (`make search`, once at tt, not in CI).** The loop bench's deck
 with the logic searching on its own (bench/cosim/bosring_search.sv: the host writes no band;
