@@ -24,41 +24,47 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-4808c98 on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF OPEN**: nothing
-is signed off, and every row that is missed or not measured stands in signoff/pending with its
-reason. Met on the schematic: the range rows at every corner and temperature, with monotonic bands
-and Kvco/f of 0.38 to 0.49 per volt everywhere; the reference spur (-91 dBc at worst) and the
-pump's window mismatch (7.1% at worst) at every corner and temperature; the transistor loop at
-typical locks (docs/plots/lock_tt.png) with a static phase error of 1.69 ps at tt and 0.31 ps at ff;
-power at tt (3.32 mW, of which the quiet V-to-I and bias take 2.9); relock after 100 us of standby
-(111 ns at worst) and the models' assertions (none fired) at every corner and temperature; the
-stretch rows phase_margin (54.7 deg) and cold_lock (8.95 us); the three logic rows; and the
-project's own fixed_code_drift at tt and ff. Missed: the static phase error at ss (8.06 ps, not
-settled), the jitter estimate at ss (9.16 ps rms, of which the ring's own devices 9.07:
-docs/plots/pn_ss.png), fixed_code_drift at ss (-58.7 mV) and the stretch rows jitter_all and
-static_error_seeds. The rest are benches of later issues.
+ffdef2d on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF FAIL**: its spec check ended OPEN
+(every row missed or not measured stands in signoff/pending with its reason), and its faults
+check failed because the planted fault div16_first_edge_8's patch no longer applied to the
+divider's changed comment lines; the patch is rebased in the next commit (its check run alone
+below). The whole .ci/run took 97.5 minutes; pytest 52 passed. Met on the schematic: the range rows at every corner and temperature; the reference spur
+and the pump's window mismatch at every corner and temperature; the closed loop with its logic in
+Verilator through d_cosim on a 50 ps reference step (the real-number model within 7.0 to 8.3% of
+the transistors) and on a wake from standby (wake_relock 52 to 172 ns, the model within 5.5 to
+7.9%) at every corner; power at tt (3.32 mW); relock after 100 us of standby and the
+models' assertions at every corner and temperature; the stretch rows phase_margin and cold_lock;
+the three logic rows; fixed_code_drift at tt and ff. Missed: the loop from reset with the logic
+(tt and ss: the logic's lock flag rises at tt, but ALIGN releases the divider on a running ring,
+so the first comparison is up to a ring period off and 64 cycles within 10 ps do not fit in the
+bench's 385 ns; docs/plots/lock_tt.png; at ff the run passed 45 minutes), so locks_typical,
+loop_locks and static_phase_error (0.52 to 1.54 ps from a near-lock start in the previous loop
+bench, not printed here); the phases rows (spacing 16.5 to 36.2 ps, duty 30 to 65%, 2 untuned
+seeds at tt; at ff two seeds find no operating point); the jitter estimate at ss (the ring's own
+devices); fixed_code_drift at ss; the stretch rows jitter_all and static_error_seeds. The flow
+rows are the next issue's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1904 | GHz | ff temp=125 | 2.5845 | 3.1904 | met on the schematic |
 | highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.4251 | GHz | ss temp=125 | 5.4251 | 7.5161 | met on the schematic |
 | adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.936 | % | ss temp=125 | 7.936 | 11.39 | met on the schematic |
-| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -91.35 | dBc | ff temp=-40 | -119.12 | -91.35 | met on the schematic |
+| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -89.65 | dBc | ff temp=125 | -119.95 | -89.65 | met on the schematic |
 | up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 7.065 | % | ss | 1.664 | 7.065 | met on the schematic |
-| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 11.313 | ps | ss | 8.076 | 11.313 | missed on the schematic (stretch) |
+| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 13.675 | ps | ss | 10.19 | 13.675 | missed on the schematic (stretch) |
 | worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 |  | ps |  |  |  | not measured |
 | least duty cycle of any phase at its 20 fF load, same seeds | at least 45 |  | % |  |  |  | not measured |
 | greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 |  | % |  |  |  | not measured |
 | seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 |  |  |  |  |  | not measured |
-| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 |  |  |  |  |  | not measured |
-| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 | 8.062 | ps | ss | 0.311 | 8.062 | missed on the schematic |
-| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
-| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 |  | % |  |  |  | not measured |
-| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 |  | ns |  |  |  | not measured |
-| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.3175 | mW | tt | 3.3175 | 3.3175 | met on the schematic |
+| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 |  | ps |  |  |  | not measured |
+| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 8.27 | % | tt | 7.011 | 8.27 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.943 | % | tt | 5.513 | 7.943 | met on the schematic |
+| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 172 | ns | ff | 52 | 172 | met on the schematic |
+| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.319 | mW | tt | 3.319 | 3.319 | met on the schematic |
 | random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 9.1558 | ps rms | ss | 9.1558 | 9.1558 | missed on the schematic |
-| random-jitter estimate at every corner | at most 4 | 9.1558 | ps rms | ss | 8.2802 | 9.1558 | missed on the schematic (stretch) |
+| random-jitter estimate at every corner | at most 4 | 9.1558 | ps rms | ss | 8.2772 | 9.1558 | missed on the schematic (stretch) |
 | wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 110.7 | ns | ss temp=125 | 28.6 | 110.7 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin over every band and 220 to 280 MHz | at least 50 | 54.69 | deg | ff | 54.69 | 61.64 | met on the schematic (stretch) |

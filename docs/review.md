@@ -11,7 +11,7 @@ under "Second review of the plan".
 | DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step, span and Kvco/f at every corner and temperature; the model's assertion: locked vctrl inside the window at 220 and 280 MHz (model/checks.sv) | **shown**: the band figures at every corner and temperature after the V-to-I's redesign (RV-7; table below): steps 1.13 to 3.79%, Kvco/f 0.379 to 0.487 per volt, monotonic everywhere; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
 | DR-3 | static phase error used up by the block budgets | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature; model assertion: static phase error <= 8 ps wherever it locks | **shown**: the product is at most 3.0 ps (ss, 125 C: 6.2% of Icp x 48.4 ps), 2.1 ps at tt and 1.9 ps at ff (pump bench, `signoff sim signoff/bosring.toml pump --corner C`) against the plan's 3 ps; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (the model's worst static error 2.2 ps, ff, 125 C); the transistor loop at tt 1.69 ps (loop bench, same commit) |
-| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); in the sign-off run of ffdef2d: first comparison 19.6 ps (tt) and 57.2 ps (ss), wake_relock 152 and 52 ns, model_error_pct 7.94 and 7.54% (ff below, "After issue 8") |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); in the sign-off run of ffdef2d: first comparison 19.6 ps (tt) and 57.2 ps (ss), wake_relock 152 and 52 ns, model_error_pct 7.94 and 7.54% and at ff -24.6 ps, 172 ns and 5.51% |
 | DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280, dr5_wake_from_reset; the model assertion: lock within 1 us of every wake | **shown** in the logic bench (lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz) and by the assertion, which never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (also after a lost reference's return: 916 to 920 ns) |
 | DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost; the model's holdover: the reference stopped 2.4 us while locked, no lock flag more than 100 ns after its last edge (assertion) and a relock after its return | **shown** in the logic bench (lock and cp_en low 44 ns after the last reference edge) and in the model: the assertion never fired and every run relocked within 920 ns of the return, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
@@ -27,7 +27,7 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | **built**: bench/pll.py loop, step and wake, each one deck of the whole core with the logic in Verilator through d_cosim (bench/cosim/core.sp, bench/cosim/bosring_cosim.sv; the host's register writes in bench/cosim/cfg_loader.sv), at most 385 ns simulated, each printing instances, simulated ns, their product and its CPU; the real-number model from each bench's own start (bench/model/start.py). The plan's loop start at mid-rail was run once on transistors (tt, band 7, 600 ns, pd_wide tied low, design run of commit 0b072bb's deck, 4628 s on a loaded machine): ACQUIRE at 104.5 ns, error peak 306 ps at 157 ns, within 10 ps from 472.5 ns, 32 cycles so by 600 ns, the logic's lock flag at 512.5 ns; 64 settled cycles need about 750 ns, past the bench's 600 ns and 45 minutes, so the loop bench starts with C1 and C2 charged so that FORCE leaves the loop at its locked vctrl (Design failures, Logic and models). Sign-off run of ffdef2d (.ci/run in a clean clone, 8 cores, 414 instances): loop 2566 s at tt and 2448 s at ss, and at ff ended by signoff at its 45 minutes (385 ns x 414 = 159,390 instance-ns, past the plan's 150,000 with the window flop and the detector's input buffers); step 2379, 2266 and 2691 s; wake 2013 and 1887 s at tt and ss (ff below, "After issue 8"). The loop runs the logic's whole sequence and its lock flag rises (tt, 272 ns after ACQUIRE) but the detector error is not within 10 ps for 64 cycles by 385 ns: ALIGN releases the divider on a running ring, so the first comparison is up to a ring period off (+41.8 ps at tt, -46.4 ps at ss; pending loop_locks) |
+| RV-1 | the plan's loop deck cannot close in CI | loop, step and wake benches of at most 600 ns each; CI prints every bench's wall time | **built**: bench/pll.py loop, step and wake, each one deck of the whole core with the logic in Verilator through d_cosim (bench/cosim/core.sp, bench/cosim/bosring_cosim.sv; the host's register writes in bench/cosim/cfg_loader.sv), at most 385 ns simulated, each printing instances, simulated ns, their product and its CPU; the real-number model from each bench's own start (bench/model/start.py). The plan's loop start at mid-rail was run once on transistors (tt, band 7, 600 ns, pd_wide tied low, design run of commit 0b072bb's deck, 4628 s on a loaded machine): ACQUIRE at 104.5 ns, error peak 306 ps at 157 ns, within 10 ps from 472.5 ns, 32 cycles so by 600 ns, the logic's lock flag at 512.5 ns; 64 settled cycles need about 750 ns, past the bench's 600 ns and 45 minutes, so the loop bench starts with C1 and C2 charged so that FORCE leaves the loop at its locked vctrl (Design failures, Logic and models). Sign-off run of ffdef2d (.ci/run in a clean clone, 8 cores, 414 instances): loop 2566 s at tt and 2448 s at ss, and at ff ended by signoff at its 45 minutes (385 ns x 414 = 159,390 instance-ns, past the plan's 150,000 with the window flop and the detector's input buffers); step 2379, 2266 and 2691 s; wake 2013, 1887 and 1957 s. The loop runs the logic's whole sequence and its lock flag rises (tt, 272 ns after ACQUIRE) but the detector error is not within 10 ps for 64 cycles by 385 ns: ALIGN releases the divider on a running ring, so the first comparison is up to a ring period off (+41.8 ps at tt, -46.4 ps at ss; pending loop_locks) |
 | RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); the transistor loop (loop bench, commit 8462f4c): tt 1.69 ps (was 4.20), ff 0.31 ps, ss 8.06 ps, missed and not settled (halves 0.45 ps apart); cause found (Design failures, Pump side): the detector's flops fired at a point that moved with the edge's slope, and fb's edge follows the corner while the reference's does not; with alike input buffers on ref and fb in the detector (commit e251206) the loop is **shown** within budget: ss 1.54 ps (halves -1.553 and -1.534), tt 0.52 ps (halves 0.548 and 0.494), ff 1.47 ps (halves -1.496 and -1.441; was 0.31: fb's faster edge no longer offsets the pump's own error) (`signoff sim signoff/bosring.toml loop --corner C`), all within the 4 ps budget and near the pump bench's estimates; reset pulse and skews at ss as before (pump bench: 48.48 ps, up/upb 1.27, dn/dnb 2.73 ps, against 48.39, 1.25 and 2.69) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps is the largest that keeps the static error within 0.3 ps; the loop, step and wake benches run at 1.97 ps, just under it, for the rounding found under RV-4 |
 | RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: in the sign-off run of ffdef2d the step at ff reached its stop time (2691 s), the loop at ff was ended by signoff's 45 minutes, not by an abort |
@@ -134,11 +134,11 @@ corner and temperature, the drift bench 227 to 242 s and the logic bench 90 s; t
 the loop, step and wake decks hold 414 instances (the 382 of issue 7, the window flop's 24, the
 detector's input buffers' 8) with the logic in Verilator through d_cosim, at a 1.97 ps maximum
 step. Each run, its band search on the ring deck, its block fit and its deck (wall s): loop 2566
-(tt), 2448 (ss), ended at 45 minutes (ff); step 2379, 2266, 2691; wake 2013, 1887, WAKEFF; the
+(tt), 2448 (ss), ended at 45 minutes (ff); step 2379, 2266, 2691; wake 2013, 1887, 1957; the
 decks ran at 5.9 to 6.6 ks a simulated us beside seven other jobs (4.0 to 5.0 in the design runs
 beside fewer). The loop and step runs at ff came to 45 minutes, their least length being fixed
 (the logic's 26 cycles to ACQUIRE and 64 cycles of window; the step's settled start and its
-response): the whole .ci/run took CITIME.
+response): the whole .ci/run took 97.5 minutes (its spec check 5672 s).
 
 **The band search on transistors (`make search`, once at tt, not in CI).** The loop bench's deck
 with the logic searching on its own (bench/cosim/bosring_search.sv: the host writes no band;
