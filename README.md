@@ -27,8 +27,11 @@ The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean
 ffdef2d on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF FAIL**: its spec check ended OPEN
 (every row missed or not measured stands in signoff/pending with its reason), and its faults
 check failed because the planted fault div16_first_edge_8's patch no longer applied to the
-divider's changed comment lines; the patch is rebased in the next commit (its check run alone
-below). The whole .ci/run took 97.5 minutes; pytest 52 passed. Met on the schematic: the range rows at every corner and temperature; the reference spur
+divider's changed comment lines; the patch is rebased in commit 8c9476b, and on a clean clone of it
+the patched copy fails its deck (`bench/blocks/run.sh bench/blocks/div16_first_edge.sp tt`:
+first fb edge on the 8th clk edge, "DR-4 miss", exit 1) while the clean copy passes (16th, exit
+0); signoff's faults check itself was not rerun (it asks a whole clean run of the spec first).
+The whole .ci/run took 97.5 minutes; pytest 52 passed. Met on the schematic: the range rows at every corner and temperature; the reference spur
 and the pump's window mismatch at every corner and temperature; the closed loop with its logic in
 Verilator through d_cosim on a 50 ps reference step (the real-number model within 7.0 to 8.3% of
 the transistors) and on a wake from standby (wake_relock 52 to 172 ns, the model within 5.5 to
