@@ -120,6 +120,14 @@ block.
   instances, were 204) on a machine loaded with ten jobs on eight cores (wall_s 506 once given
   time). Not a fix kept: the split is not in the product (below).
 
+- **The sign-off run of ffdef2d ended SIGNOFF FAIL on a planted fault's patch.** The patch of
+  div16_first_edge_8 (tests/faults/) carried the divider's output-driver comment lines as its
+  context; the detector's fix reworded them, so the patch no longer applied ("1 out of 1 hunk
+  FAILED") and the faults check could not plant it (the spec check itself ended OPEN). Fix: the
+  patch rebased on the current lines (commit 8c9476b); on a clean clone the patched copy fails its
+  deck (first fb edge the 8th) and the clean copy passes. A change to a leaf that a planted
+  fault patches wants its patch applied once before the whole run.
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
