@@ -99,7 +99,7 @@ On a fresh machine with the tools below:
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
-Python that runs them. `make lock` takes about 35 to 40 minutes on one core: the band from the ring
+Python that runs them. `make lock` takes about 40 to 45 minutes on one core (2566 s at tt in the sign-off run of ffdef2d): the band from the ring
 deck, the real-number model fitted at the corner (it finds the filter's starting charge), then
 385 ns of the whole core with the logic in Verilator through d_cosim: from reset, FORCE, ALIGN,
 ACQUIRE and the logic's lock flag (docs/review.md, RV-1). `make logic` runs the logic bench alone
