@@ -16,8 +16,13 @@
 //         how far vctrl moved while the reference was away (the detector holds DN until the
 //         watchdog clears cp_en), which DR-4 does not budget: it is measured (realign_err_worst)
 //         and printed, not asserted.
+//         The release after ALIGN is the same sequence (the logic stops the ring in ALIGN and
+//         releases ring, divider, detector and pump on one edge into ACQUIRE, design review RV-14):
+//         its first comparison is judged by the same bound whenever it comes, before a first lock
+//         too (counted in aligns and align_err_worst, asserted as DR-4).
 //   DR-5  lock flag within T_LOCK_WAKE of a wake: lock rises within T_LOCK_WAKE of ring_en rising
-//         (every wake, the realignment after a lost reference included).
+//         (every wake, the realignment after a lost reference included; not the release after
+//         ALIGN, where ACQUIRE asks K windows of W, the plan's lock after a search).
 //   DR-6  no lock flag while the reference is absent: lock high more than T_REF_GONE after the
 //         last rising reference edge (polled every T_POLL).
 // Wakes are counted only after the first lock (armed): the logic's reset brings ring_en up from
@@ -38,6 +43,8 @@ module checks #(
   input  logic ref_clk,
   input  logic fb,
   input  logic ring_en,
+  input  logic align,                      // the logic is in ALIGN (its state): the next ring_en
+                                           // rise is ALIGN's release, not a wake
   input  logic lock,
   input  real  vctrl,                      // V
   input  real  f_ring,                     // Hz, the model ring's frequency now
@@ -51,7 +58,9 @@ module checks #(
   output int   wakes,                      // DR-4 wakes checked
   output real  wake_err_worst,             // s, the largest |first fb - ref j + 1| of a wake
   output int   realigns,                   // realignments after a lost reference
-  output real  realign_err_worst           // s, the same for those
+  output real  realign_err_worst,          // s, the same for those
+  output int   aligns,                     // releases after ALIGN checked
+  output real  align_err_worst             // s, the same for those
 );
   timeunit 1ns; timeprecision 1fs;
 
@@ -70,12 +79,14 @@ module checks #(
   real t_wake, t_wake_ref, t_wake_fb, t_lock_rise;
   bit  wake_ref_wait, wake_fb_wait, wake_judged;
   bit  gap_seen, wake_after_gap;           // the reference was absent since the last lock
+  bit  align_seen, wake_is_align;          // ALIGN since the ring stopped; this rise is its release
 
   initial begin
     fails = 0; fails_dr1 = 0; fails_dr3 = 0; fails_dr4 = 0; fails_dr5 = 0; fails_dr6 = 0;
     phase_err = 0.0; phase_tick = 1'b0; spe_windows = 0; spe_last = 0.0; spe_worst = 0.0;
     wakes = 0; wake_err_worst = 0.0; realigns = 0; realign_err_worst = 0.0;
-    gap_seen = 0; wake_after_gap = 0;
+    gap_seen = 0; wake_after_gap = 0; align_seen = 0; wake_is_align = 0;
+    aligns = 0; align_err_worst = 0.0;
     t_ref = -1.0; t_fb = -1.0; t_ref_prev = -1.0; t_ref_last = -1.0; t_half = 2e-9;
     ref_open = 0; fb_open = 0; armed = ARM_AT_START; dr1_fired = 0; dr6_fired = 0;
     n_locked = 0; n_win = 0; sum_win = 0.0;
@@ -121,6 +132,18 @@ module checks #(
     wake_judged = 1;
     err = t_wake_fb - t_wake_ref;
     t_ring = 1.0 / f_ring;
+    if (wake_is_align) begin
+      aligns++;
+      if ((err < 0.0 ? -err : err) > align_err_worst) align_err_worst = err < 0.0 ? -err : err;
+      $display("# release after ALIGN at %0.3f us: first fb edge %0.1f ps from reference edge j + 1 (ring period %0.1f ps)",
+               t_wake * 1e6, err * 1e12, t_ring * 1e12);
+      if (err > t_ring || err < -t_ring) begin
+        fails_dr4++;
+        fire("DR-4", $sformatf("first comparison after ALIGN %0.1f ps apart, beyond one ring period (%0.1f ps)",
+                               err * 1e12, t_ring * 1e12));
+      end
+      return;
+    end
     if (wake_after_gap) begin
       realigns++;
       if ((err < 0.0 ? -err : err) > realign_err_worst) realign_err_worst = err < 0.0 ? -err : err;
@@ -187,10 +210,18 @@ module checks #(
     t_lock_rise = now_s();
   end
 
-  // DR-4 and DR-5: each wake
+  always @(align) if (align) align_seen = 1;
+
+  // DR-4 and DR-5: each wake; DR-4 alone for the release after ALIGN
   always @(posedge ring_en) begin : on_wake
     real tw;
-    if (armed) begin
+    if (align_seen) begin
+      align_seen = 0;
+      t_wake = now_s();
+      wake_is_align = 1; wake_after_gap = 0;
+      wake_ref_wait = 1; wake_fb_wait = 1; wake_judged = 0;
+    end else if (armed && now_s() > 0.0) begin   // time 0: the flops' first values, no wake
+      wake_is_align = 0;
       tw = now_s();
       t_wake = tw;
       wake_after_gap = gap_seen;

@@ -72,7 +72,7 @@ module regs (
             fail_thr <= 4'(clamp(16'(cfg_wdata[7:4]), 16'd1, 16'd15));
             tband    <= 8'(clamp(16'(cfg_wdata[15:8]), 16'd4, 16'd255));
           end
-          A_SEARCH1: tforce <= clamp(cfg_wdata, 16'd16, 16'd1023);
+          A_SEARCH1: tforce <= clamp(cfg_wdata, 16'd4, 16'd1023);
           A_LOCK: begin
             w_log2 <= 4'(clamp(16'(cfg_wdata[3:0]), 16'd5, 16'd10));
             k_win  <= 4'(clamp(16'(cfg_wdata[7:4]), 16'd1, 16'd8));

@@ -2,11 +2,18 @@
 // bosring_ctrl"; the design review, DR-4 to DR-7). Every output to the analog blocks is a flop,
 // set from the state being entered, so the signals that the plan moves together move on one
 // reference edge. cp_en and lock are also cleared asynchronously by ref_lost_fb (DR-6): the
-// reference that clocks them has stopped.
+// reference that clocks them has stopped. ALIGN stops the ring with the divider in reset and
+// leaves on one edge that releases ring_en, div_rst, pfd_rst and cp_en together, as WAKE does, so
+// ACQUIRE's first fb edge is the 16th from a stopped ring (DR-4, design review RV-14).
 module seq #(
   parameter int RESET_CYC   = 4,       // cycles in RESET after reset: the synchronisers fill
-  parameter int ALIGN_CYC   = 4,       // cycles of divider and detector reset in ALIGN
-  parameter int WAKE_SETTLE = 128      // cycles after a wake before its window of 64 (DR-5)
+  parameter int ALIGN_CYC   = 2,       // cycles of ALIGN: ring stopped, divider and detector in reset
+  parameter int WAKE_SETTLE = 128,     // cycles after a wake before its window of 64 (DR-5)
+  parameter int FB_START    = 1        // cycles after ALIGN's release before ACQUIRE's first
+                                       // window: the release cycle holds no fb edge (the first
+                                       // meets the next reference edge), so a window begun at
+                                       // the release counted one short (31 of 32, or 30 where
+                                       // the error's sign changed in it: ff)
 ) (
   input  logic        clk_ref,
   input  logic        rst_ref_n,
@@ -58,6 +65,7 @@ module seq #(
   logic [13:0] acq_limit;              // Tacq = 256 tacq + K W
   logic [3:0]  good, ngood;            // windows in a row that passed
   logic        wake_win, nwake_win;    // WAKE: the window of 64 is running
+  logic        first_win, nfirst_win;  // ACQUIRE after ALIGN: its first window not begun yet
   logic        do_search, ndo_search;  // FORCE goes to SEARCH even with ovr (a re-search)
   logic        need_force, nneed_force;// the wake goes to FORCE: no band was found yet
   logic        fail_seen, nfail_seen;  // DR-7: an acquisition failed on fail_band
@@ -74,6 +82,7 @@ module seq #(
     nacq        = acq;
     ngood       = good;
     nwake_win   = wake_win;
+    nfirst_win  = first_win;
     ndo_search  = do_search;
     nneed_force = need_force;
     nfail_seen  = fail_seen;
@@ -132,7 +141,7 @@ module seq #(
         end else if (search_req) begin
           nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
         end else if (timer == 16'(ALIGN_CYC - 1)) begin
-          nst = ACQUIRE;  nacq = '0;  ngood = '0;  nld_start = 1'b1;
+          nst = ACQUIRE;  nacq = '0;  ngood = '0;  nfirst_win = 1'b1;
         end
 
       ACQUIRE: begin
@@ -156,6 +165,8 @@ module seq #(
         end else if (ld_done) begin
           ngood = ld_ok ? good + 4'd1 : '0;
           nld_start = 1'b1;
+        end else if (first_win && acq == 14'(FB_START - 1)) begin
+          nld_start = 1'b1;  nfirst_win = 1'b0;     // after the release cycle (FB_START)
         end
       end
 
@@ -230,6 +241,7 @@ module seq #(
     endcase
 
     if (nst != st) ntimer = '0;                   // each state times from its entry
+    if (nst != ACQUIRE) nfirst_win = 1'b0;
   end
 
   // state and bookkeeping
@@ -240,6 +252,7 @@ module seq #(
       acq        <= '0;
       good       <= '0;
       wake_win   <= 1'b0;
+      first_win  <= 1'b0;
       do_search  <= 1'b0;
       need_force <= 1'b0;
       fail_seen  <= 1'b0;
@@ -253,6 +266,7 @@ module seq #(
       acq        <= nacq;
       good       <= ngood;
       wake_win   <= nwake_win;
+      first_win  <= nfirst_win;
       do_search  <= ndo_search;
       need_force <= nneed_force;
       fail_seen  <= nfail_seen;
@@ -275,7 +289,7 @@ module seq #(
       band      <= nband;
       pfd_rst   <= !(nst == ACQUIRE || nst == LOCKED || nst == WAKE);
       force_mid <= (nst == RESET || nst == FORCE || nst == SEARCH || nst == FAILED);
-      ring_en   <= (nst != STANDBY);
+      ring_en   <= !(nst == STANDBY || nst == ALIGN);   // ALIGN stops the ring as STANDBY does
       div_rst   <= (nst == ALIGN || nst == STANDBY);
       fail      <= (nst == FAILED);
     end

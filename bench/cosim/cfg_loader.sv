@@ -1,7 +1,7 @@
 // cfg_loader: the host's register writes for the transistor benches (loop, step, wake) and the
 // model runs that share their start. Not part of the IP: it stands for the chip's configuration
 // port. After rst_n rises it writes, one register a reference cycle:
-//   SEARCH word 1: TFORCE = 16 cycles (the least; the bench's operating point is taken with
+//   SEARCH word 1: TFORCE = 4 cycles (the least; the bench's operating point is taken with
 //                  force_mid on, so vctrl is at mid-rail already)
 //   LOCK:          W = 32 (W_LOG2 = 5), K = 2, TACQ = 1: lock after two good windows of 32
 //                  cycles (256 ns at 250 MHz, so the flag can rise inside a 600 ns bench);
@@ -38,7 +38,7 @@ module cfg_loader #(
     cfg_addr = A_STATUS0;
     cfg_wdata = '0;
     case (n)
-      4'd3:          begin cfg_addr = A_SEARCH1; cfg_wdata = 16'd16; end
+      4'd3:          begin cfg_addr = A_SEARCH1; cfg_wdata = 16'd4; end
       4'd4:          begin cfg_addr = A_LOCK;    cfg_wdata = {4'd0, 4'd1, 4'd2, 4'd5}; end
       4'd5, 4'd8:    if (SEARCH) begin cfg_addr = A_SEARCH0; cfg_wdata = {8'd4, 4'd10, 4'd6}; end
                      else begin cfg_addr = A_CTRL; cfg_wdata = {9'd0, band_in, 1'b1, 1'b0}; end

@@ -72,6 +72,7 @@ module tb;
   int    errs = 0;
   int    cyc = 0;                           // reference cycles since time 0
   int    lock_rises = 0, fail_rises = 0, searches = 0, wakes = 0;
+  int    aligns = 0;                        // ALIGN to ACQUIRE releases seen
   int    lock_high = 0, lock_high_max = 0;  // reference cycles of the current and longest lock
   int    kept = -1;                         // band kept by the last search
   int    wide_seen = 0;                     // cycles with pd_wide high while cp_en
@@ -119,6 +120,15 @@ module tb;
         error("wake: ring_en, div_rst, pfd_rst and cp_en not on one edge");
       wakes++;
       t_wake = now();  c_wake = cyc;
+    end
+    // ALIGN: the ring stopped with the divider in reset; ACQUIRE releases ring, divider, detector
+    // and pump on one edge, as WAKE does (design review RV-14)
+    if (st() == S_ALIGN && (ring_en || !div_rst || !pfd_rst || cp_en))
+      error("ALIGN: ring running, or divider or detector out of reset, or pump on");
+    if (prev_state == S_ALIGN && st() == S_ACQUIRE) begin
+      aligns++;
+      if (!(ring_en && cp_en && !pfd_rst && !div_rst && !p_ring_en && !p_cp_en && p_pfd_rst && p_div_rst))
+        error("ALIGN to ACQUIRE: ring_en, div_rst, pfd_rst and cp_en not on one edge");
     end
     if (st() == S_SEARCH && prev_state != S_SEARCH) searches++;
     if (prev_state == S_SEARCH && (st() == S_ALIGN || st() == S_FAIL)) kept = int'(band);
@@ -650,7 +660,7 @@ module tb;
         if (d[3:0] != (zero ? 4'd6 : 4'd8)) error($sformatf("M_LOG2 read %0d", d[3:0]));
         if (d[15:4] != 12'h10A) error("SEARCH0's other fields moved");
         rdt(4'h2, d);
-        if (d != (zero ? 16'd16 : 16'd1023)) error($sformatf("TFORCE read %0d", d));
+        if (d != (zero ? 16'd4 : 16'd1023)) error($sformatf("TFORCE read %0d", d));
         rdt(4'h3, d);
         if (d[3:0] != (zero ? 4'd5 : 4'd10)) error($sformatf("W_LOG2 read %0d", d[3:0]));
         if (d[7:4] != (zero ? 4'd1 : 4'd8)) error($sformatf("K read %0d", d[7:4]));

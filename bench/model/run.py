@@ -474,6 +474,7 @@ def main():
         figure("droop_mv", max(float(runs[f]["DROOP_MV"]) for f in FREFS), "{:.3f}")
         figure("model_spe_ps", max(float(runs[f]["SPE_WORST_PS"]) for f in FREFS), "{:.3f}")
         figure("wake_first_error_ps", max(float(runs[f]["WAKE_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
+        figure("align_first_error_ps", max(float(runs[f]["ALIGN_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
         figure("holdover_first_error_ps", max(float(runs[f]["REALIGN_ERR_WORST_PS"]) for f in FREFS), "{:.1f}")
         figure("holdover_lock_ns", max(float(runs[f]["HOLDOVER_LOCK_NS"]) for f in FREFS), "{:.1f}")
     else:

@@ -68,12 +68,16 @@ module tb;
 
   // ---- the assertions and the phase meter ---------------------------------------------------
   int   fails, fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6, spe_windows, wakes, realigns;
-  real  phase_err, spe_last, spe_worst, wake_err_worst, realign_err_worst;
+  int   aligns;
+  real  phase_err, spe_last, spe_worst, wake_err_worst, realign_err_worst, align_err_worst;
+  logic in_align;                           // the logic in ALIGN (STATUS.STATE 3): checks tells
+  assign in_align = (dut.state == 4'd3);    // ALIGN's release from a wake
   logic phase_tick;
   checks #(.WIN_LO(WIN_LO), .WIN_HI(WIN_HI)) u_chk (
-    .ref_clk(clk_ref), .fb, .ring_en(ring_en_d), .lock, .vctrl, .f_ring, .fails, .fails_dr1,
+    .ref_clk(clk_ref), .fb, .ring_en(ring_en_d), .align(in_align), .lock, .vctrl, .f_ring, .fails, .fails_dr1,
     .fails_dr3, .fails_dr4, .fails_dr5, .fails_dr6, .phase_err, .phase_tick, .spe_windows,
-    .spe_last, .spe_worst, .wakes, .wake_err_worst, .realigns, .realign_err_worst);
+    .spe_last, .spe_worst, .wakes, .wake_err_worst, .realigns, .realign_err_worst,
+    .aligns, .align_err_worst);
 
   // ---- the reference ------------------------------------------------------------------------
   real  fref = 250e6;                       // Hz
@@ -197,6 +201,8 @@ module tb;
     $display("WAKES_CHECKED %0d", wakes);
     $display("WAKE_ERR_WORST_PS %0.2f", wake_err_worst * 1e12);
     $display("REALIGNS %0d", realigns);
+    $display("ALIGNS %0d", aligns);
+    $display("ALIGN_ERR_WORST_PS %0.2f", align_err_worst * 1e12);
     $display("REALIGN_ERR_WORST_PS %0.2f", realign_err_worst * 1e12);
     $display("SPE_WORST_PS %0.4f", spe_worst * 1e12);
     $display("SPE_WINDOWS_ALL %0d", spe_windows);

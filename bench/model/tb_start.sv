@@ -100,13 +100,17 @@ module tb_start;
   // checks sees ring_en as 1 until rst_n rises (the logic's RESET value), so that the flops'
   // first values are no wake; its first rise after that is the wake from standby.
   int   fails, fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6, spe_windows, wakes, realigns;
-  real  phase_err, spe_last, spe_worst, wake_err_worst, realign_err_worst;
+  int   aligns;
+  real  phase_err, spe_last, spe_worst, wake_err_worst, realign_err_worst, align_err_worst;
+  logic in_align;                           // the logic in ALIGN (STATUS.STATE 3): checks tells
+  assign in_align = (dut.state == 4'd3);    // ALIGN's release from a wake
   logic phase_tick, ring_en_chk;
   assign ring_en_chk = rst_n ? ring_en_d : 1'b1;
   checks #(.WIN_LO(WIN_LO), .WIN_HI(WIN_HI), .ARM_AT_START(1'b1)) u_chk (
-    .ref_clk(clk_ref), .fb, .ring_en(ring_en_chk), .lock, .vctrl, .f_ring, .fails, .fails_dr1,
+    .ref_clk(clk_ref), .fb, .ring_en(ring_en_chk), .align(in_align), .lock, .vctrl, .f_ring, .fails, .fails_dr1,
     .fails_dr3, .fails_dr4, .fails_dr5, .fails_dr6, .phase_err, .phase_tick, .spe_windows,
-    .spe_last, .spe_worst, .wakes, .wake_err_worst, .realigns, .realign_err_worst);
+    .spe_last, .spe_worst, .wakes, .wake_err_worst, .realigns, .realign_err_worst,
+    .aligns, .align_err_worst);
 
   function automatic real now();            // ns ($realtime read into a real first)
     real t;

@@ -41,7 +41,7 @@ list. One input is added:
 | 0 | RESET | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 | 1 | FORCE | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 | 2 | SEARCH | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
-| 3 | ALIGN | 0 | 1 | 0 | 1 | 1 | 0 | 0 |
+| 3 | ALIGN | 0 | 1 | 0 | 0 | 1 | 0 | 0 |
 | 4 | ACQUIRE | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
 | 5 | LOCKED | 1 | 0 | 0 | 1 | 0 | 1 | 0 |
 | 6 | STOP (standby edge k) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
@@ -59,10 +59,16 @@ list. One input is added:
   target; the one not measured is measured (only band 0 can be left unmeasured, when every trial
   was rejected), and the nearer to M is kept, a tie keeping c. FAIL when the kept band misses M by
   more than FAIL_THR/256 of M (every band short, or every band beyond).
-- ALIGN: force_mid off, divider and detector held in reset for 4 cycles, then div_rst, pfd_rst
-  and cp_en released on one edge into ACQUIRE.
-- ACQUIRE: windows of W cycles; K windows in a row with |count - W| <= 1 and no pd_wide raise
-  lock (LOCKED). Not locked within Tacq = 256 x TACQ + K x W cycles: FORCE and SEARCH again; a
+- ALIGN: force_mid off, the ring stopped (ring_en low) with the divider and detector in reset for
+  2 cycles (the ring stops within a period of ring_en falling, the TSPC divider within a gate
+  delay of div_rst), then ring_en, div_rst, pfd_rst and cp_en released on one edge into ACQUIRE,
+  as on a wake: ACQUIRE's first fb edge is the 16th from a stopped ring and meets the next reference edge
+  (DR-4; design review RV-14: released on a running ring, the first comparison was up to a ring
+  period off).
+- ACQUIRE: windows of W cycles; the first after ALIGN begins one cycle after the release, since
+  the release cycle holds no fb edge (begun at the release, it counted 31 of W = 32, and 30 at ff,
+  where the first comparisons change sign inside it, so the lock flag came a window late). K
+  windows in a row with |count - W| <= 1 and no pd_wide raise lock (LOCKED). Not locked within Tacq = 256 x TACQ + K x W cycles: FORCE and SEARCH again; a
   second failed acquisition on the same band, or a fourth since the last lock or search request,
   ends in FAIL (DR-7).
 - LOCKED: windows go on; one with |count - W| >= 2 or a pd_wide drops lock (back to ACQUIRE).
@@ -101,7 +107,7 @@ are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Und
 | 0x1 | SEARCH (word 0) | 3:0 | M_LOG2: M = 2^M_LOG2 (64, 128, 256) | 6 to 8 | 7 |
 | | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | 1 to 15 | 10 (3.9%) |
 | | | 15:8 | TBAND: settling cycles before each count | 4 to 255 | 16 |
-| 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 16 to 1023 | 300 (1.2 us at 250 MHz) |
+| 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 4 to 1023 | 300 (1.2 us at 250 MHz) |
 | 0x3 | LOCK | 3:0 | W_LOG2: W = 2^W_LOG2 | 5 to 10 | 8 (256) |
 | | | 7:4 | K | 1 to 8 | 2 |
 | | | 11:8 | TACQ: Tacq = 256 x TACQ + K x W cycles | 1 to 15 | 8 |
@@ -114,7 +120,9 @@ are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Und
 
 M, W and Tforce as fields of their own registers let a write of 0 or of all ones be clamped
 (M_LOG2 0 reads 6, 15 reads 8; W_LOG2 0 reads 5, 15 reads 10; K 0 reads 1, 15 reads 8; TFORCE 0
-reads 16, 0xFFFF reads 1023). The plan's SEARCH register is two words, its STATUS two.
+reads 4, 0xFFFF reads 1023). The default Tforce brings vctrl to mid-rail from a rail (vmid); the
+floor of 4 cycles serves a start whose vctrl is at mid-rail already (force_mid held through FAIL,
+or a start taken with force_mid on, as the transistor decks' operating point). The plan's SEARCH register is two words, its STATUS two.
 
 ## Rules the logic keeps, beyond the plan's text, each from a review case
 
