@@ -34,7 +34,7 @@ Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
 + pd_wide vdd 0 bosring_core
 Cfb_logic fb 0 {2f*cscale}
-.save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias)
+.save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias) v(ph0)
 .tran {tstep} {tstop} 0 {tstep}
 .control
 set wr_singlescale
@@ -43,7 +43,7 @@ option numdgt=12
 run
 let tend = tran1.time[length(tran1.time)-1]
 echo "t_end = $&tend"
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(Vdd)
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(Vdd) v(ph0)
 rusage all
 .endc
 .end

@@ -22,9 +22,12 @@ Then the deck (reference edges crossing vdd/2 at T_REF0 + k / fref; rst_n rises 
 - loop: the operating point with force_mid on (the logic's reset state), C1 and C2 charged so
   that FORCE's pull toward mid-rail leaves them at v_lock when ACQUIRE starts (the filter and
   vmid's source fitted at this corner: force_charge); the logic runs
-  RESET, FORCE (16 cycles), ALIGN and ACQUIRE and raises its lock flag after two good windows of
+  RESET, FORCE (4 cycles, the register's least: the operating point has vctrl at mid-rail), ALIGN
+  (the ring stopped, 2 cycles) and ACQUIRE and raises its lock flag after two good windows of
   32 cycles. (The plan's start at mid-rail needs about 750 ns at tt to show 64 settled cycles,
-  past the bench's 600 ns and 45 minutes: docs/review.md, RV-1.) Prints phase_locked (|e_k| <= 10 ps for at least 64
+  past the bench's 600 ns and 45 minutes: docs/review.md, RV-1.) The real-number model runs first
+  from the same start (loop_model): the deck stops 64 cycles after the model enters 10 ps for
+  good, with a margin (T_LOOP_MIN to T_LOOP_MAX). Prints phase_locked (|e_k| <= 10 ps for at least 64
   reference cycles in a row, to the end), lock_flag (the logic's flag high at the end), locked
   (both), lock_time_ns (from ACQUIRE to the start of that run of cycles), lock_flag_ns, and over
   the last 64 cycles static_phase_error_ps = |mean e_k| with the means of the window's halves
@@ -43,7 +46,8 @@ edge paired with the nearest fb edge. Every run prints its instances, simulated 
 product (the plan's budget is about 150,000), and the wall and CPU seconds.
 Prints name = number; exits non-zero when a simulation fails or a figure cannot be made.
 Env (design aids, not for sign-off): BOSRING_SEARCH=1 turns the loop bench into make search's
-run; LOOP_TSTEP (maximum step, default TSTEP), LOOP_TSTOP (the loop deck's stop
+run; LOOP_MODEL_ONLY=1 runs the real-number model from the loop deck's start in place of the deck;
+LOOP_TSTEP (maximum step, default TSTEP), LOOP_TSTOP (the loop deck's stop
 time), LOOP_PLOT (a PNG path), SEARCH_TSTOP (make search's stop time).
 """
 import os, re, resource, subprocess, sys, time
@@ -55,15 +59,21 @@ import spice  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
 N = 16
-T_OPEN = 22e-9            # open-loop run: the first fb edge near 5 ns, then four fb periods
+T_OPEN = 13e-9            # open-loop run: the ring starts at 1 ns; its frequency from the lane
+                          # phase ph0 over the last 9 ns (36 periods; an edge's 0.1 ps is 1e-5)
+T_OPEN_SETTLE = 3e-9      # from the ring's start to the first edge counted: the start has passed
 DV_GAIN = 0.02            # the band's gain from the ring deck at vdd/2 and vdd/2 + 20 mV
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
 T_REF0 = 0.51e-9          # the reference's first rising edge at vdd/2 (bench/cosim/core.sp)
 T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in STANDBY (the host's
                           # second CTRL write lands on the ninth reference edge, 36.51 ns)
-T_LOOP = 385e-9           # loop: the deck's stop time (ACQUIRE at 104.5 ns, 64 windows' cycles and
-                          # the lock flag's two windows of 32 by about 373 ns)
+T_LOOP_MIN = 340e-9       # loop: the deck's least stop time: the logic's lock flag, two windows of
+                          # 32 from one cycle after ACQUIRE (48.5 ns), rises at 324.5 ns
+T_LOOP_MAX = 470e-9       # and its most: 150,000 instance-ns at 319 instances (loop-step-cpu)
+LOOP_MARGIN = 24e-9       # the deck runs past the model's 64 settled cycles by this, and by
+LOOP_MARGIN_FRAC = 0.15   # this share of the model's way into lock (the model is within about 8 %
+                          # of the transistors on a step and a wake: docs/review.md, RV-3)
 T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step: the charge search
                           # (start.v0_settled) needs the wake's first transient gone from the
                           # 16 comparisons before the step (at 90 ns it chased that transient)
@@ -76,6 +86,12 @@ TSTEP = 1.97e-12          # maximum step: under 2 ps (design review, RV-3) and n
                           # sources' times (whole multiples of 10 ps): at 2 ps, floating-point
                           # sums of whole steps landed 1e-24 s short of a source's corner and the
                           # run stopped there with "Timestep too small" (ff; docs/failures.md)
+E_ALIGN = 10              # the reference edge on which the logic enters ALIGN: rst_n at 2 ns, two
+                          # edges of reset synchroniser and RESET's 4 cycles end on edge 6, then
+                          # FORCE's 4 (bench/cosim/cfg_loader.sv writes TFORCE = 4; rtl/seq.sv)
+E_ACQUIRE = 12            # ALIGN's 2 cycles (rtl/seq.sv, ALIGN_CYC): ring, divider, detector and
+                          # pump released together
+T_MODEL_LOOP = 800e-9     # the model's run from the loop deck's start
 TCQ_PS = 20.0             # the logic's clock edge to its outputs at vdd/2 in the deck: d_cosim's
                           # delay (10 ps) and half the dac_bridge's 20 ps ramp
 
@@ -185,13 +201,13 @@ def open_loop(vdd, out, band, kvco, v_est, tstep):
     """Step 2: the core's own frequency at v_est (pump off) corrects v_est to v_lock."""
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
     t0 = 1e-9
-    (t, vref, vfb, vctrl, idd), wall = run_open(os.path.join(out, "open"), bits, t0, 2 * T_OPEN,
-                                                T_OPEN, tstep, v_est)
-    tf = rising_edges(t, vfb, vdd / 2)
-    tf = tf[tf > t0]
-    if len(tf) < 4:
-        fail("open loop: fewer than four rising fb edges")
-    f_open = N * (len(tf) - 2) / (tf[-1] - tf[1])   # from the second edge: the start is settled
+    (t, vref, vfb, vctrl, idd, vph0), wall = run_open(os.path.join(out, "open"), bits, t0, 2 * T_OPEN,
+                                                      T_OPEN, tstep, v_est)
+    tp = rising_edges(t, vph0, vdd / 2)
+    tp = tp[tp > t0 + T_OPEN_SETTLE]
+    if len(tp) < 16:
+        fail("open loop: fewer than 16 rising ph0 edges after the ring's start")
+    f_open = (len(tp) - 1) / (tp[-1] - tp[0])
     v_lock = v_est + (N * FREF - f_open) / kvco
     print(f"f_open_ghz = {f_open / 1e9:.5f}")
     print(f"open_vctrl_drift_mv = {1e3 * (vctrl[-1] - vctrl[0]):.3f}")
@@ -323,12 +339,23 @@ def loop_bench(vdd, out, tstep):
     sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
     import start  # noqa: E402  (bench/model/start.py: the block fit gives vmid's source)
     fitted = start.fit(band, v_center=v_lock)
-    t_align = T_REF0 + 22 / FREF + TCQ_PS * 1e-12       # FORCE's 16 cycles end on edge 22
-    t_acq = T_REF0 + 26 / FREF + TCQ_PS * 1e-12         # ALIGN's 4 cycles: the release
+    t_align = T_REF0 + E_ALIGN / FREF + TCQ_PS * 1e-12  # FORCE's cycles end: ALIGN stops the ring
+    t_acq = T_REF0 + E_ACQUIRE / FREF + TCQ_PS * 1e-12  # ALIGN's cycles end: the release
     v0 = force_charge(fitted, v_lock, t_align, t_acq)
     print(f"vctrl_start_v = {v0:.6f}")
+    m = loop_model(start, fitted, band, v0, t_acq)
+    if os.environ.get("LOOP_MODEL_ONLY") == "1":
+        return True
+    if "LOOP_TSTOP" in os.environ:
+        tstop = float(os.environ["LOOP_TSTOP"])
+    elif m["lock_ns"] is None:
+        tstop = T_LOOP_MAX
+    else:
+        need = t_acq + (m["lock_ns"] * 1e-9) * (1 + LOOP_MARGIN_FRAC) + LOCK_CYCLES / FREF + LOOP_MARGIN
+        tstop = min(max(need, T_LOOP_MIN), T_LOOP_MAX)
+    tstop = round(tstop * 1e9) * 1e-9
+    print(f"# the deck's stop time from the model's way into lock: {tstop * 1e9:.0f} ns")
     so = build_logic(out)
-    tstop = float(os.environ.get("LOOP_TSTOP", str(T_LOOP)))
     n_inst = count_instances()
     c, wall = run_cosim(os.path.join(out, "loop"), "loop bench", so, band, tstop, tstep, sleep0=0,
                         v0=v0)
@@ -338,7 +365,7 @@ def loop_bench(vdd, out, tstep):
         fail("the logic never released the pump (cp_en stayed low): no ACQUIRE")
     t_al = first_rise(t, c["div_rst"], vdd / 2)
     if t_al is None or abs(t_al - t_align) > 0.2e-9 or abs(c_acq - t_acq) > 0.2e-9:
-        fail(f"the logic's ALIGN and ACQUIRE ({t_al}, {c_acq} s) are not on edges 22 and 26 "
+        fail(f"the logic's ALIGN and ACQUIRE ({t_al}, {c_acq} s) are not on edges {E_ALIGN} and {E_ACQUIRE} "
              f"({t_align:.4e}, {t_acq:.4e} s): the precharge assumed them")
     print(f"align_ns = {t_al * 1e9:.2f}")
     print(f"acquire_ns = {c_acq * 1e9:.2f}")
@@ -399,8 +426,41 @@ def loop_bench(vdd, out, tstep):
         print(f"# not phase-locked at {tstop * 1e9:.0f} ns: the last {len(e) - (np.nonzero(np.abs(e) > LOCK_PS)[0][-1] + 1)} "
               f"cycles within {LOCK_PS:g} ps; static_phase_error_ps not printed")
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "lock.png")
-    plot(png, t, c["vctrl"], tr, e, t_acq, start, "from reset with the logic (bench/pll.py loop)")
+    plot(png, t, c["vctrl"], tr, e, t_acq, start, "from reset with the logic (bench/pll.py loop)",
+         model=m)
     return True                     # phase_locked and locked are figures either way
+
+
+def loop_model(start, fitted, band, v0, t_acq):
+    """The real-number model (bench/model/start.py, fitted at this corner) from the loop deck's own
+    start: its first comparison after ALIGN, when it enters 10 ps for good (lock_ns, from ACQUIRE),
+    and the length the deck needs for 64 cycles within 10 ps; the deck's stop time is set from it.
+    LOOP_MODEL_ONLY=1 (a design aid) runs this alone, in place of the deck."""
+    sim = start.build(fitted)
+    t_end = T_MODEL_LOOP * 1e9
+    m = start.run(sim, fitted, band, v0, t_wake=0.0, t_end=t_end, tcq_ps=TCQ_PS)
+    t, e = np.asarray(m["t"]), np.asarray(m["e"])
+    sel = t > t_acq * 1e9
+    t, e = t[sel], e[sel]
+    print(f"model_first_phase_error_ps = {e[0]:.2f}")
+    print(f"model_peak_phase_error_ps = {np.max(np.abs(e)):.2f}")
+    start_i = settled_run(e)
+    lock_ns = None
+    if start_i is None:
+        print(f"# model: not within {LOCK_PS:g} ps for {LOCK_CYCLES} cycles by {t_end:.0f} ns")
+    else:
+        lock_ns = t[start_i] - t_acq * 1e9
+        print(f"model_lock_time_ns = {lock_ns:.1f}")
+        print(f"model_deck_ns_needed = {t[start_i] + LOCK_CYCLES / FREF * 1e9:.1f}")
+    if m["lock_rise_ns"] is not None:
+        print(f"model_lock_flag_ns = {m['lock_rise_ns'] - t_acq * 1e9:.1f}")
+    print(f"model_assert_failures = {m['assert_failures']}")
+    for a in m["asserts"]:
+        print(f"# {a}")
+    if os.environ.get("LOOP_MODEL_ONLY") == "1":
+        for ti, ei in list(zip(t, e))[:40]:
+            print(f"# model e {ti:.2f} ns {ei:+.2f} ps")
+    return {"lock_ns": lock_ns, "t": t, "e": e}
 
 
 def wake_edge_expected():

@@ -392,6 +392,18 @@ block.
   search from mid-rail runs on transistors in `make search` (not in CI), the acquisition from
   mid-rail in the model bench's cold lock, and once on transistors as a design run (docs/review.md,
   RV-1).
+- **With ALIGN stopping the ring, the lock flag came a window late at ff** (the real-number
+  model from the loop bench's start, W = 32, K = 2: 408 ns after ACQUIRE at ff against 272 at tt
+  and ss). Cause: ACQUIRE's first window began on the release edge, whose cycle holds no fb edge
+  (the first fb edge meets the next reference edge), so it counted 31 of 32 at tt and ss; at ff
+  the first comparisons are negative and cross zero inside the window, which moves one more fb
+  edge across a window's boundary: 30, a failed window. Fix: the first window after ALIGN begins
+  one cycle after the release (rtl/seq.sv, FB_START): 32 and 32 at tt and ss, 31 and 33 at ff
+  (one boundary crossing, inside the rule's one count), lock flag 276 ns after ACQUIRE at all
+  three.
+- **A wake at time 0 in a renamed copy of tb_start.** With another module name, Verilator's
+  random initial values gave checks' ring_en input a rise at t = 0, judged as a wake (DR-4 fired
+  at 2.3 ns). Fix: checks.sv takes no wake at time 0 (the flops' first values).
 
 ## Jitter estimate
 
