@@ -1,7 +1,8 @@
 """The leaves follow the plan's conventions (architecture, Blocks and Conventions): ports in the
 plan's order; every device an ASAP7 FinFET named N..., l = 20n, a whole nfin and the mismatch
-parameter; ideal R and C scaled by the corner; every local net with its wire load; a reason
-beside every device."""
+parameter (a device of M units, m=M, draws it divided by sqrt(M): the unit rule,
+tests/test_unit_rule.py); ideal R and C scaled by the corner; every local net with its wire load
+(M units' inner nets merged into one carry M times it); a reason beside every device."""
 import re
 from pathlib import Path
 
@@ -22,7 +23,8 @@ PORTS = {
     "divload": "in vdd vss",
 }
 MODELS = {f"{t}_{v}" for t in ("nmos", "pmos") for v in ("rvt", "lvt", "slvt")}
-MISMATCH = "delvtrand={mm*agauss(0,sigvt,1)}"
+MISMATCH = re.compile(r"\bdelvtrand=\{mm\*agauss\(0,sigvt,1\)(/sqrt\(\d+\))?\}")
+WIRE = re.compile(r"\{(\d+\*)?cwire\*cscale\}")
 
 
 def cards(name):
@@ -55,12 +57,12 @@ def test_devices(name):
             assert len(w) >= 9 and w[5] in MODELS, f"{name}: {body}"
             assert "l=20n" in w, f"{name}: l = 20n, the kit's one length: {body}"
             assert re.search(r"\bnfin=\d+\b", body), f"{name}: whole nfin: {body}"
-            assert MISMATCH in body, f"{name}: mismatch parameter: {body}"
+            assert MISMATCH.search(body), f"{name}: mismatch parameter: {body}"
             assert comment, f"{name}: no reason beside {w[0]}"
         elif kind == "R":
             assert re.fullmatch(r"\{[\d.]+[kmeg]*\*rscale\}", w[3], re.I), f"{name}: {body}"
         elif kind == "C":
-            scaled = re.fullmatch(r"\{[\d.]+[fpn]?\*cscale\}", w[3]) or w[3] == "{cwire*cscale}"
+            scaled = re.fullmatch(r"\{[\d.]+[fpn]?\*cscale\}", w[3]) or WIRE.fullmatch(w[3])
             assert scaled, f"{name}: {body}"
         else:
             pytest.fail(f"{name}: a leaf holds devices, R and C only: {body}")
@@ -76,7 +78,7 @@ def test_wire_load_on_every_local_net(name):
             continue
         terminals = w[1:5] if w[0][0].upper() == "N" else w[1:3]
         nets.update(t for t in terminals if t not in ports)
-        if w[0].startswith("Cw_") and w[3] == "{cwire*cscale}":
+        if w[0].startswith("Cw_") and WIRE.fullmatch(w[3]):
             wired.add(w[1])
     missing = sorted(nets - wired - {"0"})
     assert not missing, f"{name}: local nets without their wire load: {missing}"
