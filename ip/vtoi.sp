@@ -18,8 +18,10 @@
 *   nbias: the N side's PMOS legs into an NMOS diode (6 x 118 fins); pbias: the P side's NMOS legs
 *   out of a PMOS diode (6 x 118 fins). The ring's 12-fin starve devices take 12 / 708 of I_side:
 *   33 uA at tt, band 8, mid-rail (4.08 GHz). The diodes run at the starve devices' density
-*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, split
-*   into six instances each (15 mV a device averages to 6 mV; design review RV-11).
+*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, six
+*   units each, one instance of m = 6 whose draw is 15 mV / sqrt(6) = 6 mV (the unit rule,
+*   architecture, Conventions; design review RV-11, RV-13). The input diode, its copy and nm's
+*   diode are two units each (m = 2, 10.6 mV).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
@@ -32,15 +34,12 @@
 * 1.14 ps. The diodes' part needs the starve devices' density: lower gm/I there (RV-5) or more current.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
-NPin0 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, half of 22 uA: 11 uA a fin, gm/I 7.6 (strong inversion)
-NPin1 ib ib vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ second instance: two offsets average
+NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ input diode, two 1-fin units of 11 uA (22 uA), gm/I 7.6 (strong inversion); two offsets average
 Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 12 uA at tt: Iu tracks rscale and vdd as Is does
 Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 530 Hz; its own noise is 2% of the figure
 Cf1   gp vdd {100p*cscale}                                                    $ to vdd: the PMOS gate line follows the supply
-NPc0  nm gp vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ copy of the input diode into nm: 9.2 uA, gm/I 6.9
-NPc1  nm gp vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ second instance
-NNm0  nm nm vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ NMOS reference diode of the P side: 9.2 uA a fin, gm/I 9.8
-NNm1  nm nm vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ second instance
+NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}   $ copy of the input diode into nm, two units as it: 9.2 uA a unit, gm/I 6.9
+NNm   nm nm vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}   $ NMOS reference diode of the P side, two 1-fin units: 9.2 uA a unit, gm/I 9.8
 Rf2   nm gn {3meg*rscale}                                                     $ gate filter of the P side's fixed legs, 530 Hz
 Cf2   gn vss {100p*cscale}
 * share: Is(vctrl), one transconductor mirrored to both sides
@@ -78,12 +77,7 @@ NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ 
 NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
 NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
 NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDn0  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode, 1 of 6: 708 fins in all for the 12-fin starve devices (1:59)
-NDn1  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (2.8 uA a fin, gm/I 18.6 at tt); six instances
-NDn2  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
-NDn3  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
-NDn4  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
-NDn5  nbias nbias vss vss nmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ nbias diode
+NDn   nbias nbias vss vss nmos_rvt l=20n nfin=118 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)} $ nbias diode, six units of 118 fins: 708 fins for the 12-fin starve devices (1:59) at their density (2.8 uA a fin, gm/I 18.6 at tt); six offsets average
 * P side: NMOS legs out of the pbias diode, switched in their drains
 NNf   pbias gn vss vss nmos_rvt l=20n nfin=156 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.2 fins: 1.4 mA, gm/I 9.8
 NNs   pbias nv vss vss nmos_rvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 1.8 fins
@@ -102,12 +96,7 @@ NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $
 NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
 NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
 NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDp0  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode, 1 of 6: 708 fins for the 12-fin P starve devices (1:59)
-NDp1  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ at their density (gm/I 15.1 at tt); six instances
-NDp2  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ so that six offsets average
-NDp3  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
-NDp4  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
-NDp5  pbias pbias vdd vdd pmos_rvt l=20n nfin=118 delvtrand={mm*agauss(0,sigvt,1)} $ pbias diode
+NDp   pbias pbias vdd vdd pmos_rvt l=20n nfin=118 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)} $ pbias diode, six units of 118 fins: 708 fins for the 12-fin P starve devices (1:59) at their density (gm/I 15.1 at tt); six offsets average
 Cw_gp gp vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
 Cw_gn gn vss {cwire*cscale}
