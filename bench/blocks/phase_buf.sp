@@ -25,7 +25,8 @@ Vine ine 0 PULSE(0 {vdd} 100p 20p 20p {0.5*142.857p-20p} 142.857p)
 Xe ine oute vdd 0 phase_buf
 Cle oute 0 {20f*cscale}
 Cwe oute 0 {cwire*cscale}
-* f: 4 GHz, 50 %, aux load: the divider's clk input (divload is equal to it)
+* f: 4 GHz, 50 %, aux load: divload (the divider's clk gates, 1.3 times their charge: Design
+*    failures, Divider and buffers)
 Vinf inf 0 PULSE(0 {vdd} 100p {tr} {tr} {0.50*250p-tr} 250p)
 Xf inf outf vdd 0 phase_buf
 Xlf outf vdd 0 divload
