@@ -128,6 +128,16 @@ block.
   deck (first fb edge the 8th) and the clean copy passes. A change to a leaf that a planted
   fault patches wants its patch applied once before the whole run.
 
+- **.noise in the unit rule's design deck gave no spectrum** (bench/blocks/unit_rule.sp, its
+  first cut): with an ideal current source as the noise input and a bare current-controlled
+  source as the output, ngspice warned "Noise input source iru has no AC value" and the noise
+  run's own operating point failed ("Too many iterations without convergence"; the deck's `op`
+  before it converged after gmin stepping). Fix: as bench/noise/loop_noise.sp does, the input is
+  the voltage source whose current is sensed (`ac 1`), and the sensing source's output has a
+  noiseless 1 TOhm shunt (`noisy=0`). Two more traps met there: a .noise run at one frequency
+  leaves onoise_spectrum a scalar (indexing it fails), and a vector made in one noise plot is
+  out of reach once the next analysis makes its plot (keep it in the const plot).
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
@@ -279,6 +289,17 @@ block.
 
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
   NMOS drive per fin. Fix: P = 1.25 N and a 16-fin output stage.
+- **divload is not the divider's input charge** (found while making it one inverter of m = 2
+  under the unit rule). Each driven by its own ideal 4 GHz clock with 20 ps edges
+  (`bench/blocks/run.sh bench/blocks/divload_charge.sp C` at tt, ss and ff, commit c31f277):
+  divload takes 0.347 fC an edge from its input at tt, div16's clk 0.264 fC: 1.32 times (1.29 at
+  ss, 1.36 at ff); the two-inverter divload it replaced takes the same 0.347 fC (the deck runs
+  it beside). Cause: the same four 2-fin gates, but the inverter's drains swing fully against
+  their gates (Miller charge), where the divider's clocked devices sit on inner nodes (a1, b1,
+  c1, d1) that do not. So aux1..aux4 carry more load than aux0, and the five ring nodes' aux
+  buffers are not quite alike. Not fixed here (a nominal change, outside the unit rule's issue):
+  a divload of the divider's first stage itself, or gates sized to the charge; on the lead's
+  list.
 
 ## Window flop (pdwide)
 
