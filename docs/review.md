@@ -31,7 +31,7 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); the transistor loop (loop bench, commit 8462f4c): tt 1.69 ps (was 4.20), ff 0.31 ps, ss 8.06 ps, missed and not settled (halves 0.45 ps apart); cause found (Design failures, Pump side): the detector's flops fired at a point that moved with the edge's slope, and fb's edge follows the corner while the reference's does not; with alike input buffers on ref and fb in the detector (commit e251206) the loop is **shown** within budget: ss 1.54 ps (halves -1.553 and -1.534), tt 0.52 ps (halves 0.548 and 0.494), ff 1.47 ps (halves -1.496 and -1.441; was 0.31: fb's faster edge no longer offsets the pump's own error) (`signoff sim signoff/bosring.toml loop --corner C`), all within the 4 ps budget and near the pump bench's estimates; reset pulse and skews at ss as before (pump bench: 48.48 ps, up/upb 1.27, dn/dnb 2.73 ps, against 48.39, 1.25 and 2.69) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps is the largest that keeps the static error within 0.3 ps; the loop, step and wake benches run at 1.97 ps, just under it, for the rounding found under RV-4 |
 | RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: in the sign-off run of ffdef2d the step at ff reached its stop time (2691 s), the loop at ff was ended by signoff's 45 minutes, not by an abort |
-| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten separate unit stacks (ip/cp.sp); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw) |
+| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten self-cascode units (ip/cp.sp; ten separate stacks until the unit rule made each half one instance of m = 10, RV-13 below); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw) |
 | RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
 | RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
@@ -40,6 +40,15 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
 | case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is not yet in transistors (pending pd-wide-window) |
+
+## Review of the corners work (RV-13 to RV-20)
+
+The findings of the review held on the corners work (design review, "Review of the corners
+work"), entered as each is worked.
+
+| # | finding | test or run that shows it | state |
+|---|---|---|---|
+| RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it) |
 
 ## DR-1: the ring bench's band figures
 
