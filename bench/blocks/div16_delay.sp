@@ -49,15 +49,13 @@ let m_q2 = 1e99
 meas tran m_q2 when v(xd.q2)=$&vh rise=1 td=$&m_c16
 let m_q3 = 1e99
 meas tran m_q3 when v(xd.q3)=$&vh rise=1 td=$&m_c16
-let m_q4 = 1e99
-meas tran m_q4 when v(xd.q4)=$&vh rise=1 td=$&m_c16
 let m_tr = 1e99
 meas tran m_tr trig v(fb) val=$&v20 rise=1 td=$&m_c16 targ v(fb) val=$&v80 rise=1 td=$&m_c16
 let m_tf = 1e99
 meas tran m_tf trig v(fb) val=$&v80 fall=1 td=$&m_fb targ v(fb) val=$&v20 fall=1 td=$&m_fb
 let m_i = 1e99
 meas tran m_i avg i(Vddd) from=$&m_fb to=$&m_fb3
-foreach m m_rst m_c16 m_c17 m_fb m_fb3 m_q1 m_q2 m_q3 m_q4 m_tr m_tf m_i
+foreach m m_rst m_c16 m_c17 m_fb m_fb3 m_q1 m_q2 m_q3 m_tr m_tf m_i
   if $m > 1e98
     let nfail = nfail + 1
     echo "failed measure: $m"
@@ -67,8 +65,7 @@ let tdiv = (m_fb - m_c16)*1e12
 let d1 = (m_q1 - m_c16)*1e12
 let d2 = (m_q2 - m_q1)*1e12
 let d3 = (m_q3 - m_q2)*1e12
-let d4 = (m_q4 - m_q3)*1e12
-let d5 = (m_fb - m_q4)*1e12
+let d4 = (m_fb - m_q3)*1e12
 let tr = m_tr*1e12
 let tf = m_tf*1e12
 let idiv = -m_i*1e6
@@ -77,8 +74,7 @@ echo "t_div_ps = $&tdiv"
 echo "clk_to_q1_ps = $&d1"
 echo "q1_to_q2_ps = $&d2"
 echo "q2_to_q3_ps = $&d3"
-echo "q3_to_q4_ps = $&d4"
-echo "q4_to_fb_ps = $&d5"
+echo "q3_to_fb_ps = $&d4"
 echo "fb_rise_20_80_ps = $&tr"
 echo "fb_fall_80_20_ps = $&tf"
 echo "i_div_ua = $&idiv"

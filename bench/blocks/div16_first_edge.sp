@@ -21,8 +21,9 @@ let m_cz = 1e99
 meas tran m_rst when v(rst)=$&vh fall=1
 meas tran m_c1 when v(clk)=$&vh rise=1 td=$&m_rst
 meas tran m_fb when v(fb)=$&vh rise=1 td=$&m_rst
-* the clk edge that made fb: the last clk rise at least 40 ps (a stage and the buffer) before it
-let m_to = m_fb - 40p
+* the clk edge that made fb: the last clk rise at least 20 ps before it (the last stage's y and
+* the output inverter; t_div, clk to fb, is 35 ps at ff and 70 ps at ss, under a clk period)
+let m_to = m_fb - 20p
 meas tran m_cz when v(clk)=$&vh rise=last from=$&m_rst to=$&m_to
 let edge = 1 + floor((m_cz - m_c1)/250p + 0.5)
 echo "tran_stop_ns = $&tend"

@@ -3,13 +3,17 @@ div16 hold: droop of the dynamic nodes of each stage at the end of each hold, at
 *   own charge alone: q while c = 0 (both values), y and x while c = 1 (y either value; x low
 *   when y was not discharged). Each is sampled just before its hold ends, 30 ps before c
 *   crosses vdd/2 (before c's edge begins to couple into it): q before c rises, x and y before
-*   c falls. Its droop is its distance from the nearer rail there.
+*   c falls. Its droop is its distance from the nearer rail there: what its driver left on it
+*   when it turned off (a TSPC y is cut off by x before it reaches its rail) and what leaked since.
 * Two dividers, each clocked through a phase_buf (its aux0 load) from an ideal trapezoid with
 * 25 ps edges; rst falls at 1 ns (the first hold of y after the release is sampled too); fb
 * loaded with the wire and the logic's 2 fF. Leakage is worst at ss, 125 C.
-* Prints droop_mv_<node>_<f> (the worst of every hold in the run) and the worst at each clock;
-* exits 1 if a node droops by more than 10 % of vdd at 2 GHz (1 GHz, below the range, is printed
-* as the margin), a measure failed or the transient stopped early.
+* Prints the off-current of one fin of each flavour at the corner (ioff_na_ln, ln2, ln3: nmos
+* slvt, lvt, rvt; lp, lp2, lp3: pmos), droop_mv_<node>_<f> (the worst of every hold in the run)
+* and the worst at each clock; exits 1 if a node droops by more than 10 % of vdd at 2 GHz (1 GHz,
+* below the range, is printed as the margin), a measure failed or the transient stopped early.
+* Each sampling loop ends on the first edge past the run's end, which ngspice reports as a
+* measure "out of interval"; those lines are expected.
 * Run: bench/blocks/run.sh bench/blocks/div16_hold.sp ss
 Vdd  vdd 0 {vdd}
 Vp2 p2 0 PULSE(0 {vdd} 50p 25p 25p {500p/2-25p} 500p)
@@ -23,6 +27,19 @@ Xb1 p1 clk1 vdd 0 phase_buf
 Cw1 clk1 0 {cwire*cscale}
 X1 clk1 rst fb1 vdd 0 div16
 Cfb1 fb1 0 {cwire*cscale+2f*cscale}
+* Off-current per fin at this corner (Vgs = 0, |Vds| = vdd), each device on its own source
+Vln  ln  0 {vdd}
+Nls  ln  0 0 0 nmos_slvt l=20n nfin=1 delvtrand=0
+Vln2 ln2 0 {vdd}
+Nll  ln2 0 0 0 nmos_lvt l=20n nfin=1 delvtrand=0
+Vln3 ln3 0 {vdd}
+Nlr  ln3 0 0 0 nmos_rvt l=20n nfin=1 delvtrand=0
+Vlp  lp  0 {vdd}
+Nps  0 lp lp lp pmos_slvt l=20n nfin=1 delvtrand=0
+Vlp2 lp2 0 {vdd}
+Npl  0 lp2 lp2 lp2 pmos_lvt l=20n nfin=1 delvtrand=0
+Vlp3 lp3 0 {vdd}
+Npr  0 lp3 lp3 lp3 pmos_rvt l=20n nfin=1 delvtrand=0
 .option klu
 .options rshunt=1e12 itl1=1000
 .tran 1.5p 26n 0 1.5p
@@ -34,6 +51,10 @@ let vsup = v(vdd)[0]
 let vh = 0.5*vsup
 let m_rst = 1e99
 meas tran m_rst when v(rst)=$&vh fall=1
+foreach s ln ln2 ln3 lp lp2 lp3
+  let il = -1e9*i(V{$s})[0]
+  echo "ioff_na_{$s} = $&il"
+end
 let worst = 0
 let worst1 = 0
 let nsamp = 0
