@@ -69,6 +69,8 @@ X4h clk4h rst4h fb4h vdd 0 div16
 Vdd vdd 0 {vdd}
 * KLU: with the default SPARSE solver the operating point fails at ff (-40 C) once several dividers share the deck
 .option klu
+* and with KLU alone it failed there too (every node NaN, at 4c8e8ed): a shunt and more iterations
+.options rshunt=1e12 itl1=1000
 * max step 1.5 ps: at 2 ps the ff run aborts (timestep too small) near 8.9 ns on the 7.5 GHz buffers
 .tran 1.5p 18n 0 1.5p
 .control
@@ -80,8 +82,8 @@ let vh = 0.5*vsup
 let nfail = 0
 let nbad = 0
 * For each divider: t_rst (rst falls, the last time), T (clk period at the divider, measured), t_c1 (first clk rise at the divider after it), t_fb
-* (first fb rise after it), t_q1 (last q1 rise before t_fb: q1 -> fb is three stages and two
-* inverters, < 2 T), t_cz (last clk rise before t_q1: the edge that made fb). The edge number is
+* (first fb rise after it), t_q1 (last q1 rise before t_fb: q1 -> fb is three stages and the
+* output inverter, < 2 T), t_cz (last clk rise before t_q1: the edge that made fb). The edge number is
 * 1 + (t_cz - t_c1) / T, a whole number since both are clk edges; DR-4 asks 16.
 foreach d 2a 2b 2c 4a 4b 4c 7a 7b 7c 4w 4h
   let m_rst = 1e99
@@ -126,7 +128,7 @@ foreach d 2a 2b 2c 4a 4b 4c 7a 7b 7c 4w 4h
     let nbad = nbad + 1
   end
 end
-* reset state held through the stopped clock: fb stays high (q4 = 1) from 1.1 to 7 ns
+* reset state held through the stopped clock: fb stays high (y4 = 0, q4 = 1) from 1.1 to 7 ns
 let m_w = 1e99
 meas tran m_w min v(fb4w) from=1.1n to=7n
 let m_h = 1e99
@@ -137,6 +139,15 @@ echo "fb_min_in_standby_low_pct = $&hw"
 echo "fb_min_in_standby_high_pct = $&hh"
 echo "meas_failed = $&nfail"
 echo "rule_misses = $&nbad"
-quit
+if nfail > 0
+  quit 1
+end
+if nbad > 0
+  quit 1
+end
+if tend < 17.99n
+  quit 1
+end
+quit 0
 .endc
 .end
