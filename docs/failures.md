@@ -279,6 +279,32 @@ block.
 
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
   NMOS drive per fin. Fix: P = 1.25 N and a 16-fin output stage.
+- **The divider's ripple set most of the first comparison's error after ALIGN** (+62 ps at ss,
+  so the transistor loop took 124 ns to stay within 10 ps and the loop bench ran past its time).
+  From aux0's 16th edge to fb, loaded as in the core, it took 83.2 ps at tt, 124.8 at ss and
+  57.8 at ff (`bench/blocks/run.sh bench/blocks/div16_delay.sp C`, commit ed532f7): 1-fin stages,
+  lvt stages 3 and 4 (20 ps each at tt) and two inverters after q4. Fix (commit 29852e8): fb =
+  NOT y4 through one inverter (y4 falls a gate before q4 rises), 2 fins on each stage's y
+  discharge and q pull-up, slvt feet: 49.0, 70.4 and 35.4 ps, the divider drawing 5.22 uA at tt,
+  4 GHz (was 5.05). fb is now high for 4 clk periods of 16, not 8; only its rising edges are used.
+- **slvt hold devices drooped at 2 GHz** (met while resizing). 2-fin slvt N7b and N10b left q2
+  80 mV off ground at ss, 125 C, 2 GHz (`bench/blocks/run.sh bench/blocks/div16_hold.sp ss`),
+  past the deck's 10 % of vdd: one off slvt fin leaks 34 nA (pmos) there, 5.5 times lvt. Fix:
+  the devices whose off-current drains a held node stay lvt; only the feet N8, off only while y
+  is precharged, are slvt: worst 42 mV at ss (y2).
+- **y4 stayed 87 mV above ground at ff** once fb hung on it: x4 falls as soon as q4 rises and
+  cuts y4's discharge off, and fb's rise kicks y4 up through the output pmos. Fix: q4's pull-up
+  and x4's pull-down (N10d, N5d, off fb's path) rvt, so x4 falls later: 41 mV.
+- **The first-edge deck read edge 15 at ff** with the faster divider: it takes fb's clk edge as
+  the last one 40 ps or more before fb, and the delay is now 35 ps at ff. Fix: 20 ps (the last
+  stage's y and the output inverter); the deck reads 16 at every corner, and 8 with the planted
+  fault div16_first_edge_8.
+- **The div16 design deck found no operating point at ff** (every node NaN) on the tree of
+  4c8e8ed, with that tree's divider, and still exited 0 with all 88 measures failed. Cause not
+  found (in reset the divider's stacks leave nodes between two off devices: c1, d1, a2 to a4,
+  the known trouble at -40 C). Fix (commit 704bd8d): `.options rshunt=1e12 itl1=1000`, and exit 1
+  on a failed measure or a missed rule. With them the new divider runs at ff; the old one still
+  found no operating point (not pursued, as it is replaced).
 
 ## Window flop (pdwide)
 
