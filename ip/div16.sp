@@ -68,26 +68,26 @@ N3b  y2 q1  vdd vdd pmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y2
 N7b  y2 x2  c2  vss nmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y2 evaluate, data: on the edge-16 path, 2 fins; lvt: its off-current drains y2 held high
 N8b  c2 q1  vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y2 evaluate, clocked foot: on the path, 2 fins slvt (off only while y2 is precharged)
 N9b  y2 rst vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ reset: holds y2 low, so q2 = 1
-N10b q2 y2  vdd vdd pmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ q2 pull-up: on the path, drives stage 3's clock (5 fins), 2 fins; lvt: slvt 2 fins leaked q2 low by 80 mV at ss, 2 GHz
+N10b q2 y2  vdd vdd pmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ q2 pull-up: on the path, drives stage 3's clock (5 fins), 2 fins; lvt: slvt 2 fins let q2, held low, rise 80 mV at ss, 2 GHz
 N4b  q2 q1  d2  vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q2 pull-down, clocked: off the edge-16 path, 1 fin, a light load on q1
 N11b d2 y2  vss vss nmos_slvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q2 pull-down, data: 1 fin, a light load on y2
 * stage 3: q2 -> q3, <= 1.9 GHz, holds <= 1 ns at 2 GHz; lvt but the foot
 N1c  a3 q3  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x3 pull-up, data: off the edge-16 path, 1 fin
-N2c  x3 q2  a3  vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x3 pull-up, clocked: 1 fin, a light load on q2; lvt: drains x3 held low
+N2c  x3 q2  a3  vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x3 pull-up, clocked: 1 fin, a light load on q2; lvt: its leakage lifts x3 held low
 N5c  x3 q3  vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x3 pull-down: acts after q3 has risen, 1 fin
-N3c  y3 q2  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y3 precharge (off in reset: q2 = 1): 1 fin; lvt: drains y3 held low
+N3c  y3 q2  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y3 precharge (off in reset: q2 = 1): 1 fin; lvt: its leakage lifts y3 held low
 N7c  y3 x3  c3  vss nmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y3 evaluate, data: on the edge-16 path, 2 fins; lvt: drains y3 held high
 N8c  c3 q2  vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y3 evaluate, clocked foot: on the path, 2 fins slvt (off only while y3 is precharged)
 N9c  y3 rst vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ reset: holds y3 low, so q3 = 1
-N10c q3 y3  vdd vdd pmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-up: on the path, drives stage 4's clock (5 fins), 2 fins; lvt: drains q3 held low
+N10c q3 y3  vdd vdd pmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-up: on the path, drives stage 4's clock (5 fins), 2 fins; lvt: its leakage lifts q3 held low
 N4c  q3 q2  d3  vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-down, clocked: off the path, 1 fin; lvt: drains q3 held high
 N11c d3 y3  vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-down, data: 1 fin, a light load on y3
 * stage 4: q3 -> y4 -> fb, <= 0.94 GHz, holds <= 2 ns at 2 GHz; q4 and x4 only keep the count (off fb's path)
 N1d  a4 q4  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-up, data: off the path, 1 fin
-N2d  x4 q3  a4  vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-up, clocked: 1 fin, a light load on q3; lvt: drains x4 held low
+N2d  x4 q3  a4  vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-up, clocked: 1 fin, a light load on q3; lvt: its leakage lifts x4 held low
 N5d  x4 q4  vss vss nmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-down, rvt: x4 falling cuts y4's discharge off; slower, it leaves y4 41 mV
 *                                                                                 from ground at ff, not 87 mV (lvt here and in N10d)
-N3d  y4 q3  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y4 precharge: sets fb's fall (not used), 1 fin, a light load on q3; lvt: drains y4 held low
+N3d  y4 q3  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y4 precharge: sets fb's fall (not used), 1 fin, a light load on q3; lvt: its leakage lifts y4 held low
 N7d  y4 x4  c4  vss nmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y4 evaluate, data: on the path, 2 fins; lvt: drains y4 held high
 N8d  c4 q3  vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y4 evaluate, clocked foot: on the path, 2 fins slvt (off only while y4 is precharged)
 N9d  y4 rst vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ reset: holds y4 low, so q4 = 1 and fb = 1
