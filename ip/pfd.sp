@@ -7,7 +7,8 @@
 * Input buffers, alike on ref and fb (two inverters each): the flops fire at a point of their
 *   clock edge that moves with its slope (the evaluate device is rvt and y carries the output
 *   inverter), and the two pins' edges differ over corners (the ideal reference's 12 ps 20-80 %
-*   everywhere; fb from the divider 10 ps at ff, 14 ps at tt, 26 ps at ss), which put the loop's
+*   everywhere; fb from the first divider 10 ps at ff, 14 ps at tt, 26 ps at ss, from today's
+*   7, 11 and 18 ps: bench/blocks/div16_delay.sp), which put the loop's
 *   static error at -8 ps at ss. Through alike buffers the flops see edges from alike drivers,
 *   and only the first inverter sees the pin's edge: its threshold is held at vdd/2 (P:N 5:4
 *   slvt, 332.0 mV of 332.5 at ss, 344.7 of 350 at tt, 359.4 of 367.5 at ff) and its load is

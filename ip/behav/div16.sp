@@ -3,7 +3,8 @@
 * Ripple counter of four XSPICE toggle flops on rising clk edges; fb is its MSB.
 * Reset state 8 (MSB set, others clear): fb is high in reset, falls on the 8th
 * rising clk edge after rst falls and first rises on the 16th (DR-4); a 50 %
-* square after that. Every delay is set (XSPICE defaults to 1 ns): 5 ps a stage.
+* square after that (the transistor div16's fb is high 4 periods of 16, NOT y4: only the
+* rising edges, the same, are used). Every delay is set (XSPICE defaults to 1 ns): 5 ps a stage.
 * The analog-to-digital bridge decides at a time point: the fb edge moves by up
 * to one transient step (jitter inside the loop, not an offset at the PFD).
 .subckt div16_b clk rst fb vdd vss
