@@ -5,13 +5,14 @@
 #   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
 #   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
+#   make wireload  every transistor bench at twice the wire load, and docs/wireload.md (not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
 CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav deps model-table logic search clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic search wireload clean
 
 # Every package a bench, model or test imports, installed into the Python that runs them before
 # anything else starts (design review, RV-12), then imported once to prove it. Works with an
@@ -42,6 +43,20 @@ search: deps
 	sh build/search/spec/loop/tt/search.sh 2>&1 | tee build/search.log
 	@grep -q '^search_band = ' build/search.log || \
 	  { echo "make search: the search did not end (build/search.log)"; exit 1; }
+
+# The wire-load report: on ASAP7 nothing analog is drawn, so the layout step is the doubled wire
+# load. Every transistor bench at its corners with cwire = 3e-16 (twice the corners' 0.15 fF),
+# then docs/wireload.md (bench/wireload.py) from that run and a sign-off run of the same commit at
+# the corners' own cwire (WIRELOAD_BASE: build/signoff/bosring, which `make test` leaves). A second
+# whole run, about as long as the sign-off: not in CI. signoff sim exits non-zero while any row is
+# missed, which the report shows, so its exit is not this target's; a row it did not measure is
+# written so in the report.
+WIRELOAD_BASE ?= build/signoff/bosring
+wireload: deps
+	mkdir -p build
+	-$(SIGNOFF) sim $(CONFIG) ring pump phases loop step wake model drift --at cwire=3e-16 \
+	  --out build/wireload 2>&1 | tee build/wireload.log
+	$(PYTHON) bench/wireload.py --base $(WIRELOAD_BASE) --double build/wireload --out docs/wireload.md
 
 tuning: deps
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
