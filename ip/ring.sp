@@ -1,8 +1,8 @@
 * ring: five alike single-ended current-starved stages; n0..n4, nk = NOT n(k-1), n0 = NOT n4.
 * Ports: pbias nbias en n0 n1 n2 n3 n4 vdd vss
-* f = 1 / (2 x 5 x td), td ~ C_node (vdd/2) / I_stage: 4 GHz needs td = 25 ps. I_stage is half
-* the V-to-I's reference Iref (12-fin starve devices on vtoi's 24-fin diodes), so the bands and
-* vctrl set f through the starve devices. Sizes are for range with the real and wire loads
+* f = 1 / (2 x 5 x td), td ~ C_node (vdd/2) / I_stage: 4 GHz needs td = 25 ps. I_stage is
+* 12 / 708 of a V-to-I side's current (12-fin starve devices on vtoi's side diodes, 6 units of
+* 118 fins each side), so the bands and vctrl set f through the starve devices. Sizes are for range with the real and wire loads
 * (Design failures, Ring and V-to-I); in the top bands, at ss, the ring nears its unstarved speed.
 * Stop: every stage holds the same stop devices, a series NMOS (Nk3) under its inverter and a
 * PMOS (Nk5) from vdd to its output. Stage 0's are driven by en; in stages 1..4 they are tied
@@ -10,35 +10,35 @@
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
-N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 24-fin pbias diode: Iref / 2
+N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N03 xs0 en xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS on en, 6 fins as the inverter N: small drop when on
 N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 24-fin nbias diode: Iref / 2
+N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N05 n0 en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS on en, 1 fin: holds n0 high at en = 0
-N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 24-fin pbias diode: Iref / 2
+N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
 N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N16 xn1 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 24-fin nbias diode: Iref / 2
+N16 xn1 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 24-fin pbias diode: Iref / 2
+N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
 N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N26 xn2 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 24-fin nbias diode: Iref / 2
+N26 xn2 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 24-fin pbias diode: Iref / 2
+N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
 N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N36 xn3 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 24-fin nbias diode: Iref / 2
+N36 xn3 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 24-fin pbias diode: Iref / 2
+N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
 N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 24-fin nbias diode: Iref / 2
+N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
 Cw_xp0 xp0 vss {cwire*cscale}
 Cw_xs0 xs0 vss {cwire*cscale}
