@@ -283,14 +283,15 @@ module seq #(
       pfd_rst   <= 1'b1;
       force_mid <= 1'b1;
       ring_en   <= 1'b1;
-      div_rst   <= 1'b0;
+      div_rst   <= 1'b1;               // the divider held in reset with the logic: a known
+                                     // state from power-up (its dynamic nodes have none)
       fail      <= 1'b0;
     end else begin
       band      <= nband;
       pfd_rst   <= !(nst == ACQUIRE || nst == LOCKED || nst == WAKE);
       force_mid <= (nst == RESET || nst == FORCE || nst == SEARCH || nst == FAILED);
       ring_en   <= !(nst == STANDBY || nst == ALIGN);   // ALIGN stops the ring as STANDBY does
-      div_rst   <= (nst == ALIGN || nst == STANDBY);
+      div_rst   <= (nst == RESET || nst == ALIGN || nst == STANDBY);
       fail      <= (nst == FAILED);
     end
 

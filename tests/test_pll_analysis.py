@@ -75,5 +75,14 @@ def test_cosim_vectors_match_the_deck():
     assert outs == ["d_b4", "d_b3", "d_b2", "d_b1", "d_b0", "d_cpen", "d_pfdrst", "d_force",
                     "d_ringen", "d_divrst", "d_lock", "d_fail"]
     inv = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M).group(1).split()
-    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_ringen"]
+    # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, ring_en,
+    # div_rst): the wrapper's ~ and the deck's inverting bridge must name the same ones
+    text = (ROOT / "bench" / "cosim" / "bosring_cosim.sv").read_text()
+    raw = []
+    for r in re.search(r"assign dout = rst_n \? \{([^}]*)\}", text, re.S).group(1).split(","):
+        w = re.search(r"\[(\d+):(\d+)\]", r)
+        raw += [r.strip()] * ((int(w.group(1)) - int(w.group(2)) + 1) if w else 1)
+    assert len(raw) == len(outs)
+    assert [o for o, r in zip(outs, raw) if r.startswith("~")] == inv
+    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_ringen", "d_divrst"]
     assert vector("bosring_search.sv", "dout") == dout

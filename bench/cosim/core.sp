@@ -37,11 +37,11 @@ Aadc [ref rstn_a fb sleep_a pd_wide bi4_a bi3_a bi2_a bi1_a bi0_a]
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 Actrl [d_ref d_rstn d_fb d_sleep d_pdw d_bi4 d_bi3 d_bi2 d_bi1 d_bi0]
 +     [d_b4 d_b3 d_b2 d_b1 d_b0 d_cpen d_pfdrst d_force d_ringen d_divrst d_lock d_fail] ctrl
-* band[4], pfd_rst, force_mid and ring_en come inverted (their reset value is 1, and digital nodes
+* band[4], pfd_rst, force_mid, ring_en and div_rst come inverted (their reset value is 1, and digital nodes
 * are 0 at the operating point: bench/cosim/bosring_cosim.sv); to_core_n turns them back
-Adac  [d_b3 d_b2 d_b1 d_b0 d_cpen d_divrst d_lock d_fail]
-+     [b3 b2 b1 b0 cp_en div_rst lock fail] to_core
-Adacn [d_b4 d_pfdrst d_force d_ringen] [b4 pfd_rst force_mid ring_en] to_core_n
+Adac  [d_b3 d_b2 d_b1 d_b0 d_cpen d_lock d_fail]
++     [b3 b2 b1 b0 cp_en lock fail] to_core
+Adacn [d_b4 d_pfdrst d_force d_ringen d_divrst] [b4 pfd_rst force_mid ring_en div_rst] to_core_n
 .model to_core dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model to_core_n dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=20p t_fall=20p)
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl

@@ -28,7 +28,7 @@ module tb;
   // ---- the analog blocks, a clock-to-output after the logic ---------------------------------
   logic [4:0] band_d = 5'd16;
   logic       cp_en_d = 1'b0, pfd_rst_d = 1'b1, force_mid_d = 1'b1, ring_en_d = 1'b1,
-              div_rst_d = 1'b0;
+              div_rst_d = 1'b1;
   always @(band)      band_d      <= #(TCQ) band;
   always @(cp_en)     cp_en_d     <= #(TCQ) cp_en;
   always @(pfd_rst)   pfd_rst_d   <= #(TCQ) pfd_rst;
@@ -77,7 +77,7 @@ module tb;
   int    kept = -1;                         // band kept by the last search
   int    wide_seen = 0;                     // cycles with pd_wide high while cp_en
   int    prev_state = S_RESET;
-  logic  p_cp_en = 0, p_pfd_rst = 1, p_ring_en = 1, p_div_rst = 0, p_lock = 0, p_fail = 0;
+  logic  p_cp_en = 0, p_pfd_rst = 1, p_ring_en = 1, p_div_rst = 1, p_lock = 0, p_fail = 0;
   real   t_wake = -1.0, t_lock = -1.0;      // ns
   int    c_wake = 0, c_lock = 0;            // their cycles
   real   vctrl_at_lock = 0.0;
@@ -747,7 +747,7 @@ module tb;
     if (st() != s) error("not in the state under test when reset was asserted");
     rst_n = 1'b0;
     #(0.5);
-    if (band != 5'd16 || cp_en || !pfd_rst || !force_mid || !ring_en || div_rst || lock || fail)
+    if (band != 5'd16 || cp_en || !pfd_rst || !force_mid || !ring_en || !div_rst || lock || fail)
       error("outputs not at RESET's values at once");
     cycles(8);
     if (st() != S_RESET) error("not in RESET");

@@ -37,7 +37,7 @@ module tb;
   // ---- the analog blocks, a clock-to-output after the logic ---------------------------------
   logic [4:0] band_d = 5'd16;
   logic       cp_en_d = 1'b0, pfd_rst_d = 1'b1, force_mid_d = 1'b1, ring_en_d = 1'b1,
-              div_rst_d = 1'b0;
+              div_rst_d = 1'b1;
   always @(band)      band_d      <= #(TCQ) band;
   always @(cp_en)     cp_en_d     <= #(TCQ) cp_en;
   always @(pfd_rst)   pfd_rst_d   <= #(TCQ) pfd_rst;

@@ -67,7 +67,7 @@ module tb_start;
   // reference edge with rst_n low.
   logic [4:0] band_d = 5'd16;
   logic       cp_en_d = 1'b0, pfd_rst_d = 1'b1, force_mid_d = 1'b1, ring_en_d = 1'b1,
-              div_rst_d = 1'b0;
+              div_rst_d = 1'b1;
   always @(band)      band_d      <= #(tcq) band;
   always @(cp_en)     cp_en_d     <= #(tcq) cp_en;
   always @(pfd_rst)   pfd_rst_d   <= #(tcq) pfd_rst;

@@ -38,7 +38,7 @@ list. One input is added:
 
 | code | state | cp_en | pfd_rst | force_mid | ring_en | div_rst | lock | fail |
 |---|---|---|---|---|---|---|---|---|
-| 0 | RESET | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| 0 | RESET | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
 | 1 | FORCE | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 | 2 | SEARCH | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 | 3 | ALIGN | 0 | 1 | 0 | 0 | 1 | 0 | 0 |
@@ -50,7 +50,9 @@ list. One input is added:
 | 9 | HOLD (reference lost) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
 | 10 | FAIL | 0 | 1 | 1 | 1 | 0 | 0 | 1 |
 
-- RESET: band 16; 4 cycles for the synchronisers to fill, then FORCE, or STOP and STANDBY when
+- RESET: band 16, the divider held in reset (its TSPC stages have no static state of their own:
+  at -40 C, ff, the core's operating point with the divider out of reset and its clock at rest
+  found no solution); 4 cycles for the synchronisers to fill, then FORCE, or STOP and STANDBY when
   sleep is held through reset (the band register's code is kept; no search on that wake).
 - FORCE: Tforce cycles (vctrl to mid-rail through vmid). Then SEARCH, or, with CTRL.BAND_OVR,
   straight to ALIGN on CTRL.BAND (a re-search after a failed acquisition searches regardless).
