@@ -451,6 +451,16 @@ block.
 - **A wake at time 0 in a renamed copy of tb_start.** With another module name, Verilator's
   random initial values gave checks' ring_en input a rise at t = 0, judged as a wake (DR-4 fired
   at 2.3 ns). Fix: checks.sv takes no wake at time 0 (the flops' first values).
+- **The core's operating point at ff (-40 C) found no solution with the faster divider** (the
+  loop bench's deck, every start: every node NaN). The logic's reset state, which the decks'
+  operating point takes, had the divider out of reset (the plan: ring on, divider running, so the
+  search can count) with its clock at rest (aux0 low: the ring's operating point sits at its
+  unstable centre, and the buffer resolves it). Held so, the TSPC stages have no static state:
+  the new divider's fb on NOT y4 left nodes between off devices. An operating-point deck at ff
+  with the logic's reset outputs as ideal sources showed it: today's divider fails out of reset
+  and solves in reset, the previous divider solved both. Fix: RESET holds the divider in reset
+  (rtl/seq.sv; div_rst's reset value 1), a known state from power-up; FORCE releases it, so the
+  search counts as before.
 
 ## Jitter estimate
 
