@@ -4,6 +4,8 @@
 #   make tuning  the ring bench at typical, with the tuning curves' plot
 #   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
 #   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
+#   make flow    the flow bench: the logic through the OpenROAD flow on asap7 and OpenSTA, with the
+#                routed block's plot (bench/flow/README.md)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
@@ -11,7 +13,7 @@ CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav deps model-table logic search clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic flow search clean
 
 # Every package a bench, model or test imports, installed into the Python that runs them before
 # anything else starts (design review, RV-12), then imported once to prove it. Works with an
@@ -52,6 +54,18 @@ model-table: deps
 
 logic:
 	bench/logic/run.sh
+
+# The flow bench (bench/flow/run.sh): Yosys with read_slang, the stock OpenROAD flow on asap7 to
+# detailed route and its final report, OpenSTA at the slow and fast Liberty; on two cores. signoff
+# sim exits non-zero while a row is missed, so `make flow` judges its own: the bench must have
+# measured its five rows, met or missed; the routed block's picture goes to docs/plots.
+flow:
+	mkdir -p build docs/plots
+	-$(SIGNOFF) sim $(CONFIG) flow 2>&1 | tee build/flow.log
+	@for r in flow_runs setup_slack hold_slack route_drc electrical; do \
+	  grep -q -E "^row $$r, (met|missed)" build/flow.log || \
+	  { echo "make flow: the flow bench did not measure $$r (build/flow.log)"; exit 1; }; done
+	cp $(SIM).flow/spec/flow/tt/logic_layout.png docs/plots/logic_layout.png
 
 behav: deps
 	$(PYTHON) bench/behav_loop.py tt
