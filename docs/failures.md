@@ -426,3 +426,43 @@ block.
   estimate 240 to 270 s of it) beside seven other jobs, against the plan's 10 minutes. Fix: the
   impulse sensitivity function from 30 kicks, not 40, and 1.5 ns segments for the bias-line
   steps: 136 s against 185 s for the ISF at tt, the ring's share 8.60 ps against 8.65.
+
+## The logic's flow (bench/flow)
+
+- **A clock group removed the Gray crossings' bound.** The first constraints declared clk_ref and
+  fb asynchronous with `set_clock_groups -asynchronous` and bounded the two Gray counts with
+  `set_max_delay` to their synchronisers' first flops: OpenSTA found no path at all to those
+  flops ("No paths found"), so the bound that keeps a Gray code's bits within one period was
+  never timed. Cause: in OpenSTA a clock group removes every path between its clocks, exceptions
+  included. Fix: no clock group; each crossing of rtl/README.md gets `set_max_delay
+  -ignore_clock_latency` (2100 ps, fb's period) and `set_false_path -hold`, and a crossing not
+  listed is timed as a synchronous path and fails visibly (bench/flow/bosring_ctrl.sdc).
+- **sleep and pd_wide were unconstrained endpoints.** `check_setup` listed their synchronisers'
+  first flops (u_sleep.meta/D, u_lock.u_wide.meta/D) and three inputs without an input delay,
+  though `set_max_delay -from` the ports reported a path. Cause: a port with no clock starts no
+  constrained path. Fix: rst_n, sleep and pd_wide take an input delay of 0 on clk_ref, and the
+  bounds replace the setup check; check_setup is clean, and the bench fails when it is not.
+- **A bound on cp_en and lock through the clear arcs matched nothing.** OpenSTA times no path on
+  through a flop's asynchronous clear to the ports (nor rst_n's to every output). Fix: the
+  exception was removed; the clears themselves are bounded at the flops.
+- **Eleven clock-tree leaves over the fanout limit** (18 to 21 sinks against the SDC's 16, the
+  flow's final report and OpenSTA at both corners). Cause: the tree builder's default cluster
+  size. Fix: `CTS_CLUSTER_SIZE = 16` (config.mk); no leaf over 16 since.
+- **"Library already exists" at the fast corner** in the bench's first OpenSTA script, which took
+  the fast Liberty by a file pattern: the platform holds two fast SIMPLE files, and the one named
+  ..._211120 holds the library ..._250407. Fix: the bench takes each corner's files from the flow
+  itself (`make print-SLOW_LIB_FILES print-FAST_LIB_FILES`).
+- **OpenSTA crashed (segmentation fault)** in the standalone `sta` 3.1.0, first on
+  `sta::max_fanout_violation_count`, then on a path end read after a second `find_timing_paths`.
+  Fix: the violators are counted from `report_check_types -violators` as printed, and each path
+  end is read before the next search. The bench fails on any OpenSTA exit but 0 or a missing
+  line.
+- **The layout's first picture was a wash and 335 kB**: the platform's layer properties stipple
+  every layer, transistors included, and KLayout's default layer list drew them all again under
+  our own. Fix: the default list cleared, routing layers M2 to M6 only, solid colours (about
+  70 kB).
+- **Detailed route takes 8.5 to 15 minutes**: about 880 s of CPU, 2,960 nets, four iterations
+  (612, 49, 2, 0 violations), the first two about 5.5 minutes of CPU each; the whole bench
+  1,340 s of CPU, 23 minutes of wall on the loaded machine. A sparser floorplan (30% utilisation,
+  density 0.45, against 40% and 0.60) routed as cleanly and no faster; Yosys's area script gave
+  more cells, not fewer. Not fixed: the bench's minutes sit at 30 (see bench/flow/README.md).
