@@ -1,7 +1,8 @@
 # bosring_ctrl's constraints for the flow bench (bench/flow/run.sh): the stock OpenROAD flow on
 # asap7 and the bench's own OpenSTA runs read this one file. asap7's Liberty is in ps and fF, so
 # every time here is in ps and every capacitance in fF. The clock domains and their crossings are
-# rtl/README.md's ("Clock domains"); every exception below names the crossing it serves.
+# those of "bosring_ctrl: the logic" ("Clock domains"); every exception below names the crossing
+# it serves.
 current_design bosring_ctrl
 
 # ---- clocks ----------------------------------------------------------------------------------
@@ -70,10 +71,10 @@ set_max_delay $clk_period -ignore_clock_latency -from [get_ports {sleep pd_wide}
 set_false_path -hold -from [get_ports {sleep pd_wide}]
 
 # ---- the register bus, on clk_ref ------------------------------------------------------------------
-# The host writes on the rising clk_ref edge (rtl/README.md, "Register map"): its own flops on the
-# same reference launch cfg_we, cfg_addr and cfg_wdata, and it takes cfg_rdata (a plain read of
-# cfg_addr) on the next edge. 30% of the period is the host's on each side; the least input
-# delay is 0 (the host's clock-to-output counted as nothing, for hold).
+# The host writes on the rising clk_ref edge ("bosring_ctrl: the logic", "Register map"): its own
+# flops on the same reference launch cfg_we, cfg_addr and cfg_wdata, and it takes cfg_rdata (a
+# plain read of cfg_addr) on the next edge. 30% of the period is the host's on each side; the
+# least input delay is 0 (the host's clock-to-output counted as nothing, for hold).
 set io_budget [expr {0.3 * $clk_period}]
 set cfg_in [get_ports {cfg_we cfg_addr* cfg_wdata*}]
 set_input_delay -max $io_budget -clock clk_ref $cfg_in
