@@ -54,9 +54,9 @@ done
 [ -n "${PYTHON_EXE:-}" ] && [ -x "$PYTHON_EXE" ] || { fail "PYTHON_EXE (KLayout's Python) is not set"; tools_ok=0; }
 
 # ---- the flow, a make target a step; each must leave its own results and reports --------------
-#   step        target     what it must leave
+#   step        target     what it must leave (yosys: the flow's synthesis, read_slang and synth)
 steps=(
-  "synth      synth      $res/1_synth.odb $res/1_2_yosys.v $rpt/synth_check.txt"
+  "yosys      synth      $res/1_synth.odb $res/1_2_yosys.v $rpt/synth_check.txt"
   "floorplan  floorplan  $res/2_floorplan.odb"
   "place      place      $res/3_place.odb"
   "cts        cts        $res/4_cts.odb"
@@ -79,7 +79,7 @@ for s in "${steps[@]}"; do
     flow_ok=0
   fi
   # Yosys: the flow's synthesis must have read the RTL through the slang frontend
-  if [ "$name" = synth ] && [ "$flow_ok" -eq 1 ] &&
+  if [ "$name" = yosys ] && [ "$flow_ok" -eq 1 ] &&
      ! grep -q 'Executing SLANG frontend' "$logs/1_1_yosys_canonicalize.log" 2> /dev/null; then
     fail "yosys: the flow's synthesis did not read the RTL with read_slang"
     flow_ok=0
