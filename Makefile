@@ -5,7 +5,7 @@
 #   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
 #   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
 #   make flow    the flow bench: the logic through the OpenROAD flow on asap7 and OpenSTA, with the
-#                routed block's plot (bench/flow/README.md)
+#                routed block's plot (bench/flow/run.sh)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff

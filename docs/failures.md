@@ -434,9 +434,10 @@ block.
   `set_max_delay` to their synchronisers' first flops: OpenSTA found no path at all to those
   flops ("No paths found"), so the bound that keeps a Gray code's bits within one period was
   never timed. Cause: in OpenSTA a clock group removes every path between its clocks, exceptions
-  included. Fix: no clock group; each crossing of rtl/README.md gets `set_max_delay
-  -ignore_clock_latency` (2100 ps, fb's period) and `set_false_path -hold`, and a crossing not
-  listed is timed as a synchronous path and fails visibly (bench/flow/bosring_ctrl.sdc).
+  included. Fix: no clock group; each crossing that "bosring_ctrl: the logic" lists ("Clock
+  domains") gets `set_max_delay -ignore_clock_latency` (2100 ps, fb's period) and
+  `set_false_path -hold`, and a crossing not listed is timed as a synchronous path and fails
+  visibly (bench/flow/bosring_ctrl.sdc).
 - **sleep and pd_wide were unconstrained endpoints.** `check_setup` listed their synchronisers'
   first flops (u_sleep.meta/D, u_lock.u_wide.meta/D) and three inputs without an input delay,
   though `set_max_delay -from` the ports reported a path. Cause: a port with no clock starts no
@@ -465,4 +466,4 @@ block.
   (612, 49, 2, 0 violations), the first two about 5.5 minutes of CPU each; the whole bench
   1,340 s of CPU, 23 minutes of wall on the loaded machine. A sparser floorplan (30% utilisation,
   density 0.45, against 40% and 0.60) routed as cleanly and no faster; Yosys's area script gave
-  more cells, not fewer. Not fixed: the bench's minutes sit at 30 (see bench/flow/README.md).
+  more cells, not fewer. Not fixed: the bench's minutes sit at 30 (The flow bench, "Time").

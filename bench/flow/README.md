@@ -60,9 +60,9 @@ All times in ps, capacitances in fF (asap7's Liberty units).
   figure, 7.516 GHz (band 31 at vdd - 0.20 V, ff, -40 C), gives fb 470 MHz, reached in the search.
 - **The domains are asynchronous, and said so crossing by crossing**, not with a clock group: in
   OpenSTA a clock group removes every path between the two clocks, and with it the bound that a
-  Gray crossing needs (docs/failures.md, "Logic and models"). Each crossing of rtl/README.md
-  ("Clock domains") gets `set_max_delay -ignore_clock_latency` (its data path only) and
-  `set_false_path -hold`:
+  Gray crossing needs (Design failures, "The logic's flow"). Each crossing that "bosring_ctrl: the
+  logic" lists ("Clock domains") gets `set_max_delay -ignore_clock_latency` (its data path only)
+  and `set_false_path -hold`:
   - fb's 6-bit Gray count into clk_ref (u_lock.u_gray), and the reference's 3-bit Gray count into
     fb (u_watch.u_gray): 2100 ps, the faster clock's period, so that one code's bits land within
     one period and a first flop never takes a mix of two codes;
@@ -96,11 +96,11 @@ All times in ps, capacitances in fF (asap7's Liberty units).
 
 ## Time
 
-Detailed route is most of it: about 880 s of CPU for 2,960 nets in four iterations (612, 49, 2
-and 0 violations), the first two about 5.5 minutes of CPU each on two threads. Global route with
-its repairs takes about 140 s, every other step 10 to 40 s (each starts OpenROAD and reads ten
-Liberty files), OpenSTA a few seconds a corner. With about five jobs on the machine the flow took 13.9 minutes; in
-`signoff sim` beside other jobs (load 9 to 10 on 8 cores) the bench took 1,376 s of wall and
-1,343 s of CPU: loaded, its wall time is its CPU time. 1.5 times that is past the 30 minutes the
-plan allows a run, so the bench's `minutes` is 30, a third over its loaded time (docs/failures.md,
-"The logic's flow").
+Detailed route is most of it: about 880 s of CPU for 2,960 nets in four iterations (612, 49, 2 and
+0 violations), the first two about 5.5 minutes of CPU each on two threads. Global route with its
+repairs takes about 140 s, every other step 10 to 40 s (each starts OpenROAD and reads ten Liberty
+files), OpenSTA a few seconds a corner. With about five jobs on the machine the flow took 13.9
+minutes; in `signoff sim` beside other jobs (load 9 to 10 on 8 cores) the bench took 1,376 s of
+wall and 1,343 s of CPU: loaded, its wall time is its CPU time. 1.5 times that is past the 30
+minutes the plan allows a run, so the bench's `minutes` is 30, a third over its loaded time
+(Design failures, "The logic's flow").
