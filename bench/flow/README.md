@@ -96,11 +96,37 @@ All times in ps, capacitances in fF (asap7's Liberty units).
 
 ## Time
 
-Detailed route is most of it: about 880 s of CPU for 2,960 nets in four iterations (612, 49, 2 and
+Detailed route is most of it: about 870 s of CPU for 2,960 nets in four iterations (612, 49, 2 and
 0 violations), the first two about 5.5 minutes of CPU each on two threads. Global route with its
-repairs takes about 140 s, every other step 10 to 40 s (each starts OpenROAD and reads ten Liberty
-files), OpenSTA a few seconds a corner. With about five jobs on the machine the flow took 13.9
-minutes; in `signoff sim` beside other jobs (load 9 to 10 on 8 cores) the bench took 1,376 s of
-wall and 1,343 s of CPU: loaded, its wall time is its CPU time. 1.5 times that is past the 30
-minutes the plan allows a run, so the bench's `minutes` is 30, a third over its loaded time
-(Design failures, "The logic's flow").
+repairs takes about 120 to 140 s, every other step 6 to 40 s (each starts OpenROAD and reads ten
+Liberty files), OpenSTA a few seconds a corner. With about five jobs on the machine the flow took
+13.9 minutes; in `signoff sim` beside other jobs (load 9 to 12 on 8 cores) the bench took 1,269
+to 1,391 s of wall and 1,256 to 1,365 s of CPU in three runs: loaded, its wall time is its CPU
+time. 1.5 times that is past the 30 minutes the plan allows a run, so the bench's `minutes` is 30,
+a third over its slowest loaded run (Design failures, "The logic's flow").
+
+## Last run
+
+`make flow` on commit 0b2d305, 2026-12-21: OpenROAD 26Q2, Yosys 0.69 (read_slang), OpenSTA
+3.1.0, ORFS in /opt/orfs/flow (platform asap7, NLDM, RVT), KLayout 0.30.12 (Python module).
+
+| figure | value | limit | read from |
+|---|---|---|---|
+| failures | 0 | 0 | every step's make exit and outputs, both OpenSTA runs, the picture |
+| setup_slack_ps | 917.47 | >= 0 | sta_slow.log (fast: 1190.28): cfg_addr to cfg_rdata, the register bus's read with 30% of the period outside on each side |
+| hold_slack_ps | 22.37 | >= 0 | sta_fast.log (slow: 48.44): u_watch.u_lost, first to second flop |
+| drc_violations | 0 | 0 | 5_route_drc.rpt (and 0 in the route log's last iteration) |
+| electrical_violations | 0 | 0 | report_check_types at slow and at fast (the flow's own final report: 0 too) |
+| wall_s, cpu_s | 1269, 1256 | 30 minutes | the bench |
+
+Beside them: the fb domain's worst setup slack is 1685.9 ps of its 2100 ps at slow (a 414 ps
+path in the watchdog's idle counter), so its timing does not hang on fb's exact top frequency;
+the analog outputs arrive 258.6 to 387.6 ps after the clk_ref port's edge at slow and 129.1 to
+186.4 ps at fast (the clock tree's latency, a flop and the output buffer; the logic bench's models
+take 20 ps); 342 um^2 of cells in a 33.7 um square.
+
+The routed block (docs/plots/logic_layout.png, made by bench/flow/layout_png.py from that run's
+6_final.gds; routing M2 pale, M3 red, M4 green, M5 orange, M6 purple; the wide M5 and M6 stripes
+are the power grid):
+
+![routed bosring_ctrl](../../docs/plots/logic_layout.png)
