@@ -58,7 +58,8 @@ logic:
 # The flow bench (bench/flow/run.sh): Yosys with read_slang, the stock OpenROAD flow on asap7 to
 # detailed route and its final report, OpenSTA at the slow and fast Liberty; on two cores. signoff
 # sim exits non-zero while a row is missed, so `make flow` judges its own: the bench must have
-# measured its five rows, met or missed; the routed block's picture goes to docs/plots.
+# measured its five rows, met or missed; the routed block's picture (bench/flow/layout_png.py, from
+# the run's final GDS) goes to docs/plots.
 flow:
 	mkdir -p build docs/plots
 	-$(SIGNOFF) sim $(CONFIG) flow 2>&1 | tee build/flow.log
