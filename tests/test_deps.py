@@ -30,13 +30,30 @@ def imported(path):
             yield node.module.split(".")[0]
 
 
+# Scripts that the machine's own tool Python runs ($PYTHON_EXE, beside OpenROAD and KLayout), not
+# the project's: the modules that Python brings with it, script by script. The flow bench checks
+# that $PYTHON_EXE imports them before it starts, and fails without them.
+TOOL_PYTHON = {"bench/flow/layout_png.py": {"klayout"}}
+
+
 def test_every_import_is_stdlib_project_or_required():
     own = {p.stem for p in SOURCES}
     req = requirements()
     assert SOURCES, "no Python sources found"
     missing = sorted({(str(p.relative_to(ROOT)), m) for p in SOURCES for m in imported(p)
-                      if m not in sys.stdlib_module_names and m not in own and m.lower() not in req})
+                      if m not in sys.stdlib_module_names and m not in own and m.lower() not in req
+                      and m not in TOOL_PYTHON.get(str(p.relative_to(ROOT)), set())})
     assert not missing, f"imports not in requirements.txt: {missing}"
+
+
+def test_tool_python_scripts_are_run_by_the_tool_python():
+    run = (ROOT / "bench" / "flow" / "run.sh").read_text()
+    for script, modules in TOOL_PYTHON.items():
+        assert re.search(rf'"\$PYTHON_EXE" "\$root/{re.escape(script)}"', run), \
+            f"{script} is not run by $PYTHON_EXE"
+        for m in modules:
+            assert re.search(rf'PYTHON_EXE[^"]*" -c "import [^"]*\b{m}\b', run), \
+                f"the flow bench does not check that $PYTHON_EXE imports {m}"
 
 
 def rule(target):

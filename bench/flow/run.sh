@@ -51,7 +51,9 @@ for t in make yosys openroad sta klayout; do
   command -v "$t" > /dev/null || { fail "$t is not on PATH"; tools_ok=0; }
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { fail "no ORFS under FLOW_HOME"; tools_ok=0; }
-[ -n "${PYTHON_EXE:-}" ] && [ -x "$PYTHON_EXE" ] || { fail "PYTHON_EXE (KLayout's Python) is not set"; tools_ok=0; }
+# the layout's picture: KLayout's module in the machine's tool Python, not the project's
+"${PYTHON_EXE:-/nonexistent}" -c "import klayout.db, klayout.lay" 2> /dev/null ||
+  { fail "PYTHON_EXE (${PYTHON_EXE:-unset}) cannot import klayout"; tools_ok=0; }
 
 # ---- the flow, a make target a step; each must leave its own results and reports --------------
 #   step        target     what it must leave (yosys: the flow's synthesis, read_slang and synth)

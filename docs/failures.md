@@ -467,3 +467,8 @@ block.
   1,256 to 1,365 s of CPU, 21 to 23 minutes of wall on the loaded machine. A sparser floorplan (30% utilisation,
   density 0.45, against 40% and 0.60) routed as cleanly and no faster; Yosys's area script gave
   more cells, not fewer. Not fixed: the bench's minutes sit at 30 (The flow bench, "Time").
+- **The project's dependency test failed on the picture's script**: layout_png.py imports
+  klayout, which is not in requirements.txt. Cause: the script runs in the machine's tool Python
+  ($PYTHON_EXE, which carries KLayout's module), not in the project's. Fix: the test lists such
+  scripts and their modules (TOOL_PYTHON) and checks that the flow bench runs them with
+  $PYTHON_EXE and first checks that it imports them; the bench fails its tool check otherwise.
