@@ -464,7 +464,7 @@ block.
   70 kB).
 - **Detailed route takes 8.5 to 15 minutes**: about 870 s of CPU, 2,960 nets, four iterations
   (612, 49, 2, 0 violations), the first two about 5.5 minutes of CPU each; the whole bench
-  1,256 to 1,365 s of CPU, 21 to 23 minutes of wall on the loaded machine. A sparser floorplan (30% utilisation,
+  1,256 to 1,365 s of CPU, 21 to 23.4 minutes of wall on the loaded machine. A sparser floorplan (30% utilisation,
   density 0.45, against 40% and 0.60) routed as cleanly and no faster; Yosys's area script gave
   more cells, not fewer. Not fixed: the bench's minutes sit at 30 (The flow bench, "Time").
 - **The project's dependency test failed on the picture's script**: layout_png.py imports

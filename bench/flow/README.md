@@ -101,14 +101,16 @@ Detailed route is most of it: about 870 s of CPU for 2,960 nets in four iteratio
 repairs takes about 120 to 140 s, every other step 6 to 40 s (each starts OpenROAD and reads ten
 Liberty files), OpenSTA a few seconds a corner. With about five jobs on the machine the flow took
 13.9 minutes; in `signoff sim` beside other jobs (load 9 to 12 on 8 cores) the bench took 1,269
-to 1,391 s of wall and 1,256 to 1,365 s of CPU in three runs: loaded, its wall time is its CPU
+to 1,403 s of wall and 1,256 to 1,365 s of CPU in four runs: loaded, its wall time is its CPU
 time. 1.5 times that is past the 30 minutes the plan allows a run, so the bench's `minutes` is 30,
 a third over its slowest loaded run (Design failures, "The logic's flow").
 
 ## Last run
 
-`make flow` on commit 0b2d305, 2026-12-21: OpenROAD 26Q2, Yosys 0.69 (read_slang), OpenSTA
-3.1.0, ORFS in /opt/orfs/flow (platform asap7, NLDM, RVT), KLayout 0.30.12 (Python module).
+`make flow` on commit 75fb2f7, 2026-12-21 (the next commit adds comments to config.mk only):
+OpenROAD 26Q2, Yosys 0.69 (read_slang), OpenSTA 3.1.0, ORFS in /opt/orfs/flow (platform asap7,
+NLDM, RVT), KLayout 0.30.12 (Python module). The earlier runs of the same flow gave the same
+figures and the same picture.
 
 | figure | value | limit | read from |
 |---|---|---|---|
@@ -117,7 +119,7 @@ a third over its slowest loaded run (Design failures, "The logic's flow").
 | hold_slack_ps | 22.37 | >= 0 | sta_fast.log (slow: 48.44): u_watch.u_lost, first to second flop |
 | drc_violations | 0 | 0 | 5_route_drc.rpt (and 0 in the route log's last iteration) |
 | electrical_violations | 0 | 0 | report_check_types at slow and at fast (the flow's own final report: 0 too) |
-| wall_s, cpu_s | 1269, 1256 | 30 minutes | the bench |
+| wall_s, cpu_s | 1403, 1347 | 30 minutes | the bench |
 
 Beside them: the fb domain's worst setup slack is 1685.9 ps of its 2100 ps at slow (a 414 ps
 path in the watchdog's idle counter), so its timing does not hang on fb's exact top frequency;
