@@ -7,6 +7,10 @@
 // dn) was wider than 200 ps. A count alone passes a loop that slips a cycle every few hundred
 // (the project's review of the plan, rtl/README.md): the pulse test fails it.
 // The band search reads count against M; the sequencer reads ok against W (or 64 after a wake).
+// A window's length is latched when it starts (design review RV-19): read live, a smaller length
+// written while the window ran put the end compare behind the running count, and the window ran
+// until its counter wrapped (2039 cycles), its count then judged against the new length. Latched,
+// the window ends with the length it began with and a write lands on the next window.
 module lock_detect (
   input  logic        clk_ref,
   input  logic        rst_ref_n,
@@ -15,7 +19,8 @@ module lock_detect (
   input  logic        pd_wide,         // asynchronous: last detector pulse wider than 200 ps
   input  logic        run,             // 0: no window runs
   input  logic        start,           // begins a window (restarts one that runs)
-  input  logic [3:0]  len_log2,        // window of 2^len_log2 reference cycles, 5 to 10
+  input  logic [3:0]  len_log2,        // window of 2^len_log2 reference cycles, 5 to 10; read
+                                       // only with start
   output logic        done,            // one cycle: the window has ended
   output logic [11:0] count,           // fb edges in the last window (saturates at 4095)
   output logic        ok               // with done: |count - length| <= 1 and no pd_wide
@@ -43,10 +48,11 @@ module lock_detect (
 
   // the window
   logic        active, wide_seen;
+  logic [3:0]  win_log2;               // the running window's length, latched at its start
   logic [10:0] cyc, len;
   logic [11:0] acc, acc_next, lo, hi;
   assign acc_next = (acc > 12'd4095 - 12'(delta)) ? 12'd4095 : acc + 12'(delta);
-  assign len      = 11'd1 << len_log2;
+  assign len      = 11'd1 << win_log2;
   assign lo       = 12'(len) - 12'd1;
   assign hi       = 12'(len) + 12'd1;
 
@@ -55,6 +61,7 @@ module lock_detect (
       bin_prev  <= '0;
       active    <= 1'b0;
       wide_seen <= 1'b0;
+      win_log2  <= 4'd5;
       cyc       <= '0;
       acc       <= '0;
       done      <= 1'b0;
@@ -68,6 +75,7 @@ module lock_detect (
       end else if (start) begin
         active    <= 1'b1;
         wide_seen <= 1'b0;
+        win_log2  <= len_log2;         // the length this window runs with (RV-19)
         cyc       <= '0;
         acc       <= '0;
       end else if (active) begin

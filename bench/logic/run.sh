@@ -32,6 +32,7 @@ cases=(
   reset_in_locked reset_in_stop reset_in_standby reset_in_wake reset_in_hold reset_in_fail
   ovr_band_loaded ovr_band_wrong fail_search_request
   regs_zero regs_too_large regs_undefined
+  rv19_w_write_early rv19_w_write_middle rv19_w_write_last rv19_w_write_end rv19_w_write_wake
 )
 
 failures=0

@@ -144,7 +144,7 @@ module tb;
     if (pd_wide && cp_en) wide_seen++;
     if (dut.ld_done && (st() == S_ACQUIRE || st() == S_LOCKED)) begin
       int w;
-      w = 1 << int'(dut.w_log2);
+      w = 1 << int'(dut.u_lock.win_log2);             // the window's own, latched length
       win_total++;
       if (int'(dut.count) >= w - 1 && int'(dut.count) <= w + 1) win_count_ok++;
       if (dut.ld_ok) win_ok++;
@@ -170,12 +170,15 @@ module tb;
     #(0.3);
   endtask
 
-  // a register write on the next reference edge; the address parks on STATUS0
+  // a register write on the next reference edge; the address parks on STATUS0. wr_cyc: the
+  // number of the edge it landed on (cyc counts the edges)
+  int wr_cyc = -1;
   task automatic wr(input logic [3:0] a, input logic [15:0] d);
     @(negedge clk_ref);
     cfg_addr = a;  cfg_wdata = d;  cfg_we = 1'b1;
     @(negedge clk_ref);
     cfg_we = 1'b0;  cfg_addr = 4'h8;
+    wr_cyc = cyc;
   endtask
 
   task automatic rdt(input logic [3:0] a, output logic [15:0] d);
@@ -214,6 +217,112 @@ module tb;
       @(posedge clk_ref); #(0.3);
       if (st() == s) begin got = 1; break; end
     end
+  endtask
+
+  // ---- the fb counter's windows (design review RV-19) ---------------------------------------
+  // Every window of lock_detect: c0, the edge that raised its start (it begins, and latches its
+  // length, on the next edge, c0 + 1); c1, the edge that raised done; its length in reference
+  // cycles, c1 - c0 - 1; its count and ok; the state it began in; the search and the
+  // acquisition (ALIGN's releases) it belongs to. A write that lands on edge c reaches the
+  // windows with c0 >= c; the window it lands in has c0 < c <= c1.
+  typedef struct packed { int c0; int c1; int len; int count; int s; int srch; int acq; bit ok; } win_t;
+  win_t wins[$];
+  int   win_c0 = -1, win_st = 0, win_srch = 0, win_acq = 0;
+  bit   show_wins = 0;
+  initial show_wins = $test$plusargs("wins");
+  always @(posedge clk_ref) begin
+    #(0.22);                                // after the bookkeeping above (cyc, searches, aligns)
+    if (dut.u_lock.done && win_c0 >= 0) begin
+      win_t w;
+      w.c0 = win_c0;  w.c1 = cyc;  w.len = cyc - win_c0 - 1;  w.count = int'(dut.count);
+      w.s = win_st;  w.srch = win_srch;  w.acq = win_acq;  w.ok = dut.ld_ok;
+      wins.push_back(w);
+      if (show_wins)
+        $display("  window: edges %0d to %0d, %0d cycles, count %0d, ok %0b, state %0d, search %0d, acquisition %0d",
+                 w.c0, w.c1, w.len, w.count, w.ok, w.s, w.srch, w.acq);
+      win_c0 = -1;
+    end
+    if (dut.u_lock.start && dut.u_lock.run) begin
+      win_c0 = cyc;  win_st = st();  win_srch = searches;  win_acq = aligns;
+    end
+  end
+
+  // wait (at most n cycles) for a window's start in state s; key >= 0 also asks, in SEARCH, the
+  // SAR bit under trial (4 down to 0, not the pair's final measurement), in ACQUIRE the good
+  // windows in a row before it. Returns just after the edge that raised start (edge c0).
+  task automatic wait_win(input int s, input int key, input int n, output bit got);
+    got = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (dut.u_lock.start && dut.u_lock.run && st() == s &&
+          (key < 0 ||
+           (s == S_SEARCH && int'(dut.u_search.bitpos) == key && !dut.u_search.final_meas) ||
+           (s == S_ACQUIRE && int'(dut.u_seq.good) == key))) begin
+        got = 1;  break;
+      end
+    end
+  endtask
+
+  // index of the window the edge c fell in (c0 < c <= c1), or of the first window begun at or
+  // after c (c0 >= c); -1 if none
+  function automatic int win_at(input int c);
+    foreach (wins[i]) if (wins[i].c0 < c && c <= wins[i].c1) return i;
+    return -1;
+  endfunction
+  function automatic int win_after(input int c);
+    foreach (wins[i]) if (wins[i].c0 >= c) return i;
+    return -1;
+  endfunction
+
+  // a register write landed on edge c, j cycles into a window of len0: that window ends with
+  // len0 and passes (ok when want_ok), the next begun in state s runs len1 and passes
+  task automatic check_next_window(input int c, input int len0, input int len1, input int s,
+                                   input bit want_ok);
+    int i, k;
+    i = win_at(c);
+    if (i < 0) begin error("no window ran when the write landed"); return; end
+    $display("  write landed %0d cycles into a window: it ran %0d cycles (count %0d, ok %0b)",
+             c - wins[i].c0 - 1, wins[i].len, wins[i].count, wins[i].ok);
+    if (wins[i].len != len0)
+      error($sformatf("the window the write landed in ran %0d cycles, not its latched %0d",
+                      wins[i].len, len0));
+    if (want_ok && !wins[i].ok) error("the window the write landed in failed");
+    k = -1;
+    foreach (wins[m]) if (k < 0 && wins[m].c0 >= c && wins[m].s == s) k = m;
+    if (k < 0) begin error("no window begun after the write"); return; end
+    $display("  the next window (state %0d) ran %0d cycles (count %0d, ok %0b)", wins[k].s,
+             wins[k].len, wins[k].count, wins[k].ok);
+    if (wins[k].len != len1)
+      error($sformatf("the next window ran %0d cycles, not the written %0d", wins[k].len, len1));
+    if (want_ok && !wins[k].ok) error("the next window failed");
+  endtask
+
+  // every window of search sr ran len cycles; returns how many there were
+  task automatic check_search_windows(input int sr, input int len, output int n);
+    n = 0;
+    foreach (wins[i])
+      if (wins[i].s == S_SEARCH && wins[i].srch == sr) begin
+        n++;
+        if (wins[i].len != len)
+          error($sformatf("search %0d: a window of %0d cycles, not %0d (edges %0d to %0d)", sr,
+                          wins[i].len, len, wins[i].c0, wins[i].c1));
+      end
+    if (n == 0) error($sformatf("search %0d: no window", sr));
+  endtask
+
+  // acquisition a (after ALIGN's a-th release): every window ran len cycles; good, the windows
+  // that passed in a row at its end (lock rises on the K-th)
+  task automatic check_acq_windows(input int a, input int len, output int n, output int good);
+    n = 0;  good = 0;
+    foreach (wins[i])
+      if (wins[i].s == S_ACQUIRE && wins[i].acq == a) begin
+        n++;
+        good = wins[i].ok ? good + 1 : 0;
+        if (wins[i].len != len)
+          error($sformatf("acquisition %0d: a window of %0d cycles, not %0d (edges %0d to %0d)", a,
+                          wins[i].len, len, wins[i].c0, wins[i].c1));
+      end
+    if (n == 0) error($sformatf("acquisition %0d: no window", a));
   endtask
 
   // ---- the model ring's mid-rail frequencies, for targets and expected bands -----------------
@@ -268,6 +377,11 @@ module tb;
                       kept, exp_band));
     if (fail_rises) error("fail raised");
   endtask
+
+  // band k is as near the target f as band e, within one count of m (the search's resolution)
+  function automatic bit near_enough(input int k, input int e, input real f, input int m);
+    return k == e || (k >= 0 && k < 32 && f_dist(f_mid(k), f) <= f_dist(f_mid(e), f) + f / real'(m));
+  endfunction
 
   // lock holds for n more reference cycles
   task automatic holds(input int n);
@@ -690,6 +804,51 @@ module tb;
           if (r_after[a] != r_before[a]) error($sformatf("register %0d changed", a));
         end
         if (got) holds(2048);
+      end
+
+      // ---- design review RV-19: registers written while a count runs ----------------------------
+      // W written while locked, 2, 128 and 255 cycles into a window of 256 (255: the write lands
+      // on the edge before the window's end compare) and on the edge that ends it (256): the
+      // window ends at 256 and passes, the next runs 32; lock holds throughout
+      "rv19_w_write_early", "rv19_w_write_middle", "rv19_w_write_last", "rv19_w_write_end": begin
+        int j;
+        j = (case_name == "rv19_w_write_early") ? 2 : (case_name == "rv19_w_write_middle") ? 128 :
+            (case_name == "rv19_w_write_last") ? 255 : 256;
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(512);
+          wait_win(S_LOCKED, -1, 1024, got);
+          if (!got) error("no window begun in LOCKED");
+          cycles(j);
+          wr(4'h3, 16'h0825);                             // LOCK: Tacq 8, K 2, W 32
+          holds(2048);
+          check_next_window(wr_cyc, 256, 32, S_LOCKED, 1'b1);
+        end
+      end
+      // W written during a wake's window of 64, 32 cycles in: that window runs 64 and the lock
+      // comes after it; LOCKED's windows run the written W (1024)
+      "rv19_w_write_wake": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(256);
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b1;
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b0;
+          lock_rises = 0;
+          wait_win(S_WAKE, -1, 400, got);
+          if (!got) error("no window begun in WAKE");
+          cycles(32);
+          wr(4'h3, 16'h082A);                             // LOCK: Tacq 8, K 2, W 1024
+          wait_lock(400, got);
+          if (!got) error("no lock after the wake's window");
+          holds(2560);
+          check_next_window(wr_cyc, 64, 1024, S_LOCKED, 1'b1);
+          if (wakes != 1) error($sformatf("%0d wakes, not 1", wakes));
+          if (searches != 1) error("searched again");
+        end
       end
 
       default: begin
