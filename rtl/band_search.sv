@@ -7,15 +7,24 @@
 // can be left unmeasured, when every trial was rejected), and the nearer of the two to M is kept
 // (a tie keeps c). fail: the kept band misses M by more than fail_thr / 256 of M (every band
 // short of the target, or every band beyond it).
+// M and the fail threshold are latched when the search starts, not when each trial starts
+// (design review RV-19): the pick compares the counts of two trials (c and c + 1) against M, and
+// the fail test weighs the kept count's error against fail_thr x M, so every count of one search
+// and both tests must see one M and one threshold. Read live, an M written during a trial made
+// the kept band's count, taken over the old M, be compared against the new one (the search kept
+// band 3 for 7 and ended in FAIL). A write lands on the next search. Tband is read live: its wait
+// ends on wait_cnt >= tband, so a write ends the running wait at the new length (at once if it
+// is already past it) and never wraps, and the wait enters no comparison.
 module band_search (
   input  logic        clk_ref,
   input  logic        rst_ref_n,
   input  logic        run,             // 0: idle (the sequencer is not in SEARCH)
   input  logic        start,           // begins a search
-  input  logic [3:0]  m_log2,          // M = 2^m_log2, 6 to 8
+  input  logic [3:0]  cfg_m_log2,      // the register's M = 2^cfg_m_log2, 6 to 8
   input  logic [7:0]  tband,           // settling cycles before each count
-  input  logic [3:0]  fail_thr,        // fail above fail_thr / 256 of M
+  input  logic [3:0]  cfg_fail_thr,    // the register's fail threshold, in 1/256 of M
   output logic        meas_start,      // to lock_detect: count one window of M
+  output logic [3:0]  meas_log2,       // to lock_detect: the search's M, 2^meas_log2
   input  logic        meas_done,
   input  logic [11:0] meas_count,
   output logic [4:0]  trial,           // band under test (the sequencer puts it on band)
@@ -32,13 +41,16 @@ module band_search (
   logic        lo_ok, hi_ok;           // counts held for c and c + 1
   logic [4:0]  lo_band, hi_band;
   logic [11:0] lo_cnt, hi_cnt;
+  logic [3:0]  m_log2;                 // the search's M = 2^m_log2, latched at its start
+  logic [3:0]  fail_thr;               // the search's threshold: fail above fail_thr / 256 of M
   logic [8:0]  m;
   logic        le_m;                   // the count is at most M: the band is not beyond the target
   logic [11:0] lo_err, hi_err, kept_err;
   logic        pick_hi;
   logic [4:0]  next_trial;
 
-  assign m      = 9'd1 << m_log2;
+  assign m         = 9'd1 << m_log2;
+  assign meas_log2 = m_log2;
   assign le_m   = meas_count <= 12'(m);
   assign lo_err = (lo_cnt > 12'(m)) ? lo_cnt - 12'(m) : 12'(m) - lo_cnt;
   assign hi_err = (hi_cnt > 12'(m)) ? hi_cnt - 12'(m) : 12'(m) - hi_cnt;
@@ -55,6 +67,8 @@ module band_search (
       cur        <= '0;
       trial      <= 5'd16;
       wait_cnt   <= '0;
+      m_log2     <= 4'd7;
+      fail_thr   <= 4'd10;
       lo_ok      <= 1'b0;
       hi_ok      <= 1'b0;
       lo_band    <= '0;
@@ -72,6 +86,8 @@ module band_search (
         st <= IDLE;
       end else if (start) begin
         st         <= SETTLE;
+        m_log2     <= cfg_m_log2;      // this search's M and threshold (RV-19)
+        fail_thr   <= cfg_fail_thr;
         final_meas <= 1'b0;
         bitpos     <= 3'd4;
         cur        <= '0;

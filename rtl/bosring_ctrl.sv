@@ -64,19 +64,20 @@ module bosring_ctrl (
   // the fb counter serves the search (windows of M) and the lock tests (W, or 64 after a wake)
   logic       bs_run, bs_start, bs_meas_start, bs_done, bs_fail;
   logic [4:0] bs_trial, bs_kept;
+  logic [3:0] bs_log2;                 // the search's M, latched at its start (RV-19)
   logic       ld_run, ld_start, ld_done, ld_ok;
   logic [3:0] ld_log2;
 
   lock_detect u_lock (
     .clk_ref, .rst_ref_n, .fb, .rst_fb_n, .pd_wide,
     .run(ld_run), .start(ld_start | bs_meas_start),
-    .len_log2(bs_run ? m_log2 : ld_log2),
+    .len_log2(bs_run ? bs_log2 : ld_log2),
     .done(ld_done), .count, .ok(ld_ok));
 
   band_search u_search (
     .clk_ref, .rst_ref_n, .run(bs_run), .start(bs_start),
-    .m_log2, .tband, .fail_thr,
-    .meas_start(bs_meas_start), .meas_done(ld_done), .meas_count(count),
+    .cfg_m_log2(m_log2), .tband, .cfg_fail_thr(fail_thr),
+    .meas_start(bs_meas_start), .meas_log2(bs_log2), .meas_done(ld_done), .meas_count(count),
     .trial(bs_trial), .done(bs_done), .kept(bs_kept), .fail(bs_fail));
 
   seq u_seq (

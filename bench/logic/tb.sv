@@ -851,6 +851,78 @@ module tb;
         end
       end
 
+      // M written during the search (128 to 64): 2 cycles into the first trial's count, 64 into
+      // the third's, 127 into the last's. Every count of that search runs 128, the nearest band
+      // is kept and the loop locks; a search request then searches with M = 64
+      "rv19_m_write_early", "rv19_m_write_middle", "rv19_m_write_last": begin
+        int bp, j, n, e;
+        bp = (case_name == "rv19_m_write_early") ? 4 : (case_name == "rv19_m_write_middle") ? 2 : 0;
+        j  = (case_name == "rv19_m_write_early") ? 2 : (case_name == "rv19_m_write_middle") ? 64 : 127;
+        fref = 250e6;
+        e = nearest_band(16.0 * fref);
+        power_up();
+        wait_win(S_SEARCH, bp, 4000, got);
+        if (!got) error("the trial under test never began its count");
+        cycles(j);
+        wr(4'h1, 16'h10A6);                               // SEARCH0: Tband 16, threshold 10, M 64
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the search the write landed in");
+        if (!near_enough(kept, e, 16.0 * fref, 128)) error($sformatf("kept band %0d, nearest %0d", kept, e));
+        check_search_windows(1, 128, n);
+        $display("  search 1 (M written %0d cycles into trial %0d's count): %0d counts, kept %0d",
+                 j, 5 - bp, n, kept);
+        if (got) holds(512);
+        wr(4'h0, 16'h0001);                               // the next search takes M = 64
+        wait_state(S_SEARCH, 2000, got);
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the second search");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (!near_enough(kept, e, 16.0 * fref, 64)) error($sformatf("second search kept %0d, nearest %0d", kept, e));
+        check_search_windows(2, 64, n);
+        $display("  search 2: %0d counts, kept %0d", n, kept);
+        if (got) holds(512);
+        if (fail_rises) error("fail raised");
+      end
+
+      // the fail threshold written during the search: every band 4% short of the target (ring
+      // speed), M = 256, the search begun with threshold 15 (5.9%); threshold 7 (2.7%, the floor
+      // at M = 256) written 2 cycles into the first trial's count, 128 into the third's, 255 into
+      // the last's. That search keeps band 31 and passes (its latched 15); the next, after a
+      // search request, fails on the written 7
+      "rv19_thr_write_early", "rv19_thr_write_middle", "rv19_thr_write_last": begin
+        int bp, j, n;
+        logic [15:0] d0;
+        bp = (case_name == "rv19_thr_write_early") ? 4 : (case_name == "rv19_thr_write_middle") ? 2 : 0;
+        j  = (case_name == "rv19_thr_write_early") ? 2 : (case_name == "rv19_thr_write_middle") ? 128 : 255;
+        fref = 250e6;
+        speed = 1.0;
+        speed = 16.0 * fref / 1.04 / f_mid(31);
+        $display("  ring speed %0.4f: band 31 at mid-rail %0.4f GHz, 4%% short", speed, f_mid(31) / 1e9);
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h1, 16'h10F8);                               // SEARCH0: Tband 16, threshold 15, M 256
+        wait_win(S_SEARCH, bp, 4000, got);
+        if (!got) error("the trial under test never began its count");
+        cycles(j);
+        wr(4'h1, 16'h1078);                               // SEARCH0: Tband 16, threshold 7, M 256
+        rdt(4'h1, d0);
+        if (d0 != 16'h1078) error($sformatf("SEARCH0 read %h, not 1078", d0));
+        wait_state(S_ALIGN, 4000, got);
+        if (!got) error("the search the write landed in did not end in ALIGN (its threshold is 15)");
+        if (kept != 31) error($sformatf("kept band %0d, not 31", kept));
+        if (fail_rises) error("fail raised by the search the write landed in");
+        check_search_windows(1, 256, n);
+        wait_lock(LOCK_BOUND, got);
+        $display("  search 1: kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
+        if (!got) error("no lock on band 31");
+        wr(4'h0, 16'h0001);                               // the next search takes threshold 7
+        wait_fail(LOCK_BOUND, got);
+        if (!got) error("the next search did not fail on the written threshold 7");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (kept != 31) error($sformatf("second search kept %0d, not 31", kept));
+        $display("  search 2: kept %0d, fail %0b, count %0d of 256", kept, fail, dut.count);
+      end
+
       default: begin
         if (case_name.substr(0, 8) == "reset_in_") reset_case(case_name.substr(9, case_name.len() - 1));
         else error("unknown case");
