@@ -5,6 +5,14 @@
 // reference that clocks them has stopped. ALIGN stops the ring with the divider in reset and
 // leaves on one edge that releases ring_en, div_rst, pfd_rst and cp_en together, as WAKE does, so
 // ACQUIRE's first fb edge is the 16th from a stopped ring (DR-4, design review RV-14).
+// An acquisition keeps the W, K and TACQ it began with (design review RV-19), latched when it
+// starts (ALIGN's release, a wake, a loss of lock); a write lands on the next acquisition, and in
+// LOCKED on the next window (lock_detect latches each window's length). Read live, a TACQ, K or W
+// written smaller moved the limit Tacq = 256 TACQ + K W under the cycles already spent and ended
+// the acquisition at once as failed, a step towards FAIL (DR-7) with nothing wrong in the loop.
+// K alone, read at each window's end with >=, would be safe, but the limit is sized for K windows
+// of W: with the limit latched, a K or W read live could ask for more or longer windows than the
+// limit leaves. So the three are latched together and one acquisition is judged by one write.
 module seq #(
   parameter int RESET_CYC   = 4,       // cycles in RESET after reset: the synchronisers fill
   parameter int ALIGN_CYC   = 2,       // cycles of ALIGN: ring stopped, divider and detector in reset
@@ -64,6 +72,8 @@ module seq #(
   logic [13:0] acq, nacq;              // reference cycles since ALIGN or the wake
   logic [13:0] acq_limit;              // Tacq = 256 tacq + K W
   logic [3:0]  good, ngood;            // windows in a row that passed
+  logic        acq_new;                // an acquisition starts: latch W, K and Tacq
+  logic [3:0]  acq_w_log2, acq_k, acq_tacq;   // the running acquisition's W, K and Tacq
   logic        wake_win, nwake_win;    // WAKE: the window of 64 is running
   logic        first_win, nfirst_win;  // ACQUIRE after ALIGN: its first window not begun yet
   logic        do_search, ndo_search;  // FORCE goes to SEARCH even with ovr (a re-search)
@@ -74,7 +84,7 @@ module seq #(
   logic [4:0]  nband;
   logic        nbs_start, nld_start;
 
-  assign acq_limit = {2'd0, tacq, 8'd0} + (14'(k_win) << w_log2);
+  assign acq_limit = {2'd0, acq_tacq, 8'd0} + (14'(acq_k) << acq_w_log2);
 
   always_comb begin
     nst         = st;
@@ -91,6 +101,7 @@ module seq #(
     nband       = band;
     nbs_start   = 1'b0;
     nld_start   = 1'b0;
+    acq_new     = 1'b0;
 
     case (st)
       RESET:
@@ -141,7 +152,7 @@ module seq #(
         end else if (search_req) begin
           nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
         end else if (timer == 16'(ALIGN_CYC - 1)) begin
-          nst = ACQUIRE;  nacq = '0;  ngood = '0;  nfirst_win = 1'b1;
+          nst = ACQUIRE;  nacq = '0;  ngood = '0;  nfirst_win = 1'b1;  acq_new = 1'b1;
         end
 
       ACQUIRE: begin
@@ -152,7 +163,7 @@ module seq #(
           nst = STOP;
         end else if (search_req) begin
           nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
-        end else if (ld_done && ld_ok && (good + 4'd1 >= k_win)) begin
+        end else if (ld_done && ld_ok && (good + 4'd1 >= acq_k)) begin
           nst = LOCKED;  nld_start = 1'b1;  nfail_seen = 1'b0;  nacq_fails = '0;
         end else if (acq >= acq_limit - 14'd1) begin
           // not locked within Tacq: search again; a second time on this band is a failure (DR-7)
@@ -180,7 +191,7 @@ module seq #(
         end else if (ld_done) begin
           nld_start = 1'b1;
           if (!ld_ok) begin                        // loss of lock
-            nst = ACQUIRE;  nacq = '0;  ngood = '0;
+            nst = ACQUIRE;  nacq = '0;  ngood = '0;  acq_new = 1'b1;
           end
         end
 
@@ -197,6 +208,7 @@ module seq #(
             nst = FORCE;  ntimer = '0;  nneed_force = 1'b0;
           end else begin
             nst = WAKE;  ntimer = '0;  nacq = '0;  ngood = '0;  nwake_win = 1'b0;
+            acq_new = 1'b1;                         // Tacq counts from the wake
           end
         end
       end
@@ -258,6 +270,9 @@ module seq #(
       fail_seen  <= 1'b0;
       fail_band  <= '0;
       acq_fails  <= '0;
+      acq_w_log2 <= 4'd8;
+      acq_k      <= 4'd2;
+      acq_tacq   <= 4'd8;
       bs_start   <= 1'b0;
       ld_start   <= 1'b0;
     end else begin
@@ -272,6 +287,11 @@ module seq #(
       fail_seen  <= nfail_seen;
       fail_band  <= nfail_band;
       acq_fails  <= nacq_fails;
+      if (acq_new) begin
+        acq_w_log2 <= w_log2;
+        acq_k      <= k_win;
+        acq_tacq   <= tacq;
+      end
       bs_start   <= nbs_start;
       ld_start   <= nld_start;
     end
@@ -309,5 +329,7 @@ module seq #(
   assign state    = st;
   assign bs_run   = (st == SEARCH);
   assign ld_run   = (st == SEARCH || st == ACQUIRE || st == LOCKED || st == WAKE);
-  assign ld_log2  = (st == WAKE) ? 4'd6 : w_log2;
+  // a window's length: 64 after a wake (DR-5), the acquisition's W in ACQUIRE, W in LOCKED;
+  // lock_detect latches it when the window starts
+  assign ld_log2  = (st == WAKE) ? 4'd6 : (st == ACQUIRE) ? acq_w_log2 : w_log2;
 endmodule

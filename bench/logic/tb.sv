@@ -884,6 +884,57 @@ module tb;
         if (fail_rises) error("fail raised");
       end
 
+      // K (with W and Tacq, one register) written during an acquisition begun with K = 3, W 256,
+      // Tacq 8: 2 cycles into its first window, 128 into the window after one good one, and 255
+      // into the window after two good ones (its last: it raises lock). That acquisition keeps
+      // its windows of 256 and locks on exactly 3 good windows in a row, with no failed
+      // acquisition; LOCKED's windows then take the written W, and the next acquisition (after a
+      // search request) the written K and W. The last write is K 1, W 32, Tacq 1: Tacq = 288
+      // cycles, far below the cycles the acquisition has spent, so a live read ended it at once.
+      "rv19_k_write_early", "rv19_k_write_middle", "rv19_k_write_last": begin
+        int key, j, n, g, k1, w1;
+        logic [15:0] lk;
+        key = (case_name == "rv19_k_write_early") ? 0 : (case_name == "rv19_k_write_middle") ? 1 : 2;
+        j   = (case_name == "rv19_k_write_early") ? 2 : (case_name == "rv19_k_write_middle") ? 128 : 255;
+        lk  = (key == 2) ? 16'h0115 : 16'h0447;            // K 1, W 32, Tacq 1 / K 4, W 128, Tacq 4
+        k1  = (key == 2) ? 1 : 4;
+        w1  = (key == 2) ? 32 : 128;
+        fref = 250e6;
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h3, 16'h0838);                               // LOCK: Tacq 8, K 3, W 256
+        wait_win(S_ACQUIRE, key, 8000, got);
+        if (!got) error("the acquisition's window under test never began");
+        cycles(j);
+        wr(4'h3, lk);
+        wait_lock(4000, got);
+        if (!got) error("no lock in the acquisition the write landed in");
+        if (searches != 1) error($sformatf("%0d searches: the acquisition failed", searches));
+        holds(1024);
+        check_acq_windows(1, 256, n, g);
+        $display("  acquisition 1 (LOCK written %0d cycles into a window after %0d good): %0d windows, lock on %0d good in a row",
+                 j, key, n, g);
+        if (g != 3) error($sformatf("lock on %0d good windows in a row, not the latched K = 3", g));
+        begin
+          int k;
+          k = -1;
+          foreach (wins[m]) if (k < 0 && wins[m].s == S_LOCKED) k = m;
+          if (k < 0) error("no window in LOCKED");
+          else if (wins[k].len != w1)
+            error($sformatf("LOCKED's first window ran %0d cycles, not the written W %0d", wins[k].len, w1));
+        end
+        wr(4'h0, 16'h0001);                               // the next acquisition takes K, W, Tacq
+        wait_state(S_SEARCH, 2000, got);
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock in the next acquisition");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        check_acq_windows(2, w1, n, g);
+        $display("  acquisition 2: %0d windows, lock on %0d good in a row", n, g);
+        if (g != k1) error($sformatf("lock on %0d good windows in a row, not the written K = %0d", g, k1));
+        if (got) holds(512);
+        if (fail_rises) error("fail raised");
+      end
+
       // the fail threshold written during the search: every band 4% short of the target (ring
       // speed), M = 256, the search begun with threshold 15 (5.9%); threshold 7 (2.7%, the floor
       // at M = 256) written 2 cycles into the first trial's count, 128 into the third's, 255 into
