@@ -41,6 +41,18 @@ module regs (
     return (v < lo) ? lo : (v > hi) ? hi : v;
   endfunction
 
+  // SEARCH0's M and the floor of its fail threshold, from the word written (design review RV-19).
+  // The kept band misses the target by at most half the largest band step (steps at most 4% of
+  // frequency: 2% of M) plus one count of M, so a threshold under that fails the nearest band
+  // when the target sits between two bands. The floor is that error rounded up, in 1/256 of M:
+  // ceil(256 x (2% + 1/M)) = 10 at M = 64 (3.9% >= 3.6%), 8 at 128 (3.1% >= 2.8%), 7 at 256
+  // (2.7% >= 2.4%). M and the threshold are one word, so the floor is the written M's.
+  logic [3:0] wr_m_log2, wr_thr_min;
+  always_comb begin
+    wr_m_log2  = 4'(clamp(16'(cfg_wdata[3:0]), 16'd6, 16'd8));
+    wr_thr_min = (wr_m_log2 == 4'd6) ? 4'd10 : (wr_m_log2 == 4'd7) ? 4'd8 : 4'd7;
+  end
+
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       search_req <= 1'b0;
@@ -68,8 +80,8 @@ module regs (
             ovr_load   <= cfg_wdata[1];
           end
           A_SEARCH0: begin
-            m_log2   <= 4'(clamp(16'(cfg_wdata[3:0]), 16'd6, 16'd8));
-            fail_thr <= 4'(clamp(16'(cfg_wdata[7:4]), 16'd1, 16'd15));
+            m_log2   <= wr_m_log2;
+            fail_thr <= 4'(clamp(16'(cfg_wdata[7:4]), 16'(wr_thr_min), 16'd15));
             tband    <= 8'(clamp(16'(cfg_wdata[15:8]), 16'd4, 16'd255));
           end
           A_SEARCH1: tforce <= clamp(cfg_wdata, 16'd4, 16'd1023);

@@ -35,7 +35,7 @@ cases=(
   rv19_w_write_early rv19_w_write_middle rv19_w_write_last rv19_w_write_end rv19_w_write_wake
   rv19_m_write_early rv19_m_write_middle rv19_m_write_last
   rv19_k_write_early rv19_k_write_middle rv19_k_write_last
-  rv19_thr_write_early rv19_thr_write_middle rv19_thr_write_last
+  rv19_thr_write_early rv19_thr_write_middle rv19_thr_write_last rv19_thr_floor_m64
 )
 
 failures=0

@@ -974,6 +974,38 @@ module tb;
         $display("  search 2: kept %0d, fail %0b, count %0d of 256", kept, fail, dut.count);
       end
 
+      // the fail threshold's floor: written 0 it reads 10 at M = 64, 8 at 128, 7 at 256 (half the
+      // largest band step, 2%, plus one count of M, rounded up in 1/256 of M). Then M = 64 with a
+      // written threshold of 1 (the old floor, 0.4%) and the target midway between bands 3 and 4,
+      // the largest step in the reference's range (3.5%): the nearest band passes and locks
+      "rv19_thr_floor_m64": begin
+        int e;
+        logic [15:0] d0;
+        fref = f_at(3.5) / 16.0;
+        e = nearest_band(16.0 * fref);
+        $display("  target at band position 3.50 (step %0.2f%%): fref %0.2f MHz, nearest band %0d",
+                 100.0 * (f_mid(4) / f_mid(3) - 1.0), fref / 1e6, e);
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h1, 16'h1006);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd10) error($sformatf("threshold 0 at M = 64 read %0d, not 10", d0[7:4]));
+        wr(4'h1, 16'h1007);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd8) error($sformatf("threshold 0 at M = 128 read %0d, not 8", d0[7:4]));
+        wr(4'h1, 16'h1008);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd7) error($sformatf("threshold 0 at M = 256 read %0d, not 7", d0[7:4]));
+        wr(4'h1, 16'h1016);  rdt(4'h1, d0);               // threshold 1 at M = 64
+        if (d0 != 16'h10A6) error($sformatf("SEARCH0 read %h, not 10A6", d0));
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock: the nearest band failed the threshold");
+        if (fail_rises) error("fail raised on the nearest band");
+        if (!near_enough(kept, e, 16.0 * fref, 64)) error($sformatf("kept band %0d, nearest %0d", kept, e));
+        foreach (wins[i])
+          if (wins[i].s == S_SEARCH)
+            $display("  search count %0d of %0d", wins[i].count, wins[i].len);
+        $display("  kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
+        if (got) holds(1024);
+      end
+
       default: begin
         if (case_name.substr(0, 8) == "reset_in_") reset_case(case_name.substr(9, case_name.len() - 1));
         else error("unknown case");
