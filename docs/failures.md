@@ -451,6 +451,26 @@ block.
 - **A wake at time 0 in a renamed copy of tb_start.** With another module name, Verilator's
   random initial values gave checks' ring_en input a rise at t = 0, judged as a wake (DR-4 fired
   at 2.3 ns). Fix: checks.sv takes no wake at time 0 (the flops' first values).
+- **Registers written while a count ran broke the window, the search and the acquisition** (the
+  design review, RV-19; shown again by the logic bench's rv19 cases on the old logic). W written
+  32 while locked, 128 or 255 cycles into a window of 256: the window ran 2080 cycles, counted
+  2080 against 32 and dropped lock; 2 cycles in, it ended at 32. M written 64 during the search
+  (M = 128) 64 cycles into the third trial's count: a count of 2112 cycles, band 3 kept for 7,
+  FAIL. LOCK written K 4, W 128, TACQ 4 (or K 1, W 32, TACQ 1) during an acquisition of K 3,
+  W 256, TACQ 8: a failed acquisition at once and a second search. A threshold written during the
+  search judged that search's kept band. Cause: lock_detect ended a window on cyc == len - 1 with
+  len read live, so a length written under the running count was passed and the 11-bit counter
+  wrapped; the search, the acquisition's limit (256 TACQ + K W) and its lock test read their
+  registers live too. Fix: each window latches its length when it starts, each search its M and
+  threshold, each acquisition its W, K and TACQ; a write lands on the next one (23 flops more,
+  277 to 300 in Yosys's count). Outputs unchanged for every case that writes before the count
+  (a per-cycle trace of the 42 earlier cases is identical).
+- **The fail threshold's floor failed the nearest band** (RV-19). FAIL_THR clamped at 1 (1/256 of
+  M, 0.4% at M = 64): with the target midway between bands 3 and 4 (a 3.5% step) at M = 64 the
+  nearest band counted 63 of 64 and the search ended in FAIL. Cause: the floor ignored that the
+  nearest band may miss by half a step (2%) plus one count of M (1.6% at M = 64). Fix: the floor
+  is ceil(256 x (2% + 1/M)) for the M written in the same word: 10, 8, 7 at M = 64, 128, 256;
+  the default 10 was already above it at every M.
 
 ## Jitter estimate
 

@@ -54,8 +54,9 @@ list. One input is added:
   sleep is held through reset (the band register's code is kept; no search on that wake).
 - FORCE: Tforce cycles (vctrl to mid-rail through vmid). Then SEARCH, or, with CTRL.BAND_OVR,
   straight to ALIGN on CTRL.BAND (a re-search after a failed acquisition searches regardless).
-- SEARCH: trials from 16 down the bits; each waits Tband cycles, then counts fb over M cycles. A
-  count at most M keeps the trial's bit. After five trials the kept code c and c + 1 bracket the
+- SEARCH: trials from 16 down the bits; each waits Tband cycles, then counts fb over M cycles. M
+  and FAIL_THR are the ones written when the search began (latched; a write lands on the next
+  search). A count at most M keeps the trial's bit. After five trials the kept code c and c + 1 bracket the
   target; the one not measured is measured (only band 0 can be left unmeasured, when every trial
   was rejected), and the nearer to M is kept, a tie keeping c. FAIL when the kept band misses M by
   more than FAIL_THR/256 of M (every band short, or every band beyond).
@@ -65,7 +66,9 @@ list. One input is added:
   as on a wake: ACQUIRE's first fb edge is the 16th from a stopped ring and meets the next reference edge
   (DR-4; design review RV-14: released on a running ring, the first comparison was up to a ring
   period off).
-- ACQUIRE: windows of W cycles; the first after ALIGN begins one cycle after the release, since
+- ACQUIRE: windows of W cycles, with the W, K and TACQ written when the acquisition began (at
+  ALIGN's release, a wake or a loss of lock; latched, so a write lands on the next acquisition;
+  LOCKED's windows take W afresh at each window's start); the first after ALIGN begins one cycle after the release, since
   the release cycle holds no fb edge (begun at the release, it counted 31 of W = 32, and 30 at ff,
   where the first comparisons change sign inside it, so the lock flag came a window late). K
   windows in a row with |count - W| <= 1 and no pd_wide raise lock (LOCKED). Not locked within Tacq = 256 x TACQ + K x W cycles: FORCE and SEARCH again; a
@@ -105,7 +108,7 @@ are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Und
 | | | 1 | BAND_OVR: FORCE goes straight to ALIGN on BAND; a write with it set loads BAND onto band[4:0] at once in FORCE, STANDBY and FAIL | - | 0 |
 | | | 6:2 | BAND | 0 to 31 | 16 |
 | 0x1 | SEARCH (word 0) | 3:0 | M_LOG2: M = 2^M_LOG2 (64, 128, 256) | 6 to 8 | 7 |
-| | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | 1 to 15 | 10 (3.9%) |
+| | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | floor to 15; the floor, from the M written with it: 10 at M = 64, 8 at 128, 7 at 256 | 10 (3.9%) |
 | | | 15:8 | TBAND: settling cycles before each count | 4 to 255 | 16 |
 | 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 4 to 1023 | 300 (1.2 us at 250 MHz) |
 | 0x3 | LOCK | 3:0 | W_LOG2: W = 2^W_LOG2 | 5 to 10 | 8 (256) |
@@ -120,7 +123,8 @@ are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Und
 
 M, W and Tforce as fields of their own registers let a write of 0 or of all ones be clamped
 (M_LOG2 0 reads 6, 15 reads 8; W_LOG2 0 reads 5, 15 reads 10; K 0 reads 1, 15 reads 8; TFORCE 0
-reads 4, 0xFFFF reads 1023). The default Tforce brings vctrl to mid-rail from a rail (vmid); the
+reads 4, 0xFFFF reads 1023). FAIL_THR below its floor reads the floor of the M written in the
+same word (a write of 0x1006 reads 0x10A6); the floor is in the rules below. The default Tforce brings vctrl to mid-rail from a rail (vmid); the
 floor of 4 cycles serves a start whose vctrl is at mid-rail already (force_mid held through FAIL,
 or a start taken with force_mid on, as the transistor decks' operating point). The plan's SEARCH register is two words, its STATUS two.
 
@@ -134,6 +138,34 @@ or a start taken with force_mid on, as the transistor decks' operating point). T
   (loss of lock), as a count off by two or more does.
 - After a wake, lock stays low until the settling time has passed and one window of 64 has then
   met both tests above.
+- A count's length is latched when its window or trial starts, so a write lands on the next one
+  (the design review, RV-19). Read live, a W or M written smaller than the running count put the
+  window's end behind it, and the window ran on until its 11-bit cycle counter wrapped, 2048
+  cycles past the new length (a window of 2080 for W = 32 in the logic bench: lock lost); an M
+  written during the search had the kept band's count, taken over the old M, weighed against
+  the new one (band 3 kept for 7, then FAIL); a K, W or TACQ written smaller during an
+  acquisition moved its limit under the cycles already spent (a failed acquisition at once, a
+  step towards FAIL). So:
+  - each window of the fb counter latches its length (M, W, or 64 after a wake) when it starts;
+  - a search latches M and FAIL_THR when it starts, not each trial: its pick weighs two trials'
+    counts (c and c + 1) against M and its fail test weighs the kept count against FAIL_THR x M,
+    so one search sees one M and one threshold; a write lands on the next search;
+  - an acquisition latches W, K and TACQ when it starts (ALIGN's release, a wake, a loss of lock):
+    Tacq = 256 x TACQ + K x W is sized for K windows of W, so once the limit is latched its
+    windows and its lock test must be of the same W and K (K alone, read with >= at each window's
+    end, would not break, but a K raised against a latched limit could ask for more windows than
+    it leaves); a write lands on the next acquisition, and in LOCKED on the next window;
+  - Tband and Tforce are waits, not counts: each ends on a compare with >=, so a write ends the
+    running wait at the new length (at once if it is already past it), never wraps, and enters
+    no comparison; they are read live.
+  A write that lands on the edge that begins a window, search or acquisition reaches the one
+  after it.
+- The fail threshold's floor passes the nearest band (RV-19). With the target between two bands
+  the nearest misses it by at most half the largest band step (steps at most 4% of frequency, the
+  architecture: 2%) plus one count of M, 100%/M: 3.6% of M at M = 64, 2.8% at 128, 2.4% at 256.
+  In 1/256 of M, rounded up, the floor is ceil(256 x (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at
+  256 (3.9%, 3.1%, 2.7%). The old floor of 1 (0.4% at M = 64) failed the nearest band; the default
+  10 passes at every M.
 - The band search and these tests are checked in the logic bench (bench/logic/README.md), with a
   model ring whose top band is 0.3% short of the target (slipping) as well as the plan's bands
   well short and beyond.

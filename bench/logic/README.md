@@ -28,7 +28,9 @@ Checks in every case: cp_en only with the detector, ring and divider released an
 fail never with lock or cp_en; lock only in LOCKED; at standby the pump off and detector reset
 (edge k) before the ring stops with the divider reset (edge k + 1); at a wake ring_en, div_rst,
 pfd_rst and cp_en on one edge, and the first fb edge within a ring period of reference edge
-j + 1 (DR-4); vctrl inside the control window whenever lock rises (DR-1).
+j + 1 (DR-4); vctrl inside the control window whenever lock rises (DR-1). The rv19 cases also
+read every window of the fb counter from its start and done pulses: its length in reference
+cycles, its count and result, and the edge a register write landed on.
 
 | case | what it does | passes when |
 |---|---|---|
@@ -54,6 +56,12 @@ j + 1 (DR-4); vctrl inside the control window whenever lock rises (DR-1).
 | fail_search_request | every band short: FAIL, held 2000 cycles, then CTRL.SEARCH_REQ | FAIL held with the pump off; the request clears fail and searches again (two searches), fail again, no lock |
 | regs_zero, regs_too_large | 0, and 15 or 0xFFFF, written to M_LOG2, W_LOG2, K and TFORCE, then a search request | read back 6, 5, 1, 16 and 8, 10, 8, 1023, the other fields unchanged; lock with those values |
 | regs_undefined | 0xFFFF written to every undefined address (and the read-only STATUS word 1) while locked | undefined addresses read 0; CTRL, SEARCH and LOCK unchanged; lock held |
+| rv19_w_write_early, rv19_w_write_middle, rv19_w_write_last, rv19_w_write_end | design review RV-19: W written 32 while locked, 2, 128, 255 and 256 cycles into a window of 256 (255: on the edge before its end compare; 256: on the edge that ends it) | the window the write lands in runs 256 and passes, the next runs 32 and passes; lock held 2048 cycles |
+| rv19_w_write_wake | W written 1024 32 cycles into a wake's window of 64 | that window runs 64 and raises lock; the next (LOCKED) runs 1024 and passes; one wake, no search (the old logic passed it too: the wake's 64 was a constant there) |
+| rv19_m_write_early, rv19_m_write_middle, rv19_m_write_last | M written 64 (from 128) 2 cycles into the first trial's count, 64 into the third's, 127 into the last's | every count of that search runs 128; the nearest band (within one count); lock; after a search request every count runs 64, the nearest band, lock; no fail |
+| rv19_k_write_early, rv19_k_write_middle, rv19_k_write_last | an acquisition begun with K 3, W 256, TACQ 8; LOCK written K 4, W 128, TACQ 4 2 cycles into its first window and 128 into the window after one good one; K 1, W 32, TACQ 1 (Tacq 288 cycles, below those already spent) 255 into the window after two good ones | that acquisition's windows all run 256, lock on exactly 3 good windows in a row, no failed acquisition; LOCKED's first window runs the written W; after a search request the next acquisition's windows run the written W and lock comes on exactly the written K |
+| rv19_thr_write_early, rv19_thr_write_middle, rv19_thr_write_last | every band 4% short (ring speed), M 256, a search begun with FAIL_THR 15 (5.9%); FAIL_THR 7 (2.7%) written 2 cycles into the first trial's count, 128 into the third's, 255 into the last's | that search's counts run 256, it keeps band 31 and passes (ALIGN, no fail), lock; after a search request the next search fails on 7 |
+| rv19_thr_floor_m64 | FAIL_THR 0 written with M 64, 128, 256, then 1 with M 64; the target midway between bands 3 and 4 (a 3.5% step, the largest in the reference's range) | reads 10, 8, 7 and 10 (the floor); the nearest band kept (within one count), no fail, lock held 1024 cycles |
 
 Planted faults (tests/faults/, signoff/bosring.toml): logic_keeps_last_band fails the DR-2 cases
 whose target is nearer the band not measured last (and every case that then keeps the wrong
