@@ -144,7 +144,7 @@ module tb;
     if (pd_wide && cp_en) wide_seen++;
     if (dut.ld_done && (st() == S_ACQUIRE || st() == S_LOCKED)) begin
       int w;
-      w = 1 << int'(dut.w_log2);
+      w = 1 << int'(dut.u_lock.win_log2);             // the window's own, latched length
       win_total++;
       if (int'(dut.count) >= w - 1 && int'(dut.count) <= w + 1) win_count_ok++;
       if (dut.ld_ok) win_ok++;
@@ -170,12 +170,15 @@ module tb;
     #(0.3);
   endtask
 
-  // a register write on the next reference edge; the address parks on STATUS0
+  // a register write on the next reference edge; the address parks on STATUS0. wr_cyc: the
+  // number of the edge it landed on (cyc counts the edges)
+  int wr_cyc = -1;
   task automatic wr(input logic [3:0] a, input logic [15:0] d);
     @(negedge clk_ref);
     cfg_addr = a;  cfg_wdata = d;  cfg_we = 1'b1;
     @(negedge clk_ref);
     cfg_we = 1'b0;  cfg_addr = 4'h8;
+    wr_cyc = cyc;
   endtask
 
   task automatic rdt(input logic [3:0] a, output logic [15:0] d);
@@ -214,6 +217,112 @@ module tb;
       @(posedge clk_ref); #(0.3);
       if (st() == s) begin got = 1; break; end
     end
+  endtask
+
+  // ---- the fb counter's windows (design review RV-19) ---------------------------------------
+  // Every window of lock_detect: c0, the edge that raised its start (it begins, and latches its
+  // length, on the next edge, c0 + 1); c1, the edge that raised done; its length in reference
+  // cycles, c1 - c0 - 1; its count and ok; the state it began in; the search and the
+  // acquisition (ALIGN's releases) it belongs to. A write that lands on edge c reaches the
+  // windows with c0 >= c; the window it lands in has c0 < c <= c1.
+  typedef struct packed { int c0; int c1; int len; int count; int s; int srch; int acq; bit ok; } win_t;
+  win_t wins[$];
+  int   win_c0 = -1, win_st = 0, win_srch = 0, win_acq = 0;
+  bit   show_wins = 0;
+  initial show_wins = $test$plusargs("wins");
+  always @(posedge clk_ref) begin
+    #(0.22);                                // after the bookkeeping above (cyc, searches, aligns)
+    if (dut.u_lock.done && win_c0 >= 0) begin
+      win_t w;
+      w.c0 = win_c0;  w.c1 = cyc;  w.len = cyc - win_c0 - 1;  w.count = int'(dut.count);
+      w.s = win_st;  w.srch = win_srch;  w.acq = win_acq;  w.ok = dut.ld_ok;
+      wins.push_back(w);
+      if (show_wins)
+        $display("  window: edges %0d to %0d, %0d cycles, count %0d, ok %0b, state %0d, search %0d, acquisition %0d",
+                 w.c0, w.c1, w.len, w.count, w.ok, w.s, w.srch, w.acq);
+      win_c0 = -1;
+    end
+    if (dut.u_lock.start && dut.u_lock.run) begin
+      win_c0 = cyc;  win_st = st();  win_srch = searches;  win_acq = aligns;
+    end
+  end
+
+  // wait (at most n cycles) for a window's start in state s; key >= 0 also asks, in SEARCH, the
+  // SAR bit under trial (4 down to 0, not the pair's final measurement), in ACQUIRE the good
+  // windows in a row before it. Returns just after the edge that raised start (edge c0).
+  task automatic wait_win(input int s, input int key, input int n, output bit got);
+    got = 0;
+    repeat (n) begin
+      @(posedge clk_ref); #(0.3);
+      if (dut.u_lock.start && dut.u_lock.run && st() == s &&
+          (key < 0 ||
+           (s == S_SEARCH && int'(dut.u_search.bitpos) == key && !dut.u_search.final_meas) ||
+           (s == S_ACQUIRE && int'(dut.u_seq.good) == key))) begin
+        got = 1;  break;
+      end
+    end
+  endtask
+
+  // index of the window the edge c fell in (c0 < c <= c1), or of the first window begun at or
+  // after c (c0 >= c); -1 if none
+  function automatic int win_at(input int c);
+    foreach (wins[i]) if (wins[i].c0 < c && c <= wins[i].c1) return i;
+    return -1;
+  endfunction
+  function automatic int win_after(input int c);
+    foreach (wins[i]) if (wins[i].c0 >= c) return i;
+    return -1;
+  endfunction
+
+  // a register write landed on edge c, j cycles into a window of len0: that window ends with
+  // len0 and passes (ok when want_ok), the next begun in state s runs len1 and passes
+  task automatic check_next_window(input int c, input int len0, input int len1, input int s,
+                                   input bit want_ok);
+    int i, k;
+    i = win_at(c);
+    if (i < 0) begin error("no window ran when the write landed"); return; end
+    $display("  write landed %0d cycles into a window: it ran %0d cycles (count %0d, ok %0b)",
+             c - wins[i].c0 - 1, wins[i].len, wins[i].count, wins[i].ok);
+    if (wins[i].len != len0)
+      error($sformatf("the window the write landed in ran %0d cycles, not its latched %0d",
+                      wins[i].len, len0));
+    if (want_ok && !wins[i].ok) error("the window the write landed in failed");
+    k = -1;
+    foreach (wins[m]) if (k < 0 && wins[m].c0 >= c && wins[m].s == s) k = m;
+    if (k < 0) begin error("no window begun after the write"); return; end
+    $display("  the next window (state %0d) ran %0d cycles (count %0d, ok %0b)", wins[k].s,
+             wins[k].len, wins[k].count, wins[k].ok);
+    if (wins[k].len != len1)
+      error($sformatf("the next window ran %0d cycles, not the written %0d", wins[k].len, len1));
+    if (want_ok && !wins[k].ok) error("the next window failed");
+  endtask
+
+  // every window of search sr ran len cycles; returns how many there were
+  task automatic check_search_windows(input int sr, input int len, output int n);
+    n = 0;
+    foreach (wins[i])
+      if (wins[i].s == S_SEARCH && wins[i].srch == sr) begin
+        n++;
+        if (wins[i].len != len)
+          error($sformatf("search %0d: a window of %0d cycles, not %0d (edges %0d to %0d)", sr,
+                          wins[i].len, len, wins[i].c0, wins[i].c1));
+      end
+    if (n == 0) error($sformatf("search %0d: no window", sr));
+  endtask
+
+  // acquisition a (after ALIGN's a-th release): every window ran len cycles; good, the windows
+  // that passed in a row at its end (lock rises on the K-th)
+  task automatic check_acq_windows(input int a, input int len, output int n, output int good);
+    n = 0;  good = 0;
+    foreach (wins[i])
+      if (wins[i].s == S_ACQUIRE && wins[i].acq == a) begin
+        n++;
+        good = wins[i].ok ? good + 1 : 0;
+        if (wins[i].len != len)
+          error($sformatf("acquisition %0d: a window of %0d cycles, not %0d (edges %0d to %0d)", a,
+                          wins[i].len, len, wins[i].c0, wins[i].c1));
+      end
+    if (n == 0) error($sformatf("acquisition %0d: no window", a));
   endtask
 
   // ---- the model ring's mid-rail frequencies, for targets and expected bands -----------------
@@ -268,6 +377,11 @@ module tb;
                       kept, exp_band));
     if (fail_rises) error("fail raised");
   endtask
+
+  // band k is as near the target f as band e, within one count of m (the search's resolution)
+  function automatic bit near_enough(input int k, input int e, input real f, input int m);
+    return k == e || (k >= 0 && k < 32 && f_dist(f_mid(k), f) <= f_dist(f_mid(e), f) + f / real'(m));
+  endfunction
 
   // lock holds for n more reference cycles
   task automatic holds(input int n);
@@ -690,6 +804,206 @@ module tb;
           if (r_after[a] != r_before[a]) error($sformatf("register %0d changed", a));
         end
         if (got) holds(2048);
+      end
+
+      // ---- design review RV-19: registers written while a count runs ----------------------------
+      // W written while locked, 2, 128 and 255 cycles into a window of 256 (255: the write lands
+      // on the edge before the window's end compare) and on the edge that ends it (256): the
+      // window ends at 256 and passes, the next runs 32; lock holds throughout
+      "rv19_w_write_early", "rv19_w_write_middle", "rv19_w_write_last", "rv19_w_write_end": begin
+        int j;
+        j = (case_name == "rv19_w_write_early") ? 2 : (case_name == "rv19_w_write_middle") ? 128 :
+            (case_name == "rv19_w_write_last") ? 255 : 256;
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(512);
+          wait_win(S_LOCKED, -1, 1024, got);
+          if (!got) error("no window begun in LOCKED");
+          cycles(j);
+          wr(4'h3, 16'h0825);                             // LOCK: Tacq 8, K 2, W 32
+          holds(2048);
+          check_next_window(wr_cyc, 256, 32, S_LOCKED, 1'b1);
+        end
+      end
+      // W written during a wake's window of 64, 32 cycles in: that window runs 64 and the lock
+      // comes after it; LOCKED's windows run the written W (1024)
+      "rv19_w_write_wake": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+          holds(256);
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b1;
+          @(posedge clk_ref);  #(0.5);
+          sleep = 1'b0;
+          lock_rises = 0;
+          wait_win(S_WAKE, -1, 400, got);
+          if (!got) error("no window begun in WAKE");
+          cycles(32);
+          wr(4'h3, 16'h082A);                             // LOCK: Tacq 8, K 2, W 1024
+          wait_lock(400, got);
+          if (!got) error("no lock after the wake's window");
+          holds(2560);
+          check_next_window(wr_cyc, 64, 1024, S_LOCKED, 1'b1);
+          if (wakes != 1) error($sformatf("%0d wakes, not 1", wakes));
+          if (searches != 1) error("searched again");
+        end
+      end
+
+      // M written during the search (128 to 64): 2 cycles into the first trial's count, 64 into
+      // the third's, 127 into the last's. Every count of that search runs 128, the nearest band
+      // is kept and the loop locks; a search request then searches with M = 64
+      "rv19_m_write_early", "rv19_m_write_middle", "rv19_m_write_last": begin
+        int bp, j, n, e;
+        bp = (case_name == "rv19_m_write_early") ? 4 : (case_name == "rv19_m_write_middle") ? 2 : 0;
+        j  = (case_name == "rv19_m_write_early") ? 2 : (case_name == "rv19_m_write_middle") ? 64 : 127;
+        fref = 250e6;
+        e = nearest_band(16.0 * fref);
+        power_up();
+        wait_win(S_SEARCH, bp, 4000, got);
+        if (!got) error("the trial under test never began its count");
+        cycles(j);
+        wr(4'h1, 16'h10A6);                               // SEARCH0: Tband 16, threshold 10, M 64
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the search the write landed in");
+        if (!near_enough(kept, e, 16.0 * fref, 128)) error($sformatf("kept band %0d, nearest %0d", kept, e));
+        check_search_windows(1, 128, n);
+        $display("  search 1 (M written %0d cycles into trial %0d's count): %0d counts, kept %0d",
+                 j, 5 - bp, n, kept);
+        if (got) holds(512);
+        wr(4'h0, 16'h0001);                               // the next search takes M = 64
+        wait_state(S_SEARCH, 2000, got);
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the second search");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (!near_enough(kept, e, 16.0 * fref, 64)) error($sformatf("second search kept %0d, nearest %0d", kept, e));
+        check_search_windows(2, 64, n);
+        $display("  search 2: %0d counts, kept %0d", n, kept);
+        if (got) holds(512);
+        if (fail_rises) error("fail raised");
+      end
+
+      // K (with W and Tacq, one register) written during an acquisition begun with K = 3, W 256,
+      // Tacq 8: 2 cycles into its first window, 128 into the window after one good one, and 255
+      // into the window after two good ones (its last: it raises lock). That acquisition keeps
+      // its windows of 256 and locks on exactly 3 good windows in a row, with no failed
+      // acquisition; LOCKED's windows then take the written W, and the next acquisition (after a
+      // search request) the written K and W. The last write is K 1, W 32, Tacq 1: Tacq = 288
+      // cycles, far below the cycles the acquisition has spent, so a live read ended it at once.
+      "rv19_k_write_early", "rv19_k_write_middle", "rv19_k_write_last": begin
+        int key, j, n, g, k1, w1;
+        logic [15:0] lk;
+        key = (case_name == "rv19_k_write_early") ? 0 : (case_name == "rv19_k_write_middle") ? 1 : 2;
+        j   = (case_name == "rv19_k_write_early") ? 2 : (case_name == "rv19_k_write_middle") ? 128 : 255;
+        lk  = (key == 2) ? 16'h0115 : 16'h0447;            // K 1, W 32, Tacq 1 / K 4, W 128, Tacq 4
+        k1  = (key == 2) ? 1 : 4;
+        w1  = (key == 2) ? 32 : 128;
+        fref = 250e6;
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h3, 16'h0838);                               // LOCK: Tacq 8, K 3, W 256
+        wait_win(S_ACQUIRE, key, 8000, got);
+        if (!got) error("the acquisition's window under test never began");
+        cycles(j);
+        wr(4'h3, lk);
+        wait_lock(4000, got);
+        if (!got) error("no lock in the acquisition the write landed in");
+        if (searches != 1) error($sformatf("%0d searches: the acquisition failed", searches));
+        holds(1024);
+        check_acq_windows(1, 256, n, g);
+        $display("  acquisition 1 (LOCK written %0d cycles into a window after %0d good): %0d windows, lock on %0d good in a row",
+                 j, key, n, g);
+        if (g != 3) error($sformatf("lock on %0d good windows in a row, not the latched K = 3", g));
+        begin
+          int k;
+          k = -1;
+          foreach (wins[m]) if (k < 0 && wins[m].s == S_LOCKED) k = m;
+          if (k < 0) error("no window in LOCKED");
+          else if (wins[k].len != w1)
+            error($sformatf("LOCKED's first window ran %0d cycles, not the written W %0d", wins[k].len, w1));
+        end
+        wr(4'h0, 16'h0001);                               // the next acquisition takes K, W, Tacq
+        wait_state(S_SEARCH, 2000, got);
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock in the next acquisition");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        check_acq_windows(2, w1, n, g);
+        $display("  acquisition 2: %0d windows, lock on %0d good in a row", n, g);
+        if (g != k1) error($sformatf("lock on %0d good windows in a row, not the written K = %0d", g, k1));
+        if (got) holds(512);
+        if (fail_rises) error("fail raised");
+      end
+
+      // the fail threshold written during the search: every band 4% short of the target (ring
+      // speed), M = 256, the search begun with threshold 15 (5.9%); threshold 7 (2.7%, the floor
+      // at M = 256) written 2 cycles into the first trial's count, 128 into the third's, 255 into
+      // the last's. That search keeps band 31 and passes (its latched 15); the next, after a
+      // search request, fails on the written 7
+      "rv19_thr_write_early", "rv19_thr_write_middle", "rv19_thr_write_last": begin
+        int bp, j, n;
+        logic [15:0] d0;
+        bp = (case_name == "rv19_thr_write_early") ? 4 : (case_name == "rv19_thr_write_middle") ? 2 : 0;
+        j  = (case_name == "rv19_thr_write_early") ? 2 : (case_name == "rv19_thr_write_middle") ? 128 : 255;
+        fref = 250e6;
+        speed = 1.0;
+        speed = 16.0 * fref / 1.04 / f_mid(31);
+        $display("  ring speed %0.4f: band 31 at mid-rail %0.4f GHz, 4%% short", speed, f_mid(31) / 1e9);
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h1, 16'h10F8);                               // SEARCH0: Tband 16, threshold 15, M 256
+        wait_win(S_SEARCH, bp, 4000, got);
+        if (!got) error("the trial under test never began its count");
+        cycles(j);
+        wr(4'h1, 16'h1078);                               // SEARCH0: Tband 16, threshold 7, M 256
+        rdt(4'h1, d0);
+        if (d0 != 16'h1078) error($sformatf("SEARCH0 read %h, not 1078", d0));
+        wait_state(S_ALIGN, 4000, got);
+        if (!got) error("the search the write landed in did not end in ALIGN (its threshold is 15)");
+        if (kept != 31) error($sformatf("kept band %0d, not 31", kept));
+        if (fail_rises) error("fail raised by the search the write landed in");
+        check_search_windows(1, 256, n);
+        wait_lock(LOCK_BOUND, got);
+        $display("  search 1: kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
+        if (!got) error("no lock on band 31");
+        wr(4'h0, 16'h0001);                               // the next search takes threshold 7
+        wait_fail(LOCK_BOUND, got);
+        if (!got) error("the next search did not fail on the written threshold 7");
+        if (searches != 2) error($sformatf("%0d searches, not 2", searches));
+        if (kept != 31) error($sformatf("second search kept %0d, not 31", kept));
+        $display("  search 2: kept %0d, fail %0b, count %0d of 256", kept, fail, dut.count);
+      end
+
+      // the fail threshold's floor: written 0 it reads 10 at M = 64, 8 at 128, 7 at 256 (half the
+      // largest band step, 2%, plus one count of M, rounded up in 1/256 of M). Then M = 64 with a
+      // written threshold of 1 (the old floor, 0.4%) and the target midway between bands 3 and 4,
+      // the largest step in the reference's range (3.5%): the nearest band passes and locks
+      "rv19_thr_floor_m64": begin
+        int e;
+        logic [15:0] d0;
+        fref = f_at(3.5) / 16.0;
+        e = nearest_band(16.0 * fref);
+        $display("  target at band position 3.50 (step %0.2f%%): fref %0.2f MHz, nearest band %0d",
+                 100.0 * (f_mid(4) / f_mid(3) - 1.0), fref / 1e6, e);
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h1, 16'h1006);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd10) error($sformatf("threshold 0 at M = 64 read %0d, not 10", d0[7:4]));
+        wr(4'h1, 16'h1007);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd8) error($sformatf("threshold 0 at M = 128 read %0d, not 8", d0[7:4]));
+        wr(4'h1, 16'h1008);  rdt(4'h1, d0);
+        if (d0[7:4] != 4'd7) error($sformatf("threshold 0 at M = 256 read %0d, not 7", d0[7:4]));
+        wr(4'h1, 16'h1016);  rdt(4'h1, d0);               // threshold 1 at M = 64
+        if (d0 != 16'h10A6) error($sformatf("SEARCH0 read %h, not 10A6", d0));
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock: the nearest band failed the threshold");
+        if (fail_rises) error("fail raised on the nearest band");
+        if (!near_enough(kept, e, 16.0 * fref, 64)) error($sformatf("kept band %0d, nearest %0d", kept, e));
+        foreach (wins[i])
+          if (wins[i].s == S_SEARCH)
+            $display("  search count %0d of %0d", wins[i].count, wins[i].len);
+        $display("  kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
+        if (got) holds(1024);
       end
 
       default: begin
