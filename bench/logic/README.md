@@ -18,7 +18,8 @@ reference cycles, or of simulated ns where the reference is stopped; a last guar
 400 us simulated. The models draw nothing; the one seed is Verilator's, fixed at 1, which sets
 every variable that no reset or initial value sets (+verilator+rand+reset+2), so that the
 logic's reset, not a zero start, is what the cases see. The whole bench, build
-included, takes about 75 s of one core.
+included, takes 156 to 183 s on the slower machine with other jobs beside it (57 cases; the
+single-job Verilator build is most of it).
 
 Targets are placed by band position p: a frequency between the mid-rail frequencies of bands
 floor(p) and floor(p) + 1 in their ratio (beyond the ends by the end step), fref = f / 16. The
