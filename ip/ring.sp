@@ -9,13 +9,25 @@
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
+* Restart: the logic releases ring_en, the divider, the detector and the pump on one reference
+* edge (a wake, and ALIGN: design review DR-4, RV-14), so the first comparison is about
+*   e0 = Tcq + d_en + 5 td + d_buf + t_div - T  (aux0's first rising edge, then 15 periods),
+* T = 10 td = 250 ps at lock. The stop devices take en through two inverters (NE1 to NE4, 16 ps
+* at tt, 22 at ss, 13 at ff; bench/blocks/ring_restart.sp), which put e0 at +2 ps at tt and
+* within about +-28 ps at ss and ff, where the loop's 27% overshoot stays inside its 10 ps lock
+* band (the loop bench); without them e0 was -14 ps at tt and -41 ps at ff, whose overshoot left
+* the band (Design failures, Logic and models).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
 N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N03 xs0 en xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS on en, 6 fins as the inverter N: small drop when on
+N03 xs0 end xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS on en, 6 fins as the inverter N: small drop when on
 N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
 N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N05 n0 en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS on en, 1 fin: holds n0 high at en = 0
+N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS on en, 1 fin: holds n0 high at en = 0
+NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en buffer, first inverter: 1 fin, a light load on the logic's ring_en
+NE2 enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ its NMOS, 1 fin
+NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ second inverter, 1 fin rvt into the stop devices' 7 fins: the pair's
+NE4 end enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 16 ps at tt centres the first comparison after a restart (header)
 N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
 N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
 N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
@@ -40,6 +52,8 @@ N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ s
 N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
 N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
 N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
+Cw_enb enb vss {cwire*cscale}
+Cw_end end vss {cwire*cscale}
 Cw_xp0 xp0 vss {cwire*cscale}
 Cw_xs0 xs0 vss {cwire*cscale}
 Cw_xn0 xn0 vss {cwire*cscale}
