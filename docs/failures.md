@@ -481,6 +481,16 @@ block.
   nearest band may miss by half a step (2%) plus one count of M (1.6% at M = 64). Fix: the floor
   is ceil(256 x (2% + 1/M)) for the M written in the same word: 10, 8, 7 at M = 64, 128, 256;
   the default 10 was already above it at every M.
+- **The loop from reset missed its lock at ff by 13 cycles** (loop bench, ALIGN on a stopped
+  ring, the faster divider, design run of commit 7e612ce's circuits at ff, 379 ns: 51 cycles
+  within 10 ps, not 64). The first comparison was -40.9 ps (the model -36.9) and the transistor
+  loop overshot to +11.2 ps (27% of it; the model's loop 19%, +6.9 ps), outside the 10 ps band
+  for 40 ns; tt (-14.2 ps) and ss (+3.7 ps) locked at once. Cause: the first comparison after a
+  restart, e0 = Tcq + d_en + 5 td + d_buf + t_div - T, sat off centre: -14 ps at tt. Fix: the
+  ring's stop devices take en through two inverters (ip/ring.sp, NE1 to NE4): 16 ps at tt, 22 at
+  ss, 13 at ff (bench/blocks/ring_restart.sp), so e0 is about +2, +25 and -28 ps, each corner's
+  overshoot inside the band. The model's loop is less underdamped than the transistors' (19
+  against 27% overshoot), so the deck's stop time, set from the model, is only as good as that.
 
 ## Jitter estimate
 
