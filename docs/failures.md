@@ -507,9 +507,11 @@ block.
   not fit in the bench's 385 ns. Cause: ALIGN holds the divider in reset while the ring runs, so
   the divider's first count waits for the ring's next rising edge after the release: the first fb
   edge lands anywhere within one ring period (DR-4 budgets this for the wake, where the ring starts
-  from its stop on the release edge and the first edge is the 16th from the start). Not fixed:
-  ALIGN stopping the ring as STANDBY does would make ACQUIRE's release a wake's (rtl/seq.sv, the
-  states table in rtl/README.md, the model bench's count of wakes); pending under loop_locks.
+  from its stop on the release edge and the first edge is the 16th from the start). Fix (commit
+  ceda669, design review RV-14): ALIGN stops the ring as STANDBY does and releases ring, divider,
+  detector and pump on one edge, so ACQUIRE's release is a wake's; the model's DR-4 assertion
+  judges it too. The loop bench's first comparison at tt: -14.2 ps with the faster divider, about
+  +2 ps with the ring's en buffer (the entries below).
 - **The loop-noise deck wrote no spectra.** ngspice leaves the integrated-noise plot current
   after .noise, so `wrdata onoise_spectrum` found no vector, and the driver let "no such vector"
   pass. Fix: setplot to each run's spectrum plot, and any line starting with Error fails the run.

@@ -39,7 +39,7 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands) |
 | RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
-| case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is not yet in transistors (pending pd-wide-window) |
+| case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is built in transistors (ip/pdwide.sp; its threshold's spread and hysteresis pending, pdwide-open) |
 
 ## Review of the corners work (RV-13 to RV-20)
 

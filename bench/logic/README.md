@@ -55,7 +55,7 @@ cycles, its count and result, and the edge a register write landed on.
 | ovr_band_loaded | CTRL band override (the nearest band) written in FORCE | band loaded at once; ALIGN without a search; lock |
 | ovr_band_wrong | band override 2, nine bands short of 4 GHz | the acquisition fails, the re-search ignores the override, keeps the nearest band, locks |
 | fail_search_request | every band short: FAIL, held 2000 cycles, then CTRL.SEARCH_REQ | FAIL held with the pump off; the request clears fail and searches again (two searches), fail again, no lock |
-| regs_zero, regs_too_large | 0, and 15 or 0xFFFF, written to M_LOG2, W_LOG2, K and TFORCE, then a search request | read back 6, 5, 1, 16 and 8, 10, 8, 1023, the other fields unchanged; lock with those values |
+| regs_zero, regs_too_large | 0, and 15 or 0xFFFF, written to M_LOG2, W_LOG2, K and TFORCE, then a search request | read back 6, 5, 1, 4 and 8, 10, 8, 1023, the other fields unchanged; lock with those values |
 | regs_undefined | 0xFFFF written to every undefined address (and the read-only STATUS word 1) while locked | undefined addresses read 0; CTRL, SEARCH and LOCK unchanged; lock held |
 | rv19_w_write_early, rv19_w_write_middle, rv19_w_write_last, rv19_w_write_end | design review RV-19: W written 32 while locked, 2, 128, 255 and 256 cycles into a window of 256 (255: on the edge before its end compare; 256: on the edge that ends it) | the window the write lands in runs 256 and passes, the next runs 32 and passes; lock held 2048 cycles |
 | rv19_w_write_wake | W written 1024 32 cycles into a wake's window of 64 | that window runs 64 and raises lock; the next (LOCKED) runs 1024 and passes; one wake, no search (the old logic passed it too: the wake's 64 was a constant there) |
