@@ -8,8 +8,16 @@
 * and writes the PWL sources of vctrl and b0..b4 (one segment a point: the band and vctrl held,
 * then stepped in 20 ps) and the .meas cards of each segment, and sets tstop.
 * Parameters: vdd, cscale, cwire, mm, sigvt from the header; tstop from the driver.
-* rshunt, itl1: as in bench/ring.sp (the operating point at -40 C; docs/failures.md).
+* rshunt, itl1: as in bench/ring.sp (the operating point at -40 C; Design failures).
 .options rshunt=1e12 itl1=1000
+* The divider's five nodes with no DC path in its held reset: with drst high and the ring
+* stopped (n0 high, so its clock aux0 is high), a1 (N1a, N2a), b1 (N6a, N3a) and a2..a4 (N1b..d,
+* N2b..d) each sit between two off pmos. At ff, -40 C their leakage is under 1 pA, the 1 TOhm
+* shunt's own current, and for some seeds the operating point found no value for them (every
+* node NaN; Design failures, Simulator and benches). A part comes to this state from power-up
+* with them discharged, and nothing drives them until the divider's clock runs: the operating
+* point holds them at 0 V, and the transient lets them go at t = 0.
+.ic v(xdiv.a1)=0 v(xdiv.b1)=0 v(xdiv.a2)=0 v(xdiv.a3)=0 v(xdiv.a4)=0
 * ---- Sources ----
 Vdd   vdd   0 {vdd}
 Iib   vdd   ibias 10u
