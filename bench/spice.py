@@ -6,17 +6,22 @@ its stop time (an aborted ASAP7 transient can exit 0).
 
 Operating point: with the kit's devices (BSIM-CMG through OSDI), the operating point of the
 stopped ring, the bias chain and the divider's dynamic nodes now and then diverges to NaN at
--40 C from ngspice's default start (docs/failures.md, "operating point at -40 C"). Such a run is
+-40 C from ngspice's default start (Design failures, "operating point at -40 C"). Such a run is
 retried with another operating-point start only (more iterations, no initial plain Newton step,
-a smaller gmin); the transient's own accuracy settings are the same in every attempt. Each
-attempt's log is kept.
+a smaller gmin, then a stricter pivot: a pivot at least a tenth of its column's largest entry
+instead of a thousandth); the transient's own accuracy settings are the same in every attempt
+but the last two, whose stricter pivot changes no printed digit of a phases run (checked on one).
+Each attempt's log is kept.
 """
 import os, re, subprocess, time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # the stop time of bench/ring.sp's .tran: six rising edges of ph0 in the slowest band (2.42 GHz at ff, -40 C: 2.8 ns)
 RING_TSTOP = 3.0e-9
-OP_STARTS = ["", ".options noopiter", ".options gmin=1e-13", ".options noopiter gmin=1e-13"]
+# the last two: the phases deck at ff, seed 1, band 0 at 0.20 V failed the first four; failing
+# points of the first start and of the stricter pivot fell apart (Design failures)
+OP_STARTS = ["", ".options noopiter", ".options gmin=1e-13", ".options noopiter gmin=1e-13",
+             ".options pivrel=0.1", ".options noopiter pivrel=0.1"]
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
 
 
