@@ -64,7 +64,7 @@ OUT = os.path.join(spice.env("SIGNOFF_DIR"), "runs")
 
 
 class NoOperatingPoint(Exception):
-    """Every operating-point start of a run failed (docs/failures.md, "phases bench at ff")."""
+    """Every operating-point start of a run failed (Design failures, "The phases bench at ff")."""
 
 
 def fail(msg):

@@ -109,13 +109,42 @@ block.
   signature, a 2.5e-24 s step, and went or stayed with changes that alter the run's step history
   (the V-to-I and the band it set), as such a coincidence would; so may the design decks that
   needed 1.5 or 1.9 ps (div16, pdwide). Not shown for those: they were not rerun at 1.97 ps.
-- **The phases bench at ff found no operating point for some seeds** (seeds 5 and 12 with the
-  ring before its split, seed 13 after it; -40 C): every node NaN from the first iteration, in all four starts of bench/spice.py,
-  and also with KLU, rshunt = 1 GOhm, 200 gmin and source steps, ngspice's transient operating
-  point (optran) and `.nodeset` from the nominal part's solution. The divider's draws alone bring
-  it on (only div16's mismatch on, the same draws), but no single device of it and neither half
-  does; the divider's reset low at t = 0 did not help. Cause not found. Fix: none yet; the phases
-  bench reports such a seed, prints the other seeds' figures and exits 1.
+- **The phases bench at ff found no operating point for some seeds** (seeds 5 and 12 with the ring
+  before its split, seed 13 after it, seeds 1 and 6 after the unit rule's redraws of 94973ae;
+  -40 C): every node NaN, in all four starts of the bench driver, and also with KLU, 200 gmin and
+  source steps, ngspice's transient operating point and `.nodeset` from the nominal part's
+  solution; the divider's draws alone brought it on, no single device of it.
+  *Cause (measured):* in the held reset with the ring stopped (its clock aux0 high) five nodes of
+  the divider have no DC path, each between two off pmos: a1 (N1a, N2a), b1 (N6a, N3a) and a2..a4
+  (N1b..d, N2b..d). At ff, -40 C their devices leak under 1 pA (N1c 0.95 pA, N2c 0.5 fA: the
+  divider alone, one seed), about what the decks' 1 TOhm rshunt takes at mid-rail: the shunt holds
+  them where both devices are off and saturated, and the node's only conductance is the shunt's
+  1 pS, while the solver resolves a current there to about 0.2 pA (a dc sweep with a source on a3
+  reads its current in steps of 2.3e-13 A, beside the kit's 1 mOhm internal drain and source
+  resistances, 1000 S a device). Dynamic gmin stepping converged down to 1 pS and failed when it
+  took that away; the later methods then diverged. Shown with operating-point decks in /tmp (ff,
+  -40 C): the divider alone in that state, 300 seeds, failed 19 times with the 1 TOhm shunt, twice
+  with 10 TOhm, never with no shunt, with 10 to 100 GOhm, or at 25 C; with one 1 TOhm resistor on
+  a3 alone 6 times, on a4 alone 8; with 1 GOhm from a2..a4 to vdd never. The phases deck at band
+  3, 0.3675 V, seeds 1 to 80: 6 failed (1, 6, 34, 42, 51, 55), none with the fix; seed 5 on the
+  tree before the unit rule failed and passes with it.
+  *Fix:* the phases deck's operating point holds the five nodes at 0 V (`.ic`, let go at t = 0): a
+  part comes to the held reset from power-up with them discharged, and nothing drives them until
+  the divider's clock runs. The shunt stays (without it 1 of the 80 failed elsewhere; 1 GOhm would
+  also do, but loads every node with up to 0.7 nA), and the divider too: nodes left dynamic in
+  reset are TSPC's own. Its edges are those of the run without it within the printed digits (the
+  nominal part's 32 bands at ff: 0.1 ps; seed 2's set point: 1 fs).
+  *Left, cause not found:* at 12 points a seed (bands 0, 5, 12, 31 at 0.20, 0.3675 and 0.535 V,
+  seeds 1 to 20) 6 of 240 still failed the first start (30 before the fix), 5 of them passing at
+  the driver's second; seed 1 at band 0, 0.20 V failed all four (dynamic gmin stepping stalled at
+  0.55 uS, singular-matrix warnings on device internal nodes). With any one block's draws removed
+  those points converge (three tried), and the points a stricter pivot (pivrel 0.1) fails are
+  others (8 of the 240). Fix: the driver's fifth and sixth starts use pivrel 0.1, tried only after
+  the four fail; seed 1's point then converges (`PHASES_SEEDS=1,6 signoff sim signoff/bosring.toml
+  phases --corner ff`, commit 6710a1e: seed 1 untuned, band 0 too fast at 0.20 V; seed 6 set); the
+  whole bench at ff, `PHASES_JOBS=3 signoff sim signoff/bosring.toml phases --corner ff`, the same
+  commit, ran all 20 seeds, seed 1's point at the fifth start and one of seed 9's at the second,
+  and printed its figures: spacing_error_ps 41.3, duty 35.0 to 63.9 %, 3 untuned seeds).
 - **The ring bench passed its 12 minutes** at tt, 25 C with the ring and buffers split (279
   instances, were 204) on a machine loaded with ten jobs on eight cores (wall_s 506 once given
   time). Not a fix kept: the split is not in the product (below).
