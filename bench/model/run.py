@@ -336,10 +336,13 @@ def closed_loop_bw(icp, kvco, r1, c1, c2):
 # ---- 3. the Verilator runs -------------------------------------------------------------------
 def build(out, fitdir, tb=os.path.join(HERE, "tb.sv"), top="tb", extra=(), obj="obj"):
     """Verilator build of the testbench tb (module top) with the RTL, the models and the files
-    extra, model_fit.svh and ring_table.svh taken from fitdir first; returns the binary."""
+    extra, model_fit.svh and ring_table.svh taken from fitdir first; returns the binary.
+    One C++ file for the model (--output-split 0): split files each need the precompiled header
+    built twice and included, 38 s of one core where one file takes 22 (tt, loaded machine); the
+    compiler's optimisation stays Verilator's -Os."""
     obj = os.path.join(out, obj)
     cmd = (["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "-Wno-fatal", "-Wno-lint",
-            "-Wno-style", "--top-module", top, f"-I{fitdir}", f"-I{ROOT}/model"]
+            "-Wno-style", "--output-split", "0", "--top-module", top, f"-I{fitdir}", f"-I{ROOT}/model"]
            + sorted(os.path.join(ROOT, "rtl", x) for x in os.listdir(os.path.join(ROOT, "rtl")) if x.endswith(".sv"))
            + sorted(os.path.join(ROOT, "model", x) for x in os.listdir(os.path.join(ROOT, "model")) if x.endswith(".sv"))
            + list(extra) + [tb, "-Mdir", obj, "--build-jobs", "1", "-o", "sim"])
