@@ -80,7 +80,9 @@ T_SEG = 1.5e-9            # s, each step's segment; its first SEG_SETTLE not mea
 SEG_SETTLE = 0.5e-9
 K_NOISE = 40              # bias points of the cycle for .noise
 NOISE_SWEEP = "dec 10 1k 1g"    # the loop-noise deck
-NOISE_SWEEP_RING = "dec 5 1k 1g"  # the 40 points of the cycle: flicker's shape and the white level
+NOISE_SWEEP_RING = "dec 2 1k 1g"  # the 40 points of the cycle: flicker's shape and the white level;
+                                  # each device's flicker is a power law (BSIM-CMG's defaults), so one
+                                  # point a decade gave the estimate of five to 5 digits (tt)
 F_WHITE = 100e6           # the white part of the ring's and pump's current noise read here
 DV_OTA = 5e-3             # V, the OTA input offset of bench/noise/pulse.sp
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0, 1.0), "ss": ("SS", 0.665, 125, 1.2, 1.2),

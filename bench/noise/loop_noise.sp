@@ -55,5 +55,7 @@ H1  icp_n 0 Vvc 1                          $ current out of vctrl into Vvc, 1 V 
 Rh1 icp_n 0 1e12 noisy=0
 Bfm fm 0 v={kn}*v(nbias)+{kp}*v(pbias)     $ the ring's frequency deviation, Hz
 Rfm fm 0 1e12 noisy=0
-* .options: the operating point at -40 C (as bench/ring_sweep.sp); .noise needs sparse, not KLU
-.options rshunt=1e12 itl1=1000 sparse
+* .options: the operating point at -40 C (as bench/ring_sweep.sp); .noise needs sparse, not KLU;
+* noopiter: each .noise's operating point went to gmin stepping after itl1's plain Newton steps
+* failed, so it starts there (the spectra within 1e-7)
+.options rshunt=1e12 itl1=1000 sparse noopiter

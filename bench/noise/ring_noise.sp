@@ -29,4 +29,6 @@ Vf4 n4 0 {vdd/2}
 H0 in0 0 Vf0 1             $ the current into n0 as a voltage, 1 V per A
 Rin0 in0 0 1e12 noisy=0    $ a DC path for in0, noiseless
 * Core: bench/noise/ring_cell.sp
-.options sparse
+* .options: .noise needs sparse, not KLU; noopiter: the operating point of every bias point went
+* to gmin stepping after itl1's plain Newton steps failed, so it starts there (2e-4 on the spectra)
+.options sparse noopiter
