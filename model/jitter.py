@@ -405,16 +405,16 @@ def device_shares(text):
 
 
 def pulse(wd, vctrl, fref):
-    tstop = 5.5 / fref
+    tstop = 4.2 / fref
     log = run(os.path.join(wd, "pulse"), "jitter pump pulse", f"vc={vctrl:.6f} fref={fref:g} dv={DV_OTA:g} "
               f"tstop={tstop:.6e}", ["bench/noise/pulse.sp"], tstop)
     try:
-        up, dn, q3, q5 = spice.measures(log, ["ton_up", "ton_dn", "q3", "q5"])
+        up, dn, q2, q4 = spice.measures(log, ["ton_up", "ton_dn", "q2", "q4"])
     except spice.SimError as e:
         raise JitterError(f"pulse: {e}")
     if not (0 < up < 0.5 / fref and 0 < dn < 0.5 / fref):
         raise JitterError(f"pulse: on-times {up:.3e}, {dn:.3e} s out of range")
-    return dict(t_on=(up + dn) / 2, c_share=abs(q5 - q3) / DV_OTA, q3=q3, q5=q5, ton_up=up, ton_dn=dn)
+    return dict(t_on=(up + dn) / 2, c_share=abs(q4 - q2) / DV_OTA, q2=q2, q4=q4, ton_up=up, ton_dn=dn)
 
 
 # ---- loop and phase noise -------------------------------------------------------------------------

@@ -1,13 +1,15 @@
 * pulse deck: the pump's on-time at lock and the charge it samples from the OTA, in one transient.
 * The detector's two inputs are one reference (ref = fb: the loop locked, no phase error), so each
 * cycle up and dn rise together and the reset ends both; the pump's both sources flow into vctrl
-* (an ideal source at the locked vctrl) for that on-time. From the fourth cycle the OTA's input is
+* (an ideal source at the locked vctrl) for that on-time. From the third cycle the OTA's input is
 * offset by dv from vctrl (Voff), so vdum sits dv above vctrl; the change of the charge into vctrl
 * a cycle over dv is the capacitance whose charge each switching shares between vdum and vctrl:
 * through it the OTA's noise on vdum reaches the loop (bench/noise/loop_noise.sp, 3.).
-* Printed: ton_up, ton_dn (s, at vdd/2, third cycle), q3 and q5 (C into vctrl, third and fifth).
+* Printed: ton_up, ton_dn (s, at vdd/2, second cycle), q2 and q4 (C into vctrl, second and fourth).
+* The second cycle is already settled: at tt the deck's earlier form, one cycle later throughout
+* (5.5 cycles), gave the same on-times and charges to 6 digits.
 *
-* Parameters (written by the driver): vc, fref, dv, tstop (5.5 reference cycles).
+* Parameters (written by the driver): vc, fref, dv, tstop (4.2 reference cycles).
 * Sources
 Vdd   vdd   0 {vdd}
 Iib   vdd   ibias 10u
@@ -15,7 +17,7 @@ Vref  ref   0 pulse(0 {vdd} {0.5/fref} 20p 20p {0.5/fref-20p} {1/fref})   $ 20 p
 Vrst  rst   0 pwl(0 {vdd} {0.3/fref} {vdd} {0.3/fref+20p} 0)   $ detector held in reset at the operating point
 Ven   cpen  0 {vdd}
 Vvc   vctrl 0 {vc}
-Voff  vo    vctrl pwl(0 0 {3.1/fref} 0 {3.1/fref+20p} {dv})   $ the OTA's input: vctrl, then vctrl + dv
+Voff  vo    vctrl pwl(0 0 {2.1/fref} 0 {2.1/fref+20p} {dv})   $ the OTA's input: vctrl, then vctrl + dv
 * Core
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Xpfd  ref ref rst up upb dn dnb vdd 0 pfd
@@ -30,10 +32,10 @@ Cw_dn dn 0 {cwire*cscale}
 Cw_dnb dnb 0 {cwire*cscale}
 Cw_vdum vdum 0 {cwire*cscale}
 * Measures: at the cycle's reference edge (n + 0.5) / fref
-.meas tran ton_up trig v(up) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=3
-.meas tran ton_dn trig v(dn) val={vdd/2} rise=3 targ v(dn) val={vdd/2} fall=3
-.meas tran q3 integ i(Vvc) from={2.1/fref} to={3.1/fref}
-.meas tran q5 integ i(Vvc) from={4.1/fref} to={5.1/fref}
+.meas tran ton_up trig v(up) val={vdd/2} rise=2 targ v(up) val={vdd/2} fall=2
+.meas tran ton_dn trig v(dn) val={vdd/2} rise=2 targ v(dn) val={vdd/2} fall=2
+.meas tran q2 integ i(Vvc) from={1.1/fref} to={2.1/fref}
+.meas tran q4 integ i(Vvc) from={3.1/fref} to={4.1/fref}
 .options rshunt=1e12 itl1=1000
 * Control
 .tran 2p {tstop} 0 2p
