@@ -67,11 +67,15 @@ F_LO, F_HI = 10e3, 125e6  # the integration band of the specification's jitter r
 # ISF transient (bench/noise/isf.sp)
 K_KICKS = 30              # kicks, spread over the cycle (architecture, Benches and models: 20 to 50);
                           # 40 kicks gave the ring share 0.6% higher at tt (8.65 against 8.60 ps) for 35% more ISF time
-M_PERIODS = 3             # periods from one kick to the next: the ring's amplitude settles in one
+M_PERIODS = 2             # periods from one kick to the next: the ring's amplitude settles in one;
+                          # 3 gave the ring share 0.25% lower at tt (8.60 against 8.62 ps) for a third more
+                          # kick stretch
 Q_KICK = 2e-17            # C a kick: moves an edge 0.72 ps at most (ss); twice it gives the same
                           # rms ISF within 0.5% at tt (jitter notes, Checks of the method): linear
 W_KICK = 4e-12            # s, the kick's triangle base
-T_STEP = 1e-12            # s, the ISF transient's maximum step
+T_STEP = 1.2e-12          # s, the ISF transient's maximum step: 208 a cycle at 4 GHz (200 a cycle for
+                          # jitter), and no divisor of the sources' corners (the loop decks' 1.97 ps);
+                          # 1 ps gave the ring share 0.1% higher at tt (8.622 against 8.614 ps)
 T_START = 2.0e-9          # the ring runs from 0.12 ns; its bias lines settle by 2 ns
 SKIP = 1.2                # periods after a kick whose edges are left out of the fit
 DV_BIAS = 3e-3            # V, the steps of nbias_r and pbias_r for kn and kp
@@ -250,7 +254,7 @@ def isf(wd, band, vctrl, vdd):
 
     def period(a, b):  # the period from the edges of one quiet stretch
         r = rise[(rise > a) & (rise < b)]
-        if len(r) < 4:
+        if len(r) < 3:   # 1 ns below 4 GHz may hold three rising edges, two periods
             raise JitterError(f"isf: too few edges between {a:.3e} and {b:.3e} s")
         return np.polyfit(np.arange(len(r)), r, 1)[0]
 

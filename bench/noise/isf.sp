@@ -9,7 +9,8 @@
 *   Vctrl vctrl 0 pwl(...) the control voltage, stepped once at the end (Kvco at the point).
 * The phase shift of each kick is read from ph0's later edges (model/jitter.py): the shift over
 * the charge is the ISF at the kick's place in the cycle, in s/C.
-* Step: tstep maximum, 1 ps: about 250 points a cycle at 4 GHz (known-here: 200 a cycle for jitter).
+* Step: tstep maximum, 1.2 ps (model/jitter.py's T_STEP): 208 points a cycle at 4 GHz (Known here,
+* ngspice 45: 200 a cycle for jitter).
 *
 * Parameters (written by the driver): b0v..b4v, the band's bits (0 or 1); tstop; tstep.
 * Sources
