@@ -35,8 +35,10 @@ Cw_dnb  dnb  0 {cwire*cscale}
 Cw_ibcpP ibcpP 0 {cwire*cscale}
 Cw_aux0 aux0 0 {cwire*cscale}
 Cw_fb   fb   0 {cwire*cscale}
-* 1.5 ps: the divider's design deck at ff aborts at 2 ps on its fastest clock (Design failures)
-.tran 1.5p 6.6n 0 1.5p
+* 1.5 ps: the divider's design deck at ff aborts at 2 ps on its fastest clock (Design failures).
+* 5.5 ns: the reset pulse ends by 5.25 ns (up and dn rise near 5.04 ns, and the driver takes a
+* pulse under 200 ps) and fb's first edge by 5.1 ns (edge 16 near 4.82 ns, a delay under 250 ps)
+.tran 1.5p 5.5n 0 1.5p
 .meas tran upr  when v(up)={vdd/2} rise=1 from=4.5n
 .meas tran upf  when v(up)={vdd/2} fall=1 from=4.5n
 .meas tran dnr  when v(dn)={vdd/2} rise=1 from=4.5n

@@ -197,7 +197,7 @@ def run_dc(out):
 def run_tran(out):
     try:
         log, _ = spice.run(os.path.join(out, "runs", "blocks_tran"), "model bench: detector and divider",
-                           "", ["bench/model/blocks_tran.sp"], 6.6e-9)
+                           "", ["bench/model/blocks_tran.sp"], 5.5e-9)
         upr, upf, dnr, dnf, drst, ck16, fb1 = spice.measures(log, ["upr", "upf", "dnr", "dnf", "drst",
                                                                    "ck16", "fb1"])
     except spice.SimError as e:
