@@ -40,6 +40,7 @@ N_PERIODS = 2       # periods a measure (bench/ring.sp takes 4): two keep the be
 RAMP = 20e-12       # band bits and vctrl move in 20 ps
 SETTLE = 200e-12    # the first measure after a ramp starts 200 ps on (bench/ring_sweep.sp)
 EN_UP = 120e-12     # the ring starts as en rises, 100 to 120 ps (bench/ring_sweep.sp)
+ANY_PHASE_WAIT = 0.15  # periods allowed for the first edge of any lane phase (nominally 0.1 apart)
 # The slowest the ring may run in band b: F_FLOOR_GHZ in band 0, rising as the square root of the
 # band's share (K0 + b) / K0 of the V-to-I current (K0 = 20 units, the first V-to-I's; f rises
 # about as I^0.65). An empirical floor: with the V-to-I of RV-6 (K0 = 30) every band still runs
@@ -82,18 +83,31 @@ def pwl(name, node, pts):
 
 
 def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, floor=None,
-          extra_meas=()):
+          extra_meas=(), any_phase=False):
     """One transient through points [(band, vc), ...]; returns ({point: f in GHz}, its stop time).
 
     lines: cards for the wrapper deck besides the sources and measures (bench/drift.py's .temp).
     n_periods, settle: periods a measure and the wait after a step's ramp (shorter for the model
-    bench, bench/model/run.py); floor: the slowest frequency (Hz) a band may run at, as a function
-    of the band (default f_floor), which sets each segment's length.
+    bench, bench/model/run.py); settle may be a function of the step, settle(previous point or
+    None, point); floor: the slowest frequency (Hz) a band may run at, as a function of the band
+    (default f_floor), which sets each segment's length.
     extra_meas: (name, card) pairs, more .meas cards for the wrapper deck; when given, sweep()
     returns their values as a third item, {name: value}, and fails as for its own if one fails.
+    any_phase: measure from the first edge of any lane phase after the settle, not ph0's first
+    rising edge (the model bench): the product of the five lanes, each as 2 v(ph)/vdd - 1, changes
+    sign at each of their ten edges a period, so n_periods periods are 10 n_periods sign changes
+    from its first (the same lane's same edge), and the wait for that first edge is about a tenth
+    of a period, not up to a whole one (ANY_PHASE_WAIT periods at the band's slowest).
     """
     floor = floor or f_floor
     vc_pts, bit_pts, meas, segs = [], [[] for _ in range(5)], [], []
+    if any_phase:
+        lanes = "*".join(f"(2*v(ph{i})/vdd-1)" for i in range(5))
+        lines = [*lines, f"Blanes lanes 0 v={lanes}"]
+        wait, edges, first_edge, level = ANY_PHASE_WAIT, 10 * n_periods, "cross=1", "v(lanes) val=0"
+    else:
+        wait, edges, first_edge, level = 1.0, n_periods, "rise=1", "v(ph0) val={vdd/2}"
+    last_edge = first_edge.split("=")[0] + f"={1 + edges}"
     bit = lambda b, i: "{vdd}" if (b >> i) & 1 else "0"
     t = 0.0
     for k, (b, vc) in enumerate(points):
@@ -108,13 +122,13 @@ def sweep(points, folder, title, lines=(), n_periods=N_PERIODS, settle=SETTLE, f
             vc_pts += [(t, f"{pvc:.5f}"), (start, f"{vc:.5f}")]
             for i in range(5):
                 bit_pts[i] += [(t, bit(pb, i)), (start, bit(b, i))]
-        td = start + settle
+        td = start + (settle(points[k - 1] if k else None, (b, vc)) if callable(settle) else settle)
         # the span as one trig/targ measure: .meas prints 6 digits, 1 ps at 100 ns but 1e-16 s here
-        at = f"v(ph0) val={{vdd/2}} td={td * 1e12:.3f}p"
-        meas.append(f".meas tran tp{k:03d} trig {at} rise=1 targ {at} rise={1 + n_periods}")
-        meas.append(f".meas tran te{k:03d} when v(ph0)={{vdd/2}} rise={1 + n_periods} td={td * 1e12:.3f}p")
-        # the segment: up to one period to the first edge, then n_periods, at the band's slowest
-        t = td + (n_periods + 1) / floor(b)
+        at = f"{level} td={td * 1e12:.3f}p"
+        meas.append(f".meas tran tp{k:03d} trig {at} {first_edge} targ {at} {last_edge}")
+        meas.append(f".meas tran te{k:03d} when {level.replace(' val', '')} {last_edge} td={td * 1e12:.3f}p")
+        # the segment: the wait for the first edge, then n_periods, at the band's slowest
+        t = td + (n_periods + wait) / floor(b)
         segs.append(t)
     lines = ([*lines, pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)]
              + meas + [card for _, card in extra_meas])

@@ -5,8 +5,9 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
 
 1. Measure, at this corner and temperature (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
    - the ring: every band at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, in one stepped transient of
-     bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point measured from
-     150 ps after each step, where the ring bench takes four from 200 ps);
+     bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point from the first edge
+     of any lane phase 150 ps after each step, 500 ps after the start and band 15 to 16, where the
+     ring bench takes two periods of ph0 from its first rising edge 200 ps after each step);
    - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
      source, each at the same three control voltages;
@@ -47,8 +48,15 @@ import gen_ring_table  # noqa: E402
 N = 16
 FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
-RING_PERIODS = 1              # periods a ring point (ring bench: 4)
-RING_SETTLE = 150e-12         # after each step's ramp (ring bench: 200 ps)
+RING_PERIODS = 1              # periods a ring point (ring bench: 2)
+RING_SETTLE = 150e-12         # after each step's ramp (ring bench: 200 ps); after the ring's start
+RING_SETTLE_TOP = 500e-12     # and a band step that flips the band's top bit (15 to 16): periods
+                              # there ran 0.22 % slow from 240 ps and 0.02 % from 460 ps (tt, 25 C)
+RING_K0 = 30                  # the slowest the ring may run: bench/ring.py's F_FLOOR_GHZ in band 0,
+                              # rising as the V-to-I's units K0 + b (RV-6), where ring.py's rises as
+                              # the square root of the first V-to-I's 20 + b; at tt, 0.20 V the ring
+                              # rises 1.96 times from band 0 to 31 against 61/30 = 2.03, so band 31
+                              # keeps 96 % of band 0's margin
 EN_50 = 110e-12               # bench/ring_sweep.sp: en's 50 % point
 JITTER_TIMEOUT = 600          # s: model/jitter.py's budget is 4 minutes of one core
 
@@ -134,6 +142,17 @@ def ring_points(vdd):
     return [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
 
 
+def ring_settle(prev, point):
+    """The wait after a step's ramp (bench/ring.py's sweep): longer after the ring's start and
+    where the band's top bit flips."""
+    return RING_SETTLE_TOP if prev is None or (prev[0] ^ point[0]) & 16 else RING_SETTLE
+
+
+def ring_floor(band):
+    """The slowest frequency (Hz) band may run at, which sets its segment of the sweep."""
+    return ring.F_FLOOR_GHZ * 1e9 * (RING_K0 + band) / RING_K0
+
+
 def sweep_ring(vdd, out, order, folder="ring"):
     """The ring at the points [(band, vctrl), ...] in one stepped transient of
     bench/ring_sweep.sp; returns ({(band, vctrl): f in GHz}, FIRST): FIRST is the ring's start,
@@ -143,10 +162,11 @@ def sweep_ring(vdd, out, order, folder="ring"):
     # the ring's start: en rises at 110 ps (bench/ring_sweep.sp's Ven, 50 %) from the ring's stop
     # state; aux0's first rising edge is the divider's first clock edge
     f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", folder), "model bench: ring sweep",
-                              n_periods=RING_PERIODS, settle=RING_SETTLE,
+                              n_periods=RING_PERIODS, settle=ring_settle, floor=ring_floor, any_phase=True,
                               extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
     print(f"# ring: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
-          f"from {RING_SETTLE * 1e12:.0f} ps after each step, {time.time() - t0:.0f} s")
+          f"from the first edge of any lane {RING_SETTLE * 1e12:.0f} ps after each step "
+          f"({RING_SETTLE_TOP * 1e12:.0f} ps after the start and the band's top bit), {time.time() - t0:.0f} s")
     first = (ex["aux0_first"] - EN_50) * f[order[0]] * 1e9
     if not 0 < first < 3:
         fail(f"ring start: aux0 first rises {ex['aux0_first']:g} s, {first:.2f} periods after en")
