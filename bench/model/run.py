@@ -6,7 +6,7 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
 1. Measure, at this corner and temperature (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
    - the ring: every band at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, in one stepped transient of
      bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point from the first edge
-     of any lane phase 150 ps after each step, 500 ps after the start and band 15 to 16, where the
+     of any lane phase 200 ps after each step, 500 ps after the start and band 15 to 16, where the
      ring bench takes two periods of ph0 from its first rising edge 200 ps after each step);
    - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
@@ -49,9 +49,13 @@ N = 16
 FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
 RING_PERIODS = 1              # periods a ring point (ring bench: 2)
-RING_SETTLE = 150e-12         # after each step's ramp (ring bench: 200 ps); after the ring's start
+RING_SETTLE = 200e-12         # after each step's ramp, as the ring bench; after the ring's start
 RING_SETTLE_TOP = 500e-12     # and a band step that flips the band's top bit (15 to 16): periods
-                              # there ran 0.22 % slow from 240 ps and 0.02 % from 460 ps (tt, 25 C)
+                              # there ran 0.22 % slow from 240 ps and 0.02 % from 460 ps (tt, 25 C).
+                              # Against one period from 600 ps after each step (tt, 25 C; band 27
+                              # at vdd/2 left out, where every measure ran 0.19 % off it): 146 ppm
+                              # rms, 941 at most; from 150 ps 185 and 1106; ph0's first rising edge
+                              # after 150 ps (the sweep until now, 90.5 ns) 134 and 1018
 RING_K0 = 30                  # the slowest the ring may run: bench/ring.py's F_FLOOR_GHZ in band 0,
                               # rising as the V-to-I's units K0 + b (RV-6), where ring.py's rises as
                               # the square root of the first V-to-I's 20 + b; at tt, 0.20 V the ring
