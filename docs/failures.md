@@ -90,6 +90,19 @@ block.
   band 0 to 27, in a shuffled order): the V-to-I's bias nodes settle. Fix: each segment is measured
   from its first rising edge 200 ps or more after its step, and the bands are stepped one at a time
   (a shuffled order then agrees within 61 ppm a point).
+- **The model bench's ring table ran 0.17 % slow at band 16, 0.20 V** (tt, 25 C, against one
+  period from 600 ps after each step). When the band's top bit flips (15 to 16, all five bits at
+  once) the ring's periods ran up to 0.22 % long from 240 ps after the step and within 0.02 % only
+  from 460 ps (period by period); the sweep measured from ph0's first rising edge 150 ps after each
+  step. Fix: 500 ps after that step and after the ring's start; the other steps tried (a vctrl
+  step, band steps of one to four bits) were within 0.004 % from 300 ps.
+- **The model bench's ring sweep cut, tried and not kept** (tt, 25 C, against one period from
+  600 ps after each step): a wait of 150 ps after each step before the first edge of any lane gave
+  185 ppm rms and 1106 at most, against 134 and 1018 for the old measure (the first edge now comes
+  within a tenth of a period, so more measures fall on a step's own disturbance); 200 ps gives 146
+  and 941 and is kept. A longer maximum step for the sweep (bench/ring_sweep.sp at 2.5 and 3 ps)
+  moved every frequency 110 to 400 and 260 to 830 ppm low for only 15 and 23 % fewer Newton
+  iterations (more of them a step): not kept, the decks stay at the ring bench's 2 ps.
 
 - **`make lock` failed on a clean clone after a locked run.** The loop locked at tt (locks_typical
   met, 4.2 ps), but `signoff sim` exits 1 while any row of its bench is not measured, and
@@ -438,3 +451,19 @@ block.
   estimate 240 to 270 s of it) beside seven other jobs, against the plan's 10 minutes. Fix: the
   impulse sensitivity function from 30 kicks, not 40, and 1.5 ns segments for the bias-line
   steps: 136 s against 185 s for the ISF at tt, the ring's share 8.60 ps against 8.65.
+- **The model bench with the jitter estimate took 767 s of one core at tt** (93 % of its 16
+  minutes beside five other jobs; ring sweep 400 s, ISF 187 s, ring noise 81 s, pump pulse 40 s).
+  Fixes are under the model bench's ring sweep (Simulator and benches) and the next three notes.
+- **A bias step's period fit failed with kicks two periods apart.** isf() fitted each bias-line
+  step's period to at least four rising edges in the 1 ns after its settle; below 4 GHz (pbias up
+  3 mV: 3.90 GHz) 1 ns holds three or four by the phase the kicks leave, and with the kicks moved
+  it held three ("too few edges"). Fix: three edges, two periods, are enough for the fit.
+- **Every .noise operating point paid a failed plain Newton.** Each of the ring-noise deck's 44
+  bias points and the loop-noise deck's six .noise runs took itl1's Newton steps to failure before
+  gmin stepping (each log: "Starting dynamic gmin stepping" once a point), about 40 % of the ring
+  noise's time; each of its 31 frequency points cost about 0.5 % (one a decade against two: 5 %
+  less). Fix: noopiter starts them at gmin stepping (spectra within 2e-4, the estimate the same
+  to 5 digits), and two points a decade.
+- **Fewer bias points along the cycle moved the ring share** (tried, not kept): every other of
+  the 40 points gave 8.70 or 8.50 ps against 8.60 at tt (by which half), every fourth 9.15 or
+  8.23: the noise current and the ISF both peak at the edges, so the quadrature needs the 40.
