@@ -6,8 +6,9 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
 1. Measure, at this corner and temperature (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
    - the ring: every band at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, in one stepped transient of
      bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point from the first edge
-     of any lane phase 200 ps after each step, 500 ps after the start and band 15 to 16, where the
-     ring bench takes two periods of ph0 from its first rising edge 200 ps after each step);
+     of any lane phase 200 ps after each step, 500 ps after the start and after bands 7, 15 and 23,
+     where the ring bench takes two periods of ph0 from its first rising edge 200 ps after each
+     step);
    - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
      source, each at the same three control voltages;
@@ -50,12 +51,16 @@ FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
 RING_PERIODS = 1              # periods a ring point (ring bench: 2)
 RING_SETTLE = 200e-12         # after each step's ramp, as the ring bench; after the ring's start
-RING_SETTLE_TOP = 500e-12     # and a band step that flips the band's top bit (15 to 16): periods
-                              # there ran 0.22 % slow from 240 ps and 0.02 % from 460 ps (tt, 25 C).
-                              # Against one period from 600 ps after each step (tt, 25 C; band 27
-                              # at vdd/2 left out, where every measure ran 0.19 % off it): 146 ppm
-                              # rms, 941 at most; from 150 ps 185 and 1106; ph0's first rising edge
-                              # after 150 ps (the sweep until now, 90.5 ns) 134 and 1018
+RING_SETTLE_CARRY = 500e-12   # and a band step that flips four or five of its bits (7 to 8, 15 to
+                              # 16, 23 to 24): after 15 to 16 periods ran 0.22 % slow from 240 ps
+                              # and 0.02 % from 460 ps (tt, 25 C); after 23 to 24 0.04 % slow from
+                              # 160 ps and 0.003 % from 390 ps (ss, 125 C), where three bits and
+                              # fewer were within 0.003 % from 150 to 250 ps.
+                              # Against one period from 600 ps after each step: 151 ppm rms and
+                              # 1174 at most at tt, 25 C (band 27 at vdd/2 left out, where every
+                              # measure ran 0.19 % off it), 146 and 735 at ss, 125 C; the earlier
+                              # sweep (ph0's first rising edge 150 ps after each step, 90.5 ns)
+                              # 134 and 1018, and 554 and 5279 (band 16 at 0.20 V 0.53 % fast)
 RING_K0 = 30                  # the slowest the ring may run: bench/ring.py's F_FLOOR_GHZ in band 0,
                               # rising as the V-to-I's units K0 + b (RV-6), where ring.py's rises as
                               # the square root of the first V-to-I's 20 + b; at tt, 0.20 V the ring
@@ -148,8 +153,8 @@ def ring_points(vdd):
 
 def ring_settle(prev, point):
     """The wait after a step's ramp (bench/ring.py's sweep): longer after the ring's start and
-    where the band's top bit flips."""
-    return RING_SETTLE_TOP if prev is None or (prev[0] ^ point[0]) & 16 else RING_SETTLE
+    where a band step flips four or more of the band's bits."""
+    return RING_SETTLE_CARRY if prev is None or bin(prev[0] ^ point[0]).count("1") >= 4 else RING_SETTLE
 
 
 def ring_floor(band):
@@ -170,7 +175,8 @@ def sweep_ring(vdd, out, order, folder="ring"):
                               extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
     print(f"# ring: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
           f"from the first edge of any lane {RING_SETTLE * 1e12:.0f} ps after each step "
-          f"({RING_SETTLE_TOP * 1e12:.0f} ps after the start and the band's top bit), {time.time() - t0:.0f} s")
+          f"({RING_SETTLE_CARRY * 1e12:.0f} ps after the start and after bands 7, 15 and 23), "
+          f"{time.time() - t0:.0f} s")
     first = (ex["aux0_first"] - EN_50) * f[order[0]] * 1e9
     if not 0 < first < 3:
         fail(f"ring start: aux0 first rises {ex['aux0_first']:g} s, {first:.2f} periods after en")

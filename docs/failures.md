@@ -467,3 +467,7 @@ block.
 - **Fewer bias points along the cycle moved the ring share** (tried, not kept): every other of
   the 40 points gave 8.70 or 8.50 ps against 8.60 at tt (by which half), every fourth 9.15 or
   8.23: the noise current and the ISF both peak at the edges, so the quadrature needs the 40.
+- **Fewer kicks moved the ring share down** (tried, not kept; kicks two periods apart at a 1.2 ps
+  step, tt): 24 kicks gave 8.54 ps and 20 gave 8.44 against 8.61 for 30 (and 40 gave 0.6 % more
+  than 30): the ISF's peaks fall between fewer kick places, so the share is not yet settled in K
+  and fewer kicks would flatter the estimate.
