@@ -94,15 +94,19 @@ block.
   period from 600 ps after each step). When the band's top bit flips (15 to 16, all five bits at
   once) the ring's periods ran up to 0.22 % long from 240 ps after the step and within 0.02 % only
   from 460 ps (period by period); the sweep measured from ph0's first rising edge 150 ps after each
-  step. Fix: 500 ps after that step and after the ring's start; the other steps tried (a vctrl
-  step, band steps of one to four bits) were within 0.004 % from 300 ps.
+  step. At ss, 125 C the same point read 0.53 % fast. Fix: 500 ps after the ring's start and after
+  each band step of four or five bits (7 to 8, 15 to 16, 23 to 24: after 23 to 24 at ss, 125 C
+  periods ran 0.04 % slow from 160 ps and within 0.003 % from 390 ps); the other steps tried (a
+  vctrl step, band steps of one to three bits) were within 0.004 % from 300 ps.
 - **The model bench's ring sweep cut, tried and not kept** (tt, 25 C, against one period from
   600 ps after each step): a wait of 150 ps after each step before the first edge of any lane gave
   185 ppm rms and 1106 at most, against 134 and 1018 for the old measure (the first edge now comes
   within a tenth of a period, so more measures fall on a step's own disturbance); 200 ps gives 146
-  and 941 and is kept. A longer maximum step for the sweep (bench/ring_sweep.sp at 2.5 and 3 ps)
-  moved every frequency 110 to 400 and 260 to 830 ppm low for only 15 and 23 % fewer Newton
-  iterations (more of them a step): not kept, the decks stay at the ring bench's 2 ps.
+  and 941 and is kept (151 and 1174 with the longer waits after bands 7 and 23 as well; at ss,
+  125 C 146 and 735 against 554 and 5279). A longer maximum step for the sweep
+  (bench/ring_sweep.sp at 2.5 and 3 ps) moved every frequency 110 to 400 and 260 to 830 ppm low
+  for only 15 and 23 % fewer Newton iterations (more of them a step): not kept, the decks stay at
+  the ring bench's 2 ps.
 
 - **`make lock` failed on a clean clone after a locked run.** The loop locked at tt (locks_typical
   met, 4.2 ps), but `signoff sim` exits 1 while any row of its bench is not measured, and

@@ -79,7 +79,7 @@ runs from its own table). It prints each value with its source, `# fit: name = v
 
 | parameter | model | from |
 |---|---|---|
-| the ring table: 32 bands at 0.20 V, vdd/2, vdd - 0.20 V | ring.sv | bench/ring_sweep.sp through bench/ring.py's sweep(), one period a point from the first edge of any lane phase 200 ps after each step, 500 ps after the ring's start and band 15 to 16 (the ring bench: two periods of ph0 from its first rising edge 200 ps after each step). At tt, 25 C, 59.8 ns simulated against the ring bench's 206 ns; against one period from 600 ps after each step, 146 ppm rms (the earlier measure, ph0's first rising edge 150 ps after each step, 90.5 ns: 134 ppm, and 0.17 % slow at band 16, 0.20 V) |
+| the ring table: 32 bands at 0.20 V, vdd/2, vdd - 0.20 V | ring.sv | bench/ring_sweep.sp through bench/ring.py's sweep(), one period a point from the first edge of any lane phase 200 ps after each step, 500 ps after the ring's start and after bands 7, 15 and 23 (the ring bench: two periods of ph0 from its first rising edge 200 ps after each step). 60.4 ns simulated against the ring bench's 206 ns; against one period from 600 ps after each step, 151 ppm rms at tt, 25 C and 146 at ss, 125 C (the earlier measure, ph0's first rising edge 150 ps after each step, 90.5 ns: 134 and 554 ppm, band 16 at 0.20 V 0.17 % slow and 0.53 % fast) |
 | IUP, IDN, INET at the three points | cp.sv | bench/model/blocks_dc.sp: up alone, dn alone (vdum ideal), both on (vdum from the OTA), each pump on its own bias block |
 | ILK at the three points | lpf.sv | blocks_dc.sp: the net current into vctrl in standby (pump tristated with the detector in reset, OTA on, vmid off, the V-to-I's input), at the run's temperature |
 | RS, V_TH | vmid.sv | blocks_dc.sp: vmid forced, the current into vctrl at the three points, a straight-line fit |
@@ -111,8 +111,9 @@ error: at tt, band 7, the window's parabola (0.20, 0.35, 0.50 V) is 0.17% slow a
 0.376 V and its slope 1.81 GHz/V against the local 2.04 GHz/V, and one millivolt of start (0.05%
 of frequency) moves the wake's peak error by 12 to 29%. About 40 s of one core at tt (58 s
 before the model bench's sweep took one period from the first edge of any lane), where the model
-bench's measurements take about 255 s (its ring sweep of 96 points 224 s, the block decks 31 s; design
-runs of commit a8975c5 on a loaded machine); a run of 600 ns takes 15 ms.
+bench's measurements take about 280 s (its ring sweep of 96 points 242 s, the block decks 38 s; design
+run of commit 4de72fc, `signoff sim signoff/bosring.toml model --corner tt --at temp=25`, beside about
+eight other jobs on the 8 cores); a run of 600 ns takes 15 ms.
 
 ## What the models leave out
 
