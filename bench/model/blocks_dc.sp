@@ -13,7 +13,10 @@
 *      in reset (up = dn = 0), the OTA on, vmid off (force = 0) and the V-to-I's input on vctrl
 *      (band 16): Ileak = i(VcL), the net current into vctrl that droops the filter.
 *   M: vmid forced (force = 1) alone on vctrl: its Thevenin source from Im = i(VcM).
-.options rshunt=1e12 itl1=1000
+* noopiter: the operating point's plain Newton steps failed at tt and ss (-40, 125 C) before gmin
+* stepping; starting there took 2.3 s of one core where 7.7 (the pump's currents alike to 6
+* digits; the leakage, a few pA, within 2 %: the solver's abstol is 1 pA)
+.options rshunt=1e12 itl1=1000 noopiter
 Vdd   vdd 0 {vdd}
 Vhi   hi  0 {vdd}
 Vx    x   0 0

@@ -9,7 +9,9 @@
 *    past its 20 ps recovery, ip/div16.sp), so that edge is the divider's edge 1; the first
 *    rising fb edge follows edge 16 by the divider's delay, the model's T_DIV (model/div16.sv:
 *    its clock is ring node n0).
-.options rshunt=1e12 itl1=1000
+* noopiter: the operating point's plain Newton steps failed at tt and ss (-40, 125 C) before gmin
+* stepping; starting there took 16 s of one core where 20.5 (every measure alike to 6 digits)
+.options rshunt=1e12 itl1=1000 noopiter
 Vdd   vdd 0 {vdd}
 Vhi   hi  0 {vdd}
 Vmid  mid 0 {vdd/2}
