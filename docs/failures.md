@@ -457,7 +457,13 @@ block.
   steps: 136 s against 185 s for the ISF at tt, the ring's share 8.60 ps against 8.65.
 - **The model bench with the jitter estimate took 767 s of one core at tt** (93 % of its 16
   minutes beside five other jobs; ring sweep 400 s, ISF 187 s, ring noise 81 s, pump pulse 40 s).
-  Fixes are under the model bench's ring sweep (Simulator and benches) and the next three notes.
+  Fixes are under the model bench's ring sweep (Simulator and benches) and the next three notes,
+  with the block decks from gmin stepping, the detector and divider transient to 5.5 ns and the
+  model loop built as one C++ file. The old and new benches side by side (`signoff sim
+  signoff/bosring.toml model`, commits 4c8e8ed and 4de72fc, about eight other jobs on the 8 cores):
+  812 and 517 s of one core at tt, 25 C with the estimate, 653 and 435 s at ss, 125 C, 330 and
+  246 s at ss, -40 C without it; commit 84c9909 alone: 419, 401 and 217 s. The ring sweep's Newton
+  iterations at ss, -40 C: 167,443 and 112,350.
 - **A bias step's period fit failed with kicks two periods apart.** isf() fitted each bias-line
   step's period to at least four rising edges in the 1 ns after its settle; below 4 GHz (pbias up
   3 mV: 3.90 GHz) 1 ns holds three or four by the phase the kicks leave, and with the kicks moved

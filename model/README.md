@@ -111,8 +111,8 @@ error: at tt, band 7, the window's parabola (0.20, 0.35, 0.50 V) is 0.17% slow a
 0.376 V and its slope 1.81 GHz/V against the local 2.04 GHz/V, and one millivolt of start (0.05%
 of frequency) moves the wake's peak error by 12 to 29%. About 40 s of one core at tt (58 s
 before the model bench's sweep took one period from the first edge of any lane), where the model
-bench's measurements take about 280 s (its ring sweep of 96 points 242 s, the block decks 38 s; design
-run of commit 4de72fc, `signoff sim signoff/bosring.toml model --corner tt --at temp=25`, beside about
+bench's measurements take about 280 s (its ring sweep of 96 points 253 s, the block decks 29 s; design
+run of commit 84c9909, `signoff sim signoff/bosring.toml model --corner tt --at temp=25`, beside about
 eight other jobs on the 8 cores); a run of 600 ns takes 15 ms.
 
 ## What the models leave out
