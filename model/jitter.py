@@ -67,11 +67,15 @@ F_LO, F_HI = 10e3, 125e6  # the integration band of the specification's jitter r
 # ISF transient (bench/noise/isf.sp)
 K_KICKS = 30              # kicks, spread over the cycle (architecture, Benches and models: 20 to 50);
                           # 40 kicks gave the ring share 0.6% higher at tt (8.65 against 8.60 ps) for 35% more ISF time
-M_PERIODS = 3             # periods from one kick to the next: the ring's amplitude settles in one
+M_PERIODS = 2             # periods from one kick to the next: the ring's amplitude settles in one;
+                          # 3 gave the ring share 0.25% lower at tt (8.60 against 8.62 ps) for a third more
+                          # kick stretch
 Q_KICK = 2e-17            # C a kick: moves an edge 0.72 ps at most (ss); twice it gives the same
                           # rms ISF within 0.5% at tt (jitter notes, Checks of the method): linear
 W_KICK = 4e-12            # s, the kick's triangle base
-T_STEP = 1e-12            # s, the ISF transient's maximum step
+T_STEP = 1.2e-12          # s, the ISF transient's maximum step: 208 a cycle at 4 GHz (200 a cycle for
+                          # jitter), and no divisor of the sources' corners (the loop decks' 1.97 ps);
+                          # 1 ps gave the ring share 0.1% higher at tt (8.622 against 8.614 ps)
 T_START = 2.0e-9          # the ring runs from 0.12 ns; its bias lines settle by 2 ns
 SKIP = 1.2                # periods after a kick whose edges are left out of the fit
 DV_BIAS = 3e-3            # V, the steps of nbias_r and pbias_r for kn and kp
@@ -80,7 +84,9 @@ T_SEG = 1.5e-9            # s, each step's segment; its first SEG_SETTLE not mea
 SEG_SETTLE = 0.5e-9
 K_NOISE = 40              # bias points of the cycle for .noise
 NOISE_SWEEP = "dec 10 1k 1g"    # the loop-noise deck
-NOISE_SWEEP_RING = "dec 5 1k 1g"  # the 40 points of the cycle: flicker's shape and the white level
+NOISE_SWEEP_RING = "dec 2 1k 1g"  # the 40 points of the cycle: flicker's shape and the white level;
+                                  # each device's flicker is a power law (BSIM-CMG's defaults), so one
+                                  # point a decade gave the estimate of five to 5 digits (tt)
 F_WHITE = 100e6           # the white part of the ring's and pump's current noise read here
 DV_OTA = 5e-3             # V, the OTA input offset of bench/noise/pulse.sp
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0, 1.0), "ss": ("SS", 0.665, 125, 1.2, 1.2),
@@ -248,7 +254,7 @@ def isf(wd, band, vctrl, vdd):
 
     def period(a, b):  # the period from the edges of one quiet stretch
         r = rise[(rise > a) & (rise < b)]
-        if len(r) < 4:
+        if len(r) < 3:   # 1 ns below 4 GHz may hold three rising edges, two periods
             raise JitterError(f"isf: too few edges between {a:.3e} and {b:.3e} s")
         return np.polyfit(np.arange(len(r)), r, 1)[0]
 
@@ -403,16 +409,16 @@ def device_shares(text):
 
 
 def pulse(wd, vctrl, fref):
-    tstop = 5.5 / fref
+    tstop = 4.2 / fref
     log = run(os.path.join(wd, "pulse"), "jitter pump pulse", f"vc={vctrl:.6f} fref={fref:g} dv={DV_OTA:g} "
               f"tstop={tstop:.6e}", ["bench/noise/pulse.sp"], tstop)
     try:
-        up, dn, q3, q5 = spice.measures(log, ["ton_up", "ton_dn", "q3", "q5"])
+        up, dn, q2, q4 = spice.measures(log, ["ton_up", "ton_dn", "q2", "q4"])
     except spice.SimError as e:
         raise JitterError(f"pulse: {e}")
     if not (0 < up < 0.5 / fref and 0 < dn < 0.5 / fref):
         raise JitterError(f"pulse: on-times {up:.3e}, {dn:.3e} s out of range")
-    return dict(t_on=(up + dn) / 2, c_share=abs(q5 - q3) / DV_OTA, q3=q3, q5=q5, ton_up=up, ton_dn=dn)
+    return dict(t_on=(up + dn) / 2, c_share=abs(q4 - q2) / DV_OTA, q2=q2, q4=q4, ton_up=up, ton_dn=dn)
 
 
 # ---- loop and phase noise -------------------------------------------------------------------------

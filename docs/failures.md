@@ -90,6 +90,23 @@ block.
   band 0 to 27, in a shuffled order): the V-to-I's bias nodes settle. Fix: each segment is measured
   from its first rising edge 200 ps or more after its step, and the bands are stepped one at a time
   (a shuffled order then agrees within 61 ppm a point).
+- **The model bench's ring table ran 0.17 % slow at band 16, 0.20 V** (tt, 25 C, against one
+  period from 600 ps after each step). When the band's top bit flips (15 to 16, all five bits at
+  once) the ring's periods ran up to 0.22 % long from 240 ps after the step and within 0.02 % only
+  from 460 ps (period by period); the sweep measured from ph0's first rising edge 150 ps after each
+  step. At ss, 125 C the same point read 0.53 % fast. Fix: 500 ps after the ring's start and after
+  each band step of four or five bits (7 to 8, 15 to 16, 23 to 24: after 23 to 24 at ss, 125 C
+  periods ran 0.04 % slow from 160 ps and within 0.003 % from 390 ps); the other steps tried (a
+  vctrl step, band steps of one to three bits) were within 0.004 % from 300 ps.
+- **The model bench's ring sweep cut, tried and not kept** (tt, 25 C, against one period from
+  600 ps after each step): a wait of 150 ps after each step before the first edge of any lane gave
+  185 ppm rms and 1106 at most, against 134 and 1018 for the old measure (the first edge now comes
+  within a tenth of a period, so more measures fall on a step's own disturbance); 200 ps gives 146
+  and 941 and is kept (151 and 1174 with the longer waits after bands 7 and 23 as well; at ss,
+  125 C 146 and 735 against 554 and 5279). A longer maximum step for the sweep
+  (bench/ring_sweep.sp at 2.5 and 3 ps) moved every frequency 110 to 400 and 260 to 830 ppm low
+  for only 15 and 23 % fewer Newton iterations (more of them a step): not kept, the decks stay at
+  the ring bench's 2 ps.
 
 - **`make lock` failed on a clean clone after a locked run.** The loop locked at tt (locks_typical
   met, 4.2 ps), but `signoff sim` exits 1 while any row of its bench is not measured, and
@@ -602,3 +619,29 @@ block.
   ($PYTHON_EXE, which carries KLayout's module), not in the project's. Fix: the test lists such
   scripts and their modules (TOOL_PYTHON) and checks that the flow bench runs them with
   $PYTHON_EXE and first checks that it imports them; the bench fails its tool check otherwise.
+- **The model bench with the jitter estimate took 767 s of one core at tt** (93 % of its 16
+  minutes beside five other jobs; ring sweep 400 s, ISF 187 s, ring noise 81 s, pump pulse 40 s).
+  Fixes are under the model bench's ring sweep (Simulator and benches) and the next three notes,
+  with the block decks from gmin stepping, the detector and divider transient to 5.5 ns and the
+  model loop built as one C++ file. The old and new benches side by side (`signoff sim
+  signoff/bosring.toml model`, commits 4c8e8ed and 4de72fc, about eight other jobs on the 8 cores):
+  812 and 517 s of one core at tt, 25 C with the estimate, 653 and 435 s at ss, 125 C, 330 and
+  246 s at ss, -40 C without it; commit 84c9909 alone: 419, 401 and 217 s. The ring sweep's Newton
+  iterations at ss, -40 C: 167,443 and 112,350.
+- **A bias step's period fit failed with kicks two periods apart.** isf() fitted each bias-line
+  step's period to at least four rising edges in the 1 ns after its settle; below 4 GHz (pbias up
+  3 mV: 3.90 GHz) 1 ns holds three or four by the phase the kicks leave, and with the kicks moved
+  it held three ("too few edges"). Fix: three edges, two periods, are enough for the fit.
+- **Every .noise operating point paid a failed plain Newton.** Each of the ring-noise deck's 44
+  bias points and the loop-noise deck's six .noise runs took itl1's Newton steps to failure before
+  gmin stepping (each log: "Starting dynamic gmin stepping" once a point), about 40 % of the ring
+  noise's time; each of its 31 frequency points cost about 0.5 % (one a decade against two: 5 %
+  less). Fix: noopiter starts them at gmin stepping (spectra within 2e-4, the estimate the same
+  to 5 digits), and two points a decade.
+- **Fewer bias points along the cycle moved the ring share** (tried, not kept): every other of
+  the 40 points gave 8.70 or 8.50 ps against 8.60 at tt (by which half), every fourth 9.15 or
+  8.23: the noise current and the ISF both peak at the edges, so the quadrature needs the 40.
+- **Fewer kicks moved the ring share down** (tried, not kept; kicks two periods apart at a 1.2 ps
+  step, tt): 24 kicks gave 8.54 ps and 20 gave 8.44 against 8.61 for 30 (and 40 gave 0.6 % more
+  than 30): the ISF's peaks fall between fewer kick places, so the share is not yet settled in K
+  and fewer kicks would flatter the estimate.
