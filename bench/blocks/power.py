@@ -20,7 +20,8 @@ loop bench's (bench/pll.py, open_loop and the closed start of the loop deck benc
    reference edge (trel); the run ends at 100.51 ns, a reference edge, and every supply's current
    is averaged over its last 16 reference periods (36.51 to 100.51 ns). Checks: the transient
    reached its stop, every measure was made, ph0's frequency over 240 periods inside the window
-   is within 0.2% of N fref (exits 1 otherwise). Prints the deck's figures, the detector's phase
+   is within 0.2% of N fref (exits 1 otherwise), and fb's over 14 periods (the window's first and
+   last fb edges lie within picoseconds of its ends, on either side). Prints the deck's figures, the detector's phase
    error over the window (from the deck's data), the table by block with each block's share, and
    the runs' wall and CPU seconds.
 """
@@ -204,7 +205,7 @@ def main():
     tstop = tavg + N_AVG / FREF
     params = [*bits(band), f"vc0={v_lock:.6f}", f"fref={FREF:g}", f"tring={tring:.6e}",
               f"trel={trel:.6e}", f"tavg={tavg:.6e}", f"tstop={tstop:.6e}",
-              f"nph={N * (N_AVG - 1)}", f"nfb={N_AVG - 1}", f"tstep={TSTEP:g}"]
+              f"nph={N * (N_AVG - 1)}", f"nfb={N_AVG - 2}", f"tstep={TSTEP:g}"]
     print("# closed loop: bench/blocks/run.sh " + " ".join([DECK, corner, *params]))
     figs, wall = run(corner, "closed", params, "closed loop")
     for k in ["start_to_fb_ns", "f_ph0_ghz", "ph0_error_ppm", "f_fb_mhz", "fb_error_ppm",

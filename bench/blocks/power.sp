@@ -25,7 +25,8 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * 0.51 ns + k / fref): 16 of them in the driver's closed-loop run, which ends 24 periods after
 * the start has passed (the loop's first 8 comparisons). Measures: each source's mean current and
 * power, their sum, the ideal ibias's share and the whole; ph0's frequency over nph of its periods
-* and fb's over nfb inside the window (240 and 15 in the closed-loop run; nfb = 0 skips fb); vctrl
+* and fb's over nfb inside the window (240 and 14 in the closed-loop run: the window's first and last fb edges lie
+* within picoseconds of its ends; nfb = 0 skips fb); vctrl
 * at both ends of the window; the first rising fb edge after tring.
 * Supplies: the ring; the five lane buffers; the five aux buffers; the divider; the four
 * divloads; the V-to-I; the bias; the detector (pfd); its window flop (pdwide); the pump; the OTA;
