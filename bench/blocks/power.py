@@ -199,8 +199,10 @@ def main():
     tref1 = T_REF0 + 1 / FREF                    # the second reference edge: the release's
     trel = tref1 + 40e-12
     tring = tref1 + 1 / FREF - d_lock            # the first fb edge on the next reference edge
-    if not 0.2e-9 < tring < trel:
-        fail(f"the ring's start {tring:g} s is not before the release {trel:g} s")
+    # the ring may start a few ps after the release (ff): the divider holds fb high until then,
+    # and the detector, released, sees no fb edge before the one aimed at tref1 + 1 / FREF
+    if not (0.2e-9 < tring and abs(tring - trel) < 0.5 / FREF):
+        fail(f"the ring's start {tring:g} s is not within half a period of the release {trel:g} s")
     tavg = tref1 + (1 + N_SETTLE) / FREF
     tstop = tavg + N_AVG / FREF
     params = [*bits(band), f"vc0={v_lock:.6f}", f"fref={FREF:g}", f"tring={tring:.6e}",
