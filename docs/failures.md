@@ -137,6 +137,21 @@ block.
   noiseless 1 TOhm shunt (`noisy=0`). Two more traps met there: a .noise run at one frequency
   leaves onoise_spectrum a scalar (indexing it fails), and a vector made in one noise plot is
   out of reach once the next analysis makes its plot (keep it in the const plot).
+- **The power deck's first closed run at tt failed its fb measure** (bench/blocks/power.sp,
+  commit 77b45c0): fb's frequency over 15 periods from the window's start, `meas ... when
+  v(fb)=... rise=16 td=tavg`, was "out of interval". Cause: the window starts and ends on
+  reference edges, and locked, fb's edges lie within a picosecond of them: the fb edge 0.8 ps
+  after the window's start was not counted (its time step began before td), so the 16th rise
+  fell 0.8 ps past the run's stop. Fix: fb over 14 periods, inside the window whichever side
+  of its ends the edges fall (commit 4228cee); ph0's 240 periods, which check 4 GHz, were
+  measured in that run too (-5.3 ppm).
+- **The power driver refused its ff start** ("the ring's start 4.5512e-09 s is not before the
+  release"): the start-to-fb delay at ff (3.97 ns with the ring at 4 GHz) put the ring's start
+  1.2 ps after the detector's release, and the check taken from the first near-lock loop bench
+  asked for it before. Cause: the check, not the start: the divider holds fb high until the
+  ring starts, so the detector sees no fb edge before the one aimed at the next reference edge
+  (the logic itself releases ring, divider, detector and pump on one edge). Fix: the start
+  within half a reference period of the release (commit 5437b1e).
 
 ## Ring and V-to-I
 
