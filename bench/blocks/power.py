@@ -24,8 +24,11 @@ loop bench's (bench/pll.py, open_loop and the closed start of the loop deck benc
    last fb edges lie within picoseconds of its ends, on either side). Prints the deck's figures, the detector's phase
    error over the window (from the deck's data), the table by block with each block's share, and
    the runs' wall and CPU seconds.
+A run whose operating point fails is run again from the deck's next operating-point start
+(opstart 1 to 3, as bench/spice.py's retries), its log kept as power_opK.log.
 """
 import argparse, os, re, resource, subprocess, sys, time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -105,8 +108,23 @@ def finish(job, what):
     return figs, wall
 
 
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
+
+
 def run(corner, tag, params, what):
-    return finish(start(corner, tag, params), what)
+    """One run, retried from the operating point's other starts (the deck's opstart) if its
+    operating point fails; the transient's settings are the same in every start."""
+    for k in range(4):
+        job = start(corner, tag, [*params, f"opstart={k}"])
+        job[0].wait()
+        log = open(os.path.join(job[1], "power.log")).read()
+        if not OP_FAILED.search(log):
+            figs, wall = finish(job, what)
+            figs["op_start"] = k
+            return figs, wall
+        os.replace(os.path.join(job[1], "power.log"), os.path.join(job[1], f"power_op{k}.log"))
+        print(f"# {what}: no operating point from start {k}; the next start")
+    fail(f"{what}: no operating point in 4 starts ({job[1]})")
 
 
 def open_params(band, vc, tstop, tavg, nph):
@@ -172,13 +190,16 @@ def main():
         v0 = a.vctrl if a.vctrl is not None else vdd / 2
 
     # 2. the locked vctrl and the start-to-fb delay: v0 and v0 + DV side by side
-    j1 = start(corner, "open", open_params(band, v0, 13e-9, 5e-9, 24))
     if a.serial:
-        o1, w1 = finish(j1, "open loop")
-    j2 = start(corner, "open_gain", open_params(band, v0 + DV, 13e-9, 5e-9, 24))
-    if not a.serial:
-        o1, w1 = finish(j1, "open loop")
-    o2, w2 = finish(j2, "open loop, gain")
+        o1, w1 = run(corner, "open", open_params(band, v0, 13e-9, 5e-9, 24), "open loop")
+        o2, w2 = run(corner, "open_gain", open_params(band, v0 + DV, 13e-9, 5e-9, 24),
+                     "open loop, gain")
+    else:
+        with ThreadPoolExecutor(2) as ex:
+            r1 = ex.submit(run, corner, "open", open_params(band, v0, 13e-9, 5e-9, 24), "open loop")
+            r2 = ex.submit(run, corner, "open_gain", open_params(band, v0 + DV, 13e-9, 5e-9, 24),
+                           "open loop, gain")
+            (o1, w1), (o2, w2) = r1.result(), r2.result()
     f1, f2 = o1["f_ph0_ghz"] * 1e9, o2["f_ph0_ghz"] * 1e9
     kvco = (f2 - f1) / DV
     if kvco <= 0:
@@ -208,8 +229,9 @@ def main():
     params = [*bits(band), f"vc0={v_lock:.6f}", f"fref={FREF:g}", f"tring={tring:.6e}",
               f"trel={trel:.6e}", f"tavg={tavg:.6e}", f"tstop={tstop:.6e}",
               f"nph={N * (N_AVG - 1)}", f"nfb={N_AVG - 2}", f"tstep={TSTEP:g}"]
-    print("# closed loop: bench/blocks/run.sh " + " ".join([DECK, corner, *params]))
     figs, wall = run(corner, "closed", params, "closed loop")
+    print("# closed loop: bench/blocks/run.sh " + " ".join([DECK, corner, *params]) +
+          f" opstart={figs['op_start']}")
     for k in ["start_to_fb_ns", "f_ph0_ghz", "ph0_error_ppm", "f_fb_mhz", "fb_error_ppm",
               "vctrl_window_start_v", "vctrl_window_drift_mv"]:
         print(f"{k} = {figs[k]:g}")

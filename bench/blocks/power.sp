@@ -2,8 +2,13 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * Run: python3 bench/blocks/power.py CORNER (it finds the band, the locked vctrl and the start,
 * then runs this deck through bench/blocks/run.sh and prints the table); by hand, with the
 * parameters the driver prints:
-*   bench/blocks/run.sh bench/blocks/power.sp tt b0=1 b1=1 b2=1 b3=0 b4=0 vc0=0.3730 fref=250e6
-*     tring=4.3e-9 trel=4.55e-9 tavg=36.51e-9 tstop=100.51e-9 tstep=1.97e-12
+*   bench/blocks/run.sh bench/blocks/power.sp tt b0=1 b1=1 b2=1 b3=0 b4=0 vc0=0.372985
+*     fref=2.5e+08 tring=4.535090e-09 trel=4.550000e-09 tavg=4.051000e-08 tstop=1.045100e-07
+*     nph=240 nfb=14 tstep=1.97e-12 opstart=0
+* opstart 0 to 3: the operating point's start, as bench/spice.py's retries (0 ngspice's own;
+* 1 noopiter; 2 gmin 1e-13; 3 both): at -40 C the operating point now and then fails from one
+* start and not another (docs/failures.md); the driver retries with the next. The transient's
+* own settings are the same in every start.
 * The leaves of ip/bosring_core.sp connected exactly as there (same nodes, the same wire load on
 * every local net, the 20 fF lane loads), with fb's 2 fF logic load of the loop deck
 * (bench/loop.sp); only the supply is split: every leaf has its own source at {vdd}, so each
@@ -44,6 +49,7 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 .csparam ftarget={16*fref}
 .csparam nph={nph}
 .csparam nfb={nfb}
+.csparam opstart={opstart}
 
 * ---- Sources
 * supplies, one a leaf or row of leaves, all at {vdd}
@@ -148,6 +154,13 @@ Cfb_logic fb 0 {2f*cscale}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+if opstart = 1 | opstart = 3
+  option noopiter
+end
+if opstart = 2 | opstart = 3
+  option gmin=1e-13
+end
+echo "op_start = $&opstart"
 run
 let tend = time[length(time)-1]
 echo "t_end = $&tend"
