@@ -25,7 +25,8 @@ loop bench's (bench/pll.py, open_loop and the closed start of the loop deck benc
    error over the window (from the deck's data), the table by block with each block's share, and
    the runs' wall and CPU seconds.
 A run whose operating point fails is run again from the deck's next operating-point start
-(opstart 1 to 3, as bench/spice.py's retries), its log kept as power_opK.log.
+(opstart: the sparse solver in place of KLU, and bench/spice.py's starts), its log kept as
+power_opK.log.
 """
 import argparse, os, re, resource, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
@@ -109,12 +110,14 @@ def finish(job, what):
 
 
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
+OP_STARTS = [0, 4, 1, 5, 2, 6, 3, 7]   # the deck's opstart: KLU, then the sparse solver, at each
+                                       # of bench/spice.py's starts
 
 
 def run(corner, tag, params, what):
     """One run, retried from the operating point's other starts (the deck's opstart) if its
     operating point fails; the transient's settings are the same in every start."""
-    for k in range(4):
+    for k in OP_STARTS:
         job = start(corner, tag, [*params, f"opstart={k}"])
         job[0].wait()
         log = open(os.path.join(job[1], "power.log")).read()
@@ -124,7 +127,7 @@ def run(corner, tag, params, what):
             return figs, wall
         os.replace(os.path.join(job[1], "power.log"), os.path.join(job[1], f"power_op{k}.log"))
         print(f"# {what}: no operating point from start {k}; the next start")
-    fail(f"{what}: no operating point in 4 starts ({job[1]})")
+    fail(f"{what}: no operating point in {len(OP_STARTS)} starts ({job[1]})")
 
 
 def open_params(band, vc, tstop, tavg, nph):

@@ -5,10 +5,10 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 *   bench/blocks/run.sh bench/blocks/power.sp tt b0=1 b1=1 b2=1 b3=0 b4=0 vc0=0.372985
 *     fref=2.5e+08 tring=4.535090e-09 trel=4.550000e-09 tavg=4.051000e-08 tstop=1.045100e-07
 *     nph=240 nfb=14 tstep=1.97e-12 opstart=0
-* opstart 0 to 3: the operating point's start, as bench/spice.py's retries (0 ngspice's own;
-* 1 noopiter; 2 gmin 1e-13; 3 both): at -40 C the operating point now and then fails from one
-* start and not another (docs/failures.md); the driver retries with the next. The transient's
-* own settings are the same in every start.
+* opstart 0 to 7: the operating point's start, the sum of 1 (noopiter), 2 (gmin 1e-13; both as
+* bench/spice.py's retries) and 4 (ngspice's sparse solver in place of KLU): at -40 C the
+* operating point now and then fails from one start and not another (docs/failures.md); the
+* driver retries with the next. The transient's other settings are the same in every start.
 * The leaves of ip/bosring_core.sp connected exactly as there (same nodes, the same wire load on
 * every local net, the 20 fF lane loads), with fb's 2 fF logic load of the loop deck
 * (bench/loop.sp); only the supply is split: every leaf has its own source at {vdd}, so each
@@ -38,7 +38,8 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * vmid: twelve sources, one for each leaf or row of alike leaves.
 * Exits 1 if the transient stops early or a measure fails.
 * rshunt, itl1: as the loop deck (the operating point at -40 C; docs/failures.md). klu: such a
-* deck needed it for its operating point at tt (known here: power by block).
+* deck needed it for its operating point at tt (known here: power by block); at ff, -40 C this
+* deck's once failed with KLU and converged with the sparse solver (opstart 4).
 .option klu
 .options rshunt=1e12 itl1=1000
 .csparam tavg={tavg}
@@ -154,11 +155,17 @@ Cfb_logic fb 0 {2f*cscale}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-if opstart = 1 | opstart = 3
-  option noopiter
+let k = opstart
+if k >= 4
+  option sparse
+  let k = k - 4
 end
-if opstart = 2 | opstart = 3
+if k >= 2
   option gmin=1e-13
+  let k = k - 2
+end
+if k = 1
+  option noopiter
 end
 echo "op_start = $&opstart"
 run
