@@ -152,6 +152,13 @@ block.
   ring starts, so the detector sees no fb edge before the one aimed at the next reference edge
   (the logic itself releases ring, divider, detector and pump on one edge). Fix: the start
   within half a reference period of the release (commit 5437b1e).
+- **The power deck's operating point at ff (-40 C) failed with KLU** at vc0 = 0.338420 V from
+  all four of bench/spice.py's starts (singular matrix at xcp.sp, xcp's nnd and xvmid.u2 during
+  gmin stepping, then "trouble with node ibias"), where the same deck at 0.33838 V, 20 mV above
+  and at vdd/2 had converged. Operating-point runs alone at 0.338420 V: KLU failed, ngspice's
+  sparse solver converged; at 0.33838 V both converged. Cause not found (at tt such a deck
+  needed KLU). Fix: the deck's operating-point start includes the sparse solver, which the
+  driver tries after KLU (commit 7c1b307); the ff closed run converged with it.
 
 ## Ring and V-to-I
 
