@@ -27,12 +27,12 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 *     start-to-fb delay); trel: pfd_rst falls and cp_en rises, 40 ps after a reference edge.
 *   trel past tstop: the open loop (the driver's band search and gain).
 * Averaged over [tavg, tstop], whole reference periods (the reference crosses vdd/2 at
-* 0.51 ns + k / fref): 16 of them in the driver's closed-loop run, which ends 24 periods after
-* the start has passed (the loop's first 8 comparisons). Measures: each source's mean current and
-* power, their sum, the ideal ibias's share and the whole; ph0's frequency over nph of its periods
-* and fb's over nfb inside the window (240 and 14 in the closed-loop run: the window's first and last fb edges lie
-* within picoseconds of its ends; nfb = 0 skips fb); vctrl
-* at both ends of the window; the first rising fb edge after tring.
+* 0.51 ns + k / fref): in the driver's closed-loop run the 16 periods from 40.51 to 104.51 ns,
+* after the loop's first 8 comparisons (8.51 to 36.51 ns). Measures: each source's mean current
+* and power, their sum, the ideal ibias's share and the whole; ph0's frequency over nph of its
+* periods and fb's over nfb inside the window (240 and 14 in the closed-loop run: the window's
+* first and last fb edges lie within picoseconds of its ends; nfb = 0 skips fb); vctrl at both
+* ends of the window; the first rising fb edge after tring.
 * Supplies: the ring; the five lane buffers; the five aux buffers; the divider; the four
 * divloads; the V-to-I; the bias; the detector (pfd); its window flop (pdwide); the pump; the OTA;
 * vmid: twelve sources, one for each leaf or row of alike leaves.
