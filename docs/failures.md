@@ -183,6 +183,28 @@ block.
   noiseless 1 TOhm shunt (`noisy=0`). Two more traps met there: a .noise run at one frequency
   leaves onoise_spectrum a scalar (indexing it fails), and a vector made in one noise plot is
   out of reach once the next analysis makes its plot (keep it in the const plot).
+- **The power deck's first closed run at tt failed its fb measure** (bench/blocks/power.sp,
+  commit 77b45c0): fb's frequency over 15 periods from the window's start, `meas ... when
+  v(fb)=... rise=16 td=tavg`, was "out of interval". Cause: the window starts and ends on
+  reference edges, and locked, fb's edges lie within a picosecond of them: the fb edge 0.8 ps
+  after the window's start was not counted (its time step began before td), so the 16th rise
+  fell 0.8 ps past the run's stop. Fix: fb over 14 periods, inside the window whichever side
+  of its ends the edges fall (commit 4228cee); ph0's 240 periods, which check 4 GHz, were
+  measured in that run too (-5.3 ppm).
+- **The power driver refused its ff start** ("the ring's start 4.5512e-09 s is not before the
+  release"): the start-to-fb delay at ff (3.97 ns with the ring at 4 GHz) put the ring's start
+  1.2 ps after the detector's release, and the check taken from the first near-lock loop bench
+  asked for it before. Cause: the check, not the start: the divider holds fb high until the
+  ring starts, so the detector sees no fb edge before the one aimed at the next reference edge
+  (the logic itself releases ring, divider, detector and pump on one edge). Fix: the start
+  within half a reference period of the release (commit 5437b1e).
+- **The power deck's operating point at ff (-40 C) failed with KLU** at vc0 = 0.338420 V from
+  all four of bench/spice.py's starts (singular matrix at xcp.sp, xcp's nnd and xvmid.u2 during
+  gmin stepping, then "trouble with node ibias"), where the same deck at 0.33838 V, 20 mV above
+  and at vdd/2 had converged. Operating-point runs alone at 0.338420 V: KLU failed, ngspice's
+  sparse solver converged; at 0.33838 V both converged. Cause not found (at tt such a deck
+  needed KLU). Fix: the deck's operating-point start includes the sparse solver, which the
+  driver tries after KLU (commit 7c1b307); the ff closed run converged with it.
 
 ## Ring and V-to-I
 
