@@ -99,11 +99,16 @@ On a fresh machine with the tools below:
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
-Python that runs them. `make lock` takes about 40 to 45 minutes on one core (2566 s at tt in the sign-off run of ffdef2d): the band from the ring
-deck, the real-number model fitted at the corner (it finds the filter's starting charge), then
-385 ns of the whole core with the logic in Verilator through d_cosim: from reset, FORCE, ALIGN,
-ACQUIRE and the logic's lock flag (docs/review.md, RV-1). `make logic` runs the logic bench alone
-(about a minute); `make search` runs the logic's band search on transistors once at tt (hours).
+Python that runs them. `make lock` takes about 40 minutes on one core of the slower of this
+workplace's machines (2326 s at tt in a design run with about eight jobs beside it): the band from
+the ring deck, the real-number model fitted at the corner (it finds the filter's starting charge
+and, from the same start, how long the deck must run), then about 350 ns of the whole core with
+the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and
+the logic's lock flag (docs/review.md, RV-1 and RV-14). `make logic` runs the logic bench alone
+(about 3 minutes); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
+23 minutes); `make search` the logic's band search on transistors once at tt (hours); `make
+wireload` every transistor bench at twice the wire load and docs/wireload.md (a second whole run).
+The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
 
 ## Tools the project needs
 
@@ -112,17 +117,19 @@ ACQUIRE and the logic's lock flag (docs/review.md, RV-1). `make logic` runs the 
   line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fails stands on
   the pending list, `signoff/pending`, with its reason.
 - ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Verilator 5 and
-  Yosys with read_slang (the logic bench), Python 3, and from PyPI numpy, scipy, control,
-  matplotlib and pytest (`make deps` installs them).
+  Yosys with read_slang (the logic bench), OpenROAD with OpenSTA and the OpenROAD flow scripts'
+  asap7 platform under `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE` (the flow bench and
+  its picture), Python 3, and from PyPI numpy, scipy, control, matplotlib and pytest (`make deps`
+  installs them).
 
 ## Layout
 
 | folder | what |
 |---|---|
 | `ip/` | the leaves (pfd pdwide cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
-| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
+| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
-| `docs/` | `review.md` (the design review, finding by finding), `failures.md`, `plots/` |
+| `docs/` | `datasheet.md`, `review.md` (the design review, finding by finding), `failures.md`, `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `plots/` |
 | `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |
 | `model/` | the real-number models of the blocks (SystemVerilog, for Verilator; fitted at each corner by the model bench, with their assertions in `checks.sv`), the generator of the ring's tuning table, and `jitter.py`, the random-jitter estimate (impulse sensitivity function and .noise, shaped by the loop; an estimate) |
 | `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic and the cosim deck's vectors, the model comparison's arithmetic, the behavioural loop, the divider's first edge, the Python prerequisites) and `faults/`, the planted faults' patches |
