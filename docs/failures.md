@@ -559,6 +559,15 @@ block.
   ss, 13 at ff (bench/blocks/ring_restart.sp), so e0 is about +2, +25 and -28 ps, each corner's
   overshoot inside the band. The model's loop is less underdamped than the transistors' (19
   against 27% overshoot), so the deck's stop time, set from the model, is only as good as that.
+- **The model's wake at ss disagreed with the transistors by 70%** (wake bench, design run of
+  ed9801e's circuits at ss: peak error 30.1 ps in the model against 17.7 ps; tt 13.7%, ff 6.8%).
+  The model's first comparison after every restart was 10.3 to 10.7 ps later than the deck's at
+  all three corners (loop, step and wake), where the ring's restart and the divider matched the
+  fit within 4 ps (ring_en to the first fb edge: 3983.3 against 3979.7 ps at tt). Cause: the model
+  took the logic's clock-to-output as 20 ps (d_cosim's 10 ps and half the dac_bridge's 20 ps
+  ramp), while in the deck ring_en crosses vdd/2 11.9 ps after the reference edge: the bridge's
+  ramp lies about its event. Fix: TCQ_PS = 12 ps in bench/pll.py and bench/model/start.py, the
+  deck's measured figure.
 
 ## Jitter estimate
 
