@@ -92,12 +92,12 @@ E_ALIGN = 10              # the reference edge on which the logic enters ALIGN: 
 E_ACQUIRE = 12            # ALIGN's 2 cycles (rtl/seq.sv, ALIGN_CYC): ring, divider, detector and
                           # pump released together
 T_MODEL_LOOP = 800e-9     # the model's run from the loop deck's start
-TCQ_PS = 12.0             # the logic's clock edge to its outputs at vdd/2 in the deck, measured:
-                          # ring_en crosses vdd/2 11.9 ps after the reference edge at tt, ss and ff
-                          # (loop bench, design runs of ed9801e's circuits: adc_bridge 1 ps and
-                          # d_cosim's 10 ps, the dac_bridge's 20 ps ramp about its event, not after
-                          # it); the model's first comparisons after a restart were 10.7 ps late
-                          # with the 20 ps once assumed (Design failures, Logic and models).
+TCQ_PS = 21.0             # the logic's clock edge to its outputs at vdd/2 in the deck: the
+                          # adc_bridge's 1 ps, d_cosim's 10 ps and half the dac_bridge's 20 ps ramp
+                          # (cp_en crosses vdd/2 20.3 ps after the reference edge in the wake deck
+                          # at tt). The 12 ps used before was read off ring_en when its bridge
+                          # stepped instead of ramping (bench/cosim/core.sp; Design failures,
+                          # Simulator and benches).
                           # bench/model/start.py's TCQ_PS is the same
 
 

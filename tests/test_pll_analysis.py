@@ -60,8 +60,8 @@ def vector(sv, name):
 
 def test_cosim_vectors_match_the_deck():
     """d_cosim maps the instance's first input node to din's most significant bit: the deck's
-    bridges must list the wrapper's signals in the wrapper's order, the inverted ones through the
-    inverting bridge (bench/cosim/core.sp)."""
+    bridges must list the wrapper's signals in the wrapper's order, the inverted ones through their
+    own bridge and a B-source that turns each back (bench/cosim/core.sp)."""
     deck = (ROOT / "bench" / "cosim" / "core.sp").read_text()
     deck = re.sub(r"\n\+", " ", deck)
     actrl = re.search(r"^Actrl \[([^\]]*)\]\s*\[([^\]]*)\] ctrl", deck, re.M)
@@ -74,9 +74,18 @@ def test_cosim_vectors_match_the_deck():
     assert dout == ["band", "band", "cp_en", "pfd_rst", "force_mid", "ring_en", "div_rst", "lock", "fail"]
     assert outs == ["d_b4", "d_b3", "d_b2", "d_b1", "d_b0", "d_cpen", "d_pfdrst", "d_force",
                     "d_ringen", "d_divrst", "d_lock", "d_fail"]
-    inv = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M).group(1).split()
+    adacn = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M)
+    inv = adacn.group(1).split()
     # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, ring_en,
-    # div_rst): the wrapper's ~ and the deck's inverting bridge must name the same ones
+    # div_rst): the wrapper's ~ and the deck's inverted signals' bridge must name the same ones,
+    # and each of its outputs is turned back by a B-source onto the core's node
+    for node in adacn.group(2).split():
+        assert node.endswith("_c")
+        assert re.search(rf"^B\w+\s+{node[:-2]}\s+0\s+v = vdd - v\({node}\)", deck, re.M), node
+    # both bridges ramp alike: a dac_bridge with out_low above out_high steps its output
+    for name in ("to_core", "to_core_n"):
+        card = re.search(rf"^\.model {name} dac_bridge\((.*)\)", deck, re.M).group(1)
+        assert "out_low=0 " in card and "out_high={vdd}" in card and "t_rise=20p t_fall=20p" in card
     text = (ROOT / "bench" / "cosim" / "bosring_cosim.sv").read_text()
     raw = []
     for r in re.search(r"assign dout = rst_n \? \{([^}]*)\}", text, re.S).group(1).split(","):

@@ -63,8 +63,9 @@ V0_MOVE = 0.005           # V: and moves at most this a step
 T_WAKE_NS = 54.0          # sleep falls (the step and wake benches' timeline)
 T_STEP_NS = 200.0         # the demo's step: between the rising edges at 196.51 and 200.51 ns
 T_END_NS = 600.0          # the transistor benches' length (RV-1)
-TCQ_PS = 12.0             # the logic's clock to the analog blocks in the transistor decks, measured
-                          # (bench/pll.py's TCQ_PS; bench/model/tb.sv keeps its own 20 ps)
+TCQ_PS = 21.0             # the logic's clock to the analog blocks in the transistor decks: the
+                          # bridges' and d_cosim's delays and half the 20 ps ramp (bench/pll.py's
+                          # TCQ_PS; bench/model/tb.sv keeps its own 20 ps)
 N_MEAN = 16               # comparisons in the step's base and in a final value
 WAKE_BAND_PS = 10.0       # the wake_relock figure's band
 SETTLE_FRAC = 0.10        # the step's settling band, of the step
