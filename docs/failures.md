@@ -568,6 +568,25 @@ block.
   ramp), while in the deck ring_en crosses vdd/2 11.9 ps after the reference edge: the bridge's
   ramp lies about its event. Fix: TCQ_PS = 12 ps in bench/pll.py and bench/model/start.py, the
   deck's measured figure.
+- **The clock-to-output of the previous note was read off a stepped edge.** With the model's
+  clock-to-output at 12 ps the step bench at tt disagreed by 43% (CI run of 92b429f, the last submission:
+  settling 53 ns in the model against 93 ns; wake at ss 22.7%; the design run of the same commit
+  at tt repeated the 43%). A replay of the wake deck at tt with
+  the cosim's outputs as 20 ps PWL ramps put the first fb edge 4.7 ps later than the cosim deck
+  itself, with vctrl the same to 0.02 mV and the same number of time points; in the cosim deck
+  cp_en ramped in 20 ps but ring_en and div_rst jumped in one time step. Cause: the signals that
+  cross the wrapper inverted (band[4], pfd_rst, force_mid, ring_en, div_rst) came back through a
+  dac_bridge with out_low = vdd and out_high = 0, and such a bridge steps its output instead of
+  ramping it (a two-bridge deck shows it: out_low = 0 ramps 0 to 0.7 V in 20 ps, out_low = 0.7 V
+  falls in one step). Fix: their bridge ramps as the others (out_low = 0) and a B-source turns
+  each back (bench/cosim/core.sp; tests/test_pll_analysis.py checks both); the model's
+  clock-to-output is again 21 ps (the adc_bridge's 1 ps, d_cosim's 10 ps, half the ramp). The
+  first comparisons after a wake are then 2.8 to 3.4 ps later in the deck than in the model at
+  all three corners (design runs of 35a8a8f: 9.54 against 6.19 ps at tt, 32.65 against 29.66 at
+  ss, -6.23 against -9.06 at ff), where they were 2.3 to 2.7 ps earlier; the ring and divider
+  alone restart 2 to 3 ps sooner than inside the core (replay at tt), not traced further. With it
+  the model agrees within the 20% at every corner (design runs of 35a8a8f): step 16.3% at tt
+  (settling 57 against 49 ns), 7.5% at ss, 5.8% at ff; wake 14.9%, 5.1% and 6.1%.
 
 ## Jitter estimate
 
