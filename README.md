@@ -24,70 +24,69 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-ffdef2d on 2026-12-21 (its spec/table.md, as printed below). It ended in **SIGNOFF FAIL**: its spec check ended OPEN
-(every row missed or not measured stands in signoff/pending with its reason), and its faults
-check failed because the planted fault div16_first_edge_8's patch no longer applied to the
-divider's changed comment lines; the patch is rebased in commit 8c9476b, and on a clean clone of it
-the patched copy fails its deck (`bench/blocks/run.sh bench/blocks/div16_first_edge.sp tt`:
-first fb edge on the 8th clk edge, "DR-4 miss", exit 1) while the clean copy passes (16th, exit
-0); signoff's faults check itself was not rerun (it asks a whole clean run of the spec first).
-The whole .ci/run took 97.5 minutes; pytest 52 passed. Met on the schematic: the range rows at every corner and temperature; the reference spur
-and the pump's window mismatch at every corner and temperature; the closed loop with its logic in
-Verilator through d_cosim on a 50 ps reference step (the real-number model within 7.0 to 8.3% of
-the transistors) and on a wake from standby (wake_relock 52 to 172 ns, the model within 5.5 to
-7.9%) at every corner; power at tt (3.32 mW); relock after 100 us of standby and the
-models' assertions at every corner and temperature; the stretch rows phase_margin and cold_lock;
-the three logic rows; fixed_code_drift at tt and ff. Missed: the loop from reset with the logic
-(tt and ss: the logic's lock flag rises at tt, but ALIGN releases the divider on a running ring,
-so the first comparison is up to a ring period off and 64 cycles within 10 ps do not fit in the
-bench's 385 ns; docs/plots/lock_tt.png; at ff the run passed 45 minutes), so locks_typical,
-loop_locks and static_phase_error (0.52 to 1.54 ps from a near-lock start in the previous loop
-bench, not printed here); the phases rows (spacing 16.5 to 36.2 ps, duty 30 to 65%, 2 untuned
-seeds at tt; at ff two seeds find no operating point); the jitter estimate at ss (the ring's own
-devices); fixed_code_drift at ss; the stretch rows jitter_all and static_error_seeds. The flow
-rows are the next issue's.
+6693895 on 2026-12-22 with an empty HOME (its spec/table.md, as printed below). It ended in
+**SIGNOFF OPEN**: every row missed or not measured stands in signoff/pending with its reason; the
+planted faults' check passed (3 of 3); the locked limits were compared with the lead's copy by
+`rsync -rlcn` (identical), since that clone had no lock folder beside it. pytest 363 passed. Met on
+the schematic: the range rows at every corner and temperature; the reference spur and the pump's
+window mismatch at every corner and temperature; the transistor loop with its logic in Verilator
+through d_cosim from reset at every corner (locks_typical, loop_locks: phase-locked and the logic's
+lock flag at tt, ss and ff, first comparison +9.8, +33.2 and -12.0 ps, lock 44, 40 and 8 ns after
+ACQUIRE); the real-number model against the transistors on a 50 ps reference step (5.8 to 16.3%)
+and on a wake from standby (5.1 to 14.9%; wake_relock 44 to 184 ns); power at tt (3.31 mW); relock
+after 100 us of standby and the models' assertions at every corner and temperature; the stretch
+rows phase_margin and cold_lock; the three logic rows; the five flow rows (setup slack 961 ps at
+280 MHz, hold 23 ps, no DRC or electrical violation); fixed_code_drift at tt and ff. Missed:
+static_phase_error is not printed, the 64-cycle window's halves not agreeing within 0.3 ps (2.61
+and 1.11 ps at tt, -3.81 and -1.98 at ss, 5.39 and 1.96 at ff: the first comparison's kick still
+decaying through the filter zero's tail); the phases rows (spacing 31 to 60 ps, duty 32 to 67%, 0
+to 3 untuned seeds); the jitter estimate at ss (9.13 ps rms, the ring's own devices);
+fixed_code_drift at ss (-56.1 mV); the stretch rows jitter_all and static_error_seeds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1904 | GHz | ff temp=125 | 2.5845 | 3.1904 | met on the schematic |
-| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.4251 | GHz | ss temp=125 | 5.4251 | 7.5161 | met on the schematic |
-| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.936 | % | ss temp=125 | 7.936 | 11.39 | met on the schematic |
-| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -89.65 | dBc | ff temp=125 | -119.95 | -89.65 | met on the schematic |
-| up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 7.065 | % | ss | 1.664 | 7.065 | met on the schematic |
-| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 13.675 | ps | ss | 10.19 | 13.675 | missed on the schematic (stretch) |
-| worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 |  | ps |  |  |  | not measured |
-| least duty cycle of any phase at its 20 fF load, same seeds | at least 45 |  | % |  |  |  | not measured |
-| greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 |  | % |  |  |  | not measured |
-| seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 |  |  |  |  |  | not measured |
-| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
-| transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 |  |  |  |  |  | not measured |
+| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1944 | GHz | ff temp=125 | 2.5868 | 3.1944 | met on the schematic |
+| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.4304 | GHz | ss temp=125 | 5.4304 | 7.5244 | met on the schematic |
+| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.939 | % | ss temp=125 | 7.939 | 11.397 | met on the schematic |
+| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -91.02 | dBc | ff temp=125 | -111.31 | -91.02 | met on the schematic |
+| up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 7.065 | % | ss temp=125 | 1.664 | 7.065 | met on the schematic |
+| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 16.242 | ps | ss temp=-40 | 7.847 | 16.242 | missed on the schematic (stretch) |
+| worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 | 60.303 | ps | ff | 31.444 | 60.303 | missed on the schematic |
+| least duty cycle of any phase at its 20 fF load, same seeds | at least 45 | 31.681 | % | ff | 31.681 | 37.688 | missed on the schematic |
+| greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 | 66.873 | % | ff | 59.692 | 66.873 | missed on the schematic |
+| seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 | 3 |  | ff | 0 | 3 | missed on the schematic |
+| transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 |  | ps |  |  |  | not measured |
-| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 8.27 | % | tt | 7.011 | 8.27 | met on the schematic |
-| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.943 | % | tt | 5.513 | 7.943 | met on the schematic |
-| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 172 | ns | ff | 52 | 172 | met on the schematic |
-| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.319 | mW | tt | 3.319 | 3.319 | met on the schematic |
-| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 9.1558 | ps rms | ss | 9.1558 | 9.1558 | missed on the schematic |
-| random-jitter estimate at every corner | at most 4 | 9.1558 | ps rms | ss | 8.2772 | 9.1558 | missed on the schematic (stretch) |
-| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 110.7 | ns | ss temp=125 | 28.6 | 110.7 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.31 | % | tt | 5.762 | 16.31 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 14.884 | % | tt | 5.121 | 14.884 | met on the schematic |
+| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 184 | ns | ff | 44 | 184 | met on the schematic |
+| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.3145 | mW | tt | 3.3145 | 3.3145 | met on the schematic |
+| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 9.1268 | ps rms | ss | 9.1268 | 9.1268 | missed on the schematic |
+| random-jitter estimate at every corner | at most 4 | 9.1268 | ps rms | ss | 8.3233 | 9.1268 | missed on the schematic (stretch) |
+| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 54.5 | ns | ff temp=125 | 27.2 | 54.5 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| least phase margin over every band and 220 to 280 MHz | at least 50 | 54.69 | deg | ff | 54.69 | 61.64 | met on the schematic (stretch) |
-| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.954 | us | ff | 7.287 | 8.954 | met on the schematic (stretch) |
+| least phase margin over every band and 220 to 280 MHz | at least 50 | 54.71 | deg | ff | 54.71 | 61.64 | met on the schematic (stretch) |
+| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.95 | us | ff | 7.284 | 8.95 | met on the schematic (stretch) |
 | failed checks of the logic bench on the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 |  | ps |  |  |  | not measured |
-| worst hold slack of the routed logic | at least 0 |  | ps |  |  |  | not measured |
-| detailed-route DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| slew, capacitance and fanout violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -58.7 | mV | ss | -58.7 | 126.4 | missed on the schematic |
+| Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 | 961.25 | ps | tt | 961.25 | 961.25 | met |
+| worst hold slack of the routed logic | at least 0 | 23.09 | ps | tt | 23.09 | 23.09 | met |
+| detailed-route DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| slew, capacitance and fanout violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -56.1 | mV | ss | -56.1 | 119.5 | missed on the schematic |
 
-Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on that run's ring bench at tt, 25 C),
-docs/plots/lock_tt.png (bench/pll.py in that run's loop bench at tt) and docs/plots/pn_ss.png
-(phase noise by source, model/jitter.py in that run's model bench at ss, 125 C; an estimate).
-CI's wall time for that run was 44 minutes on 8 cores: ring bench 234 to 287 s a corner and
-temperature, pump bench 284 to 332 s, model bench 206 to 675 s (the four runs with the jitter
-estimate 395 to 675 s), loop bench 1489 to 1834 s a corner, drift 252 to 291 s, logic 99 s.
+Plots, from that run: docs/plots/tuning_tt.png (bench/plot_tuning.py on its ring bench at tt,
+25 C), docs/plots/lock_tt.png (bench/pll.py in its loop bench at tt), docs/plots/pn_ss.png (phase
+noise by source, model/jitter.py in its model bench at ss, 125 C; an estimate) and
+docs/plots/logic_layout.png (its flow bench). The whole .ci/run took 45 minutes on 8 cores (its
+spec check 2552 s): ring bench 177 to 229 s a corner and temperature, pump 184 to 213 s, phases
+473 to 582 s, loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, model 110 to 240 s,
+drift 125 to 149 s, logic 76 s, flow 540 s. This machine is the faster of this workplace's two
+kinds; CI's own run of commit 92b429f took 83 minutes (step 2041 to 2313 s, wake 1670 to 2002 s).
+How each figure moves at twice the wire load: docs/wireload.md.
 
 ## Two commands
 
@@ -100,7 +99,8 @@ On a fresh machine with the tools below:
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
 Python that runs them. `make lock` takes about 40 minutes on one core of the slower of this
-workplace's machines (2326 s at tt in a design run with about eight jobs beside it): the band from
+workplace's machines (2326 s at tt in a design run with about eight jobs beside it) and about 20
+minutes on the faster (1203 s at tt in the sign-off run above): the band from
 the ring deck, the real-number model fitted at the corner (it finds the filter's starting charge
 and, from the same start, how long the deck must run), then about 350 ns of the whole core with
 the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and

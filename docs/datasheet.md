@@ -1,11 +1,10 @@
-# bosring: datasheet (draft)
+# bosring: datasheet
 
-**Draft.** Every figure written as a name in double braces is filled in from the next sign-off
-run (`signoff run signoff/bosring.toml`); the name is the specification row's. Everything else is a
-design constant, a limit of the specification, or a figure of an earlier run, named where it
-stands.
-
-Figures from: {{signoff_run}}
+Measured figures are the worst of the sign-off run of commit 6693895 (`signoff run signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-22; SIGNOFF OPEN), each with the corner and temperature where it fell,
+copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
+specification, or a figure of an earlier run, named where it stands. Every transistor figure is
+pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
+wire-load report (bosring: how every margin moves when the wire loads double).
 
 ## 1. What it is
 
@@ -106,25 +105,25 @@ with the RTL in Verilator.
 |---|---|---|---|---|---|---|---|
 | reference frequency | 220 | 250 | 280 | MHz | square, 0 to vdd, 20 ps edges | 220 to 280 | design range |
 | output frequency | 3.52 | 4.00 | 4.48 | GHz | 16 x reference, locked | 3.52 to 4.48 | design (N = 16) |
-| lowest band at vctrl = 0.20 V | | | {{range_low}} | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
-| highest band at vctrl = vdd - 0.20 V | {{range_high}} | | | GHz | same | >= 4.48 | ring |
-| overlap of adjacent bands | {{band_overlap}} | | | % | same | >= 1 | ring |
+| lowest band at vctrl = 0.20 V | | | 3.194 (ff temp=125) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
+| highest band at vctrl = vdd - 0.20 V | 5.43 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
+| overlap of adjacent bands | 7.939 (ss temp=125) | | | % | same | >= 1 | ring |
 | phases | | 5 | | | ph0..ph4 at 0, 72, 144, 216, 288 deg | 5, 72 deg apart | design |
 | adjacent-phase spacing | | 50 | | ps | 4.000 GHz | 50 | design |
-| spacing error, \|spacing - 50 ps\| | | | {{phase_spacing}} | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
-| duty cycle, any phase | {{duty_low}} | | {{duty_high}} | % | 20 fF load, same seeds | 45 to 55 | phases |
-| seeds that cannot be set to 4.000 GHz | | | {{tuned_seeds}} | of 20 | band and vctrl inside the window | 0 | phases |
-| static phase error, no trim | | | {{static_phase_error}} | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
-| static phase error of a real part (stretch) | | | {{static_error_seeds}} | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
-| random jitter, 10 kHz to 125 MHz | | | {{jitter}} | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | {{jitter_all}} | ps rms | as above | <= 4 (stretch) | model |
-| reference spur | | | {{reference_spur}} | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
-| pump up/down mismatch | | | {{pump_window}} | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
-| power | | {{power}} | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
-| cold lock, band search included | | | {{cold_lock}} | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
-| relock after 100 us of standby | | | {{relock}} | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
-| relock after a short standby | | | {{wake_relock}} | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
-| phase margin | {{phase_margin}} | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
+| spacing error, \|spacing - 50 ps\| | | | 60.3 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
+| duty cycle, any phase | 31.68 (ff) | | 66.87 (ff) | % | 20 fF load, same seeds | 45 to 55 | phases |
+| seeds that cannot be set to 4.000 GHz | | | 3 (ff) | of 20 | band and vctrl inside the window | 0 | phases |
+| static phase error, no trim | | | not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
+| static phase error of a real part (stretch) | | | 16.24 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
+| random jitter, 10 kHz to 125 MHz | | | 9.127 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
+| random jitter, every corner (stretch) | | | 9.127 (ss) | ps rms | as above | <= 4 (stretch) | model |
+| reference spur | | | -91.02 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
+| pump up/down mismatch | | | 7.065 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
+| power | | 3.314 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
+| cold lock, band search included | | | 8.95 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
+| relock after 100 us of standby | | | 54.5 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
+| relock after a short standby | | | 184 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
+| phase margin | 54.71 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
 Design constants (not measured):
 
@@ -143,15 +142,15 @@ Other rows of the sign-off (how the figures above are checked):
 
 | row | figure | specification |
 |---|---|---|
-| transistor loop at tt settles from its start (10 ps, 64 cycles) | {{locks_typical}} | 1 |
-| transistor loop with the logic locks from reset at 250 MHz, every corner | {{loop_locks}} | 1 |
-| model against transistors, 50 ps reference step | {{model_agreement}} % | <= 20 |
-| model against transistors, wake from standby | {{model_agreement_wake}} % | <= 20 |
-| model assertions fired | {{model_assertions}} | 0 |
-| logic bench failures | {{logic_bench}} | 0 |
-| bands all short, all beyond: both end in FAIL | {{short_bands_flagged}} | 2 |
-| lock flags raised in those cases | {{short_bands_no_false_lock}} | 0 |
-| band kept over temperature stays in the window (the project's own row) | {{fixed_code_drift}} mV | >= 0 |
+| transistor loop at tt settles from its start (10 ps, 64 cycles) | 1 | 1 |
+| transistor loop with the logic locks from reset at 250 MHz, every corner | 1 at tt, ss and ff | 1 |
+| model against transistors, 50 ps reference step | 16.31 % (tt; 7.54 ss, 5.76 ff) | <= 20 |
+| model against transistors, wake from standby | 14.88 % (tt; 5.12 ss, 6.15 ff) | <= 20 |
+| model assertions fired | 0, every corner and temperature | 0 |
+| logic bench failures | 0 | 0 |
+| bands all short, all beyond: both end in FAIL | 2 | 2 |
+| lock flags raised in those cases | 0 | 0 |
+| band kept over temperature stays in the window (the project's own row) | -56.1 mV (ss; +31.5 tt, +119.5 ff) | >= 0 |
 
 ## 4. Modes
 
@@ -199,7 +198,7 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   Tacq = 256 x TACQ + K x W cycles (2560, 10.24 us): FORCE and SEARCH again; a second failed
   acquisition on the same band, or a fourth since the last lock or search request, ends in FAIL.
   By these counts a cold start reaches lock no sooner than about 1700 cycles (6.8 us) after
-  reset; the measured worst is the cold-lock row, {{cold_lock}} us.
+  reset; the measured worst is the cold-lock row, 8.95 us (ff).
 - **LOCKED.** lock = 1. Windows of W go on; one with |count - W| >= 2, or any detector pulse
   wider than about 200 ps, drops lock and returns to ACQUIRE (Tacq counting again).
 - **Standby and wake.** sleep = 1 passes a two-flop synchroniser; on edge k (STOP) the pump turns
@@ -211,7 +210,7 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   128 cycles of settling and one window of 64 that passes both tests: the lock flag comes
   194 cycles after the wake, 0.78 us at 250 MHz (0.88 us at 220 MHz, 0.69 us at 280 MHz). A
   failed window goes to ACQUIRE with Tacq counting from the wake. The phase is within 10 ps of
-  its final value after {{wake_relock}} ns (transistors, short standby) and {{relock}} ns (model,
+  its final value after at most 184 ns (ff; transistors, short standby) and 54.5 ns (ff, 125 C; model,
   100 us of standby). Sleep during FORCE or SEARCH, before a band is kept, wakes into FORCE and
   searches again. FAIL ignores sleep.
 - **Holdover on a lost reference (HOLD).** The watchdog, clocked by fb, sees no reference edge for
@@ -289,10 +288,28 @@ no line of their own in the plan.
 
 Measured, tt, locked at 4 GHz, five lane buffers loaded:
 
-{{power_by_block}}
+| block | tt, mW | share |
+|---|---|---|
+| ring | 0.0295 | 0.9% |
+| lane buffers, five, with their 20 fF loads | 0.2485 | 7.5% |
+| aux buffers, five | 0.0755 | 2.3% |
+| divider and its four dummy loads | 0.0079 | 0.2% |
+| V-to-I | 2.8403 | 85.6% |
+| bias (ibias apart) | 0.0203 | 0.6% |
+| detector and window flop | 0.0030 | 0.1% |
+| pump | 0.0672 | 2.0% |
+| OTA | 0.0191 | 0.6% |
+| vmid (off while locked) | 0.0000 | 0.0% |
+| ideal ibias, 10 uA | 0.0070 | 0.2% |
+| whole core | 3.3183 | 100% |
 
-Total: {{power}} mW (loop bench, the whole core's supply with the 10 uA reference). The logic
-runs in Verilator in every bench, so its power is in no transistor figure. Standby power is not
+From the power-by-block page (bosring: power by block): bench/blocks/power.sp, every leaf on its
+own supply, commit 7c1b307 (the same circuits as the sign-off run's but for the divider's
+resizing, +0.12 uW), tt, locked at 4.000 GHz; ss and ff are on that page. The V-to-I is over the
+plan's 1 mW and the ring far under its 1.2 mW (section 9).
+
+Total: 3.3145 mW at tt in the sign-off run's loop bench (the whole core's supply with the 10 uA
+reference; the block deck's whole, 3.3183 mW, is 0.1% above it). The logic runs in Verilator in every bench, so its power is in no transistor figure. Standby power is not
 measured.
 
 ## 7. Plots
@@ -300,24 +317,24 @@ measured.
 ![tuning curves](plots/tuning_tt.png)
 
 Tuning curves: frequency of each of the 32 bands against vctrl from 0.20 to 0.50 V at tt, 25 C,
-the range 3.52 to 4.48 GHz shaded (ring bench). {{plot_run}}
+the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit 6693895.
 
 ![lock transient](plots/lock_tt.png)
 
 Lock transient: vctrl, and the detector's ref-to-fb error each reference cycle with the 10 ps
 band shaded, for the transistor loop with its logic from reset at tt, 250 MHz (loop bench).
-{{plot_run}}
+From the sign-off run of commit 6693895.
 
 ![phase noise by source](plots/pn_ss.png)
 
 Phase noise by source at ss, 125 C, offset from 4 GHz: ring devices, V-to-I and bias, pump and
 OTA, filter R1, and their sum, with the integrated jitter in the title; an estimate (model
-bench). {{plot_run}}
+bench). From the sign-off run of commit 6693895.
 
 ![routed logic](plots/logic_layout.png)
 
 The logic, bosring_ctrl, routed by the stock ASAP7 OpenROAD flow (routing M2 to M6; the wide M5
-and M6 stripes are the power grid; flow bench). {{plot_run}}
+and M6 stripes are the power grid; flow bench). From the sign-off run of commit 6693895.
 
 ## 8. Integration
 
@@ -355,9 +372,8 @@ and M6 stripes are the power grid; flow bench). {{plot_run}}
   and reads cfg_rdata on it; inputs driven by BUFx2, outputs loaded with 5 fF. rst_n, sleep and
   pd_wide are synchronised inside; lock and fail come from clk_ref flops (lock is also cleared
   asynchronously), so a host on another clock synchronises them. Results: flow steps failed
-  {{flow_runs}}, worst setup slack {{setup_slack}} ps, worst hold slack {{hold_slack}} ps,
-  detailed-route DRC violations {{route_drc}}, slew, capacitance and fanout violations
-  {{electrical}}.
+  0, worst setup slack 961.2 ps, worst hold slack 23.09 ps, detailed-route DRC violations 0,
+  slew, capacitance and fanout violations 0 (flow bench of the sign-off run named at the top).
 - **Not provided.** There is no layout of the analog core: every transistor figure is pre-layout,
   with wire loads modelled as 0.15 fF on every local net. How each margin moves when those wire
   loads double is the wire-load report's subject (bosring: how every margin moves when the wire
@@ -367,67 +383,67 @@ and M6 stripes are the power grid; flow bench). {{plot_run}}
 
 ## 9. Known issues and open items
 
-From the project's pending list, one entry each. Rows of the specification first.
+From the project's pending list (signoff/pending), one entry each, with the figures of the
+sign-off run named at the top. Rows of the specification first.
 
-- **Transistor loop from reset at tt (`locks_typical`) and at every corner (`loop_locks`).** In
-  the last sign-off (commit ffdef2d, 2026-12-21) the loop bench with the logic did not settle to
-  10 ps for 64 cycles within its 385 ns at tt and ss, and the run at ff was ended at 45 minutes:
-  ALIGN then released the divider on a running ring, so the first comparison was up to a ring
-  period off (+41.8 ps at tt, -46.4 ps at ss). The logic's own lock flag rose at tt. ALIGN now
-  stops the ring and releases it with the divider on one reference edge; this run:
-  {{locks_typical}} and {{loop_locks}}. For the integrator: lock from reset on the whole
-  transistor loop is shown only where these read 1; elsewhere it rests on the real-number models.
-- **Static phase error (`static_phase_error`).** Not printed in the last sign-off, the 64-cycle
-  window not having settled (above). From a start near lock the loop settled to 0.52 ps at tt,
-  1.54 ps at ss and 1.47 ps at ff (the previous loop bench, branch refpath). This run:
-  {{static_phase_error}} ps against 8 ps.
-- **Phase spacing (`phase_spacing`).** Under 15 mV per device the spacing error is many times the
-  3 ps limit: 26.6 ps at tt and 16.5 ps at ss (phases bench, 20 fixed seeds, design runs); not
-  measured at ff (`phases-ff-op`, below). This run: {{phase_spacing}} ps. The ring's starve
-  devices are single 12-fin devices; meeting 3 ps needs about nine times the ring's current and
-  devices. For the integrator: without a per-lane phase calibration the eye loses this much.
-- **Duty cycle (`duty_low`, `duty_high`).** 34.0 to 61.3% at tt and 38.4 to 57.9% at ss (phases
-  bench, design runs); this run {{duty_low}} to {{duty_high}}% against 45 to 55%.
-- **Parts that cannot reach 4 GHz (`tuned_seeds`).** 2 of 20 seeds at tt cannot be set to
-  4.000 GHz inside the control window (phases bench, design runs), parts 29 to 45% fast from the
-  bias chain's own mismatch. This run: {{tuned_seeds}}. Such a part ends its search in FAIL at the
-  references it cannot reach: a yield loss, not a false lock.
-- **Jitter (`jitter`).** 9.16 ps rms at ss against 4 ps (model bench in the sign-off run of
-  4808c98, an estimate): the ring's own devices 9.07 ps, V-to-I and bias 1.17, pump 0.17, filter
-  0.45. This run: {{jitter}} ps rms. The ring needs about 19 dB less phase noise at ss, some
-  nine times its power; that redesign is not built.
+- **Static phase error (`static_phase_error`).** Not printed. The loop with its logic locks from
+  reset at every corner (first comparison +9.8 ps at tt, +33.2 at ss, -12.0 at ff; within 10 ps
+  from 44, 40 and 8 ns after ACQUIRE; the lock flag 276 ns after it), but over the last 64 cycles
+  the two halves' means differ by more than the 0.3 ps that counts a window as settled: 2.61 and
+  1.11 ps at tt, -3.81 and -1.98 at ss, 5.39 and 1.96 at ff. The first comparison's kick is still
+  decaying through the loop's slow pole near the filter zero, which needs some 600 to 770 ns, past
+  what the bench can run. Every half is within 5.4 ps of zero and the trend is toward zero; from a
+  start near lock the loop settled to 0.52 ps at tt, 1.54 ps at ss and 1.47 ps at ff (the previous
+  loop bench). For the integrator: the static offset is expected within the 8 ps limit but is not
+  signed off.
+- **Phase spacing (`phase_spacing`).** 46.5 ps at tt, 31.4 at ss, 60.3 at ff (phases bench, 20
+  fixed seeds) against 3 ps. The ring's starve devices are single 12-fin devices; meeting 3 ps
+  needs about nine times the ring's current and devices (the ring's redesign with its planned
+  1.2 mW, next). For the integrator: without a per-lane phase calibration the eye loses this much.
+- **Duty cycle (`duty_low`, `duty_high`).** 34.6 to 63.4% at tt, 37.7 to 59.7% at ss, 31.7 to
+  66.9% at ff, against 45 to 55%; same cause.
+- **Parts that cannot reach 4 GHz (`tuned_seeds`).** 1 of 20 seeds at tt, 0 at ss and 3 at ff
+  cannot be set to 4.000 GHz inside the control window: parts 29 to 45% fast from the bias chain's
+  own mismatch. Such a part ends its search in FAIL at the references it cannot reach: a yield
+  loss, not a false lock.
+- **Jitter (`jitter`, stretch `jitter_all`).** 9.13 ps rms at ss, 125 C against 4 ps (an
+  estimate): the ring's own devices 9.04 ps, V-to-I and bias 1.17, pump 0.17, filter 0.45; 8.70 ps
+  at tt and 8.32 at ff. The ring needs about 19 dB less phase noise at ss, some nine times its
+  power; that redesign is not built.
 - **A band kept over temperature (`fixed_code_drift`, the project's own row).** A band searched at
-  one temperature extreme and kept leaves the control window at the other at ss (-58.7 mV,
-  drift bench, commit d759c76); met at tt and ff. This run: {{fixed_code_drift}} mV. For the
-  integrator: a part that searched cold and runs hot (or the reverse) at the slow corner may lose
-  lock; the logic then re-acquires and searches again. A host that sees such a swing may write
-  CTRL.SEARCH_REQ, at the cost of a search of some microseconds without lock.
-- **Stretch rows.** `jitter_all` was 8.28 ps at ff and 8.69 ps at tt (model bench), this run
-  {{jitter_all}}; `static_error_seeds` 11.31 ps at ss, 9.29 at tt, 8.08 at ff against 8 (pump
-  bench, 20 seeds), this run {{static_error_seeds}}; `phase_margin` and `cold_lock` were met in
-  the sign-off run of 4808c98, this run {{phase_margin}} deg and {{cold_lock}} us.
+  one temperature extreme and kept leaves the control window at the other at ss (-56.1 mV); met at
+  tt (+31.5 mV) and ff (+119.5 mV). For the integrator: a part that searched cold and runs hot (or
+  the reverse) at the slow corner may lose lock; the logic then re-acquires and searches again. A
+  host that sees such a swing may write CTRL.SEARCH_REQ, at the cost of a search of some
+  microseconds without lock.
+- **Static error of a real part (stretch `static_error_seeds`).** 13.0 ps at tt, 16.2 at ss and
+  10.7 at ff (each at -40 C; pump bench, 20 seeds) against 8 ps: the pump's up and down currents
+  differ by 10 to 15% (sigma) under mismatch. `phase_margin` (least 54.7 deg) and `cold_lock`
+  (worst 8.95 us) are met.
 
 Blocks, benches and review cases:
 
+- **Ring and V-to-I power (`ring-power`, `vtoi-power`).** The ring draws 0.03 mW against the
+  plan's 1.2 mW or more, the V-to-I 2.84 mW against 1 mW (section 6): the cause of the jitter and
+  spacing rows; the redesign in units is the next piece of work.
+- **Pump at the window ends (`rv15-window-ends`, `pump-spe-ss`).** The pump's output switches are
+  single devices whose conduction moves with vctrl: the nominal part's locked offset is 7.7 ps at
+  0.20 V and 9.6 ps at 0.465 V at ss (design review), and its estimate 5.3 ps at ss, -40 C against
+  the plan's 4 ps. Complementary switches are not built.
+- **OTA under load (`rv16-ota-load`).** The OTA's offset is measured unloaded; holding the dump
+  node within 5 mV of vctrl while carrying the pump's 15 uA of mismatch is not shown.
+- **A lost reference (`rv17-ref-lost`, `holdover-return-dr4`).** The detector holds DN until the
+  watchdog clears cp_en, so a lost reference drains about 80 mV from the filter first, and the
+  first comparison after the reference returns is up to a ring period off (337 ps at ff, 220 MHz,
+  model bench); lock still returns within 1 us in the model.
+- **V-to-I start-up (`vtoi-startup`).** About 1.5 ms to settle after power-up; the cold-lock
+  figure starts settled, and no fast-start switch is built (section 8, Power-up).
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to
   242.5 ps over corners and temperatures, 15 to 23 ps lower once pd_wide is 1 (its design deck);
   seeds run at tt only. The models use one 200 ps threshold.
-- **Static error at ss, cold (`pump-spe-ss`).** The nominal part's estimate is 5.33 ps at ss,
-  -40 C and 4.50 ps at 25 C (pump bench) against the plan's 4 ps; the specification's 8 ps holds.
-- **V-to-I start-up (`vtoi-startup`).** About 1.5 ms to settle after power-up; the cold-lock
-  figure starts settled, and no fast-start switch is built (section 8, Power-up).
 - **Divider at the top band (`div16-top-band`).** Band 31 at vdd - 0.20 V reaches 7.52 GHz at ff,
-  -40 C, above the divider's planned 7.5 GHz; the divider is not simulated there, so its count
-  is not assured if the ring ever runs that fast.
-- **Return of a lost reference (`holdover-return-dr4`).** The first comparison after the return is
-  up to a ring period off (337 ps at ff, 220 MHz, model bench), since vctrl moves before the pump
-  is cut; lock still returns within 1 us in the model. Clearing the detector with cp_en on a lost
-  reference is not built.
-- **Model bench time (`model-bench-cpu`).** One model-bench run took 672 s of one core against the
-  plan's 10 minutes (sign-off run of 4808c98). No effect on the part.
-- **Wire-load report (`report-wire-load`).** Not made yet (section 8, Not provided).
-- **Datasheet (`datasheet`).** This page, a draft until filled from the run named at the top.
-- **Bias and V-to-I noise (`review-case-3`).** 1.15 ps at ss against the plan's 1 ps (model
+  -40 C, above the divider's planned 7.5 GHz; the divider is not simulated there.
+- **Bias and V-to-I noise (`review-case-3`).** 1.17 ps at ss against the plan's 1 ps (model
   bench); the rest is the V-to-I's two side diodes.
 - **Preset time (`vmid-preset-time`).** vmid cannot bring C1 to within 5 mV of mid-rail in the
   plan's 0.3 us (R1 C1 alone is 127 ns); FORCE needs about 1 us. TFORCE counts reference cycles:
@@ -441,19 +457,17 @@ Blocks, benches and review cases:
   1.0 ps at ss (40 seeds) against the plan's 0.4 ps; part of the spacing error.
 - **Ring starve devices (`ring-starve-gm`).** They run at gm/I about 17 per volt against the
   plan's 8 at most, as single devices: the main cause of the spacing and duty errors.
-- **vmid at ff (`vmid-deck-ff`).** vmid's own design deck finds no operating point at ff; vmid is
-  run at ff only inside the larger benches.
-- **Model ring fit (`model-ring-window-fit`).** The model bench's ring table is 0.17 to 0.2% off
-  in frequency at the lock point and its Kvco 10 to 11% low; that error is in the model's phase
-  margin, bandwidth and jitter estimate.
-- **Phases bench at ff (`phases-ff-op`).** Seeds 5 and 12 find no operating point at ff, -40 C
-  (cause not found), so the phases rows read "not measured" at ff.
-- **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks run close to their
-  time limits; in the sign-off of ffdef2d the loop at ff was ended at 45 minutes. A row not
-  measured at a corner in this run reads so in the table above.
-- **Seed draws in a design deck (`ring-seeds-deck`).** Under the sign-off header one design deck
-  would draw the same part for every seed; its recorded figures, run without that header, stand.
-  No effect on the part.
 - **Dummy divider load (`divload-charge`).** The dummy load on aux1 to aux4 takes 1.32 times the
-  divider's clock charge at tt (1.29 at ss, 1.36 at ff; commit c31f277), so ring node n0 sees
-  less load than the other four: a systematic part of the phase spacing.
+  divider's clock charge at tt, so ring node n0 sees less load than the other four: a systematic
+  part of the phase spacing.
+- **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks ran 872 to 1261 s a
+  run in the sign-off named at the top; on the slower of this workplace's machines the loop and
+  step runs come near their 60-minute limit. No effect on the part.
+- **vmid at ff (`vmid-deck-ff`), model ring fit (`model-ring-window-fit`), the ring sweep after
+  the 15 to 16 band switch (`ring-sweep-band-switch`), seed draws in a design deck
+  (`ring-seeds-deck`).** Bench and model matters: vmid's own design deck finds no operating point
+  at ff (vmid runs at ff inside the larger benches); the model bench's ring table is 0.17 to 0.2%
+  off in frequency at the lock point and its Kvco 10 to 11% low, which enters the model's phase
+  margin, bandwidth and jitter estimate; the ring bench's band-16 low point may read up to 0.5%
+  off; one design deck would draw the same part for every seed under the sign-off header. No
+  direct effect on the part.

@@ -206,6 +206,15 @@ block.
   needed KLU). Fix: the deck's operating-point start includes the sparse solver, which the
   driver tries after KLU (commit 7c1b307); the ff closed run converged with it.
 
+- **The loop decks at a 3 ps step (design review RV-20) moved the model agreement.** To cut the
+  step and wake benches' CPU, both ran once at tt at a 2.97 ps maximum step (design runs): the
+  wake's model_error_pct came to 20.68% against 13.74% at 1.97 ps, over the row's 20% and far
+  past the 1% move the review allows, and the step run had not finished after 135 minutes (why
+  it ran slower than at 1.97 ps was not traced). Cause: above about 2 ps the
+  transistor trajectory itself moves (RV-3: 0.67 ps of static error at 3 ps), so the comparison
+  judges the step, not the model. Fix: none at 3 ps; the loop, step and wake decks keep 1.97 ps
+  and the cut came from instances (the unit rule) and deck lengths instead.
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the

@@ -11,13 +11,13 @@ under "Second review of the plan".
 | DR-1 | bands narrower than the search's landing error | ring bench (bench/ring.py) prints each band's step, span and Kvco/f at every corner and temperature; the model's assertion: locked vctrl inside the window at 220 and 280 MHz (model/checks.sv) | **shown**: the band figures at every corner and temperature after the V-to-I's redesign (RV-7; table below): steps 1.13 to 3.79%, Kvco/f 0.379 to 0.487 per volt, monotonic everywhere; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-2 | search keeps the wrong pair | logic bench (bench/logic), cases dr2_c8_near8, dr2_c8_near9, dr2_c11_near11, dr2_c11_near12 (beside bands with c mod 4 = 0 and 3), dr2_band0_near0, dr2_band0_near1, dr2_band31_near30, dr2_band31_near31, dr2_beyond_low, dr2_beyond_high; planted fault logic_keeps_last_band (keeps the last band measured) | **shown** in the logic bench on the first real-number models (every case passes; the fault is caught by the row logic_bench); the loop bench's own band choice (bench/pll.py) also ends on the bracketing pair and keeps the nearer |
 | DR-3 | static phase error used up by the block budgets | pump bench: (\|Iup - Idn\| / Icp) x reset pulse at both window ends, every corner and temperature; model assertion: static phase error <= 8 ps wherever it locks | **shown**: the product is at most 3.0 ps (ss, 125 C: 6.2% of Icp x 48.4 ps), 2.1 ps at tt and 1.9 ps at ff (pump bench, `signoff sim signoff/bosring.toml pump --corner C`) against the plan's 3 ps; the assertion never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (the model's worst static error 2.2 ps, ff, 125 C); the transistor loop at tt 1.69 ps (loop bench, same commit) |
-| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); in the sign-off run of ffdef2d: first comparison 19.6 ps (tt) and 57.2 ps (ss), wake_relock 152 and 52 ns, model_error_pct 7.94 and 7.54% and at ff -24.6 ps, 172 ns and 5.51% |
+| DR-4 | wake pairs the wrong edges; bias unsettled after standby | the divider's reset state (bench/blocks/div16_first_edge.sp, planted fault div16_first_edge_8); the ring's stop (ip/ring.sp); vtoi stays on in standby; the model assertion: the first comparison after a wake within one ring period | divider reset state and ring stop **built and shown**; the assertion **shown** for wakes from standby: never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner), worst first error 63.6 ps (ss, 125 C) against ring periods of 223 to 296 ps. The realignment after a lost reference is printed, not asserted (holdover_first_error_ps, up to 246 ps at ff, 125 C): the detector holds DN until the watchdog clears cp_en, so vctrl moves before the filter holds (Design failures, Logic and models; pending holdover-return-dr4); the transistor wake **shown**: the wake bench (bench/pll.py wake: the whole core with the logic through d_cosim, sleep held through reset, C1 and C2 at the locked vctrl less 10 us of standby's droop, the logic's WAKE on one reference edge) gives a first comparison of 18.8 ps at tt and -25.3 ps at ff against ring periods of about 250 ps, wake_relock 152 ns (tt) and 172 ns (ff), the model from the same start within 8.4% and 6.0% (design runs of commit d5d24e0, `signoff sim signoff/bosring.toml wake --corner C` with patience for the loaded machine); in the sign-off run of ffdef2d: first comparison 19.6 ps (tt) and 57.2 ps (ss), wake_relock 152 and 52 ns, model_error_pct 7.94 and 7.54% and at ff -24.6 ps, 172 ns and 5.51%; in the sign-off run of 6693895 (the controls' edges ramped, commit 35a8a8f): wake_relock 152 ns (tt), 44 (ss), 184 (ff), model_error_pct 14.88, 5.12 and 6.15% |
 | DR-5 | lock flag returns 2 us after every wake | logic bench cases dr5_wake_220, dr5_wake_280, dr5_wake_from_reset; the model assertion: lock within 1 us of every wake | **shown** in the logic bench (lock 882 ns after the wake at 220 MHz, 693 ns at 280 MHz) and by the assertion, which never fired in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) (also after a lost reference's return: 916 to 920 ns) |
 | DR-6 | a lost reference leaves lock high | logic bench case dr6_ref_lost; the model's holdover: the reference stopped 2.4 us while locked, no lock flag more than 100 ns after its last edge (assertion) and a relock after its return | **shown** in the logic bench (lock and cp_en low 44 ns after the last reference edge) and in the model: the assertion never fired and every run relocked within 920 ns of the return, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner) |
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
 | DR-9 | phase margin (stretch) closes at 49 deg | model.pm_min_deg: the exact loop gain at every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window, with the fitted Kvco, Icp and R1 C1 C2 at the corner | **shown** (stretch met): least 51.99 deg (ff, 125 C), 54.69 at ff, -40 C, 59.32 at ss, 125 C, 61.64 at tt, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner); crossover at 250 MHz 4.10 (ff) to 5.08 MHz (ss, 25 C) |
-| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run |
+| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22; every seed simulated at ff since the bench holds the divider's reset-isolated nodes for its operating point): spacing 46.46 ps at tt, 31.44 at ss, 60.30 at ff; duty 34.6 to 63.4% (tt), 37.7 to 59.7% (ss), 31.7 to 66.9% (ff); untuned seeds 1, 0, 3; 473 to 582 s a run |
 
 ## Review of the first transistor loop (RV-1 to RV-12)
 
@@ -49,8 +49,9 @@ work"), entered as each is worked.
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
 | RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it) |
-| RV-14 | the loop from reset no longer shows lock at typical: ALIGN released the divider on a running ring | loop bench at three corners (bench/pll.py loop: the whole core with the logic in Verilator through d_cosim, from reset: FORCE, ALIGN, ACQUIRE, the logic's lock flag); the model's DR-4 assertion on ALIGN's release; logic bench checks that ALIGN holds ring, divider, detector and pump and releases them on one edge | **shown**: rtl/seq.sv stops the ring in ALIGN and releases ring_en, div_rst, pfd_rst and cp_en on one reference edge into ACQUIRE (commit ceda669); ACQUIRE's first window begins one cycle after the release (a window begun on it counted 31 of 32, and 30 at ff, and the lock flag came a window late: Design failures, Logic and models); the first comparison after a restart is e0 = Tcq + d_en + 5 td + d_buf + t_div - T, which the faster divider (t_div 49.0, 70.4, 35.4 ps at tt, ss, ff, was 83.2, 124.8, 57.8: bench/blocks/div16_delay.sp) and the ring's en buffer (16 ps at tt: bench/blocks/ring_restart.sp) centre: loop bench at commit ed9801e's circuits (`signoff sim` of the loop at each corner with patience 3, the machine loaded, design runs; the model from the deck's own start sets the deck's stop time): tt e0 -4.8 ps, phase_locked 1 and the lock flag 1 (locked), lock_time 4 ns, deck 352 ns; ss e0 +18.6 ps, locked, 32 ns, 370 ns; ff e0 -26.2 ps, locked, 24 ns, 347 ns (before the en buffer: ff -40.9 ps overshot to +11.2 ps and missed by 13 cycles); the lock flag 276 ns after ACQUIRE at all three; power_mw 3.3145 at tt; static_phase_error **not shown**: the window's halves differ by 2.52 (tt), 0.91 (ss) and 4.77 ps (ff), the restart's kick still decaying through the zero's R1 C1 tail (pending, static_phase_error); the model's DR-4 assertion judges ALIGN's release (model/checks.sv: aligns, align_first_error_ps, 59.6 ps at tt, 25 C, under a ring period); logic bench 57 cases pass |
+| RV-14 | the loop from reset no longer shows lock at typical: ALIGN released the divider on a running ring | loop bench at three corners (bench/pll.py loop: the whole core with the logic in Verilator through d_cosim, from reset: FORCE, ALIGN, ACQUIRE, the logic's lock flag); the model's DR-4 assertion on ALIGN's release; logic bench checks that ALIGN holds ring, divider, detector and pump and releases them on one edge | **shown**: rtl/seq.sv stops the ring in ALIGN and releases ring_en, div_rst, pfd_rst and cp_en on one reference edge into ACQUIRE (commit ceda669); ACQUIRE's first window begins one cycle after the release (a window begun on it counted 31 of 32, and 30 at ff, and the lock flag came a window late: Design failures, Logic and models); the first comparison after a restart is e0 = Tcq + d_en + 5 td + d_buf + t_div - T, which the faster divider (t_div 49.0, 70.4, 35.4 ps at tt, ss, ff, was 83.2, 124.8, 57.8: bench/blocks/div16_delay.sp) and the ring's en buffer (16 ps at tt: bench/blocks/ring_restart.sp) centre: loop bench at commit ed9801e's circuits (`signoff sim` of the loop at each corner with patience 3, the machine loaded, design runs; the model from the deck's own start sets the deck's stop time): tt e0 -4.8 ps, phase_locked 1 and the lock flag 1 (locked), lock_time 4 ns, deck 352 ns; ss e0 +18.6 ps, locked, 32 ns, 370 ns; ff e0 -26.2 ps, locked, 24 ns, 347 ns (before the en buffer: ff -40.9 ps overshot to +11.2 ps and missed by 13 cycles); the lock flag 276 ns after ACQUIRE at all three; power_mw 3.3145 at tt; static_phase_error **not shown**: the window's halves differ by 2.52 (tt), 0.91 (ss) and 4.77 ps (ff), the restart's kick still decaying through the zero's R1 C1 tail (pending, static_phase_error); the model's DR-4 assertion judges ALIGN's release (model/checks.sv: aligns, align_first_error_ps, 59.6 ps at tt, 25 C, under a ring period); logic bench 57 cases pass; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, the controls' edges ramped as the logic's others, commit 35a8a8f): locked at every corner, first comparison +9.76 ps at tt (model 6.82), +33.17 at ss (30.48), -12.01 at ff (-14.57), within 10 ps from 44, 40 and 8 ns after ACQUIRE, the lock flag 276 ns after it at all three, power_mw 3.3145 at tt; static_phase_error still **not shown**: halves 2.61 and 1.11 ps (tt), -3.81 and -1.98 (ss), 5.39 and 1.96 (ff) |
 | RV-19 | registers written while a count runs break the search and the lock window | logic bench cases rv19_w_write_early, _middle, _last, _end, _wake (W written into a running window), rv19_m_write_early, _middle, _last (M into a search's trials), rv19_k_write_early, _middle, _last (LOCK into an acquisition begun with K = 3), rv19_thr_write_early, _middle, _last (the fail threshold into a search), rv19_thr_floor_m64 (threshold 1 written at M = 64, the target midway between bands) | **shown** in the logic bench (`bench/logic/run.sh`, commits 1d3db68 to 1eb5733, merged with the ALIGN change): a window latches its length when it starts (rtl/lock_detect.sv), a search latches M and the fail threshold (rtl/band_search.sv), an acquisition latches W, K and Tacq (rtl/seq.sv), so a write lands on the next window, search or acquisition; the fail threshold's floor is ceil(256 (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at 256 (rtl/regs.sv; the default 10 passes at every M). Against the previous logic the new cases fail as the review found (a 2080-cycle window and lock lost; band 3 kept for 7 and FAIL; the acquisition failed at once); with the new logic all 57 cases pass (failures = 0, short_band_flagged = 2, short_band_false_locks = 0, 156 s); lint -Wall clean, Yosys finds no latch, 300 flops (277 before); the outputs of the 42 earlier cases and of the transistor decks' register writes (bench/cosim/cfg_loader.sv) cycle for cycle the same |
+| RV-20 | the sign-off does not fit CI on the slower machine (the loop runs past their 45 minutes) | every bench's wall_s and cpu_s in CI's printout; instances and instance-ns printed by the loop, step and wake benches | **cut, not yet shown on the slower machine**: the unit rule (RV-13) took one core from 414 to 321 instances (319, then the divider -2 and the ring's en buffer +4); the loop deck's length is set from the model's own way into lock from the deck's start (347 to 375 ns, was 385), the open-loop run 13 ns (was 22), the pump bench nine runs (was twelve; every pump row stands at three temperatures), the model bench's CPU 401 to 419 s with the jitter estimate (was 653 to 812) on the slower machine: loop 111,387 to 120,375 instance-ns (was 159,390 at ff), step 122,465, wake 99,032. The step at 3 ps (the review's part 4) was tried and **rejected**: the wake at tt moved its model agreement from 13.74% (1.97 ps) to 20.68% (2.97 ps), past the 1% the review allows and past the row's 20%, and a step run at 2.97 ps had not finished after 135 minutes (design runs, tt; Design failures, Simulator and benches), so the decks keep 1.97 ps. Limits set from the slower machine's quiet times: loop, step and wake 60 minutes, ring 15, drift 10, logic 6, pump 11, phases 33, model 16, flow 30 (signoff/bosring.toml, with each measurement beside it). Sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, this session's machine, the faster kind: the ring at tt, 25 C 196 s beside seven other jobs): whole .ci/run 45 minutes (spec 2552 s), loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, ring 177 to 229 s, pump 184 to 213 s, phases 473 to 582 s, model 110 to 240 s, drift 125 to 149 s, logic 76 s, flow 540 s: every run within two-thirds of its limit there; the sum of its runs' wall times 18,153 s (loop, step and wake 10,033 s of it). CI's run of 92b429f (before the inverted controls' ramp; the machine CI gave it): 83 minutes, step 2041 to 2313 s, wake 1670 to 2002 s, phases 759 to 905 s, ring 283 to 365 s, pump 281 to 332 s, model 172 to 307 s, all within two-thirds. On the slower machine the design runs at tt (about eight jobs beside them) gave loop 2292 to 2457 s and step 2354 s, at two-thirds of 60 minutes (2400 s) or up to 57 s past it: pending, loop-step-cpu. The 40% cut of the whole sign-off's CPU against the review's figures is not shown on that machine (none in this session) |
 
 ## DR-1: the ring bench's band figures
 
