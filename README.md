@@ -86,7 +86,8 @@ spec check 2552 s): ring bench 177 to 229 s a corner and temperature, pump 184 t
 473 to 582 s, loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, model 110 to 240 s,
 drift 125 to 149 s, logic 76 s, flow 540 s. This machine is the faster of this workplace's two
 kinds; CI's own run of commit 92b429f took 83 minutes (step 2041 to 2313 s, wake 1670 to 2002 s).
-How each figure moves at twice the wire load: docs/wireload.md.
+How each figure moves at twice the wire load: the wire-load report (`make wireload`, on the same
+commit; loop_locks at ss and model_agreement_wake at tt break there, pending wireload-restart).
 
 ## Two commands
 

@@ -215,6 +215,20 @@ block.
   judges the step, not the model. Fix: none at 3 ps; the loop, step and wake decks keep 1.97 ps
   and the cut came from instances (the unit rule) and deck lengths instead.
 
+- **At twice the wire load the loop at ss did not lock within its deck, and the wake's model
+  agreement at tt read 334% (`make wireload`, the wire-load report, 2026-12-22, commit 6693895).**
+  Loop at ss, 2 cwire: first comparison +60.8 ps (model +58.6; +33.2 ps at cwire), an undershoot to
+  -11.9 ps at 128 ns, and only the last 53 of the 370 ns deck's cycles within 10 ps; the model from
+  the same start stayed within 10 ps from 36 ns, so it set the deck 64 cycles short of the
+  transistors' way. Run again to 430 ns (`LOOP_TSTOP=430e-9 signoff sim ... loop --corner ss --at
+  cwire=3e-16`, 1358 s): phase-locked and the lock flag, lock_time 112 ns, halves -6.46 and
+  -4.11 ps. Wake at tt, 2 cwire: peak error 4.3% and trajectory 7.6%, but the time to within 10 ps
+  of the final phase was 24 ns on transistors and 104 ns in the model: the error hovered near the
+  band's edge (first comparison +23.0 ps, final -3.6 and -5.6 ps), where a picosecond moves the
+  crossing by tens of nanoseconds. Cause, both: the restart's first comparison grows with the wire
+  load (every ring stage, buffer and divider stage slower at the same band), most at ss: the
+  restart path is centred at tt at cwire only. Fix: not made; pending (wireload-restart).
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the
