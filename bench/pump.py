@@ -23,10 +23,22 @@
    so that the charge of a cycle balances at the static phase error (fb after ref)
        e = -(Iup - Idn) / Icp x W + s          (design review DR-3, RV-2; the estimate).
    window_mismatch_pct = |Iup - Idn| / Icp at the worse end; static_error_est_ps = the worse |e|.
+   The same transient also gives the locked offset by charge (design review RV-15): the pump's
+   current into vctrl, i, integrated from 50 ps before the edges (after the reset's release) to
+   the deck's stop, less the idle current i0 (the transient's operating point, up = dn = 0),
+   plus i0 over the rest of the reference cycle:
+       Q = integral (i - i0) dt + i0 / fref,     locked offset = -Q / Icp   (fb after ref)
+   (the ideal source's current rings step to step under trapezoidal integration; the trapezoid
+   sum of the saved points is the charge all the same). This counts what the estimate e leaves
+   out: the switches' own conduction, which moves with vctrl, their channel and gate charge, and
+   the charge on the sources' drains. locked_offset_lo_ps and locked_offset_hi_ps at 0.20 V and
+   vdd - 0.20 V; static_error_window_ends_ps, the worse |value|. The deck's stop leaves about
+   1 aC (0.03 ps) of the tail out (ss, 125 C: checked to 6 ns).
 4. The same part deck for SEEDS fixed seeds with mm = 1 (the seed set before the header, so that
    the DC analyses and the transient see the same devices; the en = 0 points are left out):
    spe_seeds_ps, the worst |e| of any seed at either end (the stretch row static_error_seeds,
-   design review RV-5), and mismatch_seeds_sigma_pct, the spread of (Iup - Idn) / Icp.
+   design review RV-5), mismatch_seeds_sigma_pct, the spread of (Iup - Idn) / Icp, and
+   locked_offset_seeds_ps, the worst |locked offset| of any seed at either end.
 About 8 minutes of one core (ring 46 to 76 s, loop 117 to 142 s, a part 11 to 20 s).
 Prints name = number; exits non-zero when a simulation fails or a measure is missing.
 Env (design aids): PUMP_SEEDS (default 20), PUMP_SKIP_LOOP=1 (no ring and loop: no spur printed).
@@ -193,13 +205,13 @@ def part(vdd, out, tag, seed=None):
     v.update(values(log, [f"t_end_{e}" for e in ends]))
     if min(v[f"t_end_{e}"] for e in ends) < T_PART * 0.999:
         fail(f"part {tag}: a transient stopped short")
-    cols = ["up", "upb", "dn", "dnb", "gpo", "gno"]
+    cols = ["up", "upb", "dn", "dnb", "gpo", "gno", "i"]
     res = {}
     hv = vdd / 2
     for e in ends:
         data = np.loadtxt(os.path.join(d, f"pump_spe_{e}.dat"), skiprows=1).T
         t = data[0]
-        w = dict(zip(cols, data[1:7]))
+        w = dict(zip(cols, data[1:8]))
         a = T_EDGE - 50e-12
         up_r, up_f = first(t, w["up"], hv, True, a, "up"), None
         up_f = first(t, w["up"], hv, False, up_r, "up")
@@ -221,12 +233,16 @@ def part(vdd, out, tag, seed=None):
         net = v[f"op_net_{e}"]
         idn = iup - net
         icp = (iup + idn) / 2
+        i0 = w["i"][0]                                  # idle, the transient's operating point
+        k = t >= a
+        di = w["i"][k] - i0
+        q = np.sum(0.5 * (di[1:] + di[:-1]) * np.diff(t[k])) + i0 / FREF
         res[e] = dict(iup=iup * 1e6, idn=idn * 1e6, icp=icp * 1e6, mis=100 * abs(net) / icp,
                       ib=abs(v[f"op_ib_{e}"]) * 1e6,
                       leak=(1e9 * max(abs(v[f"op_leak1_{e}"]), abs(v[f"op_leak0_{e}"]))
                             if seed is None else float("nan")),
                       pulse=pulse * 1e12, sk_up=sk_up * 1e12, sk_dn=sk_dn * 1e12, path=path * 1e12,
-                      spe=(-net / icp * pulse + path) * 1e12)
+                      spe=(-net / icp * pulse + path) * 1e12, off=-q / icp * 1e12)
     return res, wall
 
 
@@ -244,7 +260,7 @@ def main():
         print(f"# {e} end: Iup {r['iup']:.2f} Idn {r['idn']:.2f} Icp {r['icp']:.2f} uA (ib_cp {r['ib']:.2f} uA), "
               f"mismatch {r['mis']:.2f} %, leak {r['leak']:.3f} nA, reset pulse {r['pulse']:.2f} ps, "
               f"up/upb {r['sk_up']:.2f} ps, dn/dnb {r['sk_dn']:.2f} ps, path skew {r['path']:.2f} ps, "
-              f"static error {r['spe']:.2f} ps")
+              f"static error {r['spe']:.2f} ps, locked offset {r['off']:.2f} ps")
     ends = list(p.values())
     print(f"window_mismatch_pct = {max(r['mis'] for r in ends):.3f}")
     print(f"icp_ua = {min(r['icp'] for r in ends):.3f}")
@@ -260,6 +276,9 @@ def main():
     print(f"static_error_lo_ps = {p['lo']['spe']:.3f}")
     print(f"static_error_hi_ps = {p['hi']['spe']:.3f}")
     print(f"static_error_est_ps = {max(abs(r['spe']) for r in ends):.3f}")
+    print(f"locked_offset_lo_ps = {p['lo']['off']:.3f}")
+    print(f"locked_offset_hi_ps = {p['hi']['off']:.3f}")
+    print(f"static_error_window_ends_ps = {max(abs(r['off']) for r in ends):.3f}")
     print(f"part_wall_s = {wall_p:.1f}")
 
     # 1. and 2. the ring's gain and the locked loop
@@ -283,17 +302,20 @@ def main():
 
     # 4. seeds
     if SEEDS:
-        worst, sig = [], []
+        worst, sig, offs = [], [], []
         for s in range(1, SEEDS + 1):
             r, _ = part(vdd, out, f"seed{s:02d}", seed=s)
             es = [r[e]["spe"] for e in ("lo", "hi")]
             worst.append(max(es, key=abs))
+            offs += [r[e]["off"] for e in ("lo", "hi")]
             sig += [(r[e]["iup"] - r[e]["idn"]) / r[e]["icp"] for e in ("lo", "hi")]
             print(f"# seed {s}: static error {es[0]:.2f} (lo) {es[1]:.2f} (hi) ps, mismatch "
                   f"{100 * sig[-2]:.1f} {100 * sig[-1]:.1f} %, pulse {r['lo']['pulse']:.1f} ps, "
-                  f"path skew {r['lo']['path']:.2f} {r['hi']['path']:.2f} ps")
+                  f"path skew {r['lo']['path']:.2f} {r['hi']['path']:.2f} ps, "
+                  f"locked offset {offs[-2]:.2f} (lo) {offs[-1]:.2f} (hi) ps")
         print(f"spe_seeds_ps = {max(abs(x) for x in worst):.3f}")
         print(f"mismatch_seeds_sigma_pct = {100 * np.std(sig):.2f}")
+        print(f"locked_offset_seeds_ps = {max(abs(x) for x in offs):.3f}")
     print(f"wall_s = {time.time() - t_start:.0f}")
 
 

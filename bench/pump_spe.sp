@@ -11,7 +11,8 @@
 *   the nominal part only; the seeds skip them)
 * The transient: ref and fb rise together at tedge (ideal, 0..vdd, 20 ps edges), rst released
 * 200 ps before; bench/pump.py reads the crossings of up, upb, dn, dnb (the detector's outputs)
-* and of the pump's switch gates gpo and gno from pump_spe_lo.dat and pump_spe_hi.dat.
+* and of the pump's switch gates gpo and gno from pump_spe_lo.dat and pump_spe_hi.dat, and
+* integrates the pump's current into vctrl, i(v.xpt.vo), for the locked offset by charge (RV-15).
 * Every analysis sees the same devices, so under mm = 1 the DC currents, the reset pulse and the
 * skews are those of one part (bench/pump.py sets the seed before the header).
 .options rshunt=1e12 itl1=1000
@@ -97,7 +98,7 @@ alter vksel dc=1
 tran 1p $&tstop 0 1p
 let tend = time[length(time)-1]
 echo "t_end_lo = $&tend"
-wrdata pump_spe_lo.dat v(xpt.up) v(xpt.upb) v(xpt.dn) v(xpt.dnb) v(xpt.xc.gpo) v(xpt.xc.gno)
+wrdata pump_spe_lo.dat v(xpt.up) v(xpt.upb) v(xpt.dn) v(xpt.dnb) v(xpt.xc.gpo) v(xpt.xc.gno) i(v.xpt.vo)
 * ---- vctrl at the high end of the window
 alter vvc dc=$&vhi
 alter vksel dc=0
@@ -130,7 +131,7 @@ alter vksel dc=1
 tran 1p $&tstop 0 1p
 let tend = time[length(time)-1]
 echo "t_end_hi = $&tend"
-wrdata pump_spe_hi.dat v(xpt.up) v(xpt.upb) v(xpt.dn) v(xpt.dnb) v(xpt.xc.gpo) v(xpt.xc.gno)
+wrdata pump_spe_hi.dat v(xpt.up) v(xpt.upb) v(xpt.dn) v(xpt.dnb) v(xpt.xc.gpo) v(xpt.xc.gno) i(v.xpt.vo)
 let tend = tstop
 echo "t_end = $&tend"
 quit
