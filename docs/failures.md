@@ -376,6 +376,27 @@ block.
   slope sensitivity (0.07 ps a ps of 20-80 % edge) can account for about 1 ps of it at ss only,
   where fb's edge is 25 ps (the buffers' 9 fins on fb). Not tried: a stronger fb driver.
 
+- **The pump's switches: a locked offset of 7 to 10 ps at the window's ends** (design review
+  RV-15). The part deck's net charge a cycle, ref and fb rising together, over Icp (pump bench,
+  locked_offset_lo_ps and _hi_ps, commit c5bf401) gave -8.3 ps at 0.20 V and +10.5 ps at
+  vdd - 0.20 V at ss, 125 C (-5.3 and +7.2 at tt, 25 C), where the estimate from vdd/2 crossings
+  gave 2.0 and 3.2 ps. Cause, from probes on every switch and on the source and sink: (1) the
+  inverted switch gates (NMOS at 0.20 V, PMOS at the top) are the heavier load, so DN's detector
+  outputs and gates ran about 3 ps short of UP's at 0.20 V and UP's short at the top; (2) Iup - Idn
+  over the reset pulse (6 to 7% at 125 C: about 3 ps at ss); (3) the OTA's offset under that
+  mismatch (vdum - vctrl up to 20 mV) charged onto the switches' common nodes every pulse, and the
+  sink (bottom) or source (top) leaving saturation while its pair crosses near vdd/2. Gate drives
+  of 6 and 12 fins, slvt, or skewed, moved nothing by more than 1.5 ps; ideal aligned gate drives
+  still gave -4.5 and +5.4 ps at ss, 125 C. Tried for (1), complementary switches gated by each
+  pair's two outputs: 16 P + 16 N fins, no gain; 32 P + 32 N, within 4 ps except at 125 C and
+  leakage past 2 nA; 24 P + 32 N (four instances more), the pairs' crossings within 0.7 ps:
+  worse end tt 25 C 7.19 -> 3.40 ps, ss -40 C 6.92 -> 3.14, ss 25 C 8.14 -> 6.03, ff 25 C 6.57 ->
+  2.32, but ss 125 C 10.51 -> 11.41, and the transmission gates pass vdum's error to vctrl at both
+  ends, so a part whose OTA leaves vdum 55 mV off (seed 4) reached 82 to 200 ps
+  (locked_offset_seeds_ps 34 to 200 ps, was 18 to 42). Not kept: the single-device switches stay
+  until the OTA holds vdum under load (RV-16); the row static_error_window_ends is gated and
+  pending.
+
 ## Divider and buffers
 
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
