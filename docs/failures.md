@@ -396,6 +396,29 @@ block.
   (locked_offset_seeds_ps 34 to 200 ps, was 18 to 42). Not kept: the single-device switches stay
   until the OTA holds vdum under load (RV-16); the row static_error_window_ends is gated and
   pending.
+- **ota: could not carry the pump's DC mismatch** (design review RV-16). Between pulses the pump's
+  Iup - Idn flows into vdum; the single-stage follower carries it with dI/Gm of input and no more
+  than its 10 uA tails: at +-15 uA (3 sigma) vdum sat 68 to 136 mV off vctrl at mid-rail and 89 to
+  539 mV at the window's ends (design deck bench/blocks/ota.sp, tt, ss, ff; 20 mV at ss from the
+  nominal part's 3.3 uA, pump bench at en = 0). Fix: a gain stage ahead of a class-A output (NMOS
+  common source against a 30 uA PMOS source, Miller 50 fF with 3 kOhm). A first two-stage try,
+  both pairs as five-transistor OTAs into one node x driving a PMOS common source, met 5 mV at the
+  three corners (2.8 mV at ss) but not at 125 C at tt and ff (9.4 and 22.8 mV; 15.5 mV unloaded at
+  ff). Cause: the PMOS pair at 0.20 V needs x below its tail node and the NMOS pair at
+  vdd - 0.20 V needs x above its own, while x = vdd - Vsg of the output device rises with vdd and
+  temperature as the PMOS pair's tail node falls. Fix: the NMOS pair as a symmetrical OTA (drains
+  on diodes, mirror copies into x), so no NMOS pair drain sits on x, and an NMOS output whose gate
+  sits at the PMOS pair's mirror load. Worst |vdum - vctrl| at +-15 uA: 1.63 mV at tt, 2.80 at ss,
+  1.47 at ff, 2.8 mV or less at every corner from -40 to 125 C; unloaded 1.4 mV or less (was 2.4
+  to 4.0); a 50 mV step settles to 5 mV in 0.42 to 1.20 ns (was 1.68 to 4.06), a 50 uA, 50 ps step
+  on Cdum back within 1 mV in 0.12 to 0.28 ns (was 1.05 to 2.46); 31 transistors (was 30) with Cc
+  and Rz; supply 70 uA at tt (was 28). Pump bench, tt 25 C and ss 125 C, before and after: every
+  figure within 0.2 ps, 0.2 uA or 0.2% but the loop's phase_error_ps (1.581 to 1.691 ps at tt,
+  1.415 to 1.413 at ss), v1_uv (0.682 to 0.612, 1.091 to 1.106) and ref_spur_dbc (-111.07 to
+  -112.02, -107.39 to -107.27), static_error_est_ps (3.170 to 3.157, 1.985 to 2.196), spe_seeds_ps
+  (11.82 to 11.99, 13.48 to 14.28) and leak_en0_na (0.048 to 0.042 at tt, 0.205 to 1.677 at ss;
+  0.544 to 1.321 at ff 125 C): the off vctrl switches now see the vdum switch's own drop (18 mV at
+  the top of the window at ss), where the old OTA's 20 mV offset had cancelled it.
 
 ## Divider and buffers
 
