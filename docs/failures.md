@@ -395,7 +395,10 @@ block.
   ends, so a part whose OTA leaves vdum 55 mV off (seed 4) reached 82 to 200 ps
   (locked_offset_seeds_ps 34 to 200 ps, was 18 to 42). Not kept: the single-device switches stay
   until the OTA holds vdum under load (RV-16); the row static_error_window_ends is gated and
-  pending.
+  pending. With the OTA of RV-16 (commit dd26027) the single switches give 5.05 to 8.11 ps (sign-off
+  run of c30b9b6: 8.11 at ss, 125 C, the only miss); the 24 P + 32 N switches with that OTA gave
+  7.14 ps at ss, 125 C but the seeds' locked offsets 44.4 ps against 26.0 and the spur -100.8
+  against -107.3 dBc (design run of the pump bench there): still not kept.
 - **ota: could not carry the pump's DC mismatch** (design review RV-16). Between pulses the pump's
   Iup - Idn flows into vdum; the single-stage follower carries it with dI/Gm of input and no more
   than its 10 uA tails: at +-15 uA (3 sigma) vdum sat 68 to 136 mV off vctrl at mid-rail and 89 to

@@ -110,6 +110,13 @@ logic in Verilator drawing none). This deck's whole is 3.3183 mW, 0.0007 mW (0.0
   2.2 uW a millivolt of vctrl (open loop at tt: 3.3158 mW at 0.373 V, 3.3593 at 0.393 V), so
   0.8 uW is 0.4 mV.
 
+## Since this run
+
+The OTA was redesigned to carry the pump's mismatch current (design review RV-16, commit
+dd26027): its supply is 70 uA at tt (28 uA before), so its line is about 0.049 mW at tt instead of
+0.0191 and the whole about 0.03 mW higher; this deck was not run again on it (the loop bench's
+power_mw of the next sign-off run counts it).
+
 ## What was not run
 
 The logic's power (not in the deck); other temperatures than each corner's own; mismatch (the
