@@ -16,7 +16,7 @@
 * Headroom against strong inversion: each unit is a self-cascode (rvt below, slvt above, one
 *   gate), and its saturation voltage must stay under the 0.20 V left at a window end less the
 *   switch's drop, at ss (0.665 V, 125 C). Denser units (5 uA a fin) matched better over seeds
-*   but lost 12 to 18% at the window's ends at ss; these (NMOS 2.5 uA a fin, PMOS 1.25) keep
+*   but lost 12 to 18% at the window's ends at ss; these (NMOS 2.5 uA a fin, PMOS 0.83) keep
 *   |Iup - Idn| / Icp under 8% at both ends at ss (pump bench), at moderate inversion.
 * Drives alike (RV-2): every switch gate is driven from one detector output through a
 *   transmission gate held on by en, into the same 32-fin slvt switch gate, with a 1-fin keeper:
@@ -32,14 +32,14 @@ NBb ib ib nbm vss nmos_slvt l=20n nfin=2 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqr
 NRa nrm ib vss vss nmos_rvt  l=20n nfin=2 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ copy, ten units of 2 fins: 5 uA a unit, 50 uA
 NRb pb ib nrm vss nmos_slvt l=20n nfin=2 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
 * NPB: PMOS diode, 50 uA, ten units
-NPBa pbm pb vdd vdd pmos_rvt  l=20n nfin=4 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ PMOS diode, ten units of 4 fins: 5 uA a unit, 1.25 uA a fin for headroom at vdd - 0.2 V
-NPBb pb pb pbm vdd pmos_slvt l=20n nfin=4 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
+NPBa pbm pb vdd vdd pmos_rvt  l=20n nfin=6 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ PMOS diode, ten units of 6 fins: 5 uA a unit, 0.83 uA a fin, lower Vdsat for the top of the window at ss, 125 C (4 fins: up/down 7.0% apart and a locked offset of 8.1 ps there; 6 fins: 6.4% and 7.0 ps)
+NPBb pb pb pbm vdd pmos_slvt l=20n nfin=6 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
 * NS: the sink, 50 uA = 5 x ib, ten units as NR
 NSa snm ib vss vss nmos_rvt  l=20n nfin=2 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ sink, ten units as NR's: 5 uA a unit, 50 uA
 NSb sn ib snm vss nmos_slvt l=20n nfin=2 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
 * NPS: the source, 50 uA, 1:1 with NPB, ten units
-NPSa spm pb vdd vdd pmos_rvt  l=20n nfin=4 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ source, ten units as NPB's: 5 uA a unit, 50 uA
-NPSb sp pb spm vdd pmos_slvt l=20n nfin=4 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
+NPSa spm pb vdd vdd pmos_rvt  l=20n nfin=6 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ source, ten units as NPB's: 5 uA a unit, 50 uA
+NPSb sp pb spm vdd pmos_slvt l=20n nfin=6 m=10 delvtrand={mm*agauss(0,sigvt,1)/sqrt(10)}  $ slvt upper half of the ten units: holds the rvt half's drain, high ro
 * steering switches, slvt, 32 fins each: a small drop at the window's near end, and all four
 * alike, so every switch gate is the same load for the detector
 NPo  vctrl gpo sp vdd pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ source to vctrl (up); 32 fins: drop under 30 mV at vdd - 0.2 V
