@@ -399,6 +399,12 @@ block.
   run of c30b9b6: 8.11 at ss, 125 C, the only miss); the 24 P + 32 N switches with that OTA gave
   7.14 ps at ss, 125 C but the seeds' locked offsets 44.4 ps against 26.0 and the spur -100.8
   against -107.3 dBc (design run of the pump bench there): still not kept.
+  What closed the row: the PMOS mirror units at 6 fins instead of 4 (0.83 uA a fin, commit
+  b86c5b9), whose lower saturation voltage keeps the source's current at vdd - 0.20 V at ss,
+  125 C: up/down 7.05 -> 6.35% apart there and the locked offset 8.11 -> 7.03 ps; 4.70 to 7.03 ps
+  at every corner and temperature (design runs of the pump bench, all nine points, with the
+  seeds: static_error_seeds 8.2 to 16.6 ps, was 8.7 to 16.5; locked_offset_seeds 21 to 67 ps, was
+  20 to 64). The plan's 4 ps for the nominal part is still missed (pump-spe-ss).
 - **ota: could not carry the pump's DC mismatch** (design review RV-16). Between pulses the pump's
   Iup - Idn flows into vdum; the single-stage follower carries it with dI/Gm of input and no more
   than its 10 uA tails: at +-15 uA (3 sigma) vdum sat 68 to 136 mV off vctrl at mid-rail and 89 to
