@@ -1,6 +1,6 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit c30b9b6 (`signoff run signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-22; SIGNOFF OPEN), each with the corner and temperature where it fell,
+Measured figures are the worst of the sign-off run of commit 7a2ade9 (`signoff run signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-22; SIGNOFF OPEN), each with the corner and temperature where it fell,
 copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
@@ -114,17 +114,17 @@ with the RTL in Verilator.
 | duty cycle, any phase | 31.68 (ff) | | 66.87 (ff) | % | 20 fF load, same seeds | 45 to 55 | phases |
 | seeds that cannot be set to 4.000 GHz | | | 3 (ff) | of 20 | band and vctrl inside the window | 0 | phases |
 | static phase error, no trim | | | not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
-| static phase error of a real part (stretch) | | | 16.5 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
-| random jitter, 10 kHz to 125 MHz | | | 9.126 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | 9.126 (ss) | ps rms | as above | <= 4 (stretch) | model |
-| reference spur | | | -90.91 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
-| locked offset at the window ends, nominal part | | | 8.113 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
-| pump up/down mismatch | | | 7.049 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
+| static phase error of a real part (stretch) | | | 16.59 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
+| random jitter, 10 kHz to 125 MHz | | | 9.117 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
+| random jitter, every corner (stretch) | | | 9.117 (ss) | ps rms | as above | <= 4 (stretch) | model |
+| reference spur | | | -92.07 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
+| locked offset at the window ends, nominal part | | | 7.025 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
+| pump up/down mismatch | | | 6.352 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
 | power | | 3.342 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
 | cold lock, band search included | | | 8.95 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
-| relock after 100 us of standby | | | 172.7 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
+| relock after 100 us of standby | | | 177.3 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
 | relock after a short standby | | | 184 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
-| phase margin | 54.71 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
+| phase margin | 54.73 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
 Design constants (not measured):
 
@@ -145,8 +145,8 @@ Other rows of the sign-off (how the figures above are checked):
 |---|---|---|
 | transistor loop at tt settles from its start (10 ps, 64 cycles) | 1 | 1 |
 | transistor loop with the logic locks from reset at 250 MHz, every corner | 1 at tt, ss and ff | 1 |
-| model against transistors, 50 ps reference step | 16.31 % (tt; 7.54 ss, 5.77 ff) | <= 20 |
-| model against transistors, wake from standby | 14.92 % (tt; 5.10 ss, 6.07 ff) | <= 20 |
+| model against transistors, 50 ps reference step | 16.31 % (tt; 1.34 ss, 5.71 ff) | <= 20 |
+| model against transistors, wake from standby | 14.55 % (tt; 6.11 ss, 6.03 ff) | <= 20 |
 | model assertions fired | 0, every corner and temperature | 0 |
 | logic bench failures | 0 | 0 |
 | bands all short, all beyond: both end in FAIL | 2 | 2 |
@@ -211,7 +211,7 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   128 cycles of settling and one window of 64 that passes both tests: the lock flag comes
   194 cycles after the wake, 0.78 us at 250 MHz (0.88 us at 220 MHz, 0.69 us at 280 MHz). A
   failed window goes to ACQUIRE with Tacq counting from the wake. The phase is within 10 ps of
-  its final value after at most 184 ns (ff; transistors, short standby) and 172.7 ns (ff, 125 C; model,
+  its final value after at most 184 ns (ff; transistors, short standby) and 177.3 ns (ff, 125 C; model,
   100 us of standby). Sleep during FORCE or SEARCH, before a band is kept, wakes into FORCE and
   searches again. FAIL ignores sleep.
 - **Holdover on a lost reference (HOLD).** The watchdog, clocked by fb, sees no reference edge for
@@ -319,24 +319,24 @@ measured.
 ![tuning curves](plots/tuning_tt.png)
 
 Tuning curves: frequency of each of the 32 bands against vctrl from 0.20 to 0.50 V at tt, 25 C,
-the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit c30b9b6.
+the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit 7a2ade9.
 
 ![lock transient](plots/lock_tt.png)
 
 Lock transient: vctrl, and the detector's ref-to-fb error each reference cycle with the 10 ps
 band shaded, for the transistor loop with its logic from reset at tt, 250 MHz (loop bench).
-From the sign-off run of commit c30b9b6.
+From the sign-off run of commit 7a2ade9.
 
 ![phase noise by source](plots/pn_ss.png)
 
 Phase noise by source at ss, 125 C, offset from 4 GHz: ring devices, V-to-I and bias, pump and
 OTA, filter R1, and their sum, with the integrated jitter in the title; an estimate (model
-bench). From the sign-off run of commit c30b9b6.
+bench). From the sign-off run of commit 7a2ade9.
 
 ![routed logic](plots/logic_layout.png)
 
 The logic, bosring_ctrl, routed by the stock ASAP7 OpenROAD flow (routing M2 to M6; the wide M5
-and M6 stripes are the power grid; flow bench). From the sign-off run of commit c30b9b6.
+and M6 stripes are the power grid; flow bench). From the sign-off run of commit 7a2ade9.
 
 ## 8. Integration
 
@@ -395,8 +395,8 @@ sign-off run named at the top. Rows of the specification first.
 - **Static phase error (`static_phase_error`).** Not printed. The loop with its logic locks from
   reset at every corner (first comparison +9.8 ps at tt, +33.2 at ss, -12.0 at ff; within 10 ps
   from 44, 40 and 8 ns after ACQUIRE; the lock flag 276 ns after it), but over the last 64 cycles
-  the two halves' means differ by more than the 0.3 ps that counts a window as settled: 2.64 and
-  1.13 ps at tt, -3.81 and -1.98 at ss, 5.40 and 1.97 at ff. The first comparison's kick is still
+  the two halves' means differ by more than the 0.3 ps that counts a window as settled: 2.59 and
+  1.08 ps at tt, -4.36 and -2.58 at ss, 5.45 and 2.07 at ff. The first comparison's kick is still
   decaying through the loop's slow pole near the filter zero, which needs some 600 to 770 ns, past
   what the bench can run. Every half is within 5.4 ps of zero and the trend is toward zero; from a
   start near lock the loop settled to 0.52 ps at tt, 1.54 ps at ss and 1.47 ps at ff (the previous
@@ -412,8 +412,8 @@ sign-off run named at the top. Rows of the specification first.
   cannot be set to 4.000 GHz inside the control window: parts 29 to 45% fast from the bias chain's
   own mismatch. Such a part ends its search in FAIL at the references it cannot reach: a yield
   loss, not a false lock.
-- **Jitter (`jitter`, stretch `jitter_all`).** 9.13 ps rms at ss, 125 C against 4 ps (an
-  estimate): the ring's own devices 9.04 ps, V-to-I and bias 1.17, pump 0.17, filter 0.45; 8.70 ps
+- **Jitter (`jitter`, stretch `jitter_all`).** 9.12 ps rms at ss, 125 C against 4 ps (an
+  estimate): the ring's own devices 9.03 ps, V-to-I and bias 1.17, pump 0.18, filter 0.45; 8.70 ps
   at tt and 8.32 at ff. The ring needs about 19 dB less phase noise at ss, some nine times its
   power; that redesign is not built.
 - **A band kept over temperature (`fixed_code_drift`, the project's own row).** A band searched at
@@ -422,12 +422,8 @@ sign-off run named at the top. Rows of the specification first.
   the reverse) at the slow corner may lose lock; the logic then re-acquires and searches again. A
   host that sees such a swing may write CTRL.SEARCH_REQ, at the cost of a search of some
   microseconds without lock.
-- **Locked offset at the window ends (`static_error_window_ends`, the project's row).** 8.11 ps at
-  ss, 125 C, at vctrl = vdd - 0.20 V, against 8 ps; 5.05 to 7.53 ps at every other corner and
-  temperature. For the integrator: a loop locked near the top of its control window at the slow,
-  hot corner may sit just past 8 ps of static error.
-- **Static error of a real part (stretch `static_error_seeds`).** 13.4 ps at tt, 16.5 at ss and
-  11.4 at ff (each at -40 C; pump bench, 20 seeds) against 8 ps: the pump's up and down currents
+- **Static error of a real part (stretch `static_error_seeds`).** 13.5 ps at tt, 16.6 at ss and
+  12.4 at ff (each at -40 C; pump bench, 20 seeds) against 8 ps: the pump's up and down currents
   differ by 10 to 15% (sigma) under mismatch. `phase_margin` (least 54.7 deg) and `cold_lock`
   (worst 8.95 us) are met.
 
@@ -438,8 +434,9 @@ Blocks, benches and review cases:
   spacing rows; the redesign in units is the next piece of work.
 - **Pump at the window ends (`rv15-window-ends`, `pump-spe-ss`).** The pump's output switches are
   single devices whose conduction moves with vctrl; with the OTA that holds the dump node under
-  load the nominal part's locked offset is 5.05 to 7.53 ps at both window ends at every corner and
-  temperature but ss, 125 C (section 9 above), against the plan's 4 ps. Complementary switches
+  load and the pump's PMOS units at a lower density the nominal part's locked offset is 4.70 to
+  7.03 ps at both window ends at every corner and temperature, within the row's 8 ps (section 3),
+  against the plan's 4 ps. Complementary switches
   were tried and not kept: they pass the dump node's error to vctrl, and a real part's offset grew.
 - **OTA offset over parts (`ota-offset-seeds`).** The OTA holds the dump node within 2.8 mV of
   vctrl while carrying 15 uA (nominal part, every corner and temperature), but its random offset
