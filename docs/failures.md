@@ -429,6 +429,17 @@ block.
   0.544 to 1.321 at ff 125 C): the off vctrl switches now see the vdum switch's own drop (18 mV at
   the top of the window at ss), where the old OTA's 20 mV offset had cancelled it.
 
+- **reflost (side branch rv17): the pump sank a whole fb cycle at a lost reference.** Sampling dn at
+  the next fb rising edge, as the plan asks, let the pump sink 197 fC: 10.06 mV on C1 at ff (7.81
+  at tt, 6.22 at ss; bench/holdover.sp), past RV-17's 10 mV. Cause: a whole cycle of DN before the
+  flop acts. Fix: sample at fb's falling edge, 2 ns after dn latches (a locked dn is never high
+  there): 5.08 mV at ff. Not yet on main.
+- **vtoi fast start by shorting alone (side branch rv18).** With Rf1 and Rf2 shorted and 100 pF kept,
+  the N side reached 1% only at 1.18 us at tt and the P side not by 1.19 us. Cause: the reference
+  diodes' 0.24 mS gives C/gm of about 0.4 us after a 0.5 V slew at about 40 uA. Fix (partial, not
+  on main): Cf 25 pF (V-to-I noise at ss 0.89 to 0.98 ps on the older netlist), a slew diode on ib
+  and a replica of nm's branch: 1.06/1.19 us at ss with the P side -1.5% after release, still short.
+
 ## Divider and buffers
 
 - **phase_buf: 62 ps rising edges at ss** and 60% swing at 7 GHz: ss PMOS gives 0.84 of the
