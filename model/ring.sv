@@ -11,6 +11,7 @@
 //   ck is the divider's clock: in the model bench, aux0 (ring node n0 through its aux buffer),
 //   and FIRST is fitted from the ring's own start (bench/model/run.py: en rising to aux0's first
 //   rising edge, in periods of that ring); the default, half a period, is the logic bench's.
+// vscale: the V-to-I's start from power-up (model/vtoi.sv), 1 once its filtered mirrors settle.
 // speed (1 at tt) and v_lo, v_hi are inputs so that one build serves a bench's rings: the ring's
 // speed spreads +-35% over corners, and a narrow range gives a band that cannot reach a target.
 module ring #(
@@ -20,6 +21,7 @@ module ring #(
   input  logic [4:0] band,
   input  real        vctrl,               // V
   input  real        speed,               // frequency scale, 1 at tt
+  input  real        vscale,              // the V-to-I's start (model/vtoi.sv), 1 settled
   input  real        v_lo,                // V: the V-to-I's input range
   input  real        v_hi,
   output logic       ck
@@ -33,7 +35,7 @@ module ring #(
     x  = (v < v_lo) ? v_lo : (v > v_hi) ? v_hi : v;
     x0 = ring_table_v(0);           x1 = ring_table_v(1);           x2 = ring_table_v(2);
     f0 = ring_table_ghz(int'(b), 0); f1 = ring_table_ghz(int'(b), 1); f2 = ring_table_ghz(int'(b), 2);
-    return speed * 1e9 * (f0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+    return speed * vscale * 1e9 * (f0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
                         + f1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
                         + f2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)));
   endfunction

@@ -8,13 +8,16 @@
 //   sync         two-flop synchronisers: reset release, sleep, pd_wide, the Gray counts
 // pd_wide is the one input beyond the plan's ports: the window flop beside the detector gives 1
 // when the last detector pulse (up or dn) was wider than 200 ps, which no reference-clocked
-// logic can measure; lock needs it low through every window (rtl/README.md).
+// logic can measure; lock needs it low through every window (rtl/README.md). ref_lost, from the
+// lost-reference flop beside the detector (design review RV-17), and vtoi_fast, the V-to-I's fast
+// start (RV-18), are the two the design reviews added.
 module bosring_ctrl (
   input  logic        clk_ref,         // the reference, 220 to 280 MHz
   input  logic        rst_n,           // asynchronous, active low
   input  logic        fb,              // divider output, asynchronous to clk_ref
   input  logic        sleep,           // asynchronous: standby while high
   input  logic        pd_wide,         // asynchronous: last detector pulse wider than 200 ps
+  input  logic        ref_lost,        // asynchronous: a reference edge missed while locked (RV-17)
   input  logic        cfg_we,
   input  logic [3:0]  cfg_addr,
   input  logic [15:0] cfg_wdata,
@@ -23,6 +26,7 @@ module bosring_ctrl (
   output logic        cp_en,
   output logic        pfd_rst,
   output logic        force_mid,
+  output logic        vtoi_fast,       // the V-to-I's gate filters shorted (RV-18)
   output logic        ring_en,
   output logic        div_rst,
   output logic        lock,
@@ -59,7 +63,8 @@ module bosring_ctrl (
     else if (lost_ref) lost_sticky <= 1'b1;
     else if (lost_clr) lost_sticky <= 1'b0;
 
-  ref_watch u_watch (.clk_ref, .rst_ref_n, .fb, .rst_fb_n, .ref_lost_fb, .lost_ref);
+  ref_watch u_watch (.clk_ref, .rst_ref_n, .fb, .rst_fb_n, .ref_lost_pd(ref_lost), .ref_lost_fb,
+                     .lost_ref);
 
   // the fb counter serves the search (windows of M) and the lock tests (W, or 64 after a wake)
   logic       bs_run, bs_start, bs_meas_start, bs_done, bs_fail;
@@ -85,5 +90,5 @@ module bosring_ctrl (
     .search_req, .ovr, .ovr_band, .ovr_load, .tforce, .w_log2, .k_win, .tacq,
     .bs_run, .bs_start, .bs_trial, .bs_done, .bs_kept, .bs_fail,
     .ld_run, .ld_start, .ld_log2, .ld_done, .ld_ok,
-    .band, .cp_en, .pfd_rst, .force_mid, .ring_en, .div_rst, .lock, .fail, .state);
+    .band, .cp_en, .pfd_rst, .force_mid, .vtoi_fast, .ring_en, .div_rst, .lock, .fail, .state);
 endmodule

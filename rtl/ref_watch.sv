@@ -4,6 +4,13 @@
 // clears lock and cp_en asynchronously (the pump stops, the filter holds: holdover).
 // A 3-bit count is read as changed unless fb is slower than an eighth of the reference, which no
 // band does; a 1-bit toggle would alias at fb = fref / 2.
+// The lost-reference flop beside the detector (ip/reflost.sp; design review RV-17) sees the loss
+// first: while locked it finds DN still high at fb's falling edge after a missing reference edge,
+// opens the pump itself and raises ref_lost_pd. Brought into the fb domain by two flops, it sets
+// ref_lost_fb at once, two or three fb cycles after the missing edge instead of LOST_FB; the
+// flop clears itself when lock falls, and ref_lost_fb then holds until the reference is seen again
+// (a Gray change still in the synchroniser may clear it early: the idle count then sets it again
+// LOST_FB cycles on, and cp_en and lock, cleared, stay so without reference edges).
 // lost_ref is ref_lost_fb brought into the reference domain: set at once, cleared two reference
 // edges after the fb domain has seen the reference again.
 module ref_watch #(
@@ -13,6 +20,7 @@ module ref_watch #(
   input  logic rst_ref_n,                  // reference domain reset, released on clk_ref
   input  logic fb,
   input  logic rst_fb_n,                   // fb domain reset, released on fb
+  input  logic ref_lost_pd,                // asynchronous: the lost-reference flop (RV-17)
   output logic ref_lost_fb,                // fb domain flop: no reference edge for LOST_FB fb cycles
   output logic lost_ref                    // reference domain: set with ref_lost_fb, cleared 2 edges after it
 );
@@ -31,6 +39,8 @@ module ref_watch #(
   logic [2:0] gray_s, gray_prev;
   logic [3:0] idle;
   sync #(.W(3)) u_gray (.clk(fb), .rst_n(rst_fb_n), .d(ref_gray), .q(gray_s));
+  logic pd_lost_s;
+  sync u_pd (.clk(fb), .rst_n(rst_fb_n), .d(ref_lost_pd), .q(pd_lost_s));
 
   always_ff @(posedge fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
@@ -39,7 +49,10 @@ module ref_watch #(
       ref_lost_fb <= 1'b0;
     end else begin
       gray_prev <= gray_s;
-      if (gray_s != gray_prev) begin
+      if (pd_lost_s) begin
+        idle        <= 4'(LOST_FB - 1);
+        ref_lost_fb <= 1'b1;
+      end else if (gray_s != gray_prev) begin
         idle        <= '0;
         ref_lost_fb <= 1'b0;
       end else if (idle == 4'(LOST_FB - 1)) begin

@@ -2,7 +2,8 @@
 // bosring_ctrl"; the design review, DR-4 to DR-7). Every output to the analog blocks is a flop,
 // set from the state being entered, so the signals that the plan moves together move on one
 // reference edge. cp_en and lock are also cleared asynchronously by ref_lost_fb (DR-6): the
-// reference that clocks them has stopped. ALIGN stops the ring with the divider in reset and
+// reference that clocks them has stopped; ref_lost_fb is set by the watchdog or by the
+// lost-reference flop beside the detector (ref_watch). ALIGN stops the ring with the divider in reset and
 // leaves on one edge that releases ring_en, div_rst, pfd_rst and cp_en together, as WAKE does, so
 // ACQUIRE's first fb edge is the 16th from a stopped ring (DR-4, design review RV-14).
 // An acquisition keeps the W, K and TACQ it began with (design review RV-19), latched when it
@@ -55,6 +56,7 @@ module seq #(
   output logic        cp_en,
   output logic        pfd_rst,
   output logic        force_mid,
+  output logic        vtoi_fast,       // the V-to-I's gate filters shorted: RESET and FORCE (RV-18)
   output logic        ring_en,
   output logic        div_rst,
   output logic        lock,
@@ -302,6 +304,7 @@ module seq #(
       band      <= 5'd16;
       pfd_rst   <= 1'b1;
       force_mid <= 1'b1;
+      vtoi_fast <= 1'b1;               // from power-up: the V-to-I's filters charge fast
       ring_en   <= 1'b1;
       div_rst   <= 1'b1;               // the divider held in reset with the logic: a known
                                      // state from power-up (its dynamic nodes have none)
@@ -310,6 +313,10 @@ module seq #(
       band      <= nband;
       pfd_rst   <= !(nst == ACQUIRE || nst == LOCKED || nst == WAKE);
       force_mid <= (nst == RESET || nst == FORCE || nst == SEARCH || nst == FAILED);
+      // the V-to-I's fast start (design review RV-18): its filtered mirrors settle from power-up
+      // in RESET and FORCE, and are released a whole search before they count (FORCE lasts
+      // TFORCE, 1.2 us by default); force_mid, which the search needs, stays on through SEARCH
+      vtoi_fast <= (nst == RESET || nst == FORCE);
       ring_en   <= !(nst == STANDBY || nst == ALIGN);   // ALIGN stops the ring as STANDBY does
       div_rst   <= (nst == RESET || nst == ALIGN || nst == STANDBY);
       fail      <= (nst == FAILED);

@@ -67,17 +67,18 @@ def test_cosim_vectors_match_the_deck():
     actrl = re.search(r"^Actrl \[([^\]]*)\]\s*\[([^\]]*)\] ctrl", deck, re.M)
     ins, outs = actrl.group(1).split(), actrl.group(2).split()
     din = vector("bosring_cosim.sv", "din")
-    assert din == ["clk_ref", "rst_n", "fb", "sleep", "pd_wide", "band_in"]
-    assert ins[:5] == ["d_ref", "d_rstn", "d_fb", "d_sleep", "d_pdw"]
-    assert ins[5:] == [f"d_bi{k}" for k in (4, 3, 2, 1, 0)]
+    assert din == ["clk_ref", "rst_n", "fb", "sleep", "pd_wide", "ref_lost", "band_in"]
+    assert ins[:6] == ["d_ref", "d_rstn", "d_fb", "d_sleep", "d_pdw", "d_rlost"]
+    assert ins[6:] == [f"d_bi{k}" for k in (4, 3, 2, 1, 0)]
     dout = vector("bosring_cosim.sv", "dout")
-    assert dout == ["band", "band", "cp_en", "pfd_rst", "force_mid", "ring_en", "div_rst", "lock", "fail"]
-    assert outs == ["d_b4", "d_b3", "d_b2", "d_b1", "d_b0", "d_cpen", "d_pfdrst", "d_force",
+    assert dout == ["band", "band", "cp_en", "pfd_rst", "force_mid", "vtoi_fast", "ring_en", "div_rst",
+                    "lock", "fail"]
+    assert outs == ["d_b4", "d_b3", "d_b2", "d_b1", "d_b0", "d_cpen", "d_pfdrst", "d_force", "d_fast",
                     "d_ringen", "d_divrst", "d_lock", "d_fail"]
     adacn = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M)
     inv = adacn.group(1).split()
-    # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, ring_en,
-    # div_rst): the wrapper's ~ and the deck's inverted signals' bridge must name the same ones,
+    # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, vtoi_fast,
+    # ring_en, div_rst): the wrapper's ~ and the deck's inverted signals' bridge must name the same ones,
     # and each of its outputs is turned back by a B-source onto the core's node
     for node in adacn.group(2).split():
         assert node.endswith("_c")
@@ -93,5 +94,5 @@ def test_cosim_vectors_match_the_deck():
         raw += [r.strip()] * ((int(w.group(1)) - int(w.group(2)) + 1) if w else 1)
     assert len(raw) == len(outs)
     assert [o for o, r in zip(outs, raw) if r.startswith("~")] == inv
-    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_ringen", "d_divrst"]
+    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_fast", "d_ringen", "d_divrst"]
     assert vector("bosring_search.sv", "dout") == dout

@@ -70,6 +70,13 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports {sleep pd_wide}]
 set_false_path -hold -from [get_ports {sleep pd_wide}]
 
+# ref_lost: a level from the lost-reference flop beside the detector (design review RV-17), into
+# its two-flop synchroniser on fb (u_watch.u_pd); the reference may have stopped, so it is given
+# its input delay of 0 on fb. Bound: one fb period, as the loss acts within one fb cycle.
+set_input_delay 0 -clock fb [get_ports ref_lost]
+set_max_delay $fb_period -ignore_clock_latency -from [get_ports ref_lost]
+set_false_path -hold -from [get_ports ref_lost]
+
 # ---- the register bus, on clk_ref ------------------------------------------------------------------
 # The host writes on the rising clk_ref edge ("bosring_ctrl: the logic", "Register map"): its own
 # flops on the same reference launch cfg_we, cfg_addr and cfg_wdata, and it takes cfg_rdata (a
@@ -83,10 +90,10 @@ set_output_delay -max $io_budget -clock clk_ref [get_ports cfg_rdata*]
 set_output_delay -min 0 -clock clk_ref [get_ports cfg_rdata*]
 
 # ---- outputs to the analog blocks ----------------------------------------------------------------
-# band, cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail: each from a flop on clk_ref,
+# band, cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail: each from a flop on clk_ref,
 # taken by the analog blocks as levels. Timed to settle within the reference cycle that their
 # edge starts (output delay 0); the bench prints their worst delay from the clk_ref port.
-set analog_out [get_ports {band* cp_en pfd_rst force_mid ring_en div_rst lock fail}]
+set analog_out [get_ports {band* cp_en pfd_rst force_mid vtoi_fast ring_en div_rst lock fail}]
 set_output_delay 0 -clock clk_ref $analog_out
 
 # ---- drive, load and electrical limits -------------------------------------------------------------

@@ -74,7 +74,7 @@ foreach {check name} {-max_slew slew -max_capacitance cap -max_fanout fanout} {
   puts "sta: max $name violation count [regexp -all -line {\(VIOLATED\)$} $text]"
 }
 
-set analog_out [get_ports {band* cp_en pfd_rst force_mid ring_en div_rst lock fail}]
+set analog_out [get_ports {band* cp_en pfd_rst force_mid vtoi_fast ring_en div_rst lock fail}]
 # (a path end lives only until the next find_timing_paths: read each before the next search)
 set late [lindex [find_timing_paths -path_delay max -to $analog_out -sort_by_slack] 0]
 puts "sta: analog_out_ps [sta::format_time [[$late path] arrival] 1]"
@@ -93,7 +93,7 @@ report_checks -path_delay min -fields {slew cap fanout} -digits 1
 puts "\n==== the crossings and the asynchronous inputs (the SDC's bounds)"
 report_checks -from [get_clocks fb] -to [get_clocks clk_ref] -format end -group_path_count 20
 report_checks -from [get_clocks clk_ref] -to [get_clocks fb] -format end -group_path_count 20
-report_checks -from [get_ports {rst_n sleep pd_wide}] -format end -group_path_count 10
+report_checks -from [get_ports {rst_n sleep pd_wide ref_lost}] -format end -group_path_count 10
 puts "\n==== the analog outputs, from the clk_ref port"
 report_checks -to $analog_out -format end -group_path_count 20
 report_checks -to $analog_out -format end -group_path_count 20 -path_delay min

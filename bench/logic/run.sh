@@ -26,7 +26,7 @@ cases=(
   slip_0p3pct dr7_band_cannot_hold
   ref_220 ref_250 ref_280
   dr5_wake_220 dr5_wake_280 dr5_wake_from_reset
-  dr6_ref_lost
+  dr6_ref_lost rv18_cold_250 rv18_cold_280
   sleep_one_cycle sleep_in_search sleep_in_acquire sleep_released_early
   reset_in_reset reset_in_force reset_in_search reset_in_align reset_in_acquire
   reset_in_locked reset_in_stop reset_in_standby reset_in_wake reset_in_hold reset_in_fail

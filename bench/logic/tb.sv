@@ -18,35 +18,43 @@ module tb;
   logic [15:0] cfg_wdata = '0;
   logic [15:0] cfg_rdata;
   logic [4:0]  band;
-  logic        cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail;
-  logic        fb, pd_wide;
+  logic        cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail;
+  logic        fb, pd_wide, ref_lost;
 
-  bosring_ctrl dut (.clk_ref, .rst_n, .fb, .sleep, .pd_wide, .cfg_we, .cfg_addr, .cfg_wdata,
-                    .cfg_rdata, .band, .cp_en, .pfd_rst, .force_mid, .ring_en, .div_rst,
-                    .lock, .fail);
+  bosring_ctrl dut (.clk_ref, .rst_n, .fb, .sleep, .pd_wide, .ref_lost, .cfg_we, .cfg_addr,
+                    .cfg_wdata, .cfg_rdata, .band, .cp_en, .pfd_rst, .force_mid, .vtoi_fast,
+                    .ring_en, .div_rst, .lock, .fail);
 
   // ---- the analog blocks, a clock-to-output after the logic ---------------------------------
   logic [4:0] band_d = 5'd16;
   logic       cp_en_d = 1'b0, pfd_rst_d = 1'b1, force_mid_d = 1'b1, ring_en_d = 1'b1,
-              div_rst_d = 1'b1;
+              div_rst_d = 1'b1, lock_d = 1'b0, vtoi_fast_d = 1'b1;
   always @(band)      band_d      <= #(TCQ) band;
   always @(cp_en)     cp_en_d     <= #(TCQ) cp_en;
   always @(pfd_rst)   pfd_rst_d   <= #(TCQ) pfd_rst;
   always @(force_mid) force_mid_d <= #(TCQ) force_mid;
   always @(ring_en)   ring_en_d   <= #(TCQ) ring_en;
   always @(div_rst)   div_rst_d   <= #(TCQ) div_rst;
+  always @(lock)      lock_d      <= #(TCQ) lock;
+  always @(vtoi_fast) vtoi_fast_d <= #(TCQ) vtoi_fast;
 
   // v_lo, v_hi: the control range the loop can hold. The pump's self-cascoded sources leave
   // saturation about 0.15 V from either rail (ip/cp.sp), so past these the ring model runs no
   // faster or slower and a band that needs more cannot hold its target (DR-7).
   real  speed = 1.0, v_lo = 0.15, v_hi = VDD - 0.15, v_init = 0.0;
   real  i_cp, g_mid, v_th, vctrl, v_c1;
-  logic ck, up, dn, load = 1'b0, tick;
+  logic ck, up, dn, load = 1'b0, tick, en_cp;
 
-  ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .v_lo, .v_hi, .ck);
+  // the V-to-I's start: settled from time 0 in every case but the cold starts from power-up
+  // (rv18_*), which call u_vtoi.power_up() before reset is released
+  real  vscale;
+  vtoi  u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
+
+  ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
   div16 u_div  (.clk(ck), .rst(div_rst_d), .fb);
   pfd   u_pfd  (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
-  cp    u_cp   (.up, .dn, .en(cp_en_d), .vctrl, .i_out(i_cp));
+  reflost u_rl (.fb, .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);
+  cp    u_cp   (.up, .dn, .en(en_cp), .vctrl, .i_out(i_cp));
   vmid  u_vmid (.force_mid(force_mid_d), .g(g_mid), .v_th);
   assign tick = ck ^ clk_ref;
   lpf   u_lpf  (.i_cp, .g(g_mid), .v_th, .tick, .load, .v_init, .vctrl, .v_c1);
@@ -108,6 +116,9 @@ module tb;
       error("cp_en high with the detector, ring or divider not released, or force_mid on");
     if (fail && (lock || cp_en)) error("fail with lock or cp_en high");
     if (lock && st() != S_LOCKED) error("lock high outside LOCKED");
+    // the V-to-I's fast start (design review RV-18): high in RESET and FORCE only, so the search
+    // runs on released filters and vmid (force_mid) alone holds vctrl through SEARCH
+    if (vtoi_fast != (st() == S_RESET || st() == S_FORCE)) error("vtoi_fast high outside RESET and FORCE, or low in them");
     // STANDBY: edge k turns the pump off and resets the detector, edge k + 1 stops the ring
     if (p_ring_en && !ring_en) begin
       if (p_cp_en || !p_pfd_rst) error("ring stopped on the same edge as the pump (edge k, k + 1)");
@@ -497,7 +508,7 @@ module tb;
   initial begin
     bit got;
     logic [15:0] d, r_before[4], r_after[4];
-    real t_stop, t_cp, t_lk, v_hold;
+    real t_stop, t_cp, t_lk, t_en, v_hold, v_lock;
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     $display("# case %s", case_name);
     case (case_name)
@@ -599,18 +610,25 @@ module tb;
           holds(512);
           @(posedge clk_ref);
           $display("  vctrl %0.4f V locked, before the reference stops", vctrl);
+          v_lock = vctrl;
           t_stop = now();
           ref_on = 1'b0;
-          t_cp = -1.0;  t_lk = -1.0;
+          t_cp = -1.0;  t_lk = -1.0;  t_en = -1.0;
           repeat (400) begin                              // 400 ns, in steps of 0.25 ns
             #(0.25);
             if (t_cp < 0.0 && !cp_en) t_cp = now();
             if (t_lk < 0.0 && !lock) t_lk = now();
+            if (t_en < 0.0 && !en_cp) t_en = now();
           end
-          $display("  reference stopped: cp_en low after %0.1f ns, lock low after %0.1f ns",
-                   t_cp - t_stop, t_lk - t_stop);
+          $display("  reference stopped: the pump open (lost-reference flop) after %0.1f ns, cp_en low after %0.1f ns, lock low after %0.1f ns",
+                   t_en - t_stop, t_cp - t_stop, t_lk - t_stop);
+          // the missing edge is due half a period after the stop (the reference stops low); the
+          // flop acts at fb's falling edge half a period later (design review RV-17)
+          if (t_en < 0.0 || t_en - t_stop > 1.5e9 / fref) error("pump not opened within a reference period of the missing edge (RV-17)");
           if (t_cp < 0.0 || t_cp - t_stop > 100.0) error("cp_en not low within 100 ns (DR-6)");
           if (t_lk < 0.0 || t_lk - t_stop > 100.0) error("lock not low within 100 ns (DR-6)");
+          $display("  holdover droop %0.2f mV (RV-17: at most 10)", (v_lock - vctrl) * 1e3);
+          if (v_lock - vctrl > 10e-3 || vctrl - v_lock > 10e-3) error("holdover droop past 10 mV (RV-17)");
           d = cfg_rdata;                                  // parked on STATUS0; no clock to read on
           if (!d[11]) error("STATUS.ref_lost not set while the reference is away");
           v_hold = vctrl;
@@ -633,6 +651,25 @@ module tb;
           $display("  relocked %0.2f us after the return, %0d wake", (t_lock - t_stop - 2400.0) / 1e3,
                    wakes);
         end
+      end
+
+      // RV-18: a cold start from power-up, the V-to-I's filtered mirrors at the rails: vtoi_fast
+      // in RESET and FORCE charges them, so the search runs on a settled V-to-I
+      "rv18_cold_250", "rv18_cold_280": begin
+        fref = (case_name == "rv18_cold_280") ? 280e6 : 250e6;
+        #(0.1);                                   // after the models' own start at time 0
+        u_vtoi.power_up();
+        power_up();
+        wait_state(S_SEARCH, LOCK_BOUND, got);
+        if (!got) error("no SEARCH");
+        $display("  V-to-I at the search's start: %0.2f%% of its settled fixed current (ring at %0.2f%%)",
+                 100.0 * u_vtoi.x, 100.0 * vscale);
+        if (u_vtoi.x < 0.99) error("the V-to-I not within 1% when the search starts (RV-18)");
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error($sformatf("no lock within %0d reference cycles", LOCK_BOUND));
+        if (fail_rises) error("fail raised");
+        if (got) holds(1024);
+        $display("  kept %0d, lock after %0.2f us", kept, t_lock / 1e3);
       end
 
       // DR-7 above; sleep in odd places

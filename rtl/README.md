@@ -11,9 +11,9 @@ The control logic is synthesisable SystemVerilog on the reference clock, as the 
 | lock_detect | fb counted in its own domain by a Gray counter, read through a two-flop synchroniser; windows judged by count and by pd_wide |
 | ref_watch | reference watchdog in the fb domain (DR-6) |
 | regs | CTRL, SEARCH, LOCK, STATUS |
-| sync | two-flop synchroniser (reset release, sleep, pd_wide, the Gray counts, the loss flag) |
+| sync | two-flop synchroniser (reset release, sleep, pd_wide, ref_lost, the Gray counts, the loss flag) |
 
-Every output to the analog blocks (band, cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail)
+Every output to the analog blocks (band, cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail)
 is a flop in seq, set from the state being entered, so the signals the plan moves together change
 on one reference edge. No latches, no initial blocks: every flop has an asynchronous reset (or,
 for the two flops that carry the loss of the reference, an asynchronous set), released on its own
@@ -24,7 +24,7 @@ logic bench runs both and counts what they find.
 
 clk_ref, rst_n (asynchronous, active low), fb, sleep, cfg_we, cfg_addr[3:0], cfg_wdata[15:0],
 cfg_rdata[15:0], band[4:0], cp_en, pfd_rst, force_mid, ring_en, div_rst, lock, fail: the plan's
-list. One input is added:
+list. Two inputs and one output are added:
 
 - **pd_wide** (asynchronous): 1 when the last detector pulse, up or dn, was wider than 200 ps. The
   rule below (lock is never judged by count alone) asks that every detector pulse in a lock window
@@ -33,6 +33,18 @@ list. One input is added:
   still high 200 ps after it rose, and clears it when a pulse ends narrower; the logic
   synchronises it, and a 1 in any cycle of a window fails that window. The real-number detector
   (model/pfd.sv) gives it the same way. pfd_rst clears it.
+- **ref_lost** (asynchronous): the lost-reference flop beside the detector (ip/reflost.sp; design
+  review RV-17). While lock is high it samples DN at fb's falling edge; DN still high there means
+  the reference edge DN waits for never came, so the flop opens the pump itself (its en_cp is
+  cp_en AND NOT ref_lost) and raises ref_lost, within a reference period of the missing edge.
+  ref_watch takes it through two fb flops and sets ref_lost_fb at once, as its own count of 8 fb
+  cycles would later: cp_en and lock fall, STATUS.ref_lost is set, and lock low clears the flop.
+  The real-number flop is model/reflost.sv.
+- **vtoi_fast** (out, a flop like the others): 1 in RESET and FORCE. The V-to-I's filtered mirrors
+  (ip/vtoi.sp) start at the rails after power-up; vtoi_fast shorts their filters so that they
+  settle within FORCE, before the search counts (design review RV-18). force_mid stays on through
+  SEARCH, as the search needs vctrl at mid-rail, so the V-to-I takes a flag of its own rather
+  than force_mid. Its real-number model is model/vtoi.sv.
 
 ## States (STATUS.STATE)
 
@@ -49,6 +61,8 @@ list. One input is added:
 | 8 | WAKE | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
 | 9 | HOLD (reference lost) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
 | 10 | FAIL | 0 | 1 | 1 | 1 | 0 | 0 | 1 |
+
+vtoi_fast (not in the table) is 1 in RESET and FORCE and 0 in every other state.
 
 - RESET: band 16, the divider held in reset (its TSPC stages have no static state of their own:
   at -40 C, ff, the core's operating point with the divider out of reset and its clock at rest
