@@ -31,8 +31,13 @@ Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
 Vdivrst div_rst 0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
 Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
+* fast and lock tied low, ref_lost to a node of its own: the controls here are ideal and no
+* reference is lost, so the lost-reference flop stays cleared (en_cp = cp_en) and the V-to-I's
+* fast start (not yet connected inside the core) is off, as after FORCE
+Vfast   fast    0 0
+Vlock   lock    0 0
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-+ pd_wide vdd 0 bosring_core
++ pd_wide fast lock ref_lost vdd 0 bosring_core
 Cfb_logic fb 0 {2f*cscale}
 .save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias) v(ph0)
 .tran {tstep} {tstop} 0 {tstep}

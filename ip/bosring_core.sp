@@ -1,24 +1,33 @@
 * bosring_core: the whole analog loop of bosring, the leaves connected as the plan's block diagram.
 * Ports: ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-*        pd_wide vdd vss
+*        pd_wide fast lock ref_lost vdd vss
 * ref: reference clock, 220..280 MHz. ibias: the chip's 10 uA flows in. b0..b4, cp_en, pfd_rst,
 * force_mid, ring_en, div_rst: the controls, from the logic (bosring_ctrl). ph0..ph4: the lane
 * phases at 0, 72, 144, 216, 288 degrees (ring nodes n0 n2 n4 n1 n3), each with its 20 fF load.
 * fb: the divided clock, to the detector and the logic. vctrl: the filter node, for observation.
 * pd_wide: the detector's window flop (pdwide), to the logic: the last detector pulse was wider
 * than about 200 ps (rtl/README.md).
+* fast: the V-to-I's fast start (design review RV-18: high in RESET and FORCE, it shorts the
+* V-to-I's gate filters); a port of the core for the V-to-I that takes it, not yet connected
+* inside: today's vtoi has no such pin.
+* lock: the logic's lock flag, in. ref_lost: out to the logic. The lost-reference flop (reflost,
+* design review RV-17) samples dn at fb's falling edge while lock = 1; dn still high there (the
+* reference edge missing) sets ref_lost and opens the pump at once: the pump's en is the flop's
+* en_cp = cp_en AND NOT ref_lost. lock = 0 clears it, so the logic's realignment re-arms it.
 * Every ring node carries one lane and one aux buffer; aux0 clocks the divider, aux1..aux4 drive
 * dummy divider inputs (divload), so the five nodes see equal loads.
 * Not a leaf: included by the loop deck, never listed as a cell (a listed parent hides its children).
 .subckt bosring_core ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst
-+ ph0 ph1 ph2 ph3 ph4 fb vctrl pd_wide vdd vss
++ ph0 ph1 ph2 ph3 ph4 fb vctrl pd_wide fast lock ref_lost vdd vss
 Xbias ibias ib_cp ib_ota ib_vtoi vdd vss bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd vss pfd
 Xpdw  up dn pfd_rst pd_wide vdd vss pdwide
-Xcp   up upb dn dnb cp_en ib_cp vctrl vdum vdd vss cp
+Xrl   fb dn lock cp_en en_cp ref_lost vdd vss reflost
+Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd vss cp
 Xota  vctrl vdum vdum vdd ib_ota vdd vss ota
 Xlpf  vctrl vss lpf
 Xvmid force_mid vctrl vdd vss vmid
+* fast is not connected here: the V-to-I's fast start (RV-18) uses it, on a vtoi with that pin
 Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd vss vtoi
 Xring pbias nbias ring_en n0 n1 n2 n3 n4 vdd vss ring
 Xl0 n0 ph0 vdd vss phase_buf
@@ -69,4 +78,7 @@ Cw_aux3 aux3 vss {cwire*cscale}
 Cw_aux4 aux4 vss {cwire*cscale}
 Cw_fb fb vss {cwire*cscale}
 Cw_pd_wide pd_wide vss {cwire*cscale}
+Cw_en_cp en_cp vss {cwire*cscale}
+Cw_lock lock vss {cwire*cscale}
+Cw_ref_lost ref_lost vss {cwire*cscale}
 .ends bosring_core

@@ -21,6 +21,7 @@ PORTS = {
     "phase_buf": "in out vdd vss",
     "div16": "clk rst fb vdd vss",
     "divload": "in vdd vss",
+    "reflost": "fb dn lock cp_en en_cp ref_lost vdd vss",
 }
 MODELS = {f"{t}_{v}" for t in ("nmos", "pmos") for v in ("rvt", "lvt", "slvt")}
 MISMATCH = re.compile(r"\bdelvtrand=\{mm\*agauss\(0,sigvt,1\)(/sqrt\(\d+\))?\}")

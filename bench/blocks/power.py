@@ -57,6 +57,7 @@ ROWS = [
     ("bias (its mirrors; ibias apart)", ["bias"], None),
     ("detector (pfd)", ["pfd"], None),
     ("window flop (pdwide)", ["pdw"], None),
+    ("lost-reference flop (reflost)", ["rl"], None),
     ("pump (cp)", ["cp"], None),
     ("OTA", ["ota"], None),
     ("vmid (off)", ["vmid"], None),
@@ -66,11 +67,11 @@ BUDGET = [
     ("ring", ["ring"], ">= 1.2"),
     ("buffers (lane and aux)", ["lane", "aux"], "0.6"),
     ("divider (with its four loads)", ["div", "dl"], "0.3"),
-    ("pump, OTA and bias (with vmid, the detector and its window flop)",
-     ["cp", "ota", "vmid", "bias", "pfd", "pdw"], "0.3"),
+    ("pump, OTA and bias (with vmid, the detector and its two flops)",
+     ["cp", "ota", "vmid", "bias", "pfd", "pdw", "rl"], "0.3"),
     ("V-to-I", ["vtoi"], "<= 1"),
 ]
-SUPPLIES = ["ring", "lane", "aux", "div", "dl", "vtoi", "bias", "pfd", "pdw", "cp", "ota", "vmid"]
+SUPPLIES = ["ring", "lane", "aux", "div", "dl", "vtoi", "bias", "pfd", "pdw", "rl", "cp", "ota", "vmid"]
 FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.M)
 CPU = [0.0]
 

@@ -34,8 +34,10 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * first and last fb edges lie within picoseconds of its ends; nfb = 0 skips fb); vctrl at both
 * ends of the window; the first rising fb edge after tring.
 * Supplies: the ring; the five lane buffers; the five aux buffers; the divider; the four
-* divloads; the V-to-I; the bias; the detector (pfd); its window flop (pdwide); the pump; the OTA;
-* vmid: twelve sources, one for each leaf or row of alike leaves.
+* divloads; the V-to-I; the bias; the detector (pfd); its window flop (pdwide); the lost-reference
+* flop (reflost); the pump; the OTA; vmid: thirteen sources, one for each leaf or row of alike
+* leaves. lock is low, as in the loop deck: the lost-reference flop clocks on fb and
+* samples dn as it does while locked (lock only gates its output), and en_cp = cp_en.
 * Exits 1 if the transient stops early or a measure fails.
 * rshunt, itl1: as the loop deck (the operating point at -40 C; docs/failures.md). klu: such a
 * deck needed it for its operating point at tt (known here: power by block); at ff, -40 C this
@@ -63,6 +65,7 @@ Vdd_vtoi vdd_vtoi 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_pfd  vdd_pfd  0 {vdd}
 Vdd_pdw  vdd_pdw  0 {vdd}
+Vdd_rl   vdd_rl   0 {vdd}
 Vdd_cp   vdd_cp   0 {vdd}
 Vdd_ota  vdd_ota  0 {vdd}
 Vdd_vmid vdd_vmid 0 {vdd}
@@ -77,6 +80,7 @@ Vb2     b2        0 {b2*vdd}
 Vb3     b3        0 {b3*vdd}
 Vb4     b4        0 {b4*vdd}
 Vforce  force_mid 0 0
+Vlock   lock      0 0
 Vpfdrst pfd_rst   0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vcpen   cp_en     0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
 Vdivrst div_rst   0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
@@ -86,7 +90,8 @@ Vringen ring_en   0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xbias ibias ib_cp ib_ota ib_vtoi vdd_bias 0 bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd_pfd 0 pfd
 Xpdw  up dn pfd_rst pd_wide vdd_pdw 0 pdwide
-Xcp   up upb dn dnb cp_en ib_cp vctrl vdum vdd_cp 0 cp
+Xrl   fb dn lock cp_en en_cp ref_lost vdd_rl 0 reflost
+Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd_cp 0 cp
 * the OTA's en is tied to vdd in the core: here to the OTA's own supply (a gate: no current)
 Xota  vctrl vdum vdum vdd_ota ib_ota vdd_ota 0 ota
 Xlpf  vctrl 0 lpf
@@ -141,13 +146,16 @@ Cw_aux3 aux3 0 {cwire*cscale}
 Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cw_pd_wide pd_wide 0 {cwire*cscale}
+Cw_en_cp en_cp 0 {cwire*cscale}
+Cw_lock lock 0 {cwire*cscale}
+Cw_ref_lost ref_lost 0 {cwire*cscale}
 * fb's input load in the logic: one clock-tree buffer's input and its route (as bench/loop.sp)
 Cfb_logic fb 0 {2f*cscale}
 * C1 and C2 charged to the corner's locked vctrl
 .ic v(vctrl)={vc0} v(xlpf.nz)={vc0}
 
 .save v(ref) v(fb) v(vctrl) v(ph0) i(Vdd_ring) i(Vdd_lane) i(Vdd_aux) i(Vdd_div) i(Vdd_dl)
-+ i(Vdd_vtoi) i(Vdd_bias) i(Vdd_pfd) i(Vdd_pdw) i(Vdd_cp) i(Vdd_ota) i(Vdd_vmid) i(Vdd_ref)
++ i(Vdd_vtoi) i(Vdd_bias) i(Vdd_pfd) i(Vdd_pdw) i(Vdd_rl) i(Vdd_cp) i(Vdd_ota) i(Vdd_vmid) i(Vdd_ref)
 .tran {tstep} {tstop} 0 {tstep}
 
 * ---- Measures and control
@@ -219,7 +227,7 @@ echo "vctrl_window_start_v = $&vc_a_v"
 echo "vctrl_window_drift_mv = $&vc_drift_mv"
 * each supply's mean current over the window, and its power in mW (a source that supplies
 * current carries a negative one)
-foreach s ring lane aux div dl vtoi bias pfd pdw cp ota vmid ref
+foreach s ring lane aux div dl vtoi bias pfd pdw rl cp ota vmid ref
   let i_$s = 1e99
   meas tran i_$s avg i(vdd_$s) from=$&tavg to=$&tstop
   if i_$s > 1e98
@@ -230,7 +238,7 @@ foreach s ring lane aux div dl vtoi bias pfd pdw cp ota vmid ref
   let pv = p_$s
   echo "p_{$s}_mw = $&pv"
 end
-let p_blocks = p_ring + p_lane + p_aux + p_div + p_dl + p_vtoi + p_bias + p_pfd + p_pdw + p_cp + p_ota + p_vmid
+let p_blocks = p_ring + p_lane + p_aux + p_div + p_dl + p_vtoi + p_bias + p_pfd + p_pdw + p_rl + p_cp + p_ota + p_vmid
 let p_whole = p_blocks + p_ref
 echo "p_blocks_mw = $&p_blocks"
 echo "p_ibias_mw = $&p_ref"

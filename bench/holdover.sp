@@ -1,0 +1,139 @@
+* holdover deck: a lost reference while locked, on the transistor detector, pump, OTA, filter,
+* vmid (off), bias and the lost-reference flop (design review RV-17).
+* Run by bench/holdover.py after the signoff header and netlist (cells pfd cp ota lpf vmid bias
+* reflost), with .param nref (reference edges before it stops), tafter (the deck runs on this
+* long after the first missing edge's due time) and tstep (maximum step). By hand:
+*   bench/blocks/run.sh bench/holdover.sp CORNER nref=10 tafter=80e-9 tstep=2e-12
+* The core's leaves of the pump side, connected as in ip/bosring_core.sp, with ideal inputs:
+*   fb      ideal, 0..vdd, 20 ps edges, 250 MHz, rising at 1 ns + k x 4 ns (the divider's output
+*           while the ring holds its frequency), with the logic's 2 fF as in bench/loop.sp
+*   ref     the same wave (locked: phase 0 at the pins) for nref rising edges, then 0: it is cut
+*           in its low half, 3 ns after its last rising edge, so the cut makes no edge
+*   pfd_rst released at 0.5 ns, before the first edges; cp_en = 1 throughout (the watchdog, which
+*           would clear it about 40 ns later, is the logic's and is not here: the flop alone must
+*           stop the drain)
+*   lock    rises 40 ps after the second reference edge (as from the logic's flop): by then the
+*           flop's master has been transparent once and holds a defined state (at the operating
+*           point the unclocked latch is undetermined)
+*   vctrl   C1 and C2 charged to vdd/2 by .ic (mid-rail, where the band search lands)
+* The pump's output reaches vctrl through a 0 V source (Vq), whose current is the charge into
+* the filter; the OTA's input and the off vmid stay on vctrl itself, as in the core.
+* Prints, as name = number (tdue: the first missing reference edge's due time at vdd/2):
+*   droop_mv         vctrl just before tdue (100 ps) less vctrl at the deck's end
+*   charge_fc        the charge the pump took from vctrl from 100 ps before tdue to the end
+*   pump_on_ns       tdue to en_cp's fall through vdd/2 (the pump opened)
+*   ref_lost_ns      tdue to ref_lost's rise through vdd/2
+*   false_trip       1 if ref_lost rose above vdd/2 or en_cp fell below it between lock's rise and
+*                    tdue (while the reference ran), else 0
+*   locked_drift_mv  vctrl's change over the locked part (lock's rise to 100 ps before tdue):
+*                    the net charge of the locked detector and pump at phase 0, beside the droop
+*   settle_mv        vctrl less C1's node at the end: the part of the droop not yet shared
+*                    between C2 and C1 (the droop is final when it is small against droop_mv)
+*   charge_droop_mv  charge_fc over (C1 + C2) x cscale, a cross-check of droop_mv
+* Exits 1 if the transient stops early or a measure fails.
+.options rshunt=1e12 itl1=1000
+.param tper=4e-9 t0=1e-9 tlock={t0+tper+40p} tdue={t0+nref*tper+10p} tcut={t0+(nref-1)*tper+3n}
++ tstop={t0+nref*tper+10p+tafter}
+.csparam tstop={tstop}
+.csparam tlock={tlock}
+.csparam tdue={tdue}
+.csparam vhalf={vdd/2}
+.csparam cfilt={(23p+1.44p)*cscale}
+Vdd     vdd     0 {vdd}
+Iibias  vdd     ibias 10u
+Vrefp   refp    0 pulse(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
+Bref    ref     0 V = v(refp) * u({tcut} - time)
+Vfb     fb      0 pulse(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
+Vpfdrst pfd_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vcpen   cp_en   0 {vdd}
+Vlock   lock    0 pwl(0 0 {tlock} 0 {tlock+20p} {vdd})
+Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
+Vvtoi ib_vtoi 0 {vdd/2}   $ the V-to-I's diode stands in for the ring side, as in bench/pump_loop.sp
+Xpfd  ref fb pfd_rst up upb dn dnb vdd 0 pfd
+Xrl   fb dn lock cp_en en_cp ref_lost vdd 0 reflost
+Xcp   up upb dn dnb en_cp ib_cp vcp vdum vdd 0 cp
+Vq    vcp vctrl 0   $ the pump's current into the filter
+Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
+Xlpf  vctrl 0 lpf
+Xvmid 0 vctrl vdd 0 vmid
+Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in bench/loop.sp
+Cref_lost ref_lost 0 {1f*cscale}   $ the logic's synchroniser input
+Cw_ib_cp ib_cp 0 {cwire*cscale}
+Cw_ib_ota ib_ota 0 {cwire*cscale}
+Cw_up up 0 {cwire*cscale}
+Cw_upb upb 0 {cwire*cscale}
+Cw_dn dn 0 {cwire*cscale}
+Cw_dnb dnb 0 {cwire*cscale}
+Cw_vdum vdum 0 {cwire*cscale}
+Cw_vctrl vctrl 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_en_cp en_cp 0 {cwire*cscale}
+Cw_ref_lost ref_lost 0 {cwire*cscale}
+Cw_lock lock 0 {cwire*cscale}
+.ic v(vctrl)={vdd/2} v(xlpf.nz)={vdd/2}
+.save v(ref) v(fb) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
+.tran {tstep} {tstop} 0 {tstep}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let tend = time[length(time)-1]
+echo "t_end = $&tend"
+let bad = 0
+if tend < tstop*0.999
+  echo "holdover: the transient stopped early"
+  let bad = 1
+end
+let ta = tdue - 100p
+let v_a = 1e99
+meas tran v_a find v(vctrl) at=$&ta
+let v_l = 1e99
+meas tran v_l find v(vctrl) at=$&tlock
+let v_b = v(vctrl)[length(time)-1]
+let nz_b = v(xlpf.nz)[length(time)-1]
+let q = 1e99
+meas tran q integ i(Vq) from=$&ta to=$&tend
+let t_en = 1e99
+meas tran t_en when v(en_cp)=$&vhalf fall=1 from=$&tlock
+let t_rl = 1e99
+meas tran t_rl when v(ref_lost)=$&vhalf rise=1 from=$&tlock
+let tb = tdue - 10p
+let rl_max = 1e99
+meas tran rl_max max v(ref_lost) from=$&tlock to=$&tb
+let en_min = 1e99
+meas tran en_min min v(en_cp) from=$&tlock to=$&tb
+foreach m v_a v_l q t_en t_rl rl_max en_min
+  if $m > 1e98
+    echo "holdover: measure $m failed"
+    let bad = 1
+  end
+end
+let droop = 1e3*(v_a - v_b)
+let qfc = -1e15*q
+let pon = (t_en - tdue)*1e9
+let trl = (t_rl - tdue)*1e9
+let ft = 0
+if rl_max > vhalf or en_min < vhalf
+  let ft = 1
+end
+let drift = 1e3*(v_a - v_l)
+let settle = 1e3*(v_b - nz_b)
+let qdroop = 1e3*(-q)/cfilt
+echo "droop_mv = $&droop"
+echo "charge_fc = $&qfc"
+echo "pump_on_ns = $&pon"
+echo "ref_lost_ns = $&trl"
+echo "false_trip = $&ft"
+echo "locked_drift_mv = $&drift"
+echo "settle_mv = $&settle"
+echo "charge_droop_mv = $&qdroop"
+echo "vctrl_before_v = $&v_a"
+wrdata holdover.dat v(ref) v(fb) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
+rusage all
+if bad > 0
+  quit 1
+end
+quit 0
+.endc
+.end

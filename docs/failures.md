@@ -228,6 +228,10 @@ block.
   crossing by tens of nanoseconds. Cause, both: the restart's first comparison grows with the wire
   load (every ring stage, buffer and divider stage slower at the same band), most at ss: the
   restart path is centred at tt at cwire only. Fix: not made; pending (wireload-restart).
+- **A measure named like a node failed.** In bench/blocks/reflost_skew.sp, `meas tran fba when
+  v(fba)=...` into a vector fba (made by `let fba = -1`, the deck's check for a failed measure)
+  failed where the same measure into tfa worked. Cause: apparently the vector fba is read in place
+  of the node in v(fba). Fix: measures and check vectors named apart from every node.
 
 ## Ring and V-to-I
 
@@ -439,6 +443,12 @@ block.
   diodes' 0.24 mS gives C/gm of about 0.4 us after a 0.5 V slew at about 40 uA. Fix (partial, not
   on main): Cf 25 pF (V-to-I noise at ss 0.89 to 0.98 ps on the older netlist), a slew diode on ib
   and a replica of nm's branch: 1.06/1.19 us at ss with the P side -1.5% after release, still short.
+- **reflost: a 1-fin transmission gate into the pump's en moved the detector's pair skews.** With
+  en_cp passed from cp_en through 1 fin a side, up/upb moved +0.38 ps and dn/dnb +0.37 ps at tt and
+  the pump's charge a cycle -0.007 fC (bench/blocks/reflost_skew.sp; with the pump's en tied to vdd
+  and only the flop's load on dn: 0 and -0.27 ps, -0.0015 fC). Cause: en is static but was soft:
+  the switch gates' edges couple into it through the pump's enable gates. Fix: that gate at 3 fins
+  (+0.20 and +0.01 ps, -0.002 fC at tt).
 
 ## Divider and buffers
 
