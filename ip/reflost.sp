@@ -39,14 +39,16 @@
 *   holdover bench (bench/holdover.py, reference stopped while locked): droop 4.09 / 3.50 /
 *   5.15 mV on C1 (the row holdover_droop, at most 10), the pump open 2.08 / 2.13 / 2.05 ns after
 *   the missing edge's due time (6.1 ns after the last reference edge), ref_lost 2.06 / 2.09 /
-*   2.04 ns after it, no false trip over nine locked cycles;
+*   2.04 ns after it, no false trip over nine locked cycles; at 220 MHz (half a period 2.27 ns)
+*   the same deck gave 5.83 mV at ff, the pump open 2.33 ns after the due time;
 *   load on the detector (bench/blocks/reflost_skew.sp, detector, window flop and pump with and
 *   without this cell, phase 0): dn rises 0.23 / 0.26 / 0.19 ps later against up and falls
 *   0.13 / 0.16 / 0.13 ps later; up/upb moves +0.20 / +0.28 / +0.14 ps, dn/dnb +0.01 / -0.04 /
 *   +0.11 ps;
 *   the pump's charge a cycle -0.002 / -0.003 / -0.008 fC (under 0.2 ps of static error);
 *   trip margin (same deck, fb leading ref from the second cycle): 1.80 ns does not trip (dn low
-*   116 to 142 ps before fb falls), 1.96 ns does (dn still high 18 to 44 ps after fb falls).
+*   116 to 142 ps before fb falls), 1.96 ns does (dn still high 18 to 44 ps after fb falls);
+*   the clear (same deck): ref_lost falls and en_cp returns 21 / 29 / 16 ps after lock falls.
 .subckt reflost fb dn lock cp_en en_cp ref_lost vdd vss
 * clock: fbn = NOT fb, fbp = NOT fbn
 NPc1 fbn fb  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ fb's only load here, minimum: 2 fins on the divider's output

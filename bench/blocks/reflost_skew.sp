@@ -13,14 +13,18 @@ reflost_skew: the detector and pump with and without the lost-reference flop on 
 * each without (_0) and with (_1) the flop, and the changes (_delta).
 * The flop's trip margin: two more detectors with flops, fb leading ref by lead_a (1.80 ns) and
 * lead_b (1.96 ns) from the second cycle on (a phase error near half the 4 ns period), lock = 1
-* from 2 ns: ref_lost at the end (trip_lead_a_v, trip_lead_b_v; a flop that samples dn half a
-* period after fb's rising edge stays low while dn's pulse ends before fb falls), and ref_lost
-* and en_cp of the phase-0 flop at the end (phase0_ref_lost_v, phase0_en_cp_v).
+* from 2 ns to 15.5 ns: ref_lost at 15.4 ns (trip_lead_a_v, trip_lead_b_v; a flop that samples dn
+* half a period after fb's rising edge stays low while dn's pulse ends before fb falls), dn's fall
+* before fb's (dn_fall_before_fb_fall_ps_a, _b; negative: dn still high, a trip), and ref_lost and
+* en_cp of the phase-0 flop at 15.4 ns (phase0_ref_lost_v, phase0_en_cp_v).
+* The clear: lock falls at 15.51 ns; the tripped flop's ref_lost falls and its en_cp rises
+* (clear_ref_lost_ps, clear_en_cp_ps after lock's fall, vdd/2) and stay so to the end
+* (cleared_ref_lost_v, cleared_en_cp_v): lock = 0 re-arms the flop asynchronously.
 * Exits 1 on a failed measure or a run that stops early.
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vrst rst 0 pulse({vdd} 0 0.5n 20p 20p 1u 2u)
-vlock lock 0 pwl(0 0 2n 0 2.02n {vdd})
+vlock lock 0 pwl(0 0 2n 0 2.02n {vdd} 15.5n {vdd} 15.52n 0)
 vref ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 vfb  fb  0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 .options rshunt=1e12 itl1=1000
@@ -115,15 +119,35 @@ let d = ($pw1 - $pw0)
 echo "reset_pulse_ps_delta = $&d"
 let d = ($qf1 - $qf0)
 echo "charge_fc_delta = $&d"
-let n = length(time) - 1
-let v1 = v(rl1)[n]
-let v2 = v(en1)[n]
-let v3 = v(rla)[n]
-let v4 = v(rlb)[n]
+let v1 = 1e99
+let v2 = 1e99
+let v3 = 1e99
+let v4 = 1e99
+meas tran v1 find v(rl1) at=15.4n
+meas tran v2 find v(en1) at=15.4n
+meas tran v3 find v(rla) at=15.4n
+meas tran v4 find v(rlb) at=15.4n
 echo "phase0_ref_lost_v = $&v1"
 echo "phase0_en_cp_v = $&v2"
 echo "trip_lead_a_v = $&v3"
 echo "trip_lead_b_v = $&v4"
+* lock falls at 15.51 ns (vdd/2): the tripped flop clears at once, and its en_cp returns
+let tclr = 1e99
+meas tran tclr when v(rlb)=$&hv fall=1 from=15.4n
+let ten = 1e99
+meas tran ten when v(enb)=$&hv rise=1 from=15.4n
+let v5 = v(rlb)[length(time) - 1]
+let v6 = v(enb)[length(time) - 1]
+if v1 > 1e98 or v2 > 1e98 or v3 > 1e98 or v4 > 1e98 or tclr > 1e98 or ten > 1e98
+  echo "a lock or clear measure failed"
+  set bad = 1
+end
+let dclr = (tclr - 15.51n) * 1e12
+let den = (ten - 15.51n) * 1e12
+echo "clear_ref_lost_ps = $&dclr"
+echo "clear_en_cp_ps = $&den"
+echo "cleared_ref_lost_v = $&v5"
+echo "cleared_en_cp_v = $&v6"
 let dwa = -1
 let dwb = -1
 meas tran dwa when v(dna)=$&hv fall=1 from=12.5n
