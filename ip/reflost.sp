@@ -44,8 +44,8 @@
 *   load on the detector (bench/blocks/reflost_skew.sp, detector, window flop and pump with and
 *   without this cell, phase 0): dn rises 0.23 / 0.26 / 0.19 ps later against up and falls
 *   0.13 / 0.16 / 0.13 ps later; up/upb moves +0.20 / +0.28 / +0.14 ps, dn/dnb +0.01 / -0.04 /
-*   +0.11 ps;
-*   the pump's charge a cycle -0.002 / -0.003 / -0.008 fC (under 0.2 ps of static error);
+*   +0.11 ps; the pump's charge a cycle -0.002 / -0.003 / -0.008 fC (under 0.2 ps of static
+*   error);
 *   trip margin (same deck, fb leading ref from the second cycle): 1.80 ns does not trip (dn low
 *   116 to 142 ps before fb falls), 1.96 ns does (dn still high 18 to 44 ps after fb falls);
 *   the clear (same deck): ref_lost falls and en_cp returns 21 / 29 / 16 ps after lock falls.
