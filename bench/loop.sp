@@ -12,6 +12,8 @@
 *   trel: pfd_rst falls and cp_en rises together, 40 ps after a reference rising edge (a flop's
 *     clock-to-output), so the first comparison pairs the first fb edge with the next one.
 *   The script's open-loop run sets trel beyond tstop: the ring and divider run, the pump stays off.
+*   fast low throughout: the V-to-I's fast start (RV-18) is for power-up, and this start is the
+*   locked state's, the V-to-I settled. lock and ref_lost (RV-17) are left open here (rshunt).
 * fb carries the logic's input load (one clock-tree buffer's input and its route, 2 fF).
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
@@ -27,12 +29,13 @@ Vb2     b2      0 {b2*vdd}
 Vb3     b3      0 {b3*vdd}
 Vb4     b4      0 {b4*vdd}
 Vforce  force_mid 0 0
+Vfast   fast    0 0
 Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
 Vdivrst div_rst 0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
 Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-+ pd_wide vdd 0 bosring_core
++ pd_wide fast lock ref_lost vdd 0 bosring_core
 Cfb_logic fb 0 {2f*cscale}
 .save v(ref) v(fb) v(vctrl) i(Vdd) i(Iibias) v(ph0)
 .tran {tstep} {tstop} 0 {tstep}

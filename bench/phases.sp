@@ -28,7 +28,8 @@ Vcp   ib_cp  0 {vdd/2}
 Vota  ib_ota 0 {vdd/2}
 * ---- Core (ip/bosring_core.sp, less pfd, cp, ota, lpf, vmid) ----
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
+* fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
 Xring pbias nbias en n0 n1 n2 n3 n4 vdd 0 ring
 Xl0 n0 ph0 vdd 0 phase_buf
 Xl1 n2 ph1 vdd 0 phase_buf

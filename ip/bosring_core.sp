@@ -1,17 +1,20 @@
 * bosring_core: the whole analog loop of bosring, the leaves connected as the plan's block diagram.
 * Ports: ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl
-*        pd_wide vdd vss
+*        pd_wide fast lock ref_lost vdd vss
 * ref: reference clock, 220..280 MHz. ibias: the chip's 10 uA flows in. b0..b4, cp_en, pfd_rst,
 * force_mid, ring_en, div_rst: the controls, from the logic (bosring_ctrl). ph0..ph4: the lane
 * phases at 0, 72, 144, 216, 288 degrees (ring nodes n0 n2 n4 n1 n3), each with its 20 fF load.
 * fb: the divided clock, to the detector and the logic. vctrl: the filter node, for observation.
 * pd_wide: the detector's window flop (pdwide), to the logic: the last detector pulse was wider
 * than about 200 ps (rtl/README.md).
+* fast: from the logic's own flop, high in RESET and FORCE: the V-to-I's fast start (vtoi,
+* design review RV-18). lock, ref_lost: the lost-reference detector's ports (RV-17), not yet
+* connected inside.
 * Every ring node carries one lane and one aux buffer; aux0 clocks the divider, aux1..aux4 drive
 * dummy divider inputs (divload), so the five nodes see equal loads.
 * Not a leaf: included by the loop deck, never listed as a cell (a listed parent hides its children).
 .subckt bosring_core ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst
-+ ph0 ph1 ph2 ph3 ph4 fb vctrl pd_wide vdd vss
++ ph0 ph1 ph2 ph3 ph4 fb vctrl pd_wide fast lock ref_lost vdd vss
 Xbias ibias ib_cp ib_ota ib_vtoi vdd vss bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd vss pfd
 Xpdw  up dn pfd_rst pd_wide vdd vss pdwide
@@ -19,7 +22,7 @@ Xcp   up upb dn dnb cp_en ib_cp vctrl vdum vdd vss cp
 Xota  vctrl vdum vdum vdd ib_ota vdd vss ota
 Xlpf  vctrl vss lpf
 Xvmid force_mid vctrl vdd vss vmid
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd vss vtoi
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd vss vtoi
 Xring pbias nbias ring_en n0 n1 n2 n3 n4 vdd vss ring
 Xl0 n0 ph0 vdd vss phase_buf
 Xl1 n2 ph1 vdd vss phase_buf
@@ -69,4 +72,5 @@ Cw_aux3 aux3 vss {cwire*cscale}
 Cw_aux4 aux4 vss {cwire*cscale}
 Cw_fb fb vss {cwire*cscale}
 Cw_pd_wide pd_wide vss {cwire*cscale}
+Cw_fast fast vss {cwire*cscale}
 .ends bosring_core

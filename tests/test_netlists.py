@@ -16,7 +16,7 @@ PORTS = {
     "lpf": "vctrl vss",
     "vmid": "force vctrl vdd vss",
     "bias": "ibias ib_cp ib_ota ib_vtoi vdd vss",
-    "vtoi": "vctrl b0 b1 b2 b3 b4 ib pbias nbias vdd vss",
+    "vtoi": "vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss",
     "ring": "pbias nbias en n0 n1 n2 n3 n4 vdd vss",
     "phase_buf": "in out vdd vss",
     "div16": "clk rst fb vdd vss",

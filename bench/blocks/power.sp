@@ -91,7 +91,8 @@ Xcp   up upb dn dnb cp_en ib_cp vctrl vdum vdd_cp 0 cp
 Xota  vctrl vdum vdum vdd_ota ib_ota vdd_ota 0 ota
 Xlpf  vctrl 0 lpf
 Xvmid force_mid vctrl vdd_vmid 0 vmid
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd_vtoi 0 vtoi
+* fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd_vtoi 0 vtoi
 Xring pbias nbias ring_en n0 n1 n2 n3 n4 vdd_ring 0 ring
 Xl0 n0 ph0 vdd_lane 0 phase_buf
 Xl1 n2 ph1 vdd_lane 0 phase_buf

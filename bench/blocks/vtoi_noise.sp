@@ -28,7 +28,8 @@ Vb4 b4 0 {b4*vdd}
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
+* fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
 Vsn vdn 0 {vdd/2}
 Nrepn vdn nbias 0 0 nmos_rvt l=20n nfin=12
 Vsp vdp 0 {vdd/2}

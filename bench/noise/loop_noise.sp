@@ -32,7 +32,8 @@ Vroff en    0 0               $ ring stopped
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Xcp   up upb dn dnb cpen ib_cp vctrl vdum vdd 0 cp
 Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
+* fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
 Xring pbias nbias en n0 n1 n2 n3 n4 vdd 0 ring
 Cw_ib_cp ib_cp 0 {cwire*cscale}
 Cw_ib_ota ib_ota 0 {cwire*cscale}
