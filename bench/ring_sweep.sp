@@ -4,7 +4,7 @@
 * control voltage from one segment to the next, with a .meas pair for each segment, and sets
 * tstop. One operating point and one ring start serve all the segments.
 * After a step (20 ps ramp) the V-to-I's and the ring's bias nodes (pbias, nbias) are within
-* 0.1 mV in 100 ps and the fixed mirrors' gate lines (530 Hz) do not move; the leg drains take longer:
+* 0.1 mV in 100 ps and the fixed mirrors' gate lines (3.5 kHz, 780 Hz) do not move; the leg drains take longer:
 * after a jump from band 0 to 27 (tt, 25 C) the first 4 periods measured from 110 ps on ran
 * 140 ppm fast, from 200 ps on 30 ppm, near the 2 ps step's own scatter. Each segment's
 * measure starts 200 ps after its ramp.

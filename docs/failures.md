@@ -305,6 +305,30 @@ block.
   the seeds' frequency spread is the bias chain's (three single bias devices in weak inversion,
   RV-11), not the ring's. Not fixed: pending.
 
+- **vtoi fast start (RV-18): 100 pF on gp cannot settle in 1.07 us.** With both filters shorted
+  the input diode alone sets gp's level, and it settles with the time constant Cf1 / g (g = 0.16
+  mS at ss: 0.75 us at 100 pF); a bigger diode or an extra sink there moves the level, as no copy of the bias block's
+  10 uA is at hand to scale one exactly. Raising Rf1 to keep 530 Hz with less C multiplies the
+  offset that the legs' gate leakage (90 pA at tt) puts across it (gp - ib 0.27 mV at tt, 0.67 at
+  ss, 125 C). Fix: Cf1 15 pF at 3 MOhm (Cf1 / g 0.11 us at ss); Cf2 68 pF, charged by a 20x
+  replica of nm's branch at the same density; vtoi_noise at ss 0.96 ps (was 0.89).
+- **vtoi fast start: a slew diode to vss moved the level it hurried to.** An rvt NMOS diode on ib
+  behind a switch pulled gp down from vdd; at ff, 125 C ib settles at 0.24 V, where the diode still
+  conducts: both side currents 2.5% high at release (tt 0.14%). Fix: no helper on ib. A diode from
+  ib into nm ends by itself (off once ib falls below nm) and saved 0.06 us at ss, but its lvt
+  version left the P side 0.1 to 0.4% lower at release at ss (cause not pinned): not kept.
+- **vtoi fast start: TG1 of 8 + 8 lvt fins limited gp's slew** (gp 0.59 V, ib 0.44 V 20 ns in,
+  ss). Fix: 16 N + 32 P fins.
+- **vtoi fast start: the P side held -1.15% short after release** (ss, -40 C, TG2 of 16 + 16 lvt
+  fins). Cause: gn still settling when fast fell; 1 us later the error was the same (-1.14%), so
+  an unfinished settle held on Cf2 by Rf2 (about 200 us), not a release kick (the kick measures
+  about 0.01%). The lost side branch's -1.5% at ss after release reads the same way (its P side
+  reached 1% only at 1.19 us). Fix: slvt TG2, Cf2 68 pF: within 1% by 0.74 us at ss, 125 C.
+- **vtoi fast start: leakage onto the filtered lines with fast = 0.** A TG2 of 32 + 32 lvt fins
+  moved the P side's settled current -0.10% at tt through Rf2 (gate leakage); a replica of 62
+  units, off, +0.12% at ss, 125 C. Fix: TG2 16 + 16 slvt (-0.04% at tt), replica 40 units (at most
+  0.07% at any corner and temperature).
+
 ## Pump side (pfd, cp, ota, vmid)
 
 - **cp: Iup fell 25% at vdd - 0.2 V, ss.** The 4-fin PMOS switch dropped 118 mV and starved the
