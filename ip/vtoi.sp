@@ -5,7 +5,7 @@
 * Two alike sides, each the sum of two currents into its own diode (design review RV-6):
 *   I_side = (K0 + band) Iu + (S0 + sum of w_k b_k) Is(vctrl),   K0 = 30 units, S0 = 28 units
 *   - Iu, the fixed unit (47 uA at tt): a mirror whose gate line (gp, gn) is filtered at 3.5 kHz
-*     and 780 Hz (3 MOhm with 15 pF and 68 pF; fast start below),
+*     and 1.1 kHz (3 MOhm with 15 pF and 47 pF; fast start below),
 *     far below the loop's 5 MHz crossover, so the bias chain's and the input diodes' noise never
 *     reaches the ring; the legs' own noise is all that passes.
 *   - Is(vctrl), the share for Kvco (4.4 uA a unit at mid-rail, tt, about 9% of I_side):
@@ -22,65 +22,63 @@
 *   33 uA at tt, band 8, mid-rail (4.08 GHz). The diodes run at the starve devices' density
 *   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, six
 *   units each, one instance of m = 6 whose draw is 15 mV / sqrt(6) = 6 mV (the unit rule,
-*   architecture, Conventions; design review RV-11, RV-13). The input diode, its copy and nm's
-*   diode are two units each (m = 2, 10.6 mV).
+*   architecture, Conventions; design review RV-11, RV-13). The input diode is two units (m = 2,
+*   10.6 mV); its copy and nm's diode 16 each (3.75 mV; fast start below).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
 * have an always-on switch of the same size a unit, so every leg sees the same drop, 21 mV at
 * tt); P side in the NMOS legs' drains (gate b_k). A drain switch on the N side left too little
 * gate drive at ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
-* Power 2.9 mW at tt, band 8, mid-rail (bias included); 2.0 mA a side.
-* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7): 0.96 ps rms at
-* band 8, 0.93 ps at band 14 (4 GHz at ss, 125 C); with the ring's measured a (1.0, 0.93) 1.37 and
-* 1.23 ps. With 100 pF on both gate lines (before the fast start) it was 0.89 and 0.86 ps (1.27,
+* Power 3.0 mW at tt, band 8, mid-rail (bias included; 2.9 before the fast start); 2.0 mA a side.
+* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7): 0.97 ps rms at
+* band 8, 0.94 ps at band 14 (4 GHz at ss, 125 C); with the ring's measured a (1.0, 0.93) 1.39 and
+* 1.24 ps. With 100 pF on both gate lines (before the fast start) it was 0.89 and 0.86 ps (1.27,
 * 1.14). The diodes' part needs the starve devices' density: lower gm/I there (RV-5) or more current.
 * Fast start (design review RV-18). After power-up Cf1 holds gp at vdd and Cf2 holds gn at vss: the
-* fixed legs are off, and through 3 MOhm they took about 1.5 ms to settle, while the band search
-* starts 1.3 us after reset. fast = 1 (RESET and FORCE, at least 1.07 us) closes a transmission
-* gate across each filter resistor and turns on a replica of the P side's reference branch:
-* - gp: the input diode alone sets gp's level (an extra diode or sink there would move it, and
-*   no copy of the bias block's 10 uA is here to scale one exactly); so gp settles as Cf1 / g, g the
-*   input diode's gm plus 1/Rx (0.16 mS at ss, 0.24 at tt), and Cf1 is cut to 15 pF for it
-*   (0.11 us at ss) after a slew of about 0.3 us on the reference line's own 30 to 45 uA.
-* - gn: nm's branch (NPc into NNm, two units each) gets a copy of 40 units of each (NRp, NRn),
-*   gates switched, drains on nm: 21 times the current and conductance at the same density, so nm's
-*   level is unchanged to the devices' matching while Cf2 (68 pF) charges on about 0.3 mA.
-* - Released, the gates' charge and the switches' kick move the side currents by about 0.01%; with
-*   fast = 0 the off switches' and replicas' leakage moves them by +0.001% (N) and -0.04% (P) at
-*   tt, at most 0.07% at the other corners and temperatures (band 16, mid-rail, operating point).
+* fixed legs are off, and through 3 MOhm and 100 pF they took about 1.5 ms to settle, while the
+* band search starts 1.3 us after reset. fast = 1 (RESET and FORCE, at least 1.07 us) closes a
+* transmission gate across each filter resistor, so each line settles on its own reference branch:
+* - gp on the input diode and Rx, whose level it must keep: an extra diode or sink there moves it
+*   (no copy of the bias block's 10 uA is here to scale one exactly). It settles as Cf1 / g, g the
+*   diode's gm plus 1/Rx (0.16 mS at ss, 0.24 at tt): Cf1 is 15 pF (0.11 us at ss).
+* - gn on nm's branch, NPc into NNm, now 16 units each (were 2): the same density and level, eight
+*   times the current (147 uA at tt) and conductance, so Cf2 (47 pF) charges in about 0.2 us and
+*   settles as Cf2 / g (60 ns at ss). A replica of the branch switched in only while fast was tried:
+*   at release gn kept the replica's level, which mismatch sets apart from nm's own (P side up to
+*   12% off at tt over 8 seeds; Design failures).
+* - A diode from ib into nm (NHd, NHs) moves charge from Cf1 to Cf2 while ib is above nm plus a
+*   threshold, and ends by itself: ib settles 0.2 V below nm, so it is off, not just switched off.
+* Released, the switches' kick moves the side currents by about 0.01%. With fast = 0 the off
+* switches' leakage and the larger nm branch move them by -0.01% (N) and -0.05% (P) at tt, at
+* most 0.06% at the other corners and temperatures (band 16, mid-rail, operating point).
 * Within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side):
-*   tt 0.42/0.48 us; ss 125 C 0.63/0.74; ss -40 C 0.61/0.73; ff -40 C 0.26/0.29; ff 125 C 0.27/0.31,
-*   against fast's 1.07 us at the least. Errors at release +0.07 to +0.25%: the shorted filters
-*   drop the offset that the legs' gate leakage puts across Rf1 and Rf2 (gp - ib 0.27 mV at tt,
-*   0.67 at ss, 125 C); 1 us after release each is within 0.01% of its value at release.
-* The cost: the noise above (0.89 ps with 100 pF on both lines) and 12 instances (the core deck
-* 334). A slew diode from ib into nm (self-ending: off once ib falls below nm) saved 0.06 us at ss,
-* not worth two more instances; a slew diode to vss left the side currents 2.5% high at release at
-* ff, 125 C (Design failures).
+*   tt 0.37/0.46 us; ss 125 C 0.56/0.72; ss -40 C 0.55/0.72; ff -40 C 0.22/0.28; ff 125 C 0.23/0.28,
+*   against fast's 1.07 us at the least. At release +0.08 to +0.30%: the shorted filters drop the
+*   offset that the legs' gate leakage puts across Rf1 and Rf2 (gp - ib 0.27 mV at tt, 0.67 at ss,
+*   125 C); 1 us after release each is within 0.005% of its value at release. Over 8 mismatch seeds
+*   (bench/blocks/vtoi_start_seeds.sp) at the same five points: +0.07 to +0.35% at release.
+* The cost: the noise above (0.89 ps with 100 pF on both lines), 8 instances (the core deck 330),
+* and nm's larger branch, 0.13 mA more at tt (3.0 mW with the bias at band 8, was 2.9).
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
 NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ input diode, two 1-fin units of 11 uA (22 uA), gm/I 7.6 (strong inversion); two offsets average
 Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 12 uA at tt: Iu tracks rscale and vdd as Is does
 Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 3.5 kHz; not raised: the legs' gate leakage through it (90 pA at tt) offsets gp
 Cf1   gp vdd {15p*cscale}                                                     $ to vdd: the PMOS gate line follows the supply; 15 pF (was 100): gp settles in Cf1 / g at fast
-NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}   $ copy of the input diode into nm, two units as it: 9.2 uA a unit, gm/I 6.9
-NNm   nm nm vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}   $ NMOS reference diode of the P side, two 1-fin units: 9.2 uA a unit, gm/I 9.8
-Rf2   nm gn {3meg*rscale}                                                     $ gate filter of the P side's fixed legs, 780 Hz with Cf2
-Cf2   gn vss {68p*cscale}                                                     $ 68 pF (was 100): charged through TG2 at fast; the P side's noise part rises 1%
-* fast start (RV-18): the filters shorted and nm's branch copied 20 times while fast = 1
-NFp   fastb fast vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}    $ inverter, fastb for the gates' PMOS, the minimum: nothing here is timed
+NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ copy of the input diode into nm at its density: 9.2 uA a unit, gm/I 6.9; 16 units (were 2) for gn's fast start
+NNm   nm nm vss vss nmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ NMOS reference diode of the P side, 16 1-fin units as NPc: 9.2 uA a unit, gm/I 9.8; 1.4 mS settles Cf2 (3.75 mV draw)
+Rf2   nm gn {3meg*rscale}                                                     $ gate filter of the P side's fixed legs, 1.1 kHz with Cf2
+Cf2   gn vss {47p*cscale}                                                     $ 47 pF (was 100): charged through TG2 at fast; the P side's noise part rises 3%, Rf2's own noise
+* fast start (RV-18): both filters shorted while fast = 1
+NFp   fastb fast vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}    $ inverter, fastb for TG1's and TG2's PMOS; the minimum: nothing here is timed
 NFn   fastb fast vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}    $ inverter, the minimum
 NT1n  ib fast gp vss nmos_lvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}      $ TG1 across Rf1, N half: conducts as gp nears its 0.16 to 0.24 V; 16 fins keep Ron Cf1 near 20 ns
 NT1p  ib fastb gp vdd pmos_lvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}     $ TG1, P half: carries Cf1's slew current from gp near vdd; 32 fins, the slew was TG-limited at 8
 NT2n  nm fast gn vss nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}     $ TG2 across Rf2, N half: gn rises from 0 to 0.45 V; slvt, as at 0.45 V both halves get 0.2 to 0.45 V of drive
 NT2p  nm fastb gn vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}    $ TG2, P half; 16 fins: their gate leakage through Rf2 moves the P side -0.04% at tt (32 + 32 lvt fins: -0.10%)
-NGn   gc fast ib vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}       $ gc to ib at fast: no DC current, so NRp's gate is NPc's; rvt, least leakage into ib when off
-NGp   gc fast vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}      $ holds NRp off at fast = 0
-NRp   nm gc vdd vdd pmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ replica of NPc, 40 units (20 times its 2): 0.3 mA into nm at ss; 62 units leaked +0.12% into the P side at ss, 125 C
-NQp   gq fastb nm vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}      $ gq to nm at fast, making NRn a diode; PMOS: nm at 0.45 V leaves an NMOS pass 0.22 V of drive at ss
-NQn   gq fastb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}     $ holds NRn off at fast = 0
-NRn   nm gq vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ replica of NNm, 40 units as NRp: nm keeps its level with 21 times its conductance
+NHd   ib ib hs vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ transfer diode ib to nm: Cf1's charge into Cf2 while ib > nm + Vt; rvt, 8 fins: 0.06 us at ss (lvt moved the P side)
+NHs   hs fast nm vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ its switch, as NHd: no path at fast = 0 (settled, ib is 0.2 V below nm and NHd is off anyway)
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 87 uA at mid-rail, tt
 Rtv   stv vss {1.25k*rscale}                                                  $ degeneration: I Rtv = 0.11 V, so Is follows Rtv (and Rx) more than Vt
@@ -159,6 +157,5 @@ Cw_m2 m2 vss {cwire*cscale}
 Cw_m3 m3 vss {cwire*cscale}
 Cw_m4 m4 vss {cwire*cscale}
 Cw_fastb fastb vss {cwire*cscale}
-Cw_gc gc vss {cwire*cscale}
-Cw_gq gq vss {cwire*cscale}
+Cw_hs hs vss {cwire*cscale}
 .ends vtoi

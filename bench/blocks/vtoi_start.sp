@@ -2,8 +2,9 @@
 * bias and vtoi as ip/bosring_core.sp connects them, from the power-up state: the fixed mirrors'
 * gate lines where their filter capacitors hold them when the supply comes up (gp at vdd, as Cf1
 * is to vdd; gn at vss, as Cf2 is to vss; .ic, the other nodes from the operating point), band 16
-* and vctrl at vdd/2 as in RESET. fast rises in 20 ps at t = 0 and falls at tfast = 1.07 us (FORCE
-* at 280 MHz, the shortest; the logic's RESET and FORCE). The ring's gate load on nbias and pbias:
+* and vctrl at vdd/2 as in RESET. fast is high from t = 0 and falls in 20 ps at tfast = 1.07 us
+* (FORCE at 280 MHz, the shortest; the logic's RESET and FORCE). The ring's gate load on nbias and
+* pbias:
 * its five N and five P starve devices (12 fins each) as one instance a side, drains at vdd/2.
 * The settled currents come from an operating point with fast = 0. Printed, for each side's diode
 * current (N: nbias's diode, P: pbias's): the time from which it stays within 1% of settled to the
@@ -11,6 +12,9 @@
 * (err_1us_n_pct), and the largest error from release to the end (errmax_after_n_pct).
 * The measures read release at 1.07 us and 1 us after it at 2.07 us: another tfast is an edit of
 * them too. The run must reach t_end = 2.2 us (an aborted transient can exit 0).
+* fast is high already in the operating point the transient starts from (RESET holds it from
+* power-up): closing TG1 at t = 0 instead, onto gp at vdd, stopped the transient now and then at
+* about 12 ps ("Timestep too small" at the bias block's ibias), whatever the integration options.
 * Run: bench/blocks/run.sh bench/blocks/vtoi_start.sp CORNER   (TEMP=... for another temperature;
 * run.sh's corners: tt 25 C, ss 125 C, ff -40 C). About 4 s a run.
 .param b0=0 b1=0 b2=0 b3=0 b4=1 vc={vdd/2} tfast=1.07u
@@ -23,7 +27,7 @@ Vb1 b1 0 {b1*vdd}
 Vb2 b2 0 {b2*vdd}
 Vb3 b3 0 {b3*vdd}
 Vb4 b4 0 {b4*vdd}
-Vfast fast 0 pulse(0 {vdd} 0 20p 20p {tfast-20p} 1)
+Vfast fast 0 pulse({vdd} 0 {tfast} 20p 20p 1 2)
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
@@ -37,17 +41,20 @@ Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
 .ic v(xvtoi.gp)={vdd} v(xvtoi.gn)=0
-.save v(fast) v(ib_vtoi) v(xvtoi.gp) v(xvtoi.nm) v(xvtoi.gn) @n.xvtoi.ndn[ids] @n.xvtoi.ndp[ids]
+.save v(vdd) v(fast) v(ib_vtoi) v(xvtoi.gp) v(xvtoi.nm) v(xvtoi.gn) @n.xvtoi.ndn[ids] @n.xvtoi.ndp[ids]
 .control
 set wr_singlescale
 set wr_vecnames
+alter @vfast[pulse] = [ 0 0 1 20p 20p 1 2 ]
 op
 let in0 = @n.xvtoi.ndn[ids]
 let ip0 = @n.xvtoi.ndp[ids]
 let gp0 = v(xvtoi.gp)
 let gn0 = v(xvtoi.gn)
 echo "settled (fast = 0): i_n = $&in0 A, i_p = $&ip0 A, gp = $&gp0 V, gn = $&gn0 V"
-tran 0.5n 2.2u 0 1n
+let vddv = v(vdd)
+alter @vfast[pulse] = [ $&vddv 0 1.07e-6 20e-12 20e-12 1 2 ]
+tran 1p 2.2u 0 1n
 let tend = time[length(time)-1]
 echo "t_end = $&tend"
 let en = 100 * (@n.xvtoi.ndn[ids] / op1.in0 - 1)

@@ -307,27 +307,41 @@ block.
 
 - **vtoi fast start (RV-18): 100 pF on gp cannot settle in 1.07 us.** With both filters shorted
   the input diode alone sets gp's level, and it settles with the time constant Cf1 / g (g = 0.16
-  mS at ss: 0.75 us at 100 pF); a bigger diode or an extra sink there moves the level, as no copy of the bias block's
-  10 uA is at hand to scale one exactly. Raising Rf1 to keep 530 Hz with less C multiplies the
-  offset that the legs' gate leakage (90 pA at tt) puts across it (gp - ib 0.27 mV at tt, 0.67 at
-  ss, 125 C). Fix: Cf1 15 pF at 3 MOhm (Cf1 / g 0.11 us at ss); Cf2 68 pF, charged by a 20x
-  replica of nm's branch at the same density; vtoi_noise at ss 0.96 ps (was 0.89).
+  mS at ss: 0.75 us at 100 pF); a bigger diode or an extra sink there moves the level, as no copy
+  of the bias block's 10 uA is at hand to scale one exactly. Raising Rf1 to keep 530 Hz with less C
+  multiplies the offset that the legs' gate leakage (90 pA at tt) puts across it (gp - ib 0.27 mV
+  at tt, 0.67 at ss, 125 C). Fix: Cf1 15 pF at 3 MOhm (Cf1 / g 0.11 us at ss); vtoi_noise at ss
+  0.97 ps with Cf2 47 pF (was 0.89).
+- **vtoi fast start: a replica of nm's branch, switched in only while fast, left gn at its own
+  level.** 40 units of NPc and of NNm on nm while fast = 1 charged Cf2 quickly and met 1% at every
+  corner at mm = 0, but over 8 mismatch seeds at tt the P side stood -7.9 to +11.7% off at release
+  and the same 1 us later: at release gn holds the level the replica's offsets set (20 of 21 parts
+  of nm's conductance), not nm's own, and Rf2 Cf2 is hundreds of us. The lost side branch's design
+  had the same replica. Fix: no replica; NPc and NNm are 16 units for good (were 2), the same
+  density and level with eight times the conductance, so gn settles on the branch it keeps
+  (+0.07 to +0.35% at release over the same seeds at five corner points; 0.13 mA more at tt).
 - **vtoi fast start: a slew diode to vss moved the level it hurried to.** An rvt NMOS diode on ib
   behind a switch pulled gp down from vdd; at ff, 125 C ib settles at 0.24 V, where the diode still
-  conducts: both side currents 2.5% high at release (tt 0.14%). Fix: no helper on ib. A diode from
-  ib into nm ends by itself (off once ib falls below nm) and saved 0.06 us at ss, but its lvt
-  version left the P side 0.1 to 0.4% lower at release at ss (cause not pinned): not kept.
+  conducts: both side currents 2.5% high at release (tt 0.14%). Fix: the slew diode goes from ib
+  into nm (rvt): it ends by itself, as ib settles 0.2 V below nm. Its lvt version left the P side
+  0.1 to 0.4% lower at release at ss (cause not pinned); 16 rvt fins stopped the transient at
+  12 ps at ss, -40 C: 8 fins.
 - **vtoi fast start: TG1 of 8 + 8 lvt fins limited gp's slew** (gp 0.59 V, ib 0.44 V 20 ns in,
   ss). Fix: 16 N + 32 P fins.
 - **vtoi fast start: the P side held -1.15% short after release** (ss, -40 C, TG2 of 16 + 16 lvt
-  fins). Cause: gn still settling when fast fell; 1 us later the error was the same (-1.14%), so
-  an unfinished settle held on Cf2 by Rf2 (about 200 us), not a release kick (the kick measures
+  fins, with the replica). Cause: gn still settling when fast fell; 1 us later the error was the
+  same (-1.14%), so an unfinished settle held on Cf2 by Rf2, not a release kick (the kick measures
   about 0.01%). The lost side branch's -1.5% at ss after release reads the same way (its P side
-  reached 1% only at 1.19 us). Fix: slvt TG2, Cf2 68 pF: within 1% by 0.74 us at ss, 125 C.
+  reached 1% only at 1.19 us). Fix: slvt TG2 and the larger nm branch: within 1% by 0.72 us at ss.
 - **vtoi fast start: leakage onto the filtered lines with fast = 0.** A TG2 of 32 + 32 lvt fins
-  moved the P side's settled current -0.10% at tt through Rf2 (gate leakage); a replica of 62
-  units, off, +0.12% at ss, 125 C. Fix: TG2 16 + 16 slvt (-0.04% at tt), replica 40 units (at most
-  0.07% at any corner and temperature).
+  moved the P side's settled current -0.10% at tt through Rf2 (gate leakage); the replica of 62
+  units, off, +0.12% at ss, 125 C. Fix: TG2 16 + 16 slvt (-0.05% at tt with the larger nm branch),
+  no replica.
+- **vtoi_start.sp: the transient stopped at about 12 ps** ("Timestep too small", node ibias of the
+  bias block) in 1 of 3 to 8 runs at ss and ff when fast rose at t = 0 and TG1 shared Cf1's charge
+  at vdd with ib; gear and reltol 1e-4 only moved which runs stopped. Fix: fast high already in the
+  transient's operating point (RESET holds it from power-up), the settled point from an operating
+  point with fast altered to 0: 45 runs of 45 reached 2.2 us.
 
 ## Pump side (pfd, cp, ota, vmid)
 
