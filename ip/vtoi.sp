@@ -58,6 +58,7 @@
 *   offset that the legs' gate leakage puts across Rf1 and Rf2 (gp - ib 0.27 mV at tt, 0.67 at ss,
 *   125 C); 1 us after release each is within 0.005% of its value at release. Over 8 mismatch seeds
 *   (bench/blocks/vtoi_start_seeds.sp) at the same five points: +0.07 to +0.35% at release.
+* The ring bench at tt (range, overlap, steps, Kvco/f at -40, 25, 125 C) moved by at most 0.04%.
 * The cost: the noise above (0.89 ps with 100 pF on both lines), 8 instances (the core deck 330),
 * and nm's larger branch, 0.13 mA more at tt (3.0 mW with the bias at band 8, was 2.9).
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
