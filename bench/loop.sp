@@ -12,6 +12,8 @@
 *   trel: pfd_rst falls and cp_en rises together, 40 ps after a reference rising edge (a flop's
 *     clock-to-output), so the first comparison pairs the first fb edge with the next one.
 *   The script's open-loop run sets trel beyond tstop: the ring and divider run, the pump stays off.
+*   fast low throughout: the V-to-I's fast start (RV-18) is for power-up, and this start is the
+*   locked state's, the V-to-I settled. lock and ref_lost (RV-17) are left open here (rshunt).
 * fb carries the logic's input load (one clock-tree buffer's input and its route, 2 fF).
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
@@ -32,8 +34,8 @@ Vcpen   cp_en   0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
 Vdivrst div_rst 0 pwl(0 {vdd} {tring} {vdd} {tring+20p} 0)
 Vringen ring_en 0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 * fast and lock tied low, ref_lost to a node of its own: the controls here are ideal and no
-* reference is lost, so the lost-reference flop stays cleared (en_cp = cp_en) and the V-to-I's
-* fast start (not yet connected inside the core) is off, as after FORCE
+* reference is lost, so the lost-reference flop stays cleared (en_cp = cp_en); the V-to-I's fast
+* start is off, as after FORCE (the start is the locked state's operating point)
 Vfast   fast    0 0
 Vlock   lock    0 0
 Xcore ref ibias b0 b1 b2 b3 b4 cp_en pfd_rst force_mid ring_en div_rst ph0 ph1 ph2 ph3 ph4 fb vctrl

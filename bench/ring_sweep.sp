@@ -4,7 +4,7 @@
 * control voltage from one segment to the next, with a .meas pair for each segment, and sets
 * tstop. One operating point and one ring start serve all the segments.
 * After a step (20 ps ramp) the V-to-I's and the ring's bias nodes (pbias, nbias) are within
-* 0.1 mV in 100 ps and the fixed mirrors' gate lines (530 Hz) do not move; the leg drains take longer:
+* 0.1 mV in 100 ps and the fixed mirrors' gate lines (3.5 kHz, 780 Hz) do not move; the leg drains take longer:
 * after a jump from band 0 to 27 (tt, 25 C) the first 4 periods measured from 110 ps on ran
 * 140 ppm fast, from 200 ps on 30 ppm, near the 2 ps step's own scatter. Each segment's
 * measure starts 200 ps after its ramp.
@@ -17,7 +17,8 @@ Vrst  drst  0 {vdd}
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp   ib_cp  0 {vdd/2}
 Vota  ib_ota 0 {vdd/2}
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd 0 vtoi
+* fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
 Xring pbias nbias en n0 n1 n2 n3 n4 vdd 0 ring
 Xl0 n0 ph0 vdd 0 phase_buf
 Xl1 n2 ph1 vdd 0 phase_buf

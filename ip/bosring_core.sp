@@ -7,9 +7,8 @@
 * fb: the divided clock, to the detector and the logic. vctrl: the filter node, for observation.
 * pd_wide: the detector's window flop (pdwide), to the logic: the last detector pulse was wider
 * than about 200 ps (rtl/README.md).
-* fast: the V-to-I's fast start (design review RV-18: high in RESET and FORCE, it shorts the
-* V-to-I's gate filters); a port of the core for the V-to-I that takes it, not yet connected
-* inside: today's vtoi has no such pin.
+* fast: from the logic's own flop (vtoi_fast), high in RESET and FORCE: the V-to-I's fast start
+* (vtoi, design review RV-18), so its filtered mirrors settle before the search counts.
 * lock: the logic's lock flag, in. ref_lost: out to the logic. The lost-reference flop (reflost,
 * design review RV-17) samples dn at fb's falling edge while lock = 1; dn still high there (the
 * reference edge missing) sets ref_lost and opens the pump at once: the pump's en is the flop's
@@ -27,8 +26,7 @@ Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd vss cp
 Xota  vctrl vdum vdum vdd ib_ota vdd vss ota
 Xlpf  vctrl vss lpf
 Xvmid force_mid vctrl vdd vss vmid
-* fast is not connected here: the V-to-I's fast start (RV-18) uses it, on a vtoi with that pin
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi pbias nbias vdd vss vtoi
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd vss vtoi
 Xring pbias nbias ring_en n0 n1 n2 n3 n4 vdd vss ring
 Xl0 n0 ph0 vdd vss phase_buf
 Xl1 n2 ph1 vdd vss phase_buf
@@ -81,4 +79,5 @@ Cw_pd_wide pd_wide vss {cwire*cscale}
 Cw_en_cp en_cp vss {cwire*cscale}
 Cw_lock lock vss {cwire*cscale}
 Cw_ref_lost ref_lost vss {cwire*cscale}
+Cw_fast fast vss {cwire*cscale}
 .ends bosring_core

@@ -14,8 +14,8 @@
 // power_up() puts the gate lines back at the rails (x = 0), for a bench's cold start.
 module vtoi #(
   parameter real X0     = 1.0,             // settled fraction at time 0
-  parameter real T_FAST = 0.2e-6,          // s, filters shorted (1% in 0.92 us)
-  parameter real T_SLOW = 75e-6,           // s, Rf Cf (3 MOhm, 25 pF)
+  parameter real T_FAST = 0.1e-6,          // s, filters shorted (1% in 0.46 us: tt, bench/blocks/vtoi_start.sp)
+  parameter real T_SLOW = 141e-6,          // s, the slower gate filter: Rf2 Cf2 (3 MOhm, 47 pF)
   parameter real F_FIX  = 0.91,            // the fixed unit's share of the ring's current
   parameter real A      = 1.0,             // d ln f / d ln I of the ring
   parameter real T_UPD  = 5e-9             // s, the update step

@@ -47,7 +47,7 @@ VcL   ctlL vc 0
 XcpL  0 hi 0 hi 0 ibcpL ctlL dumL vdd 0 cp
 XotL  ctlL dumL dumL hi ibotL vdd 0 ota
 XvmL  0 ctlL vdd 0 vmid
-XviL  ctlL 0 0 0 0 hi ibvL pbL nbL vdd 0 vtoi
+XviL  ctlL 0 0 0 0 hi ibvL 0 pbL nbL vdd 0 vtoi
 * M: vmid forced
 VcM   ctlM vc 0
 XvmM  hi ctlM vdd 0 vmid

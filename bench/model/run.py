@@ -246,35 +246,36 @@ def run_tran(out):
 
 
 def run_vtoi_start(out, vdd, rscale, cscale):
-    """bench/model/vtoi_start.sp: the V-to-I from power-up (design review RV-18). Returns F_FIX,
-    each side's t_1% (s, from fast rising) and T_SLOW = Rf Cf of ip/vtoi.sp at this corner."""
+    """bench/model/vtoi_start.sp: the V-to-I from power-up (design review RV-18). Returns, for
+    each side, the vctrl share (its current at t = 0 over settled, the fixed unit still off) and
+    t_1% (s: from t = 0, fast high from power-up, the time from which it stays within 1% of
+    settled), the error at the deck's end (%), and T_SLOW = Rf1 Cf1 of ip/vtoi.sp at this corner."""
     folder = os.path.join(out, "runs", "vtoi_start")
-    t_fast0 = 5.02e-9
     try:
-        spice.run(folder, "model bench: the V-to-I from power-up", "", ["bench/model/vtoi_start.sp"], 3e-6)
+        spice.run(folder, "model bench: the V-to-I from power-up", "", ["bench/model/vtoi_start.sp"], 2.2e-6)
         d = np.loadtxt(os.path.join(folder, "vtoi_start.dat"), skiprows=1)
     except (spice.SimError, OSError, ValueError) as e:
         fail(f"vtoi_start: {e}")
-    t, i_n, i_p = d[:, 0], np.abs(d[:, 1]), np.abs(d[:, 3] if d.shape[1] > 3 else d[:, 2])
+    t = d[:, 0]
     res = {}
-    for side, i in (("n", i_n), ("p", i_p)):
-        fin = i[-1]
-        if not (fin > 0 and np.isfinite(fin)):
-            fail(f"vtoi_start: side {side} carries no current at the end ({fin:g} A)")
-        i0 = float(np.interp(t_fast0 - 0.02e-9, t, i))
-        out_1 = np.nonzero(np.abs(i / fin - 1) > 0.01)[0]
-        t1 = t[out_1[-1] + 1] - t_fast0 if len(out_1) else 0.0
-        if t[-1] - (t1 + t_fast0) < 0.5e-6:
-            fail(f"vtoi_start: side {side} not settled within 1% for 0.5 us before the deck's end")
-        res[side] = {"fin": fin, "share": i0 / fin, "t1": t1}
+    for side, e in (("n", d[:, 1]), ("p", d[:, 2])):
+        if not np.all(np.isfinite(e)):
+            fail(f"vtoi_start: side {side} has no finite current")
+        outside = np.nonzero(np.abs(e) > 1.0)[0]
+        if len(outside) and outside[-1] + 1 >= len(t):
+            fail(f"vtoi_start: side {side} not within 1% at the deck's end ({e[-1]:.2f}%)")
+        t1 = t[outside[-1] + 1] if len(outside) else 0.0
+        res[side] = {"share": 1.0 + e[0] / 100.0, "t1": t1, "end_pct": e[-1]}
     text = open(os.path.join(ROOT, "ip", "vtoi.sp")).read()
-    rf = re.search(r"^Rf1\s+\S+\s+\S+\s+\{([\d.]+)(meg|k)\*rscale\}", text, re.M)
-    cf = re.search(r"^Cf1\s+\S+\s+\S+\s+\{([\d.]+)p\*cscale\}", text, re.M)
-    if not rf or not cf:
-        fail("vtoi_start: Rf1 or Cf1 not found in ip/vtoi.sp")
-    r = float(rf.group(1)) * (1e6 if rf.group(2) == "meg" else 1e3) * rscale
-    c = float(cf.group(1)) * 1e-12 * cscale
-    res["t_slow"] = r * c
+    taus = []
+    for k in (1, 2):                          # the two gate filters; the slower one is kept
+        rf = re.search(rf"^Rf{k}\s+\S+\s+\S+\s+\{{([\d.]+)(meg|k)\*rscale\}}", text, re.M)
+        cf = re.search(rf"^Cf{k}\s+\S+\s+\S+\s+\{{([\d.]+)p\*cscale\}}", text, re.M)
+        if not rf or not cf:
+            fail(f"vtoi_start: Rf{k} or Cf{k} not found in ip/vtoi.sp")
+        r = float(rf.group(1)) * (1e6 if rf.group(2) == "meg" else 1e3) * rscale
+        taus.append(r * float(cf.group(1)) * 1e-12 * cscale)
+    res["t_slow"] = max(taus)
     return res
 
 
@@ -355,7 +356,7 @@ def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, 
             # the slower side sets the start; F_FIX from the N side (the P side's copy is alike)
             t1 = max(vstart["n"]["t1"], vstart["p"]["t1"])
             sv("T_FAST", max(t1, 1e-9) / np.log(100.0), "s, V-to-I start with fast = 1: the slower side's t_1% / ln 100 (bench/model/vtoi_start.sp)")
-            sv("T_SLOW", vstart["t_slow"], "s, Rf1 Cf1 of ip/vtoi.sp at this corner")
+            sv("T_SLOW", vstart["t_slow"], "s, the slower of Rf1 Cf1 and Rf2 Cf2 of ip/vtoi.sp at this corner")
             sv("F_FIX", 1.0 - min(vstart["n"]["share"], vstart["p"]["share"]), "the fixed unit's share of the side current, band 16, mid-rail (vtoi_start.sp before fast)")
             sv("A_RING", 1.0, "d ln f / d ln I of the ring: 1 (the ring's own header gives 0.75 to 1.1 by band)")
     return {"iup": iup, "idn": idn, "inet": inet, "ilk": -ileak, "rs": rs, "vth": vth, "first": first,
@@ -466,8 +467,9 @@ def main():
     t0 = time.time()
     vstart = run_vtoi_start(out, vdd, rscale, cscale)
     for side in ("n", "p"):
-        print(f"# fit: vtoi start, {side} side: within 1% {vstart[side]['t1'] * 1e6:.3f} us after fast rose; "
-              f"the vctrl share alone {100 * vstart[side]['share']:.2f}% of the final current "
+        print(f"# fit: vtoi start, {side} side: within 1% of settled from {vstart[side]['t1'] * 1e6:.3f} us "
+              f"(fast high from power-up, released at 1.07 us), {vstart[side]['end_pct']:+.3f}% at 2.2 us; "
+              f"the vctrl share alone {100 * vstart[side]['share']:.2f}% of settled "
               f"(bench/model/vtoi_start.sp, {time.time() - t0:.0f} s)")
     figure("vtoi_start_us", max(vstart["n"]["t1"], vstart["p"]["t1"]) * 1e6, "{:.3f}")
 

@@ -1,38 +1,48 @@
 * model bench, transient: the V-to-I's start from power-up (design review RV-18; model/vtoi.sv)
-* The V-to-I and its bias block from power-up: every node at 0 (uic) but the filtered gate lines,
-* gp at vdd (its capacitor is to vdd, so it follows the supply up) and gn at 0; band 16 (RESET's),
-* vctrl at mid-rail (force_mid holds it there through RESET, FORCE and SEARCH).
-*   0 .. 5 ns: fast low. The fixed unit is still off (gp at vdd, gn at 0) and the side currents
-*     are the vctrl share alone: 1 - their value at 5 ns over the final one is F_FIX.
-*   from 5 ns: fast high, as in RESET and FORCE. The last time a side's current is more than 1%
-*     from its final value (at 3 us) is its t_1%; model/vtoi.sv takes tau = t_1% / ln 100 of the
-*     slower side as T_FAST.
-* The side currents are read through one ring starve device each (12 fins, as ip/ring.sp), its
-* drain held at mid-rail; they carry no mismatch (probes, not part of the product).
+* bench/blocks/vtoi_start.sp's circuit and start (the V-to-I's design deck): bias and vtoi as
+* ip/bosring_core.sp connects them, the ring's starve devices as gate load, band 16 and vctrl at
+* vdd/2 as in RESET, the fixed mirrors' gate lines at the rails (gp at vdd, gn at vss: .ic) and
+* fast high from the operating point on, released at 1.07 us (FORCE at 280 MHz, the shortest).
+* The settled side currents come from an operating point with fast = 0 first. Written to
+* vtoi_start.dat: each side's error against settled, in percent; bench/model/run.py takes the
+* vctrl share (the error at t = 0, the fixed unit still off) and each side's t_1% (the time from
+* which it stays within 1% of settled) for model/vtoi.sv.
 .options rshunt=1e12 itl1=1000
 Vdd   vdd  0 {vdd}
-Vmid  mid  0 {vdd/2}
-Vhi   hi   0 {vdd}
 Iib   vdd  ibias 10u
-Xb    ibias mid mid ib_vtoi vdd 0 bias
-Vfast fast 0 pwl(0 0 5n 0 5.02n {vdd})
-Xv    mid 0 0 0 0 hi ib_vtoi fast pbias nbias vdd 0 vtoi
+Vctrl vctrl 0 {vdd/2}
+Vhi   hi   0 {vdd}
+Vfast fast 0 pulse({vdd} 0 1.07u 20p 20p 1 2)
+Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
+Vcp  ib_cp  0 {vdd/2}
+Vota ib_ota 0 {vdd/2}
+Xvtoi vctrl 0 0 0 0 hi ib_vtoi fast pbias nbias vdd 0 vtoi
+* the ring's starve devices: gate load only (five stages, 12 fins each, as ip/ring.sp)
+Vsn vdn 0 {vdd/2}
+Nrepn vdn nbias 0 0 nmos_rvt l=20n nfin=12 m=5
+Vsp vdp 0 {vdd/2}
+Nrepp vdp pbias vdd vdd pmos_rvt l=20n nfin=12 m=5
+Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
-Vpn   dn   0 {vdd/2}
-Npn   dn nbias 0 0 nmos_rvt l=20n nfin=12
-Vpp   dp   0 {vdd/2}
-Npp   dp pbias vdd vdd pmos_rvt l=20n nfin=12
-.ic v(xv.gp)={vdd} v(xv.gn)=0
-.tran 0.5n 3u 0 2n uic
+.ic v(xvtoi.gp)={vdd} v(xvtoi.gn)=0
+.save v(fast) @n.xvtoi.ndn[ids] @n.xvtoi.ndp[ids]
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-run
+alter @vfast[pulse] = [ 0 0 1 20p 20p 1 2 ]
+op
+let in0 = @n.xvtoi.ndn[ids]
+let ip0 = @n.xvtoi.ndp[ids]
+let vddv = v(vdd)
+alter @vfast[pulse] = [ $&vddv 0 1.07e-6 20e-12 20e-12 1 2 ]
+tran 1p 2.2u 0 1n
 let tend = time[length(time)-1]
 echo "t_end = $&tend"
-wrdata vtoi_start.dat i(Vpn) i(Vpp)
+let en = 100 * (@n.xvtoi.ndn[ids] / op1.in0 - 1)
+let ep = 100 * (@n.xvtoi.ndp[ids] / op1.ip0 - 1)
+wrdata vtoi_start.dat en ep
 quit
 .endc
 .end
