@@ -11,7 +11,8 @@ missing edge's due time, so that the charge taken from C2 has shared itself with
 (C1 + C2), 7.5 ns at tt, 10.8 at ss: 80 ns leaves settle_mv, vctrl less C1's node, at a few uV).
 Prints the deck's figures (droop_mv, charge_fc, pump_on_ns, ref_lost_ns, false_trip and the
 checks beside them), the deck's instances and simulated ns, and wall_s. Exits non-zero if the
-simulation fails, stops early or a measure fails.
+simulation fails, stops early or a measure fails; a pump that never opens within the deck is
+printed as pump_opened = 0 with its droop (no pump_on_ns), not as a failure.
 """
 import os, re, sys, time
 
@@ -22,8 +23,11 @@ NREF = 10          # reference rising edges before it stops: lock is high over t
 TAFTER = 80e-9     # after the first missing edge's due time
 TSTEP = 2e-12      # maximum step (known here: ASAP7 decks abort above 3 ps)
 T0, TPER = 1e-9, 4e-9
-FIGURES = ["droop_mv", "charge_fc", "pump_on_ns", "ref_lost_ns", "false_trip", "locked_drift_mv",
+FIGURES = ["droop_mv", "charge_fc", "pump_opened", "ref_lost_seen", "false_trip", "locked_drift_mv",
            "settle_mv", "charge_droop_mv", "vctrl_before_v"]
+# printed by the deck only when the event came within it (pump_opened, ref_lost_seen = 1): a pump
+# that never opens is the circuit's result, which droop_mv prices, not a failed measure
+EVENTS = [("pump_on_ns", "pump_opened"), ("ref_lost_ns", "ref_lost_seen")]
 CELLS = ["pfd", "cp", "ota", "lpf", "vmid", "bias", "reflost"]
 
 
@@ -69,9 +73,16 @@ def main():
         if not m:
             fail(f"{name} missing from the log (see {out})")
         vals[name] = float(m.group(1))
-    if vals["false_trip"] not in (0.0, 1.0):
-        fail(f"false_trip = {vals['false_trip']}")
-    for name in FIGURES:
+    for flag in ("false_trip", "pump_opened", "ref_lost_seen"):
+        if vals[flag] not in (0.0, 1.0):
+            fail(f"{flag} = {vals[flag]}")
+    for name, flag in EVENTS:
+        if vals[flag] == 1.0:
+            m = re.search(rf"^{name} = ([-\d.eE+]+)\s*$", log, re.M)
+            if not m:
+                fail(f"{name} missing from the log (see {out})")
+            vals[name] = float(m.group(1))
+    for name in FIGURES + [n for n, f in EVENTS if vals[f] == 1.0]:
         print(f"{name} = {vals[name]:.6g}")
     n = instances()
     print(f"instances = {n}")

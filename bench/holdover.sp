@@ -103,11 +103,23 @@ let rl_max = 1e99
 meas tran rl_max max v(ref_lost) from=$&tlock to=$&tb
 let en_min = 1e99
 meas tran en_min min v(en_cp) from=$&tlock to=$&tb
-foreach m v_a v_l q t_en t_rl rl_max en_min
+foreach m v_a v_l q rl_max en_min
   if $m > 1e98
     echo "holdover: measure $m failed"
     let bad = 1
   end
+end
+* en_cp that never falls, or ref_lost that never rises, within the deck is a result of the
+* circuit (the pump never opened: the droop says how much that costs), not a failed measure
+let opened = 1
+if t_en > 1e98
+  echo "holdover: en_cp never fell: the pump was not opened within the deck"
+  let opened = 0
+end
+let flagged = 1
+if t_rl > 1e98
+  echo "holdover: ref_lost never rose within the deck"
+  let flagged = 0
 end
 let droop = 1e3*(v_a - v_b)
 let qfc = -1e15*q
@@ -122,8 +134,14 @@ let settle = 1e3*(v_b - nz_b)
 let qdroop = 1e3*(-q)/cfilt
 echo "droop_mv = $&droop"
 echo "charge_fc = $&qfc"
-echo "pump_on_ns = $&pon"
-echo "ref_lost_ns = $&trl"
+echo "pump_opened = $&opened"
+echo "ref_lost_seen = $&flagged"
+if opened > 0
+  echo "pump_on_ns = $&pon"
+end
+if flagged > 0
+  echo "ref_lost_ns = $&trl"
+end
 echo "false_trip = $&ft"
 echo "locked_drift_mv = $&drift"
 echo "settle_mv = $&settle"

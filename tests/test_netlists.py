@@ -22,8 +22,10 @@ PORTS = {
     "div16": "clk rst fb vdd vss",
     "divload": "in vdd vss",
     "reflost": "fb dn lock cp_en en_cp ref_lost vdd vss",
+    "pdwide": "up dn pfd_rst pd_wide vdd vss",      # the project's window flop (rtl/README.md)
 }
-MODELS = {f"{t}_{v}" for t in ("nmos", "pmos") for v in ("rvt", "lvt", "slvt")}
+# the kit's four flavours; sram (the weakest) serves pdwide's keepers
+MODELS = {f"{t}_{v}" for t in ("nmos", "pmos") for v in ("rvt", "lvt", "slvt", "sram")}
 MISMATCH = re.compile(r"\bdelvtrand=\{mm\*agauss\(0,sigvt,1\)(/sqrt\(\d+\))?\}")
 WIRE = re.compile(r"\{(\d+\*)?cwire\*cscale\}")
 

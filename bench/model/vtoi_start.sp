@@ -26,7 +26,7 @@ Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
 .ic v(xvtoi.gp)={vdd} v(xvtoi.gn)=0
-.save v(fast) @n.xvtoi.ndn[ids] @n.xvtoi.ndp[ids]
+.save v(vdd) v(fast) @n.xvtoi.ndn[ids] @n.xvtoi.ndp[ids]
 .control
 set wr_singlescale
 set wr_vecnames
