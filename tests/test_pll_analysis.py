@@ -77,8 +77,8 @@ def test_cosim_vectors_match_the_deck():
                     "d_ringen", "d_divrst", "d_lock", "d_fail"]
     adacn = re.search(r"^Adacn \[([^\]]*)\] \[([^\]]*)\] to_core_n", deck, re.M)
     inv = adacn.group(1).split()
-    # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, vtoi_fast,
-    # ring_en, div_rst): the wrapper's ~ and the deck's inverted signals' bridge must name the same ones,
+    # the signals whose reset value is 1 cross inverted (band[4], pfd_rst, force_mid, ring_en,
+    # div_rst; vtoi_fast crosses plain, so that the operating point is a settled V-to-I's): the wrapper's ~ and the deck's inverted signals' bridge must name the same ones,
     # and each of its outputs is turned back by a B-source onto the core's node
     for node in adacn.group(2).split():
         assert node.endswith("_c")
@@ -94,5 +94,5 @@ def test_cosim_vectors_match_the_deck():
         raw += [r.strip()] * ((int(w.group(1)) - int(w.group(2)) + 1) if w else 1)
     assert len(raw) == len(outs)
     assert [o for o, r in zip(outs, raw) if r.startswith("~")] == inv
-    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_fast", "d_ringen", "d_divrst"]
+    assert inv == ["d_b4", "d_pfdrst", "d_force", "d_ringen", "d_divrst"]
     assert vector("bosring_search.sv", "dout") == dout

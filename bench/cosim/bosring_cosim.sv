@@ -3,14 +3,18 @@
 // output vector, since ngspice's Verilator wrapper reorders ports (the first node of the
 // instance's input list is din's most significant bit).
 //   din  = {clk_ref, rst_n, fb, sleep, pd_wide, ref_lost, band_in[4:0]}
-//   dout = {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, ~vtoi_fast, ~ring_en, ~div_rst, lock, fail}
+//   dout = {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, vtoi_fast, ~ring_en, ~div_rst, lock, fail}
 // The digital nodes of the deck are 0 at its operating point, before the logic's first output
 // (d_cosim's outputs come a delay after each evaluation), so the signals whose reset value is 1
-// (band[4], as band resets to 16, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst) cross inverted, and the deck's
+// (band[4], as band resets to 16, pfd_rst, force_mid, ring_en, div_rst) cross inverted, and the deck's
 // bridge turns them back (bench/cosim/core.sp): the operating point sees the logic's reset state.
 // While rst_n is low dout is that reset state (all zeros in this encoding), as the flops'
 // asynchronous reset gives in silicon: Verilator sees no falling rst_n when it starts low, so
 // without this the outputs would show the flops' zero initial values until the first clock edge.
+// vtoi_fast (reset value 1) crosses plain, the one exception: the decks observe it but do not
+// drive the core's fast with it; the core starts from a settled V-to-I's operating point
+// (fast = 0), as every ring, phases and open-loop deck does (bench/cosim/core.sp says why: the
+// decks' RESET and FORCE are far shorter than the fast start's settling).
 module bosring_cosim (
   input  logic [10:0] din,
   output logic [12:0] dout
@@ -26,7 +30,7 @@ module bosring_cosim (
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign {clk_ref, rst_n, fb, sleep, pd_wide, ref_lost, band_in} = din;
-  assign dout = rst_n ? {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, ~vtoi_fast, ~ring_en, ~div_rst, lock, fail}
+  assign dout = rst_n ? {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, vtoi_fast, ~ring_en, ~div_rst, lock, fail}
                       : 13'd0;
 
   cfg_loader u_cfg (.clk_ref, .rst_n, .band_in, .cfg_we, .cfg_addr, .cfg_wdata);

@@ -18,7 +18,7 @@ module bosring_search (
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign {clk_ref, rst_n, fb, sleep, pd_wide, ref_lost} = din[10:5];
-  assign dout = rst_n ? {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, ~vtoi_fast, ~ring_en, ~div_rst, lock, fail}
+  assign dout = rst_n ? {~band[4], band[3:0], cp_en, ~pfd_rst, ~force_mid, vtoi_fast, ~ring_en, ~div_rst, lock, fail}
                       : 13'd0;
 
   cfg_loader #(.SEARCH(1'b1)) u_cfg (.clk_ref, .rst_n, .band_in(5'd0), .cfg_we, .cfg_addr, .cfg_wdata);

@@ -13,12 +13,13 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
                                               |
   ref --+-->[pfd]--up,upb--->[cp]--+--vctrl--+--[vmid]         band[4:0], ring_en
         |    |  --dn,dnb--->  | en |        |                       |
-        |   rst              vdum--[ota]   [lpf]   vctrl-->[vtoi]--pbias,nbias-->[ring]
-        |                                                                 n0 n1 n2 n3 n4
+        |   rst  [reflost]   vdum--[ota]   [lpf]   vctrl-->[vtoi]--pbias,nbias-->[ring]
+        |        dn,fb,lock:                                 fast          n0 n1 n2 n3 n4
+        |        en_cp, ref_lost
         |             lane [phase_buf] x5: n0 n2 n4 n1 n3 --> ph0..ph4 (0..288 deg, 20 fF each)
         |             aux  [phase_buf] x5: aux0 --> [div16] --> fb ; aux1..4 --> [divload]
-        +--> [bosring_ctrl] (SystemVerilog, on ref) <-- fb, sleep, rst_n, pd_wide, cfg bus
-               --> band[4:0] cp_en pfd_rst force_mid ring_en div_rst lock fail
+        +--> [bosring_ctrl] (SystemVerilog, on ref) <-- fb, sleep, rst_n, pd_wide, ref_lost, cfg bus
+               --> band[4:0] cp_en pfd_rst force_mid vtoi_fast ring_en div_rst lock fail
 ```
 
 ## Results
@@ -131,7 +132,7 @@ The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
 
 | folder | what |
 |---|---|
-| `ip/` | the leaves (pfd pdwide cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
+| `ip/` | the leaves (pfd pdwide reflost cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
 | `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
 | `docs/` | `datasheet.md`, `review.md` (the design review, finding by finding), `failures.md`, `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `plots/` |

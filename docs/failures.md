@@ -723,6 +723,36 @@ block.
   the model agrees within the 20% at every corner (design runs of 35a8a8f): step 16.3% at tt
   (settling 57 against 49 ns), 7.5% at ss, 5.8% at ff; wake 14.9%, 5.1% and 6.1%.
 
+- **The model bench's V-to-I start deck never released its filters** (bench/model/vtoi_start.sp,
+  first run at tt on fff911e): both sides stood 85 and 88% below settled through the whole
+  2.2 us, so the bench stopped with "side n not within 1% at the deck's end". Cause: the deck's
+  .save kept only the two diode currents and fast, so after its operating point v(vdd) did not
+  exist and the `alter` that sets fast's pulse to vdd failed ("RHS v(vdd) invalid"): fast stayed
+  at 0, the transmission gates open. Fix: v(vdd) saved, as the design deck
+  bench/blocks/vtoi_start.sp does; the rerun gave 0.37 / 0.46 us (N / P) at tt, as that deck.
+- **The loop bench at tt lost phase lock once the logic drove the V-to-I's fast start**
+  (`signoff sim build/design.toml loop --corner tt` on fff911e and its next edit): with vtoi_fast
+  crossing inverted, the deck's operating point had fast = 1 and the loop settled 3.6 mV below the
+  open-loop deck's vctrl (peak error -45 ps, not within 10 ps for 64 cycles); crossing plain, the
+  operating point at fast = 0 and fast high only through the deck's RESET and FORCE (about 38 ns),
+  it settled 1.5 mV below (peak -14.7 ps, 42 cycles within 10 ps at the end) and the wake bench's
+  model agreement read 33% at tt. Cause: the shorted filters remove the leakage offset across Rf
+  (0.16 to 0.3% of the side currents), and a pulse far shorter than the fast start's settling (0.4
+  to 0.7 us) leaves the gate lines part-way after the switches' charge; either state then holds
+  for Rf Cf, 45 to 141 us, while the open-loop deck and the model's ring table start from the
+  settled state with fast = 0. The same decks with fast held low: locked at tt (first +9.9 ps,
+  peak 15.4, last 0.75), wake model agreement 10.85% (copies of the tree, the only change the deck's
+  fast). Fix here: the core decks hold fast low and observe the logic's vtoi_fast; in the product a
+  pulse that short comes from a reset with sleep held (RESET alone, 4 cycles) or a FORCE written
+  down to its 4-cycle floor: pending vtoi-fast-short-pulse.
+- **The planted fault reflost_no_gate stopped the holdover bench instead of failing its row**
+  (a copy of 1de0445 with tests/faults/reflost_no_gate.patch applied, `signoff sim ... holdover
+  --corner tt`): en_cp never fell, the deck's `meas ... when v(en_cp)` failed, the deck quit 1
+  and the row read "not measured", a crash rather than a miss. Cause: the deck counted every
+  measure as needed, also the event whose absence is the fault. Fix: a pump that never opens is
+  printed as pump_opened = 0 with its droop (283 mV there), pump_on_ns only when it opened;
+  the row then reads missed.
+
 ## Jitter estimate
 
 - **The loop bench's charge search took a peak for a settled loop.** The real-number model's

@@ -110,16 +110,44 @@ logic in Verilator drawing none). This deck's whole is 3.3183 mW, 0.0007 mW (0.0
   2.2 uW a millivolt of vctrl (open loop at tt: 3.3158 mW at 0.373 V, 3.3593 at 0.393 V), so
   0.8 uW is 0.4 mV.
 
-## Since this run
+## Since this run: tt again on commit 3cd6277
 
 The OTA was redesigned to carry the pump's mismatch current (design review RV-16, commit
-dd26027): its supply is 70 uA at tt (28 uA before), so its line is about 0.049 mW at tt instead of
-0.0191 and the whole about 0.03 mW higher; this deck was not run again on it (the loop bench's
-power_mw of the next sign-off run counts it).
+dd26027), the lost-reference flop (ip/reflost.sp, RV-17) and the V-to-I's fast start (RV-18)
+were added. The same deck and driver were run again at tt only, on commit 3cd6277 (2026-12-22,
+the machine shared with four to six other simulations): `python3 bench/blocks/power.py tt`
+(the search on the deck kept band 7, 1.109% slow at vdd/2; the open loop's vctrl_lock 0.37155 V;
+the closed run 342 s; ph0 3.99998 GHz, -6.0 ppm; the detector error in the window +0.73 to
++1.13 ps).
+
+| block | tt mW | tt % | against the first run |
+|---|---|---|---|
+| ring | 0.0295 | 0.86 | same |
+| lane buffers, five, with their 20 fF loads | 0.2485 | 7.24 | same |
+| aux buffers, five | 0.0755 | 2.20 | same |
+| divider (div16) | 0.0037 | 0.11 | same |
+| divider loads, four (divload) | 0.0042 | 0.12 | same |
+| V-to-I | 2.9265 | 85.27 | +0.086: the fast start's copy diodes, 16 units where 2 stood (ip/vtoi.sp) |
+| bias (its mirrors; ibias apart) | 0.0203 | 0.59 | same |
+| detector (pfd) | 0.0028 | 0.08 | same |
+| window flop (pdwide) | 0.0002 | 0.01 | same |
+| lost-reference flop (reflost) | 0.0002 | 0.01 | new |
+| pump (cp) | 0.0673 | 1.96 | +0.0001 |
+| OTA | 0.0465 | 1.35 | +0.027: RV-16's output stage |
+| vmid (off while locked) | 0.0000 | 0.00 | same |
+| **sum of the blocks** | 3.4252 | 99.80 | |
+| ideal ibias | 0.0070 | 0.20 | |
+| **whole core** | 3.4322 | 100.00 | +0.114 |
+
+Against the plan at tt: ring 0.0295 (plan >= 1.2, missed), buffers 0.3240 (0.6), divider 0.0079
+(0.3), pump, OTA and bias with vmid, the detector and its two flops 0.1373 (0.3), V-to-I 2.9265
+(<= 1, over by 1.93), the whole 3.432 without the logic (<= 6). ss and ff were not run again: the
+table above them is the first run's, on 7c1b307.
 
 ## What was not run
 
-The logic's power (not in the deck); other temperatures than each corner's own; mismatch (the
-nominal part, mm = 0); the forced and standby states; the band search at tt (band 7 is the loop
-bench's, checked by the open loop at 4.00003 GHz); the loop bench itself (`signoff run` and
-`signoff sim` were not run).
+The logic's power (not in the deck); ss and ff on the circuits of 3cd6277; other temperatures than
+each corner's own; mismatch (the nominal part, mm = 0); the forced and standby states; the band
+search at tt in the first run (band 7 given, the loop bench's, checked by the open loop at 4.00003
+GHz; the run on 3cd6277 searched); the loop bench itself by these commands (its power_mw comes from
+the sign-off run).
