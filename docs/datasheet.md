@@ -64,13 +64,16 @@ and the core inside the IP.
 | vctrl | out | analog | observation only | the loop filter's node; any load on it is a load on the loop |
 | vdd, vss | - | supply | chip | 0.665 to 0.735 V, and ground |
 | b0..b4 | in | clk_ref | internal | band[4:0] from the logic: the V-to-I's band legs, which set the ring's band |
-| cp_en | in | clk_ref | internal | 1: pump on; 0: pump output switches open (filter holds) |
+| cp_en | in | clk_ref | internal | 1: pump on; 0: pump output switches open (filter holds); the lost-reference flop opens them too (ref_lost) |
 | pfd_rst | in | clk_ref | internal | 1: detector held reset (up = dn = 0), pd_wide cleared |
 | force_mid | in | clk_ref | internal | 1: vmid pulls vctrl to vdd/2 |
 | ring_en | in | clk_ref | internal | 0: ring stopped in one known state |
 | div_rst | in | clk_ref | internal | 1: divider held reset; its first rising fb edge comes on the 16th ring edge after release |
 | fb | out | fb | internal | the divided clock (ring / 16), to the detector and the logic |
 | pd_wide | out | asynchronous | internal | 1 when the last detector pulse (up or dn) was wider than about 200 ps |
+| fast | in | clk_ref | internal | 1: the V-to-I's gate filters shorted, so its fixed mirrors settle within 0.3 to 0.8 us of power-up (vtoi_fast; design review RV-18) |
+| lock | in | clk_ref | internal | the logic's lock flag: arms the lost-reference flop; 0 clears it |
+| ref_lost | out | asynchronous | internal | 1: while locked, dn was still high at fb's falling edge (a reference edge missed); the pump is opened at once (design review RV-17) |
 
 The phases come from a five-stage ring, so each phase lags the one before it by 72 deg (50 ps at
 4 GHz). The loop aligns fb, not a lane phase, with ref at the detector; the delay from ref to
@@ -87,12 +90,14 @@ ph0 is not specified.
 | cfg_addr[3:0] | in | clk_ref | chip | register address |
 | cfg_wdata[15:0] | in | clk_ref | chip | write data |
 | cfg_rdata[15:0] | out | clk_ref | chip | read data: a plain (combinational) read of cfg_addr |
-| lock | out | clk_ref | chip | 1: locked (LOCKED state); cleared asynchronously when the reference is lost |
+| lock | out | clk_ref | chip | 1: locked (LOCKED state); cleared asynchronously when the reference is lost; also to the core's lock |
 | fail | out | clk_ref | chip | 1: band search or acquisition failed (FAIL state) |
 | fb | in | fb | internal | from the core; counted in its own domain (Gray counter, two-flop synchroniser) |
 | pd_wide | in | asynchronous | internal | from the core; synchronised by two flops |
+| ref_lost | in | asynchronous | internal | from the core's lost-reference flop; two fb flops, then the watchdog's loss at once (lock and cp_en cleared, STATUS.ref_lost set) |
 | band[4:0] | out | clk_ref | internal | to b4..b0 |
 | cp_en, pfd_rst, force_mid, ring_en, div_rst | out | clk_ref | internal | to the core; each straight from a flop; cp_en is also cleared asynchronously on a lost reference |
+| vtoi_fast | out | clk_ref | internal | to the core's fast, from a flop: 1 in RESET and FORCE |
 
 ## 3. Key parameters
 
@@ -352,9 +357,11 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
   simulated: every bench starts from its operating point on an ideal supply.
 - **Power-up.** The defaults work: hold rst_n low while the supply, ibias and the reference come
   up, release it, and wait for lock (STATUS word 0, or the lock output). The V-to-I's filtered
-  mirrors need about 1.5 ms to settle after power-up (pending list, `vtoi-startup`; a search run
-  earlier measures an unsettled ring): hold rst_n low that long after ibias is applied, or write
-  CTRL.SEARCH_REQ (0x0001) after it. This sequence is not simulated as a whole.
+  mirrors start at the rails; vtoi_fast shorts their filters through RESET and FORCE, and they
+  come within 1% in 0.22 to 0.72 us (the V-to-I's start deck, every corner), inside the default
+  TFORCE of 1.2 us, before the search counts: keep TFORCE at its default after a power-up. The
+  model bench's cold lock starts from this power-up state (7.3 to 9.0 us at every corner). The
+  sequence is not simulated as a whole on transistors.
 - **A known band.** To skip the search, write CTRL with BAND_OVR = 1 and BAND = b
   (data = (b << 2) | 0x2, for band 7: 0x001E) before FORCE ends (TFORCE cycles after the reset's
   release). A failed acquisition on that band searches regardless. A part woken with a stored
@@ -441,12 +448,14 @@ Blocks, benches and review cases:
 - **OTA offset over parts (`ota-offset-seeds`).** The OTA holds the dump node within 2.8 mV of
   vctrl while carrying 15 uA (nominal part, every corner and temperature), but its random offset
   is 23 to 36 mV sigma under 15 mV a device; that error reaches vctrl through the pump's switches.
-- **A lost reference (`rv17-ref-lost`, `holdover-return-dr4`).** The detector holds DN until the
-  watchdog clears cp_en, so a lost reference drains about 80 mV from the filter first, and the
-  first comparison after the reference returns is up to a ring period off (337 ps at ff, 220 MHz,
-  model bench); lock still returns within 1 us in the model.
-- **V-to-I start-up (`vtoi-startup`).** About 1.5 ms to settle after power-up; the cold-lock
-  figure starts settled, and no fast-start switch is built (section 8, Power-up).
+- **Return of a lost reference (`holdover-return-dr4`).** The lost-reference flop opens the pump
+  within a reference period of the missing edge (holdover droop 3.5 to 5.2 mV on transistors,
+  the row holdover_droop); after the return the logic realigns as on a wake, and the model's
+  first comparison then is 13.7 ps off at tt; DR-4's assertion judges wakes only.
+- **A short fast pulse (`vtoi-fast-short-pulse`).** vtoi_fast follows RESET and FORCE: a reset
+  with sleep held (RESET alone, 4 cycles) or a FORCE written to its 4-cycle floor gives a pulse
+  far shorter than the V-to-I's 0.4 to 0.7 us fast settling, which leaves its side currents about
+  0.1% off for 45 to 141 us; keep TFORCE at its default after a power-up.
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to
   242.5 ps over corners and temperatures, 15 to 23 ps lower once pd_wide is 1 (its design deck);
   seeds run at tt only. The models use one 200 ps threshold.
