@@ -98,7 +98,9 @@ vtoi_fast (not in the table) is 1 in RESET and FORCE and 0 in every other state.
 - WAKE: ring_en, div_rst, pfd_rst and cp_en on one edge j, so the first fb edge (the 16th ring
   edge, DR-4) meets reference edge j + 1. Lock waits 128 cycles of settling, then one window of
   64 with both tests (DR-5): pass, LOCKED; fail, ACQUIRE, Tacq counting from the wake.
-- HOLD: ref_watch, in the fb domain, sees no reference edge for 8 fb cycles and clears cp_en and
+- HOLD: ref_watch, in the fb domain, sees no reference edge for 8 fb cycles, or the lost-reference
+  flop's ref_lost through its two fb flops (2 to 3 fb cycles; while locked the flop has opened the
+  pump itself already), and clears cp_en and
   lock at once (asynchronously: their clock has stopped) and sets STATUS.REF_LOST; the filter
   holds. When the reference returns the logic passes HOLD, STOP and STANDBY (one cycle) and wakes
   as above (DR-6). A loss during FORCE or SEARCH searches again after the return.

@@ -46,7 +46,8 @@ cycles, its count and result, and the edge a register write landed on.
 | ref_220, ref_250, ref_280 | cold lock at each reference | nearest band kept; lock within 20000 cycles, held 2048 |
 | dr5_wake_220, dr5_wake_280 | lock, sleep 10 us, wake | droop under 25 mV; lock within 1 us of the wake and no sooner than 128 + 64 cycles; no search |
 | dr5_wake_from_reset | sleep held through reset, filter charged to the band's locked vctrl less 5 mV, CTRL band override written in STANDBY | STANDBY with band 16 from reset, the code loaded, one wake, lock within 1 us, no search |
-| dr6_ref_lost | lock, then the reference stops for 2.4 us and returns | cp_en and lock low within 100 ns; STATUS.REF_LOST set while away and held after; vctrl held within 2 mV once the pump is off; one realignment as a wake; lock again; REF_LOST cleared by writing 1 |
+| dr6_ref_lost | lock, then the reference stops for 2.4 us and returns | cp_en and lock low within 100 ns; STATUS.REF_LOST set while away and held after; vctrl held within 2 mV once the pump is off; one realignment as a wake; lock again; REF_LOST cleared by writing 1; the pump opened by the lost-reference flop (model/reflost.sv) within one and a half reference periods of the stop and the droop within 10 mV (design review RV-17) |
+| rv18_cold_250, rv18_cold_280 | a cold start from power-up: the V-to-I's filtered mirrors at the rails (model/vtoi.sv's power_up) at 250 and 280 MHz (FORCE 1.07 us, the shortest) | the V-to-I within 1% of its settled fixed current when the search starts; lock, no fail (design review RV-18); in every case, vtoi_fast high in RESET and FORCE and low elsewhere |
 | sleep_one_cycle | a sleep one reference cycle long while locked | standby, one wake, lock again, no search |
 | sleep_in_search | sleep 2 us in the middle of the search | STANDBY; the search redone (two searches); nearest band; lock |
 | sleep_in_acquire | sleep 2 us during acquisition | one wake, lock, no second search |
