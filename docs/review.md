@@ -52,8 +52,8 @@ work"), entered as each is worked.
 | RV-14 | the loop from reset no longer shows lock at typical: ALIGN released the divider on a running ring | loop bench at three corners (bench/pll.py loop: the whole core with the logic in Verilator through d_cosim, from reset: FORCE, ALIGN, ACQUIRE, the logic's lock flag); the model's DR-4 assertion on ALIGN's release; logic bench checks that ALIGN holds ring, divider, detector and pump and releases them on one edge | **shown**: rtl/seq.sv stops the ring in ALIGN and releases ring_en, div_rst, pfd_rst and cp_en on one reference edge into ACQUIRE (commit ceda669); ACQUIRE's first window begins one cycle after the release (a window begun on it counted 31 of 32, and 30 at ff, and the lock flag came a window late: Design failures, Logic and models); the first comparison after a restart is e0 = Tcq + d_en + 5 td + d_buf + t_div - T, which the faster divider (t_div 49.0, 70.4, 35.4 ps at tt, ss, ff, was 83.2, 124.8, 57.8: bench/blocks/div16_delay.sp) and the ring's en buffer (16 ps at tt: bench/blocks/ring_restart.sp) centre: loop bench at commit ed9801e's circuits (`signoff sim` of the loop at each corner with patience 3, the machine loaded, design runs; the model from the deck's own start sets the deck's stop time): tt e0 -4.8 ps, phase_locked 1 and the lock flag 1 (locked), lock_time 4 ns, deck 352 ns; ss e0 +18.6 ps, locked, 32 ns, 370 ns; ff e0 -26.2 ps, locked, 24 ns, 347 ns (before the en buffer: ff -40.9 ps overshot to +11.2 ps and missed by 13 cycles); the lock flag 276 ns after ACQUIRE at all three; power_mw 3.3145 at tt; static_phase_error **not shown**: the window's halves differ by 2.52 (tt), 0.91 (ss) and 4.77 ps (ff), the restart's kick still decaying through the zero's R1 C1 tail (pending, static_phase_error); the model's DR-4 assertion judges ALIGN's release (model/checks.sv: aligns, align_first_error_ps, 59.6 ps at tt, 25 C, under a ring period); logic bench 57 cases pass; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, the controls' edges ramped as the logic's others, commit 35a8a8f): locked at every corner, first comparison +9.76 ps at tt (model 6.82), +33.17 at ss (30.48), -12.01 at ff (-14.57), within 10 ps from 44, 40 and 8 ns after ACQUIRE, the lock flag 276 ns after it at all three, power_mw 3.3145 at tt; static_phase_error still **not shown**: halves 2.61 and 1.11 ps (tt), -3.81 and -1.98 (ss), 5.39 and 1.96 (ff) |
 | RV-15 | the static error passes 8 ps at the window ends at ss, unseen | pump bench: the locked offset by charge (the part deck's net charge into vctrl over one reference cycle, ref and fb rising together, over Icp) at 0.20 V and vdd - 0.20 V, every corner and temperature, nominal (static_error_window_ends_ps) and over the 20 seeds (locked_offset_seeds_ps); the project row static_error_window_ends <= 8 ps | **measured and gated, not met** (commit c5bf401 on the pump of 6693895: design runs of the pump bench, `signoff sim signoff/bosring.toml pump --corner C --at temp=T`, at tt 25 C, ss -40, 25 and 125 C and ff 25 C, of its part deck alone at the other four points): the worse end 6.56 to 7.19 ps at -40 C and at tt and ff, 25 C; 8.14 ps at ss, 25 C; 8.82, 10.51 and 9.33 ps at 125 C (tt, ss, ff), where the crossing estimate gave about 2 to 3 ps: the finding **shown** (it gave 7.7 and 9.6 ps at ss). Complementary switches tried three ways and not kept (Design failures, Pump side: 24 P + 32 N gave 3.40 ps at tt, 25 C but 11.41 at ss, 125 C and passed vdum's error to vctrl, seeds to 200 ps); with the OTA of RV-16, in the sign-off run of c30b9b6 (.ci/run in a clean clone, 2026-12-22): 5.05 to 7.53 ps at eight of the nine points and 8.11 ps at ss, 125 C (-6.60 at 0.20 V, +8.11 at the top), the row's only miss; the complementary switches with that OTA, 7.14 ps there but the seeds' locked offsets 44.4 against 26.0 ps, not kept; then the PMOS mirror units at 6 fins (commit b86c5b9, lower Vdsat at the top of the window): 4.70 to 7.03 ps at all nine points (design runs of the pump bench), the row **met**, the same figures in the sign-off run of 7a2ade9 (.ci/run in a clean clone, 2026-12-22); the plan's 4 ps not (pending pump-spe-ss) |
 | RV-16 | the OTA cannot carry the pump's DC mismatch current | bench/blocks/ota.sp loaded with +15, 0 and -15 uA into vdum at 0.20 V, vdd/2 and vdd - 0.20 V, every corner and temperature; a 50 uA, 50 ps pump step on Cdum; the pump bench before and after | **shown** (commits 1fea8a0 and dd26027, `bench/blocks/run.sh bench/blocks/ota.sp C` at tt, ss, ff and at -40 and 125 C each): worst vdum - vctrl at +-15 uA 1.63 mV (tt), 2.80 (ss), 1.47 (ff), 2.8 mV or less at every corner and temperature (the OTA before: 464, 394, 539 mV); unloaded 1.4 mV or less (was 2.4 to 4.0); the pump step back within 1 mV in 0.12 to 0.28 ns; supply 70 uA at tt (was 28); 31 transistors (was 30) with a Miller capacitor and its resistor. Pump bench at tt 25 C and ss 125 C before and after: every figure within 0.2 ps, 0.2 uA or 0.2% but the spur (-111.07 to -112.02 dBc at tt), the seeds' estimate (13.48 to 14.28 ps at ss) and the leakage at en = 0 (0.205 to 1.677 nA at ss, under the plan's 2 nA: the open switch now sees the vdum switch's own drop); a first two-stage form missed at 125 C (Design failures, Pump side). Left: the OTA's random offset under mismatch, 23 to 36 mV sigma over 20 seeds at tt, before and after |
-| RV-17 | a lost reference drains the filter before the watchdog acts | a transistor deck of the detector, pump and filter with the reference stopped while locked (bench/holdover.py, bench/holdover.sp), the project's row holdover_droop <= 10 mV; the model's holdover figure | **built** (commits 87a3ce9 to a34a57d, merged in 1de0445): ip/reflost.sp, a static master-slave flop of 27 instances beside the detector, samples dn at fb's falling edge while lock is high and, finding it high, raises ref_lost and opens the pump (the pump's en is its en_cp = cp_en AND NOT ref_lost); lock low clears it. The logic takes ref_lost through two fb flops into the watchdog, which clears lock and cp_en at once and sets STATUS.ref_lost (rtl/ref_watch.sv, commit 4a86ee6). Design runs, `signoff sim build/design.toml holdover --corner C` on 87a3ce9: droop 4.09 mV at tt, 3.50 at ss, 5.15 at ff, the pump open 2.05 to 2.13 ns after the missing edge's due time, no false trip over nine locked cycles; 5.83 mV at ff with a 220 MHz reference (a copy of the deck through bench/blocks/run.sh). Its load on the detector (bench/blocks/reflost_skew.sp): up/upb +0.14 to +0.28 ps, dn/dnb -0.04 to +0.11 ps, the pump's charge a cycle under 0.01 fC. Sampling at fb's rising edge, as the plan words it, drained 10.06 mV at ff in an earlier cut (Design failures, Pump side; pending plan-rv17-edge). Planted fault reflost_no_gate (en_cp = cp_en whatever ref_lost): 283 mV at tt, the row missed (a copy of 1de0445). Model bench (model/reflost.sv), `signoff sim build/design.toml model --corner tt` on fff911e: holdover droop 2.24 mV in the model, the first comparison after the return 13.7 ps (337 ps at ff with the watchdog alone). Logic bench dr6_ref_lost: the pump open 5.2 ns after the reference stops, cp_en and lock low after 16.2 ns |
-| RV-18 | after power-up the search runs on a V-to-I that is still off | a V-to-I start deck from power-up (bench/blocks/vtoi_start.sp); the model's cold lock from power-up | **built** (commits 481ed0a to 3a13df4, merged in fff911e): ip/vtoi.sp's port fast closes a transmission gate across each gate filter's resistor, and a diode from ib into nm moves Cf1's charge into Cf2; the copy diodes NPc and NNm are 16 units (were 2) so that gn charges fast, and Cf1 and Cf2 are 15 and 47 pF (were 100; 8 instances more). A switched replica of nm's branch was tried first and dropped: over 8 seeds at tt it left the P side -7.9 to +11.7% at release, frozen for hundreds of us (Design failures, Ring and V-to-I). The logic drives fast from its own flop vtoi_fast, high in RESET and FORCE (force_mid stays on through SEARCH, which needs vctrl at mid-rail; pending plan-fast-port). Design runs, `bench/blocks/run.sh bench/blocks/vtoi_start.sp C` (fast released at 1.07 us, FORCE at 280 MHz): each side within 1% (N / P) from 0.37 / 0.46 us at tt, 0.56 / 0.72 at ss 125 C, 0.55 / 0.72 at ss -40 C, 0.22 / 0.28 at ff -40 C, 0.23 / 0.28 at ff 125 C; the error after release at most +0.30% (the leakage offset across Rf that the shorted filters remove), over 8 seeds at each point (bench/blocks/vtoi_start_seeds.sp) +0.07 to +0.35%; with fast = 0 the side currents within 0.054% of before; V-to-I noise at ss 0.97 ps (bench/blocks/vtoi_noise.sp, was 0.89); power 2.99 mW with the bias (was 2.90); the ring bench's rows at tt within 0.04%. Model bench (model/vtoi.sv fitted by bench/model/vtoi_start.sp), `signoff sim build/design.toml model --corner tt` on fff911e: cold lock from power-up 7.28 us at tt, 25 C (8.28 at -40 and 125 C), the V-to-I 99.999% settled when the search starts, no assertion; logic bench cases rv18_cold_250 and rv18_cold_280 |
+| RV-17 | a lost reference drains the filter before the watchdog acts | a transistor deck of the detector, pump and filter with the reference stopped while locked (bench/holdover.py, bench/holdover.sp), the project's row holdover_droop <= 10 mV; the model's holdover figure | **built** (commits 87a3ce9 to a34a57d, merged in 1de0445): ip/reflost.sp, a static master-slave flop of 27 instances beside the detector, samples dn at fb's falling edge while lock is high and, finding it high, raises ref_lost and opens the pump (the pump's en is its en_cp = cp_en AND NOT ref_lost); lock low clears it. The logic takes ref_lost through two fb flops into the watchdog, which clears lock and cp_en at once and sets STATUS.ref_lost (rtl/ref_watch.sv, commit 4a86ee6). Design runs, `signoff sim build/design.toml holdover --corner C` on 87a3ce9: droop 4.09 mV at tt, 3.50 at ss, 5.15 at ff, the pump open 2.05 to 2.13 ns after the missing edge's due time, no false trip over nine locked cycles; 5.83 mV at ff with a 220 MHz reference (a copy of the deck through bench/blocks/run.sh). Its load on the detector (bench/blocks/reflost_skew.sp): up/upb +0.14 to +0.28 ps, dn/dnb -0.04 to +0.11 ps, the pump's charge a cycle under 0.01 fC. Sampling at fb's rising edge, as the plan words it, drained 10.06 mV at ff in an earlier cut (Design failures, Pump side; pending plan-rv17-edge). Planted fault reflost_no_gate (en_cp = cp_en whatever ref_lost): 283 mV at tt, the row missed (a copy of 1de0445). Model bench (model/reflost.sv), `signoff sim build/design.toml model --corner tt` on fff911e: holdover droop 2.24 mV in the model, the first comparison after the return 13.7 ps (337 ps at ff with the watchdog alone). Logic bench dr6_ref_lost: the pump open 5.2 ns after the reference stops, cp_en and lock low after 16.2 ns; in the sign-off run of f9df911 (.ci/run in a clean clone, 2026-12-22): holdover_droop 4.09 / 3.50 / 5.15 mV at tt / ss / ff, the fault reflost_no_gate caught, the model's first comparison after the return 12.8 to 29.5 ps over every corner and temperature |
+| RV-18 | after power-up the search runs on a V-to-I that is still off | a V-to-I start deck from power-up (bench/blocks/vtoi_start.sp); the model's cold lock from power-up | **built** (commits 481ed0a to 3a13df4, merged in fff911e): ip/vtoi.sp's port fast closes a transmission gate across each gate filter's resistor, and a diode from ib into nm moves Cf1's charge into Cf2; the copy diodes NPc and NNm are 16 units (were 2) so that gn charges fast, and Cf1 and Cf2 are 15 and 47 pF (were 100; 8 instances more). A switched replica of nm's branch was tried first and dropped: over 8 seeds at tt it left the P side -7.9 to +11.7% at release, frozen for hundreds of us (Design failures, Ring and V-to-I). The logic drives fast from its own flop vtoi_fast, high in RESET and FORCE (force_mid stays on through SEARCH, which needs vctrl at mid-rail; pending plan-fast-port). Design runs, `bench/blocks/run.sh bench/blocks/vtoi_start.sp C` (fast released at 1.07 us, FORCE at 280 MHz): each side within 1% (N / P) from 0.37 / 0.46 us at tt, 0.56 / 0.72 at ss 125 C, 0.55 / 0.72 at ss -40 C, 0.22 / 0.28 at ff -40 C, 0.23 / 0.28 at ff 125 C; the error after release at most +0.30% (the leakage offset across Rf that the shorted filters remove), over 8 seeds at each point (bench/blocks/vtoi_start_seeds.sp) +0.07 to +0.35%; with fast = 0 the side currents within 0.054% of before; V-to-I noise at ss 0.97 ps (bench/blocks/vtoi_noise.sp, was 0.89); power 2.99 mW with the bias (was 2.90); the ring bench's rows at tt within 0.04%. Model bench (model/vtoi.sv fitted by bench/model/vtoi_start.sp), `signoff sim build/design.toml model --corner tt` on fff911e: cold lock from power-up 7.28 us at tt, 25 C (8.28 at -40 and 125 C), the V-to-I 99.999% settled when the search starts, no assertion; logic bench cases rv18_cold_250 and rv18_cold_280; in the sign-off run of f9df911: cold lock from power-up 7.1 to 9.0 us at every corner and temperature, no assertion fired. The whole-core decks hold the core's fast low (bench/cosim/core.sp: their 4-cycle FORCE is far shorter than the fast start's settling; pending vtoi-fast-short-pulse) |
 | RV-19 | registers written while a count runs break the search and the lock window | logic bench cases rv19_w_write_early, _middle, _last, _end, _wake (W written into a running window), rv19_m_write_early, _middle, _last (M into a search's trials), rv19_k_write_early, _middle, _last (LOCK into an acquisition begun with K = 3), rv19_thr_write_early, _middle, _last (the fail threshold into a search), rv19_thr_floor_m64 (threshold 1 written at M = 64, the target midway between bands) | **shown** in the logic bench (`bench/logic/run.sh`, commits 1d3db68 to 1eb5733, merged with the ALIGN change): a window latches its length when it starts (rtl/lock_detect.sv), a search latches M and the fail threshold (rtl/band_search.sv), an acquisition latches W, K and Tacq (rtl/seq.sv), so a write lands on the next window, search or acquisition; the fail threshold's floor is ceil(256 (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at 256 (rtl/regs.sv; the default 10 passes at every M). Against the previous logic the new cases fail as the review found (a 2080-cycle window and lock lost; band 3 kept for 7 and FAIL; the acquisition failed at once); with the new logic all 57 cases pass (failures = 0, short_band_flagged = 2, short_band_false_locks = 0, 156 s); lint -Wall clean, Yosys finds no latch, 300 flops (277 before); the outputs of the 42 earlier cases and of the transistor decks' register writes (bench/cosim/cfg_loader.sv) cycle for cycle the same |
 | RV-20 | the sign-off does not fit CI on the slower machine (the loop runs past their 45 minutes) | every bench's wall_s and cpu_s in CI's printout; instances and instance-ns printed by the loop, step and wake benches | **cut, not yet shown on the slower machine**: the unit rule (RV-13) took one core from 414 to 321 instances (319, then the divider -2 and the ring's en buffer +4); the loop deck's length is set from the model's own way into lock from the deck's start (347 to 375 ns, was 385), the open-loop run 13 ns (was 22), the pump bench nine runs (was twelve; every pump row stands at three temperatures), the model bench's CPU 401 to 419 s with the jitter estimate (was 653 to 812) on the slower machine: loop 111,387 to 120,375 instance-ns (was 159,390 at ff), step 122,465, wake 99,032. The step at 3 ps (the review's part 4) was tried and **rejected**: the wake at tt moved its model agreement from 13.74% (1.97 ps) to 20.68% (2.97 ps), past the 1% the review allows and past the row's 20%, and a step run at 2.97 ps had not finished after 135 minutes (design runs, tt; Design failures, Simulator and benches), so the decks keep 1.97 ps. Limits set from the slower machine's quiet times: loop, step and wake 60 minutes, ring 15, drift 10, logic 6, pump 11, phases 33, model 16, flow 30 (signoff/bosring.toml, with each measurement beside it). Sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, this session's machine, the faster kind: the ring at tt, 25 C 196 s beside seven other jobs): whole .ci/run 45 minutes (spec 2552 s), loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, ring 177 to 229 s, pump 184 to 213 s, phases 473 to 582 s, model 110 to 240 s, drift 125 to 149 s, logic 76 s, flow 540 s: every run within two-thirds of its limit there; the sum of its runs' wall times 18,153 s (loop, step and wake 10,033 s of it). CI's run of 92b429f (before the inverted controls' ramp; the machine CI gave it): 83 minutes, step 2041 to 2313 s, wake 1670 to 2002 s, phases 759 to 905 s, ring 283 to 365 s, pump 281 to 332 s, model 172 to 307 s, all within two-thirds. On the slower machine the design runs at tt (about eight jobs beside them) gave loop 2292 to 2457 s and step 2354 s, at two-thirds of 60 minutes (2400 s) or up to 57 s past it: pending, loop-step-cpu. The 40% cut of the whole sign-off's CPU against the review's figures is not shown on that machine (none in this session). Sign-off run of c30b9b6 (the OTA of RV-16, 322 instances; same machine kind): whole .ci/run 44 minutes (spec 2373 s), loop 1008 to 1104 s, step 972 to 1151 s, wake 827 to 966 s, ring 188 to 265 s, pump 164 to 177 s, phases 381 to 470 s, model 105 to 203 s, flow 564 s; and of 7a2ade9 (the pump's PMOS units at 6 fins; the last run of the day): whole .ci/run 47 minutes (spec 2663 s), loop 1167 to 1273 s, step 1158 to 1283 s, wake 945 to 1019 s, ring 223 to 286 s, pump 194 to 216 s, phases 464 to 573 s, model 106 to 233 s, flow 540 s: every run within two-thirds of its limit on this machine |
 
