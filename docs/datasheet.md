@@ -277,6 +277,11 @@ writes BAND_OVR and BAND.
 
 ## 6. Power by block
 
+Since the tables below, the power deck was run again at tt on commit 3cd6277 (docs/power.md,
+"Since this run"): the whole core 3.432 mW, the V-to-I 2.927 mW (the fast start's copy diodes),
+the OTA 0.047 mW (RV-16), the lost-reference flop 0.0002 mW; the loop bench's power_mw in the
+sign-off run of f9df911 is 3.43 mW. ss and ff below are the first run's.
+
 The plan's budget at tt, 4 GHz, buffers loaded (bosring: architecture, "Budgets"):
 
 | block | plan, mW |
