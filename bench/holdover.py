@@ -14,7 +14,7 @@ checks beside them), the deck's instances and simulated ns, and wall_s. Exits no
 simulation fails, stops early or a measure fails; a pump that never opens within the deck is
 printed as pump_opened = 0 with its droop (no pump_on_ns), not as a failure.
 """
-import os, re, sys, time
+import os, sys, time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
@@ -67,21 +67,14 @@ def main():
                               ["bench/holdover.sp"], tstop)
     except spice.SimError as e:
         fail(str(e))
-    vals = {}
-    for name in FIGURES:
-        m = re.search(rf"^{name} = ([-\d.eE+]+)\s*$", log, re.M)
-        if not m:
-            fail(f"{name} missing from the log (see {out})")
-        vals[name] = float(m.group(1))
-    for flag in ("false_trip", "pump_opened", "ref_lost_seen"):
-        if vals[flag] not in (0.0, 1.0):
-            fail(f"{flag} = {vals[flag]}")
-    for name, flag in EVENTS:
-        if vals[flag] == 1.0:
-            m = re.search(rf"^{name} = ([-\d.eE+]+)\s*$", log, re.M)
-            if not m:
-                fail(f"{name} missing from the log (see {out})")
-            vals[name] = float(m.group(1))
+    try:
+        vals = spice.values(log, FIGURES)
+        for flag in ("false_trip", "pump_opened", "ref_lost_seen"):
+            if vals[flag] not in (0.0, 1.0):
+                fail(f"{flag} = {vals[flag]}")
+        vals.update(spice.values(log, [n for n, f in EVENTS if vals[f] == 1.0]))
+    except spice.SimError as e:
+        fail(f"{e} (see {out})")
     for name in FIGURES + [n for n, f in EVENTS if vals[f] == 1.0]:
         print(f"{name} = {vals[name]:.6g}")
     n = instances()

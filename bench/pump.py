@@ -101,13 +101,10 @@ def run_deck(folder, title, params, decks, stop, pre=(), lines=()):
 
 
 def values(log, names):
-    out = {}
-    for n in names:
-        m = re.search(rf"^{n} = ([-\d.eE+]+)\s*$", log, re.M)
-        if not m:
-            fail(f"value {n} missing from the log")
-        out[n] = float(m.group(1))
-    return out
+    try:
+        return spice.values(log, names)
+    except spice.SimError as e:
+        fail(str(e))
 
 
 def crossings(t, v, level, rising):

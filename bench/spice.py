@@ -71,6 +71,17 @@ def run(folder, title, params, decks, stop, timeout=None, lines=(), pre=()):
     raise SimError(f"{title}: no operating point in {len(OP_STARTS)} starts (see {folder}/run*.log)")
 
 
+def values(log, names):
+    """Lines `name = number` that a deck echoes, as a dict; a missing one raises."""
+    out = {}
+    for n in names:
+        m = re.search(rf"^{n} = ([-\d.eE+]+)\s*$", log, re.M)
+        if not m:
+            raise SimError(f"value {n} missing from the log")
+        out[n] = float(m.group(1))
+    return out
+
+
 def measures(log, names):
     """Values of .meas results; a failed or missing measure raises."""
     if re.search(r"meas.*(failed|out of interval)", log):

@@ -1,5 +1,5 @@
 // vtoi: the V-to-I's start from power-up (design review RV-18), as the frequency scale it gives
-// the ring model (model/ring.sv's speed). Real-number model.
+// the ring model (model/ring.sv's vscale). Real-number model.
 //   The fixed mirrors' gate lines are filtered (Rf Cf, ip/vtoi.sp) and start at the rails after
 //   power-up. x, the settled fraction of the fixed unit's current, starts at X0 (0 from power-up,
 //   1 for a part already settled) and follows

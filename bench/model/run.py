@@ -245,7 +245,7 @@ def run_tran(out):
     return t_rst, t_div, upr - dnr
 
 
-def run_vtoi_start(out, vdd, rscale, cscale):
+def run_vtoi_start(out, rscale, cscale):
     """bench/model/vtoi_start.sp: the V-to-I from power-up (design review RV-18). Returns, for
     each side, the vctrl share (its current at t = 0 over settled, the fixed unit still off) and
     t_1% (s: from t = 0, fast high from power-up, the time from which it stays within 1% of
@@ -353,7 +353,7 @@ def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, 
         sv("C1", c1, "F, ip/lpf.sp x cscale")
         sv("C2", c2, "F, ip/lpf.sp x cscale")
         if vstart is not None:
-            # the slower side sets the start; F_FIX from the N side (the P side's copy is alike)
+            # the slower side sets the start; F_FIX from the side whose vctrl share is the smaller
             t1 = max(vstart["n"]["t1"], vstart["p"]["t1"])
             sv("T_FAST", max(t1, 1e-9) / np.log(100.0), "s, V-to-I start with fast = 1: the slower side's t_1% / ln 100 (bench/model/vtoi_start.sp)")
             sv("T_SLOW", vstart["t_slow"], "s, the slower of Rf1 Cf1 and Rf2 Cf2 of ip/vtoi.sp at this corner")
@@ -465,7 +465,7 @@ def main():
         print(f"# ring: not monotonic: {d}")
     blk = measure_blocks(out, pts)
     t0 = time.time()
-    vstart = run_vtoi_start(out, vdd, rscale, cscale)
+    vstart = run_vtoi_start(out, rscale, cscale)
     for side in ("n", "p"):
         print(f"# fit: vtoi start, {side} side: within 1% of settled from {vstart[side]['t1'] * 1e6:.3f} us "
               f"(fast high from power-up, released at 1.07 us), {vstart[side]['end_pct']:+.3f}% at 2.2 us; "
