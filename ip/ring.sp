@@ -18,40 +18,40 @@
 * band (the loop bench); without them e0 was -14 ps at tt and -41 ps at ff, whose overshoot left
 * the band (Design failures, Logic and models).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
-N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N03 xs0 end xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS on en, 6 fins as the inverter N: small drop when on
-N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS on en, 1 fin: holds n0 high at en = 0
-NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en buffer, first inverter: 1 fin, a light load on the logic's ring_en
-NE2 enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ its NMOS, 1 fin
-NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ second inverter, 1 fin rvt into the stop devices' 7 fins: the pair's
-NE4 end enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 16 ps at tt centres the first comparison after a restart (header)
-N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N16 xn1 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N26 xn2 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N36 xn3 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
+N01 xp0 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N03 xs0 end xn0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop: series NMOS on en, 560 units as the inverter N: small drop when on
+N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N06 xn0 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS on en, 90 units: holds n0 high at en = 0
+NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)}  $ en buffer, first inverter: 12 units
+NE2 enb en vss vss nmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)}  $ its NMOS, 12 units
+NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ second inverter, 40 units into the stop devices
+NE4 end enb vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ its NMOS, 40 units
+N11 xp1 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N16 xn1 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N21 xp2 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N26 xn2 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N31 xp3 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N36 xn3 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N41 xp4 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N46 xn4 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
 Cw_enb enb vss {cwire*cscale}
 Cw_end end vss {cwire*cscale}
 Cw_xp0 xp0 vss {cwire*cscale}

@@ -63,12 +63,12 @@
 * and nm's larger branch, 0.13 mA more at tt (3.0 mW with the bias at band 8, was 2.9).
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
-NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ input diode, two 1-fin units of 11 uA (22 uA), gm/I 7.6 (strong inversion); two offsets average
+NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=3 delvtrand={mm*agauss(0,sigvt,1)/sqrt(3)}  $ input diode, three 1-fin units of 7.3 uA (22 uA): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); three offsets average
 Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 12 uA at tt: Iu tracks rscale and vdd as Is does
 Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 3.5 kHz; not raised: the legs' gate leakage through it (90 pA at tt) offsets gp
 Cf1   gp vdd {15p*cscale}                                                     $ to vdd: the PMOS gate line follows the supply; 15 pF (was 100): gp settles in Cf1 / g at fast
-NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ copy of the input diode into nm at its density: 9.2 uA a unit, gm/I 6.9; 16 units (were 2) for gn's fast start
-NNm   nm nm vss vss nmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ NMOS reference diode of the P side, 16 1-fin units as NPc: 9.2 uA a unit, gm/I 9.8; 1.4 mS settles Cf2 (3.75 mV draw)
+NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ copy of the input diode into nm at its density: 7.3 uA a unit, 117 uA; 16 units for gn's fast start (its conductance charges Cf2)
+NNm   nm nm vss vss nmos_rvt l=20n nfin=1 m=21 delvtrand={mm*agauss(0,sigvt,1)/sqrt(21)}  $ NMOS reference diode of the P side, 21 1-fin units: 5.6 uA a fin, so the P legs' 2-fin unit matches the N legs' 11 uA
 Rf2   nm gn {3meg*rscale}                                                     $ gate filter of the P side's fixed legs, 1.1 kHz with Cf2
 Cf2   gn vss {47p*cscale}                                                     $ 47 pF (was 100): charged through TG2 at fast; the P side's noise part rises 3%, Rf2's own noise
 * fast start (RV-18): both filters shorted while fast = 1
@@ -81,60 +81,60 @@ NT2p  nm fastb gn vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  
 NHd   ib ib hs vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ transfer diode ib to nm: Cf1's charge into Cf2 while ib > nm + Vt; rvt, 8 fins: 0.06 us at ss (lvt moved the P side)
 NHs   hs fast nm vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ its switch, as NHd: no path at fast = 0 (settled, ib is 0.2 V below nm and NHd is off anyway)
 * share: Is(vctrl), one transconductor mirrored to both sides
-NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 87 uA at mid-rail, tt
-Rtv   stv vss {1.25k*rscale}                                                  $ degeneration: I Rtv = 0.11 V, so Is follows Rtv (and Rx) more than Vt
-NPv   gv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ share diode: 32 fins, a unit of the N legs is 2.35 fins of it
-NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ 1:1 copy of the share into the P side's share diode
-NNv   nv nv vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}   $ P side's share diode: a unit of the P legs is 1.8 fins of it
+NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
+Rtv   stv vss {5k*rscale}                                                     $ degeneration: I Rtv = 0.11 V as before (a quarter of the current, four times R), so Is follows Rtv (and Rx) more than Vt
+NPv   gv gv vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ share diode: 8 fins at 2.7 uA a fin; a unit of the N legs is 0.59 fins of it
+NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1 copy of the share into the P side's share diode
+NNv   nv nv vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P side's share diode: a unit of the P legs is 0.45 fins of it
 * N side: PMOS legs into the nbias diode, switched in their sources
-NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=480 delvtrand={mm*agauss(0,sigvt,1)} $ base legs' switch, always on: 16 fins a unit, as the band switches
-NPf   nbias gp tb vdd pmos_rvt l=20n nfin=168 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.6 fins: 1.4 mA, gm/I 8.1
-NPs   nbias gv tb vdd pmos_rvt l=20n nfin=66 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 2.35 fins
+NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=120 delvtrand={mm*agauss(0,sigvt,1)}  $ base legs' switch, always on: 4 fins a unit, as the band switches
+NPf   nbias gp tb vdd pmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA, gm/I about 10
+NPs   nbias gv tb vdd pmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 0.59 fins (27.2)
 NIp0  bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter: NOT b0 for the PMOS switch, the minimum
 NIn0  bb0 b0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter, the minimum
-NPf0  nbias gp t0 vdd pmos_rvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}   $ b0 fixed leg: 1 unit
-NPs0  nbias gv t0 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}   $ b0 share leg: 1.8 units
-NSn0  t0 bb0 vdd vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 16 fins a unit, 21 mV
+NPf0  nbias gp t0 vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
+NPs0  nbias gv t0 vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 share leg: 1.7 units (first cut 1.8; a quarter of its fins, rounded)
+NSn0  t0 bb0 vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 4 fins a unit, about 21 mV
 NIp1  bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn1  bb1 b1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf1  nbias gp t1 vdd pmos_rvt l=20n nfin=11 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units
-NPs1  nbias gv t1 vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}   $ b1 share leg: 3.6 units
-NSn1  t1 bb1 vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
+NPf1  nbias gp t1 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units of 2 fins
+NPs1  nbias gv t1 vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 share leg: 3.4 units (first cut 3.6; a quarter of its fins, rounded)
+NSn1  t1 bb1 vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
 NIp2  bb2 b2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn2  bb2 b2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf2  nbias gp t2 vdd pmos_rvt l=20n nfin=22 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units
-NPs2  nbias gv t2 vdd pmos_rvt l=20n nfin=18 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 7.8 units
-NSn2  t2 bb2 vdd vdd pmos_slvt l=20n nfin=64 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
+NPf2  nbias gp t2 vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units of 2 fins
+NPs2  nbias gv t2 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 6.8 units (first cut 7.8; a quarter of its fins, rounded)
+NSn2  t2 bb2 vdd vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
 NIp3  bb3 b3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn3  bb3 b3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf3  nbias gp t3 vdd pmos_rvt l=20n nfin=45 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units
-NPs3  nbias gv t3 vdd pmos_rvt l=20n nfin=35 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.1 units
-NSn3  t3 bb3 vdd vdd pmos_slvt l=20n nfin=128 delvtrand={mm*agauss(0,sigvt,1)} $ b3 switch
+NPf3  nbias gp t3 vdd pmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units of 2 fins
+NPs3  nbias gv t3 vdd pmos_rvt l=20n nfin=9 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.3 units (first cut 15.1; a quarter of its fins, rounded)
+NSn3  t3 bb3 vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 switch
 NIp4  bb4 b4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=90 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units
-NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=71 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.2 units
-NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=256 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDn   nbias nbias vss vss nmos_rvt l=20n nfin=118 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)} $ nbias diode, six units of 118 fins: 708 fins for the 12-fin starve devices (1:59) at their density (2.8 uA a fin, gm/I 18.6 at tt); six offsets average
+NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
+NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=18 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.6 units (first cut 30.2; a quarter of its fins, rounded)
+NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=64 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
+NDn   nbias nbias vss vss nmos_slvt l=20n nfin=1 m=39 delvtrand={mm*agauss(0,sigvt,1)/sqrt(39)}  $ nbias diode, 42 1-fin slvt units: 0.47 mA, the density of the ring's N starve devices (120 units: 1:2.86, 11 uA a fin, gm/I about 9 at tt)
 * P side: NMOS legs out of the pbias diode, switched in their drains
-NNf   pbias gn vss vss nmos_rvt l=20n nfin=156 delvtrand={mm*agauss(0,sigvt,1)} $ fixed base, K0 = 30 units of 5.2 fins: 1.4 mA, gm/I 9.8
-NNs   pbias nv vss vss nmos_rvt l=20n nfin=50 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 1.8 fins
-NNf0  m0 gn vss vss nmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}     $ b0 fixed leg: 1 unit
-NNs0  m0 nv vss vss nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}     $ b0 share leg: 1.8 units
-NSp0  pbias b0 m0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 6 fins a unit
-NNf1  m1 gn vss vss nmos_rvt l=20n nfin=10 delvtrand={mm*agauss(0,sigvt,1)}    $ b1 fixed leg: 2 units
-NNs1  m1 nv vss vss nmos_rvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}     $ b1 share leg: 3.6 units
-NSp1  pbias b1 m1 vss nmos_slvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)} $ b1 switch
-NNf2  m2 gn vss vss nmos_rvt l=20n nfin=21 delvtrand={mm*agauss(0,sigvt,1)}    $ b2 fixed leg: 4 units
-NNs2  m2 nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}    $ b2 share leg: 7.8 units
-NSp2  pbias b2 m2 vss nmos_slvt l=20n nfin=24 delvtrand={mm*agauss(0,sigvt,1)} $ b2 switch
-NNf3  m3 gn vss vss nmos_rvt l=20n nfin=42 delvtrand={mm*agauss(0,sigvt,1)}    $ b3 fixed leg: 8 units
-NNs3  m3 nv vss vss nmos_rvt l=20n nfin=27 delvtrand={mm*agauss(0,sigvt,1)}    $ b3 share leg: 15.1 units
-NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=48 delvtrand={mm*agauss(0,sigvt,1)} $ b3 switch
-NNf4  m4 gn vss vss nmos_rvt l=20n nfin=83 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 fixed leg: 16 units
-NNs4  m4 nv vss vss nmos_rvt l=20n nfin=54 delvtrand={mm*agauss(0,sigvt,1)}    $ b4 share leg: 30.2 units
-NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=96 delvtrand={mm*agauss(0,sigvt,1)} $ b4 switch
-NDp   pbias pbias vdd vdd pmos_rvt l=20n nfin=118 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)} $ pbias diode, six units of 118 fins: 708 fins for the 12-fin P starve devices (1:59) at their density (gm/I 15.1 at tt); six offsets average
+NNf   pbias gn vss vss nmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA
+NNs   pbias nv vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 0.45 fins (26.7)
+NNf0  m0 gn vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
+NNs0  m0 nv vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 share leg: 2.2 units (first cut 1.8; a quarter of its fins, rounded)
+NSp0  pbias b0 m0 vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 2 fins a unit
+NNf1  m1 gn vss vss nmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units of 2 fins
+NNs1  m1 nv vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 share leg: 4.4 units (first cut 3.6; a quarter of its fins, rounded)
+NSp1  pbias b1 m1 vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
+NNf2  m2 gn vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units of 2 fins
+NNs2  m2 nv vss vss nmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 8.9 units (first cut 7.8; a quarter of its fins, rounded)
+NSp2  pbias b2 m2 vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
+NNf3  m3 gn vss vss nmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units of 2 fins
+NNs3  m3 nv vss vss nmos_rvt l=20n nfin=7 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.6 units (first cut 15.1; a quarter of its fins, rounded)
+NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 switch
+NNf4  m4 gn vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
+NNs4  m4 nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 31.1 units (first cut 30.2; a quarter of its fins, rounded)
+NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
+NDp   pbias pbias vdd vdd pmos_slvt l=20n nfin=1 m=53 delvtrand={mm*agauss(0,sigvt,1)/sqrt(53)}  $ pbias diode, 57 1-fin slvt units: 0.47 mA at the density of the ring's P starve devices (160 units: 1:2.81, 8.3 uA a fin, gm/I about 9 at tt)
 Cw_gp gp vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
 Cw_gn gn vss {cwire*cscale}
