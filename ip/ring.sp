@@ -1,9 +1,26 @@
 * ring: five alike single-ended current-starved stages; n0..n4, nk = NOT n(k-1), n0 = NOT n4.
 * Ports: pbias nbias en n0 n1 n2 n3 n4 vdd vss
-* f = 1 / (2 x 5 x td), td ~ C_node (vdd/2) / I_stage: 4 GHz needs td = 25 ps. I_stage is
-* 12 / 708 of a V-to-I side's current (12-fin starve devices on vtoi's side diodes, 6 units of
-* 118 fins each side), so the bands and vctrl set f through the starve devices. Sizes are for range with the real and wire loads
-* (Design failures, Ring and V-to-I); in the top bands, at ss, the ring nears its unstarved speed.
+* Power in units (issue 16; design review RV-5, RV-13, DR-10; the unit rule, architecture,
+* Conventions): every device is one instance of m one-fin units, its draw 15 mV / sqrt(m), so the
+* ring keeps its 34 instances.
+* Sizes, the arithmetic first:
+* - Power: P = 5 C_node vdd^2 f. The plan's >= 1.2 mW at 0.70 V and 4 GHz needs C_node >= 122 fF,
+*   44 times the first ring's 2.8 fF (43 uA, 30 uW at 4.42 GHz). The load is the ring's own: the
+*   switches (560 units each, N and P, and the stop NMOS alike) and the next stage's gates are
+*   about 85% of it, the two buffers' inputs (2 x 54 gate fins) and the wire the rest; 134 fF,
+*   from 1.95 mA at 4.04 GHz (design deck at tt, band 8, 0.35 V).
+* - Current: td = C_node (vdd/2) / I_stage = 25 ps at 4 GHz, the starve current about 1.3 mA while
+*   an edge lasts (the first ring's ratio of starve current to node load, 12 uA a fF, kept, so
+*   the bands' range stays where it was: 3.04 to 6.31 GHz at tt).
+* - Starve devices at gm/I <= 10 per volt: slvt one-fin units at 8 to 12 uA a fin, the P side 160
+*   units, the N side 120 (gm/I 8.5 and 7.4 at tt, 6.6 and 6.4 at ss, 10.1 and 8.2 at ff, -40 C;
+*   bench/blocks/vtoi_noise.sp). One edge's current spread: gm/I x 15 mV / sqrt(m), 1.0% (N) and
+*   1.0% (P) at tt, against 25% a sigma for the first ring's single 12-fin devices at gm/I 15 to 18.
+* - The V-to-I's side diodes are 39 (N) and 50 (P) units at the same density, so each stage's
+*   starve device carries 3.1 (N) and 3.0 (P) times a side's current while it conducts; the sides
+*   carry 0.47 mA each (ip/vtoi.sp), a quarter of the first V-to-I's.
+* - Stop devices as before, scaled with the stage: the series NMOS as the inverter N, the PMOS 90
+*   units; the en buffer 12 and 40 units, the fanouts of the first (2 and 7).
 * Stop: every stage holds the same stop devices, a series NMOS (Nk3) under its inverter and a
 * PMOS (Nk5) from vdd to its output. Stage 0's are driven by en; in stages 1..4 they are tied
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
@@ -12,13 +29,10 @@
 * Restart: the logic releases ring_en, the divider, the detector and the pump on one reference
 * edge (a wake, and ALIGN: design review DR-4, RV-14), so the first comparison is about
 *   e0 = Tcq + d_en + 5 td + d_buf + t_div - T  (aux0's first rising edge, then 15 periods),
-* T = 10 td = 250 ps at lock. The stop devices take en through two inverters (NE1 to NE4, 16 ps
-* at tt, 22 at ss, 13 at ff; bench/blocks/ring_restart.sp), which put e0 at +2 ps at tt and
-* within about +-28 ps at ss and ff, where the loop's 27% overshoot stays inside its 10 ps lock
-* band (the loop bench); without them e0 was -14 ps at tt and -41 ps at ff, whose overshoot left
-* the band (Design failures, Logic and models).
+* T = 10 td = 250 ps at lock. The en buffer's delay (16 ps at tt in the first ring) centred e0;
+* with the scaled stop devices it was not measured again (bench/blocks/ring_restart.sp not run).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
-N01 xp0 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N01 xp0 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N03 xs0 end xn0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop: series NMOS on en, 560 units as the inverter N: small drop when on
 N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
@@ -28,25 +42,25 @@ NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sq
 NE2 enb en vss vss nmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)}  $ its NMOS, 12 units
 NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ second inverter, 40 units into the stop devices
 NE4 end enb vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ its NMOS, 40 units
-N11 xp1 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N11 xp1 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
 N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
 N16 xn1 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
 N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
-N21 xp2 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N21 xp2 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
 N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
 N26 xn2 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
 N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
-N31 xp3 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N31 xp3 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
 N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
 N36 xn3 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
 N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
-N41 xp4 pbias vdd vdd pmos_slvt l=20n nfin=1 m=160 delvtrand={mm*agauss(0,sigvt,1)/sqrt(160)}  $ P starve, 160 one-fin units on pbias (P diode 1:2.67): the stage's charging current; gm/I under 10 at its density
+N41 xp4 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
 N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current

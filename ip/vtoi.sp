@@ -89,7 +89,7 @@ NNv   nv nv vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P 
 * N side: PMOS legs into the nbias diode, switched in their sources
 NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=120 delvtrand={mm*agauss(0,sigvt,1)}  $ base legs' switch, always on: 4 fins a unit, as the band switches
 NPf   nbias gp tb vdd pmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA, gm/I about 10
-NPs   nbias gv tb vdd pmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 0.59 fins (27.2)
+NPs   nbias gv tb vdd pmos_rvt l=20n nfin=19 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 32 units of 0.59 fins (the first cut 28: the slvt starve devices lower the ring's d ln f / d ln I, and band 0's Kvco/f fell to 0.33 per volt at tt, 125 C)
 NIp0  bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter: NOT b0 for the PMOS switch, the minimum
 NIn0  bb0 b0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter, the minimum
 NPf0  nbias gp t0 vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
@@ -115,10 +115,10 @@ NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ 
 NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
 NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=18 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.6 units (first cut 30.2; a quarter of its fins, rounded)
 NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=64 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
-NDn   nbias nbias vss vss nmos_slvt l=20n nfin=1 m=39 delvtrand={mm*agauss(0,sigvt,1)/sqrt(39)}  $ nbias diode, 42 1-fin slvt units: 0.47 mA, the density of the ring's N starve devices (120 units: 1:2.86, 11 uA a fin, gm/I about 9 at tt)
+NDn   nbias nbias vss vss nmos_slvt l=20n nfin=1 m=39 delvtrand={mm*agauss(0,sigvt,1)/sqrt(39)}  $ nbias diode, 39 one-fin slvt units: 0.47 mA at the density of the ring's N starve devices (120 units: 1:3.1, 11 uA a fin, gm/I about 7.4 at tt)
 * P side: NMOS legs out of the pbias diode, switched in their drains
 NNf   pbias gn vss vss nmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA
-NNs   pbias nv vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 28 units of 0.45 fins (26.7)
+NNs   pbias nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 31 units of 0.45 fins, as the N side
 NNf0  m0 gn vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
 NNs0  m0 nv vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 share leg: 2.2 units (first cut 1.8; a quarter of its fins, rounded)
 NSp0  pbias b0 m0 vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 2 fins a unit
@@ -134,7 +134,7 @@ NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  
 NNf4  m4 gn vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
 NNs4  m4 nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 31.1 units (first cut 30.2; a quarter of its fins, rounded)
 NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
-NDp   pbias pbias vdd vdd pmos_slvt l=20n nfin=1 m=53 delvtrand={mm*agauss(0,sigvt,1)/sqrt(53)}  $ pbias diode, 57 1-fin slvt units: 0.47 mA at the density of the ring's P starve devices (160 units: 1:2.81, 8.3 uA a fin, gm/I about 9 at tt)
+NDp   pbias pbias vdd vdd pmos_slvt l=20n nfin=1 m=50 delvtrand={mm*agauss(0,sigvt,1)/sqrt(50)}  $ pbias diode, 50 one-fin slvt units: 0.47 mA at the density of the ring's P starve devices (150 units: 1:3.0, 9 uA a fin, gm/I about 8 at tt)
 Cw_gp gp vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
 Cw_gn gn vss {cwire*cscale}
