@@ -16,11 +16,15 @@
 *   units, the N side 120 (gm/I 8.5 and 7.4 at tt, 6.6 and 6.4 at ss, 10.1 and 8.2 at ff, -40 C;
 *   bench/blocks/vtoi_noise.sp). One edge's current spread: gm/I x 15 mV / sqrt(m), 1.0% (N) and
 *   1.0% (P) at tt, against 25% a sigma for the first ring's single 12-fin devices at gm/I 15 to 18.
-* - The V-to-I's side diodes are 39 (N) and 50 (P) units at the same density, so each stage's
+* - The V-to-I's side diodes are 39 (N) and 53 (P) units at the same density, so each stage's
 *   starve device carries 3.1 (N) and 3.0 (P) times a side's current while it conducts; the sides
 *   carry 0.47 mA each (ip/vtoi.sp), a quarter of the first V-to-I's.
 * - Stop devices as before, scaled with the stage: the series NMOS as the inverter N, the PMOS 90
-*   units; the en buffer 12 and 40 units, the fanouts of the first (2 and 7).
+*   units. end must stand still while the ring runs: stage 0's stop NMOS (560 units) couples its
+*   source's swing onto its gate, and with end held by a 40-unit NE3 alone, stage 0's fall and
+*   stage 1's rise were 1.35 ps short of the other pairs at mm = 0 (tt, band 8: ph2 to ph3 48.46
+*   ps, the others 49.7 to 49.8), half the 3 ps spacing row; 92 units left 0.87 ps, 240 units
+*   0.40, and 240 units with 300 fF on end 0.12 ps. NE4 only stops the ring: 40 units.
 * Stop: every stage holds the same stop devices, a series NMOS (Nk3) under its inverter and a
 * PMOS (Nk5) from vdd to its output. Stage 0's are driven by en; in stages 1..4 they are tied
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
@@ -38,10 +42,10 @@ N03 xs0 end xn0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)
 N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
 N06 xn0 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
 N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS on en, 90 units: holds n0 high at en = 0
-NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)}  $ en buffer, first inverter: 12 units
-NE2 enb en vss vss nmos_rvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)}  $ its NMOS, 12 units
-NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ second inverter, 40 units into the stop devices
-NE4 end enb vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ its NMOS, 40 units
+NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)}  $ en buffer, first inverter: 24 units, fanout 6 into NE3 and NE4
+NE2 enb en vss vss nmos_rvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)}  $ its NMOS, 24 units
+NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 m=240 delvtrand={mm*agauss(0,sigvt,1)/sqrt(240)}  $ second inverter's PMOS, 240 units: holds end at vdd against the stop NMOS's coupling (header)
+NE4 end enb vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ its NMOS, 40 units: only stops the ring, nothing timed
 N11 xp1 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
 N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
@@ -83,4 +87,5 @@ Cw_xn3 xn3 vss {cwire*cscale}
 Cw_xp4 xp4 vss {cwire*cscale}
 Cw_xs4 xs4 vss {cwire*cscale}
 Cw_xn4 xn4 vss {cwire*cscale}
+Cd_end end vss {300f*cscale}  $ holds end still: with NE3 alone the stop NMOS's gate coupling moved stage 0's delay (header)
 .ends ring

@@ -1,7 +1,7 @@
 * vtoi noise: the ring's starve-current noise from the bias chain, bias and vtoi, and its jitter
 * Second review of the plan, case 3; design review RV-6. .noise of bias and vtoi, vctrl quiet
 * (its noise is the pump's and the filter's, counted apart). Replicas of one ring N starve
-* device (120 one-fin slvt units on nbias) and one P starve device (160 on pbias), drains at vdd/2,
+* device (120 one-fin slvt units on nbias) and one P starve device (150 on pbias), drains at vdd/2,
 * give each line's gm/I at its operating point; the replicas' own noise is not in the figure (the
 * outputs are the gate lines, not the replicas' currents).
 * A stage's delay is half the N side's and half the P side's, so the relative noise of the ring's
@@ -33,7 +33,7 @@ Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
 Vsn vdn 0 {vdd/2}
 Nrepn vdn nbias 0 0 nmos_slvt l=20n nfin=1 m=120
 Vsp vdp 0 {vdd/2}
-Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=160
+Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=150
 Esum vsum 0 vol='v(nbias) + v(pbias)'
 Rsum vsum 0 1k
 .control

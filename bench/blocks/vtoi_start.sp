@@ -5,7 +5,7 @@
 * and vctrl at vdd/2 as in RESET. fast is high from t = 0 and falls in 20 ps at tfast = 1.07 us
 * (FORCE at 280 MHz, the shortest; the logic's RESET and FORCE). The ring's gate load on nbias and
 * pbias:
-* its five N and five P starve devices (120 and 160 slvt units each) as one instance a side, drains at vdd/2.
+* its five N and five P starve devices (120 and 150 slvt units each) as one instance a side, drains at vdd/2.
 * The settled currents come from an operating point with fast = 0. Printed, for each side's diode
 * current (N: nbias's diode, P: pbias's): the time from which it stays within 1% of settled to the
 * end of the run (t1_n_us, t1_p_us), its error at release (err_rel_n_pct: at tfast) and 1 us after
@@ -32,11 +32,11 @@ Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
 Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd 0 vtoi
-* the ring's starve devices: gate load only (five stages, 120 N and 160 P one-fin slvt units each)
+* the ring's starve devices: gate load only (five stages, 120 N and 150 P one-fin slvt units each)
 Vsn vdn 0 {vdd/2}
 Nrepn vdn nbias 0 0 nmos_slvt l=20n nfin=1 m=600
 Vsp vdp 0 {vdd/2}
-Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=800
+Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=750
 Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}

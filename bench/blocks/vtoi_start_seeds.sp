@@ -30,7 +30,7 @@ Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd 0 vtoi
 Vsn vdn 0 {vdd/2}
 Nrepn vdn nbias 0 0 nmos_slvt l=20n nfin=1 m=600
 Vsp vdp 0 {vdd/2}
-Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=800
+Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=750
 Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
