@@ -13,7 +13,7 @@ N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  
 N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the pump (x5 there); 2 fins gave 9.4 uA
 N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the OTA
 N5  ib_vtoi ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 of N0, sinks 10 uA from the V-to-I's input diode
-Cd  ibias vss {50f*cscale}  $ decouples the mirror gate line; without it the first transient point
+Cd  ibias vss {200f*cscale}  $ decouples the mirror gate line (200 fF: with 50 fF the ring sweep stopped at ff, -40 C on the ring of issue 16); without it the first transient point
 *                              failed at ss, -40 C (Design failures, Simulator and benches)
 Cw_pg pg vss {cwire*cscale}
 .ends bias
