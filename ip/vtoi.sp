@@ -3,38 +3,49 @@
 * ib: the bias block sinks 10 uA from this pin (its NMOS output); b0..b4: band[4:0], 0 or vdd.
 * fast: 0 or vdd, from the logic's own flop: high in RESET and FORCE, low from SEARCH on (RV-18).
 * Two alike sides, each the sum of two currents into its own diode (design review RV-6):
-*   I_side = (K0 + band) Iu + (S0 + sum of w_k b_k) Is(vctrl),   K0 = 30 units, S0 = 28 units
-*   - Iu, the fixed unit (47 uA at tt): a mirror whose gate line (gp, gn) is filtered at 3.5 kHz
-*     and 1.1 kHz (3 MOhm with 15 pF and 47 pF; fast start below),
+*   I_side = (K0 + band) Iu + (S0 + sum of w_k b_k) Is(vctrl),   K0 = 30 units, S0 = 32 (N), 31 (P)
+*   - Iu, the fixed unit (11 uA at tt, 2 fins a unit on both sides): a mirror whose gate line
+*     (gp, gn) is filtered at 3.5 kHz and 1.1 kHz (3 MOhm with 15 pF and 47 pF; fast start below),
 *     far below the loop's 5 MHz crossover, so the bias chain's and the input diodes' noise never
 *     reaches the ring; the legs' own noise is all that passes.
-*   - Is(vctrl), the share for Kvco (4.4 uA a unit at mid-rail, tt, about 9% of I_side):
-*     one degenerated transconductor, Is ~ (vctrl - Vgs) / 1.25 kOhm, mirrored to both sides,
-*     unfiltered. Its legs weigh 1.8, 3.6, 7.8, 15.1, 30.2 units against the fixed legs' 1, 2, 4,
-*     8, 16, so the share grows with the band: the ring's d ln f / d ln I falls from about 1.1
-*     (band 0) to 0.75 (band 31 at ss), and the share's growth keeps Kvco/f = a dlnI/dvctrl
-*     inside 0.32 to 0.6 per volt in every band (RV-7).
+*   - Is(vctrl), the share for Kvco (1.1 uA a unit at mid-rail, tt, about 10% of I_side):
+*     one degenerated transconductor, Is ~ (vctrl - Vgs) / 5 kOhm, mirrored to both sides,
+*     unfiltered. Its legs weigh 1.7, 3.4, 6.8, 15.3, 30.6 units (N; P 2.2, 4.4, 8.9, 15.6, 31.1)
+*     against the fixed legs' 1, 2, 4, 8, 16, so the share grows with the band and Kvco/f =
+*     a dlnI/dvctrl stays inside 0.32 to 0.6 per volt in every band (RV-7).
 *   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
-*     1/R and with vdd like Is does; Kvco/f then no longer follows rscale (per
-*     volt in the first cut: 0.16 at ss to 0.73 at ff; now 0.38 to 0.49, ring bench).
-*   nbias: the N side's PMOS legs into an NMOS diode (6 x 118 fins); pbias: the P side's NMOS legs
-*   out of a PMOS diode (6 x 118 fins). The ring's 12-fin starve devices take 12 / 708 of I_side:
-*   33 uA at tt, band 8, mid-rail (4.08 GHz). The diodes run at the starve devices' density
-*   (gm/I 18.6 N, 15.1 P at tt), so their noise and offset are those of I_side = 2.0 mA, six
-*   units each, one instance of m = 6 whose draw is 15 mV / sqrt(6) = 6 mV (the unit rule,
-*   architecture, Conventions; design review RV-11, RV-13). The input diode is two units (m = 2,
-*   10.6 mV); its copy and nm's diode 16 each (3.75 mV; fast start below).
+*     1/R and with vdd like Is does; Kvco/f then no longer follows rscale.
+* Power in units (issue 16; design review RV-13): the side diodes are a fraction of the ring's
+* current, not a multiple. The first V-to-I ran each side at 2.0 mA into a 708-fin diode for the
+* ring's 12-fin starve devices (1:59), 2.84 mW, beside a ring of 0.03 mW. Now the ring's starve
+* devices are 120 (N) and 150 (P) one-fin slvt units carrying about 1.4 mA while an edge lasts
+* (ip/ring.sp), and each side's diode is 39 (N) and 50 (P) units at the same density, 1:3.1 and
+* 1:3.0, so a side carries 0.47 mA at tt, band 8, mid-rail: a quarter of the first cut's.
+* The arithmetic for <= 1 mW with the bias at 0.70 V (1.43 mA): bias 0.03 mA, input line 0.02, nm's
+* branch 0.12 (16 units for the fast start), the share generator and its copy 0.05, so the two
+* sides may take up to 1.2 mA; 0.95 mA at band 8 leaves room for the higher bands (band 31 at
+* mid-rail 1.5 times band 8's sides). Every leg current is a quarter of the first cut's: the fixed
+* unit is 2 fins (5.6 fins at 47 uA before) on a gate line at 0.7 times the density (input diode
+* three units, was two: 7.3 uA a fin; NNm 21 units so the P side's unit matches the N side's), the
+* switches a quarter (4 fins a unit N, 2 P), the share generator a quarter at the same density
+* (8 fins, 5 kOhm) and the share legs a quarter of their fins, rounded (the weights above).
+*   nbias: the N side's PMOS legs into an NMOS diode; pbias: the P side's NMOS legs out of a PMOS
+*   diode; each one instance of m units, its draw 15 mV / sqrt(m) (the unit rule). The input
+*   diode is three units (8.7 mV); its copy and nm's diode 16 and 21 (fast start below).
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
-*   diode (N); and the P side's copy diode nm (P): 3 and 4, where there were 5 and 6.
+*   diode (N); and the P side's copy diode nm (P): 3 and 4.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs
-* have an always-on switch of the same size a unit, so every leg sees the same drop, 21 mV at
-* tt); P side in the NMOS legs' drains (gate b_k). A drain switch on the N side left too little
-* gate drive at ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
-* Power 3.0 mW at tt, band 8, mid-rail (bias included; 2.9 before the fast start); 2.0 mA a side.
-* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7): 0.97 ps rms at
-* band 8, 0.94 ps at band 14 (4 GHz at ss, 125 C); with the ring's measured a (1.0, 0.93) 1.39 and
-* 1.24 ps. With 100 pF on both gate lines (before the fast start) it was 0.89 and 0.86 ps (1.27,
-* 1.14). The diodes' part needs the starve devices' density: lower gm/I there (RV-5) or more current.
+* have an always-on switch of the same size a unit, so every leg sees the same drop); P side in
+* the NMOS legs' drains (gate b_k). A drain switch on the N side left too little gate drive at
+* ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
+* Power at tt, 4.000 GHz (band 8, locked at 0.341 V): 0.81 mW, the bias 0.02 (bench/blocks/power.py
+* tt --band 8, closed loop, commit 9acbff7), against the first cut's 2.84 and 0.02.
+* Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7, band 8): 1.77 ps
+* rms (1.73 at tt, 1.70 at ff), against the plan's 1 ps; the first V-to-I gave 0.97 ps at 2.84
+* mW. Not met: the side diodes must run at the starve devices' density (gm/I <= 10 per volt),
+* so their area, and with it their flicker, follows the side current, as the legs' does in
+* strong inversion; the noise goes as 1 / sqrt(I_side), and 1 ps needs about three times the
+* sides' current (about 2.1 mW) or longer devices (stacks: more instances). Design failures.
 * Fast start (design review RV-18). After power-up Cf1 holds gp at vdd and Cf2 holds gn at vss: the
 * fixed legs are off, and through 3 MOhm and 100 pF they took about 1.5 ms to settle, while the
 * band search starts 1.3 us after reset. fast = 1 (RESET and FORCE, at least 1.07 us) closes a
@@ -42,25 +53,23 @@
 * - gp on the input diode and Rx, whose level it must keep: an extra diode or sink there moves it
 *   (no copy of the bias block's 10 uA is here to scale one exactly). It settles as Cf1 / g, g the
 *   diode's gm plus 1/Rx (0.16 mS at ss, 0.24 at tt): Cf1 is 15 pF (0.11 us at ss).
-* - gn on nm's branch, NPc into NNm, now 16 units each (were 2): the same density and level, eight
-*   times the current (147 uA at tt) and conductance, so Cf2 (47 pF) charges in about 0.2 us and
-*   settles as Cf2 / g (60 ns at ss). A replica of the branch switched in only while fast was tried:
-*   at release gn kept the replica's level, which mismatch sets apart from nm's own (P side up to
-*   12% off at tt over 8 seeds; Design failures).
+* - gn on nm's branch, NPc into NNm, 16 and 21 units (were 2 and 2): the input diode's density,
+*   eight times its units' current (117 uA at tt) and conductance, so Cf2 (47 pF) charges in about
+*   0.2 us and settles as Cf2 / g (60 ns at ss, with the first 16 and 16 units). A replica of the
+*   branch switched in only while fast was tried: at release gn kept the replica's level, which
+*   mismatch sets apart from nm's own (P side up to 12% off at tt over 8 seeds; Design failures).
 * - A diode from ib into nm (NHd, NHs) moves charge from Cf1 to Cf2 while ib is above nm plus a
 *   threshold, and ends by itself: ib settles 0.2 V below nm, so it is off, not just switched off.
 * Released, the switches' kick moves the side currents by about 0.01%. With fast = 0 the off
 * switches' leakage and the larger nm branch move them by -0.01% (N) and -0.05% (P) at tt, at
 * most 0.06% at the other corners and temperatures (band 16, mid-rail, operating point).
-* Within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side):
-*   tt 0.37/0.46 us; ss 125 C 0.56/0.72; ss -40 C 0.55/0.72; ff -40 C 0.22/0.28; ff 125 C 0.23/0.28,
-*   against fast's 1.07 us at the least. At release +0.08 to +0.30%: the shorted filters drop the
-*   offset that the legs' gate leakage puts across Rf1 and Rf2 (gp - ib 0.27 mV at tt, 0.67 at ss,
-*   125 C); 1 us after release each is within 0.005% of its value at release. Over 8 mismatch seeds
-*   (bench/blocks/vtoi_start_seeds.sp) at the same five points: +0.07 to +0.35% at release.
-* The ring bench at tt (range, overlap, steps, Kvco/f at -40, 25, 125 C) moved by at most 0.04%.
-* The cost: the noise above (0.89 ps with 100 pF on both lines), 8 instances (the core deck 330),
-* and nm's larger branch, 0.13 mA more at tt (3.0 mW with the bias at band 8, was 2.9).
+* Within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side), with
+* the sizes of issue 16 (commit 9acbff7; the starve devices' gate load in the deck follows them):
+*   tt 0.32/0.45 us; ss 125 C 0.49/0.70; ss -40 C 0.49/0.72; ff -40 C 0.19/0.27; ff 125 C 0.19/0.27,
+*   against fast's 1.07 us at the least (the first sizes: 0.37/0.46 at tt, 0.56/0.72 at ss, 125 C).
+*   At release +0.03 to +0.14% (the first sizes +0.08 to +0.30%): the shorted filters drop the
+*   offset that the legs' gate leakage puts across Rf1 and Rf2; 1 us after release each is within
+*   0.003% of its value at release. vtoi_start_seeds.sp was not run again on these sizes.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
 NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=3 delvtrand={mm*agauss(0,sigvt,1)/sqrt(3)}  $ input diode, three 1-fin units of 7.3 uA (22 uA): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); three offsets average

@@ -347,6 +347,36 @@ block.
   transient's operating point (RESET holds it from power-up), the settled point from an operating
   point with fast altered to 0: 45 runs of 45 reached 2.2 us.
 
+- **Issue 16: the V-to-I's noise at a quarter of its current.** With the ring's power in units
+  (1.36 mW) and the V-to-I's sides cut to 0.47 mA each into diodes at the starve devices' density
+  (0.81 mW), bench/blocks/vtoi_noise.sp gives 1.77 ps at ss (1.73 tt, 1.70 ff), against the plan's
+  1 ps (0.97 ps at 2.84 mW before). Cause: the diodes must sit at the starve devices' gm/I (<= 10
+  per volt), so their area and flicker follow the side current, as the legs' do in strong
+  inversion: the noise goes as 1 / sqrt(I_side). Not fixed: 1 ps needs about three times the
+  sides' current (about 2.1 mW, past the plan's 1 mW) or longer devices (stacks, more instances);
+  source degeneration of the diodes and starve devices (resistors, no instances) would cut only
+  the diodes' part, with 0.1 V of headroom at most (not tried).
+- **Issue 16: stage 0's en line moved one spacing by 1.35 ps.** With the stop devices scaled to
+  560 and 90 units and end held by a 40-unit NE3, the nominal ring (tt, band 8, mm = 0) ran ph2 to
+  ph3 (stage 0's fall, stage 1's rise) at 48.46 ps against 49.7 to 49.8 for the other pairs; with
+  the stop devices' gates tied to vdd all five were alike. Cause: the stop NMOS's gate coupling
+  moves end while the ring runs. Fix: NE3 240 units and 300 fF on end: 49.68 ps; the restart (en
+  to aux0's first edge less a period, bench/blocks/ring_restart.sp at tt) -61.5 ps, main's -60.6.
+- **Issue 16: band 0's Kvco/f fell to 0.330 per volt at tt, 125 C** (ring bench on 83fa51e), with
+  the slvt starve devices at 8 to 11 uA a fin. Fix: the share's base S0 from 27 to 32 (N) and 31
+  (P) units: ring bench at tt 0.359 to 0.490 per volt, at ss 0.362 to 0.491.
+- **Issue 16: the P starve devices at gm/I 10.08 at ff, -40 C** (160 units on a 53-unit diode).
+  Fix: 150 units on a 50-unit diode, the same ratio at 7% more density: 9.68.
+- **Issue 16: the ring bench's sweep stops at ff, -40 C.** "Timestep too small" at 14.7 ns (node
+  ibias) on 50b543a; with 200 fF on ibias (was 50) at 55.8 ns (node gv); with 10 fF more on gv and
+  nv at 52.7 ns (ibias); with the deck's options method=gear at 2.9 ns (ibias), with itl4=100 at
+  55.8 ns (gv), with rshunt=1e9 at 33.0 ns (ib_vtoi). ff at 25 and 125 C and every other corner run
+  through. Cause not found: always a reference line of the bias or the V-to-I (10 to 20 uA),
+  never the ring's nodes; the nominal deck at ff, -40 C (band 2, vctrl 0.535 V, where one run
+  stopped) runs, with 5 mV of ripple on nbias and pbias. Fix: a 1 ps maximum step in
+  bench/ring_sweep.sp and bench/ring.sp (was 2 ps): the sweep runs through at ff, -40 C (372 s,
+  design run), at the cost of a longer ring bench at every corner.
+
 ## Pump side (pfd, cp, ota, vmid)
 
 - **cp: Iup fell 25% at vdd - 0.2 V, ss.** The 4-fin PMOS switch dropped 118 mV and starved the
