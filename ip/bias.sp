@@ -7,12 +7,12 @@
 * (NMOS copy of the input diode) from the V-to-I's PMOS input diode: one mirror stage fewer on
 * the way to the ring (design review RV-11); the V-to-I filters that line.
 .subckt bias ibias ib_cp ib_ota ib_vtoi vdd vss
-N0  ibias ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ input diode, 2 fins: 10 uA at 5 uA a fin, gm/I 14
-N1  pg    ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1 copy into the PMOS diode, 2 fins as N0
-N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ PMOS diode, 5 fins: Vsg 0.36 V at tt, pg 0.34 V, near ibias (0.41 V)
-N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the pump (x5 there); 2 fins gave 9.4 uA
-N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=5 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1, 10 uA to the OTA
-N5  ib_vtoi ibias vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ 1:1 of N0, sinks 10 uA from the V-to-I's input diode
+N0  ibias ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ input diode, 2 fins: 10 uA at 5 uA a fin, gm/I 14
+N1  pg    ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ 1:1 copy into the PMOS diode, 2 fins as N0
+N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1)/sqrt(5)}  $ PMOS diode, 5 fins: Vsg 0.36 V at tt, pg 0.34 V, near ibias (0.41 V)
+N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1)/sqrt(5)}  $ 1:1, 10 uA to the pump (x5 there); 2 fins gave 9.4 uA
+N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1)/sqrt(5)}  $ 1:1, 10 uA to the OTA
+N5  ib_vtoi ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)} $ 1:1 of N0, sinks 10 uA from the V-to-I's input diode
 Cd  ibias vss {200f*cscale}  $ decouples the mirror gate line (200 fF: with 50 fF the ring sweep stopped at ff, -40 C on the ring of issue 16); without it the first transient point
 *                              failed at ss, -40 C (Design failures, Simulator and benches)
 Cw_pg pg vss {cwire*cscale}

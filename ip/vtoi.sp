@@ -90,15 +90,15 @@ NT2p  nm fastb gn vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  
 NHd   ib ib hs vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ transfer diode ib to nm: Cf1's charge into Cf2 while ib > nm + Vt; rvt, 8 fins: 0.06 us at ss (lvt moved the P side)
 NHs   hs fast nm vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ its switch, as NHd: no path at fast = 0 (settled, ib is 0.2 V below nm and NHd is off anyway)
 * share: Is(vctrl), one transconductor mirrored to both sides
-NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
+NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
 Rtv   stv vss {5k*rscale}                                                     $ degeneration: I Rtv = 0.11 V as before (a quarter of the current, four times R), so Is follows Rtv (and Rx) more than Vt
-NPv   gv gv vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ share diode: 8 fins at 2.7 uA a fin; a unit of the N legs is 0.59 fins of it
-NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ 1:1 copy of the share into the P side's share diode
-NNv   nv nv vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ P side's share diode: a unit of the P legs is 0.45 fins of it
+NPv   gv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ share diode: 8 fins at 2.7 uA a fin; a unit of the N legs is 0.59 fins of it
+NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ 1:1 copy of the share into the P side's share diode
+NNv   nv nv vss vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ P side's share diode: a unit of the P legs is 0.45 fins of it
 * N side: PMOS legs into the nbias diode, switched in their sources
-NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=120 delvtrand={mm*agauss(0,sigvt,1)}  $ base legs' switch, always on: 4 fins a unit, as the band switches
-NPf   nbias gp tb vdd pmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA, gm/I about 10
-NPs   nbias gv tb vdd pmos_rvt l=20n nfin=19 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 32 units of 0.59 fins (the first cut 28: the slvt starve devices lower the ring's d ln f / d ln I, and band 0's Kvco/f fell to 0.33 per volt at tt, 125 C)
+NWnb  tb vss vdd vdd pmos_slvt l=20n nfin=4 m=30 delvtrand={mm*agauss(0,sigvt,1)/sqrt(30)}  $ base legs' switch, always on: 4 fins a unit, as the band switches
+NPf   nbias gp tb vdd pmos_rvt l=20n nfin=2 m=30 delvtrand={mm*agauss(0,sigvt,1)/sqrt(30)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA, gm/I about 10
+NPs   nbias gv tb vdd pmos_rvt l=20n nfin=1 m=19 delvtrand={mm*agauss(0,sigvt,1)/sqrt(19)}  $ share base, S0 = 32 units of 0.59 fins (the first cut 28: the slvt starve devices lower the ring's d ln f / d ln I, and band 0's Kvco/f fell to 0.33 per volt at tt, 125 C)
 NIp0  bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter: NOT b0 for the PMOS switch, the minimum
 NIn0  bb0 b0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter, the minimum
 NPf0  nbias gp t0 vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
@@ -106,43 +106,43 @@ NPs0  nbias gv t0 vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 
 NSn0  t0 bb0 vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 4 fins a unit, about 21 mV
 NIp1  bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn1  bb1 b1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf1  nbias gp t1 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units of 2 fins
-NPs1  nbias gv t1 vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 share leg: 3.4 units (first cut 3.6; a quarter of its fins, rounded)
-NSn1  t1 bb1 vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
+NPf1  nbias gp t1 vdd pmos_rvt l=20n nfin=2 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 fixed leg: 2 units of 2 fins
+NPs1  nbias gv t1 vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 share leg: 3.4 units (first cut 3.6; a quarter of its fins, rounded)
+NSn1  t1 bb1 vdd vdd pmos_slvt l=20n nfin=4 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 switch
 NIp2  bb2 b2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn2  bb2 b2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf2  nbias gp t2 vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units of 2 fins
-NPs2  nbias gv t2 vdd pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 6.8 units (first cut 7.8; a quarter of its fins, rounded)
-NSn2  t2 bb2 vdd vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
+NPf2  nbias gp t2 vdd pmos_rvt l=20n nfin=2 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 fixed leg: 4 units of 2 fins
+NPs2  nbias gv t2 vdd pmos_rvt l=20n nfin=1 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 share leg: 6.8 units (first cut 7.8; a quarter of its fins, rounded)
+NSn2  t2 bb2 vdd vdd pmos_slvt l=20n nfin=4 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 switch
 NIp3  bb3 b3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn3  bb3 b3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf3  nbias gp t3 vdd pmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units of 2 fins
-NPs3  nbias gv t3 vdd pmos_rvt l=20n nfin=9 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.3 units (first cut 15.1; a quarter of its fins, rounded)
-NSn3  t3 bb3 vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 switch
+NPf3  nbias gp t3 vdd pmos_rvt l=20n nfin=2 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ b3 fixed leg: 8 units of 2 fins
+NPs3  nbias gv t3 vdd pmos_rvt l=20n nfin=1 m=9 delvtrand={mm*agauss(0,sigvt,1)/sqrt(9)}  $ b3 share leg: 15.3 units (first cut 15.1; a quarter of its fins, rounded)
+NSn3  t3 bb3 vdd vdd pmos_slvt l=20n nfin=4 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ b3 switch
 NIp4  bb4 b4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
 NIn4  bb4 b4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}   $ inverter
-NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
-NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=18 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 30.6 units (first cut 30.2; a quarter of its fins, rounded)
-NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=64 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
+NPf4  nbias gp t4 vdd pmos_rvt l=20n nfin=2 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ b4 fixed leg: 16 units of 2 fins
+NPs4  nbias gv t4 vdd pmos_rvt l=20n nfin=1 m=18 delvtrand={mm*agauss(0,sigvt,1)/sqrt(18)}  $ b4 share leg: 30.6 units (first cut 30.2; a quarter of its fins, rounded)
+NSn4  t4 bb4 vdd vdd pmos_slvt l=20n nfin=4 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ b4 switch
 NDn   nbias nbias vss vss nmos_slvt l=20n nfin=1 m=39 delvtrand={mm*agauss(0,sigvt,1)/sqrt(39)}  $ nbias diode, 39 one-fin slvt units: 0.47 mA at the density of the ring's N starve devices (120 units: 1:3.1, 11 uA a fin, gm/I about 7.4 at tt)
 * P side: NMOS legs out of the pbias diode, switched in their drains
-NNf   pbias gn vss vss nmos_rvt l=20n nfin=60 delvtrand={mm*agauss(0,sigvt,1)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA
-NNs   pbias nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}  $ share base, S0 = 31 units of 0.45 fins, as the N side
+NNf   pbias gn vss vss nmos_rvt l=20n nfin=2 m=30 delvtrand={mm*agauss(0,sigvt,1)/sqrt(30)}  $ fixed base, K0 = 30 units of 2 fins: 0.33 mA
+NNs   pbias nv vss vss nmos_rvt l=20n nfin=1 m=14 delvtrand={mm*agauss(0,sigvt,1)/sqrt(14)}  $ share base, S0 = 31 units of 0.45 fins, as the N side
 NNf0  m0 gn vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 fixed leg: 1 unit of 2 fins
 NNs0  m0 nv vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 share leg: 2.2 units (first cut 1.8; a quarter of its fins, rounded)
 NSp0  pbias b0 m0 vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b0 switch: 2 fins a unit
-NNf1  m1 gn vss vss nmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 fixed leg: 2 units of 2 fins
-NNs1  m1 nv vss vss nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 share leg: 4.4 units (first cut 3.6; a quarter of its fins, rounded)
-NSp1  pbias b1 m1 vss nmos_slvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b1 switch
-NNf2  m2 gn vss vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 fixed leg: 4 units of 2 fins
-NNs2  m2 nv vss vss nmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 share leg: 8.9 units (first cut 7.8; a quarter of its fins, rounded)
-NSp2  pbias b2 m2 vss nmos_slvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}  $ b2 switch
-NNf3  m3 gn vss vss nmos_rvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 fixed leg: 8 units of 2 fins
-NNs3  m3 nv vss vss nmos_rvt l=20n nfin=7 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 share leg: 15.6 units (first cut 15.1; a quarter of its fins, rounded)
-NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}  $ b3 switch
-NNf4  m4 gn vss vss nmos_rvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 fixed leg: 16 units of 2 fins
-NNs4  m4 nv vss vss nmos_rvt l=20n nfin=14 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 share leg: 31.1 units (first cut 30.2; a quarter of its fins, rounded)
-NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=32 delvtrand={mm*agauss(0,sigvt,1)}  $ b4 switch
+NNf1  m1 gn vss vss nmos_rvt l=20n nfin=2 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 fixed leg: 2 units of 2 fins
+NNs1  m1 nv vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 share leg: 4.4 units (first cut 3.6; a quarter of its fins, rounded)
+NSp1  pbias b1 m1 vss nmos_slvt l=20n nfin=2 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ b1 switch
+NNf2  m2 gn vss vss nmos_rvt l=20n nfin=2 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 fixed leg: 4 units of 2 fins
+NNs2  m2 nv vss vss nmos_rvt l=20n nfin=1 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 share leg: 8.9 units (first cut 7.8; a quarter of its fins, rounded)
+NSp2  pbias b2 m2 vss nmos_slvt l=20n nfin=2 m=4 delvtrand={mm*agauss(0,sigvt,1)/sqrt(4)}  $ b2 switch
+NNf3  m3 gn vss vss nmos_rvt l=20n nfin=2 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ b3 fixed leg: 8 units of 2 fins
+NNs3  m3 nv vss vss nmos_rvt l=20n nfin=1 m=7 delvtrand={mm*agauss(0,sigvt,1)/sqrt(7)}  $ b3 share leg: 15.6 units (first cut 15.1; a quarter of its fins, rounded)
+NSp3  pbias b3 m3 vss nmos_slvt l=20n nfin=2 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ b3 switch
+NNf4  m4 gn vss vss nmos_rvt l=20n nfin=2 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ b4 fixed leg: 16 units of 2 fins
+NNs4  m4 nv vss vss nmos_rvt l=20n nfin=1 m=14 delvtrand={mm*agauss(0,sigvt,1)/sqrt(14)}  $ b4 share leg: 31.1 units (first cut 30.2; a quarter of its fins, rounded)
+NSp4  pbias b4 m4 vss nmos_slvt l=20n nfin=2 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ b4 switch
 NDp   pbias pbias vdd vdd pmos_slvt l=20n nfin=1 m=50 delvtrand={mm*agauss(0,sigvt,1)/sqrt(50)}  $ pbias diode, 50 one-fin slvt units: 0.47 mA at the density of the ring's P starve devices (150 units: 1:3.0, 9 uA a fin, gm/I about 8 at tt)
 Cw_gp gp vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
