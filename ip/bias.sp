@@ -6,6 +6,8 @@
 * pump's input diode, so the diode and its copies see alike drain voltages. ib_vtoi sinks 10 uA
 * (NMOS copy of the input diode) from the V-to-I's PMOS input diode: one mirror stage fewer on
 * the way to the ring (design review RV-11); the V-to-I filters that line.
+* Every mirror device is one-fin units (m = its fins, the unit rule; issue 16): the same fins and
+* currents, each draw 15 mV / sqrt(m) where the single multi-fin devices drew 15 mV each.
 .subckt bias ibias ib_cp ib_ota ib_vtoi vdd vss
 N0  ibias ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ input diode, 2 fins: 10 uA at 5 uA a fin, gm/I 14
 N1  pg    ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ 1:1 copy into the PMOS diode, 2 fins as N0

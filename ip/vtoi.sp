@@ -31,7 +31,11 @@
 * (8 fins, 5 kOhm) and the share legs a quarter of their fins, rounded (the weights above).
 *   nbias: the N side's PMOS legs into an NMOS diode; pbias: the P side's NMOS legs out of a PMOS
 *   diode; each one instance of m units, its draw 15 mV / sqrt(m) (the unit rule). The input
-*   diode is three units (8.7 mV); its copy and nm's diode 16 and 21 (fast start below).
+*   diode is three units (8.7 mV); its copy and nm's diode 16 and 21 (fast start below). Every
+*   leg, switch and the share generator are units as well, m the leg's units and nfin a unit's
+*   fins (2 a fixed unit, 1 a share fin, 4 and 2 a switch unit): as one 60-fin instance the fixed
+*   base drew the whole 15 mV, about 13% of a side's current a sigma at gm/I 9, and parts 23% fast
+*   at ff found no band (phases bench on 6ecdff1, 4 seeds of 20); as 30 units, 2.5%.
 *   Stages from ibias to a starve device: bias input diode, this block's input diode, the side
 *   diode (N); and the P side's copy diode nm (P): 3 and 4.
 * Switches: N side in the PMOS legs' sources (gate NOT b_k from the inverters; the base legs

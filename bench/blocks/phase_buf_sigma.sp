@@ -144,8 +144,8 @@ while k < 40
 end
 let mr = mean(dr)
 let mf = mean(df)
-let sr = sqrt(sum((dr - mr)^2) / 39)
-let sf = sqrt(sum((df - mf)^2) / 39)
+let sr = sqrt(mean((dr - mr)^2) * 40 / 39)
+let sf = sqrt(mean((df - mf)^2) * 40 / 39)
 echo "rise_delay_ps mean $&mr sigma $&sr"
 echo "fall_delay_ps mean $&mf sigma $&sf"
 quit
