@@ -6,8 +6,10 @@
 * the root sum of its two devices' offsets, 15 mV x sqrt(1/24 + 1/30) / 2 = 2.1 mV, which the ring
 * node's edge (about 11 mV/ps at tt, 20 to 80% in 37 ps) turns into 0.19 ps; the output stage
 * into 20 fF (24 and 30 units, edges about 15 ps) adds about 0.2 ps by its drive's 1.5%: about
-* 0.3 ps in all, against the plan's 0.4 ps (the first cut, 4/5/16/20 fins as single instances,
-* drew the whole 15 mV a device: 0.7 ps at tt, 1.0 ps at ss).
+* 0.3 ps in all, against the plan's 0.4 ps. Measured (bench/blocks/phase_buf_sigma.sp, 40 buffers
+* on one ideal 55 ps edge into 20 fF, seed 7, commit 3d162f0): rising and falling delay sigma 0.146
+* and 0.165 ps at tt, 0.161 and 0.194 at ss, 0.138 and 0.150 at ff; the first cut (4/5/16/20 fins
+* as single instances, each drawing the whole 15 mV) 0.79 and 0.99 ps at tt in the same deck.
 * Load on the ring node: 24 + 30 gate fins a buffer, two buffers a node, about a tenth of the
 * ring node's 134 fF; that charge is the ring's power, not the buffer's (ip/ring.sp).
 * P is 1.25 x N in both inverters (ASAP7 pmos gives 0.84 to 0.98 of nmos per fin), so each
