@@ -30,16 +30,17 @@
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
-* Measured (design runs, commit 9acbff7 unless named):
+* Measured (design runs, commit 9acbff7 unless named; later commits changed only mismatch draws
+* and decks' steps, the nominal ring not at all):
 * - power at tt, 4.000 GHz, closed loop (bench/blocks/power.py tt --band 8): ring 1.357 mW (was
 *   0.030), buffers 0.487, V-to-I 0.812 and bias 0.020, the whole core 2.809 mW (was 3.318);
-* - ring bench at tt (-40, 25, 125 C): 2.884 to 6.504 GHz, overlap >= 8.6%, steps <= 3.28%, Kvco/f
-*   0.359 to 0.490 per volt, monotonic; at ss and ff (commit 50b543a, the same stages): ss 2.659 to
-*   5.864 GHz, Kvco/f 0.362 to 0.491; ff 25 and 125 C 3.126 to 6.907 GHz, Kvco/f 0.346 to 0.445;
-*   ff, -40 C: the sweep's transient stops ("Timestep too small", Design failures), not measured;
-* - phases bench (20 seeds, mm = 1): spacing 1.29 ps at tt (commit 53b284b), 1.20 at ss; duty
-*   46.4 to 50.0% at tt, 47.2 to 49.7% at ss; every seed set to 4.000 GHz (first ring: 46.5 and
-*   31.4 ps, duty 34.6 to 63.4%).
+* - ring bench (1 ps step, commit 6ecdff1) at tt, -40 to 125 C: 2.884 to 6.513 GHz, overlap >=
+*   8.6%, steps <= 3.28%, Kvco/f 0.359 to 0.490 per volt, monotonic; at ff 3.112 to 7.114 GHz,
+*   overlap >= 9.6%, steps <= 3.35%, Kvco/f 0.352 to 0.483; at ss (2 ps step, 9acbff7) 2.646 to
+*   5.836 GHz, overlap >= 7.5%, steps <= 3.17%, Kvco/f 0.361 to 0.490;
+* - phases bench (20 seeds, mm = 1, commit 60f7e1a, the V-to-I and bias in units): spacing 1.26 ps
+*   at tt, 1.19 at ss, 1.61 at ff; duty 47.1 to 49.1% (tt), 47.6 to 49.1% (ss), 46.6 to 49.1% (ff);
+*   every seed set to 4.000 GHz (first ring: 46.5, 31.4 and 60.3 ps, duty 31.7 to 66.9%).
 * Restart: the logic releases ring_en, the divider, the detector and the pump on one reference
 * edge (a wake, and ALIGN: design review DR-4, RV-14), so the first comparison is about
 *   e0 = Tcq + d_en + 5 td + d_buf + t_div - T  (aux0's first rising edge, then 15 periods),

@@ -367,6 +367,13 @@ block.
   (P) units: ring bench at tt 0.359 to 0.490 per volt, at ss 0.362 to 0.491.
 - **Issue 16: the P starve devices at gm/I 10.08 at ff, -40 C** (160 units on a 53-unit diode).
   Fix: 150 units on a 50-unit diode, the same ratio at 7% more density: 9.68.
+- **Issue 16: four seeds of 20 untuned at ff** (phases bench on 6ecdff1: parts too fast for band 0
+  at 0.20 V; spacing 1.61 ps and duty 45.8 to 51.1% on the others). Cause: the V-to-I's legs,
+  switches and share generator, and the bias mirrors, were single multi-fin instances, each
+  drawing the whole 15 mV: the fixed base alone (60 fins, gm/I about 9) about 13% of a side's
+  current a sigma. Fix: the same fins as units (m = units, the unit rule), nominal unchanged
+  (4.01846 GHz and 1.94648 mA against 4.01845 and 1.94647 in the design deck at tt): on 60f7e1a
+  0 seeds untuned at tt, ss and ff, spacing 1.26, 1.19 and 1.61 ps, duty 46.6 to 49.1%.
 - **Issue 16: the ring bench's sweep stops at ff, -40 C.** "Timestep too small" at 14.7 ns (node
   ibias) on 50b543a; with 200 fF on ibias (was 50) at 55.8 ns (node gv); with 10 fF more on gv and
   nv at 52.7 ns (ibias); with the deck's options method=gear at 2.9 ns (ibias), with itl4=100 at
