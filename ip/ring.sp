@@ -36,8 +36,8 @@
 *   0.030), buffers 0.487, V-to-I 0.812 and bias 0.020, the whole core 2.809 mW (was 3.318);
 * - ring bench (1 ps step, commit 6ecdff1) at tt, -40 to 125 C: 2.884 to 6.513 GHz, overlap >=
 *   8.6%, steps <= 3.28%, Kvco/f 0.359 to 0.490 per volt, monotonic; at ff 3.112 to 7.114 GHz,
-*   overlap >= 9.6%, steps <= 3.35%, Kvco/f 0.352 to 0.483; at ss (2 ps step, 9acbff7) 2.646 to
-*   5.836 GHz, overlap >= 7.5%, steps <= 3.17%, Kvco/f 0.361 to 0.490;
+*   overlap >= 9.6%, steps <= 3.35%, Kvco/f 0.352 to 0.483; at ss (commit 9205e3b) 2.647 to
+*   5.841 GHz, overlap >= 7.5%, steps <= 3.17%, Kvco/f 0.362 to 0.490;
 * - phases bench (20 seeds, mm = 1, commit 60f7e1a, the V-to-I and bias in units): spacing 1.26 ps
 *   at tt, 1.19 at ss, 1.61 at ff; duty 47.1 to 49.1% (tt), 47.6 to 49.1% (ss), 46.6 to 49.1% (ff);
 *   every seed set to 4.000 GHz (first ring: 46.5, 31.4 and 60.3 ps, duty 31.7 to 66.9%).
