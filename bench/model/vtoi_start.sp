@@ -17,11 +17,11 @@ Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
 Xvtoi vctrl 0 0 0 0 hi ib_vtoi fast pbias nbias vdd 0 vtoi
-* the ring's starve devices: gate load only (five stages, 12 fins each, as ip/ring.sp)
+* the ring's starve devices: gate load only (five stages of 120 N and 150 P one-fin units, as ip/ring.sp)
 Vsn vdn 0 {vdd/2}
-Nrepn vdn nbias 0 0 nmos_rvt l=20n nfin=12 m=5
+Nrepn vdn nbias 0 0 nmos_slvt l=20n nfin=1 m=600
 Vsp vdp 0 {vdd/2}
-Nrepp vdp pbias vdd vdd pmos_rvt l=20n nfin=12 m=5
+Nrepp vdp pbias vdd vdd pmos_slvt l=20n nfin=1 m=750
 Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
