@@ -1,57 +1,86 @@
 * ring: five alike single-ended current-starved stages; n0..n4, nk = NOT n(k-1), n0 = NOT n4.
 * Ports: pbias nbias en n0 n1 n2 n3 n4 vdd vss
-* f = 1 / (2 x 5 x td), td ~ C_node (vdd/2) / I_stage: 4 GHz needs td = 25 ps. I_stage is
-* 12 / 708 of a V-to-I side's current (12-fin starve devices on vtoi's side diodes, 6 units of
-* 118 fins each side), so the bands and vctrl set f through the starve devices. Sizes are for range with the real and wire loads
-* (Design failures, Ring and V-to-I); in the top bands, at ss, the ring nears its unstarved speed.
+* Power in units (issue 16; design review RV-5, RV-13, DR-10; the unit rule, architecture,
+* Conventions): every device is one instance of m one-fin units, its draw 15 mV / sqrt(m), so the
+* ring keeps its 34 instances.
+* Sizes, the arithmetic first:
+* - Power: P = 5 C_node vdd^2 f. The plan's >= 1.2 mW at 0.70 V and 4 GHz needs C_node >= 122 fF,
+*   44 times the first ring's 2.8 fF (43 uA, 30 uW at 4.42 GHz). The load is the ring's own: the
+*   switches (560 units each, N and P, and the stop NMOS alike) and the next stage's gates are
+*   about 85% of it, the two buffers' inputs (2 x 54 gate fins) and the wire the rest; 134 fF,
+*   from 1.95 mA at 4.04 GHz (design deck at tt, band 8, 0.35 V).
+* - Current: td = C_node (vdd/2) / I_stage = 25 ps at 4 GHz, the starve current about 1.3 mA while
+*   an edge lasts (the first ring's ratio of starve current to node load, 12 uA a fF, kept, so
+*   the bands' range stays where it was: 3.04 to 6.31 GHz at tt).
+* - Starve devices at gm/I <= 10 per volt: slvt one-fin units at 8 to 12 uA a fin, the P side 160
+*   units, the N side 120 (gm/I 8.5 and 7.4 at tt, 6.6 and 6.4 at ss, 10.1 and 8.2 at ff, -40 C;
+*   bench/blocks/vtoi_noise.sp). One edge's current spread: gm/I x 15 mV / sqrt(m), 1.0% (N) and
+*   1.0% (P) at tt, against 25% a sigma for the first ring's single 12-fin devices at gm/I 15 to 18.
+* - The V-to-I's side diodes are 39 (N) and 53 (P) units at the same density, so each stage's
+*   starve device carries 3.1 (N) and 3.0 (P) times a side's current while it conducts; the sides
+*   carry 0.47 mA each (ip/vtoi.sp), a quarter of the first V-to-I's.
+* - Stop devices as before, scaled with the stage: the series NMOS as the inverter N, the PMOS 90
+*   units. end must stand still while the ring runs: stage 0's stop NMOS (560 units) couples its
+*   source's swing onto its gate, and with end held by a 40-unit NE3 alone, stage 0's fall and
+*   stage 1's rise were 1.35 ps short of the other pairs at mm = 0 (tt, band 8: ph2 to ph3 48.46
+*   ps, the others 49.7 to 49.8), half the 3 ps spacing row; 92 units left 0.87 ps, 240 units
+*   0.40, and 240 units with 300 fF on end 0.12 ps. NE4 only stops the ring: 40 units.
 * Stop: every stage holds the same stop devices, a series NMOS (Nk3) under its inverter and a
 * PMOS (Nk5) from vdd to its output. Stage 0's are driven by en; in stages 1..4 they are tied
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
+* Measured (design runs, commit 9acbff7 unless named; later commits changed only mismatch draws
+* and decks' steps, the nominal ring not at all):
+* - power at tt, 4.000 GHz, closed loop (bench/blocks/power.py tt --band 8): ring 1.357 mW (was
+*   0.030), buffers 0.487, V-to-I 0.812 and bias 0.020, the whole core 2.809 mW (was 3.318);
+* - ring bench (1 ps step, commit 6ecdff1) at tt, -40 to 125 C: 2.884 to 6.513 GHz, overlap >=
+*   8.6%, steps <= 3.28%, Kvco/f 0.359 to 0.490 per volt, monotonic; at ff 3.112 to 7.114 GHz,
+*   overlap >= 9.6%, steps <= 3.35%, Kvco/f 0.352 to 0.483; at ss (commit 9205e3b) 2.647 to
+*   5.841 GHz, overlap >= 7.5%, steps <= 3.17%, Kvco/f 0.362 to 0.490;
+* - phases bench (20 seeds, mm = 1, commit 60f7e1a, the V-to-I and bias in units): spacing 1.26 ps
+*   at tt, 1.19 at ss, 1.61 at ff; duty 47.1 to 49.1% (tt), 47.6 to 49.1% (ss), 46.6 to 49.1% (ff);
+*   every seed set to 4.000 GHz (first ring: 46.5, 31.4 and 60.3 ps, duty 31.7 to 66.9%).
 * Restart: the logic releases ring_en, the divider, the detector and the pump on one reference
 * edge (a wake, and ALIGN: design review DR-4, RV-14), so the first comparison is about
 *   e0 = Tcq + d_en + 5 td + d_buf + t_div - T  (aux0's first rising edge, then 15 periods),
-* T = 10 td = 250 ps at lock. The stop devices take en through two inverters (NE1 to NE4, 16 ps
-* at tt, 22 at ss, 13 at ff; bench/blocks/ring_restart.sp), which put e0 at +2 ps at tt and
-* within about +-28 ps at ss and ff, where the loop's 27% overshoot stays inside its 10 ps lock
-* band (the loop bench); without them e0 was -14 ps at tt and -41 ps at ff, whose overshoot left
-* the band (Design failures, Logic and models).
+* T = 10 td = 250 ps at lock. The en buffer's delay (16 ps at tt in the first ring) centred e0;
+* with the scaled stop devices it was not measured again (bench/blocks/ring_restart.sp not run).
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
-N01 xp0 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N03 xs0 end xn0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop: series NMOS on en, 6 fins as the inverter N: small drop when on
-N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N06 xn0 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS on en, 1 fin: holds n0 high at en = 0
-NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ en buffer, first inverter: 1 fin, a light load on the logic's ring_en
-NE2 enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ its NMOS, 1 fin
-NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ second inverter, 1 fin rvt into the stop devices' 7 fins: the pair's
-NE4 end enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ 16 ps at tt centres the first comparison after a restart (header)
-N11 xp1 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N16 xn1 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N21 xp2 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N26 xn2 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N31 xp3 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N36 xn3 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
-N41 xp4 pbias vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ P starve, 12 fins on the 708-fin pbias diode: 12/708 of the P side
-N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter P, 6 fins slvt: a switch; the starve device sets the current
-N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ stop NMOS held on (gate vdd), 6 fins: stage 0's drop and load
-N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=6 delvtrand={mm*agauss(0,sigvt,1)}  $ inverter N, 6 fins slvt: a switch; the starve device sets the current
-N46 xn4 nbias vss vss nmos_rvt l=20n nfin=12 delvtrand={mm*agauss(0,sigvt,1)}  $ N starve, 12 fins on the 708-fin nbias diode: 12/708 of the N side
-N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}  $ stop PMOS held off (gate vdd), 1 fin: stage 0's load
+N01 xp0 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
+N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N03 xs0 end xn0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop: series NMOS on en, 560 units as the inverter N: small drop when on
+N04 n0 n4 xs0 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N06 xn0 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N05 n0 end vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS on en, 90 units: holds n0 high at en = 0
+NE1 enb en vdd vdd pmos_rvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)}  $ en buffer, first inverter: 24 units, fanout 6 into NE3 and NE4
+NE2 enb en vss vss nmos_rvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)}  $ its NMOS, 24 units
+NE3 end enb vdd vdd pmos_rvt l=20n nfin=1 m=240 delvtrand={mm*agauss(0,sigvt,1)/sqrt(240)}  $ second inverter's PMOS, 240 units: holds end at vdd against the stop NMOS's coupling (header)
+NE4 end enb vss vss nmos_rvt l=20n nfin=1 m=40 delvtrand={mm*agauss(0,sigvt,1)/sqrt(40)}  $ its NMOS, 40 units: only stops the ring, nothing timed
+N11 xp1 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
+N12 n1 n0 xp1 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N13 xs1 vdd xn1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N14 n1 n0 xs1 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N16 xn1 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N15 n1 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N21 xp2 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
+N22 n2 n1 xp2 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N23 xs2 vdd xn2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N24 n2 n1 xs2 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N26 xn2 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N25 n2 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N31 xp3 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
+N32 n3 n2 xp3 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N33 xs3 vdd xn3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N34 n3 n2 xs3 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N36 xn3 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N35 n3 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
+N41 xp4 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
+N42 n4 n3 xp4 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load
+N43 xs4 vdd xn4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ stop NMOS held on (gate vdd), 560 units: stage 0's drop and load
+N44 n4 n3 xs4 vss nmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter N, 560 units: a switch; the starve device sets the current
+N46 xn4 nbias vss vss nmos_slvt l=20n nfin=1 m=120 delvtrand={mm*agauss(0,sigvt,1)/sqrt(120)}  $ N starve, 120 one-fin units on nbias: the stage's discharging current; gm/I under 10
+N45 n4 vdd vdd vdd pmos_lvt l=20n nfin=1 m=90 delvtrand={mm*agauss(0,sigvt,1)/sqrt(90)}  $ stop PMOS held off (gate vdd), 90 units: stage 0's load
 Cw_enb enb vss {cwire*cscale}
 Cw_end end vss {cwire*cscale}
 Cw_xp0 xp0 vss {cwire*cscale}
@@ -69,4 +98,5 @@ Cw_xn3 xn3 vss {cwire*cscale}
 Cw_xp4 xp4 vss {cwire*cscale}
 Cw_xs4 xs4 vss {cwire*cscale}
 Cw_xn4 xn4 vss {cwire*cscale}
+Cd_end end vss {300f*cscale}  $ holds end still: with NE3 alone the stop NMOS's gate coupling moved stage 0's delay (header)
 .ends ring
