@@ -73,10 +73,8 @@ Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
 * ---- Control ----
-* the ring bench's 1 ps maximum step, so both benches see the same ring: at 2 ps the nominal
-* part's run of the ring in units (issue 16) stopped at ff ("Timestep too small" at node ibias,
-* 14.5 ns; Design failures)
-.tran 1p {tstop} 0 1p
+* the ring bench's 2 ps maximum step, so both benches see the same ring
+.tran 2p {tstop} 0 2p
 .control
 run
 let tend = tran1.time[length(tran1.time)-1]

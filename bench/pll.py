@@ -447,6 +447,8 @@ def loop_model(start, fitted, band, v0, t_acq):
     t, e = np.asarray(m["t"]), np.asarray(m["e"])
     sel = t > t_acq * 1e9
     t, e = t[sel], e[sel]
+    if len(e) == 0:
+        fail(f"loop model: no comparison after ACQUIRE ({t_acq * 1e9:.1f} ns) by {t_end:.0f} ns")
     print(f"model_first_phase_error_ps = {e[0]:.2f}")
     print(f"model_peak_phase_error_ps = {np.max(np.abs(e)):.2f}")
     start_i = settled_run(e)

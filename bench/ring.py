@@ -12,9 +12,7 @@ sweeps up and down in turn, so that a band change never comes with a vctrl chang
 bench's 96 runs of bench/ring.sp took 23 minutes of one core a corner and temperature (design
 review, RV-9): 288 ns in all, each run simulated twice (ngspice in batch mode runs the .tran card
 again after .control), with 96 operating points. This one: 206 ns once, one operating point,
-5 to 7 minutes (wall_s 307 to 415 s over the nine corners and temperatures) at a 2 ps step; at the
-1 ps step the ring in units needs (issue 16; bench/ring_sweep.sp) 346 to 372 s in design runs on
-the faster machine (218 to 234 s at 2 ps), so about 10 to 12 minutes on the slower one.
+5 to 7 minutes (wall_s 307 to 415 s over the nine corners and temperatures).
 Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the next, its span
 across the window and its Kvco/f (design review, DR-1).
 Writes tuning_CORNER_TEMP.csv in $SIGNOFF_DIR; bench/plot_tuning.py plots it (make tuning).

@@ -65,8 +65,7 @@ Cw_aux3 aux3 0 {cwire*cscale}
 Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
-* 1 ps maximum step, as bench/ring_sweep.sp (its header says why)
-.tran 1p 3n 0 1p
+.tran 2p 3n 0 2p
 * f = 4 / (t2 - t1): four periods of the lane phase ph0, from its 2nd rising edge
 .meas tran t1 when v(ph0)={vdd/2} rise=2
 .meas tran t2 when v(ph0)={vdd/2} rise=6

@@ -60,11 +60,8 @@ Cw_aux3 aux3 0 {cwire*cscale}
 Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
-* the same 1 ps maximum step as bench/ring.sp, so both decks see the same ring. At 2 ps the sweep
-* of the ring in units (issue 16) stopped at ff, -40 C ("Timestep too small" on a reference line of
-* the bias or the V-to-I, at 3 to 56 ns, whatever the options or the lines' capacitance); at 1 ps
-* it runs through, 372 s there against about 250 s at 2 ps (Design failures, Ring and V-to-I).
-.tran 1p {tstop} 0 1p
+* the same 2 ps maximum step as bench/ring.sp, so both decks see the same ring
+.tran 2p {tstop} 0 2p
 .control
 run
 let tend = tran1.time[length(tran1.time)-1]

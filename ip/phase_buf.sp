@@ -3,20 +3,23 @@
 * In units (the unit rule, architecture, Conventions; design review RV-5, RV-13): every device is
 * one instance of m one-fin slvt units, its draw 15 mV / sqrt(m).
 * Delay sigma of one buffer, arithmetic: the input inverter's switching point moves by about half
-* the root sum of its two devices' offsets, 15 mV x sqrt(1/24 + 1/30) / 2 = 2.1 mV, which the ring
-* node's edge (about 11 mV/ps at tt, 20 to 80% in 37 ps) turns into 0.19 ps; the output stage
+* the root sum of its two devices' offsets, 15 mV x sqrt(1/12 + 1/15) / 2 = 2.9 mV, which the ring
+* node's edge (about 11 mV/ps at tt, 20 to 80% in 37 ps) turns into 0.26 ps; the output stage
 * into 20 fF (24 and 30 units, edges about 15 ps) adds about 0.2 ps by its drive's 1.5%: about
-* 0.3 ps in all, against the plan's 0.4 ps. Measured (bench/blocks/phase_buf_sigma.sp, 40 buffers
-* on one ideal 55 ps edge into 20 fF, seed 7, commit 3d162f0): rising and falling delay sigma 0.146
-* and 0.165 ps at tt, 0.161 and 0.194 at ss, 0.138 and 0.150 at ff; the first cut (4/5/16/20 fins
-* as single instances, each drawing the whole 15 mV) 0.79 and 0.99 ps at tt in the same deck.
-* Load on the ring node: 24 + 30 gate fins a buffer, two buffers a node, about a tenth of the
+* 0.33 ps in all, against the plan's 0.4 ps. Measured: see below (bench/blocks/phase_buf_sigma.sp).
+* The input stage is half the output stage (fanout 2 onto mid): at 24 and 30 units, as large as the
+* output stage (fanout 1), mid and the aux outputs (small loads) switched in about 2 ps at ff,
+* -40 C, and the ring sweep, the phases deck and the whole-core decks stopped there with "Timestep
+* too small" at a 2 ps step (Design failures, Ring and V-to-I); the first cut of issue 16 at 24/30
+* measured 0.146/0.165 ps at tt (rising/falling), 0.161/0.194 at ss, 0.138/0.150 at ff; the
+* first ring's buffers (4/5/16/20 fins as single instances) 0.79 and 0.99 ps at tt.
+* Load on the ring node: 12 + 15 gate fins a buffer, two buffers a node, about a twentieth of the
 * ring node's 134 fF; that charge is the ring's power, not the buffer's (ip/ring.sp).
 * P is 1.25 x N in both inverters (ASAP7 pmos gives 0.84 to 0.98 of nmos per fin), so each
 * inverter's rise/fall skew is alike and cancels through the pair: duty out follows duty in.
 .subckt phase_buf in out vdd vss
-N1 mid in  vss vss nmos_slvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)} $ input stage, 24 units: its offset over the ring's slow edge sets the delay sigma (2.1 mV with N2)
-N2 mid in  vdd vdd pmos_slvt l=20n nfin=1 m=30 delvtrand={mm*agauss(0,sigvt,1)/sqrt(30)} $ 1.25 x N1: threshold near vdd/2 keeps duty
+N1 mid in  vss vss nmos_slvt l=20n nfin=1 m=12 delvtrand={mm*agauss(0,sigvt,1)/sqrt(12)} $ input stage, 12 units: its offset over the ring's slow edge sets the delay sigma (2.9 mV with N2); half the output stage (fanout 2)
+N2 mid in  vdd vdd pmos_slvt l=20n nfin=1 m=15 delvtrand={mm*agauss(0,sigvt,1)/sqrt(15)} $ 1.25 x N1: threshold near vdd/2 keeps duty
 N3 out mid vss vss nmos_slvt l=20n nfin=1 m=24 delvtrand={mm*agauss(0,sigvt,1)/sqrt(24)} $ output stage, 24 units: edges of about 15 ps into 20 fF, its drive's spread 1.5%
 N4 out mid vdd vdd pmos_slvt l=20n nfin=1 m=30 delvtrand={mm*agauss(0,sigvt,1)/sqrt(30)} $ 1.25 x N3: same skew as the input stage, so they cancel
 Cw_mid mid vss {cwire*cscale}

@@ -380,9 +380,23 @@ block.
   55.8 ns (gv), with rshunt=1e9 at 33.0 ns (ib_vtoi). ff at 25 and 125 C and every other corner run
   through. Cause not found: always a reference line of the bias or the V-to-I (10 to 20 uA),
   never the ring's nodes; the nominal deck at ff, -40 C (band 2, vctrl 0.535 V, where one run
-  stopped) runs, with 5 mV of ripple on nbias and pbias. Fix: a 1 ps maximum step in
-  bench/ring_sweep.sp and bench/ring.sp (was 2 ps): the sweep runs through at ff, -40 C (372 s,
-  design run), at the cost of a longer ring bench at every corner.
+  stopped) runs, with 5 mV of ripple on nbias and pbias. First fix: a 1 ps maximum step in
+  bench/ring_sweep.sp, bench/ring.sp and bench/phases.sp; but merged, the whole-core loop and
+  wake decks at ff stopped the same way at 1.62 and 2.58 ns at their 1.97 ps step, and at 1 ps
+  they would pass their time limit. *Later:* the cause is the lane buffers of issue 16 (24 and 30
+  units in the input stage, as many as in the output stage: fanout 1 onto mid, and the aux
+  buffers into the divider's small loads): at ff, -40 C aux0 fell 0.36 V in one 1.97 ps step just
+  before the stop. With the ring, the V-to-I and the bias as they are and the first cut's buffers
+  (4/5/16/20 fins) the sweep, the phases deck's nominal part and the loop deck run through at
+  2 ps; with the buffers' devices as single instances of as many fins (24/30, m = 1) they stop as
+  before, so the unit rule's m is not the cause. 2 pF on nbias and pbias (the 5 mV ripple down to
+  0.2 mV) let the loop deck pass 1.62 ns, but the sweep still stopped (59.3 ns, gv) and the
+  lines' 280 MHz pole slowed the ring decks' settling after a vctrl step (the start fit's band 4
+  read 3.90, 4.00, 4.04 GHz, and the model ran off): not kept. Fix: the input stage 12 and 15
+  units (fanout 2; output stage unchanged): the sweep at ff, -40 C, the phases deck's nominal
+  part at ff and the loop deck at ff to 12 ns all run at 2 ps (design runs on the failed decks,
+  232 s for the sweep against 372 s at 1 ps); delay sigma 0.21/0.23 ps at tt, 0.22/0.26 at ss,
+  0.20/0.21 at ff (bench/blocks/phase_buf_sigma.sp). The decks' steps are 2 ps again.
 
 ## Pump side (pfd, cp, ota, vmid)
 
