@@ -8,11 +8,12 @@
 *   C1 = 4 / (2 pi fc R1)       = 4 / (2 pi 5e6 5.54e3)         = 23.0 pF    (zero at fc/4)
 *   C2 = C1 / 16                                                 = 1.44 pF    (pole at 4 fc)
 * (The first loop's ring gave 2.05 GHz/V at band 8: 4.9 kOhm, 26 pF, 1.62 pF.)
-* Recomputed for the ring of issue 16 (ring in units, 1.36 mW): the ring bench at tt, 25 C (commit
-* 9acbff7), band 8, now the band nearest 4 GHz at mid-rail: 3.746, 4.019, 4.285 GHz, Kvco = 1.797
-* GHz/V (Kvco/f 0.447 per volt): R1 5.60 kOhm, C1 22.8 pF, C2 1.42 pF, within 1% of the values
-* below, which stand: with them the loop crosses at 4.71 MHz with 62.62 deg (4.75 MHz, 62.64 deg at
-* 1.815 GHz/V), by the architecture's L(s).
+* Recomputed for the ring of issue 16 (ring in units, 1.32 mW, lane buffers' input stage 12/15
+* units): the ring bench at tt, 25 C in the sign-off run of commit 31f585b, band 6, now the band
+* nearest 4 GHz at mid-rail: 3.726, 3.997, 4.263 GHz, Kvco = 1.789 GHz/V (Kvco/f 0.448 per volt):
+* R1 5.62 kOhm, C1 22.7 pF, C2 1.42 pF, within 1.7% of the values below, which stand: with them the
+* loop crosses at 4.69 MHz with 62.6 deg (4.75 MHz, 62.64 deg at 1.815 GHz/V), by the
+* architecture's L(s).
 .subckt lpf vctrl vss
 R1 vctrl nz {5.54k*rscale}  $ sets the crossover: fc = Icp R1 Kvco / (2 pi N)
 C1 nz vss {23p*cscale}      $ zero at fc/4

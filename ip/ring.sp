@@ -7,16 +7,16 @@
 * - Power: P = 5 C_node vdd^2 f. The plan's >= 1.2 mW at 0.70 V and 4 GHz needs C_node >= 122 fF,
 *   44 times the first ring's 2.8 fF (43 uA, 30 uW at 4.42 GHz). The load is the ring's own: the
 *   switches (560 units each, N and P, and the stop NMOS alike) and the next stage's gates are
-*   about 85% of it, the two buffers' inputs (2 x 54 gate fins) and the wire the rest; 134 fF,
-*   from 1.95 mA at 4.04 GHz (design deck at tt, band 8, 0.35 V).
+*   about 90% of it, the two buffers' inputs (2 x 27 gate fins) and the wire the rest; 134 fF,
+*   from 1.88 mA at 4.000 GHz (bench/blocks/power.py at tt, band 6, 0.351 V, commit 31f585b).
 * - Current: td = C_node (vdd/2) / I_stage = 25 ps at 4 GHz, the starve current about 1.3 mA while
 *   an edge lasts (the first ring's ratio of starve current to node load, 12 uA a fF, kept, so
 *   the bands' range stays where it was: 3.04 to 6.31 GHz at tt).
-* - Starve devices at gm/I <= 10 per volt: slvt one-fin units at 8 to 12 uA a fin, the P side 160
-*   units, the N side 120 (gm/I 8.5 and 7.4 at tt, 6.6 and 6.4 at ss, 10.1 and 8.2 at ff, -40 C;
-*   bench/blocks/vtoi_noise.sp). One edge's current spread: gm/I x 15 mV / sqrt(m), 1.0% (N) and
+* - Starve devices at gm/I <= 10 per volt: slvt one-fin units at 8 to 12 uA a fin, the P side 150
+*   units, the N side 120 (gm/I 8.2 and 7.4 at tt, 6.3 and 6.4 at ss, 9.7 and 8.2 at ff, -40 C;
+*   bench/blocks/vtoi_noise.sp on 31f585b). One edge's current spread: gm/I x 15 mV / sqrt(m), 1.0% (N) and
 *   1.0% (P) at tt, against 25% a sigma for the first ring's single 12-fin devices at gm/I 15 to 18.
-* - The V-to-I's side diodes are 39 (N) and 53 (P) units at the same density, so each stage's
+* - The V-to-I's side diodes are 39 (N) and 50 (P) units at the same density, so each stage's
 *   starve device carries 3.1 (N) and 3.0 (P) times a side's current while it conducts; the sides
 *   carry 0.47 mA each (ip/vtoi.sp), a quarter of the first V-to-I's.
 * - Stop devices as before, scaled with the stage: the series NMOS as the inverter N, the PMOS 90
@@ -30,22 +30,25 @@
 * inactive (gate at vdd), so the five stages stay alike in load and delay. en = 0 holds
 * n0 = 1 and cuts its pull-down; the others settle to n1 = 0, n2 = 1, n3 = 0, n4 = 1: one known
 * state, no static current. en rising lets n0 fall first, a fixed delay after en (DR-4).
-* Measured (design runs, commit 9acbff7 unless named; later commits changed only mismatch draws
-* and decks' steps, the nominal ring not at all):
-* - power at tt, 4.000 GHz, closed loop (bench/blocks/power.py tt --band 8): ring 1.357 mW (was
-*   0.030), buffers 0.487, V-to-I 0.812 and bias 0.020, the whole core 2.809 mW (was 3.318);
-* - ring bench (1 ps step, commit 6ecdff1) at tt, -40 to 125 C: 2.884 to 6.513 GHz, overlap >=
-*   8.6%, steps <= 3.28%, Kvco/f 0.359 to 0.490 per volt, monotonic; at ff 3.112 to 7.114 GHz,
-*   overlap >= 9.6%, steps <= 3.35%, Kvco/f 0.352 to 0.483; at ss (commit 9205e3b) 2.647 to
-*   5.841 GHz, overlap >= 7.5%, steps <= 3.17%, Kvco/f 0.362 to 0.490;
-* - phases bench (20 seeds, mm = 1, commit 60f7e1a, the V-to-I and bias in units): spacing 1.26 ps
-*   at tt, 1.19 at ss, 1.61 at ff; duty 47.1 to 49.1% (tt), 47.6 to 49.1% (ss), 46.6 to 49.1% (ff);
-*   every seed set to 4.000 GHz (first ring: 46.5, 31.4 and 60.3 ps, duty 31.7 to 66.9%).
+* Measured (the sign-off run of commit 31f585b, `signoff run signoff/bosring.toml`, a design run on
+* a shared machine, unless named):
+* - power at tt, 4.000 GHz, closed loop (`python3 bench/blocks/power.py tt`, commit 31f585b, the
+*   buffers' input stage at 12/15 units): ring 1.318 mW (was 0.030), buffers 0.404, V-to-I 0.782
+*   and bias 0.020, the whole core 2.657 mW (was 3.432; docs/power.md);
+* - ring bench at -40, 25 and 125 C (2 ps step): tt 2.997 to 6.796 GHz, overlap >= 8.6%, steps
+*   <= 3.28%, Kvco/f 0.359 to 0.489 per volt; ss 2.752 to 6.092 GHz, overlap >= 7.6%, steps <=
+*   3.17%, Kvco/f 0.362 to 0.489; ff 3.233 to 7.429 GHz, overlap >= 9.7%, steps <= 3.36%, Kvco/f
+*   0.353 to 0.482; monotonic at all nine;
+* - phases bench (20 seeds, mm = 1): spacing 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.9 to
+*   49.2% (tt), 47.6 to 49.3% (ss), 46.5 to 49.0% (ff); every seed set to 4.000 GHz (first ring:
+*   34.8, 23.1 and 45.5 ps, duty 34.2 to 65.6%).
 * Restart: the logic releases ring_en, the divider, the detector and the pump on one reference
 * edge (a wake, and ALIGN: design review DR-4, RV-14), so the first comparison is about
 *   e0 = Tcq + d_en + 5 td + d_buf + t_div - T  (aux0's first rising edge, then 15 periods),
-* T = 10 td = 250 ps at lock. The en buffer's delay (16 ps at tt in the first ring) centred e0;
-* with the scaled stop devices it was not measured again (bench/blocks/ring_restart.sp not run).
+* T = 10 td = 250 ps at lock. The en buffer's delay (16 ps at tt in the first ring) centred e0.
+* bench/blocks/run.sh bench/blocks/ring_restart.sp (band 7, 0.373 V, commit 31f585b): en to aux0's
+* first rising edge less a period -54.7 ps at tt, -55.8 at ss, -55.0 at ff (first ring -60.6 at tt),
+* 0.75 to 0.80 of a period: the ring's part of e0 moves 1.1 ps over the corners.
 .subckt ring pbias nbias en n0 n1 n2 n3 n4 vdd vss
 N01 xp0 pbias vdd vdd pmos_slvt l=20n nfin=1 m=150 delvtrand={mm*agauss(0,sigvt,1)/sqrt(150)}  $ P starve, 150 one-fin units on pbias (P diode 1:3.00): the stage's charging current; gm/I under 10 at its density
 N02 n0 n4 xp0 vdd pmos_slvt l=20n nfin=1 m=560 delvtrand={mm*agauss(0,sigvt,1)/sqrt(560)}  $ inverter P, 560 units: a switch, its gates and drains most of the node's load

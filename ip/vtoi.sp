@@ -42,8 +42,8 @@
 * have an always-on switch of the same size a unit, so every leg sees the same drop); P side in
 * the NMOS legs' drains (gate b_k). A drain switch on the N side left too little gate drive at
 * ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
-* Power at tt, 4.000 GHz (band 8, locked at 0.341 V): 0.81 mW, the bias 0.02 (bench/blocks/power.py
-* tt --band 8, closed loop, commit 9acbff7), against the first cut's 2.84 and 0.02.
+* Power at tt, 4.000 GHz (band 6, locked at 0.351 V): 0.78 mW, the bias 0.02 (bench/blocks/power.py
+* tt, closed loop, commit 31f585b; 0.81 at band 8 on 9acbff7), against the first cut's 2.93 and 0.02.
 * Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7, band 8): 1.77 ps
 * rms (1.73 at tt, 1.70 at ff), against the plan's 1 ps; the first V-to-I gave 0.97 ps at 2.84
 * mW. Not met: the side diodes must run at the starve devices' density (gm/I <= 10 per volt),

@@ -48,7 +48,7 @@ work"), entered as each is worked.
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it). The ring with its power in units (issue 16) is designed but not in the product: docs/ring-in-units.patch (branch ring16, d73240b; design runs by `signoff sim` on that branch): ring 1.357 mW and core 2.809 mW at tt (`python3 bench/blocks/power.py tt --band 8 --serial`), the ring bench's rows met at tt, ss and ff, phases spacing 1.26 / 1.19 / 1.61 ps with duty 46.6 to 49.1% and no untuned seed, the model's jitter estimate 2.59 ps at ss, the V-to-I's noise 1.77 ps at ss against the plan's 1 ps; held back because the whole-core decks at ff, -40 C stop with Timestep too small at their 1.97 ps step (pending ring-units-ff-timestep) |
+| RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it). The ring with its power in units (issue 16) **built** in the product (branch ring16, d73240b, merged with the lane buffers' input stage at 12/15 units, commit 31f585b): every device of the ring, the V-to-I, the bias and the ten buffers one instance of m one-fin units (the ring 34 instances as before; its starve devices 150 P and 120 N units at gm/I 8.2 and 7.4 per volt at tt, 6.3 and 6.4 at ss, 9.7 and 8.2 at ff, -40 C, bench/blocks/vtoi_noise.sp). Power by block at tt, 4.000 GHz (`python3 bench/blocks/power.py tt` on 31f585b, docs/power.md): ring **1.318 mW** (was 0.030), buffers 0.404, V-to-I 0.782 and bias 0.020 (**0.802**, was 2.95), whole core 2.657 mW (was 3.432). Phases bench in the sign-off run of 31f585b (`signoff run signoff/bosring.toml`, design run, a second whole run beside it): spacing 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.9 to 49.2% (tt), 47.6 to 49.3% (ss), 46.5 to 49.0% (ff); no untuned seed (first ring: 34.8, 23.1 and 45.5 ps, duty 34.2 to 65.6%). One buffer's delay sigma 0.21/0.23 ps at tt (rising/falling), 0.22/0.26 at ss, 0.20/0.21 at ff (bench/blocks/phase_buf_sigma.sp, 40 buffers, seed 7; the first buffers 0.79/0.99 at tt). The V-to-I's noise 1.77 ps at ss against the plan's 1 ps (pending review-case-3). The first merge was held back because the whole-core decks at ff, -40 C stopped with Timestep too small at the 1.97 ps step: the cause was the buffers' input stage at 24/30 units (fanout 1, edges of about 2 ps at ff, -40 C), fixed at 12/15 (Design failures, Ring and V-to-I) |
 | RV-14 | the loop from reset no longer shows lock at typical: ALIGN released the divider on a running ring | loop bench at three corners (bench/pll.py loop: the whole core with the logic in Verilator through d_cosim, from reset: FORCE, ALIGN, ACQUIRE, the logic's lock flag); the model's DR-4 assertion on ALIGN's release; logic bench checks that ALIGN holds ring, divider, detector and pump and releases them on one edge | **shown**: rtl/seq.sv stops the ring in ALIGN and releases ring_en, div_rst, pfd_rst and cp_en on one reference edge into ACQUIRE (commit ceda669); ACQUIRE's first window begins one cycle after the release (a window begun on it counted 31 of 32, and 30 at ff, and the lock flag came a window late: Design failures, Logic and models); the first comparison after a restart is e0 = Tcq + d_en + 5 td + d_buf + t_div - T, which the faster divider (t_div 49.0, 70.4, 35.4 ps at tt, ss, ff, was 83.2, 124.8, 57.8: bench/blocks/div16_delay.sp) and the ring's en buffer (16 ps at tt: bench/blocks/ring_restart.sp) centre: loop bench at commit ed9801e's circuits (`signoff sim` of the loop at each corner with patience 3, the machine loaded, design runs; the model from the deck's own start sets the deck's stop time): tt e0 -4.8 ps, phase_locked 1 and the lock flag 1 (locked), lock_time 4 ns, deck 352 ns; ss e0 +18.6 ps, locked, 32 ns, 370 ns; ff e0 -26.2 ps, locked, 24 ns, 347 ns (before the en buffer: ff -40.9 ps overshot to +11.2 ps and missed by 13 cycles); the lock flag 276 ns after ACQUIRE at all three; power_mw 3.3145 at tt; static_phase_error **not shown**: the window's halves differ by 2.52 (tt), 0.91 (ss) and 4.77 ps (ff), the restart's kick still decaying through the zero's R1 C1 tail (pending, static_phase_error); the model's DR-4 assertion judges ALIGN's release (model/checks.sv: aligns, align_first_error_ps, 59.6 ps at tt, 25 C, under a ring period); logic bench 57 cases pass; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, the controls' edges ramped as the logic's others, commit 35a8a8f): locked at every corner, first comparison +9.76 ps at tt (model 6.82), +33.17 at ss (30.48), -12.01 at ff (-14.57), within 10 ps from 44, 40 and 8 ns after ACQUIRE, the lock flag 276 ns after it at all three, power_mw 3.3145 at tt; static_phase_error still **not shown**: halves 2.61 and 1.11 ps (tt), -3.81 and -1.98 (ss), 5.39 and 1.96 (ff) |
 | RV-15 | the static error passes 8 ps at the window ends at ss, unseen | pump bench: the locked offset by charge (the part deck's net charge into vctrl over one reference cycle, ref and fb rising together, over Icp) at 0.20 V and vdd - 0.20 V, every corner and temperature, nominal (static_error_window_ends_ps) and over the 20 seeds (locked_offset_seeds_ps); the project row static_error_window_ends <= 8 ps | **measured and gated, not met** (commit c5bf401 on the pump of 6693895: design runs of the pump bench, `signoff sim signoff/bosring.toml pump --corner C --at temp=T`, at tt 25 C, ss -40, 25 and 125 C and ff 25 C, of its part deck alone at the other four points): the worse end 6.56 to 7.19 ps at -40 C and at tt and ff, 25 C; 8.14 ps at ss, 25 C; 8.82, 10.51 and 9.33 ps at 125 C (tt, ss, ff), where the crossing estimate gave about 2 to 3 ps: the finding **shown** (it gave 7.7 and 9.6 ps at ss). Complementary switches tried three ways and not kept (Design failures, Pump side: 24 P + 32 N gave 3.40 ps at tt, 25 C but 11.41 at ss, 125 C and passed vdum's error to vctrl, seeds to 200 ps); with the OTA of RV-16, in the sign-off run of c30b9b6 (.ci/run in a clean clone, 2026-12-22): 5.05 to 7.53 ps at eight of the nine points and 8.11 ps at ss, 125 C (-6.60 at 0.20 V, +8.11 at the top), the row's only miss; the complementary switches with that OTA, 7.14 ps there but the seeds' locked offsets 44.4 against 26.0 ps, not kept; then the PMOS mirror units at 6 fins (commit b86c5b9, lower Vdsat at the top of the window): 4.70 to 7.03 ps at all nine points (design runs of the pump bench), the row **met**, the same figures in the sign-off run of 7a2ade9 (.ci/run in a clean clone, 2026-12-22); the plan's 4 ps not (pending pump-spe-ss) |
 | RV-16 | the OTA cannot carry the pump's DC mismatch current | bench/blocks/ota.sp loaded with +15, 0 and -15 uA into vdum at 0.20 V, vdd/2 and vdd - 0.20 V, every corner and temperature; a 50 uA, 50 ps pump step on Cdum; the pump bench before and after | **shown** (commits 1fea8a0 and dd26027, `bench/blocks/run.sh bench/blocks/ota.sp C` at tt, ss, ff and at -40 and 125 C each): worst vdum - vctrl at +-15 uA 1.63 mV (tt), 2.80 (ss), 1.47 (ff), 2.8 mV or less at every corner and temperature (the OTA before: 464, 394, 539 mV); unloaded 1.4 mV or less (was 2.4 to 4.0); the pump step back within 1 mV in 0.12 to 0.28 ns; supply 70 uA at tt (was 28); 31 transistors (was 30) with a Miller capacitor and its resistor. Pump bench at tt 25 C and ss 125 C before and after: every figure within 0.2 ps, 0.2 uA or 0.2% but the spur (-111.07 to -112.02 dBc at tt), the seeds' estimate (13.48 to 14.28 ps at ss) and the leakage at en = 0 (0.205 to 1.677 nA at ss, under the plan's 2 nA: the open switch now sees the vdum switch's own drop); a first two-stage form missed at 125 C (Design failures, Pump side). Left: the OTA's random offset under mismatch, 23 to 36 mV sigma over 20 seeds at tt, before and after |
@@ -59,27 +59,31 @@ work"), entered as each is worked.
 
 ## DR-1: the ring bench's band figures
 
-From `signoff run signoff/bosring.toml` in .ci/run on a clean clone of commit 4808c98
-(2026-12-21; the V-to-I of RV-6 and RV-7, the ring bench at two periods a point). f_low is band 0
-at vctrl = 0.20 V, f_high band 31 at vdd - 0.20 V; steps are of f at mid-rail between adjacent
-bands; wall s is the bench's own wall time in that run (eight jobs side by side).
+From `signoff run signoff/bosring.toml` on commit 31f585b (2026-12-22; the ring with its power in
+units, issue 16, and the lane buffers' input stage at 12/15 units; the ring bench at two periods a
+point and a 2 ps step), the run that README's results name. f_low is band 0 at vctrl = 0.20 V,
+f_high band 31 at vdd - 0.20 V; steps are of f at mid-rail between adjacent bands; wall s is the
+bench's own wall time in that run (the machine shared with a second whole run beside it).
 
 | corner, temp | f_low GHz | f_high GHz | least overlap % | largest step % | least step % | Kvco/f per volt | monotonic | wall s |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 3.016 | 6.813 | 10.1 | 3.68 | 1.28 | 0.438 to 0.487 | 1 | 260 |
-| tt, 25 C | 2.962 | 6.622 | 9.7 | 3.68 | 1.24 | 0.426 to 0.469 | 1 | 252 |
-| tt, 125 C | 2.901 | 6.323 | 8.8 | 3.64 | 1.18 | 0.389 to 0.431 | 1 | 240 |
-| ss, -40 C | 2.813 | 5.954 | 8.5 | 3.44 | 1.19 | 0.435 to 0.478 | 1 | 254 |
-| ss, 25 C | 2.702 | 5.727 | 8.5 | 3.50 | 1.17 | 0.435 to 0.473 | 1 | 243 |
-| ss, 125 C | 2.584 | 5.425 | 7.9 | 3.53 | 1.13 | 0.398 to 0.445 | 1 | 234 |
-| ff, -40 C | 3.179 | 7.516 | 11.4 | 3.78 | 1.37 | 0.429 to 0.486 | 1 | 287 |
-| ff, 25 C | 3.187 | 7.386 | 10.8 | 3.76 | 1.31 | 0.412 to 0.462 | 1 | 263 |
-| ff, 125 C | 3.190 | 7.125 | 9.7 | 3.68 | 1.23 | 0.379 to 0.417 | 1 | 261 |
+| tt, -40 C | 3.219 | 6.796 | 10.6 | 3.27 | 1.24 | 0.439 to 0.489 | 1 | 255 |
+| tt, 25 C | 3.146 | 6.525 | 9.9 | 3.28 | 1.17 | 0.418 to 0.455 | 1 | 250 |
+| tt, 125 C | 2.997 | 6.009 | 8.6 | 3.26 | 1.11 | 0.359 to 0.401 | 1 | 233 |
+| ss, -40 C | 3.011 | 6.092 | 9.1 | 3.13 | 1.18 | 0.441 to 0.489 | 1 | 249 |
+| ss, 25 C | 2.914 | 5.818 | 8.6 | 3.17 | 1.13 | 0.425 to 0.460 | 1 | 240 |
+| ss, 125 C | 2.752 | 5.339 | 7.6 | 3.16 | 1.05 | 0.362 to 0.410 | 1 | 227 |
+| ff, -40 C | 3.410 | 7.429 | 12.0 | 3.36 | 1.28 | 0.432 to 0.482 | 1 | 265 |
+| ff, 25 C | 3.363 | 7.167 | 11.1 | 3.35 | 1.22 | 0.408 to 0.446 | 1 | 255 |
+| ff, 125 C | 3.233 | 6.631 | 9.7 | 3.32 | 1.10 | 0.353 to 0.391 | 1 | 401 |
 
-The range and overlap rows are met at every corner and temperature, every step lies within 1.13
-to 3.78% (the plan's 4%), Kvco/f within 0.379 to 0.487 per volt (the plan's 0.32 to 0.6) and the
-bands are monotonic everywhere (RV-7). The first V-to-I's figures (2026-12-20: Kvco/f 0.16 to
-0.73 per volt, a -2.0% step at ss, -40 C) are in this page's history.
+The range and overlap rows are met at every corner and temperature (the nearest, range_low at ff,
+-40 C: 3.410 GHz against 3.52), every step lies within 1.05 to 3.36% (the plan's 4%), Kvco/f
+within 0.353 to 0.489 per volt (the plan's 0.32 to 0.6) and the bands are monotonic everywhere
+(RV-7). The first ring's figures (single 12-fin starve devices; sign-off run of 4808c98,
+2026-12-21: f_low 2.584 to 3.190 GHz, f_high 5.425 to 7.516, steps 1.13 to 3.78%, Kvco/f 0.379 to
+0.487) and the first V-to-I's (2026-12-20: Kvco/f 0.16 to 0.73 per volt, a -2.0% step at ss,
+-40 C) are in this page's history.
 
 ## DR-8: what the transistor loop costs to simulate
 
