@@ -303,12 +303,41 @@ def isf(wd, band, vctrl, vdd):
 
 # ---- ring noise along the cycle ----------------------------------------------------------------
 
+# the ring's inner nodes (between each stage's starve devices and its switches), which the
+# operating point of a held bias point must put between the rails: at ff, -40 C one point of 40
+# converged, with noopiter in bench/noise/ring_noise.sp and no start for xp, to xp0 = -1268 V and
+# 3.5e5 A in Vf0, and its spectrum made the ring's share 1516 ps (Design failures, Simulator and
+# benches)
+INNER = [f"xring.{n}{k}" for k in range(5) for n in ("xp", "xs", "xn")]
+INNER_MARGIN = 0.1        # V beyond either rail that an inner node may sit (a held node is up to
+                          # 0.03 V outside them in the ISF transient)
+
+
+def check_inner(log, npoints):
+    """Every point's inner nodes between the rails (within INNER_MARGIN); else JitterError."""
+    vdd = header_vdd()
+    for k in range(npoints):
+        m = re.search(rf'^@@op {k}\s*$(.*?)(?=^@@op |^t_end|\Z)', log, re.M | re.S)
+        if not m:
+            raise JitterError(f"ring noise, point {k}: no operating point printed")
+        vals = dict(re.findall(r"^v\((\S+)\)\s*=\s*([-\d.eE+]+)", m.group(1), re.M))
+        for n in INNER:
+            if n not in vals:
+                raise JitterError(f"ring noise, point {k}: v({n}) not printed")
+            x = float(vals[n])
+            if not -INNER_MARGIN <= x <= vdd + INNER_MARGIN:
+                raise JitterError(f"ring noise, point {k}: operating point v({n}) = {x:.4g} V, "
+                                  f"outside the rails")
+
+
 def noise_lines(points, devices, tag):
     """.control block: at each point alter the held sources, run .noise, write the spectra."""
     L = [".control", "set wr_singlescale", "set wr_vecnames"]
     for k, v in enumerate(points):
         for name, x in zip(("vf0", "vf1", "vf2", "vf3", "vf4", "vfp", "vfn"), v):
             L.append(f"alter {name} dc = {x:.6f}")
+        # the point's operating point, printed for the check in ring_noise (INNER)
+        L += ["op", f'echo "@@op {k}"', "print " + " ".join(f"v({n})" for n in INNER)]
         L.append(f"noise v(in0) vf0 {NOISE_SWEEP_RING} 1")
         L.append("setplot noise1" if k == 0 else f"setplot noise{2 * k + 1}")
         if devices is None:
@@ -337,8 +366,10 @@ def ring_noise(wd, band, vctrl, vals):
         raise JitterError("ring noise: no per-device flicker in the .noise output")
     top = max(tot.values())
     devices = sorted(d for d, x in tot.items() if x >= 1e-3 * top)
+    check_inner(log, len(probe))
     folder = os.path.join(wd, "ringnoise2")
-    run(folder, "jitter ring noise", params, decks, 0, lines=noise_lines(vals, devices, "p"))
+    log = run(folder, "jitter ring noise", params, decks, 0, lines=noise_lines(vals, devices, "p"))
+    check_inner(log, len(vals))
     S_tot, S_fl = [], []
     for k in range(len(vals)):
         try:

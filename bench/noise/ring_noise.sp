@@ -29,6 +29,14 @@ Vf4 n4 0 {vdd/2}
 H0 in0 0 Vf0 1             $ the current into n0 as a voltage, 1 V per A
 Rin0 in0 0 1e12 noisy=0    $ a DC path for in0, noiseless
 * Core: bench/noise/ring_cell.sp
-* .options: .noise needs sparse, not KLU; noopiter: the operating point of every bias point went
-* to gmin stepping after itl1's plain Newton steps failed, so it starts there (2e-4 on the spectra)
-.options sparse noopiter
+* .options: .noise needs sparse, not KLU. noopiter (gmin stepping from the start, which every
+* bias point of the first ring reached after itl1's plain Newton steps failed) is not set: with
+* the ring in units, at ff, -40 C, it took one point of 40 (n4 held at -9 mV) to xp0 = -1268 V and
+* 3.5e5 A in Vf0, and at twice the wire load plain Newton took a point to xp3 = -1268 V as well;
+* the .nodeset below starts every stage's xp at vdd, where it sits while its PMOS switch conducts,
+* and so keeps the solver off that branch: all 40 points between the rails at ff, -40 C at both wire
+* loads, the good points' spectra the same to 1e-7 (Design failures, Simulator and benches). The
+* inner nodes xs and xn are left to the solver (a .nodeset of 0 on them failed a point whose xs3
+* sits at 0.24 V). model/jitter.py checks each point's inner nodes.
+.options sparse
+.nodeset v(xring.xp0)={vdd} v(xring.xp1)={vdd} v(xring.xp2)={vdd} v(xring.xp3)={vdd} v(xring.xp4)={vdd}

@@ -24,54 +24,57 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 
 ## Results
 
-The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-f9df911 on 2026-12-22 with an empty HOME (its spec/table.md, as printed below; .ci/run exited 0).
-It ended in **SIGNOFF OPEN**: every row missed or not measured stands in signoff/pending with its
-reason; the planted faults' check passed (4 of 4, reflost_no_gate the new one); the locked limits
-were compared with the lead's copy by `rsync -rlcn` (identical), since that clone had no lock
-folder beside it. Met on the schematic: the range rows at every corner and temperature; the
-reference spur, the pump's window mismatch and the project's row static_error_window_ends (4.70
-to 7.03 ps) at every corner and temperature; the project's row holdover_droop (design review
-RV-17: 3.50 to 5.15 mV with the lost-reference flop); tuned_seeds (no untuned seed of 20 at any
-corner); the transistor loop with its logic in Verilator through d_cosim from reset at every
-corner (locks_typical, loop_locks; first comparison +9.9, +33.6 and -12.4 ps); the real-number
-model against the transistors on a 50 ps reference step (1.1 to 7.5%) and on a wake from standby
-(0.9 to 10.9%; wake_relock 44 to 184 ns); power at tt (3.43 mW); relock after 100 us of standby
-and the models' assertions at every corner and temperature, the cold lock now from power-up (the
-V-to-I's filters at the rails, 7.1 to 9.0 us); the stretch rows phase_margin and cold_lock; the
-three logic rows; the five flow rows (setup slack 940 ps at 280 MHz, hold 24 ps);
-fixed_code_drift at tt and ff. Missed: static_phase_error is not printed (the 64-cycle window's
-halves 1.45 and 0.69 ps at tt, -4.64 and -2.76 at ss, 3.04 and 2.07 at ff); the phases rows
-(spacing 23 to 46 ps, duty 34 to 66%); the jitter estimate at ss (9.09 ps rms, the ring's own
-devices); fixed_code_drift at ss (-56.5 mV); the stretch rows jitter_all and static_error_seeds.
-The ring with its power in units (issue 16), which meets the phases rows and the jitter estimate
-in design runs, is held back as docs/ring-in-units.patch (pending ring-units-ff-timestep).
+The last sign-off: `signoff run signoff/bosring.toml` on commit 31f585b's circuits (the ring with
+its power in units, issue 16), 2026-12-22, a design run on this workplace's faster machine with a
+second whole run (`make wireload`'s) beside it; its spec/table.md as printed below. It ended in
+SIGNOFF FAIL only on four pending rows whose rows it met (phase_spacing, duty_low, duty_high,
+jitter), which were then removed; with them gone every row missed or not measured stands in
+signoff/pending with its reason (SIGNOFF OPEN). Met on the schematic: the range rows at every
+corner and temperature (the nearest, range_low at ff, -40 C: 3.410 GHz against 3.52); the
+reference spur, the pump's window mismatch and the project's row static_error_window_ends (4.70 to
+7.03 ps) at every corner and temperature; the phases rows at every corner (spacing 1.47 to 1.83
+ps, duty 46.5 to 49.3%, no untuned seed of 20: the first ring gave 23 to 46 ps and 34 to 66%);
+the jitter estimate at ss (2.65 ps rms: ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43;
+the first ring 9.09); the transistor loop with its logic in Verilator through d_cosim from reset
+at every corner (locks_typical, loop_locks; first comparison +13.5, +51.4 and -11.3 ps); the
+real-number model against the transistors on a 50 ps reference step (3.3 to 7.0%) and on a wake
+from standby (2.4 to 16.7%; wake_relock 24 to 164 ns); power at tt (2.66 mW, the ring 1.32 of it:
+docs/power.md); relock after 100 us of standby and the models' assertions at every corner and
+temperature; cold lock from power-up 7.1 to 9.0 us; the stretch rows phase_margin and cold_lock;
+the three logic rows; the five flow rows (setup slack 940 ps at 280 MHz, hold 24 ps); the project's
+row holdover_droop (3.50 to 5.15 mV). Missed: static_phase_error is not printed (at tt the
+64-cycle window's halves agree, 0.70 ps; at ss -6.87 and -3.73 ps, at ff 1.63 and 0.43);
+fixed_code_drift at tt and ss (-72.9 and -147.5 mV; the ring in units moves more over
+temperature); the stretch row static_error_seeds (18.4 ps at ss, -40 C). The stretch row jitter_all read 1516
+ps at ff in that run from one bad operating point of the ring-noise deck; on the fix
+(bench/noise/ring_noise.sp without noopiter, model/jitter.py checking each point's operating
+point) the model bench at every corner gives 2.58 ps at tt, 2.65 at ss and 2.48 at ff.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.1933 | GHz | ff temp=125 | 2.586 | 3.1933 | met on the schematic |
-| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.4293 | GHz | ss temp=125 | 5.4293 | 7.521 | met on the schematic |
-| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.94 | % | ss temp=125 | 7.94 | 11.402 | met on the schematic |
-| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -91.79 | dBc | ff temp=125 | -114.89 | -91.79 | met on the schematic |
+| lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.4101 | GHz | ff temp=-40 | 2.7515 | 3.4101 | met on the schematic |
+| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.3391 | GHz | ss temp=125 | 5.3391 | 7.4288 | met on the schematic |
+| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.559 | % | ss temp=125 | 7.559 | 12.006 | met on the schematic |
+| reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -89.42 | dBc | ff temp=125 | -106.99 | -89.42 | met on the schematic |
 | up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 6.352 | % | ss temp=125 | 1.507 | 6.352 | met on the schematic |
-| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 16.589 | ps | ss temp=-40 | 8.209 | 16.589 | missed on the schematic (stretch) |
-| worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 | 45.517 | ps | ff | 23.057 | 45.517 | missed on the schematic |
-| least duty cycle of any phase at its 20 fF load, same seeds | at least 45 | 34.213 | % | ff | 34.213 | 41.738 | missed on the schematic |
-| greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 | 65.633 | % | ff | 60.596 | 65.633 | missed on the schematic |
+| static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 18.444 | ps | ss temp=-40 | 8.62 | 18.444 | missed on the schematic (stretch) |
+| worst \|adjacent-phase spacing - 50 ps\| at 4.000 GHz, 20 seeds of 15 mV sigma threshold offset per device | at most 3 | 1.83 | ps | ff | 1.466 | 1.83 | met on the schematic |
+| least duty cycle of any phase at its 20 fF load, same seeds | at least 45 | 46.495 | % | ff | 46.495 | 47.559 | met on the schematic |
+| greatest duty cycle of any phase at its 20 fF load, same seeds | at most 55 | 49.28 | % | ss | 49.011 | 49.28 | met on the schematic |
 | seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 |  | ps |  |  |  | not measured |
-| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.54 | % | tt | 1.065 | 7.54 | met on the schematic |
-| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 10.85 | % | tt | 0.853 | 10.85 | met on the schematic |
-| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 184 | ns | ff | 44 | 184 | met on the schematic |
-| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 3.4325 | mW | tt | 3.4325 | 3.4325 | met on the schematic |
-| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 9.0876 | ps rms | ss | 9.0876 | 9.0876 | missed on the schematic |
-| random-jitter estimate at every corner | at most 4 | 9.0876 | ps rms | ss | 8.2998 | 9.0876 | missed on the schematic (stretch) |
-| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 172.7 | ns | ff temp=125 | 18.2 | 172.7 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.011 | % | tt | 3.304 | 7.011 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.682 | % | tt | 2.439 | 16.682 | met on the schematic |
+| transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 164 | ns | ff | 24 | 164 | met on the schematic |
+| supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 2.6568 | mW | tt | 2.6568 | 2.6568 | met on the schematic |
+| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6474 | ps rms | ss | 2.6474 | 2.6474 | met on the schematic |
+| random-jitter estimate at every corner | at most 4 | 1516 | ps rms | ff | 2.5778 | 1516 | missed on the schematic (stretch) |
+| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 135.7 | ns | ss temp=125 | 4.5 | 135.7 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| least phase margin over every band and 220 to 280 MHz | at least 50 | 54.72 | deg | ff | 54.72 | 61.67 | met on the schematic (stretch) |
-| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.95 | us | ff | 7.284 | 8.95 | met on the schematic (stretch) |
+| least phase margin over every band and 220 to 280 MHz | at least 50 | 55.3 | deg | ff | 55.3 | 61.24 | met on the schematic (stretch) |
+| reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.95 | us | ff | 7.104 | 8.95 | met on the schematic (stretch) |
 | failed checks of the logic bench on the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -80,25 +83,20 @@ in design runs, is held back as docs/ring-in-units.patch (pending ring-units-ff-
 | worst hold slack of the routed logic | at least 0 | 24.27 | ps | tt | 24.27 | 24.27 | met |
 | detailed-route DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | slew, capacitance and fanout violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -56.5 | mV | ss | -56.5 | 118.8 | missed on the schematic |
+| band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -147.5 | mV | ss | -147.5 | 0.4 | missed on the schematic |
 | locked offset of the nominal part at both window ends: net charge into vctrl a reference cycle at zero phase, over Icp | at most 8 | 7.025 | ps | ss temp=125 | 4.695 | 7.025 | met on the schematic |
 | RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump | at most 10 | 5.1478 | mV | ff | 3.4955 | 5.1478 | met on the schematic |
 
-Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C),
-docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), docs/plots/pn_ss.png (phase noise
-by source, model/jitter.py in the model bench at ss, 125 C; an estimate) and
-docs/plots/logic_layout.png (the flow bench), from the sign-off run of 7a2ade9: not redrawn
-from this run (the ring's tuning and the loop's start have moved little since, the logic gained
-two ports). The whole .ci/run took
-48 minutes on 8 cores (its spec check 2579 s) on the faster of this workplace's two machine
-kinds: ring bench 191 to 239 s a corner and temperature, pump 168 to 184 s, phases 435 to 550 s,
-loop 1099 to 1194 s, step 1076 to 1265 s, wake 893 to 1080 s, model 107 to 227 s, drift 131 to
-152 s, holdover 74 to 80 s, logic 76 s, flow 597 s. pytest 408 passed. A first .ci/run of e486be2
-the same hour (the same circuits and figures) ended SIGNOFF FAIL only on the pending row
-tuned_seeds, left standing once the seeds met; the row was removed for this run. How each figure moves at
-twice the wire load: the wire-load report (`make wireload`, on commit 6693895, before the OTA of
-RV-16, the pump's PMOS units, the lost-reference flop and the V-to-I's fast start; loop_locks at
-ss and model_agreement_wake at tt break there, pending wireload-restart).
+Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C) and
+docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the sign-off run above;
+docs/plots/pn_ss.png (phase noise by source, model/jitter.py in the model bench at ss, 125 C; an
+estimate) from the model bench on the ring-noise fix (`signoff sim build/design.toml model`); docs/plots/logic_layout.png
+(the flow bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). Wall times in
+that run are about twice a quiet run's (a second whole run beside it): loop 2547 to 2821 s, step
+2416 to 2818 s, wake 1884 to 2157 s (357 instances, 110,138 to 137,088 instance-ns), ring 227 to
+401 s, pump 324 to 400 s, phases 781 to 952 s, model 231 to 461 s, drift 279 to 290 s, holdover
+183 to 197 s, logic 151 s, flow 865 s. How each figure moves at twice the wire load: the wire-load
+report (`make wireload`, on the ring in units).
 
 ## Two commands
 

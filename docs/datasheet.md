@@ -1,7 +1,8 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit 7a2ade9 (`signoff run signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-22; SIGNOFF OPEN), each with the corner and temperature where it fell,
-copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
+Measured figures are the worst of the sign-off run of commit 31f585b's circuits (`signoff run
+signoff/bosring.toml`, 2026-12-22, a design run; the ring with its power in units, issue 16), each
+with the corner and temperature where it fell, copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
 wire-load report (bosring: how every margin moves when the wire loads double).
@@ -110,26 +111,26 @@ with the RTL in Verilator.
 |---|---|---|---|---|---|---|---|
 | reference frequency | 220 | 250 | 280 | MHz | square, 0 to vdd, 20 ps edges | 220 to 280 | design range |
 | output frequency | 3.52 | 4.00 | 4.48 | GHz | 16 x reference, locked | 3.52 to 4.48 | design (N = 16) |
-| lowest band at vctrl = 0.20 V | | | 3.194 (ff temp=125) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
-| highest band at vctrl = vdd - 0.20 V | 5.43 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
-| overlap of adjacent bands | 7.939 (ss temp=125) | | | % | same | >= 1 | ring |
+| lowest band at vctrl = 0.20 V | | | 3.410 (ff temp=-40) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
+| highest band at vctrl = vdd - 0.20 V | 5.339 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
+| overlap of adjacent bands | 7.559 (ss temp=125) | | | % | same | >= 1 | ring |
 | phases | | 5 | | | ph0..ph4 at 0, 72, 144, 216, 288 deg | 5, 72 deg apart | design |
 | adjacent-phase spacing | | 50 | | ps | 4.000 GHz | 50 | design |
-| spacing error, \|spacing - 50 ps\| | | | 60.3 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
-| duty cycle, any phase | 31.68 (ff) | | 66.87 (ff) | % | 20 fF load, same seeds | 45 to 55 | phases |
-| seeds that cannot be set to 4.000 GHz | | | 3 (ff) | of 20 | band and vctrl inside the window | 0 | phases |
-| static phase error, no trim | | | not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
-| static phase error of a real part (stretch) | | | 16.59 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
-| random jitter, 10 kHz to 125 MHz | | | 9.117 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | 9.117 (ss) | ps rms | as above | <= 4 (stretch) | model |
-| reference spur | | | -92.07 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
+| spacing error, \|spacing - 50 ps\| | | | 1.83 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
+| duty cycle, any phase | 46.50 (ff) | | 49.28 (ss) | % | 20 fF load, same seeds | 45 to 55 | phases |
+| seeds that cannot be set to 4.000 GHz | | | 0 (every corner) | of 20 | band and vctrl inside the window | 0 | phases |
+| static phase error, no trim | | | 0.70 at tt; ss and ff not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
+| static phase error of a real part (stretch) | | | 18.44 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
+| random jitter, 10 kHz to 125 MHz | | | 2.647 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
+| random jitter, every corner (stretch) | | | 2.647 (ss; ff 2.475 on the ring-noise fix, section 9) | ps rms | as above | <= 4 (stretch) | model |
+| reference spur | | | -89.42 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
 | locked offset at the window ends, nominal part | | | 7.025 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
 | pump up/down mismatch | | | 6.352 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
-| power | | 3.342 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
+| power | | 2.657 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
 | cold lock, band search included | | | 8.95 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
-| relock after 100 us of standby | | | 177.3 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
-| relock after a short standby | | | 184 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
-| phase margin | 54.73 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
+| relock after 100 us of standby | | | 135.7 (ss temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
+| relock after a short standby | | | 164 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
+| phase margin | 55.30 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
 Design constants (not measured):
 
@@ -139,7 +140,7 @@ Design constants (not measured):
 | pump current Icp | 50 uA (5 x the bias's 10 uA) |
 | loop filter | R1 5.54 kOhm in series with C1 23.0 pF, C2 1.44 pF across; ideal, 20% spread with the corner |
 | crossover, design | 5 MHz at 250 MHz; zero at fc/4, pole at 4 fc |
-| VCO gain used for the filter | 1.815 GHz/V (band 7 at tt, 25 C, the ring bench's tuning table) |
+| VCO gain used for the filter | 1.815 GHz/V (band 7 at tt, 25 C, the first ring's tuning table); the ring in units gives 1.789 GHz/V at band 6, within 1.7% of the values (ip/lpf.sp) |
 | bands | 32, band[4:0], monotonic; reset value 16 |
 | control window | vctrl from 0.20 V to vdd - 0.20 V; the search measures at vdd/2 |
 | lock test | K windows of W reference cycles in a row with \|fb count - W\| <= 1 and no detector pulse wider than about 200 ps |
@@ -150,13 +151,13 @@ Other rows of the sign-off (how the figures above are checked):
 |---|---|---|
 | transistor loop at tt settles from its start (10 ps, 64 cycles) | 1 | 1 |
 | transistor loop with the logic locks from reset at 250 MHz, every corner | 1 at tt, ss and ff | 1 |
-| model against transistors, 50 ps reference step | 16.31 % (tt; 1.34 ss, 5.71 ff) | <= 20 |
-| model against transistors, wake from standby | 14.55 % (tt; 6.11 ss, 6.03 ff) | <= 20 |
+| model against transistors, 50 ps reference step | 7.01 % (tt; 6.15 ss, 3.30 ff) | <= 20 |
+| model against transistors, wake from standby | 16.68 % (tt; 4.48 ss, 2.44 ff) | <= 20 |
 | model assertions fired | 0, every corner and temperature | 0 |
 | logic bench failures | 0 | 0 |
 | bands all short, all beyond: both end in FAIL | 2 | 2 |
 | lock flags raised in those cases | 0 | 0 |
-| band kept over temperature stays in the window (the project's own row) | -56.1 mV (ss; +31.5 tt, +119.5 ff) | >= 0 |
+| band kept over temperature stays in the window (the project's own row) | -147.5 mV (ss; -72.9 tt, +0.4 ff) | >= 0 |
 
 ## 4. Modes
 
@@ -277,71 +278,49 @@ writes BAND_OVR and BAND.
 
 ## 6. Power by block
 
-Since the tables below, the power deck was run again at tt on commit 3cd6277 (docs/power.md,
-"Since this run"): the whole core 3.432 mW, the V-to-I 2.927 mW (the fast start's copy diodes),
-the OTA 0.047 mW (RV-16), the lost-reference flop 0.0002 mW; the loop bench's power_mw in the
-sign-off run of f9df911 is 3.43 mW. ss and ff below are the first run's.
+The plan's budget at tt, 4 GHz, buffers loaded (bosring: architecture, "Budgets"), against the
+power deck (bosring: power by block): bench/blocks/power.sp, every leaf on its own supply,
+`python3 bench/blocks/power.py tt` on commit 31f585b, tt, locked at 4.000 GHz (band 6).
 
-The plan's budget at tt, 4 GHz, buffers loaded (bosring: architecture, "Budgets"):
+| block | plan, mW | tt, mW | share |
+|---|---|---|---|
+| ring | >= 1.2 (its noise and mismatch need it) | 1.3181 | 49.6% |
+| lane buffers, five, with their 20 fF loads | 0.6 with the aux buffers | 0.2900 | 10.9% |
+| aux buffers, five | (above) | 0.1136 | 4.3% |
+| divider and its four dummy loads | 0.3 | 0.0078 | 0.3% |
+| V-to-I | <= 1 with the bias | 0.7821 | 29.4% |
+| bias (ibias apart) | (above) | 0.0203 | 0.8% |
+| pump | 0.3 with the OTA and bias | 0.0673 | 2.5% |
+| OTA | (above) | 0.0472 | 1.8% |
+| detector, window flop and lost-reference flop | no line | 0.0033 | 0.1% |
+| vmid (off while locked) | no line | 0.0000 | 0.0% |
+| logic | 0.2 | not measured | - |
+| ideal ibias, 10 uA | - | 0.0070 | 0.3% |
+| whole core | <= 6 (specification: <= 20) | 2.6567 | 100% |
 
-| block | plan, mW |
-|---|---|
-| ring | >= 1.2 (its noise and mismatch need it) |
-| phase buffers, lane and aux | 0.6 |
-| divider | 0.3 |
-| pump, OTA and bias | 0.3 |
-| V-to-I | <= 1 |
-| logic | 0.2 |
-| total | <= 6 (specification: <= 20) |
-
-The detector, its window flop, vmid (no static current when off) and the dummy divider loads have
-no line of their own in the plan.
-
-Measured, tt, locked at 4 GHz, five lane buffers loaded:
-
-| block | tt, mW | share |
-|---|---|---|
-| ring | 0.0295 | 0.9% |
-| lane buffers, five, with their 20 fF loads | 0.2485 | 7.5% |
-| aux buffers, five | 0.0755 | 2.3% |
-| divider and its four dummy loads | 0.0079 | 0.2% |
-| V-to-I | 2.8403 | 85.6% |
-| bias (ibias apart) | 0.0203 | 0.6% |
-| detector and window flop | 0.0030 | 0.1% |
-| pump | 0.0672 | 2.0% |
-| OTA | 0.0191 | 0.6% |
-| vmid (off while locked) | 0.0000 | 0.0% |
-| ideal ibias, 10 uA | 0.0070 | 0.2% |
-| whole core | 3.3183 | 100% |
-
-From the power-by-block page (bosring: power by block): bench/blocks/power.sp, every leaf on its
-own supply, commit 7c1b307 (the same circuits as the sign-off run's but for the divider's
-resizing, +0.12 uW), tt, locked at 4.000 GHz; ss and ff are on that page. The V-to-I is over the
-plan's 1 mW and the ring far under its 1.2 mW (section 9).
-
-Total: 3.342 mW at tt in the sign-off run's loop bench (the whole core's supply with the 10 uA
-reference), with the OTA of design review RV-16 (70 uA; the table above has the earlier OTA's
-0.0191 mW, about 0.03 mW less). The logic runs in Verilator in every bench, so its power is in no transistor figure. Standby power is not
-measured.
+Every line is within the plan. The loop bench's power_mw at tt, the whole core's one supply over
+its last 64 reference cycles, is 2.657 mW in the sign-off run. The logic runs in Verilator in
+every bench, so its power is in no transistor figure; standby power is not measured; ss and ff
+were not run on this ring by the power deck (the first ring's are on that page's history).
 
 ## 7. Plots
 
 ![tuning curves](plots/tuning_tt.png)
 
 Tuning curves: frequency of each of the 32 bands against vctrl from 0.20 to 0.50 V at tt, 25 C,
-the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit 7a2ade9.
+the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit 31f585b.
 
 ![lock transient](plots/lock_tt.png)
 
 Lock transient: vctrl, and the detector's ref-to-fb error each reference cycle with the 10 ps
 band shaded, for the transistor loop with its logic from reset at tt, 250 MHz (loop bench).
-From the sign-off run of commit 7a2ade9.
+From the sign-off run of commit 31f585b.
 
 ![phase noise by source](plots/pn_ss.png)
 
 Phase noise by source at ss, 125 C, offset from 4 GHz: ring devices, V-to-I and bias, pump and
 OTA, filter R1, and their sum, with the integrated jitter in the title; an estimate (model
-bench). From the sign-off run of commit 7a2ade9.
+bench). From the model bench on the ring-noise fix (section 9, jitter).
 
 ![routed logic](plots/logic_layout.png)
 
@@ -386,7 +365,7 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
   and reads cfg_rdata on it; inputs driven by BUFx2, outputs loaded with 5 fF. rst_n, sleep and
   pd_wide are synchronised inside; lock and fail come from clk_ref flops (lock is also cleared
   asynchronously), so a host on another clock synchronises them. Results: flow steps failed
-  0, worst setup slack 961.2 ps, worst hold slack 23.09 ps, detailed-route DRC violations 0,
+  0, worst setup slack 939.6 ps, worst hold slack 24.27 ps, detailed-route DRC violations 0,
   slew, capacitance and fanout violations 0 (flow bench of the sign-off run named at the top).
 - **Not provided.** There is no layout of the analog core: every transistor figure is pre-layout,
   with wire loads modelled as 0.15 fF on every local net. How each margin moves when those wire
@@ -404,46 +383,34 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
 From the project's pending list (signoff/pending), one entry each, with the figures of the
 sign-off run named at the top. Rows of the specification first.
 
-- **Static phase error (`static_phase_error`).** Not printed. The loop with its logic locks from
-  reset at every corner (first comparison +9.8 ps at tt, +33.2 at ss, -12.0 at ff; within 10 ps
-  from 44, 40 and 8 ns after ACQUIRE; the lock flag 276 ns after it), but over the last 64 cycles
-  the two halves' means differ by more than the 0.3 ps that counts a window as settled: 2.59 and
-  1.08 ps at tt, -4.36 and -2.58 at ss, 5.45 and 2.07 at ff. The first comparison's kick is still
-  decaying through the loop's slow pole near the filter zero, which needs some 600 to 770 ns, past
-  what the bench can run. Every half is within 5.4 ps of zero and the trend is toward zero; from a
-  start near lock the loop settled to 0.52 ps at tt, 1.54 ps at ss and 1.47 ps at ff (the previous
-  loop bench). For the integrator: the static offset is expected within the 8 ps limit but is not
-  signed off.
-- **Phase spacing (`phase_spacing`).** 46.5 ps at tt, 31.4 at ss, 60.3 at ff (phases bench, 20
-  fixed seeds) against 3 ps. The ring's starve devices are single 12-fin devices; meeting 3 ps
-  needs about nine times the ring's current and devices (the ring's redesign with its planned
-  1.2 mW, next). For the integrator: without a per-lane phase calibration the eye loses this much.
-- **Duty cycle (`duty_low`, `duty_high`).** 34.6 to 63.4% at tt, 37.7 to 59.7% at ss, 31.7 to
-  66.9% at ff, against 45 to 55%; same cause.
-- **Parts that cannot reach 4 GHz (`tuned_seeds`).** 1 of 20 seeds at tt, 0 at ss and 3 at ff
-  cannot be set to 4.000 GHz inside the control window: parts 29 to 45% fast from the bias chain's
-  own mismatch. Such a part ends its search in FAIL at the references it cannot reach: a yield
-  loss, not a false lock.
-- **Jitter (`jitter`, stretch `jitter_all`).** 9.12 ps rms at ss, 125 C against 4 ps (an
-  estimate): the ring's own devices 9.03 ps, V-to-I and bias 1.17, pump 0.18, filter 0.45; 8.70 ps
-  at tt and 8.32 at ff. The ring needs about 19 dB less phase noise at ss, some nine times its
-  power; that redesign is not built.
+- **Static phase error (`static_phase_error`).** Printed at tt only (0.70 ps). The loop with its
+  logic locks from reset at every corner (first comparison +13.5 ps at tt, +51.4 at ss, -11.3 at
+  ff; the lock flag 276 ns after ACQUIRE), but at ss and ff the two halves of the last 64 cycles
+  differ by more than the 0.3 ps that counts a window as settled: -6.87 and -3.73 ps at ss, 1.63
+  and 0.43 at ff. The first comparison's kick is still decaying through the loop's slow pole near
+  the filter zero, which needs some 600 to 770 ns, past what the bench can run. Every half is
+  within 6.9 ps of zero and the trend is toward zero; from a start near lock the first loop settled
+  to 0.52 ps at tt, 1.54 ps at ss and 1.47 ps at ff. For the integrator: the static offset is
+  expected within the 8 ps limit but is not signed off at ss and ff.
 - **A band kept over temperature (`fixed_code_drift`, the project's own row).** A band searched at
-  one temperature extreme and kept leaves the control window at the other at ss (-56.1 mV); met at
-  tt (+31.5 mV) and ff (+119.5 mV). For the integrator: a part that searched cold and runs hot (or
-  the reverse) at the slow corner may lose lock; the logic then re-acquires and searches again. A
-  host that sees such a swing may write CTRL.SEARCH_REQ, at the cost of a search of some
-  microseconds without lock.
-- **Static error of a real part (stretch `static_error_seeds`).** 13.5 ps at tt, 16.6 at ss and
-  12.4 at ff (each at -40 C; pump bench, 20 seeds) against 8 ps: the pump's up and down currents
-  differ by 10 to 15% (sigma) under mismatch. `phase_margin` (least 54.7 deg) and `cold_lock`
-  (worst 8.95 us) are met.
+  one temperature extreme and kept leaves the control window at the other at tt (-72.9 mV) and ss
+  (-147.5 mV); met at ff (+0.4 mV). The ring in units moves about twice as much over temperature
+  at a fixed band as the first ring (-6.9% from -40 to 125 C at tt, band 0). For the integrator: a
+  part that searched cold and runs hot (or the reverse) may lose lock; the logic then re-acquires
+  and searches again. A host that sees such a swing may write CTRL.SEARCH_REQ, at the cost of a
+  search of some microseconds without lock.
+- **Static error of a real part (stretch `static_error_seeds`).** 18.4 ps at ss, -40 C; 8.6 to
+  18.4 ps over the nine corner and temperature points (pump bench, 20 seeds) against 8 ps: the
+  pump's up and down currents differ by 10 to 15% (sigma) under mismatch.
+- **Jitter at every corner (stretch `jitter_all`).** The jitter row at ss is met (2.65 ps rms: the
+  ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; an estimate); 2.58 ps at tt. At ff the
+  sign-off run read 1516 ps from one bad operating point of the ring-noise deck; on the fix the
+  model bench gives 2.48 ps there (`signoff sim build/design.toml model`, every corner), so
+  jitter_all is met on the fix. `phase_margin` (least 55.3 deg) and `cold_lock` (worst 8.95 us)
+  are met.
 
 Blocks, benches and review cases:
 
-- **Ring and V-to-I power (`ring-power`, `vtoi-power`).** The ring draws 0.03 mW against the
-  plan's 1.2 mW or more, the V-to-I 2.84 mW against 1 mW (section 6): the cause of the jitter and
-  spacing rows; the redesign in units is the next piece of work.
 - **Pump at the window ends (`rv15-window-ends`, `pump-spe-ss`).** The pump's output switches are
   single devices whose conduction moves with vctrl; with the OTA that holds the dump node under
   load and the pump's PMOS units at a lower density the nominal part's locked offset is 4.70 to
@@ -464,10 +431,9 @@ Blocks, benches and review cases:
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to
   242.5 ps over corners and temperatures, 15 to 23 ps lower once pd_wide is 1 (its design deck);
   seeds run at tt only. The models use one 200 ps threshold.
-- **Divider at the top band (`div16-top-band`).** Band 31 at vdd - 0.20 V reaches 7.52 GHz at ff,
-  -40 C, above the divider's planned 7.5 GHz; the divider is not simulated there.
-- **Bias and V-to-I noise (`review-case-3`).** 1.17 ps at ss against the plan's 1 ps (model
-  bench); the rest is the V-to-I's two side diodes.
+- **Bias and V-to-I noise (`review-case-3`).** 2.26 ps at ss in the jitter estimate (model bench),
+  1.77 ps by the V-to-I's own noise deck, against the plan's 1 ps: its side diodes, now a fraction
+  of the ring's starve devices (0.78 mW), run at their density. The jitter row is met.
 - **Preset time (`vmid-preset-time`).** vmid cannot bring C1 to within 5 mV of mid-rail in the
   plan's 0.3 us (R1 C1 alone is 127 ns); FORCE needs about 1 us. TFORCE counts reference cycles:
   the default 300 is 1.07 us at 280 MHz, 1.36 us at 220 MHz; it may be raised to 1023.
@@ -476,10 +442,6 @@ Blocks, benches and review cases:
   against 1 ps (pump bench). These enter the static phase error.
 - **Pump current over corners (`cp-current-ss`).** Icp is 43.4 uA at ss, -40 C and 53.6 uA at ff,
   125 C (pump bench) against 50 uA +-10%; the loop's bandwidth and phase margin move with it.
-- **Lane buffer mismatch (`phase-buf-sigma`).** One buffer's delay sigma is 0.7 ps at tt and
-  1.0 ps at ss (40 seeds) against the plan's 0.4 ps; part of the spacing error.
-- **Ring starve devices (`ring-starve-gm`).** They run at gm/I about 17 per volt against the
-  plan's 8 at most, as single devices: the main cause of the spacing and duty errors.
 - **Dummy divider load (`divload-charge`).** The dummy load on aux1 to aux4 takes 1.32 times the
   divider's clock charge at tt, so ring node n0 sees less load than the other four: a systematic
   part of the phase spacing.

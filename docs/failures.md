@@ -232,6 +232,20 @@ block.
   v(fba)=...` into a vector fba (made by `let fba = -1`, the deck's check for a failed measure)
   failed where the same measure into tfa worked. Cause: apparently the vector fba is read in place
   of the node in v(fba). Fix: measures and check vectors named apart from every node.
+- **The jitter estimate at ff read 1516 ps** (model bench in the sign-off run of 31f585b, the ring
+  in units; 2.58 ps at tt and 2.65 at ss). Cause: bench/noise/ring_noise.sp's operating point at
+  one of its 40 held bias points (point 8, n4 held at -9 mV) converged to xp0 = -1268 V and
+  3.5e5 A in Vf0, and model/jitter.py took that point's spectrum (1000 times its neighbours'), from
+  the deck's noopiter (gmin stepping from the start). A .nodeset of the inner nodes (xp at vdd, xs
+  and xn at 0) mended that point (0.478 mA, between its neighbours' 0.648 and 0.369) but another's
+  operating point then failed outright (point 13, where xs3 sits at 0.24 V), and the estimate
+  timed out. Without noopiter (plain Newton first) all 40 points of that deck lay between the
+  rails, but at twice the wire load a probe point went to xp3 = -1268 V (the new check caught it).
+  Fix: noopiter dropped and a .nodeset of xp alone at vdd, where it sits while its PMOS switch
+  conducts: all 40 points between the rails at ff, -40 C at both wire loads, the bad point's
+  spectrum 1.6e-10 against its neighbours' 2.2e-10 and 1.3e-10, the other 39 the same to 1e-7
+  (the decks of those runs, rerun by hand); and model/jitter.py now prints each point's operating
+  point and fails when an inner node lies more than 0.1 V outside the rails.
 
 ## Ring and V-to-I
 

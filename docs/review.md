@@ -17,7 +17,7 @@ under "Second review of the plan".
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
 | DR-9 | phase margin (stretch) closes at 49 deg | model.pm_min_deg: the exact loop gain at every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window, with the fitted Kvco, Icp and R1 C1 C2 at the corner | **shown** (stretch met): least 51.99 deg (ff, 125 C), 54.69 at ff, -40 C, 59.32 at ss, 125 C, 61.64 at tt, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner); crossover at 250 MHz 4.10 (ff) to 5.08 MHz (ss, 25 C) |
-| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22; every seed simulated at ff since the bench holds the divider's reset-isolated nodes for its operating point): spacing 46.46 ps at tt, 31.44 at ss, 60.30 at ff; duty 34.6 to 63.4% (tt), 37.7 to 59.7% (ss), 31.7 to 66.9% (ff); untuned seeds 1, 0, 3; 473 to 582 s a run |
+| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22; every seed simulated at ff since the bench holds the divider's reset-isolated nodes for its operating point): spacing 46.46 ps at tt, 31.44 at ss, 60.30 at ff; duty 34.6 to 63.4% (tt), 37.7 to 59.7% (ss), 31.7 to 66.9% (ff); untuned seeds 1, 0, 3; 473 to 582 s a run; with the ring in units (issue 16, RV-13 below: every device one instance of m one-fin units, the starve devices at gm/I 6.3 to 9.7 per volt), in the sign-off run of 31f585b: spacing **met**, 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.5 to 49.3%; no untuned seed; 781 to 952 s a run beside a second whole run |
 
 ## Review of the first transistor loop (RV-1 to RV-12)
 
@@ -31,13 +31,13 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-2 | static phase error at its limit | pump bench (bench/pump.py): the static error estimate at both window ends at every corner and temperature, with the reset pulse, the up/upb and dn/dnb skews and the pump's path skew; loop bench at three corners | **built**: UP and DN drive alike (a transmission gate held on by en before each of the four switch gates, no one-sided enable stack), a symmetric reset gate (ip/pfd.sp); the estimate is within 4 ps at tt, ss (125 C) and ff (3.11, 2.06, 2.37 ps at the worse end) and at the other temperatures but two: ss at -40 C 5.40 ps and 25 C 4.50 ps (low window end; the pump's path skew, +5.9 ps there, moves with vctrl): **not met** there, pending (pump-spe-ss); the plan's detector budgets **not met**: reset pulse 25.3 (ff) to 48.4 ps (ss) against 30 to 45 ps, skews up to 2.1 and 3.2 ps against 1 ps (pending pfd-reset-pulse); the transistor loop (loop bench, commit 8462f4c): tt 1.69 ps (was 4.20), ff 0.31 ps, ss 8.06 ps, missed and not settled (halves 0.45 ps apart); cause found (Design failures, Pump side): the detector's flops fired at a point that moved with the edge's slope, and fb's edge follows the corner while the reference's does not; with alike input buffers on ref and fb in the detector (commit e251206) the loop is **shown** within budget: ss 1.54 ps (halves -1.553 and -1.534), tt 0.52 ps (halves 0.548 and 0.494), ff 1.47 ps (halves -1.496 and -1.441; was 0.31: fb's faster edge no longer offsets the pump's own error) (`signoff sim signoff/bosring.toml loop --corner C`), all within the 4 ps budget and near the pump bench's estimates; reset pulse and skews at ss as before (pump bench: 48.48 ps, up/upb 1.27, dn/dnb 2.73 ps, against 48.39, 1.25 and 2.69) |
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps is the largest that keeps the static error within 0.3 ps; the loop, step and wake benches run at 1.97 ps, just under it, for the rounding found under RV-4 |
 | RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: in the sign-off run of ffdef2d the step at ff reached its stop time (2691 s), the loop at ff was ended by signoff's 45 minutes, not by an abort |
-| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten self-cascode units (ip/cp.sp; ten separate stacks until the unit rule made each half one instance of m = 10, RV-13 below); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw) |
-| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF; since RV-18's fast start 3.5 and 1.1 kHz, Cf1 15 pF and Cf2 47 pF, 0.97 ps by the same deck on fff911e) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter) |
+| RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten self-cascode units (ip/cp.sp; ten separate stacks until the unit rule made each half one instance of m = 10, RV-13 below); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw); the ring and the lane buffers in units since issue 16 (RV-13 below): one buffer's delay sigma 0.20 to 0.26 ps at tt, ss and ff (bench/blocks/phase_buf_sigma.sp), the phases rows met |
+| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF; since RV-18's fast start 3.5 and 1.1 kHz, Cf1 15 pF and Cf2 47 pF, 0.97 ps by the same deck on fff911e) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter); with the V-to-I in units at a quarter of its current (issue 16, 0.78 mW with the ring's 1.32 mW): the V-to-I and bias 2.26 ps at ss in the model bench (1.77 ps by bench/blocks/vtoi_noise.sp), the jitter row **met** at 2.65 ps (sign-off run of 31f585b); the plan's 1 ps not (pending review-case-3) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
 | RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
 | RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged; with the V-to-I of RV-6 (204 instances in the ring deck, was 155) four periods a point took 626 s at ff, -40 C: now two periods a point (bench/ring.py), 398 s there and 333 s at tt, 25 C, with the same figures to 0.2% (ff, -40 C: f_low 3.1785 against 3.179 GHz, f_high 7.5161 against 7.516, overlap 11.39% both, largest step 3.783 against 3.79%) |
-| RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands) |
-| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there |
+| RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands); the ring in units moves more over temperature: -72.9 mV at tt, -147.5 at ss, +0.4 at ff (sign-off run of 31f585b; pending fixed_code_drift) |
+| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there; since issue 16 (the bias chain, the V-to-I and the ring in units) no untuned seed at tt, ss or ff, and every ff seed has its operating point (sign-off run of 31f585b) |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
 | case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is built in transistors (ip/pdwide.sp; its threshold's spread and hysteresis pending, pdwide-open) |
 
