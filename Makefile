@@ -56,7 +56,7 @@ search: deps
 WIRELOAD_BASE ?= build/signoff/bosring
 wireload: deps
 	mkdir -p build
-	-$(SIGNOFF) sim $(CONFIG) ring pump phases loop step wake model drift --at cwire=3e-16 \
+	-$(SIGNOFF) sim $(CONFIG) ring pump phases loop step wake model drift holdover --at cwire=3e-16 \
 	  --out build/wireload 2>&1 | tee build/wireload.log
 	$(PYTHON) bench/wireload.py --base $(WIRELOAD_BASE) --double build/wireload --out docs/wireload.md
 

@@ -96,7 +96,10 @@ that run are about twice a quiet run's (a second whole run beside it): loop 2547
 2416 to 2818 s, wake 1884 to 2157 s (357 instances, 110,138 to 137,088 instance-ns), ring 227 to
 401 s, pump 324 to 400 s, phases 781 to 952 s, model 231 to 461 s, drift 279 to 290 s, holdover
 183 to 197 s, logic 151 s, flow 865 s. How each figure moves at twice the wire load: the wire-load
-report (`make wireload`, on the ring in units).
+report (`make wireload`'s benches on 31f585b, its model and holdover benches again on f329e67's
+ring-noise fix): every row met at cwire stays met but model_agreement at ff (49.6%, its
+settling-time term) and static_error_window_ends at ss, 125 C (8.28 ps), pending
+wireload-restart.
 
 ## Two commands
 

@@ -370,12 +370,12 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
 - **Not provided.** There is no layout of the analog core: every transistor figure is pre-layout,
   with wire loads modelled as 0.15 fF on every local net. How each margin moves when those wire
   loads double is the wire-load report's subject (bosring: how every margin moves when the wire
-  loads double, made by `make wireload` on commit 6693895, 2026-12-22, before the OTA of design review RV-16).
-  There, every row met at
-  cwire stays met but two: the loop at ss misses its 64 settled cycles within the deck (it locks,
-  112 ns after ACQUIRE, in a longer run) and the wake's model agreement at tt reads 334% on its
-  settling-time term; the range rows keep 0.41 GHz (low) and 0.58 GHz (high) of margin, power
-  rises to 3.42 mW at tt (section 9, `wireload-restart`). No GDS, abstract or timing view of the analog core is delivered; the
+  loads double, made by `make wireload`'s benches on commit 31f585b, the ring in units, with the
+  model and holdover benches run again on the ring-noise fix of f329e67). There every row met at
+  cwire stays met but two: the step's model agreement at ff reads 49.6% on its settling-time term
+  (121 ns on transistors, 61 in the model; peak 0.2%, trajectory 1.8%) and the locked offset at the
+  window ends reaches 8.28 ps at ss, 125 C; the range rows keep 0.11 GHz (low) and 0.85 GHz (high)
+  of margin, power rises to 2.67 mW at tt (section 9, `wireload-restart`). No GDS, abstract or timing view of the analog core is delivered; the
   logic's routed block is a flow-bench result, and its GDS is not committed.
 
 ## 9. Known issues and open items
@@ -445,10 +445,10 @@ Blocks, benches and review cases:
 - **Dummy divider load (`divload-charge`).** The dummy load on aux1 to aux4 takes 1.32 times the
   divider's clock charge at tt, so ring node n0 sees less load than the other four: a systematic
   part of the phase spacing.
-- **At twice the wire load (`wireload-restart`).** The restart's first comparison grows with the
-  wire load, most at ss (+60.8 ps against +33.2 ps): the loop locks there but 80 ns later than the
-  model says, and the wake's settling-time comparison at tt falls on the 10 ps band's edge. A
-  restart path that tracks corner and load is not built.
+- **At twice the wire load (`wireload-restart`).** Two rows break there: the step's model agreement
+  at ff (49.6%, its settling-time term: the error settles near the 10 ps band's edge) and the
+  locked offset at the window ends at ss, 125 C (8.28 ps against 8). A restart path that tracks
+  corner and load, and a pump whose switches conduct alike at the window's ends, are not built.
 - **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks ran 872 to 1261 s a
   run in the sign-off named at the top; on the slower of this workplace's machines the loop and
   step runs come near their 60-minute limit. No effect on the part.

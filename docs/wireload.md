@@ -5,9 +5,9 @@ analog is drawn, so the layout step is the doubled wire load: every local net's 
 0.15 fF to 0.30 fF (`signoff sim signoff/bosring.toml BENCHES --at cwire=3e-16`), every other
 corner parameter as the sign-off's.
 
-- at cwire: the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22) (/work/runs/ci_6693895)
-- at 2 cwire: make wireload on a checkout of 6693895 (signoff sim, every transistor bench at its corners, 2026-12-22) (build/wireload)
-- written 2026-12-22 from the checkout at commit 6693895
+- at cwire: commit not recorded in the run's report (build/wl_base)
+- at 2 cwire: commit not recorded in the run's report (build/wireload)
+- written 2026-12-23 from the checkout at commit f329e67
 
 Worst is the largest value against a max, the least against a min, over every corner and
 condition the row stands at; margin is to the limit in the row's unit (positive: met);
@@ -15,29 +15,31 @@ moved is the margin at 2 cwire less the margin at cwire. A stretch row gates not
 
 | row | limit | unit | worst at cwire | where | margin | worst at 2 cwire | where | margin | moved | at 2 cwire |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.52 | GHz | 3.194 | ff temp=125 | 0.3256 | 3.106 | ff temp=-40 | 0.414 | 0.0884 | met |
-| range_high | at least 4.48 | GHz | 5.43 | ss temp=125 | 0.9504 | 5.058 | ss temp=125 | 0.5775 | -0.3729 | met |
-| band_overlap | at least 1 | % | 7.939 | ss temp=125 | 6.939 | 7.907 | ss temp=125 | 6.907 | -0.032 | met |
-| reference_spur | at most -35 | dBc | -91.02 | ff temp=125 | 56.02 | -90.33 | ff temp=125 | 55.33 | -0.69 | met |
-| pump_window | at most 10 | % | 7.065 | ss temp=125 | 2.935 | 7.065 | ss temp=125 | 2.935 | 0 | met |
-| static_error_seeds (stretch) | at most 8 | ps | 16.24 | ss temp=-40 | -8.242 | 18.7 | ss temp=-40 | -10.7 | -2.454 | missed |
-| phase_spacing | at most 3 | ps | 60.3 | ff | -57.3 | 59.58 | ff | -56.58 | 0.727 | missed |
-| duty_low | at least 45 | % | 31.68 | ff | -13.32 | 31.77 | ff | -13.23 | 0.088 | missed |
-| duty_high | at most 55 | % | 66.87 | ff | -11.87 | 66.79 | ff | -11.79 | 0.083 | missed |
-| tuned_seeds | at most 0 |  | 3 | ff | -3 | 2 | ff | -2 | 1 | missed |
+| range_low | at most 3.52 | GHz | 3.41 | ff temp=-40 | 0.1099 | 3.408 | ff temp=-40 | 0.1121 | 0.0022 | met |
+| range_high | at least 4.48 | GHz | 5.339 | ss temp=125 | 0.8591 | 5.331 | ss temp=125 | 0.8506 | -0.0085 | met |
+| band_overlap | at least 1 | % | 7.559 | ss temp=125 | 6.559 | 7.564 | ss temp=125 | 6.564 | 0.005 | met |
+| reference_spur | at most -35 | dBc | -89.42 | ff temp=125 | 54.42 | -89.7 | ff temp=125 | 54.7 | 0.28 | met |
+| pump_window | at most 10 | % | 6.352 | ss temp=125 | 3.648 | 6.352 | ss temp=125 | 3.648 | 0 | met |
+| static_error_seeds (stretch) | at most 8 | ps | 18.44 | ss temp=-40 | -10.44 | 21.69 | ss temp=-40 | -13.69 | -3.244 | missed |
+| phase_spacing | at most 3 | ps | 1.83 | ff | 1.17 | 1.825 | ff | 1.175 | 0.005 | met |
+| duty_low | at least 45 | % | 46.49 | ff | 1.495 | 46.49 | ff | 1.49 | -0.005 | met |
+| duty_high | at most 55 | % | 49.28 | ss | 5.72 | 49.29 | ss | 5.71 | -0.01 | met |
+| tuned_seeds | at most 0 |  | 0 | tt | 0 | 0 | tt | 0 | 0 | met |
 | locks_typical | at least 1 |  | 1 | tt | 0 | 1 | tt | 0 | 0 | met |
-| loop_locks | at least 1 |  | 1 | tt | 0 | 0 | ss | -1 | -1 | **broken by the wire load** |
+| loop_locks | at least 1 |  | 1 | tt | 0 | 1 | tt | 0 | 0 | met |
 | static_phase_error | at most 8 | ps | not measured |  | not measured | not measured |  | not measured | not measured | not measured |
-| model_agreement | at most 20 | % | 16.31 | tt | 3.69 | 7.011 | tt | 12.99 | 9.299 | met |
-| model_agreement_wake | at most 20 | % | 14.88 | tt | 5.116 | 333.6 | tt | -313.6 | -318.8 | **broken by the wire load** |
-| wake_relock | at most 1000 | ns | 184 | ff | 816 | 156 | ff | 844 | 28 | met |
-| power | at most 20 | mW | 3.314 | tt | 16.69 | 3.418 | tt | 16.58 | -0.1038 | met |
-| jitter | at most 4 | ps rms | 9.127 | ss | -5.127 | 8.893 | ss | -4.893 | 0.2338 | missed |
-| jitter_all (stretch) | at most 4 | ps rms | 9.127 | ss | -5.127 | 8.893 | ss | -4.893 | 0.2338 | missed |
-| relock | at most 1000 | ns | 54.5 | ff temp=125 | 945.5 | 45.4 | ss temp=-40 | 954.6 | 9.1 | met |
+| model_agreement | at most 20 | % | 7.011 | tt | 12.99 | 49.57 | ff | -29.57 | -42.56 | **broken by the wire load** |
+| model_agreement_wake | at most 20 | % | 16.68 | tt | 3.318 | 5.001 | ff | 15 | 11.68 | met |
+| wake_relock | at most 1000 | ns | 164 | ff | 836 | 160 | ff | 840 | 4 | met |
+| power | at most 20 | mW | 2.657 | tt | 17.34 | 2.67 | tt | 17.33 | -0.013 | met |
+| jitter | at most 4 | ps rms | 2.647 | ss | 1.353 | 2.655 | ss | 1.345 | -0.0076 | met |
+| jitter_all (stretch) | at most 4 | ps rms | 2.647 | ss | 1.353 | 2.655 | ss | 1.345 | -0.0076 | met |
+| relock | at most 1000 | ns | 135.7 | ss temp=125 | 864.3 | 185.7 | ss temp=125 | 814.3 | -50 | met |
 | model_assertions | at most 0 |  | 0 | tt | 0 | 0 | tt | 0 | 0 | met |
-| phase_margin (stretch) | at least 50 | deg | 54.71 | ff | 4.71 | 54.56 | ff | 4.56 | -0.15 | met |
-| cold_lock (stretch) | at most 20 | us | 8.95 | ff | 11.05 | 8.277 | tt | 11.72 | 0.673 | met |
-| fixed_code_drift | at least 0 | mV | -56.1 | ss | -56.1 | -112.2 | ss | -112.2 | -56.1 | missed |
+| phase_margin (stretch) | at least 50 | deg | 55.3 | ff | 5.3 | 55.25 | ff | 5.25 | -0.05 | met |
+| cold_lock (stretch) | at most 20 | us | 8.95 | ff | 11.05 | 8.95 | ff | 11.05 | 0 | met |
+| fixed_code_drift | at least 0 | mV | -147.5 | ss | -147.5 | -152.1 | ss | -152.1 | -4.6 | missed |
+| static_error_window_ends | at most 8 | ps | 7.025 | ss temp=125 | 0.975 | 8.282 | ss temp=125 | -0.282 | -1.257 | **broken by the wire load** |
+| holdover_droop | at most 10 | mV | 5.148 | ff | 4.852 | 5.159 | ff | 4.841 | -0.01102 | met |
 
-Rows met at cwire and missed at 2 cwire: loop_locks, model_agreement_wake.
+Rows met at cwire and missed at 2 cwire: model_agreement, static_error_window_ends.
