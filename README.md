@@ -24,31 +24,32 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 
 ## Results
 
-The last sign-off: `signoff run signoff/bosring.toml` on commit 31f585b's circuits (the ring with
-its power in units, issue 16), 2026-12-22, a design run on this workplace's faster machine with a
-second whole run (`make wireload`'s) beside it; its spec/table.md as printed below. It ended in
-SIGNOFF FAIL only on four pending rows whose rows it met (phase_spacing, duty_low, duty_high,
-jitter), which were then removed; with them gone every row missed or not measured stands in
-signoff/pending with its reason (SIGNOFF OPEN). Met on the schematic: the range rows at every
-corner and temperature (the nearest, range_low at ff, -40 C: 3.410 GHz against 3.52); the
-reference spur, the pump's window mismatch and the project's row static_error_window_ends (4.70 to
-7.03 ps) at every corner and temperature; the phases rows at every corner (spacing 1.47 to 1.83
-ps, duty 46.5 to 49.3%, no untuned seed of 20: the first ring gave 23 to 46 ps and 34 to 66%);
-the jitter estimate at ss (2.65 ps rms: ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43;
-the first ring 9.09); the transistor loop with its logic in Verilator through d_cosim from reset
-at every corner (locks_typical, loop_locks; first comparison +13.5, +51.4 and -11.3 ps); the
-real-number model against the transistors on a 50 ps reference step (3.3 to 7.0%) and on a wake
-from standby (2.4 to 16.7%; wake_relock 24 to 164 ns); power at tt (2.66 mW, the ring 1.32 of it:
-docs/power.md); relock after 100 us of standby and the models' assertions at every corner and
-temperature; cold lock from power-up 7.1 to 9.0 us; the stretch rows phase_margin and cold_lock;
-the three logic rows; the five flow rows (setup slack 940 ps at 280 MHz, hold 24 ps); the project's
-row holdover_droop (3.50 to 5.15 mV). Missed: static_phase_error is not printed (at tt the
-64-cycle window's halves agree, 0.70 ps; at ss -6.87 and -3.73 ps, at ff 1.63 and 0.43);
-fixed_code_drift at tt and ss (-72.9 and -147.5 mV; the ring in units moves more over
-temperature); the stretch row static_error_seeds (18.4 ps at ss, -40 C). The stretch row jitter_all read 1516
-ps at ff in that run from one bad operating point of the ring-noise deck; on the fix
-(bench/noise/ring_noise.sp without noopiter, model/jitter.py checking each point's operating
-point) the model bench at every corner gives 2.58 ps at tt, 2.65 at ss and 2.48 at ff.
+The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
+f329e67 (the ring with its power in units, issue 16) on 2026-12-22 and 23 with an empty HOME (its
+spec/table.md, as printed below; .ci/run exited 0). It ended in **SIGNOFF OPEN**: every row missed
+or not measured stands in signoff/pending with its reason; the planted faults' check passed (4 of
+4); the locked limits were compared with the lead's copy by `rsync -rlcn` (identical), since that
+clone had no lock folder beside it. Met on the schematic: the range rows at every corner and
+temperature (the nearest, range_low at ff, -40 C: 3.410 GHz against 3.52); the reference spur,
+the pump's window mismatch and the project's row static_error_window_ends (4.70 to 7.03 ps) at
+every corner and temperature; the phases rows at every corner (spacing 1.47 to 1.83 ps, duty 46.5
+to 49.3%, no untuned seed of 20; the first ring gave 23 to 46 ps and 34 to 66%); the jitter
+estimate at ss (2.65 ps rms: ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; the first
+ring 9.09) and the stretch row jitter_all (2.48 to 2.65 ps); the transistor loop with its logic in
+Verilator through d_cosim from reset at every corner (locks_typical, loop_locks; first comparison
++13.5, +51.4 and -11.3 ps); the real-number model against the transistors on a 50 ps reference
+step (3.3 to 7.0%) and on a wake from standby (2.4 to 16.7%; wake_relock 24 to 164 ns); power at
+tt (2.66 mW, the ring 1.32 of it: docs/power.md); relock after 100 us of standby and the models'
+assertions at every corner and temperature; cold lock from power-up 7.1 to 9.0 us; the stretch
+rows phase_margin and cold_lock; the three logic rows; the five flow rows (setup slack 940 ps at
+280 MHz, hold 24 ps); the project's row holdover_droop (3.50 to 5.15 mV). Missed:
+static_phase_error is not printed at ss and ff (at tt the 64-cycle window's halves agree: 0.70
+ps; at ss -6.87 and -3.73 ps, at ff 1.63 and 0.43); fixed_code_drift at tt and ss (-72.9 and
+-147.5 mV: the ring in units moves more over temperature; +0.4 mV at ff); the stretch row
+static_error_seeds (18.4 ps at ss, -40 C). A design run of the same circuits the same evening
+(`signoff run` on 31f585b, before the ring-noise fix) gave every figure alike but jitter_all, which
+read 1516 ps at ff there from one bad operating point of the ring-noise deck (Design failures,
+Simulator and benches).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +71,7 @@ point) the model bench at every corner gives 2.58 ps at tt, 2.65 at ss and 2.48 
 | transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 164 | ns | ff | 24 | 164 | met on the schematic |
 | supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 2.6568 | mW | tt | 2.6568 | 2.6568 | met on the schematic |
 | random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6474 | ps rms | ss | 2.6474 | 2.6474 | met on the schematic |
-| random-jitter estimate at every corner | at most 4 | 1516 | ps rms | ff | 2.5778 | 1516 | missed on the schematic (stretch) |
+| random-jitter estimate at every corner | at most 4 | 2.6474 | ps rms | ss | 2.4752 | 2.6474 | met on the schematic (stretch) |
 | wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 135.7 | ns | ss temp=125 | 4.5 | 135.7 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin over every band and 220 to 280 MHz | at least 50 | 55.3 | deg | ff | 55.3 | 61.24 | met on the schematic (stretch) |
@@ -88,18 +89,20 @@ point) the model bench at every corner gives 2.58 ps at tt, 2.65 at ss and 2.48 
 | RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump | at most 10 | 5.1478 | mV | ff | 3.4955 | 5.1478 | met on the schematic |
 
 Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C) and
-docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the sign-off run above;
-docs/plots/pn_ss.png (phase noise by source, model/jitter.py in the model bench at ss, 125 C; an
-estimate) from the model bench on the ring-noise fix (`signoff sim build/design.toml model`); docs/plots/logic_layout.png
-(the flow bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). Wall times in
-that run are about twice a quiet run's (a second whole run beside it): loop 2547 to 2821 s, step
-2416 to 2818 s, wake 1884 to 2157 s (357 instances, 110,138 to 137,088 instance-ns), ring 227 to
-401 s, pump 324 to 400 s, phases 781 to 952 s, model 231 to 461 s, drift 279 to 290 s, holdover
-183 to 197 s, logic 151 s, flow 865 s. How each figure moves at twice the wire load: the wire-load
-report (`make wireload`'s benches on 31f585b, its model and holdover benches again on f329e67's
-ring-noise fix): every row met at cwire stays met but model_agreement at ff (49.6%, its
-settling-time term) and static_error_window_ends at ss, 125 C (8.28 ps), pending
-wireload-restart.
+docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the design run of 31f585b
+(the same figures as the run above); docs/plots/pn_ss.png (phase noise by source, model/jitter.py
+in the model bench at ss, 125 C; an estimate) from the model bench on the ring-noise fix
+(`signoff sim build/design.toml model`, the same figures); docs/plots/logic_layout.png (the flow
+bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). The whole .ci/run took 53
+minutes on 8 cores (its spec check 2953 s) on the faster of this workplace's two machine kinds,
+with other simulations beside it for its first ten minutes: ring bench 262 to 475 s a corner and
+temperature, pump 179 to 218 s, phases 371 to 438 s, loop 1160 to 1288 s, step 1143 to 1384 s, wake
+933 to 1112 s (357 instances, 110,138 to 137,088 instance-ns), model 118 to 316 s, drift 113 to 124
+s, holdover 72 to 76 s, logic 70 s, flow 535 s: every run within two-thirds of its limit. pytest 408
+passed. How each figure moves at twice the wire load: the wire-load report (`make wireload`'s
+benches on 31f585b, its model and holdover benches again on f329e67's ring-noise fix): every row
+met at cwire stays met but model_agreement at ff (49.6%, its settling-time term) and
+static_error_window_ends at ss, 125 C (8.28 ps), pending wireload-restart.
 
 ## Two commands
 
@@ -113,7 +116,7 @@ On a fresh machine with the tools below:
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
 Python that runs them. `make lock` takes about 40 minutes on one core of the slower of this
 workplace's machines (2326 s at tt in a design run with about eight jobs beside it) and about 20
-minutes on the faster (1203 s at tt in the sign-off run above): the band from
+minutes on the faster (1160 s at tt in the sign-off run above): the band from
 the ring deck, the real-number model fitted at the corner (it finds the filter's starting charge
 and, from the same start, how long the deck must run), then about 350 ns of the whole core with
 the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and

@@ -1,8 +1,9 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit 31f585b's circuits (`signoff run
-signoff/bosring.toml`, 2026-12-22, a design run; the ring with its power in units, issue 16), each
-with the corner and temperature where it fell, copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
+Measured figures are the worst of the sign-off run of commit f329e67 (`signoff run
+signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; SIGNOFF OPEN; the ring with its
+power in units, issue 16), each with the corner and temperature where it fell, copied from that
+run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
 wire-load report (bosring: how every margin moves when the wire loads double).
@@ -122,7 +123,7 @@ with the RTL in Verilator.
 | static phase error, no trim | | | 0.70 at tt; ss and ff not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
 | static phase error of a real part (stretch) | | | 18.44 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
 | random jitter, 10 kHz to 125 MHz | | | 2.647 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | 2.647 (ss; ff 2.475 on the ring-noise fix, section 9) | ps rms | as above | <= 4 (stretch) | model |
+| random jitter, every corner (stretch) | | | 2.647 (ss) | ps rms | as above | <= 4 (stretch) | model |
 | reference spur | | | -89.42 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
 | locked offset at the window ends, nominal part | | | 7.025 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
 | pump up/down mismatch | | | 6.352 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
@@ -308,19 +309,20 @@ were not run on this ring by the power deck (the first ring's are on that page's
 ![tuning curves](plots/tuning_tt.png)
 
 Tuning curves: frequency of each of the 32 bands against vctrl from 0.20 to 0.50 V at tt, 25 C,
-the range 3.52 to 4.48 GHz shaded (ring bench). From the sign-off run of commit 31f585b.
+the range 3.52 to 4.48 GHz shaded (ring bench). From the design run of commit 31f585b (the same
+figures as the sign-off run).
 
 ![lock transient](plots/lock_tt.png)
 
 Lock transient: vctrl, and the detector's ref-to-fb error each reference cycle with the 10 ps
 band shaded, for the transistor loop with its logic from reset at tt, 250 MHz (loop bench).
-From the sign-off run of commit 31f585b.
+From the design run of commit 31f585b (the same figures as the sign-off run).
 
 ![phase noise by source](plots/pn_ss.png)
 
 Phase noise by source at ss, 125 C, offset from 4 GHz: ring devices, V-to-I and bias, pump and
 OTA, filter R1, and their sum, with the integrated jitter in the title; an estimate (model
-bench). From the model bench on the ring-noise fix (section 9, jitter).
+bench). From the model bench on the ring-noise fix (the same figures as the sign-off run).
 
 ![routed logic](plots/logic_layout.png)
 
@@ -402,12 +404,9 @@ sign-off run named at the top. Rows of the specification first.
 - **Static error of a real part (stretch `static_error_seeds`).** 18.4 ps at ss, -40 C; 8.6 to
   18.4 ps over the nine corner and temperature points (pump bench, 20 seeds) against 8 ps: the
   pump's up and down currents differ by 10 to 15% (sigma) under mismatch.
-- **Jitter at every corner (stretch `jitter_all`).** The jitter row at ss is met (2.65 ps rms: the
-  ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; an estimate); 2.58 ps at tt. At ff the
-  sign-off run read 1516 ps from one bad operating point of the ring-noise deck; on the fix the
-  model bench gives 2.48 ps there (`signoff sim build/design.toml model`, every corner), so
-  jitter_all is met on the fix. `phase_margin` (least 55.3 deg) and `cold_lock` (worst 8.95 us)
-  are met.
+- **Jitter (`jitter`, stretch `jitter_all`).** Both met: the jitter row at ss (2.65 ps rms: the
+  ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; an estimate), 2.58 ps at tt and 2.48 at
+  ff: jitter_all is met. `phase_margin` (least 55.3 deg) and `cold_lock` (worst 8.95 us) are met.
 
 Blocks, benches and review cases:
 
@@ -449,9 +448,10 @@ Blocks, benches and review cases:
   at ff (49.6%, its settling-time term: the error settles near the 10 ps band's edge) and the
   locked offset at the window ends at ss, 125 C (8.28 ps against 8). A restart path that tracks
   corner and load, and a pump whose switches conduct alike at the window's ends, are not built.
-- **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks ran 872 to 1261 s a
-  run in the sign-off named at the top; on the slower of this workplace's machines the loop and
-  step runs come near their 60-minute limit. No effect on the part.
+- **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks ran 933 to 1384 s a
+  run in the sign-off named at the top, within two-thirds of their 60 minutes on this machine; on
+  the slower of this workplace's machines the loop and step runs come near that two-thirds. No
+  effect on the part.
 - **vmid at ff (`vmid-deck-ff`), model ring fit (`model-ring-window-fit`), the ring sweep after
   the 15 to 16 band switch (`ring-sweep-band-switch`), seed draws in a design deck
   (`ring-seeds-deck`).** Bench and model matters: vmid's own design deck finds no operating point

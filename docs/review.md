@@ -17,7 +17,7 @@ under "Second review of the plan".
 | DR-7 | endless re-search | logic bench case dr7_band_cannot_hold (a model ring whose band cannot hold the target: the second failed acquisition on it ends in fail) | **shown** in the logic bench |
 | DR-8 | CI time not closed | the loop deck's cost, measured below; CI prints each bench's wall time (.ci/run, from each bench's wall_s) | **shown**: the plan's 25 min a corner for a 4.5 us deck does not close (below) |
 | DR-9 | phase margin (stretch) closes at 49 deg | model.pm_min_deg: the exact loop gain at every (band, vctrl) that holds 3.52 to 4.48 GHz inside the window, with the fitted Kvco, Icp and R1 C1 C2 at the corner | **shown** (stretch met): least 51.99 deg (ff, 125 C), 54.69 at ff, -40 C, 59.32 at ss, 125 C, 61.64 at tt, in the model bench (`signoff sim signoff/bosring.toml model --corner C -j 3`, commit d759c76, every corner and temperature, 36 model runs: 3 references x 4 runs a corner); crossover at 250 MHz 4.10 (ff) to 5.08 MHz (ss, 25 C) |
-| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22; every seed simulated at ff since the bench holds the divider's reset-isolated nodes for its operating point): spacing 46.46 ps at tt, 31.44 at ss, 60.30 at ff; duty 34.6 to 63.4% (tt), 37.7 to 59.7% (ss), 31.7 to 66.9% (ff); untuned seeds 1, 0, 3; 473 to 582 s a run; with the ring in units (issue 16, RV-13 below: every device one instance of m one-fin units, the starve devices at gm/I 6.3 to 9.7 per volt), in the sign-off run of 31f585b: spacing **met**, 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.5 to 49.3%; no untuned seed; 781 to 952 s a run beside a second whole run |
+| DR-10 | phase spacing against 15 mV per device | phases bench, 20 seeds, every corner | phases bench **built** (bench/phases.py, bench/phases.sp: 20 fixed seeds, mm = 1, each set to 4.000 GHz by the search's band and vctrl inside the window); spacing **missed**: with the product's ring (one 12-fin starve device a side a stage, gm/I 15 to 18 per volt) 26.6 ps at tt, 16.5 ps at ss (design runs of the phases bench, branch phases, commit 5eff82a/8811998, machine loaded); the split into one-fin instances (gm/I about 10) gave 11.8, 10.3 and 13.2 ps but was **not kept**: its 75 instances put the loop and step benches past 45 minutes (Design failures, Ring and V-to-I); the arithmetic there shows 3 ps needs about nine times the ring's current and instances; in the sign-off run of ffdef2d (.ci/run in a clean clone, 2026-12-21): spacing 26.59 ps at tt, 16.48 at ss, 36.17 at ff over the 18 seeds with an operating point (ff not measured: two seeds find none, pending phases-ff-op); duty 34.0 to 61.3% (tt), 38.4 to 57.9% (ss), 30.1 to 64.6% (ff); untuned seeds 2, 0, 1; 730 to 904 s a run; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22; every seed simulated at ff since the bench holds the divider's reset-isolated nodes for its operating point): spacing 46.46 ps at tt, 31.44 at ss, 60.30 at ff; duty 34.6 to 63.4% (tt), 37.7 to 59.7% (ss), 31.7 to 66.9% (ff); untuned seeds 1, 0, 3; 473 to 582 s a run; with the ring in units (issue 16, RV-13 below: every device one instance of m one-fin units, the starve devices at gm/I 6.3 to 9.7 per volt), in the sign-off runs of 31f585b (design) and f329e67 (CI): spacing **met**, 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.5 to 49.3%; no untuned seed; 781 to 952 s a run beside a second whole run |
 
 ## Review of the first transistor loop (RV-1 to RV-12)
 
@@ -32,12 +32,12 @@ review of the plan's case on lock by count alone (the slipping case) is entered 
 | RV-3 | the static error figure can move on artefacts | loop bench prints the means of the 64-cycle window's halves; a locked loop at 1 and 2 ps steps; fb loaded as in the product | **built**: the halves are printed (4.31 and 4.10 ps at tt, 0.21 ps apart) and fb carries the logic's 2 fF in the loop and ring decks; the step comparison **shown** on a locked loop at tt (commit 0b072bb, DR-8 below): over the last 32 cycles the 2 ps run is 0.10 ps off the 1 ps run (-1.779 against -1.877 ps, each run's halves within 0.1 ps), the 3 ps run 0.67 ps off; so 2 ps is the largest that keeps the static error within 0.3 ps; the loop, step and wake benches run at 1.97 ps, just under it, for the rounding found under RV-4 |
 | RV-4 | the loop at ff aborts | loop, step and wake at ff reach their stop time | loop **shown** to reach its stop time at ff with this issue's detector, pump and V-to-I (loop bench, `signoff sim signoff/bosring.toml loop --corner ff`, commit 8462f4c: 326.5 ns, static error 0.31 ps, halves agreeing); the old abort was reproduced from commit 72e7ef4 and narrowed by swapping leaves (Design failures, Simulator and benches): issue 7's detector and pump, filter, OTA and vmid leave it; issue 7's bias and V-to-I alone remove it (band 5 there, 13 before), its ring, buffers and divider alone do not; today's deck held in reset over the same reference edges runs through; the named branch (vcpen, vringen) is not the failing node; a new abort of the same signature (a 2.5e-24 s step at the reference's falling corner, 6.5 ns, wake deck at ff, 2 ps) was found to be the sum of whole 2 ps steps landing a rounding error short of a source's corner, and a 1.97 ps maximum step ran past it (Design failures, Simulator and benches); loop, step and wake at ff run at 1.97 ps: in the sign-off run of ffdef2d the step at ff reached its stop time (2691 s), the loop at ff was ended by signoff's 45 minutes, not by an abort |
 | RV-5 | mismatch is not averaged | phases bench over 20 seeds; pump bench stretch row static_error_seeds | pump **built**: each mirror device of the pump's ratio is ten self-cascode units (ip/cp.sp; ten separate stacks until the unit rule made each half one instance of m = 10, RV-13 below); over 20 seeds sigma((Iup - Idn) / Icp) is 9.2 to 12.6% (the review measured 82%); static_error_seeds (stretch) **missed**: 10.3 to 11.3 ps at ss, about 9 at tt, 7.8 at ff against 8 (pump bench); the mirrors run in moderate, not strong, inversion (strong-inversion units lost 12 to 18% at the window's ends at ss: Design failures, Pump side); the ring and the lane buffers: phases bench **built**; their split into one-fin instances was **tried and not kept** (DR-10 above: the loop deck's budget); static_error_seeds 13.7 ps at ss after the detector's input buffers (design run, each seed now a different draw); the ring and the lane buffers in units since issue 16 (RV-13 below): one buffer's delay sigma 0.20 to 0.26 ps at tt, ss and ff (bench/blocks/phase_buf_sigma.sp), the phases rows met |
-| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF; since RV-18's fast start 3.5 and 1.1 kHz, Cf1 15 pF and Cf2 47 pF, 0.97 ps by the same deck on fff911e) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter); with the V-to-I in units at a quarter of its current (issue 16, 0.78 mW with the ring's 1.32 mW): the V-to-I and bias 2.26 ps at ss in the model bench (1.77 ps by bench/blocks/vtoi_noise.sp), the jitter row **met** at 2.65 ps (sign-off run of 31f585b); the plan's 1 ps not (pending review-case-3) |
+| RV-6 | V-to-I and bias noise dominates the jitter | model bench rj_ps at ss with every source named | **built**: ip/vtoi.sp on two alike sides, each a fixed mirror filtered at 530 Hz (3 MOhm, 100 pF; since RV-18's fast start 3.5 and 1.1 kHz, Cf1 15 pF and Cf2 47 pF, 0.97 ps by the same deck on fff911e) beside a small vctrl share (about 9% at mid-rail), 2.9 mW with the bias; bench/blocks/vtoi_noise.sp at ss gives 0.89 ps by the review's arithmetic (a = 0.7), 1.14 ps with the ring's measured gain (was 10.9); model/jitter.py in the model bench counts it at 1.15 ps at ss, 125 C (was 16.8 ps): **not met** against the plan's 1 ps by 0.15 ps (the two side diodes at the starve devices' density); the jitter row itself is missed on the ring's own noise (pending, jitter); with the V-to-I in units at a quarter of its current (issue 16, 0.78 mW with the ring's 1.32 mW): the V-to-I and bias 2.26 ps at ss in the model bench (1.77 ps by bench/blocks/vtoi_noise.sp), the jitter row **met** at 2.65 ps (sign-off runs of 31f585b (design) and f329e67 (CI)); the plan's 1 ps not (pending review-case-3) |
 | RV-7 | bands out of the plan's gain range, not monotonic | ring bench: monotonic and Kvco/f at every corner and temperature | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff, every temperature: Kvco/f 0.379 to 0.487 per volt (was 0.16 to 0.73), steps 1.13 to 3.79%, monotonic at all nine (table in DR-1 below, from the sign-off run); the band legs of the vctrl share grow faster than the fixed legs, and Rx makes the fixed unit follow R and vdd as the share does; the filter recomputed from the new gain (tt, band 7, 1.815 GHz/V: 5.54 kOhm, 23 pF, 1.44 pF, arithmetic in ip/lpf.sp); the model's pm_min_deg at every band (DR-9) |
 | RV-8 | sizing comments state sizes the devices do not have | reading each leaf | **shown**: every device and header comment of ip/ read against its netlist and made true (fins, currents, ratios, gm/I from an operating point at tt); Cw_gnd on gnm renamed Cw_gnm, vmid's fb (NOT force) renamed forceb; the circuit compared unchanged with comments stripped; doc/ folded into docs/ (this page's last section) |
 | RV-9 | the ring bench costs more than the loop | CI wall times; the ring bench's figures against the old bench's | **shown** by `signoff sim signoff/bosring.toml ring` at tt, ss and ff: all 96 points of a corner and temperature in one stepped transient (bench/ring_sweep.sp, 206 ns), 307 to 415 s of one core each (was about 23 minutes); every printed figure within 0.21% of the old bench's, run again at full digits at all nine corner-temperature points (largest: ff, -40 C, step_min_pct 1.455 to 1.452); per band at tt, 25 C, 67 ppm at most (14 ppm rms); monotonic unchanged (1 at tt and ff, 0 at ss). The drift bench uses the same deck: 254 to 276 s (was 470 to 520), its margins unchanged; with the V-to-I of RV-6 (204 instances in the ring deck, was 155) four periods a point took 626 s at ff, -40 C: now two periods a point (bench/ring.py), 398 s there and 333 s at tt, 25 C, with the same figures to 0.2% (ff, -40 C: f_low 3.1785 against 3.179 GHz, f_high 7.5161 against 7.516, overlap 11.39% both, largest step 3.783 against 3.79%) |
-| RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands); the ring in units moves more over temperature: -72.9 mV at tt, -147.5 at ss, +0.4 at ff (sign-off run of 31f585b; pending fixed_code_drift) |
-| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there; since issue 16 (the bias chain, the V-to-I and the ring in units) no untuned seed at tt, ss or ff, and every ff seed has its operating point (sign-off run of 31f585b) |
+| RV-10 | a band kept over temperature leaves the window | drift bench, row fixed_code_drift | **pending** (beyond the specification; after the brief stands); the ring in units moves more over temperature: -72.9 mV at tt, -147.5 at ss, +0.4 at ff (sign-off runs of 31f585b (design) and f329e67 (CI); pending fixed_code_drift) |
+| RV-11 | under mismatch the ring's frequency and duty scatter | phases bench: spacing, duty and tuned_seeds over 20 seeds at every corner | **built** for the bias chain: 3 mirror stages from ibias to the N starve devices and 4 to the P (were 5 and 6), the fixed unit's reference at gm/I 7 to 10, the side diodes six instances each; bench/blocks/ring_seeds.sp (tt, band 8, mid-rail, 20 fixed seeds, mm = 1): before, one seed below 0.6 GHz and the rest 0.73 to 6.85 GHz (sigma 1.90 GHz); after, all 20 from 2.96 to 5.78 GHz (mean 4.01, sigma 0.66 GHz, 16%); left: the ring's own starve devices (single 12-fin instances, RV-5) and three single bias devices in weak inversion; the phases bench **built**: 2 untuned seeds of 20 at tt, 0 at ss, 1 at ff with the product's ring (design runs, machine loaded), the fast ones from the bias chain's own mismatch; at ff seeds 5 and 12 find no operating point (cause not found: Design failures, Simulator and benches), so the bench exits 1 there; since issue 16 (the bias chain, the V-to-I and the ring in units) no untuned seed at tt, ss or ff, and every ff seed has its operating point (sign-off runs of 31f585b (design) and f329e67 (CI)) |
 | RV-12 | neither README command works on a fresh machine | tests/test_deps.py (every import listed in requirements.txt; `make lock` and `make test` depend on `make deps`; .ci/run installs through make), and a run of `make deps` into a fresh Python with numpy only and an empty HOME | **shown**: in a fresh venv (numpy only, HOME empty) `make deps` installed scipy, control, matplotlib and pytest and imported all five, in 20 s |
 | case 2 | lock judged by count alone stays high while slipping (second review of the plan) | logic bench case slip_0p3pct (a band 0.3% short, vctrl at its limit, slipping a cycle every few hundred); planted fault logic_lock_by_count (lock on the count alone) | **shown** in the logic bench: lock never rises; the fault is caught (lock held for 58,179 cycles with vctrl at the rail). The logic reads pd_wide, a window flop beside the detector, added to the plan's ports (rtl/README.md); that flop is built in transistors (ip/pdwide.sp; its threshold's spread and hysteresis pending, pdwide-open) |
 
@@ -48,14 +48,14 @@ work"), entered as each is worked.
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it). The ring with its power in units (issue 16) **built** in the product (branch ring16, d73240b, merged with the lane buffers' input stage at 12/15 units, commit 31f585b): every device of the ring, the V-to-I, the bias and the ten buffers one instance of m one-fin units (the ring 34 instances as before; its starve devices 150 P and 120 N units at gm/I 8.2 and 7.4 per volt at tt, 6.3 and 6.4 at ss, 9.7 and 8.2 at ff, -40 C, bench/blocks/vtoi_noise.sp). Power by block at tt, 4.000 GHz (`python3 bench/blocks/power.py tt` on 31f585b, docs/power.md): ring **1.318 mW** (was 0.030), buffers 0.404, V-to-I 0.782 and bias 0.020 (**0.802**, was 2.95), whole core 2.657 mW (was 3.432). Phases bench in the sign-off run of 31f585b (`signoff run signoff/bosring.toml`, design run, a second whole run beside it): spacing 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.9 to 49.2% (tt), 47.6 to 49.3% (ss), 46.5 to 49.0% (ff); no untuned seed (first ring: 34.8, 23.1 and 45.5 ps, duty 34.2 to 65.6%). One buffer's delay sigma 0.21/0.23 ps at tt (rising/falling), 0.22/0.26 at ss, 0.20/0.21 at ff (bench/blocks/phase_buf_sigma.sp, 40 buffers, seed 7; the first buffers 0.79/0.99 at tt). The V-to-I's noise 1.77 ps at ss against the plan's 1 ps (pending review-case-3). The first merge was held back because the whole-core decks at ff, -40 C stopped with Timestep too small at the 1.97 ps step: the cause was the buffers' input stage at 24/30 units (fanout 1, edges of about 2 ps at ff, -40 C), fixed at 12/15 (Design failures, Ring and V-to-I) |
+| RV-13 | averaging is tied to instances (the unit rule, architecture, Conventions) | design deck bench/blocks/unit_rule.sp with its driver: one instance of m = 10 drawing 15 mV / sqrt(10) against ten separate instances of 15 mV each, (a) on a mirror like the pump's NMOS sink (ten self-cascode units, DC current and noise current at 1 MHz by .noise) and (b) on one ring stage with its loads (both starve devices as ten 1-fin units; delay vdd/2 to vdd/2), seeds 1 to 100; tests/test_unit_rule.py; the loop deck's instance count | the rule **shown** (`python3 bench/blocks/unit_rule.py tt`, which runs `bench/blocks/run.sh bench/blocks/unit_rule.sp tt`; commit 7e2e299; 621 s wall, 618 s CPU): sigma of the m = 10 form and of the separate form, and their ratio: mirror DC current 4.029 and 3.915 uA, **1.029** (means 49.80 and 50.10 uA, nominal 49.96); noise current at 1 MHz 0.354 and 0.356 pA/rtHz, **0.994** (means 8.98 and 8.85, nominal 9.02); stage delay, mean of both edges, 1.132 and 1.186 ps, **0.954** (means 27.58 and 27.40 ps, nominal 27.58); its rising edge 1.877 and 1.823 ps, 1.029, its falling edge 1.551 and 1.709 ps, 0.908: every ratio inside 0.82 to 1.22, the 95% band of two sigmas of 100 seeds each when the spreads are equal; at mm = 0 the two forms agree (DC to 1.2e-7, noise to 1.1e-9, both delays exactly); each seed draws its own part (100 distinct a form) and seed 1 drawn again repeats it. The unit rule **built** in the product (commits b31c5d3 to e2b1cb2): the pump's four ten-unit stacks each two instances of m = 10, its ib diode m = 2 (ip/cp.sp); the V-to-I's input diode, its copy and nm's diode m = 2, its side diodes m = 6 (ip/vtoi.sp); divload one inverter of m = 2 (ip/divload.sp). One bosring_core: **414 instances before, 319 after** (cp 102 to 28, vtoi 67 to 54, four divloads 16 to 8): the loop bench's 385 ns come to 122,815 instance-ns (were 159,390; RV-20's 100,000 for the slower machine not yet met); the pump bench's loop deck 192 to 118, its part deck 184 to 110; the ring deck 204 to 183. Pump bench, tt, 25 C (`signoff sim signoff/bosring.toml pump --corner tt --at temp=25`, commit 1807e36 before, aeafd80 after, run side by side): every nominal figure the same to its printed digits (window mismatch 2.92%, Icp 47.49 uA, reset pulse 34.13 ps, static error 3.17 ps low end and -0.494 ps high end, spur -111.46 and -111.45 dBc from V1 0.652 and 0.653 uV); the seeds' figures differ, their draws made differently (spe_seeds 11.027 and 11.818 ps, mismatch sigma 12.1 and 15.29%, 20 seeds); 615 s wall and 612 s CPU before, 374 and 372 after. Ring bench, tt, 25 C, after: every figure as before (f_low 2.9622 GHz, f_high 6.6225, overlap 9.711%, steps 3.68 and 1.244%, Kvco/f 0.4259 to 0.4688 per volt, monotonic), every band within 1.8 ppm; 549 s wall and 528 s CPU, against 601 and 576 before (commit 1807e36, run beside it). The ring with its power in units (issue 16) **built** in the product (branch ring16, d73240b, merged with the lane buffers' input stage at 12/15 units, commit 31f585b): every device of the ring, the V-to-I, the bias and the ten buffers one instance of m one-fin units (the ring 34 instances as before; its starve devices 150 P and 120 N units at gm/I 8.2 and 7.4 per volt at tt, 6.3 and 6.4 at ss, 9.7 and 8.2 at ff, -40 C, bench/blocks/vtoi_noise.sp). Power by block at tt, 4.000 GHz (`python3 bench/blocks/power.py tt` on 31f585b, docs/power.md): ring **1.318 mW** (was 0.030), buffers 0.404, V-to-I 0.782 and bias 0.020 (**0.802**, was 2.95), whole core 2.657 mW (was 3.432). Phases bench in the sign-off run of f329e67 (.ci/run in a clean clone, 2026-12-23; the same figures in the design run of 31f585b): spacing 1.50 ps at tt, 1.47 at ss, 1.83 at ff; duty 46.9 to 49.2% (tt), 47.6 to 49.3% (ss), 46.5 to 49.0% (ff); no untuned seed (first ring: 34.8, 23.1 and 45.5 ps, duty 34.2 to 65.6%). One buffer's delay sigma 0.21/0.23 ps at tt (rising/falling), 0.22/0.26 at ss, 0.20/0.21 at ff (bench/blocks/phase_buf_sigma.sp, 40 buffers, seed 7; the first buffers 0.79/0.99 at tt). The V-to-I's noise 1.77 ps at ss against the plan's 1 ps (pending review-case-3). The first merge was held back because the whole-core decks at ff, -40 C stopped with Timestep too small at the 1.97 ps step: the cause was the buffers' input stage at 24/30 units (fanout 1, edges of about 2 ps at ff, -40 C), fixed at 12/15 (Design failures, Ring and V-to-I) |
 | RV-14 | the loop from reset no longer shows lock at typical: ALIGN released the divider on a running ring | loop bench at three corners (bench/pll.py loop: the whole core with the logic in Verilator through d_cosim, from reset: FORCE, ALIGN, ACQUIRE, the logic's lock flag); the model's DR-4 assertion on ALIGN's release; logic bench checks that ALIGN holds ring, divider, detector and pump and releases them on one edge | **shown**: rtl/seq.sv stops the ring in ALIGN and releases ring_en, div_rst, pfd_rst and cp_en on one reference edge into ACQUIRE (commit ceda669); ACQUIRE's first window begins one cycle after the release (a window begun on it counted 31 of 32, and 30 at ff, and the lock flag came a window late: Design failures, Logic and models); the first comparison after a restart is e0 = Tcq + d_en + 5 td + d_buf + t_div - T, which the faster divider (t_div 49.0, 70.4, 35.4 ps at tt, ss, ff, was 83.2, 124.8, 57.8: bench/blocks/div16_delay.sp) and the ring's en buffer (16 ps at tt: bench/blocks/ring_restart.sp) centre: loop bench at commit ed9801e's circuits (`signoff sim` of the loop at each corner with patience 3, the machine loaded, design runs; the model from the deck's own start sets the deck's stop time): tt e0 -4.8 ps, phase_locked 1 and the lock flag 1 (locked), lock_time 4 ns, deck 352 ns; ss e0 +18.6 ps, locked, 32 ns, 370 ns; ff e0 -26.2 ps, locked, 24 ns, 347 ns (before the en buffer: ff -40.9 ps overshot to +11.2 ps and missed by 13 cycles); the lock flag 276 ns after ACQUIRE at all three; power_mw 3.3145 at tt; static_phase_error **not shown**: the window's halves differ by 2.52 (tt), 0.91 (ss) and 4.77 ps (ff), the restart's kick still decaying through the zero's R1 C1 tail (pending, static_phase_error); the model's DR-4 assertion judges ALIGN's release (model/checks.sv: aligns, align_first_error_ps, 59.6 ps at tt, 25 C, under a ring period); logic bench 57 cases pass; in the sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, the controls' edges ramped as the logic's others, commit 35a8a8f): locked at every corner, first comparison +9.76 ps at tt (model 6.82), +33.17 at ss (30.48), -12.01 at ff (-14.57), within 10 ps from 44, 40 and 8 ns after ACQUIRE, the lock flag 276 ns after it at all three, power_mw 3.3145 at tt; static_phase_error still **not shown**: halves 2.61 and 1.11 ps (tt), -3.81 and -1.98 (ss), 5.39 and 1.96 (ff) |
 | RV-15 | the static error passes 8 ps at the window ends at ss, unseen | pump bench: the locked offset by charge (the part deck's net charge into vctrl over one reference cycle, ref and fb rising together, over Icp) at 0.20 V and vdd - 0.20 V, every corner and temperature, nominal (static_error_window_ends_ps) and over the 20 seeds (locked_offset_seeds_ps); the project row static_error_window_ends <= 8 ps | **measured and gated, not met** (commit c5bf401 on the pump of 6693895: design runs of the pump bench, `signoff sim signoff/bosring.toml pump --corner C --at temp=T`, at tt 25 C, ss -40, 25 and 125 C and ff 25 C, of its part deck alone at the other four points): the worse end 6.56 to 7.19 ps at -40 C and at tt and ff, 25 C; 8.14 ps at ss, 25 C; 8.82, 10.51 and 9.33 ps at 125 C (tt, ss, ff), where the crossing estimate gave about 2 to 3 ps: the finding **shown** (it gave 7.7 and 9.6 ps at ss). Complementary switches tried three ways and not kept (Design failures, Pump side: 24 P + 32 N gave 3.40 ps at tt, 25 C but 11.41 at ss, 125 C and passed vdum's error to vctrl, seeds to 200 ps); with the OTA of RV-16, in the sign-off run of c30b9b6 (.ci/run in a clean clone, 2026-12-22): 5.05 to 7.53 ps at eight of the nine points and 8.11 ps at ss, 125 C (-6.60 at 0.20 V, +8.11 at the top), the row's only miss; the complementary switches with that OTA, 7.14 ps there but the seeds' locked offsets 44.4 against 26.0 ps, not kept; then the PMOS mirror units at 6 fins (commit b86c5b9, lower Vdsat at the top of the window): 4.70 to 7.03 ps at all nine points (design runs of the pump bench), the row **met**, the same figures in the sign-off run of 7a2ade9 (.ci/run in a clean clone, 2026-12-22); the plan's 4 ps not (pending pump-spe-ss) |
 | RV-16 | the OTA cannot carry the pump's DC mismatch current | bench/blocks/ota.sp loaded with +15, 0 and -15 uA into vdum at 0.20 V, vdd/2 and vdd - 0.20 V, every corner and temperature; a 50 uA, 50 ps pump step on Cdum; the pump bench before and after | **shown** (commits 1fea8a0 and dd26027, `bench/blocks/run.sh bench/blocks/ota.sp C` at tt, ss, ff and at -40 and 125 C each): worst vdum - vctrl at +-15 uA 1.63 mV (tt), 2.80 (ss), 1.47 (ff), 2.8 mV or less at every corner and temperature (the OTA before: 464, 394, 539 mV); unloaded 1.4 mV or less (was 2.4 to 4.0); the pump step back within 1 mV in 0.12 to 0.28 ns; supply 70 uA at tt (was 28); 31 transistors (was 30) with a Miller capacitor and its resistor. Pump bench at tt 25 C and ss 125 C before and after: every figure within 0.2 ps, 0.2 uA or 0.2% but the spur (-111.07 to -112.02 dBc at tt), the seeds' estimate (13.48 to 14.28 ps at ss) and the leakage at en = 0 (0.205 to 1.677 nA at ss, under the plan's 2 nA: the open switch now sees the vdum switch's own drop); a first two-stage form missed at 125 C (Design failures, Pump side). Left: the OTA's random offset under mismatch, 23 to 36 mV sigma over 20 seeds at tt, before and after |
 | RV-17 | a lost reference drains the filter before the watchdog acts | a transistor deck of the detector, pump and filter with the reference stopped while locked (bench/holdover.py, bench/holdover.sp), the project's row holdover_droop <= 10 mV; the model's holdover figure | **built** (commits 87a3ce9 to a34a57d, merged in 1de0445): ip/reflost.sp, a static master-slave flop of 27 instances beside the detector, samples dn at fb's falling edge while lock is high and, finding it high, raises ref_lost and opens the pump (the pump's en is its en_cp = cp_en AND NOT ref_lost); lock low clears it. The logic takes ref_lost through two fb flops into the watchdog, which clears lock and cp_en at once and sets STATUS.ref_lost (rtl/ref_watch.sv, commit 4a86ee6). Design runs, `signoff sim build/design.toml holdover --corner C` on 87a3ce9: droop 4.09 mV at tt, 3.50 at ss, 5.15 at ff, the pump open 2.05 to 2.13 ns after the missing edge's due time, no false trip over nine locked cycles; 5.83 mV at ff with a 220 MHz reference (a copy of the deck through bench/blocks/run.sh). Its load on the detector (bench/blocks/reflost_skew.sp): up/upb +0.14 to +0.28 ps, dn/dnb -0.04 to +0.11 ps, the pump's charge a cycle under 0.01 fC. Sampling at fb's rising edge, as the plan words it, drained 10.06 mV at ff in an earlier cut (Design failures, Pump side; pending plan-rv17-edge). Planted fault reflost_no_gate (en_cp = cp_en whatever ref_lost): 283 mV at tt, the row missed (a copy of 1de0445). Model bench (model/reflost.sv), `signoff sim build/design.toml model --corner tt` on fff911e: holdover droop 2.24 mV in the model, the first comparison after the return 13.7 ps (337 ps at ff with the watchdog alone). Logic bench dr6_ref_lost: the pump open 5.2 ns after the reference stops, cp_en and lock low after 16.2 ns; in the sign-off run of f9df911 (.ci/run in a clean clone, 2026-12-22): holdover_droop 4.09 / 3.50 / 5.15 mV at tt / ss / ff, the fault reflost_no_gate caught, the model's first comparison after the return 12.8 to 29.5 ps over every corner and temperature |
 | RV-18 | after power-up the search runs on a V-to-I that is still off | a V-to-I start deck from power-up (bench/blocks/vtoi_start.sp); the model's cold lock from power-up | **built** (commits 481ed0a to 3a13df4, merged in fff911e): ip/vtoi.sp's port fast closes a transmission gate across each gate filter's resistor, and a diode from ib into nm moves Cf1's charge into Cf2; the copy diodes NPc and NNm are 16 units (were 2) so that gn charges fast, and Cf1 and Cf2 are 15 and 47 pF (were 100; 8 instances more). A switched replica of nm's branch was tried first and dropped: over 8 seeds at tt it left the P side -7.9 to +11.7% at release, frozen for hundreds of us (Design failures, Ring and V-to-I). The logic drives fast from its own flop vtoi_fast, high in RESET and FORCE (force_mid stays on through SEARCH, which needs vctrl at mid-rail; pending plan-fast-port). Design runs, `bench/blocks/run.sh bench/blocks/vtoi_start.sp C` (fast released at 1.07 us, FORCE at 280 MHz): each side within 1% (N / P) from 0.37 / 0.46 us at tt, 0.56 / 0.72 at ss 125 C, 0.55 / 0.72 at ss -40 C, 0.22 / 0.28 at ff -40 C, 0.23 / 0.28 at ff 125 C; the error after release at most +0.30% (the leakage offset across Rf that the shorted filters remove), over 8 seeds at each point (bench/blocks/vtoi_start_seeds.sp) +0.07 to +0.35%; with fast = 0 the side currents within 0.054% of before; V-to-I noise at ss 0.97 ps (bench/blocks/vtoi_noise.sp, was 0.89); power 2.99 mW with the bias (was 2.90); the ring bench's rows at tt within 0.04%. Model bench (model/vtoi.sv fitted by bench/model/vtoi_start.sp), `signoff sim build/design.toml model --corner tt` on fff911e: cold lock from power-up 7.28 us at tt, 25 C (8.28 at -40 and 125 C), the V-to-I 99.999% settled when the search starts, no assertion; logic bench cases rv18_cold_250 and rv18_cold_280; in the sign-off run of f9df911: cold lock from power-up 7.1 to 9.0 us at every corner and temperature, no assertion fired. The whole-core decks hold the core's fast low (bench/cosim/core.sp: their 4-cycle FORCE is far shorter than the fast start's settling; pending vtoi-fast-short-pulse) |
 | RV-19 | registers written while a count runs break the search and the lock window | logic bench cases rv19_w_write_early, _middle, _last, _end, _wake (W written into a running window), rv19_m_write_early, _middle, _last (M into a search's trials), rv19_k_write_early, _middle, _last (LOCK into an acquisition begun with K = 3), rv19_thr_write_early, _middle, _last (the fail threshold into a search), rv19_thr_floor_m64 (threshold 1 written at M = 64, the target midway between bands) | **shown** in the logic bench (`bench/logic/run.sh`, commits 1d3db68 to 1eb5733, merged with the ALIGN change): a window latches its length when it starts (rtl/lock_detect.sv), a search latches M and the fail threshold (rtl/band_search.sv), an acquisition latches W, K and Tacq (rtl/seq.sv), so a write lands on the next window, search or acquisition; the fail threshold's floor is ceil(256 (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at 256 (rtl/regs.sv; the default 10 passes at every M). Against the previous logic the new cases fail as the review found (a 2080-cycle window and lock lost; band 3 kept for 7 and FAIL; the acquisition failed at once); with the new logic all 57 cases pass (failures = 0, short_band_flagged = 2, short_band_false_locks = 0, 156 s); lint -Wall clean, Yosys finds no latch, 300 flops (277 before); the outputs of the 42 earlier cases and of the transistor decks' register writes (bench/cosim/cfg_loader.sv) cycle for cycle the same |
-| RV-20 | the sign-off does not fit CI on the slower machine (the loop runs past their 45 minutes) | every bench's wall_s and cpu_s in CI's printout; instances and instance-ns printed by the loop, step and wake benches | **cut, not yet shown on the slower machine**: the unit rule (RV-13) took one core from 414 to 321 instances (319, then the divider -2 and the ring's en buffer +4); the loop deck's length is set from the model's own way into lock from the deck's start (347 to 375 ns, was 385), the open-loop run 13 ns (was 22), the pump bench nine runs (was twelve; every pump row stands at three temperatures), the model bench's CPU 401 to 419 s with the jitter estimate (was 653 to 812) on the slower machine: loop 111,387 to 120,375 instance-ns (was 159,390 at ff), step 122,465, wake 99,032. The step at 3 ps (the review's part 4) was tried and **rejected**: the wake at tt moved its model agreement from 13.74% (1.97 ps) to 20.68% (2.97 ps), past the 1% the review allows and past the row's 20%, and a step run at 2.97 ps had not finished after 135 minutes (design runs, tt; Design failures, Simulator and benches), so the decks keep 1.97 ps. Limits set from the slower machine's quiet times: loop, step and wake 60 minutes, ring 15, drift 10, logic 6, pump 11, phases 33, model 16, flow 30 (signoff/bosring.toml, with each measurement beside it). Sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, this session's machine, the faster kind: the ring at tt, 25 C 196 s beside seven other jobs): whole .ci/run 45 minutes (spec 2552 s), loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, ring 177 to 229 s, pump 184 to 213 s, phases 473 to 582 s, model 110 to 240 s, drift 125 to 149 s, logic 76 s, flow 540 s: every run within two-thirds of its limit there; the sum of its runs' wall times 18,153 s (loop, step and wake 10,033 s of it). CI's run of 92b429f (before the inverted controls' ramp; the machine CI gave it): 83 minutes, step 2041 to 2313 s, wake 1670 to 2002 s, phases 759 to 905 s, ring 283 to 365 s, pump 281 to 332 s, model 172 to 307 s, all within two-thirds. On the slower machine the design runs at tt (about eight jobs beside them) gave loop 2292 to 2457 s and step 2354 s, at two-thirds of 60 minutes (2400 s) or up to 57 s past it: pending, loop-step-cpu. The 40% cut of the whole sign-off's CPU against the review's figures is not shown on that machine (none in this session). Sign-off run of c30b9b6 (the OTA of RV-16, 322 instances; same machine kind): whole .ci/run 44 minutes (spec 2373 s), loop 1008 to 1104 s, step 972 to 1151 s, wake 827 to 966 s, ring 188 to 265 s, pump 164 to 177 s, phases 381 to 470 s, model 105 to 203 s, flow 564 s; and of 7a2ade9 (the pump's PMOS units at 6 fins; the last run of the day): whole .ci/run 47 minutes (spec 2663 s), loop 1167 to 1273 s, step 1158 to 1283 s, wake 945 to 1019 s, ring 223 to 286 s, pump 194 to 216 s, phases 464 to 573 s, model 106 to 233 s, flow 540 s: every run within two-thirds of its limit on this machine |
+| RV-20 | the sign-off does not fit CI on the slower machine (the loop runs past their 45 minutes) | every bench's wall_s and cpu_s in CI's printout; instances and instance-ns printed by the loop, step and wake benches | **cut, not yet shown on the slower machine**: the unit rule (RV-13) took one core from 414 to 321 instances (319, then the divider -2 and the ring's en buffer +4); the loop deck's length is set from the model's own way into lock from the deck's start (347 to 375 ns, was 385), the open-loop run 13 ns (was 22), the pump bench nine runs (was twelve; every pump row stands at three temperatures), the model bench's CPU 401 to 419 s with the jitter estimate (was 653 to 812) on the slower machine: loop 111,387 to 120,375 instance-ns (was 159,390 at ff), step 122,465, wake 99,032. The step at 3 ps (the review's part 4) was tried and **rejected**: the wake at tt moved its model agreement from 13.74% (1.97 ps) to 20.68% (2.97 ps), past the 1% the review allows and past the row's 20%, and a step run at 2.97 ps had not finished after 135 minutes (design runs, tt; Design failures, Simulator and benches), so the decks keep 1.97 ps. Limits set from the slower machine's quiet times: loop, step and wake 60 minutes, ring 15, drift 10, logic 6, pump 11, phases 33, model 16, flow 30 (signoff/bosring.toml, with each measurement beside it). Sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, this session's machine, the faster kind: the ring at tt, 25 C 196 s beside seven other jobs): whole .ci/run 45 minutes (spec 2552 s), loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, ring 177 to 229 s, pump 184 to 213 s, phases 473 to 582 s, model 110 to 240 s, drift 125 to 149 s, logic 76 s, flow 540 s: every run within two-thirds of its limit there; the sum of its runs' wall times 18,153 s (loop, step and wake 10,033 s of it). CI's run of 92b429f (before the inverted controls' ramp; the machine CI gave it): 83 minutes, step 2041 to 2313 s, wake 1670 to 2002 s, phases 759 to 905 s, ring 283 to 365 s, pump 281 to 332 s, model 172 to 307 s, all within two-thirds. On the slower machine the design runs at tt (about eight jobs beside them) gave loop 2292 to 2457 s and step 2354 s, at two-thirds of 60 minutes (2400 s) or up to 57 s past it: pending, loop-step-cpu. The 40% cut of the whole sign-off's CPU against the review's figures is not shown on that machine (none in this session). Sign-off run of c30b9b6 (the OTA of RV-16, 322 instances; same machine kind): whole .ci/run 44 minutes (spec 2373 s), loop 1008 to 1104 s, step 972 to 1151 s, wake 827 to 966 s, ring 188 to 265 s, pump 164 to 177 s, phases 381 to 470 s, model 105 to 203 s, flow 564 s; and of 7a2ade9 (the pump's PMOS units at 6 fins; the last run of the day): whole .ci/run 47 minutes (spec 2663 s), loop 1167 to 1273 s, step 1158 to 1283 s, wake 945 to 1019 s, ring 223 to 286 s, pump 194 to 216 s, phases 464 to 573 s, model 106 to 233 s, flow 540 s: every run within two-thirds of its limit on this machine; sign-off run of f329e67 (the ring in units, issue 16; .ci/run in a clean clone, 2026-12-23, this faster machine, other simulations beside it for its first ten minutes): whole .ci/run 53 minutes (spec 2953 s), loop 1160 to 1288 s, step 1143 to 1384 s, wake 933 to 1112 s, ring 262 to 475 s, pump 179 to 218 s, phases 371 to 438 s, model 118 to 316 s, drift 113 to 124 s, holdover 72 to 76 s, logic 70 s, flow 535 s: every run within two-thirds of its limit |
 
 ## DR-1: the ring bench's band figures
 
