@@ -218,7 +218,7 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   128 cycles of settling and one window of 64 that passes both tests: the lock flag comes
   194 cycles after the wake, 0.78 us at 250 MHz (0.88 us at 220 MHz, 0.69 us at 280 MHz). A
   failed window goes to ACQUIRE with Tacq counting from the wake. The phase is within 10 ps of
-  its final value after at most 184 ns (ff; transistors, short standby) and 177.3 ns (ff, 125 C; model,
+  its final value after at most 164 ns (ff; transistors, short standby) and 135.7 ns (ss, 125 C; model,
   100 us of standby). Sleep during FORCE or SEARCH, before a band is kept, wakes into FORCE and
   searches again. FAIL ignores sleep.
 - **Holdover on a lost reference (HOLD).** The watchdog, clocked by fb, sees no reference edge for
