@@ -15,7 +15,7 @@ N2  pg    pg    vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1
 N3  ib_cp   pg  vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1)/sqrt(5)}  $ 1:1, 10 uA to the pump (x5 there); 2 fins gave 9.4 uA
 N4  ib_ota  pg  vdd vdd pmos_rvt l=20n nfin=1 m=5 delvtrand={mm*agauss(0,sigvt,1)/sqrt(5)}  $ 1:1, 10 uA to the OTA
 N5  ib_vtoi ibias vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)} $ 1:1 of N0, sinks 10 uA from the V-to-I's input diode
-Cd  ibias vss {200f*cscale}  $ decouples the mirror gate line (200 fF: with 50 fF the ring sweep stopped at ff, -40 C on the ring of issue 16); without it the first transient point
+Cd  ibias vss {200f*cscale}  $ decouples the mirror gate line; 200 fF (was 50) from a first guess at the ring sweep's stop at ff, -40 C, whose cause was the lane buffers (Design failures); without it the first transient point
 *                              failed at ss, -40 C (Design failures, Simulator and benches)
 Cw_pg pg vss {cwire*cscale}
 .ends bias
