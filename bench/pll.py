@@ -65,6 +65,8 @@ T_OPEN_SETTLE = 3e-9      # from the ring's start to the first edge counted: the
 DV_GAIN = 0.02            # the band's gain from the ring deck at vdd/2 and vdd/2 + 20 mV
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
+SIGN_CYCLES = 10          # the comparisons after ACQUIRE whose correction's sign is checked
+SIGN_PS = 2.0             # each one's error at least this: vctrl must move with its sign
 T_REF0 = 0.51e-9          # the reference's first rising edge at vdd/2 (bench/cosim/core.sp)
 T_SLEEP = 38e-9           # step, wake: sleep falls after the band is loaded in STANDBY (the host's
                           # second CTRL write lands on the ninth reference edge, 36.51 ns)
@@ -182,6 +184,18 @@ def pair_errors(tr, tf, t0):
     return tr, (near - tr) * 1e12
 
 
+def correction_signs(t, vctrl, tr, e, cycles=SIGN_CYCLES, min_ps=SIGN_PS):
+    """For each of the first comparisons whose error is at least min_ps: does vctrl move with the
+    error's sign across it (fb late, e > 0: UP, vctrl rises)? vctrl 0.1 ns before the reference
+    edge against 0.5 ns after it, past the pulse and within C2's share of the kick."""
+    out = []
+    for tk, ek in zip(tr[:cycles], e[:cycles]):
+        if abs(ek) >= min_ps:
+            dv = np.interp(tk + 0.5e-9, t, vctrl) - np.interp(tk - 0.1e-9, t, vctrl)
+            out.append(bool(np.sign(dv) == np.sign(ek)))
+    return out
+
+
 def settled_run(e):
     """Index where the last run of |e_k| <= LOCK_PS begins, if it lasts to the end and is at
     least LOCK_CYCLES long; None otherwise."""
@@ -246,32 +260,11 @@ def build_logic(out, top="bosring_cosim"):
 def count_instances():
     """Device instances (BSIM-CMG, names N...) in one bosring_core, counted through its
     subcircuits in the sign-off netlist and ip/bosring_core.sp."""
-    subs, cur = {}, None
-    for path in (env("SIGNOFF_NETLIST"), os.path.join(ROOT, "ip", "bosring_core.sp")):
-        for line in open(path):
-            w = line.split()
-            if not w or w[0].startswith("*"):
-                continue
-            if w[0].lower() == ".subckt":
-                cur = w[1].lower()
-                subs[cur] = []
-            elif w[0].lower() == ".ends":
-                cur = None
-            elif cur is not None and w[0][0] in "NnXx":
-                subs[cur].append(w)
-
-    def count(name):
-        n = 0
-        for w in subs.get(name, []):
-            if w[0][0] in "Nn":
-                n += 1
-            else:
-                sub = [x for x in w[1:] if "=" not in x][-1].lower()
-                if sub not in subs:
-                    fail(f"subcircuit {sub} not found while counting instances")
-                n += count(sub)
-        return n
-    return count("bosring_core")
+    subs = spice.subckts([env("SIGNOFF_NETLIST"), os.path.join(ROOT, "ip", "bosring_core.sp")])
+    try:
+        return spice.device_count(subs, "bosring_core")
+    except spice.SimError as e:
+        fail(str(e))
 
 
 COLS = ["t", "ref", "fb", "vctrl", "idd", "lock", "cp_en", "ring_en", "pfd_rst", "force_mid",
@@ -412,16 +405,23 @@ def loop_bench(vdd, out, tstep):
         print(f"power_mw = {p * 1e3:.4f}")
     else:
         print("# power_mw not printed: the core is not at 4 GHz over the last 64 cycles")
+    # the two-run rule's transistor part: the right count and a correction of the right sign
+    print(f"count_right = {int(len(tf) == LOCK_CYCLES and abs(f_win / FREF - 1) <= 1e-3)}")
+    signs = correction_signs(t, c["vctrl"], tr, e)
+    print(f"sign_checked = {len(signs)}")
+    print(f"sign_right = {int(len(signs) > 0 and all(signs))}")
+
+    # the window's halves, settled or not (the static error's figure is the settle bench's)
+    half = LOCK_CYCLES // 2
+    m1, m2 = np.mean(e[last][:half]), np.mean(e[last][half:])
+    print(f"mean_phase_error_ps = {np.mean(e[last]):.3f}")
+    print(f"first_half_mean_ps = {m1:.3f}")
+    print(f"second_half_mean_ps = {m2:.3f}")
+    print(f"halves_agree = {int(abs(m1 - m2) <= 0.3)}")
+    print(f"phase_error_rms_ps = {np.std(e[last]):.3f}")
     if start is not None:
-        half = LOCK_CYCLES // 2
-        m1, m2 = np.mean(e[last][:half]), np.mean(e[last][half:])
         print(f"lock_time_ns = {(tr[start] - t_acq) * 1e9:.1f}")
         print(f"locked_cycles = {len(e) - start}")
-        print(f"mean_phase_error_ps = {np.mean(e[last]):.3f}")
-        print(f"first_half_mean_ps = {m1:.3f}")
-        print(f"second_half_mean_ps = {m2:.3f}")
-        print(f"halves_agree = {int(abs(m1 - m2) <= 0.3)}")
-        print(f"phase_error_rms_ps = {np.std(e[last]):.3f}")
         if abs(m1 - m2) <= 0.3:
             print(f"static_phase_error_ps = {abs(np.mean(e[last])):.3f}")
         else:

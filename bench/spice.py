@@ -93,3 +93,36 @@ def measures(log, names):
             raise SimError(f"measure {n} missing")
         out.append(float(m.group(1)))
     return out
+
+
+def subckts(paths):
+    """Each subcircuit's element cards (device and instance lines, split) in the given netlists."""
+    subs, cur = {}, None
+    for path in paths:
+        for line in open(path):
+            w = line.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0].lower() == ".subckt":
+                cur = w[1].lower()
+                subs[cur] = []
+            elif w[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and w[0][0] in "NnXx":
+                subs[cur].append(w)
+    return subs
+
+
+def device_count(subs, name):
+    """BSIM-CMG instances (names N...) in one instance of subcircuit name, through its children."""
+    n = 0
+    for w in subs.get(name, []):
+        if w[0][0] in "Nn":
+            n += 1
+        else:
+            sub = [x for x in w[1:] if "=" not in x][-1].lower()
+            if sub not in subs:
+                raise SimError(f"subcircuit {sub} not found while counting instances")
+            n += device_count(subs, sub)
+    return n
+

@@ -1,0 +1,64 @@
+* settle deck: the locked loop's static phase error, the pump side on transistors
+* The detector, window flop, lost-reference flop, pump, OTA, filter, vmid (off), bias and V-to-I
+* are the core's leaves, connected as in ip/bosring_core.sp. The ring, its buffers and the divider
+* are ip/behav/ringdiv_b.sp, fitted at the corner by bench/settle.py, and fb leaves them through
+* the transistor divider's own output stage (fb_stage, written by bench/settle.py from div16).
+* Parameters from bench/settle.py: f0 v0 kvco u0 tfy4 b0..b4 fref trel tlock tstop tstep tmax.
+
+* sources
+.options rshunt=1e12 itl1=1000
+Vdd     vdd     0 {vdd}
+Iibias  vdd     ibias 10u
+Vref    ref     0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})
+Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vcpen   cp_en   0 {vdd}
+Vlock   lock    0 pwl(0 0 {tlock} 0 {tlock+20p} {vdd})
+Vforce  force_mid 0 0
+Vfast   fast    0 0
+Vb0     b0      0 {b0*vdd}
+Vb1     b1      0 {b1*vdd}
+Vb2     b2      0 {b2*vdd}
+Vb3     b3      0 {b3*vdd}
+Vb4     b4      0 {b4*vdd}
+
+* core: the pump side as in ip/bosring_core.sp
+Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
+Xpfd  ref fb pfd_rst up upb dn dnb vdd 0 pfd
+Xpdw  up dn pfd_rst pd_wide vdd 0 pdwide
+Xrl   fb dn lock cp_en en_cp ref_lost vdd 0 reflost
+Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd 0 cp
+Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
+Xlpf  vctrl 0 lpf
+Xvmid force_mid vctrl vdd 0 vmid
+Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd 0 vtoi
+
+* ring, buffers and divider, behavioural; the divider's output stage on transistors
+Xosc  vctrl y4 vdd 0 ringdiv_b f0={f0} v0={v0} kvco={kvco} u0={u0} tf={tfy4}
+Xfbo  y4 fb vdd 0 fb_stage
+
+* loads: the logic's inputs and every local net's wire
+Cfb_logic fb 0 {2f*cscale}
+Cpdw_logic pd_wide 0 {1f*cscale}
+Crl_logic ref_lost 0 {1f*cscale}
+Cw_ib_cp ib_cp 0 {cwire*cscale}
+Cw_ib_ota ib_ota 0 {cwire*cscale}
+Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
+Cw_up up 0 {cwire*cscale}
+Cw_upb upb 0 {cwire*cscale}
+Cw_dn dn 0 {cwire*cscale}
+Cw_dnb dnb 0 {cwire*cscale}
+Cw_vdum vdum 0 {cwire*cscale}
+Cw_vctrl vctrl 0 {cwire*cscale}
+Cw_pbias pbias 0 {cwire*cscale}
+Cw_nbias nbias 0 {cwire*cscale}
+Cw_fb fb 0 {cwire*cscale}
+Cw_pd_wide pd_wide 0 {cwire*cscale}
+Cw_en_cp en_cp 0 {cwire*cscale}
+Cw_lock lock 0 {cwire*cscale}
+Cw_ref_lost ref_lost 0 {cwire*cscale}
+
+.save v(ref) v(fb) v(vctrl) v(y4) v(ref_lost) v(pd_wide)
+.tran {tstep} {tstop} 0 {tmax}
+
+* control: bench/settle.py runs this deck in ngspice's pipe mode, in segments, until settled
+.end
