@@ -247,6 +247,17 @@ block.
   (the decks of those runs, rerun by hand); and model/jitter.py now prints each point's operating
   point and fails when an inner node lies more than 0.1 V outside the rails.
 
+- **Settling run above a 2 ps step** (settle bench, tt). With the ring and divider behavioural the
+  deck is quiet between edges, so a larger step was tried. At a 10 or 20 ps maximum step it
+  stopped with "Timestep too small" (trouble with node ibias) 12 to 30 ps after an fb edge or the
+  detector's reset release, at any integration method, itl4 or trtol tried; at 5 ps it ran but
+  under-integrated the pump's pulses: the first comparison put 0.45 fC on C2 where the 2 ps run
+  put 0.50, and after nine cycles the error stood 1.4 ps apart. A dummy source whose breakpoints
+  held the step to 2 ps around each edge made the median step 0.36 ps and the run slower than a
+  plain 2 ps step. Fix: the settle deck keeps the core decks' 1.97 ps step and runs in segments
+  only until its window has settled (bench/settle.py). At 1 ps the same cycles read 0.09 ps off the
+  1.97 ps run (tt).
+
 ## Ring and V-to-I
 
 - **Ring far too slow with its real loads.** With the lane and aux buffers (slvt inputs) and the

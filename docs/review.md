@@ -57,6 +57,22 @@ work"), entered as each is worked.
 | RV-19 | registers written while a count runs break the search and the lock window | logic bench cases rv19_w_write_early, _middle, _last, _end, _wake (W written into a running window), rv19_m_write_early, _middle, _last (M into a search's trials), rv19_k_write_early, _middle, _last (LOCK into an acquisition begun with K = 3), rv19_thr_write_early, _middle, _last (the fail threshold into a search), rv19_thr_floor_m64 (threshold 1 written at M = 64, the target midway between bands) | **shown** in the logic bench (`bench/logic/run.sh`, commits 1d3db68 to 1eb5733, merged with the ALIGN change): a window latches its length when it starts (rtl/lock_detect.sv), a search latches M and the fail threshold (rtl/band_search.sv), an acquisition latches W, K and Tacq (rtl/seq.sv), so a write lands on the next window, search or acquisition; the fail threshold's floor is ceil(256 (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at 256 (rtl/regs.sv; the default 10 passes at every M). Against the previous logic the new cases fail as the review found (a 2080-cycle window and lock lost; band 3 kept for 7 and FAIL; the acquisition failed at once); with the new logic all 57 cases pass (failures = 0, short_band_flagged = 2, short_band_false_locks = 0, 156 s); lint -Wall clean, Yosys finds no latch, 300 flops (277 before); the outputs of the 42 earlier cases and of the transistor decks' register writes (bench/cosim/cfg_loader.sv) cycle for cycle the same |
 | RV-20 | the sign-off does not fit CI on the slower machine (the loop runs past their 45 minutes) | every bench's wall_s and cpu_s in CI's printout; instances and instance-ns printed by the loop, step and wake benches | **cut, not yet shown on the slower machine**: the unit rule (RV-13) took one core from 414 to 321 instances (319, then the divider -2 and the ring's en buffer +4); the loop deck's length is set from the model's own way into lock from the deck's start (347 to 375 ns, was 385), the open-loop run 13 ns (was 22), the pump bench nine runs (was twelve; every pump row stands at three temperatures), the model bench's CPU 401 to 419 s with the jitter estimate (was 653 to 812) on the slower machine: loop 111,387 to 120,375 instance-ns (was 159,390 at ff), step 122,465, wake 99,032. The step at 3 ps (the review's part 4) was tried and **rejected**: the wake at tt moved its model agreement from 13.74% (1.97 ps) to 20.68% (2.97 ps), past the 1% the review allows and past the row's 20%, and a step run at 2.97 ps had not finished after 135 minutes (design runs, tt; Design failures, Simulator and benches), so the decks keep 1.97 ps. Limits set from the slower machine's quiet times: loop, step and wake 60 minutes, ring 15, drift 10, logic 6, pump 11, phases 33, model 16, flow 30 (signoff/bosring.toml, with each measurement beside it). Sign-off run of 6693895 (.ci/run in a clean clone, 2026-12-22, this session's machine, the faster kind: the ring at tt, 25 C 196 s beside seven other jobs): whole .ci/run 45 minutes (spec 2552 s), loop 1169 to 1252 s, step 1142 to 1261 s, wake 872 to 983 s, ring 177 to 229 s, pump 184 to 213 s, phases 473 to 582 s, model 110 to 240 s, drift 125 to 149 s, logic 76 s, flow 540 s: every run within two-thirds of its limit there; the sum of its runs' wall times 18,153 s (loop, step and wake 10,033 s of it). CI's run of 92b429f (before the inverted controls' ramp; the machine CI gave it): 83 minutes, step 2041 to 2313 s, wake 1670 to 2002 s, phases 759 to 905 s, ring 283 to 365 s, pump 281 to 332 s, model 172 to 307 s, all within two-thirds. On the slower machine the design runs at tt (about eight jobs beside them) gave loop 2292 to 2457 s and step 2354 s, at two-thirds of 60 minutes (2400 s) or up to 57 s past it: pending, loop-step-cpu. The 40% cut of the whole sign-off's CPU against the review's figures is not shown on that machine (none in this session). Sign-off run of c30b9b6 (the OTA of RV-16, 322 instances; same machine kind): whole .ci/run 44 minutes (spec 2373 s), loop 1008 to 1104 s, step 972 to 1151 s, wake 827 to 966 s, ring 188 to 265 s, pump 164 to 177 s, phases 381 to 470 s, model 105 to 203 s, flow 564 s; and of 7a2ade9 (the pump's PMOS units at 6 fins; the last run of the day): whole .ci/run 47 minutes (spec 2663 s), loop 1167 to 1273 s, step 1158 to 1283 s, wake 945 to 1019 s, ring 223 to 286 s, pump 194 to 216 s, phases 464 to 573 s, model 106 to 233 s, flow 540 s: every run within two-thirds of its limit on this machine; sign-off run of f329e67 (the ring in units, issue 16; .ci/run in a clean clone, 2026-12-23, this faster machine, other simulations beside it for its first ten minutes): whole .ci/run 53 minutes (spec 2953 s), loop 1160 to 1288 s, step 1143 to 1384 s, wake 933 to 1112 s, ring 262 to 475 s, pump 179 to 218 s, phases 371 to 438 s, model 118 to 316 s, drift 113 to 124 s, holdover 72 to 76 s, logic 70 s, flow 535 s: every run within two-thirds of its limit |
 
+## Review of the ring in units and of the plan's amendments (RV-21 to RV-30)
+
+| # | finding | test or run that shows it | state |
+|---|---|---|---|
+| RV-21 | a reset while asleep wakes on the reset band with no search, on a V-to-I that never settled | logic bench cases (reset while asleep, then a wake with and without a band written; a reset with sleep held one cycle); the V-to-I start deck with the shortest fast | **pending**: the logic's repair is not built (signoff/pending, vtoi-fast-short-pulse) |
+| RV-22 | the lost-reference flop is benched on a 50% fb that the divider does not give | the holdover bench driven by the divider's own fb, its trip margin printed | **pending** |
+| RV-23 | the fail threshold fails the nearest band at ff, -40 C on a part that locks | the model bench's cold lock at 220 MHz, ff, -40 C, reset held 10, 11 and 12 cycles | **pending** |
+| RV-24 | legal LOCK values make a healthy loop fail | logic bench cases at the LOCK extremes | **pending** |
+| RV-25 | the loop-class decks have no margin on the slower machine | the static phase error from the settle bench, so that the loop bench's from-reset deck stays at its least length (340 to 375 ns, set by the lock flag and 64 cycles within 10 ps); CI's wall times | **shown for the static error, not for the slower machine's margin**: RUN_SETTLE; the loop, step and wake decks did not grow (signoff/pending, loop-step-cpu) |
+| RV-26 | a monitor that trips at the window's edge spends the drift budget twice | the window monitor's deck over corners, temperatures and 20 seeds; a model case at band 0, ff, -40 C near the window's edge | **pending**: no window monitor is built |
+| RV-27 | the monitor's hysteresis latches lock off after a normal sleep | a model wake with the lock point 5 mV inside the window and 25 mV of droop | **pending** |
+| RV-28 | no single temperature part meets the drift | the drift bench at every corner, over temperature and over vdd | **pending** (signoff/pending, fixed_code_drift) |
+| RV-29 | the settling run does not fit in the loop bench's time | a bench of its own, settle (bench/settle.py), at every corner: instances and simulated ns printed, its own limit | **shown**: RUN_SETTLE29 |
+| RV-30 | a flag "sticky until read" has no read to clear it | a logic bench case with a monitor event while the host holds STATUS's address | **pending** |
+| crossings | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | `make crossings` (bench/crossings.py), its table docs/crossings.md | RUN_CROSSINGS |
+
 ## DR-1: the ring bench's band figures
 
 From `signoff run signoff/bosring.toml` on commit 31f585b (2026-12-22; the ring with its power in
