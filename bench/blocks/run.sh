@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs one block design deck outside signoff, with a header like signoff's:
 #   bench/blocks/run.sh DECK CORNER [PARAM=VALUE ...]
-# CORNER is tt, ss or ff with the specification's supply, temperature and R/C scales.
+# CORNER is tt, ss or ff with the specification's supply, temperature and R/C scales; VDD, TEMP,
+# RSCALE and CSCALE in the environment replace the corner's own (the crossings: make crossings).
 # The deck instantiates cells by name; every ip/*.sp leaf is included, and the deck may .include
 # other project files by their path from the project's root (ngspice's sourcepath).
 # Design aid only: the specification's figures come from `signoff run`.
@@ -20,7 +21,7 @@ mkdir -p "$out"
   echo "* header: $corner"
   echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_$model.pm"
   echo ".temp ${TEMP:-$temp}"
-  echo ".param vdd=${VDD:-$vdd} rscale=$rs cscale=$cs cwire=1.5e-16 mm=0 sigvt=0.015"
+  echo ".param vdd=${VDD:-$vdd} rscale=${RSCALE:-$rs} cscale=${CSCALE:-$cs} cwire=1.5e-16 mm=0 sigvt=0.015"
   for p in "$@"; do echo ".param $p"; done
 } > "$out/header.spice"
 cat "$root"/ip/*.sp > "$out/cells.spice"
