@@ -75,6 +75,15 @@ Vdd vdd 0 {vdd}
 .tran 1.5p 18n 0 1.5p
 .control
 run
+* start from zero where the operating point fails (ss, -40 C: eleven dividers and their buffers
+* in one deck); rst holds every divider from t = 0, so the measures see the same reset state
+* (checked at ff, -40 C: every figure alike but fb's duty, 1e-4 off in its last digit)
+let npts = 0
+let npts = length(v(vdd))
+if npts < 2
+  echo "operating point failed: transient again from zero (uic)"
+  tran 1.5p 18n 0 1.5p uic
+end
 let tend = time[length(time)-1]
 echo "tran_stop_ns = $&tend"
 let vsup = v(vdd)[0]

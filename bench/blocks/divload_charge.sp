@@ -16,7 +16,7 @@ Cw_m1 m1 vss {cwire*cscale}
 Cw_m2 m2 vss {cwire*cscale}
 .ends divload_two
 Vdd vdd 0 {vdd}
-Vrst rst 0 0
+Vrst rst 0 pwl(0 0 1 0)
 Va ia 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Vb ib 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Vc ic 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
@@ -32,6 +32,17 @@ Bc qc 0 v=abs(i(Vc))
 .tran 0.5p 6.1n 0 0.5p
 .control
 run
+* repeat from zero (uic) with rst high to 0.5 ns where the operating point fails (tt, ff, and ss
+* at -40 C): with rst low from the start the divider's dynamic nodes have no DC value. rst sets
+* its state, and the measure from 2 ns still spans one whole divider cycle
+let npts = 0
+let npts = length(v(ia))
+if npts < 2
+  echo "operating point failed: transient again from zero (uic), rst high to 0.5 ns"
+  let vddv = @vdd[dc]
+  alter @vrst[pwl] = [ 0 $&vddv 0.5e-9 $&vddv 0.52e-9 0 ]
+  tran 0.5p 6.1n 0 0.5p uic
+end
 meas tran sa integ v(qa) from=2n to=6n
 meas tran sb integ v(qb) from=2n to=6n
 meas tran sc integ v(qc) from=2n to=6n
