@@ -8,13 +8,15 @@
 #                routed block's plot (bench/flow/run.sh)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
 #   make wireload  every transistor bench at twice the wire load, and docs/wireload.md (not in CI)
+#   make crossings  each leaf's shortest bench at the four crossings of the ranges, and
+#                docs/crossings.md (not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
 CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav deps model-table logic flow search wireload clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic flow search wireload crossings clean
 
 # Every package a bench, model or test imports, installed into the Python that runs them before
 # anything else starts (design review, RV-12), then imported once to prove it. Works with an
@@ -59,6 +61,16 @@ wireload: deps
 	-$(SIGNOFF) sim $(CONFIG) ring pump phases loop step wake model drift holdover --at cwire=3e-16 \
 	  --out build/wireload 2>&1 | tee build/wireload.log
 	$(PYTHON) bench/wireload.py --base $(WIRELOAD_BASE) --double build/wireload --out docs/wireload.md
+
+# The crossings: slow and cold, fast and hot at low supply, and R and C against the devices (ss
+# with R and C at 0.8, ff at 1.2), each leaf's shortest bench once at each (bench/crossings.py,
+# three simulations at a time, about half an hour). A miss is written into docs/crossings.md,
+# so it is not this target's exit; a bench that could not run is written there as a miss too.
+crossings:
+	mkdir -p build
+	$(PYTHON) bench/crossings.py --out docs/crossings.md --signoff $(SIGNOFF) 2>&1 | tee build/crossings.log
+	@grep -q '^figures = ' build/crossings.log || \
+	  { echo "make crossings: bench/crossings.py wrote no table (build/crossings.log)"; exit 1; }
 
 tuning: deps
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
