@@ -7,15 +7,17 @@
 //   pd_wide: set when a pulse is still high T_WIDE after it rose; at each reset, 1 if the pulse
 //   that ended was wider than T_WIDE, else 0. rst (pfd_rst) clears up, dn and pd_wide and holds
 //   them.
-// Fitted parameters (bench/model/run.py, from bench/model/blocks_tran.sp group P): T_RST, the
-// time both outputs are high at zero phase, and T_SKEW; the defaults are the logic bench's.
+// Fitted parameters (bench/model/run.py): T_RST, the time both outputs are high at zero phase,
+// and T_SKEW (bench/model/blocks_tran.sp group P), and T_WIDE, the window flop's threshold from
+// pd_wide = 0 (bench/model/pdwide_tran.sp); the defaults are the logic bench's. The flop's
+// hysteresis (its threshold 15 to 23 ps lower once pd_wide = 1, ip/pdwide.sp) is not modelled.
 // The reset clears up and dn by nonblocking writes: in Verilator 5.046 the blocking writes that
 // followed the reset delay reached no other process's sensitivity list, so the pump never saw
 // its pulses end and the fitted loop settled 78 ps off (Design failures, model).
 module pfd #(
   parameter real T_RST  = 35e-12,          // reset pulse, s (30 to 45 ps over corners)
   parameter real T_SKEW = 0.0,             // s, up's rise after dn's with ref and fb together
-  parameter real T_WIDE = 200e-12          // the window flop's limit, s
+  parameter real T_WIDE = 200e-12          // the window flop's threshold, s
 ) (
   input  logic ref_clk,
   input  logic fb,

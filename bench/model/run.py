@@ -13,6 +13,8 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
      source, each at the same three control voltages;
    - bench/model/blocks_tran.sp: the detector's reset pulse, and the divider's delay;
+   - bench/model/pdwide_tran.sp: the window flop's threshold, from two ladders of up pulses
+     (coarse, then fine across its bracket);
    - bench/model/vtoi_start.sp: the V-to-I from power-up, its filtered gate lines at the rails,
      with fast high (design review RV-18): the vctrl share's part of the side current, and the
      time each side comes within 1% (vtoi_start_us).
@@ -71,6 +73,11 @@ RING_K0 = 30                  # the slowest the ring may run: bench/ring.py's F_
                               # rises 1.96 times from band 0 to 31 against 61/30 = 2.03, so band 31
                               # keeps 96 % of band 0's margin
 EN_50 = 110e-12               # bench/ring_sweep.sp: en's 50 % point
+WIDE_PERIOD = 0.6e-9          # bench/model/pdwide_tran.sp: a cycle of the ladder, past the widest
+                              # pulse (up to 370 ps) and pd_wide's settling
+WIDE_COARSE = (80e-12, 20e-12, 13)   # fb's delay behind ref: first, step a cycle, cycles (up 110
+                                     # to 350 ps wide at tt, around the design deck's 158 to 243 ps)
+WIDE_FINE = 2e-12             # the fine ladder's step across the coarse bracket
 JITTER_TIMEOUT = 600          # s: model/jitter.py's budget is 4 minutes of one core
 
 
@@ -232,10 +239,12 @@ def run_tran(out):
     try:
         log, _ = spice.run(os.path.join(out, "runs", "blocks_tran"), "model bench: detector and divider",
                            "", ["bench/model/blocks_tran.sp"], 5.5e-9)
-        upr, upf, dnr, dnf, drst, ck16, fb1 = spice.measures(log, ["upr", "upf", "dnr", "dnf", "drst",
-                                                                   "ck16", "fb1"])
+        upr, upf, dnr, dnf, drst, ck16, fb1, encp = spice.measures(log, ["upr", "upf", "dnr", "dnf", "drst",
+                                                                         "ck16", "fb1", "encp"])
     except spice.SimError as e:
         fail(str(e))
+    if encp < float(spice.env("SIGNOFF_VDD")) / 2:
+        fail(f"detector group: the lost-reference flop opened the pump (en_cp down to {encp:.3f} V)")
     t_rst = min(upf, dnf) - max(upr, dnr)
     t_div = fb1 - ck16
     if not (0 < t_rst < 200e-12):
@@ -243,6 +252,89 @@ def run_tran(out):
     if not (0 < t_div < 250e-12):
         fail(f"divider delay {t_div * 1e12:.1f} ps: fb's first edge is not edge 16's (ck16 {ck16:g}, fb1 {fb1:g})")
     return t_rst, t_div, upr - dnr
+
+
+def ladder_states(t, up, pd_wide, vdd, t_first, period, cycles):
+    """The window flop's ladder (bench/model/pdwide_tran.sp): for each of cycles periods from
+    t_first, up's width at vdd/2 and pd_wide read at the cycle's end (0 or 1). A cycle without
+    exactly one pulse of up, or a pd_wide between a third and two thirds of vdd, raises ValueError."""
+    t, up, pd_wide = (np.asarray(x, dtype=float) for x in (t, up, pd_wide))
+    if t.ndim != 1 or len(t) < 2 or up.shape != t.shape or pd_wide.shape != t.shape:
+        raise ValueError("waveforms of unequal or no length")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(pd_wide)) and np.all(np.diff(t) > 0)):
+        raise ValueError("waveform not finite or time not rising")
+    s = up - vdd / 2
+
+    def cross(rising):
+        i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+        return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    rise, fall = cross(True), cross(False)
+    widths, states = [], []
+    for k in range(cycles):
+        start = t_first + k * period - 0.25 * period
+        end = start + period
+        if end > t[-1]:
+            raise ValueError(f"cycle {k} runs past the waveform's end")
+        r = rise[(rise >= start) & (rise < end)]
+        f = fall[(fall >= start) & (fall < end)]
+        if len(r) != 1 or len(f) != 1 or f[0] <= r[0]:
+            raise ValueError(f"cycle {k}: {len(r)} rising and {len(f)} falling edges of up")
+        v = np.interp(end - 0.02 * period, t, pd_wide) / vdd
+        if 1 / 3 <= v <= 2 / 3:
+            raise ValueError(f"cycle {k}: pd_wide at {v:.2f} of vdd")
+        widths.append(f[0] - r[0])
+        states.append(int(v > 2 / 3))
+    return np.array(widths), np.array(states)
+
+
+def ladder_threshold(widths, states):
+    """The widest pulse read as narrow and the narrowest read as wide, from a ladder of rising
+    widths that ends pd_wide = 0 before pd_wide = 1. Raises ValueError otherwise."""
+    widths, states = np.asarray(widths, dtype=float), np.asarray(states)
+    if len(widths) < 2 or widths.shape != states.shape:
+        raise ValueError("no ladder")
+    if np.any(np.diff(widths) <= 0):
+        raise ValueError("the ladder's widths do not rise")
+    if not np.all(np.isin(states, (0, 1))):
+        raise ValueError("pd_wide neither 0 nor 1")
+    k = int(np.argmax(states == 1)) if np.any(states == 1) else len(states)
+    if k == 0 or k == len(states):
+        raise ValueError(f"the threshold is outside the ladder ({widths[0] * 1e12:.1f} to "
+                         f"{widths[-1] * 1e12:.1f} ps, pd_wide {'always' if k == 0 else 'never'} set)")
+    if np.any(states[k:] != 1):
+        raise ValueError("pd_wide fell again on a wider pulse")
+    return widths[k - 1], widths[k]
+
+
+def run_window(out, vdd):
+    """pdwide's threshold at this corner: a coarse ladder of up pulses, then a fine one across
+    its bracket (bench/model/pdwide_tran.sp). Returns (threshold, narrow, wide, cycles), the
+    threshold the midpoint of the fine ladder's widest narrow and narrowest wide pulse."""
+    def ladder(name, d0, dstep, cycles):
+        tstop = 1e-9 + (cycles + 0.5) * WIDE_PERIOD
+        folder = os.path.join(out, "runs", name)
+        try:
+            spice.run(folder, f"model bench: window flop, {name}",
+                      f"tw={WIDE_PERIOD:.6e} d0={d0:.6e} dstep={dstep:.6e} tstop={tstop:.6e}",
+                      ["bench/model/pdwide_tran.sp"], tstop)
+            d = np.loadtxt(os.path.join(folder, "pdwide_tran.dat"), skiprows=1)
+            widths, states = ladder_states(d[:, 0], d[:, 1], d[:, 2], vdd, 1e-9, WIDE_PERIOD, cycles)
+            narrow, wide = ladder_threshold(widths, states)
+        except (spice.SimError, OSError, ValueError, IndexError) as e:
+            fail(f"window flop, {name}: {e}")
+        if np.min(d[d[:, 0] > 1e-9 + WIDE_PERIOD, 3]) < vdd / 2:
+            fail(f"window flop, {name}: the lost-reference flop opened the pump")
+        return narrow, wide, int(np.argmax(states == 1))
+
+    d0, dstep, n = WIDE_COARSE
+    _, _, k = ladder("pdwide_coarse", d0, dstep, n)
+
+    # start the fine ladder a step below the coarse bracket and end it a step above, so that
+    # a threshold on one of its ends still falls inside
+    first = d0 + (k - 1) * dstep - WIDE_FINE
+    n_fine = int(round(dstep / WIDE_FINE)) + 3
+    narrow, wide, _ = ladder("pdwide_fine", first, WIDE_FINE, n_fine)
+    return 0.5 * (narrow + wide), narrow, wide, n + n_fine
 
 
 def run_vtoi_start(out, rscale, cscale):
@@ -282,7 +374,8 @@ def run_vtoi_start(out, rscale, cscale):
 # ---- 2. the fit ------------------------------------------------------------------------------
 def measure_blocks(out, pts):
     """The pump, leakage and vmid at DC (bench/model/blocks_dc.sp) at the ring's three points,
-    and the detector's reset pulse and the divider's delay (bench/model/blocks_tran.sp)."""
+    the detector's reset pulse and the divider's delay (bench/model/blocks_tran.sp), and the
+    window flop's threshold (bench/model/pdwide_tran.sp)."""
     t0 = time.time()
     dc = run_dc(out)
     vc = dc[:, 0]
@@ -290,8 +383,12 @@ def measure_blocks(out, pts):
         fail(f"blocks_dc: points {vc} are not the ring's {pts}")
     t_rst, t_div, skew = run_tran(out)
     print(f"# blocks: DC and transient decks, {time.time() - t0:.0f} s")
+    t0 = time.time()
+    t_wide, narrow, wide, cycles = run_window(out, float(spice.env("SIGNOFF_VDD")))
+    print(f"# window flop: up pulses of {narrow * 1e12:.1f} ps leave pd_wide at 0, {wide * 1e12:.1f} ps set it "
+          f"({cycles} cycles in two ladders, {time.time() - t0:.0f} s)")
     return {"vc": vc, "iup": dc[:, 1], "idn": dc[:, 2], "inet": dc[:, 3], "ileak": dc[:, 4],
-            "ivmid": dc[:, 5], "t_rst": t_rst, "t_div": t_div, "skew": skew}
+            "ivmid": dc[:, 5], "t_rst": t_rst, "t_div": t_div, "skew": skew, "t_wide": t_wide}
 
 
 def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, cscale,
@@ -320,6 +417,8 @@ def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, 
     fit("t_rst", t_rst, "bench/model/blocks_tran.sp group P: up and dn both high at zero phase", "s")
     fit("t_div", t_div, "bench/model/blocks_tran.sp group D: aux0's 16th rising edge to the first rising fb", "s")
     fit("t_skew", skew, "bench/model/blocks_tran.sp group P: up's rise after dn's at zero phase", "s")
+    fit("t_wide", blk["t_wide"], "bench/model/pdwide_tran.sp: up's width at vdd/2 between the widest pulse "
+        "that leaves pd_wide at 0 and the narrowest that sets it", "s")
     r1, c1, c2 = lpf_values(rscale, cscale)
     fit("r1", r1, f"ip/lpf.sp x rscale {rscale}", "Ohm")
     fit("c1", c1, f"ip/lpf.sp x cscale {cscale}", "F")
@@ -345,6 +444,7 @@ def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, 
                 sv(f"{name}{k}", arr[k], f"{why} at V{k}")
         sv("T_RST", t_rst, "s, detector reset pulse (blocks_tran.sp group P)")
         sv("T_SKEW", skew, "s, up's rise after dn's at zero phase (blocks_tran.sp group P)")
+        sv("T_WIDE", blk["t_wide"], "s, the window flop's threshold from pd_wide = 0 (pdwide_tran.sp)")
         sv("T_DIV", t_div, "s, divider delay from aux0 (blocks_tran.sp group D)")
         sv("FIRST", first, "periods, en rising to aux0's first rising edge (bench/ring_sweep.sp)")
         sv("RS", rs, "Ohm, vmid's source resistance (group M)")
@@ -360,7 +460,7 @@ def fit_blocks(fitdir, blk, pts, first, first_where, corner, temp, vdd, rscale, 
             sv("F_FIX", 1.0 - min(vstart["n"]["share"], vstart["p"]["share"]), "the fixed unit's share of the side current, band 16, mid-rail (vtoi_start.sp before fast)")
             sv("A_RING", 1.0, "d ln f / d ln I of the ring: 1 (the ring's own header gives 0.75 to 1.1 by band)")
     return {"iup": iup, "idn": idn, "inet": inet, "ilk": -ileak, "rs": rs, "vth": vth, "first": first,
-            "t_rst": t_rst, "t_div": t_div, "t_skew": skew, "r1": r1, "c1": c1, "c2": c2}
+            "t_rst": t_rst, "t_div": t_div, "t_skew": skew, "t_wide": blk["t_wide"], "r1": r1, "c1": c1, "c2": c2}
 
 
 # ---- 4. the loop's gain ----------------------------------------------------------------------

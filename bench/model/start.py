@@ -158,7 +158,8 @@ def fit(band, v_center=None, out=None, fref=FREF):
     v_center: the start's v0 (the deck's .ic); None: the voltage at which the band gives N fref
     on a first sweep of the band at the window's three points.
     Measures: bench/ring_sweep.sp (one period a point from the first edge of any lane, as the
-    model bench: bench/model/run.py's sweep_ring), bench/model/blocks_dc.sp and blocks_tran.sp.
+    model bench: bench/model/run.py's sweep_ring), bench/model/blocks_dc.sp, blocks_tran.sp and
+    pdwide_tran.sp.
     Writes model_fit.svh and ring_table.svh into out/fit."""
     c0, w0 = cpu_s(), time.time()
     out = out or spice.env("SIGNOFF_DIR")

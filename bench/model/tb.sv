@@ -61,7 +61,7 @@ module tb;
         u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
   ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
   div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb);
-  pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
+  pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW), .T_WIDE(FIT_T_WIDE)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   cp    #(.V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),
           .IUP0(FIT_IUP0), .IUP1(FIT_IUP1), .IUP2(FIT_IUP2),
           .IDN0(FIT_IDN0), .IDN1(FIT_IDN1), .IDN2(FIT_IDN2),

@@ -9,7 +9,7 @@ temperature from the blocks as they stand (below, "Fitted at every corner").
 
 | file | block | equations |
 |---|---|---|
-| pfd.sv | detector and the window flop beside it | ref rising sets up (T_SKEW later if T_SKEW > 0), fb rising sets dn (-T_SKEW later if T_SKEW < 0), both high clears both T_RST later; pd_wide = 1 when a pulse is still high 200 ps after it rose, 0 when a pulse ends narrower; pfd_rst clears all three |
+| pfd.sv | detector and the window flop beside it | ref rising sets up (T_SKEW later if T_SKEW > 0), fb rising sets dn (-T_SKEW later if T_SKEW < 0), both high clears both T_RST later; pd_wide = 1 when a pulse is still high T_WIDE after it rose (200 ps by default, fitted at each corner by the model bench), 0 when a pulse ends narrower; pfd_rst clears all three |
 | cp.sv | charge pump | i = Iup(v) with up alone, -Idn(v) with dn alone, Inet(v) = Iup - Idn with both on (the reset pulse), 0 with neither or en = 0; each a parabola in vctrl through three fitted points: a comparison delivers Iup (t_fb - t_ref) + Inet T_RST, so the loop settles at the static error -Inet T_RST / Icp (DR-3) |
 | lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK(v) - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below); I_LEAK(v) a parabola through three fitted points |
 | vmid.sv | vdd/2 preset | Thevenin source V_TH through RS while force_mid, open otherwise |
@@ -83,7 +83,8 @@ runs from its own table). It prints each value with its source, `# fit: name = v
 | IUP, IDN, INET at the three points | cp.sv | bench/model/blocks_dc.sp: up alone, dn alone (vdum ideal), both on (vdum from the OTA), each pump on its own bias block |
 | ILK at the three points | lpf.sv | blocks_dc.sp: the net current into vctrl in standby (pump tristated with the detector in reset, OTA on, vmid off, the V-to-I's input), at the run's temperature |
 | RS, V_TH | vmid.sv | blocks_dc.sp: vmid forced, the current into vctrl at the three points, a straight-line fit |
-| T_RST, T_SKEW | pfd.sv | bench/model/blocks_tran.sp: the detector driving its pump, ref and fb together: the time both outputs are high, and up's rise after dn's (vdd/2 crossings); the loop turns T_SKEW into static phase error one for one |
+| T_RST, T_SKEW | pfd.sv | bench/model/blocks_tran.sp: the detector driving its window flop, the lost-reference flop and its pump, ref and fb together: the time both outputs are high, and up's rise after dn's (vdd/2 crossings); the loop turns T_SKEW into static phase error one for one |
+| T_WIDE | pfd.sv | bench/model/pdwide_tran.sp: the detector with its window flop, lost-reference flop and pump as the core connects them, ref leading fb by a delay that grows each cycle; up's width at vdd/2 midway between the widest pulse that leaves pd_wide at 0 and the narrowest that sets it, from a coarse ladder (20 ps a cycle) and a fine one across its bracket (2 ps); the flop's hysteresis is not modelled |
 | T_DIV | div16.sv | blocks_tran.sp: the divider through its aux buffer from an ideal 4 GHz trapezoid, aux0's 16th rising edge to the first rising fb (the model ring's ck stands for aux0) |
 | FIRST | ring.sv | the ring sweep's own start (bench/ring_sweep.sp): en rising to aux0's first rising edge, in periods of band 0 at 0.20 V, the sweep's first point |
 | R1, C1, C2 | lpf.sv | ip/lpf.sp times the corner's rscale, cscale |
