@@ -399,6 +399,7 @@ def loop_noise(wd, band, vctrl, kn, kp, r1, c1, c2):
     # noise9/10 ota; a wrong plot fails the run. The runs at 1 MHz list every device's share there
     # (the echo marks which output they belong to).
     L = [".control", "set wr_singlescale", "set wr_vecnames",
+         "op", 'echo "@@ en on"', "print v(en_cp)",
          f"noise v(icp_n) vvc {NOISE_SWEEP}", "setplot noise1", "wrdata cp.dat onoise_spectrum",
          "noise v(icp_n) vvc lin 1 1meg 1meg 1", "setplot noise3", 'echo "@@ cp"', "print all",
          f"noise v(fm) vvc {NOISE_SWEEP}", "setplot noise4", "wrdata fm.dat onoise_spectrum",
@@ -406,11 +407,20 @@ def loop_noise(wd, band, vctrl, kn, kp, r1, c1, c2):
          f"noise v(vf) vvc {NOISE_SWEEP}", "setplot noise7", "wrdata vf.dat onoise_spectrum",
          "alter vup dc = 0", f"alter vupb dc = {header_vdd()}",
          "alter vdn dc = 0", f"alter vdnb dc = {header_vdd()}",
+         "op", 'echo "@@ en off"', "print v(en_cp)",
          f"noise v(vdum) vvc {NOISE_SWEEP}", "setplot noise9", "wrdata ota.dat onoise_spectrum",
          'echo "@@ end"', 'echo "t_end = 0"', "quit", ".endc"]
     folder = os.path.join(wd, "loopnoise")
     log = run(folder, "jitter loop noise", f"{bits(band)} vc={vctrl:.6f} kn={kn:.6e} kp={kp:.6e} "
         f"r1={r1:.6e} c1={c1:.6e} c2={c2:.6e}", ["bench/noise/loop_noise.sp"], 0, lines=L)
+    # the lost-reference flop must leave the pump enabled in both states, as in a locked loop
+    for state in ("on", "off"):
+        m = re.search(rf'^@@ en {state}\s*$\s*^v\(en_cp\)\s*=\s*([-\d.eE+]+)', log, re.M)
+        if not m:
+            raise JitterError(f"loop noise: v(en_cp) not printed (pump {state})")
+        if float(m.group(1)) < header_vdd() / 2:
+            raise JitterError(f"loop noise: the lost-reference flop holds the pump open (pump {state}, "
+                              f"en_cp {float(m.group(1)):.3f} V)")
     out = {}
     for name in ("cp", "fm", "vf", "ota"):
         try:
@@ -444,9 +454,11 @@ def pulse(wd, vctrl, fref):
     log = run(os.path.join(wd, "pulse"), "jitter pump pulse", f"vc={vctrl:.6f} fref={fref:g} dv={DV_OTA:g} "
               f"tstop={tstop:.6e}", ["bench/noise/pulse.sp"], tstop)
     try:
-        up, dn, q2, q4 = spice.measures(log, ["ton_up", "ton_dn", "q2", "q4"])
+        up, dn, q2, q4, en_min = spice.measures(log, ["ton_up", "ton_dn", "q2", "q4", "en_min"])
     except spice.SimError as e:
         raise JitterError(f"pulse: {e}")
+    if en_min < header_vdd() / 2:
+        raise JitterError(f"pulse: the lost-reference flop opened the pump (en_cp down to {en_min:.3f} V)")
     if not (0 < up < 0.5 / fref and 0 < dn < 0.5 / fref):
         raise JitterError(f"pulse: on-times {up:.3e}, {dn:.3e} s out of range")
     return dict(t_on=(up + dn) / 2, c_share=abs(q4 - q2) / DV_OTA, q2=q2, q4=q4, ton_up=up, ton_dn=dn)

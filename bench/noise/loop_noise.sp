@@ -11,6 +11,9 @@
 *  and the filter's R1 alone: v(vf), the second-order filter of the loop (the model's R1, C1, C2,
 *  not ip/lpf.sp's, so that the estimate is of the loop it is asked about), with the pump open.
 * The ring is stopped (en = 0): at DC it is the V-to-I's load, gates on pbias and nbias.
+* The window flop and the lost-reference flop sit on up and dn as in ip/bosring_core.sp, lock and
+* cp_en high and pfd_rst low, the pump's en from the flop; fb is held high, as while the pump
+* conducts just after fb's rising edge.
 *
 * Parameters (written by the driver): b0v..b4v, vc, kn, kp, r1, c1, c2.
 * Sources
@@ -27,10 +30,15 @@ Vupb  upb   0 0
 Vdn   dn    0 {vdd}
 Vdnb  dnb   0 0
 Ven   cpen  0 {vdd}
+Vlock lock  0 {vdd}
+Vfb   fb    0 {vdd}
+Vrst  rst   0 0
 Vroff en    0 0               $ ring stopped
 * Core
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
-Xcp   up upb dn dnb cpen ib_cp vctrl vdum vdd 0 cp
+Xpdw  up dn rst pd_wide vdd 0 pdwide
+Xrl   fb dn lock cpen en_cp ref_lost vdd 0 reflost
+Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd 0 cp
 Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
 * fast tied low (0): the deck starts from an operating point, the V-to-I settled (RV-18)
 Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi 0 pbias nbias vdd 0 vtoi
@@ -39,6 +47,9 @@ Cw_ib_cp ib_cp 0 {cwire*cscale}
 Cw_ib_ota ib_ota 0 {cwire*cscale}
 Cw_ib_vtoi ib_vtoi 0 {cwire*cscale}
 Cw_vdum vdum 0 {cwire*cscale}
+Cw_pd_wide pd_wide 0 {cwire*cscale}
+Cw_en_cp en_cp 0 {cwire*cscale}
+Cw_ref_lost ref_lost 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
 Cw_n0 n0 0 {cwire*cscale}
@@ -60,3 +71,6 @@ Rfm fm 0 1e12 noisy=0
 * noopiter: each .noise's operating point went to gmin stepping after itl1's plain Newton steps
 * failed, so it starts there (the spectra within 1e-7)
 .options rshunt=1e12 itl1=1000 sparse noopiter
+* the lost-reference flop's slave latch holds its state while fb is high, so the operating point
+* is started at ref_lost = 0, the locked loop's state (model/jitter.py checks en_cp)
+.nodeset v(xrl.s)=0 v(xrl.ref_lost)=0 v(xrl.sbar)={vdd}
