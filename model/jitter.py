@@ -265,7 +265,9 @@ def isf(wd, band, vctrl, vdd):
         e = edges[(edges > t0) & (edges < t_kend)]
         if len(e) < 10:
             raise JitterError("isf: too few edges in the kick stretch")
-        n = np.round((e - e[0]) / T).astype(int)
+        # count periods edge to edge, so that a ring running a few per cent off F_TARGET (its
+        # sweep's table off its steady run) does not slip the count over the stretch
+        n = np.r_[0, np.cumsum(np.round(np.diff(e) / T))].astype(int)
         for te, nk in zip(e, n):
             since = te - tk
             if np.any((since > -6e-12) & (since < SKIP * T)):
