@@ -2,10 +2,11 @@
 * The detector's two inputs are one reference (ref = fb: the loop locked, no phase error), so each
 * cycle up and dn rise together and the reset ends both; the pump's both sources flow into vctrl
 * (an ideal source at the locked vctrl) for that on-time. The window flop and the lost-reference
-* flop load up and dn as in ip/bosring_core.sp, lock and cp_en high, the pump's en from the flop. From the third cycle the OTA's input is
-* offset by dv from vctrl (Voff), so vdum sits dv above vctrl; the change of the charge into vctrl
-* a cycle over dv is the capacitance whose charge each switching shares between vdum and vctrl:
-* through it the OTA's noise on vdum reaches the loop (bench/noise/loop_noise.sp, 3.).
+* flop load up and dn as in ip/bosring_core.sp, lock and cp_en high, the pump's en from the flop.
+* From the third cycle the OTA's input is offset by dv from vctrl (Voff), so vdum sits dv above
+* vctrl; the change of the charge into vctrl a cycle over dv is the capacitance whose charge each
+* switching shares between vdum and vctrl: through it the OTA's noise on vdum reaches the loop
+* (bench/noise/loop_noise.sp, 3.).
 * Printed: ton_up, ton_dn (s, at vdd/2, second cycle), q2 and q4 (C into vctrl, second and fourth),
 * en_min (V, the pump's en over the measured cycles).
 * The second cycle is already settled: at tt the deck's earlier form, one cycle later throughout
