@@ -865,6 +865,16 @@ block.
   impulse sensitivity function from 30 kicks, not 40, and 1.5 ns segments for the bias-line
   steps: 136 s against 185 s for the ISF at tt, the ring's share 8.60 ps against 8.65.
 
+- **A gate filter's slip that the jitter row did not see** (the planted circuit fault). Rf1 or
+  Rf2 written 3M (3 milliohm) and Cf1 or Cf2 at a tenth of its value left the jitter estimate met
+  at ss (the V-to-I and bias share 2.30 to 2.66 ps, 2.26 clean). Cause: each gate line still keeps
+  a large capacitor on a low-impedance node. Fix: the planted fault puts Cf1 on ib, the diode's
+  side of Rf1 (37.1 ps at ss, model bench).
+- **Jitter estimate of 10747 ps on a faulted V-to-I.** The ISF fit numbered the ring's edges with
+  the 4.000 GHz period while the faulted ring ran 5% fast at its point, so the count slipped over
+  the kick stretch (kick shifts of 238 ps). Fix: model/jitter.py counts the ring's periods edge to
+  edge; on the clean runs the counts are the same.
+
 ## The logic's flow (bench/flow)
 
 - **A clock group removed the Gray crossings' bound.** The first constraints declared clk_ref and
