@@ -123,7 +123,7 @@ the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopp
 the logic's lock flag (docs/review.md, RV-1 and RV-14). `make logic` runs the logic bench alone
 (about 3 minutes); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
 23 minutes); `make search` the logic's band search on transistors once at tt (hours); `make
-wireload` every transistor bench at twice the wire load and docs/wireload.md (a second whole run).
+wireload` every transistor bench at twice the wire load and docs/wireload.md (a second whole run). `make crossings` runs each leaf's shortest bench once at the four crossings of the ranges (ss at -40 C; ff at 0.665 V, 125 C; ss with R and C at 0.8; ff with R and C at 1.2) and writes docs/crossings.md (about 15 minutes, three simulations at a time; not in CI).
 The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
 
 ## Tools the project needs
@@ -142,10 +142,10 @@ The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
 
 | folder | what |
 |---|---|
-| `ip/` | the leaves (pfd pdwide reflost cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider |
-| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
+| `ip/` | the leaves (pfd pdwide reflost cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider, and the ring with its buffers and divider in one block for the settle bench |
+| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `settle.py` with `settle.sp` and `settle_div.sp` (the static phase error by the two-run rule's settling run: the pump side on transistors, the ring, buffers and divider behavioural, `ip/behav/ringdiv_b.sp`, fitted at the corner, fb through the divider's own output stage), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `crossings.py` (`make crossings`: each leaf's shortest bench at the ranges' crossings), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
-| `docs/` | `datasheet.md`, `review.md` (the design review, finding by finding), `failures.md`, `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `plots/` |
+| `docs/` | `datasheet.md`, `review.md` (the design review, finding by finding), `failures.md`, `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `crossings.md` (the crossings, from `make crossings`), `plots/` |
 | `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |
 | `model/` | the real-number models of the blocks (SystemVerilog, for Verilator; fitted at each corner by the model bench, with their assertions in `checks.sv`), the generator of the ring's tuning table, and `jitter.py`, the random-jitter estimate (impulse sensitivity function and .noise, shaped by the loop; an estimate) |
 | `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic and the cosim deck's vectors, the model comparison's arithmetic, the behavioural loop, the divider's first edge, the Python prerequisites) and `faults/`, the planted faults' patches |

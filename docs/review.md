@@ -65,13 +65,13 @@ work"), entered as each is worked.
 | RV-22 | the lost-reference flop is benched on a 50% fb that the divider does not give | the holdover bench driven by the divider's own fb, its trip margin printed | **pending** |
 | RV-23 | the fail threshold fails the nearest band at ff, -40 C on a part that locks | the model bench's cold lock at 220 MHz, ff, -40 C, reset held 10, 11 and 12 cycles | **pending** |
 | RV-24 | legal LOCK values make a healthy loop fail | logic bench cases at the LOCK extremes | **pending** |
-| RV-25 | the loop-class decks have no margin on the slower machine | the static phase error from the settle bench, so that the loop bench's from-reset deck stays at its least length (340 to 375 ns, set by the lock flag and 64 cycles within 10 ps); CI's wall times | **shown for the static error, not for the slower machine's margin**: RUN_SETTLE; the loop, step and wake decks did not grow (signoff/pending, loop-step-cpu) |
+| RV-25 | the loop-class decks have no margin on the slower machine | the static phase error from the settle bench, so that the loop bench's from-reset deck stays at its least length (340 to 375 ns, set by the lock flag and 64 cycles within 10 ps); CI's wall times | **shown for the static error, not for the slower machine's margin**: the static phase error is the settle bench's (RV-29 below); the loop, step and wake decks did not grow (signoff/pending, loop-step-cpu) |
 | RV-26 | a monitor that trips at the window's edge spends the drift budget twice | the window monitor's deck over corners, temperatures and 20 seeds; a model case at band 0, ff, -40 C near the window's edge | **pending**: no window monitor is built |
 | RV-27 | the monitor's hysteresis latches lock off after a normal sleep | a model wake with the lock point 5 mV inside the window and 25 mV of droop | **pending** |
 | RV-28 | no single temperature part meets the drift | the drift bench at every corner, over temperature and over vdd | **pending** (signoff/pending, fixed_code_drift) |
-| RV-29 | the settling run does not fit in the loop bench's time | a bench of its own, settle (bench/settle.py), at every corner: instances and simulated ns printed, its own limit | **shown**: RUN_SETTLE29 |
+| RV-29 | the settling run does not fit in the loop bench's time | a bench of its own, settle (bench/settle.py), at every corner: instances and simulated ns printed, its own limit | **shown** (design runs, `signoff sim signoff/bosring.toml settle --corner C` on 95cf703): 234 instances, 463 to 535 ns simulated (108,000 to 125,000 instance-ns), 556 to 705 s wall on the faster machine with five other jobs beside it; static phase error 0.164 ps at tt, 1.228 at ss, 0.023 at ff, each window's halves within 0.3 ps (-0.272 and -0.057 ps at tt). The step's bias, as RV-3 asks of a new deck: at tt with a 1 ps step the same 64 cycles read -0.328 ps against -0.235 at 1.97 ps (0.09 ps apart). The loop bench at tt on the same commit: halves -0.649 and -0.753 ps, 0.701 ps, 0.54 ps from the settling run, within the 1 ps the two runs must agree by; count_right 1 and sign_right 1 (10 of its first comparisons checked). fb reaches the detector in 10.80 ps (20-80%) against the transistor divider's 11.24 at tt (17.49 and 18.20 at ss, 7.09 and 7.38 at ff); at the detector's 0.07 ps a ps of fb edge (ip/div16.sp) that is under 0.05 ps |
 | RV-30 | a flag "sticky until read" has no read to clear it | a logic bench case with a monitor event while the host holds STATUS's address | **pending** |
-| crossings | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | `make crossings` (bench/crossings.py), its table docs/crossings.md | RUN_CROSSINGS |
+| crossings | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | `make crossings` (bench/crossings.py), its table docs/crossings.md | **run** (`make crossings` on 09f2ccd, 15.2 minutes): 130 figures over 44 runs, 13 missed, every bench ran to its end. The ring's range rows, the holdover droop, the pump's currents, the OTA, phase_buf and div16 are met at all four points. Missed, each on the pending list with its reason: the window flop's threshold at both passives' crossings (142.5 and 260 ps against 150 to 250; crossing-pdwide), the detector's up/upb skew at ss, -40 C and its reset pulse at ff with R and C at 1.2 (crossing-pfd), vmid's preset at ff with R and C at 1.2 (+5.2 mV against 5; vmid-preset-time), divload's charge against the divider's at every point (1.29 to 1.34; divload-charge). The vmid, div16 and divload design decks were mended to run where their operating point had failed |
 
 ## DR-1: the ring bench's band figures
 
