@@ -76,6 +76,10 @@ T_LOOP_MAX = 470e-9       # and its most: 150,000 instance-ns at 319 instances (
 LOOP_MARGIN = 24e-9       # the deck runs past the model's 64 settled cycles by this, and by
 LOOP_MARGIN_FRAC = 0.15   # this share of the model's way into lock (the model is within about 8 %
                           # of the transistors on a step and a wake: docs/review.md, RV-3)
+MODEL_BAND_PS = 1.0       # the model's way into lock is read with LOCK_PS + this: its undershoot
+                          # after a large first comparison reads about 1 ps deeper than the
+                          # transistors' (ss: -10.08 against -8.91 ps), and a model that just
+                          # grazed 10 ps there had lengthened the deck by 69 ns
 T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step: the charge search
                           # (start.v0_settled) needs the wake's first transient gone from the
                           # 16 comparisons before the step (at 90 ns it chased that transient)
@@ -196,10 +200,16 @@ def correction_signs(t, vctrl, tr, e, cycles=SIGN_CYCLES, min_ps=SIGN_PS):
     return out
 
 
-def settled_run(e):
-    """Index where the last run of |e_k| <= LOCK_PS begins, if it lasts to the end and is at
+def window_fb_edges(tf, t0, t1):
+    """fb edges from half a period before the window's first reference edge t0 to half a period
+    before its end t1: one a reference cycle when the count is right, fb early or late."""
+    return int(np.count_nonzero((tf >= t0 - 0.5 / FREF) & (tf < t1 - 0.5 / FREF)))
+
+
+def settled_run(e, bound=LOCK_PS):
+    """Index where the last run of |e_k| <= bound begins, if it lasts to the end and is at
     least LOCK_CYCLES long; None otherwise."""
-    bad = np.nonzero(np.abs(e) > LOCK_PS)[0]
+    bad = np.nonzero(np.abs(e) > bound)[0]
     start = bad[-1] + 1 if len(bad) else 0
     return start if len(e) - start >= LOCK_CYCLES else None
 
@@ -406,7 +416,9 @@ def loop_bench(vdd, out, tstep):
     else:
         print("# power_mw not printed: the core is not at 4 GHz over the last 64 cycles")
     # the two-run rule's transistor part: the right count and a correction of the right sign
-    print(f"count_right = {int(len(tf) == LOCK_CYCLES and abs(f_win / FREF - 1) <= 1e-3)}")
+    n_fb = window_fb_edges(rising_edges(t, c["fb"], vdd / 2), t0, t1)
+    print(f"window_fb_edges = {n_fb}")
+    print(f"count_right = {int(n_fb == LOCK_CYCLES and abs(f_win / FREF - 1) <= 1e-3)}")
     signs = correction_signs(t, c["vctrl"], tr, e)
     print(f"sign_checked = {len(signs)}")
     print(f"sign_right = {int(len(signs) > 0 and all(signs))}")
@@ -438,7 +450,7 @@ def loop_bench(vdd, out, tstep):
 
 def loop_model(start, fitted, band, v0, t_acq):
     """The real-number model (bench/model/start.py, fitted at this corner) from the loop deck's own
-    start: its first comparison after ALIGN, when it enters 10 ps for good (lock_ns, from ACQUIRE),
+    start: its first comparison after ALIGN, when it enters LOCK_PS + MODEL_BAND_PS for good (lock_ns, from ACQUIRE),
     and the length the deck needs for 64 cycles within 10 ps; the deck's stop time is set from it.
     LOOP_MODEL_ONLY=1 (a design aid) runs this alone, in place of the deck."""
     sim = start.build(fitted)
@@ -451,10 +463,10 @@ def loop_model(start, fitted, band, v0, t_acq):
         fail(f"loop model: no comparison after ACQUIRE ({t_acq * 1e9:.1f} ns) by {t_end:.0f} ns")
     print(f"model_first_phase_error_ps = {e[0]:.2f}")
     print(f"model_peak_phase_error_ps = {np.max(np.abs(e)):.2f}")
-    start_i = settled_run(e)
+    start_i = settled_run(e, LOCK_PS + MODEL_BAND_PS)
     lock_ns = None
     if start_i is None:
-        print(f"# model: not within {LOCK_PS:g} ps for {LOCK_CYCLES} cycles by {t_end:.0f} ns")
+        print(f"# model: not within {LOCK_PS + MODEL_BAND_PS:g} ps for {LOCK_CYCLES} cycles by {t_end:.0f} ns")
     else:
         lock_ns = t[start_i] - t_acq * 1e9
         print(f"model_lock_time_ns = {lock_ns:.1f}")

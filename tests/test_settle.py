@@ -138,3 +138,12 @@ def test_correction_signs():
         vctrl[t > tk] += 1e-5 * ek
     assert pll.correction_signs(t, vctrl, tr, e) == [True, True, True]
     assert pll.correction_signs(t, 0.7 - vctrl, tr, e) == [False, False, False]
+
+
+def test_window_fb_edges_either_side():
+    tr = 1e-9 + T * np.arange(64)
+    t0, t1 = tr[0], tr[-1] + T
+    for shift in (-3e-12, 0.0, 3e-12):
+        assert pll.window_fb_edges(tr + shift, t0, t1) == 64
+    assert pll.window_fb_edges(np.sort(np.r_[tr, tr[10] + T / 4]), t0, t1) == 65
+    assert pll.window_fb_edges(np.delete(tr, 5), t0, t1) == 63

@@ -25,31 +25,29 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-f329e67 (the ring with its power in units, issue 16) on 2026-12-22 and 23 with an empty HOME (its
-spec/table.md, as printed below; .ci/run exited 0). It ended in **SIGNOFF OPEN**: every row missed
-or not measured stands in signoff/pending with its reason; the planted faults' check passed (4 of
-4); the locked limits were compared with the lead's copy by `rsync -rlcn` (identical), since that
-clone had no lock folder beside it. Met on the schematic: the range rows at every corner and
-temperature (the nearest, range_low at ff, -40 C: 3.410 GHz against 3.52); the reference spur,
-the pump's window mismatch and the project's row static_error_window_ends (4.70 to 7.03 ps) at
-every corner and temperature; the phases rows at every corner (spacing 1.47 to 1.83 ps, duty 46.5
-to 49.3%, no untuned seed of 20; the first ring gave 23 to 46 ps and 34 to 66%); the jitter
-estimate at ss (2.65 ps rms: ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; the first
-ring 9.09) and the stretch row jitter_all (2.48 to 2.65 ps); the transistor loop with its logic in
-Verilator through d_cosim from reset at every corner (locks_typical, loop_locks; first comparison
-+13.5, +51.4 and -11.3 ps); the real-number model against the transistors on a 50 ps reference
-step (3.3 to 7.0%) and on a wake from standby (2.4 to 16.7%; wake_relock 24 to 164 ns); power at
-tt (2.66 mW, the ring 1.32 of it: docs/power.md); relock after 100 us of standby and the models'
-assertions at every corner and temperature; cold lock from power-up 7.1 to 9.0 us; the stretch
-rows phase_margin and cold_lock; the three logic rows; the five flow rows (setup slack 940 ps at
-280 MHz, hold 24 ps); the project's row holdover_droop (3.50 to 5.15 mV). Missed:
-static_phase_error is not printed at ss and ff (at tt the 64-cycle window's halves agree: 0.70
-ps; at ss -6.87 and -3.73 ps, at ff 1.63 and 0.43); fixed_code_drift at tt and ss (-72.9 and
--147.5 mV: the ring in units moves more over temperature; +0.4 mV at ff); the stretch row
-static_error_seeds (18.4 ps at ss, -40 C). A design run of the same circuits the same evening
-(`signoff run` on 31f585b, before the ring-noise fix) gave every figure alike but jitter_all, which
-read 1516 ps at ff there from one bad operating point of the ring-noise deck (Design failures,
-Simulator and benches).
+adb065d (the settle bench, the crossings, the model bench's window flop and lost-reference flop,
+the fifth planted fault) on 2026-12-23 with an empty HOME (its spec/table.md, as printed below;
+.ci/run exited 0 after 50 minutes). It ended in **SIGNOFF OPEN**: spec 29 of 30, the one row open
+being the project's own fixed_code_drift, which stands in signoff/pending with its reason; the
+planted faults' check passed (5 of 5, among them vtoi_cf1_on_ib, a circuit fault that the model
+bench's jitter row catches at ss: 37.1 ps in its design run); pytest 443 passed. Met on the
+schematic: every row of the specification at every corner. The static phase error comes from the
+settle bench, the settling run of the specification's two-run rule (the pump side on transistors,
+the ring, buffers and divider behavioural and fitted at the corner): 0.164 ps at tt, 1.296 at ss,
+0.023 at ff, each window's halves within 0.3 ps after 463 to 535 ns. The loop bench's from-reset
+transistor deck, the rule's transistor run, locks at every corner (first comparison +13.5, +51.4
+and -11.3 ps; the logic's lock flag; a correction of the right sign on each of its first ten
+comparisons) and at tt, where its own window settles, reads 0.701 ps (halves -0.649 and -0.753),
+0.54 ps from the settling run. The range rows at every corner and temperature (the nearest,
+range_low at ff, -40 C: 3.410 GHz against 3.52); the reference spur, the pump's window mismatch
+and the project's row static_error_window_ends (4.70 to 7.03 ps); the phases rows (spacing 1.47 to
+1.83 ps, duty 46.5 to 49.3%, no untuned seed of 20); the jitter estimate at ss (2.65 ps rms) and
+the stretch row jitter_all (2.48 to 2.65 ps); the model against the transistors on a 50 ps
+reference step (3.3 to 7.0%) and on a wake (2.4 to 16.7%; wake_relock 24 to 164 ns); power at tt
+(2.66 mW, docs/power.md); relock after 100 us of standby and the models' assertions; the stretch
+rows phase_margin and cold_lock; the three logic rows; the five flow rows; holdover_droop (3.50 to
+5.15 mV). Missed: fixed_code_drift at tt and ss (-72.9 and -147.5 mV; +0.4 mV at ff) and the
+stretch row static_error_seeds (18.4 ps at ss, -40 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,13 +63,13 @@ Simulator and benches).
 | seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim | at most 8 |  | ps |  |  |  | not measured |
+| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim (settling run: oscillator and divider behavioural, fitted at the corner) | at most 8 | 1.296 | ps | ss | 0.023 | 1.296 | met on the schematic |
 | real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.011 | % | tt | 3.304 | 7.011 | met on the schematic |
 | real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.682 | % | tt | 2.439 | 16.682 | met on the schematic |
 | transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 164 | ns | ff | 24 | 164 | met on the schematic |
 | supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 2.6568 | mW | tt | 2.6568 | 2.6568 | met on the schematic |
-| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6474 | ps rms | ss | 2.6474 | 2.6474 | met on the schematic |
-| random-jitter estimate at every corner | at most 4 | 2.6474 | ps rms | ss | 2.4752 | 2.6474 | met on the schematic (stretch) |
+| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6479 | ps rms | ss | 2.6479 | 2.6479 | met on the schematic |
+| random-jitter estimate at every corner | at most 4 | 2.6479 | ps rms | ss | 2.4752 | 2.6479 | met on the schematic (stretch) |
 | wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 135.7 | ns | ss temp=125 | 4.5 | 135.7 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin over every band and 220 to 280 MHz | at least 50 | 55.3 | deg | ff | 55.3 | 61.24 | met on the schematic (stretch) |
@@ -93,16 +91,18 @@ docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the design r
 (the same figures as the run above); docs/plots/pn_ss.png (phase noise by source, model/jitter.py
 in the model bench at ss, 125 C; an estimate) from the model bench on the ring-noise fix
 (`signoff sim build/design.toml model`, the same figures); docs/plots/logic_layout.png (the flow
-bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). The whole .ci/run took 53
-minutes on 8 cores (its spec check 2953 s) on the faster of this workplace's two machine kinds,
-with other simulations beside it for its first ten minutes: ring bench 262 to 475 s a corner and
-temperature, pump 179 to 218 s, phases 371 to 438 s, loop 1160 to 1288 s, step 1143 to 1384 s, wake
-933 to 1112 s (357 instances, 110,138 to 137,088 instance-ns), model 118 to 316 s, drift 113 to 124
-s, holdover 72 to 76 s, logic 70 s, flow 535 s: every run within two-thirds of its limit. pytest 408
-passed. How each figure moves at twice the wire load: the wire-load report (`make wireload`'s
+bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). The whole .ci/run took 50
+minutes on 8 cores (its spec check 2701 s) on the faster of this workplace's two machine kinds:
+ring bench 191 to 221 s a corner and temperature, pump 160 to 170 s, phases 338 to 410 s, settle 489
+to 561 s (234 instances, 462.5 to 534.5 ns simulated), loop 1066 to 1281 s, step 1070 to 1271 s,
+wake 898 to 1047 s (357 instances), model 134 to 308 s, drift 112 to 126 s, holdover 72 to 75 s,
+logic 73 s, flow 520 s, the planted faults 240 s: every run within two-thirds of its limit on this
+machine (the loop, step and wake not on the slower one: signoff/pending, loop-step-cpu).
+How each figure moves at twice the wire load: the wire-load report (`make wireload`'s
 benches on 31f585b, its model and holdover benches again on f329e67's ring-noise fix): every row
 met at cwire stays met but model_agreement at ff (49.6%, its settling-time term) and
-static_error_window_ends at ss, 125 C (8.28 ps), pending wireload-restart.
+static_error_window_ends at ss, 125 C (8.28 ps), pending wireload-restart. The settle bench is
+not in that report: it was not run at twice the wire load.
 
 ## Two commands
 

@@ -1,9 +1,9 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit f329e67 (`signoff run
-signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; SIGNOFF OPEN; the ring with its
-power in units, issue 16), each with the corner and temperature where it fell, copied from that
-run's spec/values.csv. Everything else is a design constant, a limit of the
+Measured figures are the worst of the sign-off run of commit adb065d (`signoff run
+signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; SIGNOFF OPEN; the settle bench, the
+crossings and the fifth planted fault), each with the corner and temperature where it fell, copied
+from that run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
 wire-load report (bosring: how every margin moves when the wire loads double).
@@ -120,10 +120,10 @@ with the RTL in Verilator.
 | spacing error, \|spacing - 50 ps\| | | | 1.83 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
 | duty cycle, any phase | 46.50 (ff) | | 49.28 (ss) | % | 20 fF load, same seeds | 45 to 55 | phases |
 | seeds that cannot be set to 4.000 GHz | | | 0 (every corner) | of 20 | band and vctrl inside the window | 0 | phases |
-| static phase error, no trim | | | 0.70 at tt; ss and ff not measured (window not settled: section 9) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner | <= 8 | loop (transistors, logic through d_cosim) |
+| static phase error, no trim | | 0.164 (tt) | 1.296 (ss) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner; the two-run rule's settling run (ring and divider behavioural, fitted at the corner; 0.023 at ff); the from-reset transistor loop reads 0.701 at tt | <= 8 | settle |
 | static phase error of a real part (stretch) | | | 18.44 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
-| random jitter, 10 kHz to 125 MHz | | | 2.647 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | 2.647 (ss) | ps rms | as above | <= 4 (stretch) | model |
+| random jitter, 10 kHz to 125 MHz | | | 2.648 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
+| random jitter, every corner (stretch) | | | 2.648 (ss) | ps rms | as above | <= 4 (stretch) | model |
 | reference spur | | | -89.42 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
 | locked offset at the window ends, nominal part | | | 7.025 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
 | pump up/down mismatch | | | 6.352 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
@@ -385,15 +385,6 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
 From the project's pending list (signoff/pending), one entry each, with the figures of the
 sign-off run named at the top. Rows of the specification first.
 
-- **Static phase error (`static_phase_error`).** Printed at tt only (0.70 ps). The loop with its
-  logic locks from reset at every corner (first comparison +13.5 ps at tt, +51.4 at ss, -11.3 at
-  ff; the lock flag 276 ns after ACQUIRE), but at ss and ff the two halves of the last 64 cycles
-  differ by more than the 0.3 ps that counts a window as settled: -6.87 and -3.73 ps at ss, 1.63
-  and 0.43 at ff. The first comparison's kick is still decaying through the loop's slow pole near
-  the filter zero, which needs some 600 to 770 ns, past what the bench can run. Every half is
-  within 6.9 ps of zero and the trend is toward zero; from a start near lock the first loop settled
-  to 0.52 ps at tt, 1.54 ps at ss and 1.47 ps at ff. For the integrator: the static offset is
-  expected within the 8 ps limit but is not signed off at ss and ff.
 - **A band kept over temperature (`fixed_code_drift`, the project's own row).** A band searched at
   one temperature extreme and kept leaves the control window at the other at tt (-72.9 mV) and ss
   (-147.5 mV); met at ff (+0.4 mV). The ring in units moves about twice as much over temperature
