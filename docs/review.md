@@ -69,7 +69,7 @@ work"), entered as each is worked.
 | RV-26 | a monitor that trips at the window's edge spends the drift budget twice | the window monitor's deck over corners, temperatures and 20 seeds; a model case at band 0, ff, -40 C near the window's edge | **pending**: no window monitor is built |
 | RV-27 | the monitor's hysteresis latches lock off after a normal sleep | a model wake with the lock point 5 mV inside the window and 25 mV of droop | **pending** |
 | RV-28 | no single temperature part meets the drift | the drift bench at every corner, over temperature and over vdd | **pending** (signoff/pending, fixed_code_drift) |
-| RV-29 | the settling run does not fit in the loop bench's time | a bench of its own, settle (bench/settle.py), at every corner: instances and simulated ns printed, its own limit | **shown** in the sign-off run of adb065d (.ci/run in a clean clone, 2026-12-23, 50 minutes): 234 instances, 534.5, 482.5 and 462.5 ns simulated at tt, ss and ff (108,000 to 125,000 instance-ns), 561, 510 and 489 s wall of the bench's 45 minutes on the faster machine; static phase error 0.164 ps at tt, 1.296 at ss, 0.023 at ff (halves -0.272 and -0.057 ps at tt, -1.438 and -1.154 at ss, -0.078 and 0.032 at ff); in design runs on 95cf703 the same at tt and ff and 1.228 ps at ss (its checks every 16 cycles, not 8). The step's bias, as RV-3 asks of a new deck: at tt with a 1 ps step the same 64 cycles read -0.328 ps against -0.235 at 1.97 ps (0.09 ps apart). The loop bench at tt in the same sign-off run: halves -0.649 and -0.753 ps, 0.701 ps, 0.54 ps from the settling run, within the 1 ps the two runs must agree by; at ss and ff its window has not settled (-4.709 and -2.841, 1.628 and 0.429 ps), as before; sign_right 1 at every corner (10 of its first comparisons checked). count_right read 0 at ss and ff there: its window's bounds were its reference edges, so an fb edge a few ps early fell out; now counted from half a period before each edge (design run below). fb reaches the detector in 10.80 ps (20-80%) against the transistor divider's 11.24 at tt (17.49 and 18.20 at ss, 7.09 and 7.38 at ff); at the detector's 0.07 ps a ps of fb edge (ip/div16.sp) that is under 0.05 ps |
+| RV-29 | the settling run does not fit in the loop bench's time | a bench of its own, settle (bench/settle.py), at every corner: instances and simulated ns printed, its own limit | **shown** in the sign-off run of adb065d (.ci/run in a clean clone, 2026-12-23, 50 minutes): 234 instances, 534.5, 482.5 and 462.5 ns simulated at tt, ss and ff (108,000 to 125,000 instance-ns), 561, 510 and 489 s wall of the bench's 45 minutes on the faster machine; static phase error 0.164 ps at tt, 1.296 at ss, 0.023 at ff (halves -0.272 and -0.057 ps at tt, -1.438 and -1.154 at ss, -0.078 and 0.032 at ff); in design runs on 95cf703 the same at tt and ff and 1.228 ps at ss (its checks every 16 cycles, not 8). The step's bias, as RV-3 asks of a new deck: at tt with a 1 ps step the same 64 cycles read -0.328 ps against -0.235 at 1.97 ps (0.09 ps apart). The loop bench at tt in the same sign-off run: halves -0.649 and -0.753 ps, 0.701 ps, 0.54 ps from the settling run, within the 1 ps the two runs must agree by; at ss and ff its window has not settled (-4.709 and -2.841, 1.628 and 0.429 ps), as before; sign_right 1 at every corner (10 of its first comparisons checked). count_right read 0 at ss and ff there: its window's bounds were its reference edges, so an fb edge a few ps early fell out; now counted from half a period before each edge: count_right 1 at ss in a design run of c9f1931 (`signoff sim signoff/bosring.toml loop --corner ss`: 64 fb edges, a 379 ns deck where the model's way into lock, read with 1 ps of allowance, had set 453 ns in the sign-off run; locked with 71 cycles within 10 ps; 1168 s). fb reaches the detector in 10.80 ps (20-80%) against the transistor divider's 11.24 at tt (17.49 and 18.20 at ss, 7.09 and 7.38 at ff); at the detector's 0.07 ps a ps of fb edge (ip/div16.sp) that is under 0.05 ps |
 | RV-30 | a flag "sticky until read" has no read to clear it | a logic bench case with a monitor event while the host holds STATUS's address | **pending** |
 | crossings | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | `make crossings` (bench/crossings.py), its table docs/crossings.md | **run** (`make crossings` on 09f2ccd, 15.2 minutes): 130 figures over 44 runs, 13 missed, every bench ran to its end. The ring's range rows, the holdover droop, the pump's currents, the OTA, phase_buf and div16 are met at all four points. Missed, each on the pending list with its reason: the window flop's threshold at both passives' crossings (142.5 and 260 ps against 150 to 250; crossing-pdwide), the detector's up/upb skew at ss, -40 C and its reset pulse at ff with R and C at 1.2 (crossing-pfd), vmid's preset at ff with R and C at 1.2 (+5.2 mV against 5; vmid-preset-time), divload's charge against the divider's at every point (1.29 to 1.34; divload-charge). The vmid, div16 and divload design decks were mended to run where their operating point had failed |
 
