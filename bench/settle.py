@@ -19,6 +19,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import pump   # noqa: E402
 import pll    # noqa: E402
+import importlib.util  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location(
+    "model_bench", os.path.join(os.path.dirname(os.path.abspath(__file__)), "model", "run.py"))
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
@@ -33,21 +39,12 @@ CHECK_CYCLES = 8          # the run goes on in steps of this many cycles until s
 T_MAX = float(os.environ.get("SETTLE_TSTOP", "1000e-9"))   # and stops here in any case
 TSTEP = 1.97e-12          # the print step, as the core decks' step
 TMAX = float(os.environ.get("SETTLE_TMAX", str(TSTEP)))   # the largest step (design review RV-3)
-R1, C1, C2 = 5.54e3, 23e-12, 1.44e-12                  # ip/lpf.sp at rscale = cscale = 1
 CELLS = ["bias", "pfd", "pdwide", "reflost", "cp", "ota", "lpf", "vmid", "vtoi"]
 
 
 def fail(msg):
     print(f"settle.py: {msg}", file=sys.stderr)
     sys.exit(1)
-
-
-def corner_scale(name):
-    for line in open(spice.env("SIGNOFF_HEADER")):
-        w = line.replace("=", " ").split()
-        if len(w) == 3 and w[0] == ".param" and w[1] == name:
-            return float(w[2])
-    fail(f"{name} not in the sign-off header")
 
 
 def output_stage(folder):
@@ -204,7 +201,8 @@ def main():
     vdd = float(spice.env("SIGNOFF_VDD"))
     out = os.path.join(spice.env("SIGNOFF_DIR"), "runs")
     corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
-    rscale, cscale = corner_scale("rscale"), corner_scale("cscale")
+    header = spice.env("SIGNOFF_HEADER")
+    rscale, cscale = model_bench.corner_param("rscale", header), model_bench.corner_param("cscale", header)
     print(f"# settle bench at {corner} {temp} C: the two-run rule's settling run")
 
     # ring: the corner's band, its gain and the vctrl for N fref
@@ -225,7 +223,7 @@ def main():
     print(f"divider_fit_wall_s = {div['wall']:.1f}")
 
     # first check: where the linear loop's halves agree, from the stated start error
-    r1, c1, c2 = R1 * rscale, C1 * cscale, C2 * cscale
+    r1, c1, c2 = model_bench.lpf_values(rscale, cscale)
     e_lin = linear_cycles(E0_PS * 1e-12, kvco, r1, c1, c2)
     k_lin = settled_index(e_lin * 1e12, AGREE_PS)
     if k_lin is None:
