@@ -9,7 +9,7 @@
 // An acquisition keeps the W, K and TACQ it began with (design review RV-19), latched when it
 // starts (ALIGN's release, a wake, a loss of lock); a write lands on the next acquisition, and in
 // LOCKED on the next window (lock_detect latches each window's length). Read live, a TACQ, K or W
-// written smaller moved the limit Tacq = 256 TACQ + K W under the cycles already spent and ended
+// written smaller moved the limit Tacq = 256 TACQ + (K + 1) W under the cycles already spent and ended
 // the acquisition at once as failed, a step towards FAIL (DR-7) with nothing wrong in the loop.
 // K alone, read at each window's end with >=, would be safe, but the limit is sized for K windows
 // of W: with the limit latched, a K or W read live could ask for more or longer windows than the
@@ -18,6 +18,8 @@ module seq #(
   parameter int RESET_CYC   = 4,       // cycles in RESET after reset: the synchronisers fill
   parameter int ALIGN_CYC   = 2,       // cycles of ALIGN: ring stopped, divider and detector in reset
   parameter int WAKE_SETTLE = 128,     // cycles after a wake before its window of 64 (DR-5)
+  parameter int FAST_CYC    = 384,     // least cycles of vtoi_fast: 1.37 us at 280 MHz, over the
+                                       // V-to-I's 1.2 us fast start at every corner
   parameter int FB_START    = 1        // cycles after ALIGN's release before ACQUIRE's first
                                        // window: the release cycle holds no fb edge (the first
                                        // meets the next reference edge), so a window begun at
@@ -72,7 +74,9 @@ module seq #(
   st_t         st, nst;
   logic [15:0] timer, ntimer;          // RESET, FORCE, ALIGN, WAKE settling
   logic [13:0] acq, nacq;              // reference cycles since ALIGN or the wake
-  logic [13:0] acq_limit;              // Tacq = 256 tacq + K W
+  logic [13:0] acq_limit;              // Tacq = 256 tacq + (K + 1) W
+  logic        end_try, nend_try;      // one acquisition on an end band past the fail threshold
+  logic [8:0]  fast_age;               // cycles vtoi_fast has been high
   logic [3:0]  good, ngood;            // windows in a row that passed
   logic        acq_new;                // an acquisition starts: latch W, K and Tacq
   logic [3:0]  acq_w_log2, acq_k, acq_tacq;   // the running acquisition's W, K and Tacq
@@ -86,7 +90,8 @@ module seq #(
   logic [4:0]  nband;
   logic        nbs_start, nld_start;
 
-  assign acq_limit = {2'd0, acq_tacq, 8'd0} + (14'(acq_k) << acq_w_log2);
+  // Allow one window more than lock needs: the first after ALIGN or a wake fails during pull-in
+  assign acq_limit = {2'd0, acq_tacq, 8'd0} + ((14'(acq_k) + 14'd1) << acq_w_log2);
 
   always_comb begin
     nst         = st;
@@ -100,6 +105,7 @@ module seq #(
     nfail_seen  = fail_seen;
     nfail_band  = fail_band;
     nacq_fails  = acq_fails;
+    nend_try    = end_try;
     nband       = band;
     nbs_start   = 1'b0;
     nld_start   = 1'b0;
@@ -108,9 +114,12 @@ module seq #(
     case (st)
       RESET:
         if (timer == 16'(RESET_CYC - 1)) begin
-          nst = sleep_s ? STOP : FORCE;            // asleep through reset: STANDBY, band kept
+          // Asleep through reset: STANDBY, and the wake searches unless a band is written there,
+          // because band holds the reset value 16, not a found band
+          nst = sleep_s ? STOP : FORCE;
           ndo_search  = 1'b0;
-          nneed_force = 1'b0;
+          nneed_force = sleep_s;
+          nend_try    = 1'b0;
         end
 
       FORCE:
@@ -119,7 +128,7 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;  nneed_force = 1'b1;
         end else if (search_req) begin
-          ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (timer >= tforce - 16'd1) begin
           if (ovr && !do_search) begin
             nst = ALIGN;  nband = ovr_band;        // band override: no search
@@ -138,11 +147,15 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;  nneed_force = 1'b1;
         end else if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (bs_done) begin
-          nband  = bs_kept;
-          nst    = bs_fail ? FAILED : ALIGN;
-          ntimer = '0;
+          // Past the fail threshold the kept band is an end band (a nearer one always passes its
+          // floor). Give it one acquisition before FAIL, since its vctrl range may still reach
+          // the target at a corner the threshold does not cover.
+          nband    = bs_kept;
+          nst      = ALIGN;
+          nend_try = bs_fail;
+          ntimer   = '0;
         end
       end
 
@@ -152,7 +165,7 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;
         end else if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (timer == 16'(ALIGN_CYC - 1)) begin
           nst = ACQUIRE;  nacq = '0;  ngood = '0;  nfirst_win = 1'b1;  acq_new = 1'b1;
         end
@@ -164,12 +177,12 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;
         end else if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (ld_done && ld_ok && (good + 4'd1 >= acq_k)) begin
-          nst = LOCKED;  nld_start = 1'b1;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = LOCKED;  nld_start = 1'b1;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (acq >= acq_limit - 14'd1) begin
           // not locked within Tacq: search again; a second time on this band is a failure (DR-7)
-          if ((fail_seen && fail_band == band) || acq_fails == 2'd3) begin
+          if (end_try || (fail_seen && fail_band == band) || acq_fails == 2'd3) begin
             nst = FAILED;
           end else begin
             nst = FORCE;  ntimer = '0;  ndo_search = 1'b1;
@@ -189,7 +202,7 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;
         end else if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (ld_done) begin
           nld_start = 1'b1;
           if (!ld_ok) begin                        // loss of lock
@@ -201,12 +214,15 @@ module seq #(
         nst = STANDBY;
 
       STANDBY: begin                                // edge k + 1 done: ring stopped, divider reset
-        if (search_req) begin
-          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+        // A band written here is the one the wake runs on, with no search
+        if (ovr_load) begin
+          nband = ovr_band;  nneed_force = 1'b0;
         end
-        if (ovr_load) nband = ovr_band;
+        if (search_req) begin
+          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
+        end
         if (!sleep_s) begin
-          if (need_force || search_req) begin
+          if (nneed_force) begin
             nst = FORCE;  ntimer = '0;  nneed_force = 1'b0;
           end else begin
             nst = WAKE;  ntimer = '0;  nacq = '0;  ngood = '0;  nwake_win = 1'b0;
@@ -222,7 +238,7 @@ module seq #(
         end else if (sleep_s) begin
           nst = STOP;
         end else if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (!wake_win) begin
           if (timer == 16'(WAKE_SETTLE - 1)) begin
             nwake_win = 1'b1;  nld_start = 1'b1;   // the window of 64 (DR-5)
@@ -239,14 +255,14 @@ module seq #(
 
       HOLD: begin                                   // reference lost: pump off, filter holds
         if (search_req) begin
-          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nneed_force = 1'b1;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end
         if (!lost_ref) nst = STOP;                  // back: realign as on a wake
       end
 
       FAILED:
         if (search_req) begin
-          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;
+          nst = FORCE;  ntimer = '0;  ndo_search = 1'b0;  nfail_seen = 1'b0;  nacq_fails = '0;  nend_try = 1'b0;
         end else if (ovr_load) begin
           nband = ovr_band;
         end
@@ -272,6 +288,7 @@ module seq #(
       fail_seen  <= 1'b0;
       fail_band  <= '0;
       acq_fails  <= '0;
+      end_try    <= 1'b0;
       acq_w_log2 <= 4'd8;
       acq_k      <= 4'd2;
       acq_tacq   <= 4'd8;
@@ -289,6 +306,7 @@ module seq #(
       fail_seen  <= nfail_seen;
       fail_band  <= nfail_band;
       acq_fails  <= nacq_fails;
+      end_try    <= nend_try;
       if (acq_new) begin
         acq_w_log2 <= w_log2;
         acq_k      <= k_win;
@@ -305,6 +323,7 @@ module seq #(
       pfd_rst   <= 1'b1;
       force_mid <= 1'b1;
       vtoi_fast <= 1'b1;               // from power-up: the V-to-I's filters charge fast
+      fast_age  <= '0;
       ring_en   <= 1'b1;
       div_rst   <= 1'b1;               // the divider held in reset with the logic: a known
                                      // state from power-up (its dynamic nodes have none)
@@ -313,10 +332,10 @@ module seq #(
       band      <= nband;
       pfd_rst   <= !(nst == ACQUIRE || nst == LOCKED || nst == WAKE);
       force_mid <= (nst == RESET || nst == FORCE || nst == SEARCH || nst == FAILED);
-      // the V-to-I's fast start (design review RV-18): its filtered mirrors settle from power-up
-      // in RESET and FORCE, and are released a whole search before they count (FORCE lasts
-      // TFORCE, 1.2 us by default); force_mid, which the search needs, stays on through SEARCH
-      vtoi_fast <= (nst == RESET || nst == FORCE);
+      // Hold vtoi_fast for FAST_CYC cycles once raised, however short RESET or FORCE is, so the
+      // V-to-I's filtered mirrors always finish their fast start
+      vtoi_fast <= (nst == RESET || nst == FORCE) || (vtoi_fast && fast_age < 9'(FAST_CYC - 1));
+      fast_age  <= vtoi_fast ? ((fast_age == 9'h1FF) ? fast_age : fast_age + 9'd1) : '0;
       ring_en   <= !(nst == STANDBY || nst == ALIGN);   // ALIGN stops the ring as STANDBY does
       div_rst   <= (nst == RESET || nst == ALIGN || nst == STANDBY);
       fail      <= (nst == FAILED);

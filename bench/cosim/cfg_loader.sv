@@ -5,7 +5,7 @@
 //                  force_mid on, so vctrl is at mid-rail already)
 //   LOCK:          W = 32 (W_LOG2 = 5), K = 2, TACQ = 1: lock after two good windows of 32
 //                  cycles (256 ns at 250 MHz, so the flag can rise inside a 600 ns bench);
-//                  Tacq = 256 + 64 cycles, past the bench's end
+//                  Tacq = 256 + 96 cycles, past the bench's end
 //   CTRL:          BAND_OVR = 1, BAND = band_in (the band from the script's ring measurement)
 // and CTRL once more, landing on the ninth edge, when a start with sleep held through reset has
 // reached STANDBY (RESET ends on the sixth edge, STOP on the seventh; a write with BAND_OVR loads

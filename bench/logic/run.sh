@@ -36,6 +36,9 @@ cases=(
   rv19_m_write_early rv19_m_write_middle rv19_m_write_last
   rv19_k_write_early rv19_k_write_middle rv19_k_write_last
   rv19_thr_write_early rv19_thr_write_middle rv19_thr_write_last rv19_thr_floor_m64
+  rv21_reset_asleep_wake rv21_reset_asleep_band_written rv21_power_up_asleep_wake
+  rv21_power_up_asleep_band_written rv21_reset_sleep_one_cycle rv23_band0_past_threshold
+  rv24_lock_0128 rv24_lock_011a rv24_lock_042a rv24_k8_w1024_wake
 )
 
 failures=0

@@ -83,6 +83,9 @@ module tb;
   int    aligns = 0;                        // ALIGN to ACQUIRE releases seen
   int    lock_high = 0, lock_high_max = 0;  // reference cycles of the current and longest lock
   int    kept = -1;                         // band kept by the last search
+  bit    over_thr = 0;                      // the last search's band was past the fail threshold
+  int    over_thr_n = 0;                    // searches that ended so
+  bit    band_found = 0;                    // a search ended or a band was written since reset
   int    wide_seen = 0;                     // cycles with pd_wide high while cp_en
   int    prev_state = S_RESET;
   logic  p_cp_en = 0, p_pfd_rst = 1, p_ring_en = 1, p_div_rst = 1, p_lock = 0, p_fail = 0;
@@ -92,6 +95,10 @@ module tb;
   real   t_fb_first = -1.0;             // first fb edge after the last wake, ns
   int    seen[11];
   int    win_total = 0, win_count_ok = 0, win_ok = 0;   // windows of W in ACQUIRE and LOCKED
+  localparam int FAST_CYC = 384;            // rtl/seq.sv's least vtoi_fast
+  logic  p_fast = 1;
+  int    fast_cycles = 0, fast_pulses = 0;  // cycles of the current vtoi_fast pulse, pulses ended
+  real   t_fast_rise = 0.0, fast_ns_min = -1.0;   // ns
 
   // time now, ns (now() is read into a real first: Verilator 5.046 truncates it to whole
   // time units inside an expression)
@@ -116,9 +123,22 @@ module tb;
       error("cp_en high with the detector, ring or divider not released, or force_mid on");
     if (fail && (lock || cp_en)) error("fail with lock or cp_en high");
     if (lock && st() != S_LOCKED) error("lock high outside LOCKED");
-    // the V-to-I's fast start (design review RV-18): high in RESET and FORCE only, so the search
-    // runs on released filters and vmid (force_mid) alone holds vctrl through SEARCH
-    if (vtoi_fast != (st() == S_RESET || st() == S_FORCE)) error("vtoi_fast high outside RESET and FORCE, or low in them");
+    // the V-to-I's fast start: high in RESET and FORCE, and once raised for at least FAST_CYC
+    // cycles (1.2 us at 280 MHz and more), however short those states are
+    if (!vtoi_fast && (st() == S_RESET || st() == S_FORCE)) error("vtoi_fast low in RESET or FORCE");
+    // the logic's reset leaves its synchroniser two cycles after rst_n
+    if (vtoi_fast && !(st() == S_RESET || st() == S_FORCE) && fast_cycles >= FAST_CYC + 2)
+      error("vtoi_fast held past FAST_CYC outside RESET and FORCE");
+    if (p_fast && !vtoi_fast) begin
+      fast_pulses++;
+      if (fast_cycles < FAST_CYC) error($sformatf("vtoi_fast high for %0d cycles, under %0d", fast_cycles, FAST_CYC));
+      if (fast_ns_min < 0.0 || now() - t_fast_rise < fast_ns_min) fast_ns_min = now() - t_fast_rise;
+    end
+    if (vtoi_fast && (!p_fast || !rst_n)) begin
+      if (!p_fast) t_fast_rise = now();
+      fast_cycles = 0;
+    end
+    if (vtoi_fast && rst_n) fast_cycles++;
     // STANDBY: edge k turns the pump off and resets the detector, edge k + 1 stops the ring
     if (p_ring_en && !ring_en) begin
       if (p_cp_en || !p_pfd_rst) error("ring stopped on the same edge as the pump (edge k, k + 1)");
@@ -142,7 +162,16 @@ module tb;
         error("ALIGN to ACQUIRE: ring_en, div_rst, pfd_rst and cp_en not on one edge");
     end
     if (st() == S_SEARCH && prev_state != S_SEARCH) searches++;
-    if (prev_state == S_SEARCH && (st() == S_ALIGN || st() == S_FAIL)) kept = int'(band);
+    if (prev_state == S_SEARCH && (st() == S_ALIGN || st() == S_FAIL)) begin
+      kept = int'(band);
+      over_thr = dut.u_seq.end_try;
+      if (over_thr) over_thr_n++;
+    end
+    if (prev_state != st() && (st() == S_ACQUIRE || st() == S_WAKE) && int'(band) == 16 && !band_found)
+      error("ACQUIRE or WAKE on the reset band 16 with no band found or written (RV-21)");
+    if (prev_state == S_SEARCH && st() == S_ALIGN) band_found = 1;
+    if (dut.u_regs.ovr_load) band_found = 1;
+    if (!rst_n) band_found = 0;
     if (lock && !p_lock) begin
       lock_rises++;
       t_lock = now();  c_lock = cyc;  vctrl_at_lock = vctrl;
@@ -161,7 +190,7 @@ module tb;
       if (dut.ld_ok) win_ok++;
     end
     p_cp_en = cp_en;  p_pfd_rst = pfd_rst;  p_ring_en = ring_en;  p_div_rst = div_rst;
-    p_lock = lock;  p_fail = fail;  prev_state = st();
+    p_lock = lock;  p_fail = fail;  prev_state = st();  p_fast = vtoi_fast;
   end
 
   // +trace=N: a line every N reference cycles, for debugging a case
@@ -1003,12 +1032,19 @@ module tb;
         wait_lock(LOCK_BOUND, got);
         $display("  search 1: kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
         if (!got) error("no lock on band 31");
+        if (over_thr) error("the first search's band was judged past threshold 15");
         wr(4'h0, 16'h0001);                               // the next search takes threshold 7
-        wait_fail(LOCK_BOUND, got);
-        if (!got) error("the next search did not fail on the written threshold 7");
+        wait_state(S_ALIGN, LOCK_BOUND, got);
+        if (!got) error("the next search did not end");
+        if (!over_thr) error("the next search did not judge band 31 past the written threshold 7");
         if (searches != 2) error($sformatf("%0d searches, not 2", searches));
         if (kept != 31) error($sformatf("second search kept %0d, not 31", kept));
-        $display("  search 2: kept %0d, fail %0b, count %0d of 256", kept, fail, dut.count);
+        $display("  search 2: kept %0d, past the threshold %0b, count %0d of 256", kept, over_thr, dut.count);
+        // an end band past the threshold gets one acquisition (RV-23); this one reaches 4 GHz
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock in the end band's one acquisition");
+        if (fail_rises) error("fail raised");
+        if (searches != 2) error("searched again");
       end
 
       // the fail threshold's floor: written 0 it reads 10 at M = 64, 8 at 128, 7 at 256 (half the
@@ -1041,6 +1077,172 @@ module tb;
             $display("  search count %0d of %0d", wins[i].count, wins[i].len);
         $display("  kept %0d, fail %0d, lock %0b", kept, fail_rises, got);
         if (got) holds(1024);
+      end
+
+      // RV-21: rst_n pulsed while asleep after a lock, then a wake with no write: band holds the
+      // reset value, so the wake must run FORCE and SEARCH
+      "rv21_reset_asleep_wake", "rv21_reset_asleep_band_written": begin
+        int code;
+        bit written;
+        written = (case_name == "rv21_reset_asleep_band_written");
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+        code = kept;
+        holds(256);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        wait_state(S_STANDBY, 8, got);
+        cycles(100);
+        rst_n = 1'b0;
+        cycles(10);
+        #(0.5);
+        rst_n = 1'b1;
+        searches = 0;  lock_rises = 0;  wakes = 0;
+        wait_state(S_STANDBY, 16, got);
+        if (!got) error("not in STANDBY after a reset with sleep held");
+        if (band != 5'd16) error("band after reset is not 16");
+        if (written) wr(4'h0, 16'((code << 2) | 2));
+        cycles(int'(2e-6 * fref));
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        t_stop = now();
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the wake");
+        else if (written) begin
+          $display("  wake to lock: %0.1f ns", t_lock - t_wake);
+          if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
+        end
+        if (written && searches != 0) error($sformatf("%0d searches after a wake on a written band", searches));
+        if (!written && searches != 1) error($sformatf("%0d searches, not 1, after a wake with no band written", searches));
+        if (int'(band) != code) error($sformatf("locked on band %0d, not %0d", band, code));
+        if (got) holds(1024);
+        $display("  band %0d, searches %0d, wakes %0d, lock %0.2f us after sleep fell, vtoi_fast pulses %0d (shortest %0.0f ns)",
+                 band, searches, wakes, (t_lock - t_stop) / 1e3, fast_pulses, fast_ns_min);
+        end
+      end
+
+      // RV-21: power-up with sleep held and the V-to-I at the rails; the wake with no write searches,
+      // the wake on a written band (the host's step for a stored band) locks within 1 us
+      "rv21_power_up_asleep_wake", "rv21_power_up_asleep_band_written": begin
+        int code;
+        bit written;
+        written = (case_name == "rv21_power_up_asleep_band_written");
+        fref = 250e6;
+        code = nearest_band(16.0 * fref);
+        if (written) begin
+          v_init = v_for(code, 16.0 * fref) - 0.005;      // a stored part's filter, 5 mV drooped
+          #(0.1);  load = 1'b1;  #(1.0);  load = 1'b0;
+        end
+        #(0.1);
+        u_vtoi.power_up();
+        sleep = 1'b1;
+        power_up();
+        wait_state(S_STANDBY, 16, got);
+        if (!got) error("not in STANDBY after reset with sleep held");
+        if (written) wr(4'h0, 16'((code << 2) | 2));
+        cycles(written ? FAST_CYC + 16 : int'(10e-6 * fref));
+        $display("  V-to-I at the wake: %0.3f%% of its settled fixed current", 100.0 * u_vtoi.x);
+        if (u_vtoi.x < 0.99) error("the V-to-I not within 1% at the wake");
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock after the wake");
+        else if (written) begin
+          $display("  wake to lock: %0.1f ns", t_lock - t_wake);
+          if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
+        end
+        if (written && searches != 0) error($sformatf("%0d searches after a wake on a written band", searches));
+        if (!written && searches != 1) error($sformatf("%0d searches, not 1", searches));
+        if (!written && !near_enough(kept, code, 16.0 * fref, 128)) error("wrong band kept");
+        if (fail_rises) error("fail raised");
+        if (got) holds(1024);
+        $display("  band %0d, searches %0d, wakes %0d, vtoi_fast pulses %0d (shortest %0.0f ns)",
+                 band, searches, wakes, fast_pulses, fast_ns_min);
+      end
+
+      // RV-21: sleep held through power-up and released one reference cycle after rst_n
+      "rv21_reset_sleep_one_cycle": begin
+        fref = 250e6;
+        #(0.1);
+        u_vtoi.power_up();
+        sleep = 1'b1;
+        power_up();
+        @(posedge clk_ref);  #(0.5);
+        sleep = 1'b0;
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock");
+        if (searches != 1) error($sformatf("%0d searches, not 1", searches));
+        if (!near_enough(kept, nearest_band(16.0 * fref), 16.0 * fref, 128)) error("wrong band kept");
+        if (fail_rises) error("fail raised");
+        if (got) holds(1024);
+        $display("  standby passed %0d cycles, band %0d, lock after %0.2f us, shortest vtoi_fast %0.0f ns",
+                 seen[S_STANDBY], kept, t_lock / 1e3, fast_ns_min);
+      end
+
+      // RV-23: every band beyond the target, band 0 4.5% fast at mid-rail, past the default
+      // threshold (3.9%) but reaching the target inside the window: one acquisition, lock
+      "rv23_band0_past_threshold": begin
+        fref = f_mid(0) / 1.045 / 16.0;
+        $display("  fref %0.2f MHz: band 0 at mid-rail %0.2f%% fast, reaches the target at %0.3f V",
+                 fref / 1e6, 100.0 * (f_mid(0) / (16.0 * fref) - 1.0), v_for(0, 16.0 * fref));
+        power_up();
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error("no lock on band 0");
+        if (kept != 0) error($sformatf("kept band %0d, not 0", kept));
+        if (!over_thr) error("band 0 not judged past the threshold: the case does not test RV-23");
+        if (fail_rises) error("fail raised");
+        if (searches != 1) error($sformatf("%0d searches, not 1", searches));
+        if (got) holds(2048);
+        $display("  kept %0d past the threshold %0b, lock after %0.2f us, vctrl %0.3f V", kept,
+                 over_thr, t_lock / 1e3, vctrl_at_lock);
+      end
+
+      // RV-24: LOCK at its extremes, written in FORCE: the acquisition still locks
+      "rv24_lock_0128", "rv24_lock_011a", "rv24_lock_042a": begin
+        logic [15:0] v;
+        v = (case_name == "rv24_lock_0128") ? 16'h0128 : (case_name == "rv24_lock_011a") ? 16'h011A : 16'h042A;
+        fref = 250e6;
+        power_up();
+        wait_state(S_FORCE, 16, got);
+        wr(4'h3, v);
+        wait_lock(LOCK_BOUND, got);
+        if (!got) error($sformatf("no lock with LOCK = %h", v));
+        if (fail_rises) error("fail raised");
+        if (searches != 1) error($sformatf("%0d searches, not 1 (an acquisition timed out)", searches));
+        if (aligns != 1) error($sformatf("%0d acquisitions, not 1", aligns));
+        if (got) holds(2048);
+        $display("  LOCK %h: lock after %0.2f us, %0d search, %0d acquisition", v, t_lock / 1e3,
+                 searches, aligns);
+      end
+
+      // RV-24: K 8, W 1024, TACQ 1 written asleep, and a search requested in WAKE
+      "rv24_k8_w1024_wake": begin
+        fref = 250e6;
+        cold_lock(nearest_band(16.0 * fref), got);
+        if (got) begin
+        holds(256);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        wait_state(S_STANDBY, 8, got);
+        wr(4'h3, 16'h018A);
+        cycles(64);
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        wait_state(S_WAKE, 8, got);
+        if (!got) error("no WAKE");
+        cycles(16);
+        wr(4'h0, 16'h0001);
+        t_stop = now();
+        lock_rises = 0;  fail_rises = 0;
+        wait_lock(40000, got);
+        if (!got) error("no lock with K 8, W 1024, TACQ 1");
+        if (fail_rises) error("fail raised");
+        if (searches != 2) error($sformatf("%0d searches, not 2 (the requested one timed out)", searches));
+        if (got) holds(2048);
+        $display("  lock %0.2f us after the request, searches %0d, acquisitions %0d",
+                 (t_lock - t_stop) / 1e3, searches, aligns);
+        end
       end
 
       default: begin

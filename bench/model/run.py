@@ -530,11 +530,13 @@ def build(out, fitdir, tb=os.path.join(HERE, "tb.sv"), top="tb", extra=(), obj="
     return sim
 
 
-def run_model(sim, out, fref):
-    r = subprocess.run([sim, "+verilator+seed+1", "+verilator+rand+reset+2", f"+fref={fref:.6e}"],
+def run_model(sim, out, fref, scene="full", reset_cycles=10):
+    r = subprocess.run([sim, "+verilator+seed+1", "+verilator+rand+reset+2", f"+fref={fref:.6e}",
+                        f"+scene={scene}", f"+reset_cycles={reset_cycles}"],
                        capture_output=True, text=True, cwd=out, timeout=600)
     log = r.stdout + r.stderr
-    open(os.path.join(out, f"model_{fref / 1e6:.0f}.log"), "w").write(log)
+    tag = "" if scene == "full" else f"_{scene}_{reset_cycles}"
+    open(os.path.join(out, f"model_{fref / 1e6:.0f}{tag}.log"), "w").write(log)
     vals = {}
     for line in log.splitlines():
         m = re.match(r"^([A-Z_]+) (.*)$", line)
@@ -611,6 +613,40 @@ def main():
               f"droop {vals.get('DROOP_MV')} mV in 100 us, wake: first error {vals.get('WAKE_FIRST_ERR_PS')} ps, "
               f"relock {vals.get('RELOCK_NS')} ns; asserts by kind (DR-1 DR-3 DR-4 DR-5 DR-6) {vals.get('FAILS_DR')}")
     print(f"# model runs: {time.time() - t0:.1f} s")
+
+    # the wake after a power-up asleep: a search, then lock (RV-21); cold locks at 220 MHz with
+    # reset held 10, 11 and 12 cycles, whose phase moves the search's counts by one (RV-23)
+    t0 = time.time()
+    extra = [(250e6, "sleep_reset", 10)] + [(FREFS[0], "cold", n) for n in (10, 11, 12)]
+    sleep_lock, locks_220 = None, 0
+    for fref, scene, nrst in extra:
+        vals, asserts, log = run_model(sim, out, fref, scene, nrst)
+        for a in asserts:
+            print(f"# {scene}, {fref / 1e6:.0f} MHz, reset {nrst} cycles: {a}")
+        done = re.search(r"^DONE$", log, re.M) is not None
+        n_fail = int(vals["ASSERT_FAILS"]) if "ASSERT_FAILS" in vals else None
+        if n_fail is not None:
+            assert_failures += n_fail
+        if not done:
+            print(f"# {scene}, {fref / 1e6:.0f} MHz, reset {nrst} cycles: no lock: "
+                  f"{vals.get('STAGE_FAILED', 'no end')}")
+        if scene == "sleep_reset":
+            if done:
+                sleep_lock = float(vals["SLEEP_RESET_LOCK_US"])
+            print(f"# power-up asleep 10 us, wake with no band written: band {vals.get('BAND')}, "
+                  f"{vals.get('SEARCHES')} search, lock {vals.get('SLEEP_RESET_LOCK_US')} us after the wake, "
+                  f"vctrl {vals.get('VCTRL_LOCKED')} V, asserts {vals.get('FAILS_DR')}")
+        else:
+            locks_220 += int(done)
+            print(f"# cold lock at {fref / 1e6:.0f} MHz, reset {nrst} cycles: band {vals.get('BAND')}, "
+                  f"{vals.get('SEARCHES')} search, lock {vals.get('COLD_LOCK_US')} us, "
+                  f"vctrl {vals.get('VCTRL_LOCKED')} V, asserts {vals.get('FAILS_DR')}")
+    print(f"# extra model runs: {time.time() - t0:.1f} s")
+    if sleep_lock is None:
+        missing.append("sleep_reset_lock_us")
+    else:
+        figure("sleep_reset_lock_us", sleep_lock, "{:.3f}")
+    figure("cold_lock_220_resets", locks_220, "{:d}")
 
     # 4. the loop's gain
     def icp_at(v):

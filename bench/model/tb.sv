@@ -13,6 +13,10 @@
 //   3. holdover (DR-6): the reference stops for 2.4 us while locked (the lost-reference flop,
 //      model/reflost.sv, opens the pump at the first missing edge: RV-17), returns, and the logic
 //      realigns as on a wake; lock again.
+// +scene=sleep_reset runs instead a power-up with sleep held through reset and 10 us beyond
+// (no register written), then a wake that must search and lock (design review RV-21);
+// +scene=cold runs step 1 alone, with reset held +reset_cycles=N cycles (10 by default), for the
+// reset's phase against the reference (RV-23).
 // The assertions are model/checks.sv's, counted over the whole run. Prints lines `KEY value` that
 // bench/model/run.py reads, and `ASSERT ...` lines as they fire; ends with `DONE` when every stage
 // ran to its end (a stage that cannot end prints `STAGE_FAILED why` and stops).
@@ -130,19 +134,57 @@ module tb;
     rl_e.push_back(phase_err);
   end
 
+  int searches = 0;
+  always @(posedge bs_on) searches++;
+
   initial begin
-    bit  got;
-    real t_rel, t_lock, v_sleep, t_wake, fin, relock;
-    int  n, first_in, n_fin;
+    bit    got;
+    real   t_rel, t_lock, v_sleep, t_wake, fin, relock;
+    int    n, first_in, n_fin, reset_cycles;
+    string scene;
     void'($value$plusargs("fref=%f", fref));
+    if (!$value$plusargs("scene=%s", scene)) scene = "full";
+    if (!$value$plusargs("reset_cycles=%d", reset_cycles)) reset_cycles = 10;
     $display("FREF_HZ %0.6e", fref);
+    $display("SCENE %s", scene);
     $display("RING_CHECK_GHZ %0.6f", u_ring.f_hz(5'd16, VDD / 2.0) / 1e9);
+
+    // power-up asleep, 10 us, wake with no band written
+    if (scene == "sleep_reset") begin
+      #(0.1);
+      u_vtoi.power_up();
+      sleep = 1'b1;
+      rst_n = 1'b0;
+      repeat (reset_cycles) @(posedge clk_ref);
+      #(0.5);
+      rst_n = 1'b1;
+      #(10000.0);
+      if (dut.state != 4'd7) stage_failed("not in STANDBY 10 us after reset with sleep held");
+      @(negedge clk_ref);
+      sleep = 1'b0;
+      t_rel = now();
+      wait_lock(60000.0, got);
+      if (!got) stage_failed("no lock within 60 us of the wake");
+      $display("SLEEP_RESET_LOCK_US %0.4f", (now() - 0.3 - t_rel) / 1e3);
+      $display("BAND %0d", band);
+      $display("SEARCHES %0d", searches);
+      repeat (3000) begin
+        @(posedge clk_ref);
+        if (!lock) stage_failed("lock dropped while held");
+      end
+      #(0.3);
+      $display("VCTRL_LOCKED %0.5f", vctrl);
+      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
+      $display("ASSERT_FAILS %0d", fails);
+      $display("DONE");
+      $finish;
+    end
 
     // 1. cold start from power-up
     #(0.1);                                 // after the models' own start at time 0
     u_vtoi.power_up();
     rst_n = 1'b0;
-    repeat (10) @(posedge clk_ref);
+    repeat (reset_cycles) @(posedge clk_ref);
     #(0.5);
     rst_n = 1'b1;
     t_rel = now();
@@ -168,6 +210,13 @@ module tb;
              (u_ring.f_hz(band, vctrl + 1e-3) - u_ring.f_hz(band, vctrl - 1e-3)) / 2e-3);
     $display("SPE_PS %0.4f", spe_last * 1e12);
     $display("SPE_WINDOWS %0d", spe_windows);
+    $display("SEARCHES %0d", searches);
+    if (scene == "cold") begin
+      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
+      $display("ASSERT_FAILS %0d", fails);
+      $display("DONE");
+      $finish;
+    end
 
     // 2. 100 us of standby, then a wake
     @(negedge clk_ref);

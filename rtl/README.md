@@ -40,9 +40,13 @@ list. Two inputs and one output are added:
   ref_watch takes it through two fb flops and sets ref_lost_fb at once, as its own count of 8 fb
   cycles would later: cp_en and lock fall, STATUS.ref_lost is set, and lock low clears the flop.
   The real-number flop is model/reflost.sv.
-- **vtoi_fast** (out, a flop like the others): 1 in RESET and FORCE. The V-to-I's filtered mirrors
-  (ip/vtoi.sp) start at the rails after power-up; vtoi_fast shorts their filters so that they
-  settle within FORCE, before the search counts (design review RV-18). force_mid stays on through
+- **vtoi_fast** (out, a flop like the others): 1 in RESET and FORCE, and once raised it stays 1
+  for at least FAST_CYC = 384 reference cycles (1.37 us at 280 MHz, 1.75 us at 220 MHz), however
+  short RESET and FORCE are (a reset with sleep held passes RESET alone, 4 cycles; TFORCE can be
+  written down to 4). The V-to-I's filtered mirrors (ip/vtoi.sp) start at the rails after
+  power-up; vtoi_fast shorts their filters so that they settle within their 1.2 us fast start
+  (design review RV-18, RV-21). The filters' DC operating point is the same shorted or not, so a
+  pulse that runs into SEARCH or STANDBY only ends the fast start later. force_mid stays on through
   SEARCH, as the search needs vctrl at mid-rail, so the V-to-I takes a flag of its own rather
   than force_mid. Its real-number model is model/vtoi.sv.
 
@@ -62,20 +66,27 @@ list. Two inputs and one output are added:
 | 9 | HOLD (reference lost) | 0 | 1 | 0 | 1 | 0 | 0 | 0 |
 | 10 | FAIL | 0 | 1 | 1 | 1 | 0 | 0 | 1 |
 
-vtoi_fast (not in the table) is 1 in RESET and FORCE and 0 in every other state.
+vtoi_fast (not in the table) is 1 in RESET and FORCE and for the rest of its 384 cycles after
+it rose, and 0 otherwise.
 
 - RESET: band 16, the divider held in reset (its TSPC stages have no static state of their own:
   at -40 C, ff, the core's operating point with the divider out of reset and its clock at rest
   found no solution); 4 cycles for the synchronisers to fill, then FORCE, or STOP and STANDBY when
-  sleep is held through reset (the band register's code is kept; no search on that wake).
+  sleep is held through reset. band then holds the reset value 16, which no search found, so the
+  wake from there runs FORCE and SEARCH, unless the host writes CTRL with BAND_OVR in STANDBY: the
+  wake then runs on that band with no search (design review RV-21).
 - FORCE: Tforce cycles (vctrl to mid-rail through vmid). Then SEARCH, or, with CTRL.BAND_OVR,
   straight to ALIGN on CTRL.BAND (a re-search after a failed acquisition searches regardless).
 - SEARCH: trials from 16 down the bits; each waits Tband cycles, then counts fb over M cycles. M
   and FAIL_THR are the ones written when the search began (latched; a write lands on the next
   search). A count at most M keeps the trial's bit. After five trials the kept code c and c + 1 bracket the
   target; the one not measured is measured (only band 0 can be left unmeasured, when every trial
-  was rejected), and the nearer to M is kept, a tie keeping c. FAIL when the kept band misses M by
-  more than FAIL_THR/256 of M (every band short, or every band beyond).
+  was rejected), and the nearer to M is kept, a tie keeping c. A kept band that misses M by
+  more than FAIL_THR/256 of M is an end band (every band short, or every band beyond: a band
+  between two others always passes the threshold's floor). It gets one acquisition, because its
+  vctrl range may still reach the target at a corner (design review RV-23: band 0 at ff, -40 C
+  runs 4.3% above 3.52 GHz at mid-rail and locks at 0.27 V). If that acquisition times out, the
+  logic goes to FAIL with no second search.
 - ALIGN: force_mid off, the ring stopped (ring_en low) with the divider and detector in reset for
   2 cycles (the ring stops within a period of ring_en falling, the TSPC divider within a gate
   delay of div_rst), then ring_en, div_rst, pfd_rst and cp_en released on one edge into ACQUIRE,
@@ -87,7 +98,7 @@ vtoi_fast (not in the table) is 1 in RESET and FORCE and 0 in every other state.
   LOCKED's windows take W afresh at each window's start); the first after ALIGN begins one cycle after the release, since
   the release cycle holds no fb edge (begun at the release, it counted 31 of W = 32, and 30 at ff,
   where the first comparisons change sign inside it, so the lock flag came a window late). K
-  windows in a row with |count - W| <= 1 and no pd_wide raise lock (LOCKED). Not locked within Tacq = 256 x TACQ + K x W cycles: FORCE and SEARCH again; a
+  windows in a row with |count - W| <= 1 and no pd_wide raise lock (LOCKED). Not locked within Tacq = 256 x TACQ + (K + 1) x W cycles: FORCE and SEARCH again; a
   second failed acquisition on the same band, or a fourth since the last lock or search request,
   ends in FAIL (DR-7).
 - LOCKED: windows go on; one with |count - W| >= 2 or a pd_wide drops lock (back to ACQUIRE).
@@ -126,12 +137,12 @@ are written and read back as clamped. cfg_rdata is a plain read of cfg_addr. Und
 | | | 1 | BAND_OVR: FORCE goes straight to ALIGN on BAND; a write with it set loads BAND onto band[4:0] at once in FORCE, STANDBY and FAIL | - | 0 |
 | | | 6:2 | BAND | 0 to 31 | 16 |
 | 0x1 | SEARCH (word 0) | 3:0 | M_LOG2: M = 2^M_LOG2 (64, 128, 256) | 6 to 8 | 7 |
-| | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | floor to 15; the floor, from the M written with it: 10 at M = 64, 8 at 128, 7 at 256 | 10 (3.9%) |
+| | | 7:4 | FAIL_THR: a kept band past FAIL_THR/256 of M gets one acquisition, then FAIL | floor to 15; the floor, from the M written with it: 10 at M = 64, 8 at 128, 7 at 256 | 10 (3.9%) |
 | | | 15:8 | TBAND: settling cycles before each count | 4 to 255 | 16 |
 | 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 4 to 1023 | 300 (1.2 us at 250 MHz) |
 | 0x3 | LOCK | 3:0 | W_LOG2: W = 2^W_LOG2 | 5 to 10 | 8 (256) |
 | | | 7:4 | K | 1 to 8 | 2 |
-| | | 11:8 | TACQ: Tacq = 256 x TACQ + K x W cycles | 1 to 15 | 8 |
+| | | 11:8 | TACQ: Tacq = 256 x TACQ + (K + 1) x W cycles | 1 to 15 | 8 |
 | 0x8 | STATUS (word 0) | 3:0 | STATE (table above) | ro | |
 | | | 8:4 | BAND: band[4:0] | ro | |
 | | | 9 | LOCK | ro | |
@@ -169,7 +180,7 @@ or a start taken with force_mid on, as the transistor decks' operating point). T
     counts (c and c + 1) against M and its fail test weighs the kept count against FAIL_THR x M,
     so one search sees one M and one threshold; a write lands on the next search;
   - an acquisition latches W, K and TACQ when it starts (ALIGN's release, a wake, a loss of lock):
-    Tacq = 256 x TACQ + K x W is sized for K windows of W, so once the limit is latched its
+    Tacq = 256 x TACQ + (K + 1) x W is sized for K windows of W, so once the limit is latched its
     windows and its lock test must be of the same W and K (K alone, read with >= at each window's
     end, would not break, but a K raised against a latched limit could ask for more windows than
     it leaves); a write lands on the next acquisition, and in LOCKED on the next window;
@@ -184,6 +195,9 @@ or a start taken with force_mid on, as the transistor decks' operating point). T
   In 1/256 of M, rounded up, the floor is ceil(256 x (2% + 1/M)): 10 at M = 64, 8 at 128, 7 at
   256 (3.9%, 3.1%, 2.7%). The old floor of 1 (0.4% at M = 64) failed the nearest band; the default
   10 passes at every M.
+- Tacq allows one window more than lock needs (RV-24). The first window after ALIGN or a wake
+  fails while the loop pulls in, so with Tacq = 256 x TACQ + K x W, LOCK = 0x0128 (TACQ 1, K 2,
+  W 256) timed out twice and ended in FAIL on a healthy loop, as did K 8, W 1024, TACQ 1.
 - The band search and these tests are checked in the logic bench (bench/logic/README.md), with a
   model ring whose top band is 0.3% short of the target (slipping) as well as the plan's bands
   well short and beyond.
