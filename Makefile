@@ -7,9 +7,9 @@
 #   make flow    the flow bench: the logic through the OpenROAD flow on asap7 and OpenSTA, with the
 #                routed block's plot (bench/flow/run.sh)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
-#   make wireload  every transistor bench at twice the wire load, and docs/wireload.md (not in CI)
+#   make wireload  every transistor bench at twice the wire load, and doc/wireload.md (not in CI)
 #   make crossings  each leaf's shortest bench at the four crossings of the ranges, and
-#                docs/crossings.md (not in CI)
+#                doc/crossings.md (not in CI)
 #   make deps    the Python packages of requirements.txt (a prerequisite of the targets above)
 SIGNOFF ?= signoff
 CONFIG  := signoff/bosring.toml
@@ -28,13 +28,13 @@ deps:
 # signoff sim exits non-zero while any row of the loop bench is not met, so `make lock` judges its
 # own row: the loop bench must have run and printed locks_typical (the transistor loop with its
 # logic at typical, from reset), whose line it prints, met or missed (a miss stands on the pending
-# list with its reason); the lock transient's plot is copied to docs/plots.
+# list with its reason); the lock transient's plot is copied to doc/plots.
 lock: deps
-	mkdir -p build docs/plots
+	mkdir -p build doc/plots
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt 2>&1 | tee build/lock.log
 	@grep -E '^row locks_typical, (met|missed)' build/lock.log || \
 	  { echo "make lock: the loop bench did not measure locks_typical (build/lock.log)"; exit 1; }
-	cp $(SIM).loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+	cp $(SIM).loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
 # The band search on transistors (architecture, "Benches and models"): the loop bench's deck with
 # the logic searching on its own (bench/cosim/bosring_search.sv: M = 64, TBAND = 4), about 1.9 us
@@ -50,7 +50,7 @@ search: deps
 
 # The wire-load report: on ASAP7 nothing analog is drawn, so the layout step is the doubled wire
 # load. Every transistor bench at its corners with cwire = 3e-16 (twice the corners' 0.15 fF),
-# then docs/wireload.md (bench/wireload.py) from that run and a sign-off run of the same commit at
+# then doc/wireload.md (bench/wireload.py) from that run and a sign-off run of the same commit at
 # the corners' own cwire (WIRELOAD_BASE: build/signoff/bosring, which `make test` leaves). A second
 # whole run, about as long as the sign-off: not in CI. signoff sim exits non-zero while any row is
 # missed, which the report shows, so its exit is not this target's; a row it did not measure is
@@ -60,21 +60,21 @@ wireload: deps
 	mkdir -p build
 	-$(SIGNOFF) sim $(CONFIG) ring pump phases loop step wake model drift holdover --at cwire=3e-16 \
 	  --out build/wireload 2>&1 | tee build/wireload.log
-	$(PYTHON) bench/wireload.py --base $(WIRELOAD_BASE) --double build/wireload --out docs/wireload.md
+	$(PYTHON) bench/wireload.py --base $(WIRELOAD_BASE) --double build/wireload --out doc/wireload.md
 
 # The crossings: slow and cold, fast and hot at low supply, and R and C against the devices (ss
 # with R and C at 0.8, ff at 1.2), each leaf's shortest bench once at each (bench/crossings.py,
-# three simulations at a time, about half an hour). A miss is written into docs/crossings.md,
+# three simulations at a time, about half an hour). A miss is written into doc/crossings.md,
 # so it is not this target's exit; a bench that could not run is written there as a miss too.
 crossings:
 	mkdir -p build
-	$(PYTHON) bench/crossings.py --out docs/crossings.md --signoff $(SIGNOFF) 2>&1 | tee build/crossings.log
+	$(PYTHON) bench/crossings.py --out doc/crossings.md --signoff $(SIGNOFF) 2>&1 | tee build/crossings.log
 	@grep -q '^figures = ' build/crossings.log || \
 	  { echo "make crossings: bench/crossings.py wrote no table (build/crossings.log)"; exit 1; }
 
 tuning: deps
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
-	$(PYTHON) bench/plot_tuning.py $(SIM).ring/spec/ring/tt_temp_25/tuning_tt_25.csv docs/plots/tuning_tt.png
+	$(PYTHON) bench/plot_tuning.py $(SIM).ring/spec/ring/tt_temp_25/tuning_tt_25.csv doc/plots/tuning_tt.png
 
 model-table: deps
 	$(MAKE) -f model/Makefile model-table $(if $(CSV),CSV=$(CSV))
@@ -86,14 +86,14 @@ logic:
 # detailed route and its final report, OpenSTA at the slow and fast Liberty; on two cores. signoff
 # sim exits non-zero while a row is missed, so `make flow` judges its own: the bench must have
 # measured its five rows, met or missed; the routed block's picture (bench/flow/layout_png.py, from
-# the run's final GDS) goes to docs/plots.
+# the run's final GDS) goes to doc/plots.
 flow:
-	mkdir -p build docs/plots
+	mkdir -p build doc/plots
 	-$(SIGNOFF) sim $(CONFIG) flow 2>&1 | tee build/flow.log
 	@for r in flow_runs setup_slack hold_slack route_drc electrical; do \
 	  grep -q -E "^row $$r, (met|missed)" build/flow.log || \
 	  { echo "make flow: the flow bench did not measure $$r (build/flow.log)"; exit 1; }; done
-	cp $(SIM).flow/spec/flow/tt/logic_layout.png docs/plots/logic_layout.png
+	cp $(SIM).flow/spec/flow/tt/logic_layout.png doc/plots/logic_layout.png
 
 behav: deps
 	$(PYTHON) bench/behav_loop.py tt

@@ -479,7 +479,7 @@ def write_page(path, runs, lines, wall, argv, work):
 
 def main():
     parser = argparse.ArgumentParser(description="each leaf's shortest bench at the crossings")
-    parser.add_argument("--out", default="docs/crossings.md")
+    parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--work", default="build/crossings")
     parser.add_argument("--points", help="a subset of points, with commas")
     parser.add_argument("--benches", help="a subset of benches, with commas")

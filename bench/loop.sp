@@ -18,7 +18,8 @@
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
 * rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
-* of vctrl), and itl1 allows the operating point more iterations (docs/failures.md).
+* of vctrl), and itl1 allows the operating point more iterations (Design failures, Simulator and
+* benches).
 .options rshunt=1e12 itl1=1000
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u

@@ -25,14 +25,15 @@ Then the deck (reference edges crossing vdd/2 at T_REF0 + k / fref; rst_n rises 
   RESET, FORCE (4 cycles, the register's least: the operating point has vctrl at mid-rail), ALIGN
   (the ring stopped, 2 cycles) and ACQUIRE and raises its lock flag after two good windows of
   32 cycles. (The plan's start at mid-rail needs about 750 ns at tt to show 64 settled cycles,
-  past the bench's 600 ns and 45 minutes: docs/review.md, RV-1.) The real-number model runs first
-  from the same start (loop_model): the deck stops 64 cycles after the model enters 10 ps for
-  good, with a margin (T_LOOP_MIN to T_LOOP_MAX). Prints phase_locked (|e_k| <= 10 ps for at least 64
-  reference cycles in a row, to the end), lock_flag (the logic's flag high at the end), locked
-  (both), lock_time_ns (from ACQUIRE to the start of that run of cycles), lock_flag_ns, and over
-  the last 64 cycles static_phase_error_ps = |mean e_k| with the means of the window's halves
-  (settled when they agree within 0.3 ps, design review RV-3: the figure is printed only then),
-  and power_mw = vdd x mean supply current (the ideal 10 uA reference included).
+  past the bench's 600 ns and 45 minutes: Design failures, Logic and models.) The real-number
+  model runs first from the same start (loop_model): the deck stops 64 cycles after the model
+  enters 10 ps for good, with a margin (T_LOOP_MIN to T_LOOP_MAX). Prints phase_locked (|e_k| <=
+  10 ps for at least 64 reference cycles in a row, to the end), lock_flag (the logic's flag high
+  at the end), locked (both), lock_time_ns (from ACQUIRE to the start of that run of cycles),
+  lock_flag_ns, and over the last 64 cycles static_phase_error_ps = |mean e_k| with the means of
+  the window's halves (settled when they agree within 0.3 ps, design review RV-3: the figure is
+  printed only then), and power_mw = vdd x mean supply current (the ideal 10 uA reference
+  included).
 - step: sleep held through reset (RESET, STOP, STANDBY with the band loaded), C1 and C2 charged
   by .ic to v_lock, sleep falls and the logic wakes the core (ring, divider, detector and pump on
   one reference edge, DR-4); once settled the reference steps 50 ps late; the real-number model
@@ -75,7 +76,7 @@ T_LOOP_MIN = 340e-9       # loop: the deck's least stop time: the logic's lock f
 T_LOOP_MAX = 470e-9       # and its most: 150,000 instance-ns at 319 instances (loop-step-cpu)
 LOOP_MARGIN = 24e-9       # the deck runs past the model's 64 settled cycles by this, and by
 LOOP_MARGIN_FRAC = 0.15   # this share of the model's way into lock (the model is within about 8 %
-                          # of the transistors on a step and a wake: docs/review.md, RV-3)
+                          # of the transistors on a step and a wake, design runs of d5d24e0)
 MODEL_BAND_PS = 1.0       # the model's way into lock is read with LOCK_PS + this: its undershoot
                           # after a large first comparison reads about 1 ps deeper than the
                           # transistors' (ss: -10.08 against -8.91 ps), and a model that just
@@ -91,7 +92,7 @@ T_SEARCH = 1.9e-6         # make search
 TSTEP = 1.97e-12          # maximum step: under 2 ps (design review, RV-3) and no divisor of the
                           # sources' times (whole multiples of 10 ps): at 2 ps, floating-point
                           # sums of whole steps landed 1e-24 s short of a source's corner and the
-                          # run stopped there with "Timestep too small" (ff; docs/failures.md)
+                          # run stopped there with "Timestep too small" (ff; Design failures)
 E_ALIGN = 10              # the reference edge on which the logic enters ALIGN: rst_n at 2 ns, two
                           # edges of reset synchroniser and RESET's 4 cycles end on edge 6, then
                           # FORCE's 4 (bench/cosim/cfg_loader.sv writes TFORCE = 4; rtl/seq.sv)

@@ -3,11 +3,13 @@
 * (0 or 1) and vc (the control voltage). Every ring node carries one lane buffer (20 fF) and one
 * aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs; and
 * every net carries the wire load it has in ip/bosring_core.sp. (Without them the ring ran 7.5%
-* faster here than in the loop: 0.15 fF is some 7% of a ring node; docs/failures.md.)
+* faster here than in the loop: 0.15 fF is some 7% of a ring node; Design failures, Ring and
+* V-to-I.)
 * rshunt, itl1: the operating point at -40 C failed now and then ("Transient op failed"): nodes
 * between off devices are left with almost no conductance, as the kit's devices (OSDI) take no gmin.
 * rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
-* of vctrl), and itl1 allows the operating point more iterations (docs/failures.md).
+* of vctrl), and itl1 allows the operating point more iterations (Design failures, Simulator and
+* benches).
 .options rshunt=1e12 itl1=1000
 Vdd   vdd   0 {vdd}
 Iib   vdd   ibias 10u

@@ -2,7 +2,7 @@
 """The wire-load report: every row of the transistor benches at the corners' wire load (cwire,
 0.15 fF a local net) and at twice it, side by side, with the margin to its limit and how it moved.
 
-    python3 bench/wireload.py --base RUN --double RUN [--out docs/wireload.md]
+    python3 bench/wireload.py --base RUN --double RUN [--out doc/wireload.md]
 
 RUN is a signoff output folder (`signoff run` leaves build/signoff/bosring; `make wireload` runs
 `signoff sim ... --at cwire=3e-16` into build/wireload): its spec/values.csv holds every run's
@@ -87,7 +87,7 @@ def main():
     ap.add_argument("--double", required=True, help="signoff sim run at --at cwire=3e-16")
     ap.add_argument("--base-name", default=None, help="how the base run is named in the report")
     ap.add_argument("--double-name", default=None, help="how the 2 cwire run is named in the report")
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "wireload.md"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "wireload.md"))
     a = ap.parse_args()
     base, dbl = values(a.base), values(a.double)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

@@ -34,7 +34,7 @@
 * a shared machine, unless named):
 * - power at tt, 4.000 GHz, closed loop (`python3 bench/blocks/power.py tt`, commit 31f585b, the
 *   buffers' input stage at 12/15 units): ring 1.318 mW (was 0.030), buffers 0.404, V-to-I 0.782
-*   and bias 0.020, the whole core 2.657 mW (was 3.432; docs/power.md);
+*   and bias 0.020, the whole core 2.657 mW (was 3.432; bosring: power by block);
 * - ring bench at -40, 25 and 125 C (2 ps step): tt 2.997 to 6.796 GHz, overlap >= 8.6%, steps
 *   <= 3.28%, Kvco/f 0.359 to 0.489 per volt; ss 2.752 to 6.092 GHz, overlap >= 7.6%, steps <=
 *   3.17%, Kvco/f 0.362 to 0.489; ff 3.233 to 7.429 GHz, overlap >= 9.7%, steps <= 3.36%, Kvco/f

@@ -1,7 +1,7 @@
 """Every planted fault's patch (tests/faults/*.patch, the [[fault]] entries of
 signoff/bosring.toml) still applies to the tree: a patch whose context lines a later change
-rewrote fails signoff's faults check only after a whole sign-off run (docs/failures.md, the run
-of ffdef2d). Applied with --dry-run, so nothing is changed; needs no simulation."""
+rewrote fails signoff's faults check only after a whole sign-off run (Design failures, Simulator
+and benches: the run of ffdef2d). Applied with --dry-run, so nothing is changed; needs no simulation."""
 import subprocess
 from pathlib import Path
 

@@ -7,7 +7,7 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 *     nph=240 nfb=14 tstep=1.97e-12 opstart=0
 * opstart 0 to 7: the operating point's start, the sum of 1 (noopiter), 2 (gmin 1e-13; both as
 * bench/spice.py's retries) and 4 (ngspice's sparse solver in place of KLU): at -40 C the
-* operating point now and then fails from one start and not another (docs/failures.md); the
+* operating point now and then fails from one start and not another (Design failures); the
 * driver retries with the next. The transient's other settings are the same in every start.
 * The leaves of ip/bosring_core.sp connected exactly as there (same nodes, the same wire load on
 * every local net, the 20 fF lane loads), with fb's 2 fF logic load of the loop deck
@@ -39,7 +39,7 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * leaves. lock is low, as in the loop deck: the lost-reference flop clocks on fb and
 * samples dn as it does while locked (lock only gates its output), and en_cp = cp_en.
 * Exits 1 if the transient stops early or a measure fails.
-* rshunt, itl1: as the loop deck (the operating point at -40 C; docs/failures.md). klu: such a
+* rshunt, itl1: as the loop deck (the operating point at -40 C; Design failures). klu: such a
 * deck needed it for its operating point at tt (known here: power by block); at ff, -40 C this
 * deck's once failed with KLU and converged with the sparse solver (opstart 4).
 .option klu

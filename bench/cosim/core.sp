@@ -16,7 +16,7 @@
 * Bridges: every delay, rise and fall set (XSPICE's defaults are 1 ns). The analog-to-digital
 * bridges switch at vdd/2 and add up to one time step of jitter (under the 2 ps step); the logic's
 * outputs leave d_cosim 10 ps after its clock edge and ramp in 20 ps, a flop's clock-to-output.
-* rshunt, itl1: as the loop deck (bench/loop.sp; docs/failures.md).
+* rshunt, itl1: as the loop deck (bench/loop.sp; Design failures, Simulator and benches).
 .options rshunt=1e12 itl1=1000
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u

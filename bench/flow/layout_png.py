@@ -3,7 +3,7 @@
     $PYTHON_EXE bench/flow/layout_png.py GDS PNG
 
 GDS is the flow's 6_final.gds (bench/flow/run.sh runs this on it in its own folder), PNG the
-picture written. `make flow` copies the bench's picture to docs/plots/logic_layout.png, and the
+picture written. `make flow` copies the bench's picture to doc/plots/logic_layout.png, and the
 document that shows it names the run. Drawn: the routing, M2 (pale: mostly the cells' pins and
 short hops) to M6; the cells' own layers and M1 are left out, so that the wires read; the power
 straps are the wide M5 and M6 stripes. Each layer's colour is set here, as asap7's GDS numbers

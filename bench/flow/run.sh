@@ -7,7 +7,7 @@
 #   bench/flow/run.sh                           by hand: works in build/flow/
 #   signoff sim signoff/bosring.toml flow       (the [[bench]] named flow: works in $SIGNOFF_DIR)
 #   make flow                                   the same through signoff, and the layout's picture
-#                                               copied to docs/plots/logic_layout.png
+#                                               copied to doc/plots/logic_layout.png
 # Prints, as `name = number`, each read from the flow's or OpenSTA's own reports and logs:
 #   failures               steps that failed or left no report: Yosys (the flow's synthesis, with
 #                          the slang frontend), each flow step (floorplan, place, cts, route,

@@ -44,7 +44,7 @@ and the project's row static_error_window_ends (4.70 to 7.03 ps); the phases row
 1.83 ps, duty 46.5 to 49.3%, no untuned seed of 20); the jitter estimate at ss (2.65 ps rms) and
 the stretch row jitter_all (2.48 to 2.65 ps); the model against the transistors on a 50 ps
 reference step (3.3 to 7.0%) and on a wake (2.4 to 16.7%; wake_relock 24 to 164 ns); power at tt
-(2.66 mW, docs/power.md); relock after 100 us of standby and the models' assertions; the stretch
+(2.66 mW, bosring: power by block); relock after 100 us of standby and the models' assertions; the stretch
 rows phase_margin and cold_lock; the three logic rows; the five flow rows; holdover_droop (3.50 to
 5.15 mV). Missed: fixed_code_drift at tt and ss (-72.9 and -147.5 mV; +0.4 mV at ff) and the
 stretch row static_error_seeds (18.4 ps at ss, -40 C).
@@ -86,11 +86,11 @@ stretch row static_error_seeds (18.4 ps at ss, -40 C).
 | locked offset of the nominal part at both window ends: net charge into vctrl a reference cycle at zero phase, over Icp | at most 8 | 7.025 | ps | ss temp=125 | 4.695 | 7.025 | met on the schematic |
 | RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump | at most 10 | 5.1478 | mV | ff | 3.4955 | 5.1478 | met on the schematic |
 
-Plots: docs/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C) and
-docs/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the design run of 31f585b
-(the same figures as the run above); docs/plots/pn_ss.png (phase noise by source, model/jitter.py
+Plots: doc/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C) and
+doc/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the design run of 31f585b
+(the same figures as the run above); doc/plots/pn_ss.png (phase noise by source, model/jitter.py
 in the model bench at ss, 125 C; an estimate) from the model bench on the ring-noise fix
-(`signoff sim build/design.toml model`, the same figures); docs/plots/logic_layout.png (the flow
+(`signoff sim build/design.toml model`, the same figures); doc/plots/logic_layout.png (the flow
 bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). The whole .ci/run took 50
 minutes on 8 cores (its spec check 2701 s) on the faster of this workplace's two machine kinds:
 ring bench 191 to 221 s a corner and temperature, pump 160 to 170 s, phases 338 to 410 s, settle 489
@@ -110,7 +110,7 @@ On a fresh machine with the tools below:
 
     make lock    # the main job: the transistor loop with its logic at typical (250 MHz, 4 GHz),
                  # from reset to lock; prints the row locks_typical, met or missed, and plots the
-                 # lock transient, docs/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
+                 # lock transient, doc/plots/lock_tt.png (signoff sim signoff/bosring.toml loop --corner tt)
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
@@ -120,11 +120,12 @@ minutes on the faster (1160 s at tt in the sign-off run above): the band from
 the ring deck, the real-number model fitted at the corner (it finds the filter's starting charge
 and, from the same start, how long the deck must run), then about 350 ns of the whole core with
 the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and
-the logic's lock flag (docs/review.md, RV-1 and RV-14). `make logic` runs the logic bench alone
+the logic's lock flag (Design review findings, RV-1 and RV-14). `make logic` runs the logic bench alone
 (about 3 minutes); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
 23 minutes); `make search` the logic's band search on transistors once at tt (hours); `make
-wireload` every transistor bench at twice the wire load and docs/wireload.md (a second whole run). `make crossings` runs each leaf's shortest bench once at the four crossings of the ranges (ss at -40 C; ff at 0.665 V, 125 C; ss with R and C at 0.8; ff with R and C at 1.2) and writes docs/crossings.md (about 15 minutes, three simulations at a time; not in CI).
-The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
+wireload` every transistor bench at twice the wire load and writes doc/wireload.md (a second whole run). `make crossings` runs each leaf's shortest bench once at the four crossings of the ranges (ss at -40 C; ff at 0.665 V, 125 C; ss with R and C at 0.8; ff with R and C at 1.2) and writes doc/crossings.md (about 15 minutes, three simulations at a time; not in CI).
+The datasheet is doc/datasheet.md, the core's power by block doc/power.md, and the design review's
+findings, each with the run that covers it, doc/design_review.rst.
 
 ## Tools the project needs
 
@@ -145,7 +146,7 @@ The datasheet is docs/datasheet.md; the core's power by block, docs/power.md.
 | `ip/` | the leaves (pfd pdwide reflost cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider, and the ring with its buffers and divider in one block for the settle bench |
 | `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `settle.py` with `settle.sp` and `settle_div.sp` (the static phase error by the two-run rule's settling run: the pump side on transistors, the ring, buffers and divider behavioural, `ip/behav/ringdiv_b.sp`, fitted at the corner, fb through the divider's own output stage), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `crossings.py` (`make crossings`: each leaf's shortest bench at the ranges' crossings), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
-| `docs/` | `datasheet.md`, `review.md` (the design review, finding by finding), `failures.md`, `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `crossings.md` (the crossings, from `make crossings`), `plots/` |
+| `doc/` | `datasheet.md`, `design_review.rst` (the design review's findings, one row each, with the fix and the run that covers it), `failures.md` (the design failures), `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `crossings.md` (the crossings, from `make crossings`), `plots/` |
 | `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |
 | `model/` | the real-number models of the blocks (SystemVerilog, for Verilator; fitted at each corner by the model bench, with their assertions in `checks.sv`), the generator of the ring's tuning table, and `jitter.py`, the random-jitter estimate (impulse sensitivity function and .noise, shaped by the loop; an estimate) |
 | `tests/` | the project's own tests (netlist conventions, the loop bench's arithmetic and the cosim deck's vectors, the model comparison's arithmetic, the behavioural loop, the divider's first edge, the Python prerequisites) and `faults/`, the planted faults' patches |

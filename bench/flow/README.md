@@ -6,7 +6,7 @@ Liberty corners (the architecture, "Benches and models": flow). A command bench 
 in signoff/bosring.toml:
 
     signoff sim signoff/bosring.toml flow      # works in $SIGNOFF_DIR
-    make flow                                  # the same, and the layout's picture to docs/plots
+    make flow                                  # the same, and the layout's picture to doc/plots
     bench/flow/run.sh                          # by hand: works in build/flow/
 
 | file | what it is |
@@ -127,8 +127,8 @@ the analog outputs arrive 258.6 to 387.6 ps after the clk_ref port's edge at slo
 186.4 ps at fast (the clock tree's latency, a flop and the output buffer; the logic bench's models
 take 20 ps); 342 um^2 of cells in a 33.7 um square.
 
-The routed block (docs/plots/logic_layout.png, made by bench/flow/layout_png.py from that run's
+The routed block (doc/plots/logic_layout.png, made by bench/flow/layout_png.py from that run's
 6_final.gds; routing M2 pale, M3 red, M4 green, M5 orange, M6 purple; the wide M5 and M6 stripes
 are the power grid):
 
-![routed bosring_ctrl](../../docs/plots/logic_layout.png)
+![routed bosring_ctrl](../../doc/plots/logic_layout.png)

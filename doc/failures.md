@@ -69,6 +69,14 @@ block.
   fb carries the logic's input load (2 fF, in the decks), and the divider's output driver is
   sized so that fb's edge matches the reference's: 3 fins, 12.7 ps, 3.4 ps of static error at tt
   (4 fins: 9.8 ps and 4.9 ps; 2 fins with 3 fF: 26 ps and -0.7 ps).
+- **The plan's loop sequence cannot run on transistors in CI** (design review DR-8, RV-1). The
+  256-instance loop deck cost 4.2 ks of one core a simulated us at a 2 ps step and 3.4 ks at 3 ps
+  (tt, runs side by side), so the plan's 4.5 us sequence (reset, search, lock, a step, standby and
+  wake) is about 5.2 hours a corner against its 25 minutes (4.2 hours at 3 ps). A larger step does
+  not rescue it: on a locked loop at tt (commit 0b072bb) the 2 ps run's static error was 0.10 ps
+  off the 1 ps run's and the 3 ps run's 0.67 ps off. Fix: three short transistor benches from
+  near-lock starts (loop, step and wake), the band search on transistors only in `make search`,
+  the acquisition from mid-rail in the model bench, and a 2 ps step (1.97 ps later, below).
 - **The way into 10 ps took 460 ns from mid-rail.** Cause: the zero's 127 ns tail, from a start
   230 ps and 0.8% away from lock. Fix: the loop bench starts as near the locked state as the
   case allows (architecture, "Frequency plan and loop"): C1 and C2 charged to the vctrl at which
@@ -108,6 +116,13 @@ block.
   for only 15 and 23 % fewer Newton iterations (more of them a step): not kept, the decks stay at
   the ring bench's 2 ps.
 
+- **Neither README command worked on a fresh machine** (design review RV-12). With numpy only,
+  `make lock` ran its loop for 20 to 35 minutes and then failed on `import matplotlib`, and `make
+  test` ran the whole sign-off and then failed on `python3 -m pytest`. Cause: only .ci/run
+  installed the PyPI packages. Fix: `make deps`, a prerequisite of both commands, installs
+  requirements.txt and imports every module; .ci/run installs through it, and tests/test_deps.py
+  checks that every import is listed. In a fresh venv with an empty HOME it installed and imported
+  all five in 20 s.
 - **`make lock` failed on a clean clone after a locked run.** The loop locked at tt (locks_typical
   met, 4.2 ps), but `signoff sim` exits 1 while any row of its bench is not measured, and
   loop_locks waits for the logic in the transistor deck; make stopped before copying the plot.
@@ -257,6 +272,10 @@ block.
   plain 2 ps step. Fix: the settle deck keeps the core decks' 1.97 ps step and runs in segments
   only until its window has settled (bench/settle.py). At 1 ps the same cycles read 0.09 ps off the
   1.97 ps run (tt).
+- **count_right read 0 at ss and ff** (loop bench, sign-off run of adb065d). Cause: the count's
+  window was bounded by reference edges, so a locked fb edge a few ps early fell outside it. Fix:
+  fb edges are counted from half a period before each reference edge (commit c9f1931): count_right
+  1 at ss with 64 fb edges (`signoff sim signoff/bosring.toml loop --corner ss`).
 
 ## Ring and V-to-I
 
@@ -277,6 +296,13 @@ block.
 - **Kvco/f too high in the low bands** (0.74 per volt at band 0, tt). The vctrl-dependent share of
   the current was too large there. Fix: Ifix 10 to 15 uA and the always-on base leg 20 to 28 units.
 
+- **Bias and V-to-I noise was left out of the jitter budget** (second review of the plan, case 3).
+  At ss, 125 C bench/blocks/vtoi_noise.sp gave nbias 12.4 nV/rtHz at 1 MHz, 1.6e-7 of a starve
+  device's current per rtHz at its gm/I of 12.8 per volt: about 10 ps rms against the 4 ps row.
+  Filtering the 10 uA line into vtoi (16 kOhm, 100 pF) removed the bias chain's part at 100 kHz but
+  not at 1 MHz, and every vtoi device and current scaled ten times still left about 3 ps (1.6 mW
+  more). Cause: the V-to-I's own mirrors and the nbias and pbias diodes. Fix: filtered fixed
+  mirrors beside a small vctrl share (the next entries), counted by model/jitter.py.
 - **The quiet V-to-I's first cut at 1.18 ps** (RV-6). Filtered fixed legs and a vctrl share
   summed into each side's diode, 1 mA a side. Cause: the side diodes and legs carry the full
   current unfiltered (the ring's two gate lines carry both paths). Fix: 1.5 times the current and
@@ -302,6 +328,12 @@ block.
   aid only.
 - **The ring bench's run at ff, -40 C took 626 s** with the V-to-I of RV-6 (204 instances against
   155), past the plan's 10 minutes a run. Fix: two periods a point, not four (bench/ring.py).
+- **The ring's frequency scattered 1.24 to 6.85 GHz under mismatch** (design review RV-11; tt,
+  band 8, mid-rail, 9 seeds). Cause: the bias chain and the V-to-I were single-instance mirrors in
+  weak inversion, five and six in a row from ibias to the N and P starve devices. Fix: three and
+  four stages, the fixed unit's reference at gm/I 7 to 10 and the side diodes six instances each:
+  2.96 to 5.78 GHz over 20 seeds (sigma 0.66 GHz, bench/blocks/ring_seeds.sp). The rest went with
+  the units of issue 16 (below).
 
 - **Adjacent spacing 26.6 ps and duty 34 to 61% at tt** (phases bench, 20 seeds; 16.5 ps and
   38 to 58% at ss) with one 12-fin rvt starve device a side a stage at gm/I 15 to 18: 25% of
@@ -438,7 +470,7 @@ block.
   through 400 Ohm. Fix: an 8 kOhm divider with 12 to 20-fin switches at the rails: 0.5 mV kick,
   off leakage 0.03 nA at tt and 0.08 nA at ss (was 0.38 and 1.0), 41 uA while forced. The slower
   preset costs nothing the plan can have: R1 C1 alone (127 ns) already keeps C1 from settling to
-  5 mV in 0.3 us (docs/review.md).
+  5 mV in 0.3 us (pending vmid-preset-time).
 - **pfd: reset pulse 75 ps at ss** with rvt delay gates. Fix: lvt delay gates, 64.5 ps.
 
 - **Strong-inversion pump mirrors lost 12 to 20% at the window's ends at ss** (RV-5). Unit
@@ -682,8 +714,8 @@ block.
   synchroniser), which pulls vctrl down and the ring 7% slow before the filter holds; DR-4 budgets
   a wake from standby, where the filter kept its charge. Fix in the model bench: the DR-4
   assertion judges wakes from standby; the realignment's first error is printed
-  (holdover_first_error_ps) and DR-5's lock within 1 us still judges it. Written down in the
-  review table (DR-4, DR-6).
+  (holdover_first_error_ps) and DR-5's lock within 1 us still judges it. Written down in
+  Design review findings (DR-4, DR-6).
 
 - **The start's ring fit missed the lock point by 0.17%** (bench/model/start.py, first version):
   the window's parabola (0.20, vdd/2, vdd - 0.20 V) gave Kvco 1.81 GHz/V at the lock point where
@@ -716,8 +748,10 @@ block.
   FORCE's pull toward mid-rail leaves the loop at its locked vctrl when ACQUIRE starts (the
   real-number model fitted at the corner finds the charge, bench/model/start.py). The band
   search from mid-rail runs on transistors in `make search` (not in CI), the acquisition from
-  mid-rail in the model bench's cold lock, and once on transistors as a design run (docs/review.md,
-  RV-1).
+  mid-rail in the model bench's cold lock, and once on transistors as a design run (tt, band 7,
+  600 ns, pd_wide tied low, commit 0b072bb's deck, 4628 s on a loaded machine: ACQUIRE at
+  104.5 ns, peak error 306 ps, within 10 ps from 472.5 ns, the lock flag at 512.5 ns, 32 settled
+  cycles by 600 ns).
 - **With ALIGN stopping the ring, the lock flag came a window late at ff** (the real-number
   model from the loop bench's start, W = 32, K = 2: 408 ns after ACQUIRE at ff against 272 at tt
   and ss). Cause: ACQUIRE's first window began on the release edge, whose cycle holds no fb edge
