@@ -201,9 +201,9 @@ and the story behind each fix is in Design failures.
    * - RV-21
      - rst_n pulsed while asleep: the wake locks on band 16 with no search and a V-to-I fast for 21 to 27 ns, lock high as vctrl falls to 0.002 V
      - high
-     - a wake after rst_n with no band written runs FORCE and SEARCH, vtoi_fast high at least 1.2 us, a vctrl window monitor
-     - pending: this issue
-     - pending: this issue
+     - a wake after rst_n with no band written runs FORCE and SEARCH, vtoi_fast held 384 cycles (1.37 us at 280 MHz), a vctrl window monitor
+     - logic bench cases rv21_* (`signoff sim signoff/bosring.toml logic`, 5e59185), model bench row wake_after_reset_asleep
+     - met (monitor: pending vmon)
    * - RV-22
      - ip/div16.sp gives fb 1.0 ns high where the holdover deck assumed 2 ns, so the flop's trip margin is about 0.9 ns
      - high
@@ -213,15 +213,15 @@ and the story behind each fix is in Design failures.
    * - RV-23
      - ff, -40 C, 220 MHz: band 0 counts 134 of 128 but reaches 3.52 GHz at 0.27 V, and the default threshold ends in FAIL
      - high
-     - the threshold passes every band whose window reaches the target at the worst corner, or an end band gets one ACQUIRE
-     - pending: this issue
-     - pending: this issue
+     - an end band past the fail threshold gets one acquisition before FAIL (rtl/seq.sv)
+     - logic bench cases rv23_band0_past_threshold, short_all_* (5e59185), model bench row cold_lock_reset_phase
+     - met
    * - RV-24
      - LOCK = 0x0128 written in FORCE: two acquisitions time out and FAIL at 14.5 us, as Tacq omits the first window after ALIGN
      - high
-     - Tacq's floor covers the pull-in window plus K W, or the first window after ALIGN is not counted
-     - pending: this issue
-     - pending: this issue
+     - Tacq = 256 TACQ + (K + 1) W, one window more than lock needs for the one that pull-in fails
+     - logic bench cases rv24_lock_0128, rv24_lock_011a, rv24_lock_042a, rv24_k8_w1024_wake (5e59185)
+     - met
    * - RV-25
      - a machine 1.45 times slower ran the loop 1759 to 1967 s, and the slower machine reaches about 2700 s at ff against 2400
      - medium
@@ -232,20 +232,20 @@ and the story behind each fix is in Design failures.
      - ss, 0.665 V: a trip allowed up to 0.215 V clears lock on a legal 0.205 V lock point, and at band 0 DR-7 ends in FAIL
      - high
      - the monitor trips outside the window at every corner, temperature and seed, and the drift budget is the window's alone
-     - pending: this issue
-     - pending: this issue
+     - the monitor's deck and the model wake near the window's edge, not built yet
+     - pending: vmon
    * - RV-27
      - lock point 0.225 V at ss with 25 mV of droop wakes at 0.200 V, and the tripped monitor releases only above 0.235 V
      - high
      - the monitor is ignored in WAKE and ACQUIRE and armed in LOCKED, its hysteresis toward the window
-     - pending: this issue
-     - pending: this issue
+     - the monitor's deck and the model wake near the window's edge, not built yet
+     - pending: vmon
    * - RV-28
      - the ring needs 5.2 to 12.4% by corner and band, and a PTAT branch sized for tt leaves about 1.7% at ss and ff against 1.4%
      - high
      - band steps, landing error, Kvco/f and the temperature part sized together, the lock point's shift per 10 mV of vdd printed
-     - pending: this issue
-     - pending: this issue
+     - the drift bench over temperature and vdd with searches at both extremes, not built yet
+     - pending: bosring:spec:fixed_code_drift
    * - RV-29
      - the settling run needs about 300 ns of 171 instances from +51.4 ps at ss, past the loop bench's 60 min with the from-reset deck
      - medium
@@ -256,8 +256,8 @@ and the story behind each fix is in Design failures.
      - cfg_rdata is a decode of cfg_addr, so a sticky flag never clears or clears one edge after it is set while the host holds STATUS
      - high
      - the monitor's STATUS flags are cleared by writing 1, as REF_LOST is
-     - pending: this issue
-     - pending: this issue
+     - the monitor's deck and the model wake near the window's edge, not built yet
+     - pending: vmon
    * - Case 1
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget
      - high

@@ -14,7 +14,7 @@
 // vtoi_fast (reset value 1) crosses plain, the one exception: the decks observe it but do not
 // drive the core's fast with it; the core starts from a settled V-to-I's operating point
 // (fast = 0), as every ring, phases and open-loop deck does (bench/cosim/core.sp says why: the
-// decks' RESET and FORCE are far shorter than the fast start's settling).
+// logic's 384 cycles of vtoi_fast outlast the deck).
 module bosring_cosim (
   input  logic [10:0] din,
   output logic [12:0] dout

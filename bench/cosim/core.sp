@@ -46,13 +46,10 @@ Actrl [d_ref d_rstn d_fb d_sleep d_pdw d_rlost d_bi4 d_bi3 d_bi2 d_bi1 d_bi0]
 * benches)
 * vtoi_fast crosses plain (bench/cosim/bosring_cosim.sv) to fast_logic, where it is only observed:
 * the core's fast is held low. The deck starts from a settled part's operating point, and the
-* logic's RESET and FORCE here last 4 to 10 reference cycles (the host writes TFORCE = 4), where the
-* V-to-I's fast start needs 0.4 to 0.7 us to settle (bench/blocks/vtoi_start.sp): a pulse that
-* short leaves the filtered gate lines part-way after the switches' charge, about 0.1% of the side
-* currents for the next 45 to 141 us (Rf Cf). With fast driven here the loop at tt settled 1.5 mV
-* below the open-loop deck's vctrl and was not phase-locked in its deck, and the wake's model
-* agreement read 33% (Design failures, Logic and models; pending vtoi-fast-short-pulse). The fast
-* start is shown by its design deck, the model bench's cold lock and the logic bench.
+* logic holds vtoi_fast for 384 reference cycles after reset (1.5 us at 250 MHz), longer than the
+* whole deck, so driven here it would only short the settled filters for the whole run. The fast
+* start is shown by its design deck (released at the logic's shortest, 1.371 us), the model
+* bench's cold lock and the logic bench.
 Adac  [d_b3 d_b2 d_b1 d_b0 d_cpen d_fast d_lock d_fail]
 +     [b3 b2 b1 b0 cp_en fast_logic lock fail] to_core
 Vfast fast 0 0

@@ -570,7 +570,7 @@ def main():
     vstart = run_vtoi_start(out, rscale, cscale)
     for side in ("n", "p"):
         print(f"# fit: vtoi start, {side} side: within 1% of settled from {vstart[side]['t1'] * 1e6:.3f} us "
-              f"(fast high from power-up, released at 1.07 us), {vstart[side]['end_pct']:+.3f}% at 2.2 us; "
+              f"(fast high from power-up, released at 1.371 us), {vstart[side]['end_pct']:+.3f}% at 2.2 us; "
               f"the vctrl share alone {100 * vstart[side]['share']:.2f}% of settled "
               f"(bench/model/vtoi_start.sp, {time.time() - t0:.0f} s)")
     figure("vtoi_start_us", max(vstart["n"]["t1"], vstart["p"]["t1"]) * 1e6, "{:.3f}")
@@ -638,7 +638,8 @@ def main():
                   f"vctrl {vals.get('VCTRL_LOCKED')} V, asserts {vals.get('FAILS_DR')}")
         else:
             locks_220 += int(done)
-            print(f"# cold lock at {fref / 1e6:.0f} MHz, reset {nrst} cycles: band {vals.get('BAND')}, "
+            print(f"# cold lock at {fref / 1e6:.0f} MHz, reset {nrst} cycles: band {vals.get('BAND')} "
+                  f"(count {vals.get('KEPT_COUNT')} of 128, past the fail threshold {vals.get('PAST_THRESHOLD')}), "
                   f"{vals.get('SEARCHES')} search, lock {vals.get('COLD_LOCK_US')} us, "
                   f"vctrl {vals.get('VCTRL_LOCKED')} V, asserts {vals.get('FAILS_DR')}")
     print(f"# extra model runs: {time.time() - t0:.1f} s")
@@ -727,7 +728,7 @@ def main():
         cmd = [sys.executable, jit, "--icp", f"{icp_at(v250):.6e}", "--kvco", f"{kvco250:.6e}",
                "--r1", f"{r1:.6e}", "--c1", f"{c1:.6e}", "--c2", f"{c2:.6e}", "--n", str(N),
                "--fref", "250e6", "--band", str(int(r250["BAND"])), "--vctrl", f"{v250:.5f}",
-               "--plot", os.path.join(out, "pn.png")]  # phase noise by source (docs/plots/pn_ss.png from ss)
+               "--plot", os.path.join(out, "pn.png")]  # phase noise by source (doc/plots/pn_ss.png from ss)
         print("# jitter: " + " ".join(cmd[1:]))
         t0 = time.time()
         try:

@@ -137,6 +137,15 @@ module tb;
   int searches = 0;
   always @(posedge bs_on) searches++;
 
+  // the search's last count and whether its band was past the fail threshold (RV-23)
+  int kept_count = -1;
+  bit past_thr = 0;
+  always @(negedge bs_on) begin
+    @(posedge clk_ref);  #(0.2);
+    kept_count = int'(dut.u_search.pick_hi ? dut.u_search.hi_cnt : dut.u_search.lo_cnt);
+    past_thr = dut.u_seq.end_try;
+  end
+
   initial begin
     bit    got;
     real   t_rel, t_lock, v_sleep, t_wake, fin, relock;
@@ -211,6 +220,8 @@ module tb;
     $display("SPE_PS %0.4f", spe_last * 1e12);
     $display("SPE_WINDOWS %0d", spe_windows);
     $display("SEARCHES %0d", searches);
+    $display("KEPT_COUNT %0d", kept_count);
+    $display("PAST_THRESHOLD %0d", past_thr);
     if (scene == "cold") begin
       $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
       $display("ASSERT_FAILS %0d", fails);

@@ -2,7 +2,7 @@
 * bench/blocks/vtoi_start.sp's circuit and start (the V-to-I's design deck): bias and vtoi as
 * ip/bosring_core.sp connects them, the ring's starve devices as gate load, band 16 and vctrl at
 * vdd/2 as in RESET, the fixed mirrors' gate lines at the rails (gp at vdd, gn at vss: .ic) and
-* fast high from the operating point on, released at 1.07 us (FORCE at 280 MHz, the shortest).
+* fast high from the operating point on, released at 1.371 us (the logic's shortest vtoi_fast: 384 cycles at 280 MHz).
 * The settled side currents come from an operating point with fast = 0 first. Written to
 * vtoi_start.dat: each side's error against settled, in percent; bench/model/run.py takes the
 * vctrl share (the error at t = 0, the fixed unit still off) and each side's t_1% (the time from
@@ -12,7 +12,7 @@ Vdd   vdd  0 {vdd}
 Iib   vdd  ibias 10u
 Vctrl vctrl 0 {vdd/2}
 Vhi   hi   0 {vdd}
-Vfast fast 0 pulse({vdd} 0 1.07u 20p 20p 1 2)
+Vfast fast 0 pulse({vdd} 0 1.371u 20p 20p 1 2)
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vcp  ib_cp  0 {vdd/2}
 Vota ib_ota 0 {vdd/2}
@@ -36,7 +36,7 @@ op
 let in0 = @n.xvtoi.ndn[ids]
 let ip0 = @n.xvtoi.ndp[ids]
 let vddv = v(vdd)
-alter @vfast[pulse] = [ $&vddv 0 1.07e-6 20e-12 20e-12 1 2 ]
+alter @vfast[pulse] = [ $&vddv 0 1.371e-6 20e-12 20e-12 1 2 ]
 tran 1p 2.2u 0 1n
 let tend = time[length(time)-1]
 echo "t_end = $&tend"

@@ -99,7 +99,7 @@ ph0 is not specified.
 | ref_lost | in | asynchronous | internal | from the core's lost-reference flop; two fb flops, then the watchdog's loss at once (lock and cp_en cleared, STATUS.ref_lost set) |
 | band[4:0] | out | clk_ref | internal | to b4..b0 |
 | cp_en, pfd_rst, force_mid, ring_en, div_rst | out | clk_ref | internal | to the core; each straight from a flop; cp_en is also cleared asynchronously on a lost reference |
-| vtoi_fast | out | clk_ref | internal | to the core's fast, from a flop: 1 in RESET and FORCE |
+| vtoi_fast | out | clk_ref | internal | to the core's fast, from a flop: 1 in RESET and FORCE, and at least 384 cycles once raised |
 
 ## 3. Key parameters
 
@@ -188,14 +188,26 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
 - **Reset.** rst_n low puts every output in RESET's state at once: pump off, detector reset,
   vctrl forced to mid-rail, ring running, divider held in reset, band 16. After rst_n rises and
   its synchroniser releases the logic, RESET lasts 4 cycles (16 ns), then FORCE; or, with sleep
-  held high through reset, STOP and STANDBY with the band register's code (no search).
+  held high through reset, STOP and STANDBY. vtoi_fast is high from reset for at least 384
+  cycles (1.37 us at 280 MHz), however short RESET and FORCE are, so the V-to-I finishes its fast
+  start. band then holds its reset value 16, so a wake with no band written runs FORCE and
+  SEARCH, a cold start.
+- **Starting on a stored band.** To wake on a band found before a reset (and skip the search),
+  hold sleep high through reset, write CTRL with BAND_OVR = 1 and BAND = the stored band while
+  STATUS.STATE reads 7 (STANDBY), and release sleep no sooner than 384 reference cycles after
+  rst_n rose (1.54 us at 250 MHz). The wake then runs on that band with no search and raises lock
+  within 1 us, as any wake does (logic bench, rv21_power_up_asleep_band_written: 776 ns at
+  250 MHz). A wake sooner than that runs on a V-to-I still in its fast start and may lock later.
 - **Band search: FORCE, SEARCH.** FORCE waits TFORCE cycles (default 300, 1.2 us) for vmid to
   bring vctrl to vdd/2, with the ring running and the divider released. SEARCH then tries bands
   from 16 down the bits: each trial waits TBAND cycles (16) and counts fb over M reference cycles
   (128). After five trials the kept band c and c + 1 bracket the target; the one not yet measured
   is measured, and the nearer to M is kept. At most six trials of TBAND + M cycles and a few
   cycles each: about 880 cycles, 3.5 us. If the kept band misses the target by more than
-  FAIL_THR/256 of M (every band short, or every band beyond), the search ends in FAIL. With
+  FAIL_THR/256 of M (every band short, or every band beyond), it is an end band whose vctrl range
+  may still reach the target: it gets one acquisition, and FAIL follows if that acquisition
+  times out (band 0 at ff, -40 C and 220 MHz runs about 4.3% fast at mid-rail and locks at
+  0.27 V). With
   CTRL.BAND_OVR set, FORCE goes straight to ALIGN on CTRL.BAND and no search runs.
 - **ALIGN and ACQUIRE.** ALIGN turns force_mid off and stops the ring (ring_en low) with the
   divider and detector in reset for 2 cycles (8 ns); then ring_en, div_rst, pfd_rst and cp_en are
@@ -203,7 +215,8 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   edge from a stopped ring and meets the next reference edge. ACQUIRE judges windows of W cycles
   (256), the first one beginning one cycle after the release; K windows in a row (2) that pass
   the lock test raise lock: at least 1 + K x W = 513 cycles (2.05 us). Not locked within
-  Tacq = 256 x TACQ + K x W cycles (2560, 10.24 us): FORCE and SEARCH again; a second failed
+  Tacq = 256 x TACQ + (K + 1) x W cycles (2816, 11.26 us; the extra window is the one that fails
+  while the loop pulls in): FORCE and SEARCH again; a second failed
   acquisition on the same band, or a fourth since the last lock or search request, ends in FAIL.
   By these counts a cold start reaches lock no sooner than about 1700 cycles (6.8 us) after
   reset; the measured worst is the cold-lock row, 8.95 us (ff).
@@ -249,12 +262,12 @@ writes BAND_OVR and BAND.
 | | | 1 | BAND_OVR: FORCE goes straight to ALIGN on BAND; a write with it set loads BAND onto band[4:0] at once in FORCE, STANDBY and FAIL | - | 0 |
 | | | 6:2 | BAND | 0 to 31 | 16 |
 | 0x1 | SEARCH (word 0) | 3:0 | M_LOG2: M = 2^M_LOG2 | 6 to 8 (M = 64, 128, 256) | 7 (128) |
-| | | 7:4 | FAIL_THR: fail above FAIL_THR/256 of M | floor to 15; floor 10 at M = 64, 8 at 128, 7 at 256 | 10 (3.9%) |
+| | | 7:4 | FAIL_THR: a kept band past FAIL_THR/256 of M gets one acquisition, then FAIL | floor to 15; floor 10 at M = 64, 8 at 128, 7 at 256 | 10 (3.9%) |
 | | | 15:8 | TBAND: settling cycles before each count | 4 to 255 | 16 |
 | 0x2 | SEARCH (word 1) | 15:0 | TFORCE, cycles | 4 to 1023 | 300 (1.2 us at 250 MHz) |
 | 0x3 | LOCK | 3:0 | W_LOG2: W = 2^W_LOG2 | 5 to 10 | 8 (256) |
 | | | 7:4 | K: windows in a row for lock | 1 to 8 | 2 |
-| | | 11:8 | TACQ: Tacq = 256 x TACQ + K x W cycles | 1 to 15 | 8 |
+| | | 11:8 | TACQ: Tacq = 256 x TACQ + (K + 1) x W cycles | 1 to 15 | 8 |
 | 0x8 | STATUS (word 0) | 3:0 | STATE (section 4) | read only | |
 | | | 8:4 | BAND: band[4:0] | read only | |
 | | | 9 | LOCK | read only | |
@@ -343,9 +356,9 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
   simulated: every bench starts from its operating point on an ideal supply.
 - **Power-up.** The defaults work: hold rst_n low while the supply, ibias and the reference come
   up, release it, and wait for lock (STATUS word 0, or the lock output). The V-to-I's filtered
-  mirrors start at the rails; vtoi_fast shorts their filters through RESET and FORCE, and they
-  come within 1% in 0.22 to 0.72 us (the V-to-I's start deck, every corner), inside the default
-  TFORCE of 1.2 us, before the search counts: keep TFORCE at its default after a power-up. The
+  mirrors start at the rails; vtoi_fast shorts their filters for at least 384 reference cycles
+  (1.37 us at 280 MHz) whatever TFORCE is, and they come within 1% in 0.22 to 0.72 us (the
+  V-to-I's start deck, every corner). The
   model bench's cold lock starts from this power-up state (7.3 to 9.0 us at every corner). The
   sequence is not simulated as a whole on transistors.
 - **A known band.** To skip the search, write CTRL with BAND_OVR = 1 and BAND = b
@@ -414,10 +427,6 @@ Blocks, benches and review cases:
   within a reference period of the missing edge (holdover droop 3.5 to 5.2 mV on transistors,
   the row holdover_droop); after the return the logic realigns as on a wake, and the model's
   first comparison then is 13.7 ps off at tt; DR-4's assertion judges wakes only.
-- **A short fast pulse (`vtoi-fast-short-pulse`).** vtoi_fast follows RESET and FORCE: a reset
-  with sleep held (RESET alone, 4 cycles) or a FORCE written to its 4-cycle floor gives a pulse
-  far shorter than the V-to-I's 0.4 to 0.7 us fast settling, which leaves its side currents about
-  0.1% off for 45 to 141 us; keep TFORCE at its default after a power-up.
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to
   242.5 ps over corners and temperatures, 15 to 23 ps lower once pd_wide is 1 (its design deck);
   seeds run at tt only. The models use one 200 ps threshold.
