@@ -1,7 +1,8 @@
 * vtoi: V-to-I and five switched band legs; biases the ring's starved stages. On in standby.
 * Ports: vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * ib: the bias block sinks 10 uA from this pin (its NMOS output); b0..b4: band[4:0], 0 or vdd.
-* fast: 0 or vdd, from the logic's own flop: high in RESET and FORCE, low from SEARCH on (RV-18).
+* fast: 0 or vdd, from the logic's own flop: high in RESET and FORCE and at least 384 reference
+* cycles once raised (RV-18, RV-21).
 * Two alike sides, each the sum of two currents into its own diode (design review RV-6):
 *   I_side = (K0 + band) Iu + (S0 + sum of w_k b_k) Is(vctrl),   K0 = 30 units, S0 = 32 (N), 31 (P)
 *   - Iu, the fixed unit (11 uA at tt, 2 fins a unit on both sides): a mirror whose gate line
@@ -52,7 +53,7 @@
 * sides' current (about 2.1 mW) or longer devices (stacks: more instances). Design failures.
 * Fast start (design review RV-18). After power-up Cf1 holds gp at vdd and Cf2 holds gn at vss: the
 * fixed legs are off, and through 3 MOhm and 100 pF they took about 1.5 ms to settle, while the
-* band search starts 1.3 us after reset. fast = 1 (RESET and FORCE, at least 1.07 us) closes a
+* band search starts 1.3 us after reset. fast = 1 (RESET and FORCE, at least 1.37 us) closes a
 * transmission gate across each filter resistor, so each line settles on its own reference branch:
 * - gp on the input diode and Rx, whose level it must keep: an extra diode or sink there moves it
 *   (no copy of the bias block's 10 uA is here to scale one exactly). It settles as Cf1 / g, g the
@@ -70,7 +71,7 @@
 * Within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side), with
 * the sizes of issue 16 (commit 9acbff7; the starve devices' gate load in the deck follows them):
 *   tt 0.32/0.45 us; ss 125 C 0.49/0.70; ss -40 C 0.49/0.72; ff -40 C 0.19/0.27; ff 125 C 0.19/0.27,
-*   against fast's 1.07 us at the least (the first sizes: 0.37/0.46 at tt, 0.56/0.72 at ss, 125 C).
+*   against fast's 1.37 us at the least (the first sizes: 0.37/0.46 at tt, 0.56/0.72 at ss, 125 C).
 *   At release +0.03 to +0.14% (the first sizes +0.08 to +0.30%): the shorted filters drop the
 *   offset that the legs' gate leakage puts across Rf1 and Rf2; 1 us after release each is within
 *   0.003% of its value at release. vtoi_start_seeds.sp was not run again on these sizes.

@@ -854,7 +854,8 @@ block.
   peak 15.4, last 0.75), wake model agreement 10.85% (copies of the tree, the only change the deck's
   fast). Fix here: the core decks hold fast low and observe the logic's vtoi_fast; in the product a
   pulse that short comes from a reset with sleep held (RESET alone, 4 cycles) or a FORCE written
-  down to its 4-cycle floor: pending vtoi-fast-short-pulse.
+  down to its 4-cycle floor. Since 5e59185 the logic holds vtoi_fast for at least 384 cycles
+  once raised (next entry).
 - **The planted fault reflost_no_gate stopped the holdover bench instead of failing its row**
   (a copy of 1de0445 with tests/faults/reflost_no_gate.patch applied, `signoff sim ... holdover
   --corner tt`): en_cp never fell, the deck's `meas ... when v(en_cp)` failed, the deck quit 1
@@ -862,6 +863,25 @@ block.
   measure as needed, also the event whose absence is the fault. Fix: a pump that never opens is
   printed as pump_opened = 0 with its droop (283 mV there), pump_on_ns only when it opened;
   the row then reads missed.
+- **A reset while asleep woke on band 16 with no search** (design review RV-21). RESET with sleep
+  held went to STANDBY with the band register at its reset value and the wake ran ACQUIRE on it;
+  at ff, 250 MHz the loop locked on band 16 (the nearest is 3) and held lock while vctrl fell out
+  of the window. vtoi_fast lasted only RESET's 4 cycles there, so the V-to-I woke part-way.
+  Cause: the logic treated the band register as a found band after any reset. Fix (5e59185):
+  after rst_n the wake runs FORCE and SEARCH unless CTRL with BAND_OVR is written in STANDBY, and
+  vtoi_fast stays high for at least 384 reference cycles once raised. Logic bench cases rv21_*
+  fail on the old logic and pass on the new.
+- **An end band that could lock ended in FAIL** (RV-23). At ff, -40 C and 220 MHz band 0 runs 4.3%
+  above the target at mid-rail, counts 133 or 134 of 128 with the reset's phase, and the default
+  threshold (5 counts) failed it on 134 although its window reaches the target at 0.27 V. Cause:
+  the threshold judged a band by its mid-rail frequency alone. Fix (5e59185): a band past the
+  threshold, always an end band, gets one acquisition and FAIL only if that times out. The model
+  bench's cold locks at 220 MHz with reset held 10, 11 and 12 cycles count 133, 134, 133 and all
+  lock at ff, -40 C.
+- **Legal LOCK values failed a healthy loop** (RV-24). With Tacq = 256 TACQ + K W, LOCK = 0x0128
+  gave 768 cycles for three windows of 256 plus the release cycle, since the first window after
+  ALIGN fails during pull-in, so two acquisitions timed out and the logic went to FAIL. Fix
+  (5e59185): Tacq = 256 TACQ + (K + 1) W. Logic bench cases rv24_* lock.
 
 ## Jitter estimate
 
