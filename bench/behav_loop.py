@@ -22,7 +22,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 
 SWAPS = {
-    "div": [("Xdiv clk rst fb vdd vss div16_b", "Xdiv clk rst fb vdd vss div16")],
+    "div": [("Xdiv clk rst fb vdd vss div16_b", "Xdiv clk rst fb q4 vdd vss div16")],   # q4: the flop's clock (none here)
     "pfd": [("Xpfd ref fb rst up upb dn dnb vdd vss pfd_b", "Xpfd ref fb rst up upb dn dnb vdd vss pfd")],
     "cp": [("Xcp up upb dn dnb cp_en vss vctrl vdum vdd vss cp_b",
             "Xcp up upb dn dnb cp_en ib_cp vctrl vdum vdd vss cp\nIibcp vdd ib_cp 10u"),

@@ -113,6 +113,7 @@ BENCHES = [
         Figure("droop_mv", "reflost", Limit(high=10), row("holdover_droop") + " (the project's own)", "mV"),
         Figure("false_trip", "reflost", Limit(high=0), plan("lost-reference flop")),
         Figure("pump_opened", "reflost", Limit(low=1), plan("lost-reference flop")),
+        Figure("trip_margin_ns", "reflost, div16", Limit(low=1), row("holdover_trip_margin") + " (the project's own)", "ns"),
     )),
     Bench("pdwide", own_checks=True, valid=(("tran_stop_ns", 61),), figures=(
         Figure("pulses_misread", "pdwide", Limit(high=0), "plan, pd_wide (the deck's sequence)"),

@@ -1,24 +1,31 @@
 * holdover deck: a lost reference while locked, on the transistor detector, pump, OTA, filter,
-* vmid (off), bias and the lost-reference flop (design review RV-17).
+* vmid (off), bias, lost-reference flop and divider (design review RV-17, RV-22).
 * Run by bench/holdover.py after the signoff header and netlist (cells pfd cp ota lpf vmid bias
-* reflost), with .param nref (reference edges before it stops), tafter (the deck runs on this
+* reflost phase_buf div16), with .param fring (the ring's frequency: 3.52e9 or 4.48e9, the
+* reference at fring/16), nref (reference edges before it stops), tafter (the deck runs on this
 * long after the first missing edge's due time) and tstep (maximum step). By hand:
-*   bench/blocks/run.sh bench/holdover.sp CORNER nref=10 tafter=80e-9 tstep=2e-12
-* The core's leaves of the pump side, connected as in ip/bosring_core.sp, with ideal inputs:
-*   fb      ideal, 0..vdd, 20 ps edges, 250 MHz, rising at 1 ns + k x 4 ns (the divider's output
-*           while the ring holds its frequency), with the logic's 2 fF as in bench/loop.sp
-*   ref     the same wave (locked: phase 0 at the pins) for nref rising edges, then 0: it is cut
-*           in its low half, 3 ns after its last rising edge, so the cut makes no edge
-*   pfd_rst released at 0.5 ns, before the first edges; cp_en = 1 throughout (the watchdog, which
-*           would clear it about 40 ns later, is the logic's and is not here: the flop alone must
-*           stop the drain)
-*   lock    rises 40 ps after the second reference edge (as from the logic's flop): by then the
-*           flop's master has been transparent once and holds a defined state (at the operating
-*           point the unclocked latch is undetermined)
+*   bench/blocks/run.sh bench/holdover.sp CORNER fring=3.52e9 nref=10 tafter=80e-9 tstep=2e-12
+* The core's leaves of the pump side and the divider, connected as in ip/bosring_core.sp:
+*   ck      ring node n0 as a clean trapezoid at fring (25 ps edges), through the aux buffer
+*           (phase_buf) into the divider's clk, aux0 with its wire, as in the core
+*   div     the transistor divider (ip/div16.sp), rst falling 50 ps before trapezoid edge 5 (the
+*           divider's edge 1); fb rises t_div after every 16th edge, high for 4 of the 16 ring
+*           periods, with the logic's 2 fF as in bench/loop.sp; its q4 (high 8 of 16) clocks the
+*           flop, as in the core
+*   ref     the divider's own fb, copied by an ideal source (locked: phase 0 at the pins, the
+*           same edge) for nref rising edges, then 0: it is cut in fb's low part, 8 ring periods
+*           after its last rising edge, so the cut makes no edge
+*   pfd_rst released in fb's first low part, before the first edges; cp_en = 1 throughout (the
+*           watchdog, which would clear it about 40 ns later, is the logic's and is not here: the
+*           flop alone must stop the drain)
+*   lock    rises one ring period after the second reference edge is due (as from the logic's
+*           flop, while fb and q4 are high): by then the flop's master has been transparent once
+*           and holds a defined state (at the operating point the unclocked latch is undetermined)
 *   vctrl   C1 and C2 charged to vdd/2 by .ic (mid-rail, where the band search lands)
 * The pump's output reaches vctrl through a 0 V source (Vq), whose current is the charge into
 * the filter; the OTA's input and the off vmid stay on vctrl itself, as in the core.
-* Prints, as name = number (tdue: the first missing reference edge's due time at vdd/2):
+* Prints, as name = number (tdue: the first missing reference edge's due time, fb's rising edge
+* nref+1 at vdd/2, measured):
 *   droop_mv         vctrl just before tdue (100 ps) less vctrl at the deck's end
 *   charge_fc        the charge the pump took from vctrl from 100 ps before tdue to the end
 *   pump_on_ns       tdue to en_cp's fall through vdd/2 (the pump opened)
@@ -30,27 +37,37 @@
 *   settle_mv        vctrl less C1's node at the end: the part of the droop not yet shared
 *                    between C2 and C1 (the droop is final when it is small against droop_mv)
 *   charge_droop_mv  charge_fc over (C1 + C2) x cscale, a cross-check of droop_mv
+*   fb_high_ns       fb's width at vdd/2 (its edge nref), sample_ns fb's rise to the flop's clock
+*                    fall (q4) at edge nref, tdue_ns
 * Exits 1 if the transient stops early or a measure fails.
 .options rshunt=1e12 itl1=1000
-.param tper=4e-9 t0=1e-9 tlock={t0+tper+40p} tdue={t0+nref*tper+10p} tcut={t0+(nref-1)*tper+3n}
-+ tstop={t0+nref*tper+10p+tafter}
+.param tr={1/fring} tck0=50p
+* te1: trapezoid edge 5 at 50 % (the divider's edge 1); tf1: edge 16, after which fb first rises
+.param te1={tck0+4*tr+12.5p} tf1={te1+15*tr}
+.param tpfd={tf1-8*tr} tlock={tf1+17*tr} tcut={tf1+(nref-1)*16*tr+8*tr}
+.param tstop={tf1+nref*16*tr+tafter}
 .csparam tstop={tstop}
 .csparam tlock={tlock}
-.csparam tdue={tdue}
+.csparam trst={te1-50p}
+.csparam nrise={nref+1}
+.csparam nedge={nref}
+.csparam tafter={tafter}
 .csparam vhalf={vdd/2}
 .csparam cfilt={(23p+1.44p)*cscale}
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
-Vrefp   refp    0 pulse(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
-Bref    ref     0 V = v(refp) * u({tcut} - time)
-Vfb     fb      0 pulse(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
-Vpfdrst pfd_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vck     ck      0 pulse(0 {vdd} {tck0} 25p 25p {tr/2-25p} {tr})
+Vdrst   drst    0 pwl(0 {vdd} {te1-60p} {vdd} {te1-40p} 0)
+Bref    ref     0 V = v(fb) * u({tcut} - time)
+Vpfdrst pfd_rst 0 pwl(0 {vdd} {tpfd} {vdd} {tpfd+20p} 0)
 Vcpen   cp_en   0 {vdd}
 Vlock   lock    0 pwl(0 0 {tlock} 0 {tlock+20p} {vdd})
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Vvtoi ib_vtoi 0 {vdd/2}   $ the V-to-I's diode stands in for the ring side, as in bench/pump_loop.sp
+Xa0   ck aux0 vdd 0 phase_buf
+Xdiv  aux0 drst fb q4 vdd 0 div16
 Xpfd  ref fb pfd_rst up upb dn dnb vdd 0 pfd
-Xrl   fb dn lock cp_en en_cp ref_lost vdd 0 reflost
+Xrl   q4 dn lock cp_en en_cp ref_lost vdd 0 reflost
 Xcp   up upb dn dnb en_cp ib_cp vcp vdum vdd 0 cp
 Vq    vcp vctrl 0   $ the pump's current into the filter
 Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
@@ -58,6 +75,8 @@ Xlpf  vctrl 0 lpf
 Xvmid 0 vctrl vdd 0 vmid
 Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in bench/loop.sp
 Cref_lost ref_lost 0 {1f*cscale}   $ the logic's synchroniser input
+Cw_aux0 aux0 0 {cwire*cscale}
+Cw_q4 q4 0 {cwire*cscale}
 Cw_ib_cp ib_cp 0 {cwire*cscale}
 Cw_ib_ota ib_ota 0 {cwire*cscale}
 Cw_up up 0 {cwire*cscale}
@@ -71,7 +90,7 @@ Cw_en_cp en_cp 0 {cwire*cscale}
 Cw_ref_lost ref_lost 0 {cwire*cscale}
 Cw_lock lock 0 {cwire*cscale}
 .ic v(vctrl)={vdd/2} v(xlpf.nz)={vdd/2}
-.save v(ref) v(fb) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
+.save v(ref) v(fb) v(q4) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
 .tran {tstep} {tstop} 0 {tstep}
 .control
 set wr_singlescale
@@ -85,6 +104,16 @@ if tend < tstop*0.999
   echo "holdover: the transient stopped early"
   let bad = 1
 end
+* tdue: fb's rising edge nref+1, the first one with no reference edge (counted from rst's fall:
+* fb is high in reset and makes no rising edge before the 16th clk edge)
+let tdue = 1e99
+meas tran tdue when v(fb)=$&vhalf rise=$&nrise from=$&trst
+let tfbn = 1e99
+meas tran tfbn when v(fb)=$&vhalf rise=$&nedge from=$&trst
+let tfbf = 1e99
+meas tran tfbf when v(fb)=$&vhalf fall=1 from=$&tfbn
+let tq4f = 1e99
+meas tran tq4f when v(q4)=$&vhalf fall=1 from=$&tfbn
 let ta = tdue - 100p
 let v_a = 1e99
 meas tran v_a find v(vctrl) at=$&ta
@@ -103,11 +132,16 @@ let rl_max = 1e99
 meas tran rl_max max v(ref_lost) from=$&tlock to=$&tb
 let en_min = 1e99
 meas tran en_min min v(en_cp) from=$&tlock to=$&tb
-foreach m v_a v_l q rl_max en_min
+foreach m tdue tfbn tfbf tq4f v_a v_l q rl_max en_min
   if $m > 1e98
     echo "holdover: measure $m failed"
     let bad = 1
   end
+end
+* the deck must run tafter past tdue (tdue follows the ideal edge by the buffer and t_div)
+if tend < tdue + 0.99*tafter
+  echo "holdover: the deck ends before tdue + tafter"
+  let bad = 1
 end
 * en_cp that never falls, or ref_lost that never rises, within the deck is a result of the
 * circuit (the pump never opened: the droop says how much that costs), not a failed measure
@@ -132,6 +166,9 @@ end
 let drift = 1e3*(v_a - v_l)
 let settle = 1e3*(v_b - nz_b)
 let qdroop = 1e3*(-q)/cfilt
+let fbhigh = (tfbf - tfbn)*1e9
+let samp = (tq4f - tfbn)*1e9
+let tduens = tdue*1e9
 echo "droop_mv = $&droop"
 echo "charge_fc = $&qfc"
 echo "pump_opened = $&opened"
@@ -147,7 +184,10 @@ echo "locked_drift_mv = $&drift"
 echo "settle_mv = $&settle"
 echo "charge_droop_mv = $&qdroop"
 echo "vctrl_before_v = $&v_a"
-wrdata holdover.dat v(ref) v(fb) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
+echo "fb_high_ns = $&fbhigh"
+echo "sample_ns = $&samp"
+echo "tdue_ns = $&tduens"
+wrdata holdover.dat v(ref) v(fb) v(q4) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
 rusage all
 if bad > 0
   quit 1

@@ -25,7 +25,7 @@ Vb4     b4      0 {b4*vdd}
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd 0 pfd
 Xpdw  up dn pfd_rst pd_wide vdd 0 pdwide
-Xrl   fb dn lock cp_en en_cp ref_lost vdd 0 reflost
+Xrl   q4 dn lock cp_en en_cp ref_lost vdd 0 reflost
 Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd 0 cp
 Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
 Xlpf  vctrl 0 lpf
@@ -35,6 +35,10 @@ Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd 0 vtoi
 * ring, buffers and divider, behavioural; the divider's output stage on transistors
 Xosc  vctrl y4 vdd 0 ringdiv_b f0={f0} v0={v0} kvco={kvco} u0={u0} tf={tfy4}
 Xfbo  y4 fb vdd 0 fb_stage
+* the divider's q4, the lost-reference flop's clock (ip/div16.sp): high for the first half of each
+* feedback cycle of the oscillator's phase u (fb the first quarter), 20 ps 80-20 % edges
+.param kq4={1.386/(6.2832*f0/16*20p)}
+Bq4   q4 0 V = v(vdd)*(0.5 + 0.5*tanh(kq4*cos(6.2832*(v(xosc.u) - 0.25))))
 
 * loads: the logic's inputs and every local net's wire
 Cfb_logic fb 0 {2f*cscale}
@@ -52,6 +56,7 @@ Cw_vctrl vctrl 0 {cwire*cscale}
 Cw_pbias pbias 0 {cwire*cscale}
 Cw_nbias nbias 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
+Cw_q4 q4 0 {cwire*cscale}
 Cw_pd_wide pd_wide 0 {cwire*cscale}
 Cw_en_cp en_cp 0 {cwire*cscale}
 Cw_lock lock 0 {cwire*cscale}

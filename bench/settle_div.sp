@@ -1,19 +1,20 @@
 * settle bench, divider fit: the transistor divider's delay and its fb edge into the detector
 * The divider is clocked through its aux buffer from an ideal 4 GHz trapezoid (25 ps edges) standing
-* in for ring node n0. fb carries what it carries in the core: the detector's fb input, the
-* lost-reference flop's, its wire and the logic's 2 fF. rst falls 50 ps before a trapezoid edge,
-* so that edge is edge 1 (as bench/blocks/div16_delay.sp).
+* in for ring node n0. fb carries what it carries in the core: the detector's fb input, its wire
+* and the logic's 2 fF; q4 the lost-reference flop's clock and its wire. rst falls 50 ps before a
+* trapezoid edge, so that edge is edge 1 (as bench/blocks/div16_delay.sp).
 .options rshunt=1e12 itl1=1000
 Vdd   vdd  0 {vdd}
 Vclk  p    0 pulse(0 {vdd} 50p 25p 25p 100p 250p)
 Vrst  rst  0 pwl(0 {vdd} 1.0025n {vdd} 1.0225n 0)
 Xa0   p aux0 vdd 0 phase_buf
-Xdiv  aux0 rst fb vdd 0 div16
+Xdiv  aux0 rst fb q4 vdd 0 div16
 Xpfd  0 fb vdd up upb dn dnb vdd 0 pfd
-Xrl   fb dn 0 0 en_cp ref_lost vdd 0 reflost
+Xrl   q4 dn 0 0 en_cp ref_lost vdd 0 reflost
 Cfb_logic fb 0 {2f*cscale}
 Cw_aux0 aux0 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
+Cw_q4 q4 0 {cwire*cscale}
 Cw_up up 0 {cwire*cscale}
 Cw_upb upb 0 {cwire*cscale}
 Cw_dn dn 0 {cwire*cscale}

@@ -10,9 +10,11 @@
 * fast: from the logic's own flop (vtoi_fast), high in RESET and FORCE: the V-to-I's fast start
 * (vtoi, design review RV-18), so its filtered mirrors settle before the search counts.
 * lock: the logic's lock flag, in. ref_lost: out to the logic. The lost-reference flop (reflost,
-* design review RV-17) samples dn at fb's falling edge while lock = 1; dn still high there (the
-* reference edge missing) sets ref_lost and opens the pump at once: the pump's en is the flop's
-* en_cp = cp_en AND NOT ref_lost. lock = 0 clears it, so the logic's realignment re-arms it.
+* design review RV-17, RV-22) samples dn while lock = 1 at the fall of the divider's q4, half a
+* reference period after fb rises (fb itself is high for only 4 of its 16 ring periods); dn still
+* high there (the reference edge missing) sets ref_lost and opens the pump at once: the pump's en
+* is the flop's en_cp = cp_en AND NOT ref_lost. lock = 0 clears it, so the logic's realignment
+* re-arms it.
 * Every ring node carries one lane and one aux buffer; aux0 clocks the divider, aux1..aux4 drive
 * dummy divider inputs (divload), so the five nodes see equal loads.
 * Not a leaf: included by the loop deck, never listed as a cell (a listed parent hides its children).
@@ -21,7 +23,7 @@
 Xbias ibias ib_cp ib_ota ib_vtoi vdd vss bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd vss pfd
 Xpdw  up dn pfd_rst pd_wide vdd vss pdwide
-Xrl   fb dn lock cp_en en_cp ref_lost vdd vss reflost
+Xrl   q4 dn lock cp_en en_cp ref_lost vdd vss reflost
 Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd vss cp
 Xota  vctrl vdum vdum vdd ib_ota vdd vss ota
 Xlpf  vctrl vss lpf
@@ -43,7 +45,7 @@ Xa1 n1 aux1 vdd vss phase_buf
 Xa2 n2 aux2 vdd vss phase_buf
 Xa3 n3 aux3 vdd vss phase_buf
 Xa4 n4 aux4 vdd vss phase_buf
-Xdiv aux0 div_rst fb vdd vss div16
+Xdiv aux0 div_rst fb q4 vdd vss div16
 Xd1 aux1 vdd vss divload
 Xd2 aux2 vdd vss divload
 Xd3 aux3 vdd vss divload
@@ -75,6 +77,7 @@ Cw_aux2 aux2 vss {cwire*cscale}
 Cw_aux3 aux3 vss {cwire*cscale}
 Cw_aux4 aux4 vss {cwire*cscale}
 Cw_fb fb vss {cwire*cscale}
+Cw_q4 q4 vss {cwire*cscale}
 Cw_pd_wide pd_wide vss {cwire*cscale}
 Cw_en_cp en_cp vss {cwire*cscale}
 Cw_lock lock vss {cwire*cscale}

@@ -1,5 +1,6 @@
 * div16: divide-by-16 feedback divider, four resettable TSPC toggle stages in ripple, fb = NOT y4.
-* Ports: clk rst fb vdd vss
+* Ports: clk rst fb q4 vdd vss (q4: the last stage's output, brought out for the lost-reference
+* flop's clock, design review RV-22; see Output)
 * Stage k (k = 1..4) is a rising-edge TSPC flop whose output q feeds its own input (q <- not q
 * on each rising edge of its clock); stage k+1 is clocked by q of stage k, so the chain counts down.
 *   x = not q  while clk = 0          (input stage, precharge of x)
@@ -12,6 +13,12 @@
 * Output: fb = NOT y4, one inverter. y4 falls on the rising q3 edge that raises q4 (one gate before
 * q4 rises) and is precharged high when q3 falls, so fb rises with q4 and falls with q3: a pulse
 * 4 clk periods wide every 16 clk periods. In reset y4 is held low, so fb = 1 there, as q4.
+* q4 (port): high for 8 clk periods of 16, rising one gate after fb (N10d on y4's fall) and
+* falling on the rising q3 edge 8 clk periods after fb rose: half a reference period after fb,
+* where fb itself falls after only 4. It clocks the lost-reference flop (ip/reflost.sp), whose
+* sample at fb's fall tripped on a reference lagging fb by 0.82 to 0.86 ns at 4.48 GHz (RV-22). Its load
+* there, the flop's 1-fin clock inverter and a wire, is off fb's path: q4 rises after y4 has
+* fallen, and a slower q4 only lets y4 reach ground more fully (N5d); fb's timing is unchanged.
 * First edge (DR-4): from q = 1111 the count runs down, 1111 -> 0111 ... 0000 -> 1111, so q4
 * falls on the 8th rising clk edge after rst falls and first rises on the 16th; fb falls on the
 * 4th (q3 falls, y4 precharges) and first rises on the 16th, then once every 16 clk edges
@@ -47,7 +54,7 @@
 * clk input: N2a N3a (pmos) and N8a N4a (nmos), 2 fins each; divload copies them.
 * Device names: N<k><s>, k the role (1,2 x pull-up; 5 x pull-down; 3 y precharge; 7,8 y evaluate;
 * 6, 9 reset; 10 q pull-up; 4, 11 q pull-down), s the stage a..d; N14, N15 the output inverter.
-.subckt div16 clk rst fb vdd vss
+.subckt div16 clk rst fb q4 vdd vss
 * stage 1: clk -> q1, slvt, 7.5 GHz; its clock devices N2a N3a N8a N4a are the ring's aux0 load
 N1a  a1 q1  vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ x1 pull-up, data: in series with N2a, 2 fins as N2a
 N2a  x1 clk a1  vdd pmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ x1 pull-up, clocked: two in series, 2 fins for a ~10 ps rise
@@ -82,7 +89,7 @@ N9c  y3 rst vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ re
 N10c q3 y3  vdd vdd pmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-up: on the path, drives stage 4's clock (5 fins), 2 fins; lvt: its leakage lifts q3 held low
 N4c  q3 q2  d3  vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-down, clocked: off the path, 1 fin; lvt: drains q3 held high
 N11c d3 y3  vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q3 pull-down, data: 1 fin, a light load on y3
-* stage 4: q3 -> y4 -> fb, <= 0.94 GHz, holds <= 2 ns at 2 GHz; q4 and x4 only keep the count (off fb's path)
+* stage 4: q3 -> y4 -> fb, <= 0.94 GHz, holds <= 2 ns at 2 GHz; q4 and x4 keep the count (off fb's path), q4 clocks the flop
 N1d  a4 q4  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-up, data: off the path, 1 fin
 N2d  x4 q3  a4  vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-up, clocked: 1 fin, a light load on q3; lvt: its leakage lifts x4 held low
 N5d  x4 q4  vss vss nmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ x4 pull-down, rvt: x4 falling cuts y4's discharge off; slower, it leaves y4 41 mV
@@ -91,8 +98,8 @@ N3d  y4 q3  vdd vdd pmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ y4
 N7d  y4 x4  c4  vss nmos_lvt  l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y4 evaluate, data: on the path, 2 fins; lvt: drains y4 held high
 N8d  c4 q3  vss vss nmos_slvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)} $ y4 evaluate, clocked foot: on the path, 2 fins slvt (off only while y4 is precharged)
 N9d  y4 rst vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ reset: holds y4 low, so q4 = 1 and fb = 1
-N10d q4 y4  vdd vdd pmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-up: drives only x4's gates, 1 fin; rvt: its slower rise lets y4 reach ground (N5d)
-N4d  q4 q3  d4  vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-down, clocked: 1 fin, a light load on q3; lvt: drains q4 held high
+N10d q4 y4  vdd vdd pmos_rvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-up: drives x4's gates and the flop's 1-fin clock inverter, 1 fin; rvt: its slower rise lets y4 reach ground (N5d)
+N4d  q4 q3  d4  vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-down, clocked: the flop's sampling edge, whose tens of ps matter little against 8 clk periods; 1 fin, a light load on q3; lvt: drains q4 held high
 N11d d4 y4  vss vss nmos_lvt  l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)} $ q4 pull-down, data: 1 fin, a light load on y4
 * output inverter: fb = NOT y4, whose rising edges are q4's; it keeps the detector's input off
 * the dynamic node y4. The detector buffers fb (ip/pfd.sp), so fb's edge moves its comparison by

@@ -19,9 +19,9 @@ PORTS = {
     "vtoi": "vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss",
     "ring": "pbias nbias en n0 n1 n2 n3 n4 vdd vss",
     "phase_buf": "in out vdd vss",
-    "div16": "clk rst fb vdd vss",
+    "div16": "clk rst fb q4 vdd vss",      # q4: the lost-reference flop's clock (RV-22)
     "divload": "in vdd vss",
-    "reflost": "fb dn lock cp_en en_cp ref_lost vdd vss",
+    "reflost": "clk dn lock cp_en en_cp ref_lost vdd vss",
     "pdwide": "up dn pfd_rst pd_wide vdd vss",      # the project's window flop (rtl/README.md)
 }
 # the kit's four flavours; sram (the weakest) serves pdwide's keepers

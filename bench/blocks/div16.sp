@@ -13,43 +13,43 @@ Vp2 p2 0 PULSE(0 {vdd} 50p 25p 25p {500p/2-25p} 500p)
 Vrst2a rst2a 0 PWL(0 {vdd} 1177.50p {vdd} 1197.50p 0)
 Xb2a p2 clk2a vdd 0 phase_buf
 Cw2a clk2a 0 {cwire*cscale}
-X2a clk2a rst2a fb2a vdd 0 div16
+X2a clk2a rst2a fb2a q4_2a vdd 0 div16
 Vrst2b rst2b 0 PWL(0 {vdd} 1427.50p {vdd} 1447.50p 0)
 Xb2b p2 clk2b vdd 0 phase_buf
 Cw2b clk2b 0 {cwire*cscale}
-X2b clk2b rst2b fb2b vdd 0 div16
+X2b clk2b rst2b fb2b q4_2b vdd 0 div16
 Vrst2c rst2c 0 PWL(0 {vdd} 1542.50p {vdd} 1562.50p 0)
 Xb2c p2 clk2c vdd 0 phase_buf
 Cw2c clk2c 0 {cwire*cscale}
-X2c clk2c rst2c fb2c vdd 0 div16
+X2c clk2c rst2c fb2c q4_2c vdd 0 div16
 * 4 GHz
 Vp4 p4 0 PULSE(0 {vdd} 50p 25p 25p {250p/2-25p} 250p)
 Vrst4a rst4a 0 PWL(0 {vdd} 1115.00p {vdd} 1135.00p 0)
 Xb4a p4 clk4a vdd 0 phase_buf
 Cw4a clk4a 0 {cwire*cscale}
-X4a clk4a rst4a fb4a vdd 0 div16
+X4a clk4a rst4a fb4a q4_4a vdd 0 div16
 Vrst4b rst4b 0 PWL(0 {vdd} 1240.00p {vdd} 1260.00p 0)
 Xb4b p4 clk4b vdd 0 phase_buf
 Cw4b clk4b 0 {cwire*cscale}
-X4b clk4b rst4b fb4b vdd 0 div16
+X4b clk4b rst4b fb4b q4_4b vdd 0 div16
 Vrst4c rst4c 0 PWL(0 {vdd} 1292.50p {vdd} 1312.50p 0)
 Xb4c p4 clk4c vdd 0 phase_buf
 Cw4c clk4c 0 {cwire*cscale}
-X4c clk4c rst4c fb4c vdd 0 div16
+X4c clk4c rst4c fb4c q4_4c vdd 0 div16
 * 7.5 GHz
 Vp7 p7 0 PULSE(0 {vdd} 50p 25p 25p {133.333p/2-25p} 133.333p)
 Vrst7a rst7a 0 PWL(0 {vdd} 1152.50p {vdd} 1172.50p 0)
 Xb7a p7 clk7a vdd 0 phase_buf
 Cw7a clk7a 0 {cwire*cscale}
-X7a clk7a rst7a fb7a vdd 0 div16
+X7a clk7a rst7a fb7a q4_7a vdd 0 div16
 Vrst7b rst7b 0 PWL(0 {vdd} 1219.16p {vdd} 1239.16p 0)
 Xb7b p7 clk7b vdd 0 phase_buf
 Cw7b clk7b 0 {cwire*cscale}
-X7b clk7b rst7b fb7b vdd 0 div16
+X7b clk7b rst7b fb7b q4_7b vdd 0 div16
 Vrst7c rst7c 0 PWL(0 {vdd} 1242.50p {vdd} 1262.50p 0)
 Xb7c p7 clk7c vdd 0 phase_buf
 Cw7c clk7c 0 {cwire*cscale}
-X7c clk7c rst7c fb7c vdd 0 div16
+X7c clk7c rst7c fb7c q4_7c vdd 0 div16
 * wake from a stopped clock, 4 GHz. pg: the trapezoid gated by en (en moves while p4 is low
 * for w, high for h, so the gate makes no runt). Trapezoid rising edges at 62.5p + k 250p:
 * w stops after the edge at 1.8125n and restarts for the one at 7.0625n, rst falling 50 ps before it;
@@ -59,13 +59,13 @@ Bgw pgw 0 V = v(p4)*v(enw)/{vdd}
 Xbw pgw clk4w vdd 0 phase_buf
 Cw4w clk4w 0 {cwire*cscale}
 Vrst4w rst4w 0 PWL(0 {vdd} 0.39n {vdd} 0.41n 0 0.99n 0 1.01n {vdd} 7.0025n {vdd} 7.0225n 0)
-X4w clk4w rst4w fb4w vdd 0 div16
+X4w clk4w rst4w fb4w q4_4w vdd 0 div16
 Venh enh 0 PWL(0 {vdd} 1.83n {vdd} 1.84n 0 6.85n 0 6.86n {vdd})
 Bgh pgh 0 V = {vdd} - ({vdd}-v(p4))*v(enh)/{vdd}
 Xbh pgh clk4h vdd 0 phase_buf
 Cw4h clk4h 0 {cwire*cscale}
 Vrst4h rst4h 0 PWL(0 {vdd} 0.39n {vdd} 0.41n 0 0.99n 0 1.01n {vdd} 6.845n {vdd} 6.865n 0)
-X4h clk4h rst4h fb4h vdd 0 div16
+X4h clk4h rst4h fb4h q4_4h vdd 0 div16
 Vdd vdd 0 {vdd}
 * KLU: with the default SPARSE solver the operating point fails at ff (-40 C) once several dividers share the deck
 .option klu

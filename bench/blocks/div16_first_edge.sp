@@ -8,7 +8,7 @@ Vclk p 0 PULSE(0 {vdd} 50p 25p 25p 100p 250p)
 Vrst rst 0 PWL(0 {vdd} 1.2n {vdd} 1.22n 0)
 Xb p clk vdd 0 phase_buf
 Cw clk 0 {cwire*cscale}
-Xd clk rst fb vdd 0 div16
+Xd clk rst fb q4 vdd 0 div16
 .tran 1.5p 8n 0 1.5p
 .control
 run

@@ -21,11 +21,11 @@ Vp1 p1 0 PULSE(0 {vdd} 50p 25p 25p {1000p/2-25p} 1000p)
 Vrst rst 0 PWL(0 {vdd} 0.99n {vdd} 1.01n 0)
 Xb2 p2 clk2 vdd 0 phase_buf
 Cw2 clk2 0 {cwire*cscale}
-X2 clk2 rst fb2 vdd 0 div16
+X2 clk2 rst fb2 q4x2 vdd 0 div16
 Cfb2 fb2 0 {cwire*cscale+2f*cscale}
 Xb1 p1 clk1 vdd 0 phase_buf
 Cw1 clk1 0 {cwire*cscale}
-X1 clk1 rst fb1 vdd 0 div16
+X1 clk1 rst fb1 q4x1 vdd 0 div16
 Cfb1 fb1 0 {cwire*cscale+2f*cscale}
 * Off-current per fin at this corner (Vgs = 0, |Vds| = vdd), each device on its own source
 Vln  ln  0 {vdd}
@@ -60,6 +60,8 @@ let worst1 = 0
 let nsamp = 0
 foreach f 2 1
   foreach k 1 2 3 4
+* q4 is a port of div16 (the lost-reference flop's clock): its node is q4x2 or q4x1 here
+    set qn = x{$f}.q{$k}
     if $k = 1
       set c = clk{$f}
     end
@@ -71,6 +73,7 @@ foreach f 2 1
     end
     if $k = 4
       set c = x{$f}.q3
+      set qn = q4x{$f}
     end
 * q: held while c = 0, sampled as c starts to rise
     let dq = 0
@@ -83,7 +86,7 @@ foreach f 2 1
       end
       let m_e = m_e - 30p
       let m_s = 1e99
-      meas tran m_s find v(x{$f}.q{$k}) at=$&m_e
+      meas tran m_s find v($qn) at=$&m_e
       if m_s > 1e98
         break
       end

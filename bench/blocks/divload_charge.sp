@@ -20,7 +20,7 @@ Vrst rst 0 pwl(0 0 1 0)
 Va ia 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Vb ib 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Vc ic 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
-Xdiv ia rst fb vdd 0 div16
+Xdiv ia rst fb q4 vdd 0 div16
 Xdl ib vdd 0 divload
 Xd2 ic vdd 0 divload_two
 Cw_fb fb 0 {cwire*cscale}

@@ -36,7 +36,7 @@ power: the core's supply power by block at 4 GHz, buffers loaded, the loop close
 * Supplies: the ring; the five lane buffers; the five aux buffers; the divider; the four
 * divloads; the V-to-I; the bias; the detector (pfd); its window flop (pdwide); the lost-reference
 * flop (reflost); the pump; the OTA; vmid: thirteen sources, one for each leaf or row of alike
-* leaves. lock is low, as in the loop deck: the lost-reference flop clocks on fb and
+* leaves. lock is low, as in the loop deck: the lost-reference flop clocks on q4 and
 * samples dn as it does while locked (lock only gates its output), and en_cp = cp_en.
 * Exits 1 if the transient stops early or a measure fails.
 * rshunt, itl1: as the loop deck (the operating point at -40 C; docs/failures.md). klu: such a
@@ -90,7 +90,7 @@ Vringen ring_en   0 pwl(0 0 {tring} 0 {tring+20p} {vdd})
 Xbias ibias ib_cp ib_ota ib_vtoi vdd_bias 0 bias
 Xpfd  ref fb pfd_rst up upb dn dnb vdd_pfd 0 pfd
 Xpdw  up dn pfd_rst pd_wide vdd_pdw 0 pdwide
-Xrl   fb dn lock cp_en en_cp ref_lost vdd_rl 0 reflost
+Xrl   q4 dn lock cp_en en_cp ref_lost vdd_rl 0 reflost
 Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd_cp 0 cp
 * the OTA's en is tied to vdd in the core: here to the OTA's own supply (a gate: no current)
 Xota  vctrl vdum vdum vdd_ota ib_ota vdd_ota 0 ota
@@ -114,7 +114,7 @@ Xa1 n1 aux1 vdd_aux 0 phase_buf
 Xa2 n2 aux2 vdd_aux 0 phase_buf
 Xa3 n3 aux3 vdd_aux 0 phase_buf
 Xa4 n4 aux4 vdd_aux 0 phase_buf
-Xdiv aux0 div_rst fb vdd_div 0 div16
+Xdiv aux0 div_rst fb q4 vdd_div 0 div16
 Xd1 aux1 vdd_dl 0 divload
 Xd2 aux2 vdd_dl 0 divload
 Xd3 aux3 vdd_dl 0 divload
@@ -146,6 +146,7 @@ Cw_aux2 aux2 0 {cwire*cscale}
 Cw_aux3 aux3 0 {cwire*cscale}
 Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
+Cw_q4 q4 0 {cwire*cscale}
 Cw_pd_wide pd_wide 0 {cwire*cscale}
 Cw_en_cp en_cp 0 {cwire*cscale}
 Cw_lock lock 0 {cwire*cscale}

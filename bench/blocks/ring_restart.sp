@@ -35,7 +35,7 @@ Xa1 n1 aux1 vdd 0 phase_buf
 Xa2 n2 aux2 vdd 0 phase_buf
 Xa3 n3 aux3 vdd 0 phase_buf
 Xa4 n4 aux4 vdd 0 phase_buf
-Xdiv aux0 drst fb vdd 0 div16
+Xdiv aux0 drst fb q4 vdd 0 div16
 Xd1 aux1 vdd 0 divload
 Xd2 aux2 vdd 0 divload
 Xd3 aux3 vdd 0 divload

@@ -13,7 +13,7 @@ spe: static phase error of the detector and pump, with fb from the divider as in
 Vref ref 0 pulse(0 {vdd} {0.349n-td} 20p 20p {2n-20p} 4n)
 Xb clk aux0 vdd 0 phase_buf
 Cwa aux0 0 {cwire*cscale}
-Xd aux0 rst fb vdd 0 div16
+Xd aux0 rst fb q4 vdd 0 div16
 Cwf fb 0 {cwire*cscale}
 Clg fb 0 {2f*cscale}   $ the logic's fb input: a clock-tree buffer's input and its route
 Xp ref fb prst up upb dn dnb vdd 0 pfd

@@ -19,7 +19,7 @@ module tb;
   logic [15:0] cfg_rdata;
   logic [4:0]  band;
   logic        cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail;
-  logic        fb, pd_wide, ref_lost;
+  logic        fb, q4, pd_wide, ref_lost;   // q4: the divider's last stage, the flop's clock (RV-22)
 
   bosring_ctrl dut (.clk_ref, .rst_n, .fb, .sleep, .pd_wide, .ref_lost, .cfg_we, .cfg_addr,
                     .cfg_wdata, .cfg_rdata, .band, .cp_en, .pfd_rst, .force_mid, .vtoi_fast,
@@ -51,9 +51,9 @@ module tb;
   vtoi  u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
 
   ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
-  div16 u_div  (.clk(ck), .rst(div_rst_d), .fb);
+  div16 u_div  (.clk(ck), .rst(div_rst_d), .fb, .q4);
   pfd   u_pfd  (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
-  reflost u_rl (.fb, .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);
+  reflost u_rl (.clk(q4), .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);
   cp    u_cp   (.up, .dn, .en(en_cp), .vctrl, .i_out(i_cp));
   vmid  u_vmid (.force_mid(force_mid_d), .g(g_mid), .v_th);
   assign tick = ck ^ clk_ref;
@@ -622,9 +622,10 @@ module tb;
           end
           $display("  reference stopped: the pump open (lost-reference flop) after %0.1f ns, cp_en low after %0.1f ns, lock low after %0.1f ns",
                    t_en - t_stop, t_cp - t_stop, t_lk - t_stop);
-          // the missing edge is due half a period after the stop (the reference stops low); the
-          // flop acts at fb's falling edge half a period later (design review RV-17)
-          if (t_en < 0.0 || t_en - t_stop > 1.5e9 / fref) error("pump not opened within a reference period of the missing edge (RV-17)");
+          // t_stop is a rising reference edge, so the missing edge is due a period after it (the
+          // reference then stops low); the flop acts at the divider's q4 falling edge, half a
+          // period after fb rises (design review RV-17, RV-22): within a period of the missing edge
+          if (t_en < 0.0 || t_en - t_stop > 2.0e9 / fref) error("pump not opened within a reference period of the missing edge (RV-17)");
           if (t_cp < 0.0 || t_cp - t_stop > 100.0) error("cp_en not low within 100 ns (DR-6)");
           if (t_lk < 0.0 || t_lk - t_stop > 100.0) error("lock not low within 100 ns (DR-6)");
           $display("  holdover droop %0.2f mV (RV-17: at most 10)", (v_lock - vctrl) * 1e3);

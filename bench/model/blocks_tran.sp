@@ -34,7 +34,7 @@ XcpP  up upb dn dnb encpP ibcpP mid mid vdd 0 cp
 Vck   ck 0 pulse(0 {vdd} 50p 25p 25p 100p 250p)
 Vdrst drst 0 pwl(0 {vdd} 1.0025n {vdd} 1.0225n 0)
 XaD   ck aux0 vdd 0 phase_buf
-XdD   aux0 drst fb vdd 0 div16
+XdD   aux0 drst fb q4 vdd 0 div16
 Cfb_logic fb 0 {2f*cscale}
 Cw_up   up   0 {cwire*cscale}
 Cw_upb  upb  0 {cwire*cscale}

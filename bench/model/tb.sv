@@ -31,7 +31,7 @@ module tb;
   logic [15:0] cfg_rdata;
   logic [4:0]  band;
   logic        cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail;
-  logic        fb, pd_wide, ref_lost;
+  logic        fb, q4, pd_wide, ref_lost;   // q4: the divider's last stage, the flop's clock (RV-22)
 
   bosring_ctrl dut (.clk_ref, .rst_n, .fb, .sleep, .pd_wide, .ref_lost, .cfg_we, .cfg_addr,
                     .cfg_wdata, .cfg_rdata, .band, .cp_en, .pfd_rst, .force_mid, .vtoi_fast,
@@ -60,14 +60,14 @@ module tb;
   vtoi  #(.T_FAST(FIT_T_FAST), .T_SLOW(FIT_T_SLOW), .F_FIX(FIT_F_FIX), .A(FIT_A_RING))
         u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
   ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
-  div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb);
+  div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb, .q4);
   pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW), .T_WIDE(FIT_T_WIDE)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   cp    #(.V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),
           .IUP0(FIT_IUP0), .IUP1(FIT_IUP1), .IUP2(FIT_IUP2),
           .IDN0(FIT_IDN0), .IDN1(FIT_IDN1), .IDN2(FIT_IDN2),
           .INET0(FIT_INET0), .INET1(FIT_INET1), .INET2(FIT_INET2))
         u_cp (.up, .dn, .en(en_cp), .vctrl, .i_out(i_cp));
-  reflost u_rl (.fb, .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);
+  reflost u_rl (.clk(q4), .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);
   vmid  #(.RS(FIT_RS), .VDD(VDD), .V_TH(FIT_VTH)) u_vmid (.force_mid(force_mid_d), .g(g_mid), .v_th);
   assign tick = ck ^ clk_ref;
   lpf   #(.R1(FIT_R1), .C1(FIT_C1), .C2(FIT_C2), .V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),

@@ -14,7 +14,7 @@ temperature from the blocks as they stand (below, "Fitted at every corner").
 | lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK(v) - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below); I_LEAK(v) a parabola through three fitted points |
 | vmid.sv | vdd/2 preset | Thevenin source V_TH through RS while force_mid, open otherwise |
 | ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge FIRST periods after en rises (default half a period) |
-| div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 8, T_DIV after the clk edge: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
+| div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 4 and q4 = 1 while n < 8 (the lost-reference flop's clock, RV-22), T_DIV after the clk edge: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
 | checks.sv | the loop's assertions and phase meter | e = t_fb - t_ref of each comparison; DR-1 vctrl inside the window while locked; DR-3 \|mean e\| <= 8 ps over each window of 256 comparisons once lock has held 512; DR-4 the first fb edge after a wake from standby within one ring period of reference edge j + 1 (after a lost reference's return the same error is printed, not asserted: it is set by the holdover's drift); DR-5 lock within 1 us of every wake; DR-6 no lock more than 100 ns after the last reference edge. Each counts and prints `ASSERT DR-n: ...` when it fires |
 | ring_table.svh | tuning table | generated, see below |
 
