@@ -207,9 +207,9 @@ and the story behind each fix is in Design failures.
    * - RV-22
      - ip/div16.sp gives fb 1.0 ns high where the holdover deck assumed 2 ns, so the flop's trip margin is about 0.9 ns
      - high
-     - holdover deck on the divider's own fb at 3.52 and 4.48 GHz with its margin printed, a later sampling point if under 1 ns
-     - pending: this issue
-     - pending: this issue
+     - the flop samples dn at the fall of the divider's q4, half a reference period after fb rises (ip/div16.sp, ip/reflost.sp)
+     - holdover bench on the divider's own fb at 3.52 and 4.48 GHz, margin 1.690 ns least (``signoff sim signoff/bosring.toml holdover``, dd17a59), row holdover_trip_margin
+     - met (pending: plan-div16-q4)
    * - RV-23
      - ff, -40 C, 220 MHz: band 0 counts 134 of 128 but reaches 3.52 GHz at 0.27 V, and the default threshold ends in FAIL
      - high

@@ -131,6 +131,8 @@ with the RTL in Verilator.
 | cold lock, band search included | | | 8.95 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
 | relock after 100 us of standby | | | 135.7 (ss temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
 | relock after a short standby | | | 164 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
+| holdover droop, reference lost while locked | | 4.62 (tt) | 5.82 (ff) | mV | on C1, the lost-reference flop opening the pump; 3.52 and 4.48 GHz, the divider's own fb and q4 (design runs, commit dd17a59) | <= 10 | holdover |
+| lost-reference trip margin | 1.690 (ss) | 1.716 (tt) | | ns | least reference lag behind fb that sets ref_lost while locked, 4.48 GHz (2.18 to 2.22 ns at 3.52 GHz; design runs, commit dd17a59) | >= 1 (the project's row) | holdover |
 | phase margin | 55.30 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
 Design constants (not measured):
@@ -158,6 +160,8 @@ Other rows of the sign-off (how the figures above are checked):
 | logic bench failures | 0 | 0 |
 | bands all short, all beyond: both end in FAIL | 2 | 2 |
 | lock flags raised in those cases | 0 | 0 |
+| wake after a power-up asleep (no band written): search and lock, from the wake | 7.27 us (tt, ss and ff at -40, 25, 125 C: 6.24 to 7.27; design runs) | <= 20 (the project's row) |
+| cold locks at 220 MHz with reset held 10, 11, 12 cycles that lock | 3, every corner and temperature (design runs) | 3 (the project's row) |
 | band kept over temperature stays in the window (the project's own row) | -147.5 mV (ss; -72.9 tt, +0.4 ff) | >= 0 |
 
 ## 4. Modes
@@ -236,7 +240,11 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   searches again. FAIL ignores sleep.
 - **Holdover on a lost reference (HOLD).** The watchdog, clocked by fb, sees no reference edge for
   8 fb cycles (32 ns at 4 GHz) and clears cp_en and lock at once, asynchronously, and sets
-  STATUS.REF_LOST. The filter holds its charge and the ring keeps running from it, so the phases
+  STATUS.REF_LOST. Before that, the lost-reference flop beside the detector has opened the pump
+  within a reference period of the missing edge: it samples DN at the fall of the divider's q4,
+  half a reference period after fb rises, and DN still high there means the reference edge never
+  came. A reference lagging fb by less than 1.69 ns (4.48 GHz; 2.18 ns at 3.52 GHz) never trips
+  it. The filter holds its charge and the ring keeps running from it, so the phases
   go on near their last frequency, unlocked. Until cp_en falls the detector holds DN, so vctrl
   moves first (pending list, `holdover-return-dr4`). When the reference returns the logic passes
   STOP and STANDBY (one cycle) and wakes as above. A loss during FORCE or SEARCH searches again
@@ -424,7 +432,7 @@ Blocks, benches and review cases:
   vctrl while carrying 15 uA (nominal part, every corner and temperature), but its random offset
   is 23 to 36 mV sigma under 15 mV a device; that error reaches vctrl through the pump's switches.
 - **Return of a lost reference (`holdover-return-dr4`).** The lost-reference flop opens the pump
-  within a reference period of the missing edge (holdover droop 3.5 to 5.2 mV on transistors,
+  within a reference period of the missing edge (holdover droop 3.1 to 5.8 mV on transistors,
   the row holdover_droop); after the return the logic realigns as on a wake, and the model's
   first comparison then is 13.7 ps off at tt; DR-4's assertion judges wakes only.
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to

@@ -637,6 +637,15 @@ block.
   the known trouble at -40 C). Fix (commit 704bd8d): `.options rshunt=1e12 itl1=1000`, and exit 1
   on a failed measure or a missed rule. With them the new divider runs at ff; the old one still
   found no operating point (not pursued, as it is replaced).
+- **The lost-reference flop tripped on a lagging reference** (design review RV-22). ip/reflost.sp
+  sampled dn at fb's falling edge, and its bench drove an ideal 50% fb, but the divider holds fb
+  high for only 4 of 16 ring periods (0.90 ns at 4.48 GHz). On the divider's own fb a reference
+  lagging fb by 0.818 ns (ss), 0.848 (tt) or 0.861 (ff) at 4.48 GHz set ref_lost (1.06 to 1.11 ns
+  at 3.52 GHz), so a phase step that large would take a false holdover. Fix (dd17a59): div16
+  brings out its last stage's q4, high 8 of 16 ring periods, and the flop samples at q4's fall,
+  half a reference period after fb rises. Margin 1.690 to 1.732 ns at 4.48 GHz, droop at most
+  5.82 mV (ff, 3.52 GHz), fb's t_div unchanged (48.94 / 70.27 / 35.32 ps). The holdover bench now
+  runs the transistor divider at both ends of the range.
 
 ## Window flop (pdwide)
 
