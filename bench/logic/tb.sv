@@ -516,6 +516,24 @@ module tb;
     if (searches != 1) error($sformatf("%0d searches: a wake must not search", searches));
   endtask
 
+  // RV-21: release sleep after a reset while asleep; with a band written the wake runs on it and
+  // locks within 1 us, without one it searches first
+  task automatic rv21_wake(input bit written, output bit got);
+    @(negedge clk_ref);
+    sleep = 1'b0;
+    t_rv21 = now();
+    wait_lock(LOCK_BOUND, got);
+    if (!got) error("no lock after the wake");
+    else if (written) begin
+      $display("  wake to lock: %0.1f ns", t_lock - t_wake);
+      if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
+    end
+    if (written && searches != 0) error($sformatf("%0d searches after a wake on a written band", searches));
+    if (!written && searches != 1) error($sformatf("%0d searches, not 1, after a wake with no band written", searches));
+    if (fail_rises) error("fail raised");
+  endtask
+  real t_rv21 = 0.0;
+
   // ---- DR-4: the first fb edge after a wake meets reference edge j + 1 within a ring period ----
   always @(posedge fb)
     if (t_wake > 0.0 && t_fb_first < 0.0 && now() > t_wake) t_fb_first = now();
@@ -1089,37 +1107,27 @@ module tb;
         fref = 250e6;
         cold_lock(nearest_band(16.0 * fref), got);
         if (got) begin
-        code = kept;
-        holds(256);
-        @(negedge clk_ref);
-        sleep = 1'b1;
-        wait_state(S_STANDBY, 8, got);
-        cycles(100);
-        rst_n = 1'b0;
-        cycles(10);
-        #(0.5);
-        rst_n = 1'b1;
-        searches = 0;  lock_rises = 0;  wakes = 0;
-        wait_state(S_STANDBY, 16, got);
-        if (!got) error("not in STANDBY after a reset with sleep held");
-        if (band != 5'd16) error("band after reset is not 16");
-        if (written) wr(4'h0, 16'((code << 2) | 2));
-        cycles(int'(2e-6 * fref));
-        @(negedge clk_ref);
-        sleep = 1'b0;
-        t_stop = now();
-        wait_lock(LOCK_BOUND, got);
-        if (!got) error("no lock after the wake");
-        else if (written) begin
-          $display("  wake to lock: %0.1f ns", t_lock - t_wake);
-          if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
-        end
-        if (written && searches != 0) error($sformatf("%0d searches after a wake on a written band", searches));
-        if (!written && searches != 1) error($sformatf("%0d searches, not 1, after a wake with no band written", searches));
-        if (int'(band) != code) error($sformatf("locked on band %0d, not %0d", band, code));
-        if (got) holds(1024);
-        $display("  band %0d, searches %0d, wakes %0d, lock %0.2f us after sleep fell, vtoi_fast pulses %0d (shortest %0.0f ns)",
-                 band, searches, wakes, (t_lock - t_stop) / 1e3, fast_pulses, fast_ns_min);
+          code = kept;
+          holds(256);
+          @(negedge clk_ref);
+          sleep = 1'b1;
+          wait_state(S_STANDBY, 8, got);
+          cycles(100);
+          rst_n = 1'b0;
+          cycles(10);
+          #(0.5);
+          rst_n = 1'b1;
+          searches = 0;  lock_rises = 0;  wakes = 0;
+          wait_state(S_STANDBY, 16, got);
+          if (!got) error("not in STANDBY after a reset with sleep held");
+          if (band != 5'd16) error("band after reset is not 16");
+          if (written) wr(4'h0, 16'((code << 2) | 2));
+          cycles(int'(2e-6 * fref));
+          rv21_wake(written, got);
+          if (int'(band) != code) error($sformatf("locked on band %0d, not %0d", band, code));
+          if (got) holds(1024);
+          $display("  band %0d, searches %0d, wakes %0d, lock %0.2f us after sleep fell, vtoi_fast pulses %0d (shortest %0.0f ns)",
+                   band, searches, wakes, (t_lock - t_rv21) / 1e3, fast_pulses, fast_ns_min);
         end
       end
 
@@ -1145,18 +1153,8 @@ module tb;
         cycles(written ? FAST_CYC + 16 : int'(10e-6 * fref));
         $display("  V-to-I at the wake: %0.3f%% of its settled fixed current", 100.0 * u_vtoi.x);
         if (u_vtoi.x < 0.99) error("the V-to-I not within 1% at the wake");
-        @(negedge clk_ref);
-        sleep = 1'b0;
-        wait_lock(LOCK_BOUND, got);
-        if (!got) error("no lock after the wake");
-        else if (written) begin
-          $display("  wake to lock: %0.1f ns", t_lock - t_wake);
-          if (t_lock - t_wake > 1000.0) error("lock later than 1 us after the wake (DR-5)");
-        end
-        if (written && searches != 0) error($sformatf("%0d searches after a wake on a written band", searches));
-        if (!written && searches != 1) error($sformatf("%0d searches, not 1", searches));
+        rv21_wake(written, got);
         if (!written && !near_enough(kept, code, 16.0 * fref, 128)) error("wrong band kept");
-        if (fail_rises) error("fail raised");
         if (got) holds(1024);
         $display("  band %0d, searches %0d, wakes %0d, vtoi_fast pulses %0d (shortest %0.0f ns)",
                  band, searches, wakes, fast_pulses, fast_ns_min);

@@ -123,6 +123,14 @@ module tb;
     $finish;
   endtask
 
+  task automatic hold_lock(input int n);
+    repeat (n) begin
+      @(posedge clk_ref);
+      if (!lock) stage_failed("lock dropped while held");
+    end
+    #(0.3);
+  endtask
+
   logic bs_on;                              // the band search running (STATUS.STATE 2)
   assign bs_on = (dut.state == 4'd2);
 
@@ -177,11 +185,7 @@ module tb;
       $display("SLEEP_RESET_LOCK_US %0.4f", (now() - 0.3 - t_rel) / 1e3);
       $display("BAND %0d", band);
       $display("SEARCHES %0d", searches);
-      repeat (3000) begin
-        @(posedge clk_ref);
-        if (!lock) stage_failed("lock dropped while held");
-      end
-      #(0.3);
+      hold_lock(3000);
       $display("VCTRL_LOCKED %0.5f", vctrl);
       $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
       $display("ASSERT_FAILS %0d", fails);
@@ -209,11 +213,7 @@ module tb;
     $display("COLD_LOCK_US %0.4f", (t_lock - t_rel) / 1e3);
     $display("BAND %0d", band);
     $display("VCTRL_AT_LOCK %0.5f", vctrl);
-    repeat (3000) begin
-      @(posedge clk_ref);
-      if (!lock) stage_failed("lock dropped while held");
-    end
-    #(0.3);
+    hold_lock(3000);
     $display("VCTRL_LOCKED %0.5f", vctrl);
     $display("KVCO_BAND_HZ_PER_V %0.6e",
              (u_ring.f_hz(band, vctrl + 1e-3) - u_ring.f_hz(band, vctrl - 1e-3)) / 2e-3);
