@@ -30,7 +30,9 @@ pump_opened, ref_lost_seen, false_trip, locked_drift_mv, settle_mv, charge_droop
 vctrl_before_v, fb_high_ns, sample_ns, and pump_on_ns, ref_lost_ns when they happened), and
 trip_margin_ns (the least measured lag that tripped), no_trip_ns (the largest that did not) and
 trip_runs, and clear_ps and en_return_ps (the slowest, over every tripped cycle, from lock's
-fall to ref_lost's fall and to en_cp's return: the clear by the logic's realignment). Then the
+fall to ref_lost's fall and to en_cp's return: the clear by the logic's realignment), and
+en_opened, 1 when the flop opened the pump (en_cp fell) in every tripped cycle; a pump that
+never opened is printed as en_opened = 0 with no en_cp return, not as a failure. Then the
 row figures: droop_mv and the droop deck's other figures from the frequency of
 the larger droop (droop_fring_ghz says which: the pump opens 8 ring periods after fb rises, so the
 lower frequency drains longer), false_trip the larger of the two, pump_opened and ref_lost_seen
@@ -131,8 +133,11 @@ def trip_run(base, fring, tag, k, lags, dfb):
     try:
         for i in range(NLAG):
             if res[i][1] == 1.0:
-                c = spice.values(log, [f"clear_ps_{i + 1}", f"en_return_ps_{i + 1}"])
-                clears.append((c[f"clear_ps_{i + 1}"], c[f"en_return_ps_{i + 1}"]))
+                c = spice.values(log, [f"clear_ps_{i + 1}", f"en_open_{i + 1}"])
+                # the pump not opened by the flop: no en_cp return to time (its droop prices it)
+                e = spice.values(log, [f"en_return_ps_{i + 1}"])[f"en_return_ps_{i + 1}"] \
+                    if c[f"en_open_{i + 1}"] == 1.0 else None
+                clears.append((c[f"clear_ps_{i + 1}"], e))
     except spice.SimError as e:
         fail(f"{e} (see {base})")
     return res, clears, tstop, wall
@@ -175,7 +180,10 @@ def margin(base, fring, tag, sample):
            "trip_found": 1.0 if found else 0.0, "trip_runs": float(runs)}
     if clears:                     # the slowest clear over every tripped cycle
         out["clear_ps"] = max(c for c, _ in clears)
-        out["en_return_ps"] = max(e for _, e in clears)
+        opened = [e for _, e in clears if e is not None]
+        out["en_opened"] = 1.0 if len(opened) == len(clears) else 0.0
+        if opened:
+            out["en_return_ps"] = max(opened)
     return out, sim, wall
 
 
@@ -209,6 +217,9 @@ def main():
         print(f"{name} = {val:.6g}")
     print(f"trip_margin_ns = {min(p[1]['trip_margin_ns'] for p in per.values()):.6g}")
     print(f"trip_found = {min(p[1]['trip_found'] for p in per.values()):g}")
+    got = [p[1]["en_opened"] for p in per.values() if "en_opened" in p[1]]
+    if got:
+        print(f"en_opened = {min(got):g}")
     for name in ("clear_ps", "en_return_ps"):
         got = [p[1][name] for p in per.values() if name in p[1]]
         if got:

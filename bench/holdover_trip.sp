@@ -107,21 +107,34 @@ while k <= 6
   echo "lag_ns_$&k = $&lagns"
   echo "trip_$&k = $&trip"
 * a tripped cycle: lock's fall to ref_lost's fall and to en_cp's return (the clear)
+* A pump that never opened is the circuit's result, not a failed measure: en_open_k = 0 is
+* printed without an en_cp return.
   if trip > 0
     let tlf = 1e99
     meas tran tlf when v(lock)=$&vhalf fall=1 from=$&w0
     let trf = 1e99
     meas tran trf when v(ref_lost)=$&vhalf fall=1 from=$&w0
-    let ter = 1e99
-    meas tran ter when v(en_cp)=$&vhalf rise=1 from=$&w0
-    if tlf > 1e98 or trf > 1e98 or ter > 1e98
+    let enmin = 1e99
+    meas tran enmin min v(en_cp) from=$&w0 to=$&w1
+    if tlf > 1e98 or trf > 1e98 or enmin > 1e98
       echo "holdover trip: a clear measure failed in cycle $&k"
       let bad = 1
     end
     let clr = (trf - tlf)*1e12
-    let cle = (ter - tlf)*1e12
     echo "clear_ps_$&k = $&clr"
-    echo "en_return_ps_$&k = $&cle"
+    let enopen = 0
+    if enmin < vhalf
+      let enopen = 1
+      let ter = 1e99
+      meas tran ter when v(en_cp)=$&vhalf rise=1 from=$&w0
+      if ter > 1e98
+        echo "holdover trip: en_cp did not return in cycle $&k"
+        let bad = 1
+      end
+      let cle = (ter - tlf)*1e12
+      echo "en_return_ps_$&k = $&cle"
+    end
+    echo "en_open_$&k = $&enopen"
   end
   let k = k + 1
 end

@@ -25,29 +25,27 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-adb065d (the settle bench, the crossings, the model bench's window flop and lost-reference flop,
-the fifth planted fault) on 2026-12-23 with an empty HOME (its spec/table.md, as printed below;
-.ci/run exited 0 after 50 minutes). It ended in **SIGNOFF OPEN**: spec 29 of 30, the one row open
-being the project's own fixed_code_drift, which stands in signoff/pending with its reason; the
-planted faults' check passed (5 of 5, among them vtoi_cf1_on_ib, a circuit fault that the model
-bench's jitter row catches at ss: 37.1 ps in its design run); pytest 443 passed. Met on the
-schematic: every row of the specification at every corner. The static phase error comes from the
-settle bench, the settling run of the specification's two-run rule (the pump side on transistors,
-the ring, buffers and divider behavioural and fitted at the corner): 0.164 ps at tt, 1.296 at ss,
-0.023 at ff, each window's halves within 0.3 ps after 463 to 535 ns. The loop bench's from-reset
-transistor deck, the rule's transistor run, locks at every corner (first comparison +13.5, +51.4
-and -11.3 ps; the logic's lock flag; a correction of the right sign on each of its first ten
-comparisons) and at tt, where its own window settles, reads 0.701 ps (halves -0.649 and -0.753),
-0.54 ps from the settling run. The range rows at every corner and temperature (the nearest,
-range_low at ff, -40 C: 3.410 GHz against 3.52); the reference spur, the pump's window mismatch
-and the project's row static_error_window_ends (4.70 to 7.03 ps); the phases rows (spacing 1.47 to
-1.83 ps, duty 46.5 to 49.3%, no untuned seed of 20); the jitter estimate at ss (2.65 ps rms) and
-the stretch row jitter_all (2.48 to 2.65 ps); the model against the transistors on a 50 ps
-reference step (3.3 to 7.0%) and on a wake (2.4 to 16.7%; wake_relock 24 to 164 ns); power at tt
-(2.66 mW, bosring: power by block); relock after 100 us of standby and the models' assertions; the stretch
-rows phase_margin and cold_lock; the three logic rows; the five flow rows; holdover_droop (3.50 to
-5.15 mV). Missed: fixed_code_drift at tt and ss (-72.9 and -147.5 mV; +0.4 mV at ff) and the
-stretch row static_error_seeds (18.4 ps at ss, -40 C).
+COMMIT (the logic's repairs after a reset while asleep, at its register limits and at the range's
+edge, and the lost-reference flop sampling at the divider's q4) on 2026-12-23 with an empty HOME
+(its spec/table.md, as printed below; .ci/run exited 0 after MINUTES minutes). It ended in
+**SIGNOFF OPEN**: spec 32 of 33, the one row open being the project's own fixed_code_drift, which
+stands in signoff/pending with its reason; the planted faults' check passed (5 of 5); pytest 444
+passed. Met on the schematic: every row of the specification at every corner. The static phase
+error comes from the settle bench, the settling run of the specification's two-run rule (the pump
+side on transistors, the ring, buffers and divider behavioural and fitted at the corner): 0.132 ps
+at tt, 1.246 at ss, 0.005 at ff. The loop bench's from-reset transistor deck, the rule's
+transistor run, locks at every corner with the logic's lock flag. The range rows at every corner
+and temperature (the nearest, range_low at ff, -40 C: 3.410 GHz against 3.52); the reference spur,
+the pump's window mismatch and the project's row static_error_window_ends (4.70 to 7.03 ps); the
+phases rows (spacing 1.47 to 1.83 ps, duty 46.5 to 49.3%, no untuned seed of 20); the jitter
+estimate at ss (2.64 ps rms) and the stretch row jitter_all; the model against the transistors on
+a 50 ps reference step (3.3 to 7.0%) and on a wake (2.6 to 16.7%; wake_relock 24 to 164 ns); power
+at tt (2.66 mW, bosring: power by block); relock after 100 us of standby and the models'
+assertions; the stretch rows phase_margin and cold_lock; the three logic rows; the five flow rows;
+holdover_droop (3.92 to 5.82 mV) and the project's rows holdover_trip_margin (1.69 ns least),
+wake_after_reset_asleep (6.24 to 7.27 us) and cold_lock_reset_phase (3 of 3 everywhere). Missed:
+fixed_code_drift at tt and ss (-72.9 and -147.5 mV; +0.4 mV at ff) and the stretch row
+static_error_seeds (18.4 ps at ss, -40 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,14 +61,14 @@ stretch row static_error_seeds (18.4 ps at ss, -40 C).
 | seeds of the 20 whose ring cannot be set to 4.000 GHz by band and vctrl inside the control window (a part that cannot reach the range) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim (settling run: oscillator and divider behavioural, fitted at the corner) | at most 8 | 1.296 | ps | ss | 0.023 | 1.296 | met on the schematic |
+| \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim (settling run: oscillator and divider behavioural, fitted at the corner) | at most 8 | 1.246 | ps | ss | 0.005 | 1.246 | met on the schematic |
 | real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.011 | % | tt | 3.304 | 7.011 | met on the schematic |
-| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.682 | % | tt | 2.439 | 16.682 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.682 | % | tt | 2.568 | 16.682 | met on the schematic |
 | transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 164 | ns | ff | 24 | 164 | met on the schematic |
 | supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 2.6568 | mW | tt | 2.6568 | 2.6568 | met on the schematic |
-| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6479 | ps rms | ss | 2.6479 | 2.6479 | met on the schematic |
-| random-jitter estimate at every corner | at most 4 | 2.6479 | ps rms | ss | 2.4752 | 2.6479 | met on the schematic (stretch) |
-| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 135.7 | ns | ss temp=125 | 4.5 | 135.7 | met on the schematic |
+| random-jitter estimate, 10 kHz to 125 MHz, from .noise and the impulse sensitivity function | at most 4 | 2.6447 | ps rms | ss | 2.6447 | 2.6447 | met on the schematic |
+| random-jitter estimate at every corner | at most 4 | 2.6447 | ps rms | ss | 2.4752 | 2.6447 | met on the schematic (stretch) |
+| wake after 100 us of standby to within 10 ps of final phase, worst of 220, 250 and 280 MHz | at most 1000 | 117.8 | ns | tt temp=125 | 4.5 | 117.8 | met on the schematic |
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin over every band and 220 to 280 MHz | at least 50 | 55.3 | deg | ff | 55.3 | 61.24 | met on the schematic (stretch) |
 | reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.95 | us | ff | 7.104 | 8.95 | met on the schematic (stretch) |
@@ -78,20 +76,23 @@ stretch row static_error_seeds (18.4 ps at ss, -40 C).
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 | 939.61 | ps | tt | 939.61 | 939.61 | met |
-| worst hold slack of the routed logic | at least 0 | 24.27 | ps | tt | 24.27 | 24.27 | met |
+| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 | 932.76 | ps | tt | 932.76 | 932.76 | met |
+| worst hold slack of the routed logic | at least 0 | 24.04 | ps | tt | 24.04 | 24.04 | met |
 | detailed-route DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | slew, capacitance and fanout violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | -147.5 | mV | ss | -147.5 | 0.4 | missed on the schematic |
+| RV-21: power-up asleep, 10 us, a wake with no band written: search and lock, from the wake | at most 20 | 7.27 | us | tt temp=125 | 6.238 | 7.27 | met on the schematic |
+| RV-23: cold locks at 220 MHz with reset held 10, 11 and 12 cycles that reach lock | at least 3 | 3 |  | tt temp=-40 | 3 | 3 | met on the schematic |
 | locked offset of the nominal part at both window ends: net charge into vctrl a reference cycle at zero phase, over Icp | at most 8 | 7.025 | ps | ss temp=125 | 4.695 | 7.025 | met on the schematic |
-| RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump | at most 10 | 5.1478 | mV | ff | 3.4955 | 5.1478 | met on the schematic |
+| RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump (fb from the transistor divider at 3.52 and 4.48 GHz, the worse) | at most 10 | 5.8178 | mV | ff | 3.9165 | 5.8178 | met on the schematic |
+| RV-22: the least reference lag behind fb that sets ref_lost while locked (a false holdover), fb and q4 from the transistor divider at 3.52 and 4.48 GHz, the smaller | at least 1 | 1.6897 | ns | ss | 1.6897 | 1.7324 | met on the schematic |
 
 Plots: doc/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench at tt, 25 C) and
 doc/plots/lock_tt.png (bench/pll.py in the loop bench at tt), from the design run of 31f585b
 (the same figures as the run above); doc/plots/pn_ss.png (phase noise by source, model/jitter.py
 in the model bench at ss, 125 C; an estimate) from the model bench on the ring-noise fix
 (`signoff sim build/design.toml model`, the same figures); doc/plots/logic_layout.png (the flow
-bench) from the sign-off run of 7a2ade9 (the logic is unchanged since). The whole .ci/run took 50
+bench) from the .ci/run of 2a50b41 (the logic of this issue). The whole .ci/run took 50
 minutes on 8 cores (its spec check 2701 s) on the faster of this workplace's two machine kinds:
 ring bench 191 to 221 s a corner and temperature, pump 160 to 170 s, phases 338 to 410 s, settle 489
 to 561 s (234 instances, 462.5 to 534.5 ns simulated), loop 1066 to 1281 s, step 1070 to 1271 s,

@@ -646,6 +646,13 @@ block.
   half a reference period after fb rises. Margin 1.690 to 1.732 ns at 4.48 GHz, droop at most
   5.82 mV (ff, 3.52 GHz), fb's t_div unchanged (48.94 / 70.27 / 35.32 ps). The holdover bench now
   runs the transistor divider at both ends of the range.
+- **The planted fault reflost_no_gate stopped the new holdover bench again** (CI of 2a50b41: the
+  faults check failed, 3 of 3 runs gave no value). Cause: the new trip deck timed en_cp's return
+  after every trip, and with the fault en_cp never falls, so that measure failed and the deck
+  quit 1 (the old droop deck's fault of the same kind, above). Fix: the trip deck prints
+  en_open_k, and en_cp's return only when it opened; the fault then reads droop 283 mV at tt
+  (row holdover_droop missed) with en_opened = 0, and the clean bench at ss is unchanged (3.92 mV,
+  1.690 ns).
 
 ## Window flop (pdwide)
 
