@@ -25,9 +25,9 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-COMMIT (the logic's repairs after a reset while asleep, at its register limits and at the range's
+40b58b4 (the logic's repairs after a reset while asleep, at its register limits and at the range's
 edge, and the lost-reference flop sampling at the divider's q4) on 2026-12-23 with an empty HOME
-(its spec/table.md, as printed below; .ci/run exited 0 after MINUTES minutes). It ended in
+(its spec/table.md, as printed below; .ci/run from 15:14 UTC, its spec check 3731 s beside a second job). It ended in
 **SIGNOFF OPEN**: spec 32 of 33, the one row open being the project's own fixed_code_drift, which
 stands in signoff/pending with its reason; the planted faults' check passed (5 of 5); pytest 444
 passed. Met on the schematic: every row of the specification at every corner. The static phase

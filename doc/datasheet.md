@@ -460,10 +460,9 @@ Blocks, benches and review cases:
   run in the sign-off named at the top, within two-thirds of their 60 minutes on this machine; on
   the slower of this workplace's machines the loop and step runs come near that two-thirds. No
   effect on the part.
-- **vmid at ff (`vmid-deck-ff`), model ring fit (`model-ring-window-fit`), the ring sweep after
-  the 15 to 16 band switch (`ring-sweep-band-switch`), seed draws in a design deck
-  (`ring-seeds-deck`).** Bench and model matters: vmid's own design deck finds no operating point
-  at ff (vmid runs at ff inside the larger benches); the model bench's ring table is 0.17 to 0.2%
+- **Model ring fit (`model-ring-window-fit`), the ring sweep after the 15 to 16 band switch
+  (`ring-sweep-band-switch`), seed draws in a design deck (`ring-seeds-deck`).** Bench and model
+  matters: the model bench's ring table is 0.17 to 0.2%
   off in frequency at the lock point and its Kvco 10 to 11% low, which enters the model's phase
   margin, bandwidth and jitter estimate; the ring bench's band-16 low point may read up to 0.5%
   off; one design deck would draw the same part for every seed under the sign-off header. No
