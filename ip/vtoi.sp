@@ -77,8 +77,8 @@
 *   0.003% of its value at release. vtoi_start_seeds.sp was not run again on these sizes.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
-NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=3 delvtrand={mm*agauss(0,sigvt,1)/sqrt(3)}  $ input diode, three 1-fin units of 7.3 uA (22 uA): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); three offsets average
-Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 12 uA at tt: Iu tracks rscale and vdd as Is does
+NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)}  $ input diode, six 1-fin units of about 7.3 uA (44 uA at tt, 25 C): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); six units (were three) for the temperature part's current at the same density
+Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 15 uA at tt: Iu tracks rscale and vdd as Is does; about +8% from -40 to 125 C (Vsg near its zero-tempco point)
 Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 3.5 kHz; not raised: the legs' gate leakage through it (90 pA at tt) offsets gp
 Cf1   gp vdd {15p*cscale}                                                     $ to vdd: the PMOS gate line follows the supply; 15 pF (was 100): gp settles in Cf1 / g at fast
 NPc   nm gp vdd vdd pmos_rvt l=20n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)/sqrt(16)}  $ copy of the input diode into nm at its density: 7.3 uA a unit, 117 uA; 16 units for gn's fast start (its conductance charges Cf2)
@@ -94,6 +94,14 @@ NT2n  nm fast gn vss nmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}   
 NT2p  nm fastb gn vdd pmos_slvt l=20n nfin=16 delvtrand={mm*agauss(0,sigvt,1)}    $ TG2, P half; 16 fins: their gate leakage through Rf2 moves the P side -0.04% at tt (32 + 32 lvt fins: -0.10%)
 NHd   ib ib hs vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ transfer diode ib to nm: Cf1's charge into Cf2 while ib > nm + Vt; rvt, 8 fins: 0.06 us at ss (lvt moved the P side)
 NHs   hs fast nm vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}        $ its switch, as NHd: no path at fast = 0 (settled, ib is 0.2 V below nm and NHd is off anyway)
+* temperature part (issue 23; second review, case 1; RV-28): a sink on the input line of dV / Rpt,
+* dV the gate-source difference of two weak-inversion densities, about kT/q n ln(density ratio):
+* it rises about 52% from -40 to 125 C at every corner (14.4 to 21.9 uA at tt, 11.6 to 17.6 at ss,
+* 18.5 to 28.3 at ff), so the fixed unit rises with temperature as the ring at a fixed current slows.
+NPr   gr ib vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ copy of two input units (15 uA) into NNr; two units: its draw is the larger part of dV's (about 4 mV)
+NNr   gr gr vss vss nmos_rvt l=20n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)/sqrt(32)}  $ reference diode at 0.47 uA a fin, weak inversion: gr 0.32 V at -40 C, 0.26 V at 125 C (tt)
+NNt   ib gr st vss nmos_rvt l=20n nfin=1 m=256 delvtrand={mm*agauss(0,sigvt,1)/sqrt(256)}  $ sink, 256 units at about 0.07 uA a fin: seven times lower density than NNr, dV 43 to 66 mV at tt
+Rpt   st vss {3k*rscale}                                                      $ sets the part's size: 3 kOhm gives about 40% of the input line at 25 C, the side currents' rise from -40 to 125 C +20% (N) and +23% (P) at band 8, tt (+9% and +11% without it)
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
 Rtv   stv vss {5k*rscale}                                                     $ degeneration: I Rtv = 0.11 V as before (a quarter of the current, four times R), so Is follows Rtv (and Rx) more than Vt
@@ -173,4 +181,6 @@ Cw_m3 m3 vss {cwire*cscale}
 Cw_m4 m4 vss {cwire*cscale}
 Cw_fastb fastb vss {cwire*cscale}
 Cw_hs hs vss {cwire*cscale}
+Cw_gr gr vss {cwire*cscale}
+Cw_st st vss {cwire*cscale}
 .ends vtoi
