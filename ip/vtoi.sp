@@ -104,7 +104,7 @@ NNt   ib gr st vss nmos_rvt l=20n nfin=1 m=256 delvtrand={mm*agauss(0,sigvt,1)/s
 Rpt   st vss {3k*rscale}                                                      $ sets the part's size: 3 kOhm gives about 40% of the input line at 25 C, the side currents' rise from -40 to 125 C +20% (N) and +23% (P) at band 8, tt (+9% and +11% without it)
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
-Rtv   stv vss {5k*rscale}                                                     $ degeneration: I Rtv = 0.11 V as before (a quarter of the current, four times R), so Is follows Rtv (and Rx) more than Vt
+Rtv   stv vss {5.5k*rscale}                                                   $ degeneration: I Rtv about 0.11 V (a quarter of the first cut's current, 4.4 times its R), so Is follows Rtv (and Rx) more than Vt; 5.5 kOhm (was 5): with the temperature part band 0 reached 0.61 per volt at -40 C
 NPv   gv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ share diode: 8 fins at 2.7 uA a fin; a unit of the N legs is 0.59 fins of it
 NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ 1:1 copy of the share into the P side's share diode
 NNv   nv nv vss vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ P side's share diode: a unit of the P legs is 0.45 fins of it
