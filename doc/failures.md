@@ -455,6 +455,30 @@ block.
   232 s for the sweep against 372 s at 1 ps); delay sigma 0.21/0.23 ps at tt, 0.22/0.26 at ss,
   0.20/0.21 at ff (bench/blocks/phase_buf_sigma.sp). The decks' steps are 2 ps again.
 
+- **Issue 23: a band kept over temperature left the window at tt and ss** (the project's row
+  fixed_code_drift: -72.9 mV at tt, -147.5 at ss, +0.4 at ff; second review of the plan, case 1).
+  With ideal currents into the side diodes the ring slows 15.3 to 16.1% from -40 to 125 C at a
+  fixed current at every corner (band 0, mid-rail, design runs), while the V-to-I's fixed unit
+  rose only about 5% (ib is flat and Vsg sits near its zero-tempco point, so (vdd - Vsg) / Rx
+  rose 8%); the side currents rose 7 to 11%, least at ss. Two earlier temperature parts (an rvt
+  sink on nm's gate line with a source resistor, branch issue23 of the last stop, not kept) missed
+  ss by 43 to 47 mV: nm's diode is in moderate inversion, and the part's tempco came out much
+  stronger at ff than at ss. Fix: a sink on the input line of dV / Rpt, dV between a 32-unit diode
+  at 0.47 uA a fin and a 256-unit device, both in weak inversion, so it rises about 52% at every
+  corner; it is about 40% of the input line, with the input diode at six units. The side currents
+  now rise 19 to 23% (band 8), and the drift bench's margin is 82.9 / 79.9 / 76.6 mV at tt / ss /
+  ff.
+- **Issue 23: band 0's Kvco/f reached 0.61 per volt at -40 C** with the temperature part (tt
+  0.6105, ss 0.6069; ring bench), because the fixed unit is smaller when cold and the vctrl share a
+  larger part of it. Fix: Rtv 5.5 kOhm (was 5), so the share is about 8% smaller. Kvco/f is now
+  0.365 to 0.576 per volt over the nine corners and temperatures.
+- **Issue 23: the band kept over the supply range misses at ss by 1.3 mV** (searched at 0.735 V
+  and kept at 0.665 V, 4.48 GHz, band 19 at 0.4663 V against the window's 0.465 V). Raising Rx
+  to 20 to 30 kOhm moved the side currents' supply gain by only about 1% of 14 to 20% (V-to-I
+  alone, band 16), and with Rx removed they still rise 9 to 14% from 0.665 to 0.735 V. Most of
+  the supply gain is the mirrors' output conductance, so no resistor value closes it. Not fixed
+  (pending drift-supply).
+
 ## Pump side (pfd, cp, ota, vmid)
 
 - **cp: Iup fell 25% at vdd - 0.2 V, ss.** The 4-fin PMOS switch dropped 118 mV and starved the
