@@ -11,6 +11,9 @@
 //   ck is the divider's clock: in the model bench, aux0 (ring node n0 through its aux buffer),
 //   and FIRST is fitted from the ring's own start (bench/model/run.py: en rising to aux0's first
 //   rising edge, in periods of that ring); the default, half a period, is the logic bench's.
+// far selects ring_table_far.svh, the same ring at another temperature, so that a bench can move
+// the temperature under a kept band. The committed far table holds the same data as the near one,
+// and the model bench writes its own. Tie far to 0 where the temperature does not move.
 // vscale: the V-to-I's start from power-up (model/vtoi.sv), 1 once its filtered mirrors settle.
 // speed (1 at tt) and v_lo, v_hi are inputs so that one build serves a bench's rings: the ring's
 // speed spreads +-35% over corners, and a narrow range gives a band that cannot reach a target.
@@ -18,6 +21,7 @@ module ring #(
   parameter real FIRST = 0.5               // first rising edge after en rises, in periods
 ) (
   input  logic       en,
+  input  logic       far,                 // 1: the far table
   input  logic [4:0] band,
   input  real        vctrl,               // V
   input  real        speed,               // frequency scale, 1 at tt
@@ -28,16 +32,26 @@ module ring #(
 );
   timeunit 1ns; timeprecision 1fs;
   `include "ring_table.svh"
+  `include "ring_table_far.svh"
 
   // frequency, Hz: Lagrange's parabola through the band's three points
-  function automatic real f_hz(input logic [4:0] b, input real v);
+  function automatic real f_table_hz(input logic use_far, input logic [4:0] b, input real v);
     real x, x0, x1, x2, f0, f1, f2;
     x  = (v < v_lo) ? v_lo : (v > v_hi) ? v_hi : v;
-    x0 = ring_table_v(0);           x1 = ring_table_v(1);           x2 = ring_table_v(2);
-    f0 = ring_table_ghz(int'(b), 0); f1 = ring_table_ghz(int'(b), 1); f2 = ring_table_ghz(int'(b), 2);
+    if (use_far) begin
+      x0 = ring_table_far_v(0);           x1 = ring_table_far_v(1);           x2 = ring_table_far_v(2);
+      f0 = ring_table_far_ghz(int'(b), 0); f1 = ring_table_far_ghz(int'(b), 1); f2 = ring_table_far_ghz(int'(b), 2);
+    end else begin
+      x0 = ring_table_v(0);           x1 = ring_table_v(1);           x2 = ring_table_v(2);
+      f0 = ring_table_ghz(int'(b), 0); f1 = ring_table_ghz(int'(b), 1); f2 = ring_table_ghz(int'(b), 2);
+    end
     return speed * vscale * 1e9 * (f0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
                         + f1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
                         + f2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)));
+  endfunction
+
+  function automatic real f_hz(input logic [4:0] b, input real v);
+    return f_table_hz(far, b, v);
   endfunction
 
   initial begin

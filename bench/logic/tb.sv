@@ -50,7 +50,7 @@ module tb;
   real  vscale;
   vtoi  u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
 
-  ring  u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
+  ring  u_ring (.en(ring_en_d), .far(1'b0), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
   div16 u_div  (.clk(ck), .rst(div_rst_d), .fb, .q4);
   pfd   u_pfd  (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   reflost u_rl (.clk(q4), .dn, .lock(lock_d), .cp_en(cp_en_d), .en_cp, .ref_lost);

@@ -84,7 +84,7 @@ module tb_start;
 
   // the transistor deck starts from its operating point, the V-to-I settled: the model's default
   vtoi  u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
-  ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
+  ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .far(1'b0), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
   div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb, .q4);
   pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW), .T_WIDE(FIT_T_WIDE)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   cp    #(.V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),

@@ -13,10 +13,11 @@ temperature from the blocks as they stand (below, "Fitted at every corner").
 | cp.sv | charge pump | i = Iup(v) with up alone, -Idn(v) with dn alone, Inet(v) = Iup - Idn with both on (the reset pulse), 0 with neither or en = 0; each a parabola in vctrl through three fitted points: a comparison delivers Iup (t_fb - t_ref) + Inet T_RST, so the loop settles at the static error -Inet T_RST / Icp (DR-3) |
 | lpf.sv | loop filter, with the leakage off vctrl | C2 dv/dt = i - I_LEAK(v) - (v - v1)/R1 - g (v - v_th); C1 dv1/dt = (v - v1)/R1; solved exactly over each interval in which i and g hold (below); I_LEAK(v) a parabola through three fitted points |
 | vmid.sv | vdd/2 preset | Thevenin source V_TH through RS while force_mid, open otherwise |
-| ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge FIRST periods after en rises (default half a period) |
+| ring.sv | banded ring with its V-to-I | f = speed x the parabola through the band's three table points, at vctrl held within [v_lo, v_hi]; stops low on en = 0; first rising edge FIRST periods after en rises (default half a period); far = 1 takes the far table |
 | div16.sv | divider by N = 16 | n = rising clk edges since rst fell, mod 16; fb = 1 while n < 4 and q4 = 1 while n < 8 (the lost-reference flop's clock, RV-22), T_DIV after the clk edge: high in reset, first rising edge on the 16th clk edge (the design review, DR-4) |
 | checks.sv | the loop's assertions and phase meter | e = t_fb - t_ref of each comparison; DR-1 vctrl inside the window while locked; DR-3 \|mean e\| <= 8 ps over each window of 256 comparisons once lock has held 512; DR-4 the first fb edge after a wake from standby within one ring period of reference edge j + 1 (after a lost reference's return the same error is printed, not asserted: it is set by the holdover's drift); DR-5 lock within 1 us of every wake; DR-6 no lock more than 100 ns after the last reference edge. Each counts and prints `ASSERT DR-n: ...` when it fires |
 | ring_table.svh | tuning table | generated, see below |
+| ring_table_far.svh | tuning table at the other temperature extreme | generated, see below |
 
 ## The filter's exact update
 
@@ -70,16 +71,23 @@ band at 0.20, 0.35 and 0.50 V, mid-rail from 3.163 GHz (band 0) to 6.227 GHz (ba
 `make -f model/Makefile model-table` regenerates it
 from that file. The model bench generates its own at each corner (above).
 
+The ring also includes model/ring_table_far.svh, written by `gen_ring_table.py --far` with the
+functions ring_table_far_v and ring_table_far_ghz, and runs from it while its far input is 1. The
+committed one is generated from the same model/ring_tt_25.csv, so it holds the same data as the
+near table (`make -f model/Makefile model-table` writes both). Every bench ties far to 0 except the
+model bench's temp_keep scene, which moves the temperature under a kept band.
+
 ## Fitted at every corner
 
 The model bench measures the leaves as they stand at its corner and temperature, writes
-`model_fit.svh` and `ring_table.svh` into `$SIGNOFF_DIR/fit/` (both say they are generated), and
-builds bench/model/tb.sv with that folder first on the include path (it checks that the built ring
-runs from its own table). It prints each value with its source, `# fit: name = value  (from ...)`:
+`model_fit.svh`, `ring_table.svh` and `ring_table_far.svh` into `$SIGNOFF_DIR/fit/` (each says it
+is generated), and builds bench/model/tb.sv with that folder first on the include path (it checks
+that the built ring runs from its own tables). It prints each value with its source, `# fit: name = value  (from ...)`:
 
 | parameter | model | from |
 |---|---|---|
 | the ring table: 32 bands at 0.20 V, vdd/2, vdd - 0.20 V | ring.sv | bench/ring_sweep.sp through bench/ring.py's sweep(), one period a point from the first edge of any lane phase 200 ps after each step, 500 ps after the ring's start and after bands 7, 15 and 23 (the ring bench: two periods of ph0 from its first rising edge 200 ps after each step). 60.4 ns simulated against the ring bench's 206 ns; against one period from 600 ps after each step, 151 ppm rms at tt, 25 C and 146 at ss, 125 C (the earlier measure, ph0's first rising edge 150 ps after each step, 90.5 ns: 134 and 554 ppm, band 16 at 0.20 V 0.17 % slow and 0.53 % fast) |
+| the far table: the same 32 bands at 125 C (-40 C when the run is at 125 C) | ring.sv | the same sweep with a .temp card after the header's, in its own run folder (runs/ring_far) |
 | IUP, IDN, INET at the three points | cp.sv | bench/model/blocks_dc.sp: up alone, dn alone (vdum ideal), both on (vdum from the OTA), each pump on its own bias block |
 | ILK at the three points | lpf.sv | blocks_dc.sp: the net current into vctrl in standby (pump tristated with the detector in reset, OTA on, vmid off, the V-to-I's input), at the run's temperature |
 | RS, V_TH | vmid.sv | blocks_dc.sp: vmid forced, the current into vctrl at the three points, a straight-line fit |
