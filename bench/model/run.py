@@ -9,6 +9,8 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
      of any lane phase 200 ps after each step, 500 ps after the start and after bands 7, 15 and 23,
      where the ring bench takes two periods of ph0 from its first rising edge 200 ps after each
      step);
+   - the ring again at the far temperature (125 C when the run's is -40 or 25 C, -40 C when it is
+     125 C), the same points and waits with a .temp card after the header's;
    - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
      source, each at the same three control voltages;
@@ -18,13 +20,16 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
    - bench/model/vtoi_start.sp: the V-to-I from power-up, its filtered gate lines at the rails,
      with fast high (design review RV-18): the vctrl share's part of the side current, and the
      time each side comes within 1% (vtoi_start_us).
-2. Fit: the parameters go to model_fit.svh and ring_table.svh in $SIGNOFF_DIR/fit (generated,
-   and saying so), each printed as `# fit: name = value  (from ...)`; R1, C1, C2 are ip/lpf.sp's
-   with the corner's rscale and cscale.
+2. Fit: the parameters go to model_fit.svh, ring_table.svh and ring_table_far.svh in
+   $SIGNOFF_DIR/fit (generated, and saying so), each printed as `# fit: name = value  (from ...)`;
+   R1, C1, C2 are ip/lpf.sp's with the corner's rscale and cscale.
 3. Run bench/model/tb.sv (the RTL and the fitted models, Verilator) at 220, 250 and 280 MHz:
    cold lock from power-up with the band search (vtoi_at_search_pct: the side current when the
    search starts), the static error while locked, 100 us of standby and a wake, and a holdover
    with the reference stopped (holdover_droop_model_mv, the lost-reference flop of RV-17); model/checks.sv's assertions count in every run.
+   The band kept over temperature (the second review of the plan, case 1): a cold lock on the
+   near table, 10 us of standby in which the ring moves to the far table, and a wake that must
+   lock on the kept band (temp_keep_margin_mv, the least margin of vctrl to the window).
 4. The loop's gain with the fitted Kvco, Icp and R1 C1 C2: crossover and closed-loop bandwidth
    at 250 MHz (the band the model's search kept, at its locked vctrl), and the least phase
    margin over every band wherever it holds a target of 16 x 220 to 280 MHz inside the window.
@@ -173,18 +178,20 @@ def ring_floor(band):
     return ring.F_FLOOR_GHZ * 1e9 * (RING_K0 + band) / RING_K0
 
 
-def sweep_ring(vdd, out, order, folder="ring"):
+def sweep_ring(vdd, out, order, folder="ring", temp=None):
     """The ring at the points [(band, vctrl), ...] in one stepped transient of
-    bench/ring_sweep.sp; returns ({(band, vctrl): f in GHz}, FIRST): FIRST is the ring's start,
-    en rising to aux0's first rising edge (the divider's first clock edge), in periods of the
-    first point's ring."""
+    bench/ring_sweep.sp, at temp (C) if given, else the header's; returns ({(band, vctrl): f in
+    GHz}, FIRST): FIRST is the ring's start, en rising to aux0's first rising edge (the divider's
+    first clock edge), in periods of the first point's ring."""
     t0 = time.time()
     # the ring's start: en rises at 110 ps (bench/ring_sweep.sp's Ven, 50 %) from the ring's stop
     # state; aux0's first rising edge is the divider's first clock edge
-    f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", folder), "model bench: ring sweep",
-                              n_periods=RING_PERIODS, settle=ring_settle, floor=ring_floor, any_phase=True,
+    lines = [] if temp is None else [f".temp {temp:g}"]
+    where = "" if temp is None else f" at {temp:g} C"
+    f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", folder), f"model bench: ring sweep{where}",
+                              lines=lines, n_periods=RING_PERIODS, settle=ring_settle, floor=ring_floor, any_phase=True,
                               extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
-    print(f"# ring: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
+    print(f"# ring{where}: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
           f"from the first edge of any lane {RING_SETTLE * 1e12:.0f} ps after each step "
           f"({RING_SETTLE_CARRY * 1e12:.0f} ps after the start and after bands 7, 15 and 23), "
           f"{time.time() - t0:.0f} s")
@@ -194,11 +201,15 @@ def sweep_ring(vdd, out, order, folder="ring"):
     return f, first
 
 
-def measure_ring(vdd, out):
+def measure_ring(vdd, out, temp=None):
     pts = ring_points(vdd)
     order = [(b, vc) for b in range(32) for vc in (pts if b % 2 == 0 else pts[::-1])]
-    f, first = sweep_ring(vdd, out, order)
-    csv = os.path.join(out, "fit", "ring_fit.csv")
+    if temp is None:
+        f, first = sweep_ring(vdd, out, order)
+        csv = os.path.join(out, "fit", "ring_fit.csv")
+    else:
+        f, first = sweep_ring(vdd, out, order, folder="ring_far", temp=temp)
+        csv = os.path.join(out, "fit", "ring_fit_far.csv")
     with open(csv, "w") as fh:
         fh.write("band,vctrl,f_ghz\n")
         for b in range(32):
@@ -565,6 +576,15 @@ def main():
     downs = gen_ring_table.write(csv, os.path.join(fitdir, "ring_table.svh"), measured=True)
     for d in downs:
         print(f"# ring: not monotonic: {d}")
+
+    # the ring at the other temperature extreme
+    far_temp = -40.0 if float(spice.env("SIGNOFF_TEMP")) > 100 else 125.0
+    t0 = time.time()
+    _, table_far, csv_far, _ = measure_ring(vdd, out, far_temp)
+    far_sweep_s = time.time() - t0
+    downs = gen_ring_table.write(csv_far, os.path.join(fitdir, "ring_table_far.svh"), measured=True, far=True)
+    for d in downs:
+        print(f"# ring at {far_temp:g} C: not monotonic: {d}")
     blk = measure_blocks(out, pts)
     t0 = time.time()
     vstart = run_vtoi_start(out, rscale, cscale)
@@ -602,6 +622,10 @@ def main():
         if abs(ring_chk - table[16, 1] / 1e9) > 1e-3:
             fail(f"the model ring's table is not this run's ({ring_chk} GHz in band 16 at mid-rail, "
                  f"fitted {table[16, 1] / 1e9:.4f})")
+        far_chk = float(vals.get("RING_FAR_CHECK_GHZ", "nan"))
+        if abs(far_chk - table_far[16, 1] / 1e9) > 1e-3:
+            fail(f"the model ring's far table is not this run's ({far_chk} GHz in band 16 at mid-rail, "
+                 f"fitted {table_far[16, 1] / 1e9:.4f} at {far_temp:g} C)")
         if n_fail is None or not re.search(r"^DONE$", log, re.M):
             complete = False
             print(f"# {fref / 1e6:.0f} MHz: model run incomplete: {vals.get('STAGE_FAILED', 'no end')}")
@@ -648,6 +672,35 @@ def main():
     else:
         figure("sleep_reset_lock_us", sleep_lock, "{:.3f}")
     figure("cold_lock_220_resets", locks_220, "{:d}")
+
+    # the band kept over temperature: searched here, relocked at the far temperature
+    t0 = time.time()
+    keep_margin = []
+    for fref in FREFS:
+        vals, asserts, log = run_model(sim, out, fref, "temp_keep")
+        for a in asserts:
+            print(f"# temp_keep, {fref / 1e6:.0f} MHz: {a}")
+        if "ASSERT_FAILS" in vals:
+            assert_failures += int(vals["ASSERT_FAILS"])
+        locked = re.search(r"^DONE$", log, re.M) is not None and vals.get("SEARCHES") == "1"
+        margin = None
+        if locked:
+            vc = float(vals["VCTRL_LOCKED"])
+            margin = 1e3 * min(vc - WIN_MARGIN, vdd - WIN_MARGIN - vc)
+            keep_margin.append(margin)
+        else:
+            print(f"# temp_keep, {fref / 1e6:.0f} MHz: no relock on the kept band: "
+                  f"{vals.get('STAGE_FAILED', 'searches ' + str(vals.get('SEARCHES')))}")
+        print(f"# temp_keep, {fref / 1e6:.0f} MHz, {temp} C to {far_temp:g} C asleep: band {vals.get('BAND')}, "
+              f"vctrl {vals.get('VCTRL_ASLEEP')} V asleep, ring {vals.get('FAR_STEP_PCT')} % at the move, "
+              f"wake locked {vals.get('WAKE_LOCKED')}, lock {vals.get('WAKE_LOCK_NS')} ns, "
+              f"vctrl {vals.get('VCTRL_LOCKED')} V, margin "
+              f"{'none' if margin is None else f'{margin:.1f}'} mV, asserts {vals.get('FAILS_DR')}")
+    print(f"# temp_keep: far sweep {far_sweep_s:.0f} s, scene runs {time.time() - t0:.1f} s")
+    if len(keep_margin) == len(FREFS):
+        figure("temp_keep_margin_mv", min(keep_margin), "{:.1f}")
+    else:
+        missing.append("temp_keep_margin_mv")
 
     # 4. the loop's gain
     def icp_at(v):

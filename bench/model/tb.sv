@@ -17,6 +17,9 @@
 // (no register written), then a wake that must search and lock (design review RV-21);
 // +scene=cold runs step 1 alone, with reset held +reset_cycles=N cycles (10 by default), for the
 // reset's phase against the reference (RV-23).
+// +scene=temp_keep runs step 1, then 10 us of standby in which the ring moves to its far table
+// (ring_table_far.svh, the other temperature extreme), then a wake that must lock on the kept band
+// (the second review of the plan, case 1).
 // The assertions are model/checks.sv's, counted over the whole run. Prints lines `KEY value` that
 // bench/model/run.py reads, and `ASSERT ...` lines as they fire; ends with `DONE` when every stage
 // ran to its end (a stage that cannot end prints `STAGE_FAILED why` and stops).
@@ -60,10 +63,11 @@ module tb;
   real  i_cp, g_mid, v_th, vctrl, v_c1, f_ring;
   logic ck, up, dn, load = 1'b0, tick, en_cp;
   real  vscale;
+  logic ring_far = 1'b0;                    // the ring at the far temperature (temp_keep)
 
   vtoi  #(.T_FAST(FIT_T_FAST), .T_SLOW(FIT_T_SLOW), .F_FIX(FIT_F_FIX), .A(FIT_A_RING))
         u_vtoi (.fast(vtoi_fast_d), .scale(vscale));
-  ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
+  ring  #(.FIRST(FIT_FIRST)) u_ring (.en(ring_en_d), .far(ring_far), .band(band_d), .vctrl, .speed, .vscale, .v_lo, .v_hi, .ck);
   div16 #(.T_DIV(FIT_T_DIV)) u_div (.clk(ck), .rst(div_rst_d), .fb, .q4);
   pfd   #(.T_RST(FIT_T_RST), .T_SKEW(FIT_T_SKEW), .T_WIDE(FIT_T_WIDE)) u_pfd (.ref_clk(clk_ref), .fb, .rst(pfd_rst_d), .up, .dn, .pd_wide);
   cp    #(.V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),
@@ -77,7 +81,7 @@ module tb;
   lpf   #(.R1(FIT_R1), .C1(FIT_C1), .C2(FIT_C2), .V0(FIT_V0), .V1(FIT_V1), .V2(FIT_V2),
           .ILK0(FIT_ILK0), .ILK1(FIT_ILK1), .ILK2(FIT_ILK2), .VDD(VDD))
         u_lpf (.i_cp, .g(g_mid), .v_th, .tick, .load, .v_init, .vctrl, .v_c1);
-  always @(vctrl or band_d) f_ring = u_ring.f_hz(band_d, vctrl);
+  always @(vctrl or band_d or ring_far) f_ring = u_ring.f_hz(band_d, vctrl);
 
   // ---- the assertions and the phase meter ---------------------------------------------------
   int   fails, fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6, spe_windows, wakes, realigns;
@@ -156,7 +160,7 @@ module tb;
 
   initial begin
     bit    got;
-    real   t_rel, t_lock, v_sleep, t_wake, fin, relock;
+    real   t_rel, t_lock, v_sleep, t_wake, fin, relock, f_near;
     int    n, first_in, n_fin, reset_cycles;
     string scene;
     void'($value$plusargs("fref=%f", fref));
@@ -165,6 +169,7 @@ module tb;
     $display("FREF_HZ %0.6e", fref);
     $display("SCENE %s", scene);
     $display("RING_CHECK_GHZ %0.6f", u_ring.f_hz(5'd16, VDD / 2.0) / 1e9);
+    $display("RING_FAR_CHECK_GHZ %0.6f", u_ring.f_table_hz(1'b1, 5'd16, VDD / 2.0) / 1e9);
 
     // power-up asleep, 10 us, wake with no band written
     if (scene == "sleep_reset") begin
@@ -223,6 +228,38 @@ module tb;
     $display("KEPT_COUNT %0d", kept_count);
     $display("PAST_THRESHOLD %0d", past_thr);
     if (scene == "cold") begin
+      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
+      $display("ASSERT_FAILS %0d", fails);
+      $display("DONE");
+      $finish;
+    end
+
+    // standby while the temperature moves, then a wake on the kept band
+    if (scene == "temp_keep") begin
+      @(negedge clk_ref);
+      sleep = 1'b1;
+      repeat (8) @(posedge clk_ref);
+      if (ring_en || cp_en) stage_failed("standby not reached within 8 cycles of sleep");
+      #(0.3);
+      $display("VCTRL_ASLEEP %0.5f", vctrl);
+      #(5000.0);
+      f_near = u_ring.f_hz(band, vctrl);
+      ring_far = 1'b1;
+      #(0.1);
+      $display("FAR_STEP_PCT %0.4f", 100.0 * (u_ring.f_hz(band, vctrl) / f_near - 1.0));
+      #(5000.0);
+      $display("VCTRL_AT_WAKE %0.5f", vctrl);
+      @(negedge clk_ref);
+      sleep = 1'b0;
+      t_rel = now();
+      wait_lock(60000.0, got);
+      $display("WAKE_LOCKED %0d", got);
+      if (!got) stage_failed("no lock within 60 us of the wake");
+      $display("WAKE_LOCK_NS %0.1f", now() - 0.3 - t_rel);
+      hold_lock(3000);
+      $display("BAND %0d", band);
+      $display("SEARCHES %0d", searches);
+      $display("VCTRL_LOCKED %0.5f", vctrl);
       $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
       $display("ASSERT_FAILS %0d", fails);
       $display("DONE");
