@@ -53,7 +53,7 @@
 .csparam nedge={nref}
 .csparam tafter={tafter}
 .csparam vhalf={vdd/2}
-.csparam cfilt={(23p+1.44p)*cscale}
+.csparam cfilt={(25.1p+1.57p)*cscale}
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 Vck     ck      0 pulse(0 {vdd} {tck0} 25p 25p {tr/2-25p} {tr})

@@ -14,9 +14,13 @@
 * R1 5.62 kOhm, C1 22.7 pF, C2 1.42 pF, within 1.7% of the values below, which stand: with them the
 * loop crosses at 4.69 MHz with 62.6 deg (4.75 MHz, 62.64 deg at 1.815 GHz/V), by the
 * architecture's L(s).
+* Recomputed for the V-to-I's temperature part (issue 23): the ring bench at tt, 25 C (design run on
+* commit bf248a7), band 10, the band nearest 4 GHz at mid-rail: 3.697, 3.998, 4.292 GHz,
+* Kvco = 1.985 GHz/V (Kvco/f 0.496 per volt), 9.4% above 1.815: the values below are recomputed
+* for it (R1 5.07 kOhm, C1 25.1 pF, C2 1.57 pF); R1 C1 and R1 C2 are as before.
 .subckt lpf vctrl vss
-R1 vctrl nz {5.54k*rscale}  $ sets the crossover: fc = Icp R1 Kvco / (2 pi N)
-C1 nz vss {23p*cscale}      $ zero at fc/4
-C2 vctrl vss {1.44p*cscale} $ pole at 4 fc, C1/16: ripple filter
+R1 vctrl nz {5.07k*rscale}  $ sets the crossover: fc = Icp R1 Kvco / (2 pi N)
+C1 nz vss {25.1p*cscale}    $ zero at fc/4
+C2 vctrl vss {1.57p*cscale} $ pole at 4 fc, C1/16: ripple filter
 Cw_nz nz vss {cwire*cscale}
 .ends lpf

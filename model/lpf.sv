@@ -20,9 +20,9 @@
 // standby, with its sign turned: off vctrl). The defaults are ip/lpf.sp's values at tt and
 // a flat 2 nA, as the logic bench uses them.
 module lpf #(
-  parameter real R1     = 5.54e3,           // Ohm
-  parameter real C1     = 23e-12,           // F
-  parameter real C2     = 1.44e-12,        // F
+  parameter real R1     = 5.07e3,           // Ohm
+  parameter real C1     = 25.1e-12,         // F
+  parameter real C2     = 1.57e-12,       // F
   parameter real V0 = 0.20, V1 = 0.35, V2 = 0.50,             // V: the leakage fit's points
   parameter real ILK0 = 2e-9, ILK1 = 2e-9, ILK2 = 2e-9,        // A off vctrl at V0, V1, V2
                                                                // (<= 5 nA net: the plan's droop budget)
