@@ -135,9 +135,9 @@ and the story behind each fix is in Design failures.
    * - RV-10
      - band searched at -40 C and kept at 125 C: -757 mV at ss, -87 mV at ff, -43 mV at tt
      - high
-     - none built, as it lies beyond the specification; a temperature-shaped V-to-I share is RV-28's
-     - drift bench, fixed_code_drift -72.9 mV at tt and -147.5 mV at ss (``signoff run signoff/bosring.toml``, adb065d)
-     - pending: bosring:spec:fixed_code_drift
+     - a weak-inversion temperature part on the V-to-I's input line, about 40% of it (8ee07ac, bf248a7)
+     - drift bench, fixed_code_drift 82.9, 79.9 and 76.6 mV at tt, ss and ff (``signoff sim signoff/bosring.toml drift``, bf248a7)
+     - met
    * - RV-11
      - tt, band 8, 9 seeds: 1.24 to 6.85 GHz, and near 4 GHz a spacing error of 6.7 to 13 ps and duty of 46 to 58%
      - high
@@ -243,9 +243,9 @@ and the story behind each fix is in Design failures.
    * - RV-28
      - the ring needs 5.2 to 12.4% by corner and band, and a PTAT branch sized for tt leaves about 1.7% at ss and ff against 1.4%
      - high
-     - band steps, landing error, Kvco/f and the temperature part sized together, the lock point's shift per 10 mV of vdd printed
-     - the drift bench over temperature and vdd with searches at both extremes, not built yet
-     - pending: bosring:spec:fixed_code_drift
+     - a dV / Rpt part rising 52% at every corner, Rtv raised so that Kvco/f stays within 0.365 to 0.576, today's band steps kept (8ee07ac, bf248a7)
+     - drift bench over temperature and vdd with searches at both extremes, lock shift -7.3, -15.3 and -4.4 mV per 10 mV, supply margin -1.3 mV at ss (``signoff sim signoff/bosring.toml drift``, bf248a7)
+     - built (pending: drift-supply)
    * - RV-29
      - the settling run needs about 300 ns of 171 instances from +51.4 ps at ss, past the loop bench's 60 min with the from-reset deck
      - medium
@@ -261,9 +261,9 @@ and the story behind each fix is in Design failures.
    * - Case 1
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget
      - high
-     - none built, kept as the project row fixed_code_drift, with the temperature part under RV-28
-     - drift bench, fixed_code_drift -147.5 mV at ss (``signoff run signoff/bosring.toml``, adb065d)
-     - pending: bosring:spec:fixed_code_drift
+     - the V-to-I's temperature part of RV-28, and a model bench scene that searches at one extreme and wakes at the other (8faa1bd)
+     - drift bench 76.6 mV least (bf248a7), model bench fixed_code_drift_model 71.3 mV at tt, -40 C and 103.6 mV at ss, 125 C (``signoff sim signoff/bosring.toml model``, 8faa1bd)
+     - met
    * - Case 2
      - W = 256 with a band 0.3% short: every window counts 255 or 256, and lock stays high while the phase slips a cycle every 333
      - high

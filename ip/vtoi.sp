@@ -14,15 +14,22 @@
 *     unfiltered. Its legs weigh 1.7, 3.4, 6.8, 15.3, 30.6 units (N; P 2.2, 4.4, 8.9, 15.6, 31.1)
 *     against the fixed legs' 1, 2, 4, 8, 16, so the share grows with the band and Kvco/f =
 *     a dlnI/dvctrl stays inside 0.32 to 0.6 per volt in every band (RV-7).
-*   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (12 uA at tt), so Iu scales as
+*   - Rx: the input diode's line carries ib plus (vdd - Vsg) / Rx (15 uA at tt), so Iu scales as
 *     1/R and with vdd like Is does; Kvco/f then no longer follows rscale.
+*   - Temperature part (issue 23): the line also carries dV / Rpt, which rises about 52% from -40
+*     to 125 C at every corner. With ideal currents into the side diodes the ring slows 15 to 16%
+*     over that range at every corner, and the side currents rose only 7 to 11% without it (ib
+*     flat, Vsg near its zero-tempco point); with it they rise 19 to 23% (band 8), so a band
+*     searched at one temperature extreme holds its target inside the window at the other
+*     (drift bench: 82.9 / 79.9 / 76.6 mV of margin at tt / ss / ff, commit bf248a7).
 * Power in units (issue 16; design review RV-13): the side diodes are a fraction of the ring's
 * current, not a multiple. The first V-to-I ran each side at 2.0 mA into a 708-fin diode for the
 * ring's 12-fin starve devices (1:59), 2.84 mW, beside a ring of 0.03 mW. Now the ring's starve
 * devices are 120 (N) and 150 (P) one-fin slvt units carrying about 1.4 mA while an edge lasts
 * (ip/ring.sp), and each side's diode is 39 (N) and 50 (P) units at the same density, 1:3.1 and
 * 1:3.0, so a side carries 0.47 mA at tt, band 8, mid-rail: a quarter of the first cut's.
-* The arithmetic for <= 1 mW with the bias at 0.70 V (1.43 mA): bias 0.03 mA, input line 0.02, nm's
+* The arithmetic for <= 1 mW with the bias at 0.70 V (1.43 mA): bias 0.03 mA, input line 0.02 (0.08
+* with the temperature part and its reference branch), nm's
 * branch 0.12 (16 units for the fast start), the share generator and its copy 0.05, so the two
 * sides may take up to 1.2 mA; 0.95 mA at band 8 leaves room for the higher bands (band 31 at
 * mid-rail 1.5 times band 8's sides). Every leg current is a quarter of the first cut's: the fixed
@@ -43,8 +50,9 @@
 * have an always-on switch of the same size a unit, so every leg sees the same drop); P side in
 * the NMOS legs' drains (gate b_k). A drain switch on the N side left too little gate drive at
 * ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
-* Power at tt, 4.000 GHz (band 6, locked at 0.351 V): 0.78 mW, the bias 0.02 (bench/blocks/power.py
-* tt, closed loop, commit 31f585b; 0.81 at band 8 on 9acbff7), against the first cut's 2.93 and 0.02.
+* Power at tt, 4.000 GHz (band 10, locked at 0.351 V): 0.79 mW, the bias 0.02 (bench/blocks/power.py
+* tt, closed loop, commit bf248a7; 0.78 at band 6 on 31f585b, before the temperature part), against
+* the first cut's 2.93 and 0.02.
 * Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7, band 8): 1.77 ps
 * rms (1.73 at tt, 1.70 at ff), against the plan's 1 ps; the first V-to-I gave 0.97 ps at 2.84
 * mW. Not met: the side diodes must run at the starve devices' density (gm/I <= 10 per volt),
@@ -68,7 +76,9 @@
 * Released, the switches' kick moves the side currents by about 0.01%. With fast = 0 the off
 * switches' leakage and the larger nm branch move them by -0.01% (N) and -0.05% (P) at tt, at
 * most 0.06% at the other corners and temperatures (band 16, mid-rail, operating point).
-* Within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side), with
+* With the temperature part (commit bf248a7, the same deck): tt 0.25/0.44 us; ss 125 C 0.38/0.66;
+* ss -40 C 0.39/0.73; ff -40 C 0.15/0.27; ff 125 C 0.15/0.25; at release +0.02 to +0.16%.
+* Before it, within 1% (bench/blocks/vtoi_start.sp, band 16, from gp at vdd and gn at vss; N/P side), with
 * the sizes of issue 16 (commit 9acbff7; the starve devices' gate load in the deck follows them):
 *   tt 0.32/0.45 us; ss 125 C 0.49/0.70; ss -40 C 0.49/0.72; ff -40 C 0.19/0.27; ff 125 C 0.19/0.27,
 *   against fast's 1.37 us at the least (the first sizes: 0.37/0.46 at tt, 0.56/0.72 at ss, 125 C).

@@ -141,9 +141,9 @@ Design constants (not measured):
 |---|---|
 | feedback divider N | 16 |
 | pump current Icp | 50 uA (5 x the bias's 10 uA) |
-| loop filter | R1 5.54 kOhm in series with C1 23.0 pF, C2 1.44 pF across; ideal, 20% spread with the corner |
+| loop filter | R1 5.07 kOhm in series with C1 25.1 pF, C2 1.57 pF across; ideal, 20% spread with the corner |
 | crossover, design | 5 MHz at 250 MHz; zero at fc/4, pole at 4 fc |
-| VCO gain used for the filter | 1.815 GHz/V (band 7 at tt, 25 C, the first ring's tuning table); the ring in units gives 1.789 GHz/V at band 6, within 1.7% of the values (ip/lpf.sp) |
+| VCO gain used for the filter | 1.985 GHz/V (band 10 at tt, 25 C, the band nearest 4 GHz at mid-rail, ring bench design run on commit bf248a7, with the V-to-I's temperature part) |
 | bands | 32, band[4:0], monotonic; reset value 16 |
 | control window | vctrl from 0.20 V to vdd - 0.20 V; the search measures at vdd/2 |
 | lock test | K windows of W reference cycles in a row with \|fb count - W\| <= 1 and no detector pulse wider than about 200 ps |
@@ -162,7 +162,10 @@ Other rows of the sign-off (how the figures above are checked):
 | lock flags raised in those cases | 0 | 0 |
 | wake after a power-up asleep (no band written): search and lock, from the wake | 7.27 us (tt, ss and ff at -40, 25, 125 C: 6.24 to 7.27; design runs) | <= 20 (the project's row) |
 | cold locks at 220 MHz with reset held 10, 11, 12 cycles that lock | 3, every corner and temperature (design runs) | 3 (the project's row) |
-| band kept over temperature stays in the window (the project's own row) | -147.5 mV (ss; -72.9 tt, +0.4 ff) | >= 0 |
+| band kept over temperature stays in the window (the project's own row) | 76.6 mV (ff; 82.9 tt, 79.9 ss; design runs, commit bf248a7) | >= 0 |
+| the same on the models: search at one temperature extreme, sleep, wake at the other (the project's own row) | 71.3 mV (tt, -40 to 125 C; 103.6 at ss, 125 to -40 C; design runs, commit 8faa1bd) | >= 0 |
+| band kept over the supply range, 0.665 to 0.735 V | -1.3 mV (ss; +29.2 tt, +36.8 ff; design runs, commit bf248a7) | not a row (pending drift-supply) |
+| lock point's shift per 10 mV of vdd | -15.25 mV (ss; -7.28 tt, -4.40 ff; design runs, commit bf248a7) | none |
 
 ## 4. Modes
 
@@ -302,15 +305,16 @@ writes BAND_OVR and BAND.
 
 The plan's budget at tt, 4 GHz, buffers loaded (bosring: architecture, "Budgets"), against the
 power deck (bosring: power by block): bench/blocks/power.sp, every leaf on its own supply,
-`python3 bench/blocks/power.py tt` on commit 31f585b, tt, locked at 4.000 GHz (band 6).
+`python3 bench/blocks/power.py tt` on commit bf248a7 (the V-to-I with its temperature part, the
+filter before its recomputation), tt, locked at 4.000 GHz (band 10).
 
 | block | plan, mW | tt, mW | share |
 |---|---|---|---|
-| ring | >= 1.2 (its noise and mismatch need it) | 1.3181 | 49.6% |
+| ring | >= 1.2 (its noise and mismatch need it) | 1.3180 | 49.4% |
 | lane buffers, five, with their 20 fF loads | 0.6 with the aux buffers | 0.2900 | 10.9% |
 | aux buffers, five | (above) | 0.1136 | 4.3% |
 | divider and its four dummy loads | 0.3 | 0.0078 | 0.3% |
-| V-to-I | <= 1 with the bias | 0.7821 | 29.4% |
+| V-to-I | <= 1 with the bias | 0.7937 | 29.7% |
 | bias (ibias apart) | (above) | 0.0203 | 0.8% |
 | pump | 0.3 with the OTA and bias | 0.0673 | 2.5% |
 | OTA | (above) | 0.0472 | 1.8% |
@@ -318,7 +322,7 @@ power deck (bosring: power by block): bench/blocks/power.sp, every leaf on its o
 | vmid (off while locked) | no line | 0.0000 | 0.0% |
 | logic | 0.2 | not measured | - |
 | ideal ibias, 10 uA | - | 0.0070 | 0.3% |
-| whole core | <= 6 (specification: <= 20) | 2.6567 | 100% |
+| whole core | <= 6 (specification: <= 20) | 2.6682 | 100% |
 
 Every line is within the plan. The loop bench's power_mw at tt, the whole core's one supply over
 its last 64 reference cycles, is 2.657 mW in the sign-off run. The logic runs in Verilator in
@@ -406,13 +410,12 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
 From the project's pending list (signoff/pending), one entry each, with the figures of the
 sign-off run named at the top. Rows of the specification first.
 
-- **A band kept over temperature (`fixed_code_drift`, the project's own row).** A band searched at
-  one temperature extreme and kept leaves the control window at the other at tt (-72.9 mV) and ss
-  (-147.5 mV); met at ff (+0.4 mV). The ring in units moves about twice as much over temperature
-  at a fixed band as the first ring (-6.9% from -40 to 125 C at tt, band 0). For the integrator: a
-  part that searched cold and runs hot (or the reverse) may lose lock; the logic then re-acquires
-  and searches again. A host that sees such a swing may write CTRL.SEARCH_REQ, at the cost of a
-  search of some microseconds without lock.
+- **A band kept over the supply range (`drift-supply`).** A band searched at 0.735 V and kept at
+  0.665 V needs 0.4663 V for 4.48 GHz at ss, 1.3 mV past the window's top (+29.2 mV of margin at
+  tt, +36.8 at ff). The lock point moves -15.3 mV per 10 mV of vdd at ss (-7.3 at tt, -4.4 at ff).
+  For the integrator: a supply that drifts from the top to the bottom of its range after the
+  search can leave a part at ss at the window's edge. Write CTRL.SEARCH_REQ after such a move to
+  search again. Over temperature alone the kept band holds with 76.6 mV or more to spare.
 - **Static error of a real part (stretch `static_error_seeds`).** 18.4 ps at ss, -40 C; 8.6 to
   18.4 ps over the nine corner and temperature points (pump bench, 20 seeds) against 8 ps: the
   pump's up and down currents differ by 10 to 15% (sigma) under mismatch.

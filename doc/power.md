@@ -24,7 +24,37 @@ The driver, bench/blocks/power.py, finds the start: the band (the logic's search
 deck itself in open loop, unless given), then two open-loop runs at v0 and v0 + 20 mV for the
 core's own frequency, its gain and the start-to-fb delay, then the closed run.
 
-## This run: the ring with its power in units (issue 16), tt
+## This run: the V-to-I with its temperature part (issue 23), tt
+
+Command, on commit bf248a7 (2026-12-23, ngspice-45, the machine shared with about ten other
+simulations): `python3 bench/blocks/power.py tt`. The search on the deck kept band 10 (0.066% slow
+at vdd/2); the open loop gave 4.00081 GHz at 0.35153 V, Kvco 2.224 GHz/V and vctrl_lock 0.35117 V;
+the closed run took 335 s, 547 s for the whole driver. Over the window ph0 ran 3.99999 GHz (-3 ppm
+over 240 periods), and the detector error stayed within -1.17 to -0.95 ps. The loop filter was
+the one before its recomputation for this gain (R1 5.54 kOhm, C1 23 pF, C2 1.44 pF), which moves
+no supply current.
+
+| block | mW | share |
+|---|---|---|
+| ring | 1.3180 | 49.40% |
+| lane buffers (5) with their 20 fF loads | 0.2900 | 10.87% |
+| aux buffers (5) | 0.1136 | 4.26% |
+| divider | 0.0037 | 0.14% |
+| divider loads (4 divload) | 0.0042 | 0.16% |
+| V-to-I | 0.7937 | 29.75% |
+| bias (ibias apart) | 0.0203 | 0.76% |
+| detector, window flop, lost-reference flop | 0.0032 | 0.12% |
+| pump | 0.0673 | 2.52% |
+| OTA | 0.0472 | 1.77% |
+| vmid (off) | 0.0000 | 0.00% |
+| ideal ibias, 10 uA | 0.0070 | 0.26% |
+| whole core | 2.6682 | 100% |
+
+The V-to-I takes 0.012 mW more than in the run below. Its input line carries about 0.045 mA at
+25 C (was 0.022), and the temperature part's reference branch adds 0.015 mA. The sides were not
+measured apart. Every plan line is still met.
+
+## An earlier run: the ring with its power in units (issue 16), tt
 
 Command, on commit 31f585b (2026-12-22, ngspice-45, the kit's models under PDK_ROOT = /opt/pdk,
 the machine shared with about sixteen other simulations on its 8 cores):
