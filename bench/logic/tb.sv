@@ -1179,10 +1179,12 @@ module tb;
                  seen[S_STANDBY], kept, t_lock / 1e3, fast_ns_min);
       end
 
-      // RV-23: every band beyond the target, band 0 4.5% fast at mid-rail, past the default
-      // threshold (3.9%) but reaching the target inside the window: one acquisition, lock
+      // RV-23: every band beyond the target, band 0 5.5% fast at mid-rail, past the default
+      // threshold (3.9%) but reaching the target inside the window: one acquisition, lock.
+      // At 4.5% (5.8 counts of 128 against the threshold's 5) the count read 133 once the filter
+      // was recomputed for issue 23, as vctrl was a little further from mid-rail at the count.
       "rv23_band0_past_threshold": begin
-        fref = f_mid(0) / 1.045 / 16.0;
+        fref = f_mid(0) / 1.055 / 16.0;
         $display("  fref %0.2f MHz: band 0 at mid-rail %0.2f%% fast, reaches the target at %0.3f V",
                  fref / 1e6, 100.0 * (f_mid(0) / (16.0 * fref) - 1.0), v_for(0, 16.0 * fref));
         power_up();

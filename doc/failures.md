@@ -923,6 +923,15 @@ block.
   ALIGN fails during pull-in, so two acquisitions timed out and the logic went to FAIL. Fix
   (5e59185): Tacq = 256 TACQ + (K + 1) W. Logic bench cases rv24_* lock.
 
+- **Issue 23: the logic bench's RV-23 case lost its premise.** With the filter recomputed for the
+  ring's gain (R1 5.07 kOhm, C1 25.1 pF, C2 1.57 pF; the models' defaults alike) the case
+  rv23_band0_past_threshold, band 0 4.5% fast at mid-rail, read 133 counts of 128, inside the
+  threshold's 5, so band 0 locked without the end-band acquisition the case exists to test (the
+  .ci/run of 708d221: logic_bench 1). 4.5% is 5.8 counts, under one count from the threshold, and
+  vctrl was a little further from mid-rail at the count with the larger C1. Fix: band 0 5.5% fast
+  (7 counts), which still reaches the target at 0.227 V; the case passes and still needs RV-23's
+  acquisition.
+
 ## Jitter estimate
 
 - **The loop bench's charge search took a peak for a settled loop.** The real-number model's

@@ -71,7 +71,7 @@ cycles, its count and result, and the edge a register write landed on.
 | rv21_power_up_asleep_wake | power-up with sleep held and the V-to-I at the rails, 10 us asleep, wake with no write | the V-to-I within 1% at the wake; one search, the nearest band, lock |
 | rv21_power_up_asleep_band_written | the same with the stored band written in STANDBY and the filter at its locked vctrl less 5 mV; wake 400 cycles after reset | the V-to-I within 1% at the wake; no search; lock within 1 us of the wake |
 | rv21_reset_sleep_one_cycle | sleep held through power-up and released one reference cycle after rst_n | one search, the nearest band, lock |
-| rv23_band0_past_threshold | every band beyond the target, band 0 4.5% fast at mid-rail (past the default 3.9%), reaching it at 0.25 V | band 0 judged past the threshold, its one acquisition locks; no fail, one search |
+| rv23_band0_past_threshold | every band beyond the target, band 0 5.5% fast at mid-rail (past the default 3.9%), reaching it inside the window | band 0 judged past the threshold, its one acquisition locks; no fail, one search |
 | rv24_lock_0128, rv24_lock_011a, rv24_lock_042a | LOCK written 0x0128 (TACQ 1, K 2, W 256), 0x011A (TACQ 1, K 1, W 1024), 0x042A (TACQ 4, K 2, W 1024) in FORCE | lock in the first acquisition; one search, no fail |
 | rv24_k8_w1024_wake | LOCK 0x018A (K 8, W 1024, TACQ 1) written in STANDBY, CTRL.SEARCH_REQ written in WAKE | lock after the requested search, in its first acquisition; no fail |
 
