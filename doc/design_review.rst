@@ -136,7 +136,7 @@ and the story behind each fix is in Design failures.
      - band searched at -40 C and kept at 125 C: -757 mV at ss, -87 mV at ff, -43 mV at tt
      - high
      - a weak-inversion temperature part on the V-to-I's input line, about 40% of it (8ee07ac, bf248a7)
-     - drift bench, fixed_code_drift 82.9, 79.9 and 76.6 mV at tt, ss and ff (``signoff sim signoff/bosring.toml drift``, bf248a7)
+     - drift bench, fixed_code_drift 82.9, 79.9 and 76.6 mV at tt, ss and ff (``signoff run signoff/bosring.toml``, 708d221)
      - met
    * - RV-11
      - tt, band 8, 9 seeds: 1.24 to 6.85 GHz, and near 4 GHz a spacing error of 6.7 to 13 ps and duty of 46 to 58%
@@ -244,7 +244,7 @@ and the story behind each fix is in Design failures.
      - the ring needs 5.2 to 12.4% by corner and band, and a PTAT branch sized for tt leaves about 1.7% at ss and ff against 1.4%
      - high
      - a dV / Rpt part rising 52% at every corner, Rtv raised so that Kvco/f stays within 0.365 to 0.576, today's band steps kept (8ee07ac, bf248a7)
-     - drift bench over temperature and vdd with searches at both extremes, lock shift -7.3, -15.3 and -4.4 mV per 10 mV, supply margin -1.3 mV at ss (``signoff sim signoff/bosring.toml drift``, bf248a7)
+     - drift bench over temperature and vdd with searches at both extremes, lock shift -7.3, -15.3 and -4.4 mV per 10 mV, supply margin -1.3 mV at ss (``signoff run signoff/bosring.toml``, 708d221)
      - built (pending: drift-supply)
    * - RV-29
      - the settling run needs about 300 ns of 171 instances from +51.4 ps at ss, past the loop bench's 60 min with the from-reset deck
@@ -262,7 +262,7 @@ and the story behind each fix is in Design failures.
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget
      - high
      - the V-to-I's temperature part of RV-28, and a model bench scene that searches at one extreme and wakes at the other (8faa1bd)
-     - drift bench 76.6 mV least (bf248a7), model bench fixed_code_drift_model 71.3 mV at tt, -40 C and 103.6 mV at ss, 125 C (``signoff sim signoff/bosring.toml model``, 8faa1bd)
+     - drift bench 76.6 mV least, model bench fixed_code_drift_model 64.7 mV least (ff, 125 C) (``signoff run signoff/bosring.toml``, 708d221)
      - met
    * - Case 2
      - W = 256 with a band 0.3% short: every window counts 255 or 256, and lock stays high while the phase slips a cycle every 333

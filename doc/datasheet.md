@@ -1,9 +1,9 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit adb065d (`signoff run
-signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; SIGNOFF OPEN; the settle bench, the
-crossings and the fifth planted fault), each with the corner and temperature where it fell, copied
-from that run's spec/values.csv. Everything else is a design constant, a limit of the
+Measured figures are the worst of the sign-off run of commit 708d221 (`signoff run
+signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; its spec check failed one row, the
+logic bench's case rv23_band0_past_threshold, mended in 1027487, whose logic bench passes), each
+with the corner and temperature where it fell, copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
 wire-load report (bosring: how every margin moves when the wire loads double).
@@ -112,28 +112,28 @@ with the RTL in Verilator.
 |---|---|---|---|---|---|---|---|
 | reference frequency | 220 | 250 | 280 | MHz | square, 0 to vdd, 20 ps edges | 220 to 280 | design range |
 | output frequency | 3.52 | 4.00 | 4.48 | GHz | 16 x reference, locked | 3.52 to 4.48 | design (N = 16) |
-| lowest band at vctrl = 0.20 V | | | 3.410 (ff temp=-40) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
-| highest band at vctrl = vdd - 0.20 V | 5.339 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
-| overlap of adjacent bands | 7.559 (ss temp=125) | | | % | same | >= 1 | ring |
+| lowest band at vctrl = 0.20 V | | | 3.078 (ff temp=125) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
+| highest band at vctrl = vdd - 0.20 V | 5.203 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
+| overlap of adjacent bands | 7.589 (ss temp=125) | | | % | same | >= 1 | ring |
 | phases | | 5 | | | ph0..ph4 at 0, 72, 144, 216, 288 deg | 5, 72 deg apart | design |
 | adjacent-phase spacing | | 50 | | ps | 4.000 GHz | 50 | design |
-| spacing error, \|spacing - 50 ps\| | | | 1.83 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
-| duty cycle, any phase | 46.50 (ff) | | 49.28 (ss) | % | 20 fF load, same seeds | 45 to 55 | phases |
+| spacing error, \|spacing - 50 ps\| | | | 1.77 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
+| duty cycle, any phase | 46.70 (ff) | | 49.54 (ff) | % | 20 fF load, same seeds | 45 to 55 | phases |
 | seeds that cannot be set to 4.000 GHz | | | 0 (every corner) | of 20 | band and vctrl inside the window | 0 | phases |
-| static phase error, no trim | | 0.164 (tt) | 1.296 (ss) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner; the two-run rule's settling run (ring and divider behavioural, fitted at the corner; 0.023 at ff); the from-reset transistor loop reads 0.701 at tt | <= 8 | settle |
+| static phase error, no trim | | 0.140 (tt) | 1.370 (ss) | ps | \|mean ref-to-fb offset\| at the detector, 64 locked cycles, every corner; the two-run rule's settling run (ring and divider behavioural, fitted at the corner; 0.023 at ff); the from-reset transistor loop reads 0.701 at tt | <= 8 | settle |
 | static phase error of a real part (stretch) | | | 18.44 (ss temp=-40) | ps | estimate from pump currents and reset pulse, 20 seeds, both window ends | <= 8 (stretch) | pump |
-| random jitter, 10 kHz to 125 MHz | | | 2.648 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
-| random jitter, every corner (stretch) | | | 2.648 (ss) | ps rms | as above | <= 4 (stretch) | model |
-| reference spur | | | -89.42 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
+| random jitter, 10 kHz to 125 MHz | | | 2.767 (ss) | ps rms | ss; an estimate from .noise and the impulse sensitivity function; reference noise not included | <= 4 | model |
+| random jitter, every corner (stretch) | | | 2.767 (ss) | ps rms | as above | <= 4 (stretch) | model |
+| reference spur | | | -88.17 (ff temp=125) | dBc | 250 MHz, every corner at -40, 25, 125 C | <= -35 | pump, with the ring's gain |
 | locked offset at the window ends, nominal part | | | 7.025 (ss temp=125) | ps | net charge a reference cycle at zero phase over Icp, vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 8 (the project's row) | pump |
 | pump up/down mismatch | | | 6.352 (ss temp=125) | % | vctrl = 0.20 V and vdd - 0.20 V, every corner at -40, 25, 125 C | <= 10 | pump |
-| power | | 2.657 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
-| cold lock, band search included | | | 8.95 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
-| relock after 100 us of standby | | | 135.7 (ss temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
-| relock after a short standby | | | 164 (ff) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
-| holdover droop, reference lost while locked | | 4.62 (tt) | 5.82 (ff) | mV | on C1, the lost-reference flop opening the pump; 3.52 and 4.48 GHz, the divider's own fb and q4 (design runs, commit dd17a59) | <= 10 | holdover |
-| lost-reference trip margin | 1.690 (ss) | 1.716 (tt) | | ns | least reference lag behind fb that sets ref_lost while locked, 4.48 GHz (2.18 to 2.22 ns at 3.52 GHz; design runs, commit dd17a59) | >= 1 (the project's row) | holdover |
-| phase margin | 55.30 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
+| power | | 2.668 (tt) | | mW | tt, locked at 4 GHz, five lane buffers loaded; the 10 uA reference included, the logic not | <= 20 | loop (transistors) |
+| cold lock, band search included | | | 8.28 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
+| relock after 100 us of standby | | | 84.0 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
+| relock after a short standby | | | 56 (ss) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
+| holdover droop, reference lost while locked | | 4.23 (tt) | 5.33 (ff) | mV | on C1, the lost-reference flop opening the pump; 3.52 and 4.48 GHz, the divider's own fb and q4 | <= 10 | holdover |
+| lost-reference trip margin | 1.690 (ss) | 1.716 (tt) | | ns | least reference lag behind fb that sets ref_lost while locked, 4.48 GHz (2.18 to 2.22 ns at 3.52 GHz in the design runs of commit dd17a59) | >= 1 (the project's row) | holdover |
+| phase margin | 55.27 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
 Design constants (not measured):
 
@@ -154,18 +154,18 @@ Other rows of the sign-off (how the figures above are checked):
 |---|---|---|
 | transistor loop at tt settles from its start (10 ps, 64 cycles) | 1 | 1 |
 | transistor loop with the logic locks from reset at 250 MHz, every corner | 1 at tt, ss and ff | 1 |
-| model against transistors, 50 ps reference step | 7.01 % (tt; 6.15 ss, 3.30 ff) | <= 20 |
-| model against transistors, wake from standby | 16.68 % (tt; 4.48 ss, 2.44 ff) | <= 20 |
+| model against transistors, 50 ps reference step | 14.11 % (ss; 7.01 tt, 3.30 ff) | <= 20 |
+| model against transistors, wake from standby | 16.68 % (tt; 7.15 ss, 11.69 ff) | <= 20 |
 | model assertions fired | 0, every corner and temperature | 0 |
-| logic bench failures | 0 | 0 |
+| logic bench failures | 0 (commit 1027487; 1 in the run of 708d221, the case mended) | 0 |
 | bands all short, all beyond: both end in FAIL | 2 | 2 |
 | lock flags raised in those cases | 0 | 0 |
 | wake after a power-up asleep (no band written): search and lock, from the wake | 7.27 us (tt, ss and ff at -40, 25, 125 C: 6.24 to 7.27; design runs) | <= 20 (the project's row) |
 | cold locks at 220 MHz with reset held 10, 11, 12 cycles that lock | 3, every corner and temperature (design runs) | 3 (the project's row) |
-| band kept over temperature stays in the window (the project's own row) | 76.6 mV (ff; 82.9 tt, 79.9 ss; design runs, commit bf248a7) | >= 0 |
-| the same on the models: search at one temperature extreme, sleep, wake at the other (the project's own row) | 71.3 mV (tt, -40 to 125 C; 103.6 at ss, 125 to -40 C; design runs, commit 8faa1bd) | >= 0 |
-| band kept over the supply range, 0.665 to 0.735 V | -1.3 mV (ss; +29.2 tt, +36.8 ff; design runs, commit bf248a7) | not a row (pending drift-supply) |
-| lock point's shift per 10 mV of vdd | -15.25 mV (ss; -7.28 tt, -4.40 ff; design runs, commit bf248a7) | none |
+| band kept over temperature stays in the window (the project's own row) | 76.6 mV (ff; 82.9 tt, 79.9 ss) | >= 0 |
+| the same on the models: search at one temperature extreme, sleep, wake at the other (the project's own row) | 64.7 mV (ff, 125 C; up to 140.6, every corner at -40, 25, 125 C) | >= 0 |
+| band kept over the supply range, 0.665 to 0.735 V | -1.3 mV (ss; +29.2 tt, +36.8 ff) | not a row (pending drift-supply) |
+| lock point's shift per 10 mV of vdd | -15.25 mV (ss; -7.28 tt, -4.40 ff) | none |
 
 ## 4. Modes
 
@@ -226,7 +226,7 @@ ring's stop state n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1).
   while the loop pulls in): FORCE and SEARCH again; a second failed
   acquisition on the same band, or a fourth since the last lock or search request, ends in FAIL.
   By these counts a cold start reaches lock no sooner than about 1700 cycles (6.8 us) after
-  reset; the measured worst is the cold-lock row, 8.95 us (ff).
+  reset; the measured worst is the cold-lock row, 8.28 us (ff).
 - **LOCKED.** lock = 1. Windows of W go on; one with |count - W| >= 2, or any detector pulse
   wider than about 200 ps, drops lock and returns to ACQUIRE (Tacq counting again).
 - **Standby and wake.** sleep = 1 passes a two-flop synchroniser; on edge k (STOP) the pump turns
@@ -325,7 +325,7 @@ filter before its recomputation), tt, locked at 4.000 GHz (band 10).
 | whole core | <= 6 (specification: <= 20) | 2.6682 | 100% |
 
 Every line is within the plan. The loop bench's power_mw at tt, the whole core's one supply over
-its last 64 reference cycles, is 2.657 mW in the sign-off run. The logic runs in Verilator in
+its last 64 reference cycles, is 2.668 mW in the sign-off run. The logic runs in Verilator in
 every bench, so its power is in no transistor figure; standby power is not measured; ss and ff
 were not run on this ring by the power deck (the first ring's are on that page's history).
 
@@ -419,9 +419,9 @@ sign-off run named at the top. Rows of the specification first.
 - **Static error of a real part (stretch `static_error_seeds`).** 18.4 ps at ss, -40 C; 8.6 to
   18.4 ps over the nine corner and temperature points (pump bench, 20 seeds) against 8 ps: the
   pump's up and down currents differ by 10 to 15% (sigma) under mismatch.
-- **Jitter (`jitter`, stretch `jitter_all`).** Both met: the jitter row at ss (2.65 ps rms: the
-  ring 1.30, V-to-I and bias 2.26, pump 0.17, filter 0.43; an estimate), 2.58 ps at tt and 2.48 at
-  ff: jitter_all is met. `phase_margin` (least 55.3 deg) and `cold_lock` (worst 8.95 us) are met.
+- **Jitter (`jitter`, stretch `jitter_all`).** Both met: the jitter row at ss (2.77 ps rms: the
+  ring 1.32, V-to-I and bias 2.38, pump 0.17, filter 0.43; an estimate), 2.64 ps at tt and 2.52 at
+  ff: jitter_all is met. `phase_margin` (least 55.3 deg) and `cold_lock` (worst 8.28 us) are met.
 
 Blocks, benches and review cases:
 
@@ -441,7 +441,7 @@ Blocks, benches and review cases:
 - **Window flop threshold (`pdwide-open`).** The pulse-width test's threshold is 157.5 to
   242.5 ps over corners and temperatures, 15 to 23 ps lower once pd_wide is 1 (its design deck);
   seeds run at tt only. The models use one 200 ps threshold.
-- **Bias and V-to-I noise (`review-case-3`).** 2.26 ps at ss in the jitter estimate (model bench),
+- **Bias and V-to-I noise (`review-case-3`).** 2.38 ps at ss in the jitter estimate (model bench, the run of 708d221; 2.26 before the temperature part),
   1.77 ps by the V-to-I's own noise deck, against the plan's 1 ps: its side diodes, now a fraction
   of the ring's starve devices (0.78 mW), run at their density. The jitter row is met.
 - **Preset time (`vmid-preset-time`).** vmid cannot bring C1 to within 5 mV of mid-rail in the
