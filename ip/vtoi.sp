@@ -51,8 +51,7 @@
 * the NMOS legs' drains (gate b_k). A drain switch on the N side left too little gate drive at
 * ss, -40 C (0.25 V) and starved the top bands' share (Design failures).
 * Power at tt, 4.000 GHz (band 10, locked at 0.351 V): 0.79 mW, the bias 0.02 (bench/blocks/power.py
-* tt, closed loop, commit bf248a7; 0.78 at band 6 on 31f585b, before the temperature part), against
-* the first cut's 2.93 and 0.02.
+* tt, closed loop, commit bf248a7), against the first cut's 2.93 and 0.02.
 * Noise at ss (bench/blocks/vtoi_noise.sp, the review's arithmetic with a = 0.7, band 8): 1.77 ps
 * rms (1.73 at tt, 1.70 at ff), against the plan's 1 ps; the first V-to-I gave 0.97 ps at 2.84
 * mW. Not met: the side diodes must run at the starve devices' density (gm/I <= 10 per volt),
@@ -87,7 +86,7 @@
 *   0.003% of its value at release. vtoi_start_seeds.sp was not run again on these sizes.
 .subckt vtoi vctrl b0 b1 b2 b3 b4 ib fast pbias nbias vdd vss
 * input: the fixed unit's reference, filtered twice (gp for the N side, gn for the P side)
-NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)}  $ input diode, six 1-fin units of about 7.3 uA (44 uA at tt, 25 C): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); six units (were three) for the temperature part's current at the same density
+NPin  ib ib vdd vdd pmos_rvt l=20n nfin=1 m=6 delvtrand={mm*agauss(0,sigvt,1)/sqrt(6)}  $ input diode, six 1-fin units of about 7.3 uA (44 uA at tt, 25 C): the gate line's density sets the legs' unit, 2 fins at 5.6 uA a fin (11 uA); six units carry the temperature part's current at the same density
 Rx    ib vss {15k*rscale}                                                     $ adds (vdd - Vsg) / Rx, 15 uA at tt: Iu tracks rscale and vdd as Is does; about +8% from -40 to 125 C (Vsg near its zero-tempco point)
 Rf1   ib gp {3meg*rscale}                                                     $ gate filter, with Cf1: 3.5 kHz; not raised: the legs' gate leakage through it (90 pA at tt) offsets gp
 Cf1   gp vdd {15p*cscale}                                                     $ to vdd: the PMOS gate line follows the supply; 15 pF (was 100): gp settles in Cf1 / g at fast
@@ -111,10 +110,10 @@ NHs   hs fast nm vss nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}     
 NPr   gr ib vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={mm*agauss(0,sigvt,1)/sqrt(2)}  $ copy of two input units (15 uA) into NNr; two units: its draw is the larger part of dV's (about 4 mV)
 NNr   gr gr vss vss nmos_rvt l=20n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)/sqrt(32)}  $ reference diode at 0.47 uA a fin, weak inversion: gr 0.32 V at -40 C, 0.26 V at 125 C (tt)
 NNt   ib gr st vss nmos_rvt l=20n nfin=1 m=256 delvtrand={mm*agauss(0,sigvt,1)/sqrt(256)}  $ sink, 256 units at about 0.07 uA a fin: seven times lower density than NNr, dV 43 to 66 mV at tt
-Rpt   st vss {3k*rscale}                                                      $ sets the part's size: 3 kOhm gives about 40% of the input line at 25 C, the side currents' rise from -40 to 125 C +20% (N) and +23% (P) at band 8, tt (+9% and +11% without it)
+Rpt   st vss {3k*rscale}                                                      $ sets the part's size: 3 kOhm gives about 40% of the input line at 25 C, the side currents' rise from -40 to 125 C +20% (N) and +23% (P) at band 8, tt
 * share: Is(vctrl), one transconductor mirrored to both sides
 NNtv  gv vctrl stv vss nmos_slvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ V-to-I, slvt: conducts from vctrl = 0.2 V; 22 uA at mid-rail, tt: a quarter of the first cut's, at its density
-Rtv   stv vss {5.5k*rscale}                                                   $ degeneration: I Rtv about 0.11 V (a quarter of the first cut's current, 4.4 times its R), so Is follows Rtv (and Rx) more than Vt; 5.5 kOhm (was 5): with the temperature part band 0 reached 0.61 per volt at -40 C
+Rtv   stv vss {5.5k*rscale}                                                   $ degeneration: I Rtv about 0.11 V (a quarter of the first cut's current, 4.4 times its R), so Is follows Rtv (and Rx) more than Vt; 5.5 kOhm keeps band 0's Kvco/f under 0.6 per volt at -40 C
 NPv   gv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ share diode: 8 fins at 2.7 uA a fin; a unit of the N legs is 0.59 fins of it
 NPcv  nv gv vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ 1:1 copy of the share into the P side's share diode
 NNv   nv nv vss vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)/sqrt(8)}  $ P side's share diode: a unit of the P legs is 0.45 fins of it

@@ -96,9 +96,9 @@ step 1668 to 2012 s, wake 1296 to 1578 s, model 282 to 530 s, drift 309 to 375 s
 667 s, logic 166 s, flow 669 s), the planted faults 1893 s and pytest 74 s. Of the faults,
 reflost_no_gate ran the holdover bench's three corners one after another (576 to 667 s each);
 the commit after it runs that fault at tt alone, as its own command (`signoff sim ... holdover --corner tt`,
-which printed the missed holdover_droop row, 275 mV, and exited 1 on a patched copy). The loop at
-ff took 2121 s of its 3600 s limit, more than two-thirds; on the slower machine, about twice as
-slow, it would pass its limit (signoff/pending, loop-step-cpu).
+which printed the missed holdover_droop row, 275 mV, and exited 1 on a patched copy). Every bench stayed
+within two-thirds of its limit; the loop at ff took 2121 s of its 3600 s, and on the slower machine,
+about twice as slow, it would pass the limit (signoff/pending, loop-step-cpu).
 How each figure moves at twice the wire load: the wire-load report (`make wireload`'s
 benches on 31f585b, its model and holdover benches again on f329e67's ring-noise fix): every row
 met at cwire stays met but model_agreement at ff (49.6%, its settling-time term) and
