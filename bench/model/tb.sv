@@ -127,6 +127,13 @@ module tb;
     $finish;
   endtask
 
+  task automatic finish_scene();
+    $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
+    $display("ASSERT_FAILS %0d", fails);
+    $display("DONE");
+    $finish;
+  endtask
+
   task automatic hold_lock(input int n);
     repeat (n) begin
       @(posedge clk_ref);
@@ -192,10 +199,7 @@ module tb;
       $display("SEARCHES %0d", searches);
       hold_lock(3000);
       $display("VCTRL_LOCKED %0.5f", vctrl);
-      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
-      $display("ASSERT_FAILS %0d", fails);
-      $display("DONE");
-      $finish;
+      finish_scene();
     end
 
     // 1. cold start from power-up
@@ -228,10 +232,7 @@ module tb;
     $display("KEPT_COUNT %0d", kept_count);
     $display("PAST_THRESHOLD %0d", past_thr);
     if (scene == "cold") begin
-      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
-      $display("ASSERT_FAILS %0d", fails);
-      $display("DONE");
-      $finish;
+      finish_scene();
     end
 
     // standby while the temperature moves, then a wake on the kept band
@@ -260,10 +261,7 @@ module tb;
       $display("BAND %0d", band);
       $display("SEARCHES %0d", searches);
       $display("VCTRL_LOCKED %0.5f", vctrl);
-      $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
-      $display("ASSERT_FAILS %0d", fails);
-      $display("DONE");
-      $finish;
+      finish_scene();
     end
 
     // 2. 100 us of standby, then a wake
@@ -326,10 +324,7 @@ module tb;
     $display("REALIGN_ERR_WORST_PS %0.2f", realign_err_worst * 1e12);
     $display("SPE_WORST_PS %0.4f", spe_worst * 1e12);
     $display("SPE_WINDOWS_ALL %0d", spe_windows);
-    $display("FAILS_DR %0d %0d %0d %0d %0d", fails_dr1, fails_dr3, fails_dr4, fails_dr5, fails_dr6);
-    $display("ASSERT_FAILS %0d", fails);
-    $display("DONE");
-    $finish;
+    finish_scene();
   end
 
   // the last guard, in simulated time
