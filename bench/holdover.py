@@ -12,8 +12,8 @@ buffer gives fb and the flop's clock q4 (cells pfd cp ota lpf vmid bias reflost 
 - the droop deck, bench/holdover.sp: the detector, pump, OTA, filter, vmid (off), bias, flop and
   divider, the reference a copy of fb (locked, phase 0) for NREF rising edges, then stopped,
   lock = 1 and cp_en = 1 throughout the locked part. It runs TAFTER past the first missing edge's
-  due time, so that the charge taken from C2 has shared itself with C1 (R1 C1 C2 / (C1 + C2),
-  7.5 ns at tt, 10.8 at ss: 80 ns leaves settle_mv, vctrl less C1's node, at a few uV).
+  due time, past the pump's opening (pump_on_ns, under 3 ns), and reads the droop from the
+  filter's charge (C1 and C2 together), so it need not wait for C2 to share with C1.
 - the trip deck, bench/holdover_trip.sp: the detector, pump (as the detector's load), flop and
   divider, the reference running with a lag behind fb, one lag a cycle in six cycles, lock cleared
   between them. The least lag that trips ref_lost is found by a bracketing search of at most
@@ -49,7 +49,7 @@ import spice  # noqa: E402
 
 FRINGS = [(3.52e9, "3g52"), (4.48e9, "4g48")]   # the ring at the range's ends; the reference at /16
 NREF = 10          # reference rising edges before it stops: lock is high over the last nine
-TAFTER = 80e-9     # after the first missing edge's due time
+TAFTER = 10e-9     # after the first missing edge's due time
 TSTEP = 1.5e-12    # maximum step: at 2 ps the droop deck aborted at ff (the divider, as its design deck)
 NLAG = 6           # lags a trip deck (bench/holdover_trip.sp's cycles)
 PASSES = 3         # trip decks a frequency at most (two when the first brackets the trip)
@@ -100,7 +100,7 @@ def droop(base, fring, tag):
     tstop = tf1 + NREF * 16 * tr + TAFTER
     try:
         log, wall = spice.run(os.path.join(base, f"droop_{tag}"), f"holdover droop deck {tag}",
-                              f"fring={fring:g} nref={NREF} tafter={TAFTER:g} tstep={TSTEP:g}",
+                              f"fring={fring:g} nref={NREF} tafter={TAFTER:g} tstep={TSTEP:g} droop_max=0",
                               ["bench/holdover.sp"], tstop)
         vals = spice.values(log, FIGURES)
         for flag in ("false_trip", "pump_opened", "ref_lost_seen"):

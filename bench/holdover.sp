@@ -3,8 +3,10 @@
 * Run by bench/holdover.py after the signoff header and netlist (cells pfd cp ota lpf vmid bias
 * reflost phase_buf div16), with .param fring (the ring's frequency: 3.52e9 or 4.48e9, the
 * reference at fring/16), nref (reference edges before it stops), tafter (the deck runs on this
-* long after the first missing edge's due time) and tstep (maximum step). By hand:
-*   bench/blocks/run.sh bench/holdover.sp CORNER fring=3.52e9 nref=10 tafter=80e-9 tstep=2e-12
+* long after the first missing edge's due time), tstep (maximum step) and droop_max (0, or a bound
+* on droop_mv in mV: above it the deck says "RV-17 miss" and exits 1). By hand, as the planted
+* fault reflost_no_gate runs it:
+*   bench/blocks/run.sh bench/holdover.sp tt fring=3.52e9 nref=10 tafter=10e-9 tstep=1.5e-12 droop_max=10
 * The core's leaves of the pump side and the divider, connected as in ip/bosring_core.sp:
 *   ck      ring node n0 as a clean trapezoid at fring (25 ps edges), through the aux buffer
 *           (phase_buf) into the divider's clk, aux0 with its wire, as in the core
@@ -26,7 +28,10 @@
 * the filter; the OTA's input and the off vmid stay on vctrl itself, as in the core.
 * Prints, as name = number (tdue: the first missing reference edge's due time, fb's rising edge
 * nref+1 at vdd/2, measured):
-*   droop_mv         vctrl just before tdue (100 ps) less vctrl at the deck's end
+*   droop_mv         the filter's charge lost from just before tdue (100 ps) to the deck's end,
+*                    C1 dv(C1's node) + C2 dv(vctrl), over C1 + C2: the droop vctrl settles to
+*                    once C2 has shared with C1 (R1 C1 C2 / (C1 + C2), 7.5 ns at tt), so the deck
+*                    need not wait for the sharing
 *   charge_fc        the charge the pump took from vctrl from 100 ps before tdue to the end
 *   pump_on_ns       tdue to en_cp's fall through vdd/2 (the pump opened)
 *   ref_lost_ns      tdue to ref_lost's rise through vdd/2
@@ -35,7 +40,7 @@
 *   locked_drift_mv  vctrl's change over the locked part (lock's rise to 100 ps before tdue):
 *                    the net charge of the locked detector and pump at phase 0, beside the droop
 *   settle_mv        vctrl less C1's node at the end: the part of the droop not yet shared
-*                    between C2 and C1 (the droop is final when it is small against droop_mv)
+*                    between C2 and C1, which the charge reading does not need
 *   charge_droop_mv  charge_fc over (C1 + C2) x cscale, a cross-check of droop_mv
 *   fb_high_ns       fb's width at vdd/2 (its edge nref), sample_ns fb's rise to the flop's clock
 *                    fall (q4) at edge nref, tdue_ns
@@ -53,7 +58,11 @@
 .csparam nedge={nref}
 .csparam tafter={tafter}
 .csparam vhalf={vdd/2}
+* C1 and C2 as in ip/lpf.sp: change them with it
 .csparam cfilt={(25.1p+1.57p)*cscale}
+.csparam c1f={25.1p*cscale}
+.csparam c2f={1.57p*cscale}
+.csparam droop_max={droop_max}
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 Vck     ck      0 pulse(0 {vdd} {tck0} 25p 25p {tr/2-25p} {tr})
@@ -117,6 +126,8 @@ meas tran tq4f when v(q4)=$&vhalf fall=1 from=$&tfbn
 let ta = tdue - 100p
 let v_a = 1e99
 meas tran v_a find v(vctrl) at=$&ta
+let nz_a = 1e99
+meas tran nz_a find v(xlpf.nz) at=$&ta
 let v_l = 1e99
 meas tran v_l find v(vctrl) at=$&tlock
 let v_b = v(vctrl)[length(time)-1]
@@ -132,14 +143,15 @@ let rl_max = 1e99
 meas tran rl_max max v(ref_lost) from=$&tlock to=$&tb
 let en_min = 1e99
 meas tran en_min min v(en_cp) from=$&tlock to=$&tb
-foreach m tdue tfbn tfbf tq4f v_a v_l q rl_max en_min
+foreach m tdue tfbn tfbf tq4f v_a nz_a v_l q rl_max en_min
   if $m > 1e98
     echo "holdover: measure $m failed"
     let bad = 1
   end
 end
-* the deck must run tafter past tdue (tdue follows the ideal edge by the buffer and t_div)
-if tend < tdue + 0.99*tafter
+* the deck must run tafter past tdue, less 0.2 ns: tdue follows the ideal edge by the buffer and
+* t_div, under 0.2 ns at every corner
+if tend < tdue + tafter - 0.2n
   echo "holdover: the deck ends before tdue + tafter"
   let bad = 1
 end
@@ -155,7 +167,7 @@ if t_rl > 1e98
   echo "holdover: ref_lost never rose within the deck"
   let flagged = 0
 end
-let droop = 1e3*(v_a - v_b)
+let droop = 1e3*(c1f*(nz_a - nz_b) + c2f*(v_a - v_b))/(c1f + c2f)
 let qfc = -1e15*q
 let pon = (t_en - tdue)*1e9
 let trl = (t_rl - tdue)*1e9
@@ -187,6 +199,13 @@ echo "vctrl_before_v = $&v_a"
 echo "fb_high_ns = $&fbhigh"
 echo "sample_ns = $&samp"
 echo "tdue_ns = $&tduens"
+* the planted fault's judgement (bench/blocks/run.sh with droop_max); the bench passes 0
+if droop_max > 0
+  if droop > droop_max
+    echo "RV-17 miss: droop_mv $&droop above $&droop_max"
+    let bad = 1
+  end
+end
 wrdata holdover.dat v(ref) v(fb) v(q4) v(dn) v(vctrl) v(xlpf.nz) v(en_cp) v(ref_lost) i(Vq)
 rusage all
 if bad > 0
