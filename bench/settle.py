@@ -4,8 +4,10 @@
     python3 bench/settle.py      (signoff, at every corner of static_phase_error)
 
 The pump side is on transistors (detector, window flop, lost-reference flop, pump, OTA, filter,
-vmid, bias and V-to-I); the ring, its buffers and the divider are behavioural (bench/settle.sp),
-fitted here at the corner, and fb reaches the detector through the divider's own output stage.
+vmid and bias); the ring, its buffers and the divider are behavioural (bench/settle.sp), fitted here
+at the corner, and fb reaches the detector through the divider's own output stage. Of the V-to-I
+only its input on vctrl is kept, taken from the leaf: the rest of it drives the ring's biases,
+which the behavioural ring does not read.
 The run starts from the corner's band and its locked vctrl with fb E0_PS late, and goes on until
 the last 64 reference cycles' halves agree within 0.3 ps (design review RV-3).
 Prints name = number; exits non-zero when a simulation fails or a figure cannot be made.
@@ -39,7 +41,8 @@ CHECK_CYCLES = 8          # the run goes on in steps of this many cycles until s
 T_MAX = float(os.environ.get("SETTLE_TSTOP", "1000e-9"))   # and stops here in any case
 TSTEP = 1.97e-12          # the print step, as the core decks' step
 TMAX = float(os.environ.get("SETTLE_TMAX", str(TSTEP)))   # the largest step (design review RV-3)
-CELLS = ["bias", "pfd", "pdwide", "reflost", "cp", "ota", "lpf", "vmid", "vtoi"]
+CELLS = ["bias", "pfd", "pdwide", "reflost", "cp", "ota", "lpf", "vmid"]
+RAILS = {"vdd", "vss"}
 
 
 def fail(msg):
@@ -61,6 +64,62 @@ def output_stage(folder):
             f.write(" ".join(w) + "\n")
         f.write(".ends fb_stage\n")
     return path, len(devices)
+
+
+def leaf_cards(name):
+    """One leaf's ports and element cards (devices, resistors, capacitors) in the sign-off netlist."""
+    ports, cards, inside = None, [], False
+    for line in open(spice.env("SIGNOFF_NETLIST")):
+        w = line.split("$")[0].split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and w[1].lower() == name:
+            ports, inside = [x.lower() for x in w[2:]], True
+        elif inside and w[0].lower() == ".ends":
+            break
+        elif inside and w[0][0] in "NnRrCc":
+            cards.append(w)
+    return ports, cards
+
+
+def card_pins(w):
+    return [x.lower() for x in (w[1:5] if w[0][0] in "Nn" else w[1:3])]
+
+
+def card_channel(w):
+    pins = card_pins(w)
+    return [pins[0], pins[2]] if w[0][0] in "Nn" else pins
+
+
+def input_stage(folder):
+    """The V-to-I's input as it is in vtoi: every element with a pin on vctrl, and every element
+    whose channel or terminal is on one of their other nodes, until no node is left open."""
+    ports, cards = leaf_cards("vtoi")
+    if not ports or "vctrl" not in ports or not RAILS <= set(ports):
+        fail("vtoi in the sign-off netlist has no vctrl, vdd and vss ports")
+    keep = [w for w in cards if "vctrl" in card_pins(w)]
+    if not any(w[0][0] in "Nn" for w in keep):
+        fail("vtoi in the sign-off netlist has no device on vctrl")
+    nets = {p for w in keep for p in card_pins(w)} - RAILS - {"vctrl"}
+
+    # close over the channels of the nodes the kept devices touch
+    while True:
+        more = [w for w in cards if w not in keep and set(card_channel(w)) & nets]
+        if not more:
+            break
+        keep += more
+        nets |= {p for w in more for p in card_pins(w)} - RAILS - {"vctrl"}
+    if nets & set(ports):
+        fail(f"the V-to-I's input reaches its ports {sorted(nets & set(ports))}: it is not held by itself")
+
+    path = os.path.join(folder, "vtoi_input.sp")
+    with open(path, "w") as f:
+        f.write("* vtoi_input: vtoi's elements on vctrl and those that hold their nodes, copied from the sign-off netlist\n")
+        f.write(".subckt vtoi_input vctrl vdd vss\n")
+        for w in keep:
+            f.write(" ".join(w) + "\n")
+        f.write(".ends vtoi_input\n")
+    return path, [w[0] for w in keep]
 
 
 def divider_fit(out):
@@ -241,11 +300,14 @@ def main():
     folder = os.path.join(out, "settle")
     os.makedirs(folder, exist_ok=True)
     stage, n_stage = output_stage(folder)
-    bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
-    params = (f"{bits} f0={N * FREF:g} v0={v4:.6f} kvco={kvco:.6e} u0={u0:.9f} tfy4={div['tf_y4']:.4e} "
+    vtoi_input, input_names = input_stage(folder)
+    n_input = sum(1 for x in input_names if x[0] in "Nn")
+    print(f"# the V-to-I's input on vctrl, from vtoi: {' '.join(input_names)}")
+    params = (f"f0={N * FREF:g} v0={v4:.6f} kvco={kvco:.6e} u0={u0:.9f} tfy4={div['tf_y4']:.4e} "
               f"fref={FREF:g} trel={trel:.6e} tlock={tlock:.6e} tstop={T_MAX:.6e} tstep={TSTEP:g} "
               f"tmax={TMAX:g}")
-    decks = ["ip/behav/ringdiv_b.sp", os.path.relpath(stage, ROOT), "bench/settle.sp"]
+    decks = ["ip/behav/ringdiv_b.sp", os.path.relpath(stage, ROOT), os.path.relpath(vtoi_input, ROOT),
+             "bench/settle.sp"]
     ic = f".ic v(vctrl)={v4:.6f} v(xlpf.nz)={v4:.6f}"
     t0 = time.time()
     try:
@@ -257,7 +319,7 @@ def main():
 
     # cost
     subs = spice.subckts([spice.env("SIGNOFF_NETLIST")])
-    n_inst = sum(spice.device_count(subs, c) for c in CELLS) + n_stage
+    n_inst = sum(spice.device_count(subs, c) for c in CELLS) + n_stage + n_input
     print(f"instances = {n_inst}")
     print(f"simulated_ns = {tstop * 1e9:.1f}")
     print(f"instance_ns = {n_inst * tstop * 1e9:.0f}")

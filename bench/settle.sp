@@ -1,9 +1,12 @@
 * settle deck: the locked loop's static phase error, the pump side on transistors
-* The detector, window flop, lost-reference flop, pump, OTA, filter, vmid (off), bias and V-to-I
-* are the core's leaves, connected as in ip/bosring_core.sp. The ring, its buffers and the divider
-* are ip/behav/ringdiv_b.sp, fitted at the corner by bench/settle.py, and fb leaves them through
-* the transistor divider's own output stage (fb_stage, written by bench/settle.py from div16).
-* Parameters from bench/settle.py: f0 v0 kvco u0 tfy4 b0..b4 fref trel tlock tstop tstep tmax.
+* The detector, window flop, lost-reference flop, pump, OTA, filter, vmid (off) and bias are the
+* core's leaves, connected as in ip/bosring_core.sp. The ring, its buffers and the divider are
+* ip/behav/ringdiv_b.sp, fitted at the corner by bench/settle.py, and fb leaves them through the
+* transistor divider's own output stage (fb_stage, written by bench/settle.py from div16).
+* Of the V-to-I only its load on vctrl counts here: vtoi_input is its transconductor, the diode and
+* resistor that hold that device's drain and source, and their wires, written by bench/settle.py
+* from vtoi. Its ib pin is left to the bias block's own copy device and wire.
+* Parameters from bench/settle.py: f0 v0 kvco u0 tfy4 fref trel tlock tstop tstep tmax.
 
 * sources
 .options rshunt=1e12 itl1=1000
@@ -14,12 +17,6 @@ Vpfdrst pfd_rst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vcpen   cp_en   0 {vdd}
 Vlock   lock    0 pwl(0 0 {tlock} 0 {tlock+20p} {vdd})
 Vforce  force_mid 0 0
-Vfast   fast    0 0
-Vb0     b0      0 {b0*vdd}
-Vb1     b1      0 {b1*vdd}
-Vb2     b2      0 {b2*vdd}
-Vb3     b3      0 {b3*vdd}
-Vb4     b4      0 {b4*vdd}
 
 * core: the pump side as in ip/bosring_core.sp
 Xbias ibias ib_cp ib_ota ib_vtoi vdd 0 bias
@@ -30,7 +27,7 @@ Xcp   up upb dn dnb en_cp ib_cp vctrl vdum vdd 0 cp
 Xota  vctrl vdum vdum vdd ib_ota vdd 0 ota
 Xlpf  vctrl 0 lpf
 Xvmid force_mid vctrl vdd 0 vmid
-Xvtoi vctrl b0 b1 b2 b3 b4 ib_vtoi fast pbias nbias vdd 0 vtoi
+Xvtoi vctrl vdd 0 vtoi_input
 
 * ring, buffers and divider, behavioural; the divider's output stage on transistors
 Xosc  vctrl y4 vdd 0 ringdiv_b f0={f0} v0={v0} kvco={kvco} u0={u0} tf={tfy4}
@@ -53,8 +50,6 @@ Cw_dn dn 0 {cwire*cscale}
 Cw_dnb dnb 0 {cwire*cscale}
 Cw_vdum vdum 0 {cwire*cscale}
 Cw_vctrl vctrl 0 {cwire*cscale}
-Cw_pbias pbias 0 {cwire*cscale}
-Cw_nbias nbias 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cw_q4 q4 0 {cwire*cscale}
 Cw_pd_wide pd_wide 0 {cwire*cscale}

@@ -95,6 +95,38 @@ def test_output_stage_missing_fails(tmp_path, monkeypatch):
         settle.output_stage(str(tmp_path))
 
 
+VTOI = """.subckt vtoi vctrl b0 ib fast pbias nbias vdd vss
+NPin ib ib vdd vdd pmos_rvt l=20n nfin=1 m=6
+Rf1 ib gp {3meg*rscale}
+NNtv gv vctrl stv vss nmos_slvt l=20n nfin=1 m=8
+Rtv   stv vss {5.5k*rscale}
+NPv gv gv vdd vdd pmos_rvt l=20n nfin=1 m=8
+NPcv nv gv vdd vdd pmos_rvt l=20n nfin=1 m=8
+NPs nbias gv tb vdd pmos_rvt l=20n nfin=1 m=19
+Cw_gv gv vss {cwire*cscale}
+Cw_nv nv vss {cwire*cscale}
+.ends vtoi
+"""
+
+
+def test_input_stage_taken_from_vtoi(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VTOI)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    path, names = settle.input_stage(str(tmp_path))
+    text = Path(path).read_text()
+    assert names == ["NNtv", "Rtv", "NPv", "Cw_gv"]
+    assert ".subckt vtoi_input vctrl vdd vss" in text and "NNtv gv vctrl stv vss" in text
+
+
+def test_input_stage_reaching_a_port_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VTOI.replace("Rtv   stv vss", "Rtv   stv ib"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(SystemExit):
+        settle.input_stage(str(tmp_path))
+
+
 def test_ringdiv_period_duty_and_edge(tmp_path):
     # run the behavioural ring and divider alone: 16 / f, 25 % high, y4's fall as asked
     f0, kvco, dv, tf = 4e9, 2e9, 0.01, 8e-12
