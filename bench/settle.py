@@ -43,6 +43,8 @@ TSTEP = 1.97e-12          # the print step, as the core decks' step
 TMAX = float(os.environ.get("SETTLE_TMAX", str(TSTEP)))   # the largest step (design review RV-3)
 CELLS = ["bias", "pfd", "pdwide", "reflost", "cp", "ota", "lpf", "vmid"]
 RAILS = {"vdd", "vss"}
+LOAD_REL = 0.02           # the kept input's load on vctrl against the whole leaf's
+LOAD_PA = 0.01            # and the DC current's floor, pA
 
 
 def fail(msg):
@@ -120,6 +122,19 @@ def input_stage(folder):
             f.write(" ".join(w) + "\n")
         f.write(".ends vtoi_input\n")
     return path, [w[0] for w in keep]
+
+
+def input_load(out, stage, band, vlock):
+    """The load on vctrl at the lock point, of the whole vtoi and of the input the settling run
+    keeps: the DC current into the pin (pA) and its capacitance at the reference frequency (fF)."""
+    bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
+    try:
+        log, _ = spice.run(os.path.join(out, "input"), "settle bench, the V-to-I's load on vctrl",
+                           f"{bits} vlock={vlock:.6f}",
+                           [os.path.relpath(stage, ROOT), "bench/settle_input.sp"], 10e-12)
+        return spice.values(log, ["whole_pa", "kept_pa", "whole_ff", "kept_ff"])
+    except spice.SimError as e:
+        fail(str(e))
 
 
 def divider_fit(out):
@@ -303,6 +318,13 @@ def main():
     vtoi_input, input_names = input_stage(folder)
     n_input = sum(1 for x in input_names if x[0] in "Nn")
     print(f"# the V-to-I's input on vctrl, from vtoi: {' '.join(input_names)}")
+    load = input_load(out, vtoi_input, band, v4)
+    for k in ("whole", "kept"):
+        print(f"vtoi_{k}_vctrl_pa = {load[k + '_pa']:.4f}")
+        print(f"vtoi_{k}_vctrl_ff = {load[k + '_ff']:.4f}")
+    if (abs(load["kept_ff"] - load["whole_ff"]) > LOAD_REL * abs(load["whole_ff"])
+            or abs(load["kept_pa"] - load["whole_pa"]) > max(LOAD_REL * abs(load["whole_pa"]), LOAD_PA)):
+        fail("the V-to-I's kept input does not load vctrl as the whole leaf does")
     params = (f"f0={N * FREF:g} v0={v4:.6f} kvco={kvco:.6e} u0={u0:.9f} tfy4={div['tf_y4']:.4e} "
               f"fref={FREF:g} trel={trel:.6e} tlock={tlock:.6e} tstop={T_MAX:.6e} tstep={TSTEP:g} "
               f"tmax={TMAX:g}")
