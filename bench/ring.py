@@ -5,25 +5,28 @@ Run by signoff (command bench) at each corner and temperature of the range rows.
 (bench/ring_sweep.sp, in $SIGNOFF_DIR/runs/sweep) steps the band and vctrl through all 96
 points: the wrapper deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the sweep deck, and
 carries the PWL sources of b0..b4 and vctrl and one .meas pair a segment. Each segment measures
-f = N_PERIODS / span, the span of N_PERIODS periods of the lane phase ph0 from its first rising
-edge at least SETTLE after the step's ramp (the bias nodes' settling, bench/ring_sweep.sp), and
-the time that span ends, which must fall inside the segment. Bands go up one by one and vctrl
-sweeps up and down in turn, so that a band change never comes with a vctrl change. The old
-bench's 96 runs of bench/ring.sp took 23 minutes of one core a corner and temperature (design
-review, RV-9): 288 ns in all, each run simulated twice (ngspice in batch mode runs the .tran card
-again after .control), with 96 operating points. This one: 206 ns once, one operating point,
-5 to 7 minutes (wall_s 307 to 415 s over the nine corners and temperatures).
+f = N_PERIODS / span, the span of N_PERIODS periods of one lane from the first edge of any lane
+phase after the segment's wait, and the time that span ends, which must fall inside the
+segment. The wait is SETTLE after the step's ramp, SETTLE_CARRY after the ring's start and after
+a band step that flips four or five bits (7 to 8, 15 to 16, 23 to 24), as in the model bench
+(bench/model/run.py). Bands go up one by one and vctrl sweeps up and down in turn, so that a band
+change never comes with a vctrl change. The old bench's 96 runs of bench/ring.sp took 23 minutes
+of one core a corner and temperature (design review, RV-9). This one: 93.5 ns once, one
+operating point.
 Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the next, its span
 across the window and its Kvco/f (design review, DR-1).
 Writes tuning_CORNER_TEMP.csv in $SIGNOFF_DIR; bench/plot_tuning.py plots it (make tuning).
 
 Fails (exit 1) if the transient stops short, a measure fails, or a measure runs past its own
-segment (the ring slower than F_FLOOR_GHZ allows for: raise the segments, not the tolerance).
+segment (the ring slower than its floor allows for: raise the segments, not the tolerance).
 
 Design aids, not for sign-off: RING_BANDS=0,1,2 (a subset of bands; no figures printed),
 RING_JOBS=3 (the bands split over 3 transients run side by side; signoff runs the corners side
 by side, one core each, so the default is 1), RING_ORDER=shuffled (the points in a fixed-seed
 random order: the figures must not depend on the order of the steps).
+
+sweep()'s defaults (ph0's first rising edge SETTLE after every step, f_floor) serve the other
+callers (bench/pump.py, bench/drift.py, model/jitter.py) and are not the ring bench's own.
 """
 import os, sys, time, random, subprocess, concurrent.futures as cf
 
@@ -39,6 +42,10 @@ N_PERIODS = 2       # periods a measure (bench/ring.sp takes 4): two keep the be
                     # 10 minutes with the V-to-I of RV-6 (204 instances); compared below
 RAMP = 20e-12       # band bits and vctrl move in 20 ps
 SETTLE = 200e-12    # the first measure after a ramp starts 200 ps on (bench/ring_sweep.sp)
+SETTLE_CARRY = 500e-12  # after the ring's start and a band step flipping four or five bits
+# The wait stays at SETTLE although a few points then read up to 0.15% slow against a settled
+# measure (ff, 125 C; how much depends on where in the ring's cycle the step lands), because the
+# range and overlap rows keep over 6 points of margin.
 EN_UP = 120e-12     # the ring starts as en rises, 100 to 120 ps (bench/ring_sweep.sp)
 ANY_PHASE_WAIT = 0.15  # periods allowed for the first edge of any lane phase (nominally 0.1 apart)
 # The slowest the ring may run in band b: F_FLOOR_GHZ in band 0, rising as the square root of the
@@ -47,6 +54,9 @@ ANY_PHASE_WAIT = 0.15  # periods allowed for the first edge of any lane phase (n
 # above it at every corner and temperature (the bench fails a segment the ring outruns).
 # Band 0 at 0.20 V runs at 2.42 GHz at its slowest (ff, -40 C; design review, DR-1).
 F_FLOOR_GHZ, K0 = 2.0, 20
+# The ring bench's own floor rises as the V-to-I's 30 + b units, as the model bench's does.
+# Band 31 at 0.20 V comes closest to it, 16% above at ss, 125 C.
+UNITS_K0 = 30
 
 
 def fail(msg):
@@ -75,6 +85,17 @@ def check_decks():
 
 def f_floor(band):
     return F_FLOOR_GHZ * 1e9 * ((K0 + band) / K0) ** 0.5
+
+
+def f_floor_units(band):
+    return F_FLOOR_GHZ * 1e9 * (UNITS_K0 + band) / UNITS_K0
+
+
+def settle_after(previous, point):
+    """The wait after a step's ramp: longer after the ring's start and after a carry."""
+    if previous is None or bin(previous[0] ^ point[0]).count("1") >= 4:
+        return SETTLE_CARRY
+    return SETTLE
 
 
 def pwl(name, node, pts):
@@ -169,14 +190,17 @@ def main():
     chunks = [[p for p in order if list(BANDS).index(p[0]) % jobs == i] for i in range(jobs)]
     with cf.ThreadPoolExecutor(jobs) as ex:
         runs = list(ex.map(lambda i: sweep(chunks[i], os.path.join(out, f"sweep{i}" if jobs > 1 else "sweep"),
-                                           f"ring sweep {i + 1} of {jobs}"), range(jobs)))
+                                           f"ring sweep {i + 1} of {jobs}", settle=settle_after,
+                                           floor=f_floor_units, any_phase=True), range(jobs)))
     fv = {k: x for r, _ in runs for k, x in r.items()}
     f = {(b, t): fv[(b, v)] for b in BANDS for t, v in points.items()}
     window = points["high"] - points["low"]
     print(f"# ring bench at {os.environ.get('SIGNOFF_CORNER')} {os.environ.get('SIGNOFF_TEMP')} C, "
           f"window {points['low']:.3f}..{points['high']:.3f} V")
     print(f"# {len(order)} points in {jobs} transient(s) of {', '.join(f'{t * 1e9:.1f}' for _, t in runs)} ns, "
-          f"{N_PERIODS} periods a point, order {os.environ.get('RING_ORDER') or 'band by band'}")
+          f"{N_PERIODS} periods a point from the first edge of any lane {SETTLE * 1e12:.0f} ps after each step "
+          f"({SETTLE_CARRY * 1e12:.0f} ps after the start and after a carry), "
+          f"order {os.environ.get('RING_ORDER') or 'band by band'}")
     print("# band  f_low  f_mid  f_high (GHz)  span_pct  kvco_per_v  step_pct")
     steps, overlaps, kv = [], [], []
     for b in BANDS:

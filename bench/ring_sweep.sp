@@ -7,7 +7,9 @@
 * 0.1 mV in 100 ps and the fixed mirrors' gate lines (3.5 kHz, 780 Hz) do not move; the leg drains take longer:
 * after a jump from band 0 to 27 (tt, 25 C) the first 4 periods measured from 110 ps on ran
 * 140 ppm fast, from 200 ps on 30 ppm, near the 2 ps step's own scatter. Each segment's
-* measure starts 200 ps after its ramp.
+* measure starts 200 ps after its ramp. After a band step that flips four or five bits (15 to 16
+* at tt, 25 C) periods ran 0.22% slow from 240 ps and 0.02% from 460 ps, so the ring bench waits
+* 500 ps there and after the ring's start.
 * rshunt, itl1: as in bench/ring.sp (operating point at -40 C).
 .options rshunt=1e12 itl1=1000
 Vdd   vdd   0 {vdd}
