@@ -115,6 +115,7 @@ def main():
     print(f"supply_margin_mv = {min(r[5] for r in res_v):.1f}")
     print(f"lock_shift_mv_per_10mv = {1e3 * (vc_hi - vc_lo) / 2:.2f}")
     print(f"points = {len(ring.f)}")
+    spice.print_cost()
     print(f"wall_s = {time.time() - t_start:.0f}")
 
 

@@ -228,6 +228,7 @@ def main():
     print(f"trip_instances = {instances(TRIP_CELLS)}")
     print(f"simulated_ns = {sim_ns:.1f}")
     print(f"sim_wall_s = {sim_wall:.1f}")
+    spice.print_cost()
     print(f"wall_s = {time.time() - t_start:.1f}")
 
 

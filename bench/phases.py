@@ -317,6 +317,7 @@ def main():
     print(f"untuned_seeds = {untuned}")
     me = resource.getrusage(resource.RUSAGE_SELF)
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.print_cost(cpu=False)
     print(f"cpu_s = {me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime:.0f}")
     print(f"wall_s = {time.time() - t_start:.0f}")
     if no_op:

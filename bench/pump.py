@@ -313,6 +313,7 @@ def main():
         print(f"spe_seeds_ps = {max(abs(x) for x in worst):.3f}")
         print(f"mismatch_seeds_sigma_pct = {100 * np.std(sig):.2f}")
         print(f"locked_offset_seeds_ps = {max(abs(x) for x in offs):.3f}")
+    spice.print_cost()
     print(f"wall_s = {time.time() - t_start:.0f}")
 
 

@@ -226,6 +226,7 @@ def main():
     print(f"kvco_per_v_min = {min(kv):.4f}")
     print(f"kvco_per_v_max = {max(kv):.4f}")
     print(f"monotonic = {int(min(steps) > 0)}")
+    spice.print_cost()
     print(f"wall_s = {time.time() - t_start:.0f}")
     tag = f"{os.environ.get('SIGNOFF_CORNER')}_{os.environ.get('SIGNOFF_TEMP')}"
     with open(os.path.join(os.environ["SIGNOFF_DIR"], f"tuning_{tag}.csv"), "w") as fh:

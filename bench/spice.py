@@ -67,6 +67,7 @@ def run(folder, title, params, decks, stop, timeout=None, lines=(), pre=()):
         tend = re.search(r"^t_end = ([-\d.eE+]+)", log, re.M)
         if r.returncode != 0 or not tend or float(tend.group(1)) < stop * 0.999:
             raise SimError(f"{title}: transient did not reach {stop:g} s (see {folder}/run{k}.log)")
+        tally(decks, stop)
         return log, wall
     raise SimError(f"{title}: no operating point in {len(OP_STARTS)} starts (see {folder}/run*.log)")
 
@@ -126,3 +127,80 @@ def device_count(subs, name):
             n += device_count(subs, sub)
     return n
 
+
+
+# Cost tally: BSIM-CMG instances x simulated ns over every successful run() of this process.
+# A deck whose instances cannot be counted leaves the tally unknown, so no figure is printed.
+_TALLY = {"instance_ns": 0.0, "known": True}
+
+
+def _cards(path, seen):
+    """Element and control cards of a netlist with continuation lines joined, following .include."""
+    path = os.path.abspath(path)
+    if path in seen or not os.path.exists(path):
+        return []
+    seen.add(path)
+    cards = []
+    for line in open(path, errors="replace"):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and cards:
+            cards[-1] += " " + s[1:]
+            continue
+        if s.lower().startswith(".include"):
+            inc = s.split(None, 1)[1].strip().strip("'\"")
+            for cand in (inc, os.path.join(os.path.dirname(path), inc), os.path.join(ROOT, inc)):
+                if os.path.exists(cand):
+                    cards.extend(_cards(cand, seen))
+                    break
+            continue
+        cards.append(s)
+    return cards
+
+
+def deck_instances(decks):
+    """BSIM-CMG instances that the wrapper deck of these bench decks simulates."""
+    cards, seen = [], set()
+    for path in [env("SIGNOFF_NETLIST")] + [os.path.join(ROOT, d) for d in decks]:
+        cards.extend(_cards(path, seen))
+    subs, top, cur = {}, [], None
+    for c in cards:
+        w = c.split()
+        head = w[0].lower()
+        if head == ".subckt":
+            cur = w[1].lower()
+            subs[cur] = []
+        elif head == ".ends":
+            cur = None
+        elif head == ".control":
+            cur = "<control>"
+        elif head == ".endc":
+            cur = None
+        elif w[0][0] in "NnXx":
+            if cur is None:
+                top.append(w)
+            elif cur != "<control>":
+                subs[cur].append(w)
+    subs["<top>"] = top
+    return device_count(subs, "<top>")
+
+
+def tally(decks, stop):
+    if not _TALLY["known"]:
+        return
+    try:
+        _TALLY["instance_ns"] += deck_instances(decks) * stop * 1e9
+    except (SimError, IndexError, OSError):
+        _TALLY["known"] = False
+
+
+def print_cost(cpu=True):
+    """instance_ns (when every deck was counted) and cpu_s of this bench, as name = number."""
+    import resource
+    a = resource.getrusage(resource.RUSAGE_SELF)
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if _TALLY["known"] and _TALLY["instance_ns"] > 0:
+        print(f"instance_ns = {_TALLY['instance_ns']:.0f}")
+    if cpu:
+        print(f"cpu_s = {a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime:.0f}")

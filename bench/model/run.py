@@ -802,6 +802,7 @@ def main():
                     print(f"{k} = {got[k]}")
             print("# jitter: an estimate (model/jitter.py)")
 
+    spice.print_cost(cpu=False)
     ru = resource.getrusage(resource.RUSAGE_SELF)
     rc_ = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", ru.ru_utime + ru.ru_stime + rc_.ru_utime + rc_.ru_stime, "{:.0f}")
