@@ -20,7 +20,11 @@
 * rshunt puts 1 TOhm from every node to ground (0.7 pA at most, against the 0.5 nA leakage budgets
 * of vctrl), and itl1 allows the operating point more iterations (Design failures, Simulator and
 * benches).
-.options rshunt=1e12 itl1=1000
+* abstol and vntol are 0.1 nA and 0.1 mV, not 1 pA and 1 uV, to save Newton iterations: at the
+* defaults the pA currents of the ideal sources that drive only gates held each time point to
+* extra iterations. The loop deck takes 20% fewer at tt and ff, its comparisons move 0.03 ps at tt
+* and 0.4 ps at ff, and the open-loop ring 1 to 6 ppm. reltol stays at its default.
+.options rshunt=1e12 itl1=1000 abstol=1e-10 vntol=1e-4
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 Vref    ref     0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})

@@ -16,8 +16,9 @@
 * Bridges: every delay, rise and fall set (XSPICE's defaults are 1 ns). The analog-to-digital
 * bridges switch at vdd/2 and add up to one time step of jitter (under the 2 ps step); the logic's
 * outputs leave d_cosim 10 ps after its clock edge and ramp in 20 ps, a flop's clock-to-output.
-* rshunt, itl1: as the loop deck (bench/loop.sp; Design failures, Simulator and benches).
-.options rshunt=1e12 itl1=1000
+* rshunt, itl1, abstol, vntol: as the loop deck (bench/loop.sp; Design failures, Simulator and
+* benches).
+.options rshunt=1e12 itl1=1000 abstol=1e-10 vntol=1e-4
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 * the reference: two alike square waves 50 ps apart; the product sees the first before tshift and
