@@ -22,8 +22,9 @@
 * benches).
 * abstol and vntol are 0.1 nA and 0.1 mV, not 1 pA and 1 uV, to save Newton iterations: at the
 * defaults the pA currents of the ideal sources that drive only gates held each time point to
-* extra iterations. The loop deck takes 20% fewer at tt and ff, its comparisons move 0.03 ps at tt
-* and 0.4 ps at ff, and the open-loop ring 1 to 6 ppm. reltol stays at its default.
+* extra iterations. The loop deck takes 20% fewer at tt and ff, and its comparisons move 0.03 ps
+* at tt and 0.4 ps at ff, less than a 1.96 ps step moves them there (0.6 ps). The open-loop ring
+* moves 1 to 6 ppm. reltol stays at its default.
 .options rshunt=1e12 itl1=1000 abstol=1e-10 vntol=1e-4
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
