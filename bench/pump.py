@@ -43,7 +43,7 @@ About 8 minutes of one core (ring 46 to 76 s, loop 117 to 142 s, a part 11 to 20
 Prints name = number; exits non-zero when a simulation fails or a measure is missing.
 Env (design aids): PUMP_SEEDS (default 20), PUMP_SKIP_LOOP=1 (no ring and loop: no spur printed).
 """
-import os, re, sys, time, subprocess
+import os, sys, time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -72,32 +72,11 @@ def fail(msg):
 
 
 def run_deck(folder, title, params, decks, stop, pre=(), lines=()):
-    """As spice.run, with lines before the header (a seed: ngspice keeps the first .option seed)."""
-    os.makedirs(folder, exist_ok=True)
-    for k, extra in enumerate(spice.OP_STARTS):
-        with open(os.path.join(folder, "deck.sp"), "w") as f:
-            f.write(f"{title}\n")
-            for line in pre:
-                f.write(f"{line}\n")
-            f.write(f".include {spice.env('SIGNOFF_HEADER')}\n.include {spice.env('SIGNOFF_NETLIST')}\n")
-            f.write(f".param {params}\n")
-            for line in (extra, *lines):
-                if line:
-                    f.write(f"{line}\n")
-            for d in decks:
-                f.write(f".include {ROOT}/{d}\n")
-        t0 = time.time()
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        wall = time.time() - t0
-        log = r.stdout + r.stderr
-        open(os.path.join(folder, f"run{k}.log"), "w").write(log)
-        if spice.OP_FAILED.search(log):
-            continue
-        tend = re.search(r"^t_end = ([-\d.eE+]+)", log, re.M)
-        if r.returncode != 0 or not tend or float(tend.group(1)) < stop * 0.999:
-            fail(f"{title}: transient did not reach {stop:g} s (see {folder}/run{k}.log)")
-        return log, wall
-    fail(f"{title}: no operating point in {len(spice.OP_STARTS)} starts (see {folder}/run*.log)")
+    """spice.run, failing the bench on a simulation error."""
+    try:
+        return spice.run(folder, title, params, decks, stop, lines=lines, pre=pre)
+    except spice.SimError as e:
+        fail(str(e))
 
 
 def values(log, names):
