@@ -85,7 +85,8 @@ T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step: the 
                           # (start.v0_settled) needs the wake's first transient gone from the
                           # 16 comparisons before the step (at 90 ns it chased that transient)
 T_POST_STEP = 210e-9      # step: from the step to the end
-T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
+T_WAKE_RUN = 180e-9       # wake: from the wake edge to the end (relock within 56 ns at every
+                          # corner; the last 16 comparisons give the final phase)
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
 T_SEARCH = 1.9e-6         # make search
