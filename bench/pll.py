@@ -35,9 +35,13 @@ Then the deck (reference edges crossing vdd/2 at T_REF0 + k / fref; rst_n rises 
   printed only then), and power_mw = vdd x mean supply current (the ideal 10 uA reference
   included).
 - step: sleep held through reset (RESET, STOP, STANDBY with the band loaded), C1 and C2 charged
-  by .ic to v_lock, sleep falls and the logic wakes the core (ring, divider, detector and pump on
-  one reference edge, DR-4); once settled the reference steps 50 ps late; the real-number model
-  (bench/model/start.py) runs from the same start. Prints model_error_pct and its parts.
+  by .ic near v_lock, sleep falls and the logic wakes the core (ring, divider, detector and pump on
+  one reference edge, DR-4); T_PRE_STEP later the reference steps 50 ps late; the real-number model
+  (bench/model/start.py) runs from the same start. The charge is the model's choice
+  (start.v0_settled): its 16 comparisons before the step nearest its settled error. Prints the
+  16 comparisons' mean, largest |e_k| and largest distance from the settled error (the deck's last
+  16 less the model's step tail there), and model_error_pct and its parts only when every one of
+  the 16 is within PRE_STEP_BAND_PS of it.
 - wake: the same start with C1 and C2 at v_lock less the droop of a short standby (the filter's
   measured leakage over T_STANDBY); prints wake_relock_ns (from the wake edge to the first
   comparison after which the error stays within 10 ps of its final value, the mean of the last
@@ -81,10 +85,13 @@ MODEL_BAND_PS = 1.0       # the model's way into lock is read with LOCK_PS + thi
                           # after a large first comparison reads about 1 ps deeper than the
                           # transistors' (ss: -10.08 against -8.91 ps), and a model that just
                           # grazed 10 ps there had lengthened the deck by 69 ns
-T_PRE_STEP = 120e-9       # step: from the wake edge to the reference step: the charge search
-                          # (start.v0_settled) needs the wake's first transient gone from the
-                          # 16 comparisons before the step (at 90 ns it chased that transient)
-T_POST_STEP = 210e-9      # step: from the step to the end
+T_PRE_STEP = 140e-9       # step: from the wake edge to the reference step. The wake's first
+                          # comparison is +46 ps at ss and its undershoot decays through the
+                          # filter's zero, so the best start leaves the model's 16 comparisons
+                          # before the step 4.6 ps from its settled error at 120 ns, 1.8 at 140
+PRE_STEP_BAND_PS = 5.0    # step: each of those 16 within this of the settled error, the step's own
+                          # settling band (start.SETTLE_FRAC of the step), or no figure
+T_POST_STEP = 170e-9      # step: from the step to the end
 T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
@@ -492,31 +499,34 @@ def wake_edge_expected():
 
 def model_start(out, band, v_est):
     """The real-number model at this corner for the band (bench/model/start.py: the ring at the
-    band about v_est, the block decks, the fit, the Verilator build) and its locked C1."""
+    band about v_est, the block decks, the fit, the Verilator build), its locked C1 and its
+    settled static error (ps)."""
     sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
     import start  # noqa: E402
     fitted = start.fit(band, v_center=v_est)
     sim = start.build(fitted)
-    v_lock, _ = start.locked_vctrl(sim, fitted, band)
+    v_lock, locked = start.locked_vctrl(sim, fitted, band)
+    e_static = start.static_error(locked)
     print(f"model_vctrl_lock_v = {v_lock:.5f}")
-    return start, fitted, sim, v_lock
+    print(f"model_static_error_ps = {e_static:.3f}")
+    return start, fitted, sim, v_lock, e_static
 
 
 def wake_run(vdd, out, tstep, case):
     """The step and wake benches' deck: sleep held through reset, C1 and C2 charged, the wake.
     step: C1 and C2 charged so that the loop has settled by the step (start.v0_settled: RESET's
-    force_mid pulls them toward mid-rail first); wake: at the model's locked vctrl less the droop
-    of T_STANDBY of standby at the measured leakage."""
+    force_mid pulls them toward mid-rail first, the wake's first comparison kicks them); wake: at
+    the model's locked vctrl less the droop of T_STANDBY of standby at the measured leakage."""
     band, kvco, v_est = band_gain(vdd, out)
-    start, fitted, sim, v_lock = model_start(out, band, v_est)
+    start, fitted, sim, v_lock, e_static = model_start(out, band, v_est)
     t_wake0 = wake_edge_expected()
     if case == "step":
         k = int(np.ceil((t_wake0 + T_PRE_STEP - T_REF0 - 3e-9) * FREF))
         tshift = T_REF0 + 3e-9 + k / FREF                 # inside the reference's low half
         tstop = tshift + T_POST_STEP
-        v0, drift, _ = start.v0_settled(sim, fitted, band, v_lock, t_wake=T_SLEEP * 1e9,
-                                        t_step=tshift * 1e9)
-        print(f"model_pre_step_drift_ps = {drift:.4f}")
+        v0, offset, _ = start.v0_settled(sim, fitted, band, v_lock, e_static, t_wake=T_SLEEP * 1e9,
+                                         t_step=tshift * 1e9)
+        print(f"model_pre_step_offset_ps = {offset:.3f}")
     else:
         tshift = 1.0
         tstop = t_wake0 + T_WAKE_RUN
@@ -558,7 +568,7 @@ def wake_run(vdd, out, tstep, case):
         spec = {"kind": "wake", "t_wake": t_wake * 1e9}
     cmp = start.compare((tr * 1e9, e), (m["t"], m["e"]), spec)
     return dict(band=band, v0=v0, t=t, c=c, tr=tr, e=e, t_wake=t_wake, tshift=tshift, tstop=tstop,
-                model=m, cmp=cmp)
+                model=m, cmp=cmp, e_static=e_static)
 
 
 def mb_par3(x, y, v):
@@ -579,13 +589,30 @@ def print_compare(cmp):
 
 def step_bench(vdd, out, tstep):
     r = wake_run(vdd, out, tstep, "step")
-    tr, e, tshift = r["tr"], r["e"], r["tshift"]
+    tr, e, tshift, m = r["tr"], r["e"], r["tshift"], r["model"]
     pre = e[(tr < tshift)][-16:]
     if len(pre) < 16:
         fail("fewer than 16 comparisons before the step")
     print(f"pre_step_mean_ps = {np.mean(pre):.3f}")
+    print(f"pre_step_peak_ps = {np.max(np.abs(pre)):.3f}")
     print(f"pre_step_drift_ps = {np.polyfit(np.arange(16), pre, 1)[0]:.4f}")
-    ok = print_compare(r["cmp"])
+
+    # The deck ends with the step's tail still a few ps off, so the transistors' settled error is
+    # their last 16 comparisons less the model's tail there (its same mean less its static error).
+    last = (m["t"] >= tr[-16] * 1e9 - 1.0) & (m["t"] <= tr[-1] * 1e9 + 1.0)
+    tail = np.mean(m["e"][last]) - r["e_static"]
+    settled = np.mean(e[-16:]) - tail
+    offset = np.max(np.abs(pre - settled))
+    print(f"model_end_tail_ps = {tail:.3f}")
+    print(f"settled_error_ps = {settled:.3f}")
+    print(f"pre_step_offset_ps = {offset:.3f}")
+    print(f"pre_step_settled = {int(offset <= PRE_STEP_BAND_PS)}")
+    cmp = dict(r["cmp"])
+    if offset > PRE_STEP_BAND_PS:
+        print(f"# model_error_pct not printed: a comparison before the step is {offset:.1f} ps from "
+              f"the settled error, past {PRE_STEP_BAND_PS:g} ps (no step from a settled loop)")
+        cmp.pop("model_error_pct")
+    ok = print_compare(cmp)
     png = os.environ.get("LOOP_PLOT") or os.path.join(env("SIGNOFF_DIR"), "step.png")
     plot(png, r["t"], r["c"]["vctrl"], tr, e, r["t_wake"], None,
          "50 ps reference step from a charged filter (bench/pll.py step)", model=r["model"])

@@ -71,3 +71,17 @@ def test_wake_settling_and_unpaired_edges():
     assert math.isclose(c["settling_ns_tran"], t[18] - 64.53, rel_tol=1e-9)
     c = start.compare((t, e), (t, 2.0 + 66.0 * np.exp(-k / 10.0)), {"kind": "wake", "t_wake": 64.53})
     assert math.isclose(c["peak_error_pct"], 10.0, rel_tol=1e-3)
+
+
+def test_the_start_search_takes_the_settled_charge_not_a_flat_undershoot(monkeypatch):
+    # comparisons from the wake at 48.51 ns: a decaying kick, then a tail that grows with the
+    # charge's distance from 0.3400 V; at 0.3432 V the 16 before the step sit flat at the tail's
+    # bottom, -30 ps from the settled -2 ps
+    def fake_run(sim, fitted, band, v0, t_wake=0.0, t_end=0.0, tag=None, **kw):
+        t = 0.51 + T_NS * np.arange(13, int((t_end - 0.51) / T_NS) + 1)
+        k = t - 48.51
+        tail = -10.0 * (v0 - 0.3400) / 0.001 * np.exp(-((k - 140.0) / 120.0) ** 2)
+        return {"t": t, "e": -2.0 + 45.0 * np.exp(-k / 8.0) + tail}
+    monkeypatch.setattr(start, "run", fake_run)
+    v0, offset, _ = start.v0_settled(None, {}, 15, 0.3400, -2.0, t_wake=38.0, t_step=191.51)
+    assert abs(v0 - 0.3400) < start.V0_TOL and offset < 0.1

@@ -18,6 +18,7 @@ of three agreements that compare() makes. This module gives them the model's sid
                                  (sleep low, FORCE, ALIGN, ACQUIRE, lock) run long.
   v0_settled(sim, fitted, ...)   the .ic from which the loop has settled before the step (RESET's
                                  force_mid pulls C1 toward mid-rail first, the wake kicks it).
+  static_error(r)                the settled error of a locked run.
   model_response(band, v0, ...)  fit, build and run in one, for a bench.
   compare(tran, model, case)     the agreement of two responses, as defined in its docstring.
 
@@ -59,7 +60,8 @@ FREF = 250e6
 T_REF0_NS = 0.51          # the decks' first rising reference edge (its vdd/2 crossing), ns
 STEP_PS = 50.0            # the step bench's reference phase step (the reference late)
 V0_SPAN = 0.020           # V: v0_settled searches within this of the locked vctrl
-V0_MOVE = 0.005           # V: and moves at most this a step
+V0_GRID = 0.0005          # V: first on this grid
+V0_TOL = 0.00001          # V: then to this (about 0.1 ps of the offset at ss)
 T_WAKE_NS = 54.0          # sleep falls (the step and wake benches' timeline)
 T_STEP_NS = 200.0         # the demo's step: between the rising edges at 196.51 and 200.51 ns
 T_END_NS = 600.0          # the transistor benches' length (RV-1)
@@ -436,35 +438,45 @@ def _show_cmp(name, c):
         f"{k} {c[k]:.3f}" if isinstance(c[k], float) else f"{k} {c[k]}" for k in keys))
 
 
-def v0_settled(sim, fitted, band, v_lock, t_wake=T_WAKE_NS, t_step=T_STEP_NS, iters=6):
-    """The .ic from which the loop has settled by t_step: the 16 comparisons before it drift by
-    less than 0.01 ps a comparison (a secant search on that drift, from v_lock). The logic's RESET
-    holds force_mid on for its first cycles, so vmid pulls C2, and through R1 C1, toward mid-rail
-    before standby; the wake's first comparison (DR-4) then kicks C1 too. A suggestion for the
-    step bench's start, so that its step meets a settled loop; returns (v0, drift in ps a
-    comparison, the last run)."""
-    def drift(v0):
-        r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_step, tag=f"ic_b{band}_{v0:.6f}")
-        return _pre_step(r, t_step)[1], r
-    # the search stays within V0_SPAN of v_lock and moves at most V0_MOVE a step, so that a flat
-    # stretch of the drift cannot throw it out of the ring's fit (at ss, an unguarded secant
-    # once left for 0.73 V), and it keeps the best point seen
-    lo, hi = v_lock - V0_SPAN, v_lock + V0_SPAN
-    x0, (d0, r) = v_lock, drift(v_lock)
-    best = (abs(d0), x0, d0, r)
-    x1 = v_lock + 0.001
-    d1, r = drift(x1)
-    best = min(best, (abs(d1), x1, d1, r), key=lambda b: b[0])
-    for _ in range(iters):
-        if abs(d1) < 0.01 or d1 == d0:
-            break
-        step = -d1 * (x1 - x0) / (d1 - d0)
-        step = max(-V0_MOVE, min(V0_MOVE, step))
-        x0, d0, x1 = x1, d1, min(hi, max(lo, x1 + step))
-        d1, r = drift(x1)
-        best = min(best, (abs(d1), x1, d1, r), key=lambda b: b[0])
-    _, x, d, r = best
-    return x, d, r
+def v0_settled(sim, fitted, band, v_lock, e_static, t_wake=T_WAKE_NS, t_step=T_STEP_NS):
+    """The .ic from which the N_MEAN comparisons before t_step come nearest the settled error
+    e_static (ps, static_error of a locked run): the least of their largest |e - e_static|. A grid
+    of V0_GRID within V0_SPAN of v_lock, then a golden-section search to V0_TOL about the best
+    point. RESET's force_mid pulls C1 and C2 toward mid-rail before standby and the wake's first
+    comparison (DR-4) kicks C1, so the best start is not v_lock. Returns (v0, that largest offset
+    in ps, the run)."""
+    def offset(v0):
+        r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_step, tag=f"ic_b{band}")
+        pre = np.array([e for t, e in zip(r["t"], r["e"]) if t_wake < t < t_step][-N_MEAN:])
+        if len(pre) < N_MEAN:
+            fail(f"v0_settled: {len(pre)} comparisons between the wake and the step at {t_step:.2f} ns")
+        return float(np.max(np.abs(pre - e_static)))
+
+    # judge the error itself: a drift of zero also marks the wake's undershoot
+    grid = v_lock + np.arange(-V0_SPAN, V0_SPAN + 0.5 * V0_GRID, V0_GRID)
+    cost = [offset(v) for v in grid]
+    i = int(np.argmin(cost))
+    lo, hi = grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]
+    g = 0.5 * (math.sqrt(5.0) - 1.0)
+    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+    fa, fb = offset(a), offset(b)
+    while hi - lo > V0_TOL:
+        if fa < fb:
+            hi, b, fb = b, a, fa
+            a = hi - g * (hi - lo)
+            fa = offset(a)
+        else:
+            lo, a, fa = a, b, fb
+            b = lo + g * (hi - lo)
+            fb = offset(b)
+    v0 = a if fa < fb else b
+    r = run(sim, fitted, band, v0, t_wake=t_wake, t_end=t_step, tag=f"ic_b{band}_{v0:.6f}")
+    return v0, min(fa, fb), r
+
+
+def static_error(r, n=4 * N_MEAN):
+    """The settled static error (ps) of a locked run: the mean of its last n comparisons."""
+    return float(np.mean(r["e"][-n:]))
 
 
 def _pre_step(r, t_step=T_STEP_NS):
@@ -521,7 +533,7 @@ def demo(band):
         print(f"#   {t:10.3f} {e:9.3f}")
     _show(f"wake (v0 {v_lock - droop:.5f} V, the locked C1 less {droop * 1e3:g} mV)", wake)
     print(f"# wake: at the wake vctrl {wake['vctrl_wake']:.5f} V, C1 {wake['vc1_wake']:.5f} V")
-    v0s, _, _ = v0_settled(sim, fitted, band, v_lock)
+    v0s, _, _ = v0_settled(sim, fitted, band, v_lock, static_error(rl))
     step_s = run(sim, fitted, band, v0s, t_wake=T_WAKE_NS, t_step=T_STEP_NS)
     m, d = _pre_step(step_s)
     print(f"# step from the .ic {v0s:.5f} V (C1 {step_s['vc1_wake']:.5f} V at the wake, locked {v_lock:.5f} V): "
