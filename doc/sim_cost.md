@@ -1,0 +1,62 @@
+# bosring: where the sign-off's time goes
+
+The sign-off (`signoff run signoff/bosring.toml`) runs every bench at every corner and
+temperature of its rows, one ngspice job a core on the machine's 8 cores, and then the planted
+faults. Its cost is set by the transistor decks: device evaluation of the BSIM-CMG instances is
+about 90% of a run, so a run's time follows its instances times its simulated ns (instance-ns)
+and the Newton iterations it takes a time point. Every bench prints `instance_ns` (summed over
+its ngspice runs), `cpu_s` and `wall_s`, and .ci/run prints them for each run with their sum.
+
+## Cost of one sign-off, before the cuts
+
+The review's run (design review RV-38): a clean clone of 5df64cb, .ci/run alone on 8 cores of a
+machine whose spec check ran 1.19 times as long as the fastest machine's. Wall time of a run is
+its core time (one core a run); the flow bench uses two.
+
+| bench | runs | instances x simulated ns a run | wall a run (s) | core-s, least to most | work it repeats |
+|---|---|---|---|---|---|
+| ring | 9 | 196 x 132.3 ns = 25,935 | 356 to 405 | 3,204 to 3,645 | the ring sweep of the pump, model and drift benches |
+| pump | 9 | 14,327 (ring sweeps 3,900, loop deck 9,450, 21 part decks 980) | 291 to 316 | 2,619 to 2,844 | the ring's bands at vdd/2 and the gain of one band |
+| phases | 3 | 43,155 (20 seeds) | 607 to 861 | 1,821 to 2,583 | the band search of each seed |
+| settle | 3 | 237 x 498.5 to 534.5 ns = 118,147 to 126,679 | 1,064 to 1,357 | 3,192 to 4,071 | the ring and divider fit |
+| loop | 3 | 360 x 340 ns = 122,400 | 2,406 to 2,704 | 7,218 to 8,112 | band search (6 ring decks), model fit, open-loop run, logic build |
+| step | 3 | 360 x 381.5 ns = 137,344 | 2,044 to 2,249 | 6,132 to 6,747 | band search, model fit, logic build; the wake's first 120 ns |
+| wake | 3 | 360 x 308.5 ns = 111,064 | 1,341 to 1,660 | 4,023 to 4,980 | band search, model fit, logic build |
+| model | 12 | 187,654 (ring sweeps at two temperatures, block decks) | 255 to 508 | about 4,600 | each corner's own temperature runs twice |
+| drift | 3 | 26,283 | 323 to 413 | 969 to 1,239 | ring points of the ring and model benches |
+| holdover | 3 | 193 x 248 ns + 154 x 118.8 ns = 66,281 | 707 to 728 | 2,121 to 2,184 | none |
+| logic | 1 | no ngspice | 130 | 130 | none |
+| flow | 1 | no ngspice | 741 on 2 cores | 1,482 | none |
+| faults | 5 | | 1,269 in all | about 2,500 | reflost_no_gate ran two whole holdover benches in series |
+| all | | | | about 40,800 (680 core-minutes) | |
+
+The nine whole-core decks (loop, step and wake) are 45% of it, and with the settle bench 54%.
+
+## The cuts
+
+Each cut was run before and after at tt and at the corner where its row is tightest, on the
+faster machine with other jobs beside it, so the CPU seconds compare and the wall times do not.
+
+| cut | runs | figures before and after | CPU s, before to after |
+|---|---|---|---|
+| ring sweep as the model bench's: the first edge of any lane, 500 ps after the start and after a 4-bit band flip, two periods a point; 132.3 to 93.5 ns | tt at -40, 25, 125 C; ss and ff at 125 C | range rows within 0.0005 GHz, overlap within 0.003 points; a point within 0.2% of a settled measure (was 80 ppm); band 16 at 0.20 V within 216 ppm | 243 to 177 (tt, 25 C, side by side), 228 to 163 (ss), 252 to 176 (ff) |
+| holdover droop deck stopped 10 ns after the missing edge, droop from C1 and C2's charge; 366.8 to 226.8 ns | tt, ff | droop_mv 4.231 to 4.209 (tt), 5.333 to 5.315 (ff): the vctrl reading carried C2's unshared ripple; every other figure to the printed digit | 684 to 431 (tt), 637 to 371 (ff) |
+| planted fault reflost_no_gate on the droop deck alone (3.52 GHz, tt) | clean and patched copies | clean 4.209 mV, exit 0; patched 17.58 mV, RV-17 miss, exit 1 | about 1,300 to 250 (two holdover benches to two droop decks) |
+| settle deck with the V-to-I's vctrl input alone; 237 to 174 instances | tt, ss (and ff after) | static_phase_error_ps 0.140 and 1.370, unchanged to 0.03 fs; vctrl's load equal (0.192 fF, 0.056 pA at tt) | 765 to 544 (tt), 689 to 510 (ss) |
+| wake deck to 180 ns after the wake; 308.5 to 228.5 ns | tt, ss | wake_relock_ns 24 and 56 to 24 and 60; final phase 0.4 and 1.0 ps lower (the filter zero's tail); model_error_pct 16.7 to 5.2 (tt) and 7.1 to 3.9 (ss): its settling term moves by one reference cycle | 1,242 to 935 (tt), 1,177 to 839 (ss) |
+| whole-core decks at abstol 0.1 nA and vntol 0.1 mV, same 1.97 ps step | loop tt, ff; step and wake tt | a comparison within 0.03 ps (tt) and 0.40 ps (ff), static error within 0.04 ps, lock and flag times equal; step and wake model_error_pct unchanged | Newton iterations 20 and 21% fewer (loop tt, ff), 13% (step), 10.5% (wake) |
+| step bench: the step 140 ns after the wake, 170 ns after the step | tt, ss | see below | see below |
+
+Not kept: a longer maximum step (2.37 ps moved the open ring 201 ppm and an edge 2.4 ps, which
+the step and wake decks would carry, as 3 ps moved the wake's model agreement from 13.7 to 20.7%),
+the gear method (1,241 ppm), a looser reltol (more iterations, not fewer). The model bench still
+runs twelve times: the locked rows without a temperature list run at each corner's own
+temperature, and the project's three model rows run at all three, so the corner's own
+temperature runs twice. Each of the two prints every figure, the jitter estimate included.
+The step and wake benches stay two decks: their starts differ (the step starts settled, the
+wake from the standby droop), and one deck serving both would move the locked figure names.
+
+## After the cuts
+
+The .ci/run of the commit named in the README prints each run's wall_s, cpu_s and instance_ns and
+their sum; the README's results give its minutes.
