@@ -52,19 +52,25 @@ def fail(msg):
     sys.exit(1)
 
 
+def write_subckt(folder, name, ports, cards, what):
+    """A subcircuit of the given element cards in folder/NAME.sp; returns its path."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(f"* {name}: {what}\n.subckt {name} {ports}\n")
+        for w in cards:
+            f.write(" ".join(w) + "\n")
+        f.write(f".ends {name}\n")
+    return path
+
+
 def output_stage(folder):
     """The divider's output stage, as it is in div16: every device whose drain is fb."""
     subs = spice.subckts([spice.env("SIGNOFF_NETLIST")])
     devices = [w for w in subs.get("div16", []) if w[0][0] in "Nn" and w[1].lower() == "fb"]
     if len(devices) < 2:
         fail("div16 in the sign-off netlist has no output stage driving fb")
-    path = os.path.join(folder, "fb_stage.sp")
-    with open(path, "w") as f:
-        f.write("* fb_stage: div16's devices that drive fb, copied from the sign-off netlist\n")
-        f.write(".subckt fb_stage y4 fb vdd vss\n")
-        for w in devices:
-            f.write(" ".join(w) + "\n")
-        f.write(".ends fb_stage\n")
+    path = write_subckt(folder, "fb_stage", "y4 fb vdd vss", devices,
+                        "div16's devices that drive fb, copied from the sign-off netlist")
     return path, len(devices)
 
 
@@ -114,13 +120,8 @@ def input_stage(folder):
     if nets & set(ports):
         fail(f"the V-to-I's input reaches its ports {sorted(nets & set(ports))}: it is not held by itself")
 
-    path = os.path.join(folder, "vtoi_input.sp")
-    with open(path, "w") as f:
-        f.write("* vtoi_input: vtoi's elements on vctrl and those that hold their nodes, copied from the sign-off netlist\n")
-        f.write(".subckt vtoi_input vctrl vdd vss\n")
-        for w in keep:
-            f.write(" ".join(w) + "\n")
-        f.write(".ends vtoi_input\n")
+    path = write_subckt(folder, "vtoi_input", "vctrl vdd vss", keep,
+                        "vtoi's elements on vctrl and those that hold their nodes, copied from the sign-off netlist")
     return path, [w[0] for w in keep]
 
 
