@@ -92,8 +92,9 @@ T_PRE_STEP = 140e-9       # step: from the wake edge to the reference step. The 
 PRE_STEP_BAND_PS = 5.0    # step: each of those 16 within this of the settled error, the step's own
                           # settling band (start.SETTLE_FRAC of the step), or no figure
 T_POST_STEP = 170e-9      # step: from the step to the end
-T_WAKE_RUN = 180e-9       # wake: from the wake edge to the end (relock within 60 ns at every
-                          # corner; the last 16 comparisons give the final phase)
+T_WAKE_RUN = 260e-9       # wake: from the wake edge to the end. At 180 ns the final phase (the
+                          # last 16 comparisons) still rides the filter zero's tail and moved ff's
+                          # model settling by one cycle of two (model_error_pct 50.1%)
 T_STANDBY = 10e-6         # wake: the short standby whose droop the filter starts with
 STEP_S = 50e-12           # the reference phase step (bench/cosim/core.sp's refb)
 T_SEARCH = 1.9e-6         # make search
