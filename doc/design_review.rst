@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 Every finding of the design reviews of bosring is one row below: DR-1 to DR-10 from the review
-of the plan, RV-1 to RV-30 from the reviews of later work, and cases 1 to 3 of the second review
+of the plan, RV-1 to RV-38 from the reviews of later work, and cases 1 to 3 of the second review
 of the plan. Severity is high where a row of the specification or the function of the part
 fails, medium where a budget or plan figure is missed or a test is missing, and low for
 documentation. Runs are named by command and commit, open items by their key in signoff/pending,
@@ -258,6 +258,54 @@ and the story behind each fix is in Design failures.
      - the monitor's STATUS flags are cleared by writing 1, as REF_LOST is
      - the monitor's deck and the model wake near the window's edge, not built yet
      - pending: vmon
+   * - RV-31
+     - chopping a one-bit comparator leaves a dead band as wide as its offset, about 3% of duty a sigma
+     - high
+     - the offset cancelled across a straight and a swapped search, the input pair in units (plan)
+     - the corrector is not built
+     - pending: dcc
+   * - RV-32
+     - a trim in the buffer's input stage moves the rising edge 0.3 to 4.7 ps, past the spacing row with five lanes at different codes
+     - high
+     - the trim in a stage driven by a sharp internal edge (plan)
+     - the corrector is not built
+     - pending: dcc
+   * - RV-33
+     - five bits of parallel legs cannot give the range at ff, 3.52 GHz and the step at ss, 4.48 GHz
+     - high
+     - six bits with weights that add, range +-7.5%, step <= 0.5% (plan)
+     - the corrector is not built
+     - pending: dcc
+   * - RV-34
+     - calibration one phase and one bit at a time takes 14.3 to 18.2 us, and 128 cycles leave the averager unsettled at ss
+     - medium
+     - bits set on all five phases at once, the wait counted in time (plan)
+     - the corrector is not built
+     - pending: dcc
+   * - RV-35
+     - a calibration on transistors takes 21 to 31 hours of one core a seed, and the core decks grow to about 450 instances
+     - medium
+     - the phases bench steps each seed's codes in one short transient; the core decks' cost cut first (RV-38)
+     - the corrector is not built
+     - pending: dcc
+   * - RV-36
+     - a band kept over temperature leaves the window on seeded parts: 43.6 mV below 0.20 V (ff, seed 6, 220 MHz)
+     - high
+     - the V-to-I's mirrors in more units, fixed_code_drift over the phases bench's 20 seeds
+     - not built
+     - pending: rv36-band-seeds
+   * - RV-37
+     - the drift rows sample three reference frequencies, and the worst lies between them (31.4 mV at ff, 220.03 MHz)
+     - medium
+     - every band boundary in 220 to 280 MHz searched at the first temperature
+     - not built
+     - pending: rv37-band-frequencies
+   * - RV-38
+     - a clean clone's .ci/run took 110.9 of CI's 120 minutes on a machine 1.19 times slower than the faster, and the step bench stepped at -33.9 ps on the wake's undershoot at ss
+     - high
+     - the ring sweep as the model bench's, the holdover droop deck to 10 ns after the missing edge, the fault reflost_no_gate on that deck alone, the settle deck with the V-to-I's input alone, the wake deck to 180 ns after the wake, abstol 0.1 nA and vntol 0.1 mV on the whole-core decks, the step 140 ns after a settled wake and 170 ns after it, bench budgets for a machine two times slower
+     - .ci/run in a clean clone of f0f9f03: 68 minutes, spec runs 26,590 s of one core against about 33,200 for 708d221 on the same machine kind, faults 492 s; step at -0.3, -2.8 and 0.2 ps before the step (tt, ss, ff); its wake cut failed at ff and was undone (fe223dd; wake at ff 12.6% in ``signoff sim signoff/bosring.toml wake --corner ff``)
+     - built (pending: loop-step-cpu)
    * - Case 1
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget
      - high

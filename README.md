@@ -115,9 +115,9 @@ On a fresh machine with the tools below:
     make test    # what .ci/run calls: signoff run signoff/bosring.toml and the project's own tests
 
 Both start with `make deps`, which installs the Python packages of requirements.txt into the
-Python that runs them. `make lock` takes about 40 minutes on one core of the slower of this
-workplace's machines (2326 s at tt in a design run with about eight jobs beside it) and about 20
-minutes on the faster (1160 s at tt in the sign-off run above): the band from
+Python that runs them. `make lock` takes about 25 minutes on one core of the faster 8-core
+machine kind (1444 to 1531 s a corner in the .ci/run of f0f9f03) and about twice that on a machine
+two times slower: the band from
 the ring deck, the real-number model fitted at the corner (it finds the filter's starting charge
 and, from the same start, how long the deck must run), then about 350 ns of the whole core with
 the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and
@@ -125,8 +125,9 @@ the logic's lock flag (Design review findings, RV-1 and RV-14). `make logic` run
 (about 3 minutes); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
 23 minutes); `make search` the logic's band search on transistors once at tt (hours); `make
 wireload` every transistor bench at twice the wire load and writes doc/wireload.md (a second whole run). `make crossings` runs each leaf's shortest bench once at the four crossings of the ranges (ss at -40 C; ff at 0.665 V, 125 C; ss with R and C at 0.8; ff with R and C at 1.2) and writes doc/crossings.md (about 15 minutes, three simulations at a time; not in CI).
-The datasheet is doc/datasheet.md, the core's power by block doc/power.md, and the design review's
-findings, each with the run that covers it, doc/design_review.rst.
+The datasheet is doc/datasheet.md, the core's power by block doc/power.md, the design review's
+findings, each with the run that covers it, doc/design_review.rst, and where the sign-off's time
+goes, bench by bench, doc/sim_cost.md.
 
 ## Tools the project needs
 

@@ -459,14 +459,11 @@ Blocks, benches and review cases:
   at ff (49.6%, its settling-time term: the error settles near the 10 ps band's edge) and the
   locked offset at the window ends at ss, 125 C (8.28 ps against 8). A restart path that tracks
   corner and load, and a pump whose switches conduct alike at the window's ends, are not built.
-- **Transistor bench time (`loop-step-cpu`).** The loop, step and wake decks ran 933 to 1384 s a
-  run in the sign-off named at the top, within two-thirds of their 60 minutes on this machine; on
-  the slower of this workplace's machines the loop and step runs come near that two-thirds. No
-  effect on the part.
-- **Model ring fit (`model-ring-window-fit`), the ring sweep after the 15 to 16 band switch
-  (`ring-sweep-band-switch`), seed draws in a design deck (`ring-seeds-deck`).** Bench and model
-  matters: the model bench's ring table is 0.17 to 0.2%
-  off in frequency at the lock point and its Kvco 10 to 11% low, which enters the model's phase
-  margin, bandwidth and jitter estimate; the ring bench's band-16 low point may read up to 0.5%
-  off; one design deck would draw the same part for every seed under the sign-off header. No
-  direct effect on the part.
+- **Transistor bench time (`loop-step-cpu`).** The loop and step decks ran 1270 to 1531 s a run
+  in the .ci/run named at the top, on the faster machine kind; on a machine two times slower they
+  would keep less than a third of their 60 minutes. No effect on the part.
+- **Model ring fit (`model-ring-window-fit`), seed draws in a design deck (`ring-seeds-deck`).**
+  Bench and model matters: the model bench's ring table is 0.17 to 0.2% off in frequency at the
+  lock point and its Kvco 10 to 11% low, which enters the model's phase margin, bandwidth and
+  jitter estimate; one design deck would draw the same part for every seed under the sign-off
+  header. No direct effect on the part.

@@ -276,6 +276,43 @@ block.
   window was bounded by reference edges, so a locked fb edge a few ps early fell outside it. Fix:
   fb edges are counted from half a period before each reference edge (commit c9f1931): count_right
   1 at ss with 64 fb edges (`signoff sim signoff/bosring.toml loop --corner ss`).
+- **Design runs timed out at their bench limits on a shared machine.** Sixteen to twenty ngspice
+  runs on 8 cores, ten of them started from one shell: the holdover and settle runs ended at their
+  26 and 45 minutes, four whole-core decks were stopped before their 60. Cause: the kernel's
+  autogroup shares the CPU between sessions, not processes, so ten runs from one session had about
+  a core between them (8 minutes of CPU in 34 of wall). Fix: design runs that share a machine go
+  through a scratch configuration with patience = 3 and the CPU seconds, not the wall, compare
+  them.
+- **The step bench stepped on the wake's undershoot at ss** (design review RV-38). The start
+  search (bench/model/start.py, v0_settled) took the C1 charge whose 16 comparisons before the
+  step did not drift; at ss that was 3.2 mV above lock, where the wake's +44 ps first comparison
+  swings to -35.8 ps and decays through the filter zero, flat at its bottom. The transistors
+  stepped at -33.9 ps. Fix: the search takes the start whose comparisons before the step come
+  nearest the model's settled error, and the bench judges the transistors' 16 comparisons against
+  their own settled error within 5 ps, the step's settling band (0.87, 1.84 and 1.41 ps at tt, ss
+  and ff; 140 ns from the wake is the least that holds at ss).
+- **A step deck 210 ns after the step sat on a cliff at ff.** The final value, the mean of the
+  last 16 comparisons, drifted to 4.9 ps while the overshoot peaked 10.6 ps from it, so the
+  model's settling read 125 ns where the transistors' read 57 (the effect behind the 49.6% at
+  twice the wire load). Fix: 170 ns after the step, where the overshoot stays 2.8 to 4.2 ps inside
+  the band at every corner; 150 ns moved ss's figure to 13.1% by one comparison.
+- **Longer steps and looser tolerances on the whole-core decks** (open-loop deck, 13 ns, against
+  the 1.97 ps run): 2.37 ps moved the ring 201 ppm and an edge 2.4 ps, gear 1241 ppm, abstol 1e-9
+  31 ppm, and reltol 2e-3 took more Newton iterations, not fewer. Kept: abstol 1e-10 and vntol
+  1e-4 at the same step, 1 to 6 ppm and 10 to 21% fewer iterations.
+- **The ring sweep's first reading after some steps reads slow.** Measured from the first edge
+  of any lane 200 ps after a step (the model bench's way), 15 of 480 points read 0.03 to 0.15%
+  slow against a settled reading (four periods from 600 ps), where the old reading from ph0's next
+  edge was within 80 ppm; a 300 ps wait was no better at ff, 125 C (-1801 ppm). Each lane alone
+  gave the same. Kept, since the range and overlap rows moved by 0.0005 GHz and 0.003 points, and
+  the model bench's table has read this way since it was built.
+- **The wake deck cut to 180 ns after the wake failed model_agreement_wake at ff** (50.1%, the
+  .ci/run of f0f9f03; 5.2% at tt and 3.9% at ss, where it had been run before and after). Cause:
+  the final phase, the mean of the last 16 comparisons, then falls on the filter zero's tail
+  (3.7 ps at ff), and at ff the wake settles in two cycles, so one cycle more in the model (12 ns
+  against 8) is half the transistors' settling time. Fix: the deck back to 260 ns after the wake.
+- **The V-to-I input's load check read 0.35 pA at each pin.** Cause: rshunt = 1e12 on the driven
+  node at 0.35 V. Fix: bench/settle_input.sp has no rshunt; it converges without one.
 
 ## Ring and V-to-I
 

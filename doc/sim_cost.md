@@ -27,8 +27,8 @@ its core time (one core a run); the flow bench uses two.
 | holdover | 3 | 193 x 248 ns + 154 x 118.8 ns = 66,281 | 707 to 728 | 2,121 to 2,184 | none |
 | logic | 1 | no ngspice | 130 | 130 | none |
 | flow | 1 | no ngspice | 741 on 2 cores | 1,482 | none |
-| faults | 5 | | 1,269 in all | about 2,500 | reflost_no_gate ran two whole holdover benches in series |
-| all | | | | about 40,800 (680 core-minutes) | |
+| faults | 5, after the spec check | | 1,269 of wall in all | | reflost_no_gate ran two whole holdover benches in series |
+| all | | | | about 40,800 (680 core-minutes, the review's count) | |
 
 The nine whole-core decks (loop, step and wake) are 45% of it, and with the settle bench 54%.
 
@@ -43,9 +43,9 @@ faster machine with other jobs beside it, so the CPU seconds compare and the wal
 | holdover droop deck stopped 10 ns after the missing edge, droop from C1 and C2's charge; 366.8 to 226.8 ns | tt, ff | droop_mv 4.231 to 4.209 (tt), 5.333 to 5.315 (ff): the vctrl reading carried C2's unshared ripple; every other figure to the printed digit | 684 to 431 (tt), 637 to 371 (ff) |
 | planted fault reflost_no_gate on the droop deck alone (3.52 GHz, tt) | clean and patched copies | clean 4.209 mV, exit 0; patched 17.58 mV, RV-17 miss, exit 1 | about 1,300 to 250 (two holdover benches to two droop decks) |
 | settle deck with the V-to-I's vctrl input alone; 237 to 174 instances | tt, ss (and ff after) | static_phase_error_ps 0.140 and 1.370, unchanged to 0.03 fs; vctrl's load equal (0.192 fF, 0.056 pA at tt) | 765 to 544 (tt), 689 to 510 (ss) |
-| wake deck to 180 ns after the wake; 308.5 to 228.5 ns | tt, ss | wake_relock_ns 24 and 56 to 24 and 60; final phase 0.4 and 1.0 ps lower (the filter zero's tail); model_error_pct 16.7 to 5.2 (tt) and 7.1 to 3.9 (ss): its settling term moves by one reference cycle | 1,242 to 935 (tt), 1,177 to 839 (ss) |
+| wake deck to 180 ns after the wake; 308.5 to 228.5 ns (dropped) | tt, ss, then every corner in .ci/run | tt and ss held (model_error_pct 16.7 to 5.2 and 7.1 to 3.9), but ff failed model_agreement_wake, 50.1%: the final phase fell on the filter zero's tail (Design failures) | 1,242 to 935 (tt), 1,177 to 839 (ss) |
 | whole-core decks at abstol 0.1 nA and vntol 0.1 mV, same 1.97 ps step | loop tt, ff; step and wake tt | a comparison within 0.03 ps (tt) and 0.40 ps (ff), static error within 0.04 ps, lock and flag times equal; step and wake model_error_pct unchanged | Newton iterations 20 and 21% fewer (loop tt, ff), 13% (step), 10.5% (wake) |
-| step bench: the step 140 ns after the wake, 170 ns after the step | tt, ss | see below | see below |
+| step bench: the start that leaves the 16 comparisons before the step nearest the settled error, judged within 5 ps of it; the step 140 ns after the wake (was 120) and 170 ns after the step (was 210); 381.5 to 361.5 ns | tt, ss (and ff after) | error before the step -4.9 and -33.9 ps to -0.3 and -2.8 ps (0.9 and 1.8 ps from the settled error); model_error_pct 7.01 and 14.11 to 7.01 and 6.55 | 1,583 to 1,469 (tt), 1,466 to 1,408 (ss) |
 
 Not kept: a longer maximum step (2.37 ps moved the open ring 201 ppm and an edge 2.4 ps, which
 the step and wake decks would carry, as 3 ps moved the wake's model agreement from 13.7 to 20.7%),
