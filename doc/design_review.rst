@@ -304,7 +304,7 @@ and the story behind each fix is in Design failures.
      - a clean clone's .ci/run took 110.9 of CI's 120 minutes on a machine 1.19 times slower than the faster, and the step bench stepped at -33.9 ps on the wake's undershoot at ss
      - high
      - the ring sweep as the model bench's, the holdover droop deck to 10 ns after the missing edge, the fault reflost_no_gate on that deck alone, the settle deck with the V-to-I's input alone, the wake deck to 180 ns after the wake, abstol 0.1 nA and vntol 0.1 mV on the whole-core decks, the step 140 ns after a settled wake and 170 ns after it, bench budgets for a machine two times slower
-     - .ci/run in a clean clone of f0f9f03: 68 minutes, spec runs 26,590 s of one core against about 33,200 for 708d221 on the same machine kind, faults 492 s; step at -0.3, -2.8 and 0.2 ps before the step (tt, ss, ff); its wake cut failed at ff and was undone (fe223dd; wake at ff 12.6% in ``signoff sim signoff/bosring.toml wake --corner ff``)
+     - .ci/run in a clean clone of fe223dd: SIGNOFF PASS in 64.7 minutes (108 for 708d221 on the same machine kind), spec runs 26,403 s of one core against about 33,200, faults 351 s; step at -0.3, -2.8 and 0.2 ps before the step (tt, ss, ff); the wake cut to 180 ns failed at ff in the run of f0f9f03 and was undone
      - built (pending: loop-step-cpu)
    * - Case 1
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget

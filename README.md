@@ -25,30 +25,25 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-708d221 (the V-to-I's temperature part, the filter recomputed for the ring's gain, the drift
-bench's supply cases and the model bench's temperature scene) on 2026-12-23 with an empty HOME
-(its spec/table.md, as printed below; .ci/run from 21:01 UTC, its spec check 4446 s). Its spec
-check ended in FAIL, 33 of 34, on one row: logic_bench, the logic bench's case
-rv23_band0_past_threshold, whose band 0 at 4.5% fast read under a count past the fail threshold
-once the filter was recomputed, so the case no longer reached the path it tests. Commit 1027487
-sets that case's band 0 5.5% fast; the logic bench run on it (`signoff sim signoff/bosring.toml
-logic --corner tt`) gives failures 0 and the other two logic rows met. No whole .ci/run was made on
-1027487. Everything else in the table was met on the schematic: every row of the specification at
+fe223dd on 2026-12-24 with an empty HOME, alone on the faster 8-core machine kind (a ring run at
+tt, 25 C took 251 s there, against 261 to 320 s in the earlier runs on that kind): SIGNOFF PASS (spec 34 of 34),
+64.7 minutes in all (its spec check 3454 s, the planted faults 351 s, 5 of 5 caught).
+Its spec/table.md is printed below. Every row of the specification is met on the schematic at
 every corner, and the project's rows. The band kept over temperature holds with 76.6 mV to spare
 at worst (ff; 82.9 at tt, 79.9 at ss), and on the models with 64.7 mV (ff, 125 C). The static
 phase error comes from the settle bench, the settling run of the specification's two-run rule:
 1.37 ps at ss at worst. The range rows keep 0.44 GHz (range_low at ff, 125 C: 3.078 GHz) and
 0.72 GHz (range_high at ss, 125 C: 5.203 GHz). The phases rows give spacing 1.72 to 1.77 ps, duty
 46.7 to 49.5% and no untuned seed of 20. The jitter estimate at ss is 2.77 ps rms, and power at tt
-is 2.67 mW. The model agrees with the transistors within 14.1% on a reference step and 16.7% on a
+is 2.67 mW. The model agrees with the transistors within 7.01% on a reference step and 16.7% on a
 wake. Missed: the stretch row static_error_seeds (18.4 ps at ss, -40 C). The band kept over the
 supply range is not a row (pending drift-supply: -1.3 mV at ss).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest band at vctrl = 0.20 V reaches down to 3.52 GHz | at most 3.52 | 3.0783 | GHz | ff temp=125 | 2.5868 | 3.0783 | met on the schematic |
-| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.2026 | GHz | ss temp=125 | 5.2026 | 6.6809 | met on the schematic |
-| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.589 | % | ss temp=125 | 7.589 | 14.428 | met on the schematic |
+| highest band at vctrl = vdd - 0.20 V reaches up to 4.48 GHz | at least 4.48 | 5.2027 | GHz | ss temp=125 | 5.2027 | 6.6799 | met on the schematic |
+| adjacent bands overlap: least (f_high(b) - f_low(b+1)) / f_low(b+1) over all b | at least 1 | 7.59 | % | ss temp=125 | 7.59 | 14.433 | met on the schematic |
 | reference spur at 250 MHz: locked pump and filter, ripple times the ring's gain | at most -35 | -88.17 | dBc | ff temp=125 | -109.33 | -88.17 | met on the schematic |
 | up and down currents within 10% of each other at vctrl = 0.20 V and vdd - 0.20 V | at most 10 | 6.352 | % | ss temp=125 | 1.507 | 6.352 | met on the schematic |
 | static phase error estimate of a real part: (Iup - Idn) / Icp x reset pulse + detector skew at both window ends, worst of 20 seeds of 15 mV sigma per device | at most 8 | 18.444 | ps | ss temp=-40 | 8.62 | 18.444 | missed on the schematic (stretch) |
@@ -59,7 +54,7 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 | transistor loop at typical settles from its start: detector phase error within 10 ps for 64 reference cycles (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | transistor loop with the logic in Verilator through d_cosim locks from reset at 250 MHz, band register loaded from the corner's ring measurement: phase_locked and the logic's lock flag (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | \|mean reference-to-feedback edge offset\| at the detector over 64 locked reference cycles, no trim (settling run: oscillator and divider behavioural, fitted at the corner) | at most 8 | 1.37 | ps | ss | 0.14 | 1.37 | met on the schematic |
-| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 14.109 | % | ss | 3.304 | 14.109 | met on the schematic |
+| real-number model against the transistor loop, logic through d_cosim, on a 50 ps reference phase step from the same start: worst of peak error, settling time and trajectory | at most 20 | 7.011 | % | tt | 6.552 | 7.011 | met on the schematic |
 | real-number model against the transistor loop, logic through d_cosim, on a wake from standby from the same start: worst of peak error, settling time and trajectory | at most 20 | 16.682 | % | tt | 7.146 | 16.682 | met on the schematic |
 | transistor loop woken by the logic from standby, filter holding its charge: time to within 10 ps of final phase | at most 1000 | 56 | ns | ss | 4 | 56 | met on the schematic |
 | supply power of the locked transistor loop at 4 GHz, all five buffers loaded | at most 20 | 2.6683 | mW | tt | 2.6683 | 2.6683 | met on the schematic |
@@ -69,7 +64,7 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 | assertions of the real-number models that fired in every model run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin over every band and 220 to 280 MHz | at least 50 | 55.27 | deg | ff | 55.27 | 61.46 | met on the schematic (stretch) |
 | reset to lock, band search included, worst of 220, 250 and 280 MHz | at most 20 | 8.277 | us | ff | 7.104 | 8.277 | met on the schematic (stretch) |
-| failed checks of the logic bench on the real-number models | at most 0 | 1 |  | tt | 1 | 1 | missed |
+| failed checks of the logic bench on the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,23 +77,21 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 | RV-23: cold locks at 220 MHz with reset held 10, 11 and 12 cycles that reach lock | at least 3 | 3 |  | tt temp=-40 | 3 | 3 | met on the schematic |
 | band searched at one temperature and kept through standby: the wake at the other extreme relocks with vctrl inside the window | at least 0 | 64.7 | mV | ff temp=125 | 64.7 | 140.6 | met on the schematic |
 | locked offset of the nominal part at both window ends: net charge into vctrl a reference cycle at zero phase, over Icp | at most 8 | 7.025 | ps | ss temp=125 | 4.695 | 7.025 | met on the schematic |
-| RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump (fb from the transistor divider at 3.52 and 4.48 GHz, the worse) | at most 10 | 5.3329 | mV | ff | 3.5906 | 5.3329 | met on the schematic |
+| RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump (fb from the transistor divider at 3.52 and 4.48 GHz, the worse) | at most 10 | 5.3149 | mV | ff | 3.5203 | 5.3149 | met on the schematic |
 | RV-22: the least reference lag behind fb that sets ref_lost while locked (a false holdover), fb and q4 from the transistor divider at 3.52 and 4.48 GHz, the smaller | at least 1 | 1.6897 | ns | ss | 1.6897 | 1.7324 | met on the schematic |
 
 Plots: doc/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench's tuning_tt_25.csv),
 doc/plots/lock_tt.png (the loop bench at tt) and doc/plots/pn_ss.png (phase noise by source,
 model/jitter.py in the model bench at ss, 125 C; an estimate), all three from the .ci/run of
 708d221; doc/plots/logic_layout.png (the flow bench) from the .ci/run of 2a50b41 (the logic is
-unchanged since). The .ci/run of 708d221 ran alone on 8 cores on the faster of this workplace's two
-machine kinds, 108 minutes in all: its spec check 4446 s (ring bench 261 to 320 s a corner and
-temperature, pump 212 to 236 s, phases 451 to 632 s, settle 810 to 917 s, loop 1769 to 2121 s,
-step 1668 to 2012 s, wake 1296 to 1578 s, model 282 to 530 s, drift 309 to 375 s, holdover 623 to
-667 s, logic 166 s, flow 669 s), the planted faults 1893 s and pytest 74 s. Of the faults,
-reflost_no_gate ran the holdover bench's three corners one after another (576 to 667 s each);
-the commit after it runs that fault at tt alone, as its own command (`signoff sim ... holdover --corner tt`,
-which printed the missed holdover_droop row, 275 mV, and exited 1 on a patched copy). Every bench stayed
-within two-thirds of its limit; the loop at ff took 2121 s of its 3600 s, and on the slower machine,
-about twice as slow, it would pass the limit (signoff/pending, loop-step-cpu).
+unchanged since). The .ci/run of fe223dd took 64.7 minutes on the faster machine kind, against 108
+for 708d221 on the same kind and 110.9 for 5df64cb on a machine 1.19 times slower. Its spec runs
+summed 26,403 s of one core (bench by bench in doc/sim_cost.md), against about 33,200 in the run of
+708d221 (from its benches' ranges) and about 40,800 in the review's run of 5df64cb. Each bench's
+limit is three times its longest run there, but the whole-core decks' 60 minutes, which a machine
+two times slower would fill to more than two-thirds (pending loop-step-cpu). The commits after
+fe223dd change documents and raise the time limits of the ring, pump, drift and wake benches to
+that rule (12, 12, 19 and 53 minutes in the run).
 How each figure moves at twice the wire load: the wire-load report (`make wireload`'s
 benches on 31f585b, its model and holdover benches again on f329e67's ring-noise fix): every row
 met at cwire stays met but model_agreement at ff (49.6%, its settling-time term) and

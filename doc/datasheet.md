@@ -1,9 +1,8 @@
 # bosring: datasheet
 
-Measured figures are the worst of the sign-off run of commit 708d221 (`signoff run
-signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-23; its spec check failed one row, the
-logic bench's case rv23_band0_past_threshold, mended in 1027487, whose logic bench passes), each
-with the corner and temperature where it fell, copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
+Measured figures are the worst of the sign-off run of commit fe223dd (`signoff run
+signoff/bosring.toml`, by .ci/run in a clean clone, 2026-12-24; SIGNOFF PASS, spec 34 of 34), each with the corner and
+temperature where it fell, copied from that run's spec/values.csv. Everything else is a design constant, a limit of the
 specification, or a figure of an earlier run, named where it stands. Every transistor figure is
 pre-layout (schematic, wire loads modelled); how each moves at twice the wire load is in the
 wire-load report (bosring: how every margin moves when the wire loads double).
@@ -114,7 +113,7 @@ with the RTL in Verilator.
 | output frequency | 3.52 | 4.00 | 4.48 | GHz | 16 x reference, locked | 3.52 to 4.48 | design (N = 16) |
 | lowest band at vctrl = 0.20 V | | | 3.078 (ff temp=125) | GHz | every corner at -40, 25, 125 C | <= 3.52 | ring |
 | highest band at vctrl = vdd - 0.20 V | 5.203 (ss temp=125) | | | GHz | same | >= 4.48 | ring |
-| overlap of adjacent bands | 7.589 (ss temp=125) | | | % | same | >= 1 | ring |
+| overlap of adjacent bands | 7.59 (ss temp=125) | | | % | same | >= 1 | ring |
 | phases | | 5 | | | ph0..ph4 at 0, 72, 144, 216, 288 deg | 5, 72 deg apart | design |
 | adjacent-phase spacing | | 50 | | ps | 4.000 GHz | 50 | design |
 | spacing error, \|spacing - 50 ps\| | | | 1.77 (ff) | ps | 4.000 GHz, 20 seeds, every corner | <= 3 | phases |
@@ -131,7 +130,7 @@ with the RTL in Verilator.
 | cold lock, band search included | | | 8.28 (ff) | us | from reset, default registers, worst of 220, 250, 280 MHz, every corner | <= 20 (stretch) | model |
 | relock after 100 us of standby | | | 84.0 (ff temp=125) | ns | to within 10 ps of final phase, worst of 220, 250, 280 MHz, every corner at -40, 25, 125 C | <= 1000 | model |
 | relock after a short standby | | | 56 (ss) | ns | to within 10 ps of final phase, transistor loop woken by the logic, filter at its locked charge less a short standby's droop, 250 MHz, every corner | <= 1000 | wake (transistors) |
-| holdover droop, reference lost while locked | | 4.23 (tt) | 5.33 (ff) | mV | on C1, the lost-reference flop opening the pump; 3.52 and 4.48 GHz, the divider's own fb and q4 | <= 10 | holdover |
+| holdover droop, reference lost while locked | | 4.21 (tt) | 5.31 (ff) | mV | on C1 and C2's charge 10 ns after the missing edge, the lost-reference flop opening the pump; 3.52 and 4.48 GHz, the divider's own fb and q4 | <= 10 | holdover |
 | lost-reference trip margin | 1.690 (ss) | 1.716 (tt) | | ns | least reference lag behind fb that sets ref_lost while locked, 4.48 GHz (2.18 to 2.22 ns at 3.52 GHz in the design runs of commit dd17a59) | >= 1 (the project's row) | holdover |
 | phase margin | 55.27 (ff) | | | deg | every band, 220 to 280 MHz, every corner | >= 50 (stretch) | model |
 
@@ -154,10 +153,10 @@ Other rows of the sign-off (how the figures above are checked):
 |---|---|---|
 | transistor loop at tt settles from its start (10 ps, 64 cycles) | 1 | 1 |
 | transistor loop with the logic locks from reset at 250 MHz, every corner | 1 at tt, ss and ff | 1 |
-| model against transistors, 50 ps reference step | 14.11 % (ss; 7.01 tt, 3.30 ff) | <= 20 |
-| model against transistors, wake from standby | 16.68 % (tt; 7.15 ss, 11.69 ff) | <= 20 |
+| model against transistors, 50 ps reference step | 7.01 % (tt; 6.55 ss, 7.01 ff), stepped 0.9 to 1.8 ps from the settled error | <= 20 |
+| model against transistors, wake from standby | 16.68 % (tt; 7.15 ss, 12.60 ff) | <= 20 |
 | model assertions fired | 0, every corner and temperature | 0 |
-| logic bench failures | 0 (commit 1027487; 1 in the run of 708d221, the case mended) | 0 |
+| logic bench failures | 0 | 0 |
 | bands all short, all beyond: both end in FAIL | 2 | 2 |
 | lock flags raised in those cases | 0 | 0 |
 | wake after a power-up asleep (no band written): search and lock, from the wake | 7.27 us (tt, ss and ff at -40, 25, 125 C: 6.24 to 7.27; design runs) | <= 20 (the project's row) |

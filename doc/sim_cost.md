@@ -58,37 +58,37 @@ wake from the standby droop), and one deck serving both would move the locked fi
 
 ## After the cuts
 
-The .ci/run of f0f9f03 in a clean clone with an empty HOME, alone on 8 cores of the faster
-machine kind, took 68 minutes (4096 s): its spec check 3481 s, the planted faults 492 s (5 of 5
-caught), pytest 114 s. It ended in SIGNOFF FAIL on one row, model_agreement_wake at ff, from the
-wake deck's cut (dropped in fe223dd, whose wake runs 308.5 ns again). The .ci/run of 708d221 on the
-same machine kind is the like-for-like before: its ranges are in the last column.
+The .ci/run of fe223dd in a clean clone with an empty HOME, on 8 cores of the faster machine kind
+(a wake bench ran beside it for its first 25 minutes), took 64.7 minutes: its spec check 3454 s
+(34 of 34), the planted faults 351 s, pytest 70 s. The .ci/run of 708d221 on the same
+machine kind is the like-for-like before: its ranges are in the last column.
 
 | bench | runs | instance-ns a run | wall a run (s) | core-s | 708d221, wall a run (s) |
 |---|---|---|---|---|---|
-| ring | 9 | 18,325 | 191 to 235 | 1,895 | 261 to 320 |
-| pump | 9 | 14,248 to 14,406 | 200 to 273 | 2,272 | 212 to 236 |
-| phases | 3 | 35,611 to 43,359 | 434 to 605 | 1,592 | 451 to 632 |
-| settle | 3 | 78,389 to 93,005 | 557 to 619 | 1,795 | 810 to 917 |
-| loop | 3 | 122,400 to 138,240 | 1,444 to 1,531 | 4,479 | 1,769 to 2,121 |
-| step | 3 | 130,144 | 1,270 to 1,463 | 4,107 | 1,668 to 2,012 |
-| wake (228.5 ns, dropped) | 3 | 82,264 | 834 to 910 | 2,634 | 1,296 to 1,578 |
-| model | 12 | 187,654 | 297 to 521 | 4,703 | 282 to 530 |
-| drift | 3 | 22,510 to 26,283 | 324 to 387 | 1,082 | 309 to 375 |
-| holdover | 3 | 39,261 | 409 to 417 | 1,238 | 623 to 667 |
-| logic | 1 | no ngspice | 141 | 141 | 166 |
-| flow | 1 | no ngspice | 653 on 2 cores | 653 | 669 |
-| spec check | | | | 26,590 | about 29,300 to 37,100 |
-| faults | 5 | | 492 of wall in all | | 1,893 of wall |
+| ring | 9 | 18,325 | 237 to 272 | 2,241 | 261 to 320 |
+| pump | 9 | 14,248 to 14,406 | 217 to 272 | 2,297 | 212 to 236 |
+| phases | 3 | 35,611 to 43,359 | 396 to 568 | 1,501 | 451 to 632 |
+| settle | 3 | 78,389 to 93,005 | 517 to 586 | 1,649 | 810 to 917 |
+| loop | 3 | 122,400 to 138,240 | 1,317 to 1,436 | 4,174 | 1,769 to 2,121 |
+| step | 3 | 130,144 | 1,228 to 1,409 | 3,907 | 1,668 to 2,012 |
+| wake | 3 | 111,064 | 1,027 to 1,142 | 3,266 | 1,296 to 1,578 |
+| model | 12 | 187,654 | 260 to 513 | 4,301 | 282 to 530 |
+| drift | 3 | 22,510 to 26,283 | 327 to 384 | 1,084 | 309 to 375 |
+| holdover | 3 | 39,261 | 402 to 411 | 1,224 | 623 to 667 |
+| logic | 1 | no ngspice | 136 | 136 | 166 |
+| flow | 1 | no ngspice | 623 on 2 cores | 623 | 669 |
+| spec check | | | | 26,403 | about 29,300 to 37,100 |
+| faults | 5 | | 351 of wall in all | | 1,893 of wall |
 
-The spec runs took 26,590 core-seconds against about 33,200 (the middle of 708d221's ranges) on
-the same machine kind: 20% less, and 35% less than the review's 40,800 on a machine 1.19 times
-slower. With the wake deck back at 308.5 ns (about 1,230 s a run at the new tolerances) the cut
-is about 17% on a like machine. The cuts the review named that are left need the locked limits
-to move: the step and wake as one deck (about 401.5 ns in place of 590 a corner, the figure
-names of model_agreement_wake and wake_relock from the step bench) and the model bench at nine
-runs (every model row at the three temperatures). Together they would take about 5,500 more
-core-seconds, past a third.
+The spec runs took 26,403 core-seconds against about 33,200 (the middle of 708d221's ranges) on
+the same machine kind, 20% less, and 35% less than the review's 40,800 on a machine 1.19 times
+slower. The .ci/run of f0f9f03, with the wake deck cut to 180 ns after the wake, took 68 minutes
+and 26,590 core-seconds and failed model_agreement_wake at ff (Design failures), so that cut was
+dropped. The cuts the review named that are left need the locked limits to move: the step and wake
+as one deck (about 401.5 ns in place of 590 a corner, the figure names of model_agreement_wake
+and wake_relock from the step bench) and the model bench at nine runs (every model row at the
+three temperatures). Together they would take about 4,500 more core-seconds, to about a third
+below 708d221's.
 
 ## Budgets
 
@@ -99,17 +99,17 @@ minutes by that rule, so on a machine two times slower they keep less than a thi
 loop-step-cpu). The monitor's and the corrector's instances (about 75 more in the whole-core
 decks, 21%) are not in these budgets.
 
-| bench | minutes | longest wall a run, f0f9f03 (s) | share of the limit |
+| bench | minutes | longest wall a run, fe223dd (s) | share of the limit |
 |---|---|---|---|
-| ring | 12 | 235 | 33% |
-| pump | 14 | 273 | 33% |
-| phases | 32 | 605 | 32% |
-| settle | 33 | 619 | 31% |
-| loop | 60 | 1,531 | 43% |
-| step | 60 | 1,463 | 41% |
-| wake | 60 | 1,578 (708d221, 308.5 ns, before the tolerances) | 44% |
-| model | 27 | 521 | 32% |
-| drift | 19 | 387 | 34% |
-| holdover | 22 | 417 | 32% |
-| logic | 9 | 141 | 26% |
-| flow | 34 | 653 | 32% |
+| ring | 14 | 272 | 32% |
+| pump | 14 | 272 | 32% |
+| phases | 32 | 568 | 30% |
+| settle | 33 | 586 | 30% |
+| loop | 60 | 1,436 | 40% |
+| step | 60 | 1,409 | 39% |
+| wake | 60 | 1,142 | 32% |
+| model | 27 | 513 | 32% |
+| drift | 20 | 384 | 32% |
+| holdover | 22 | 411 | 31% |
+| logic | 9 | 136 | 25% |
+| flow | 34 | 623 | 31% |
