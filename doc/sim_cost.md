@@ -87,7 +87,7 @@ and 26,590 core-seconds and failed model_agreement_wake at ff (Design failures),
 dropped. The cuts the review named that are left need the locked limits to move: the step and wake
 as one deck (about 401.5 ns in place of 590 a corner, the figure names of model_agreement_wake
 and wake_relock from the step bench) and the model bench at nine runs (every model row at the
-three temperatures). Together they would take about 4,500 more core-seconds, to about a third
+three temperatures). Together they would take about 4,000 more core-seconds, to about a third
 below 708d221's.
 
 ## Budgets
