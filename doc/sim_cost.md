@@ -94,9 +94,9 @@ below 708d221's.
 
 Each bench's minutes in signoff/bosring.toml is three times its longest wall a run on the
 faster machine kind (a machine two times slower keeps a third to spare), except the whole-core
-decks, held at 60 minutes (design review RV-20). The loop, step and wake would need 65 to 80
-minutes by that rule, so on a machine two times slower they keep less than a third (pending
-loop-step-cpu). The monitor's and the corrector's instances (about 75 more in the whole-core
+decks, held at 60 minutes (design review RV-20). The loop and step would need 72 and 71 minutes
+by that rule, so on a machine two times slower they keep less than a third (pending
+loop-step-cpu); the wake needs 57. The monitor's and the corrector's instances (about 75 more in the whole-core
 decks, 21%) are not in these budgets.
 
 | bench | minutes | longest wall a run, fe223dd (s) | share of the limit |
