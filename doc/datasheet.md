@@ -458,7 +458,7 @@ Blocks, benches and review cases:
   at ff (49.6%, its settling-time term: the error settles near the 10 ps band's edge) and the
   locked offset at the window ends at ss, 125 C (8.28 ps against 8). A restart path that tracks
   corner and load, and a pump whose switches conduct alike at the window's ends, are not built.
-- **Transistor bench time (`loop-step-cpu`).** The loop and step decks ran 1270 to 1531 s a run
+- **Transistor bench time (`loop-step-cpu`).** The loop and step decks ran 1228 to 1436 s a run
   in the .ci/run named at the top, on the faster machine kind; on a machine two times slower they
   would keep less than a third of their 60 minutes. No effect on the part.
 - **Model ring fit (`model-ring-window-fit`), seed draws in a design deck (`ring-seeds-deck`).**
