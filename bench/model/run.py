@@ -61,22 +61,9 @@ N = 16
 FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
 RING_PERIODS = 1              # periods a ring point (ring bench: 2)
-RING_SETTLE = 200e-12         # after each step's ramp, as the ring bench; after the ring's start
-RING_SETTLE_CARRY = 500e-12   # and a band step that flips four or five of its bits (7 to 8, 15 to
-                              # 16, 23 to 24): after 15 to 16 periods ran 0.22 % slow from 240 ps
-                              # and 0.02 % from 460 ps (tt, 25 C); after 23 to 24 0.04 % slow from
-                              # 160 ps and 0.003 % from 390 ps (ss, 125 C), where three bits and
-                              # fewer were within 0.003 % from 150 to 250 ps.
-                              # Against one period from 600 ps after each step: 151 ppm rms and
-                              # 1174 at most at tt, 25 C (band 27 at vdd/2 left out, where every
-                              # measure ran 0.19 % off it), 146 and 735 at ss, 125 C; the earlier
-                              # sweep (ph0's first rising edge 150 ps after each step, 90.5 ns)
-                              # 134 and 1018, and 554 and 5279 (band 16 at 0.20 V 0.53 % fast)
-RING_K0 = 30                  # the slowest the ring may run: bench/ring.py's F_FLOOR_GHZ in band 0,
-                              # rising as the V-to-I's units K0 + b (RV-6), where ring.py's rises as
-                              # the square root of the first V-to-I's 20 + b; at tt, 0.20 V the ring
-                              # rises 1.96 times from band 0 to 31 against 61/30 = 2.03, so band 31
-                              # keeps 96 % of band 0's margin
+# the ring's wait after a step and its floor are the ring bench's (bench/ring.py: settle_after,
+# f_floor_units); after 15 to 16 its periods ran 0.22 % slow from 240 ps and 0.02 % from 460 ps
+# (tt, 25 C), after 23 to 24 0.04 % slow from 160 ps and 0.003 % from 390 ps (ss, 125 C)
 EN_50 = 110e-12               # bench/ring_sweep.sp: en's 50 % point
 WIDE_PERIOD = 0.6e-9          # bench/model/pdwide_tran.sp: a cycle of the ladder, past the widest
                               # pulse (up to 370 ps) and pd_wide's settling
@@ -167,17 +154,6 @@ def ring_points(vdd):
     return [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
 
 
-def ring_settle(prev, point):
-    """The wait after a step's ramp (bench/ring.py's sweep): longer after the ring's start and
-    where a band step flips four or more of the band's bits."""
-    return RING_SETTLE_CARRY if prev is None or bin(prev[0] ^ point[0]).count("1") >= 4 else RING_SETTLE
-
-
-def ring_floor(band):
-    """The slowest frequency (Hz) band may run at, which sets its segment of the sweep."""
-    return ring.F_FLOOR_GHZ * 1e9 * (RING_K0 + band) / RING_K0
-
-
 def sweep_ring(vdd, out, order, folder="ring", temp=None):
     """The ring at the points [(band, vctrl), ...] in one stepped transient of
     bench/ring_sweep.sp, at temp (C) if given, else the header's; returns ({(band, vctrl): f in
@@ -189,11 +165,11 @@ def sweep_ring(vdd, out, order, folder="ring", temp=None):
     lines = [] if temp is None else [f".temp {temp:g}"]
     where = "" if temp is None else f" at {temp:g} C"
     f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", folder), f"model bench: ring sweep{where}",
-                              lines=lines, n_periods=RING_PERIODS, settle=ring_settle, floor=ring_floor, any_phase=True,
+                              lines=lines, n_periods=RING_PERIODS, settle=ring.settle_after, floor=ring.f_floor_units, any_phase=True,
                               extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
     print(f"# ring{where}: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
-          f"from the first edge of any lane {RING_SETTLE * 1e12:.0f} ps after each step "
-          f"({RING_SETTLE_CARRY * 1e12:.0f} ps after the start and after bands 7, 15 and 23), "
+          f"from the first edge of any lane {ring.SETTLE * 1e12:.0f} ps after each step "
+          f"({ring.SETTLE_CARRY * 1e12:.0f} ps after the start and after bands 7, 15 and 23), "
           f"{time.time() - t0:.0f} s")
     first = (ex["aux0_first"] - EN_50) * f[order[0]] * 1e9
     if not 0 < first < 3:
