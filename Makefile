@@ -4,6 +4,7 @@
 #   make tuning  the ring bench at typical, with the tuning curves' plot
 #   make model-table CSV=...  the real-number ring model's tuning table from a ring-bench CSV
 #   make logic   the logic bench (bench/logic/run.sh: lint, Yosys, the cases in Verilator)
+#   make reset   the logic's reset test in Icarus Verilog (bench/logic/reset.sh)
 #   make flow    the flow bench: the logic through the OpenROAD flow on asap7 and OpenSTA, with the
 #                routed block's plot (bench/flow/run.sh)
 #   make search  the logic's band search on transistors, once at tt (hours; not in CI)
@@ -16,7 +17,7 @@ CONFIG  := signoff/bosring.toml
 PYTHON  ?= python3
 SIM     := build/signoff/bosring.sim
 
-.PHONY: lock test signoff pytest tuning behav deps model-table logic flow search wireload crossings clean
+.PHONY: lock test signoff pytest tuning behav deps model-table logic reset flow search wireload crossings clean
 
 # Every package a bench, model or test imports, installed into the Python that runs them before
 # anything else starts (design review, RV-12), then imported once to prove it. Works with an
@@ -81,6 +82,9 @@ model-table: deps
 
 logic:
 	bench/logic/run.sh
+
+reset:
+	bench/logic/reset.sh
 
 # The flow bench (bench/flow/run.sh): Yosys with read_slang, the stock OpenROAD flow on asap7 to
 # detailed route and its final report, OpenSTA at the slow and fast Liberty; on two cores. signoff

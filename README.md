@@ -115,7 +115,7 @@ the ring deck, the real-number model fitted at the corner (it finds the filter's
 and, from the same start, how long the deck must run), then about 350 ns of the whole core with
 the logic in Verilator through d_cosim: from reset, FORCE, ALIGN (the ring stopped), ACQUIRE and
 the logic's lock flag (Design review findings, RV-1 and RV-14). `make logic` runs the logic bench alone
-(about 3 minutes); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
+(about 3 minutes); `make reset` the logic's reset test in Icarus Verilog (bench/logic/reset.sh, under a second); `make flow` the logic through Yosys, OpenSTA and the ASAP7 OpenROAD flow (about
 23 minutes); `make search` the logic's band search on transistors once at tt (hours); `make
 wireload` every transistor bench at twice the wire load and writes doc/wireload.md (a second whole run). `make crossings` runs each leaf's shortest bench once at the four crossings of the ranges (ss at -40 C; ff at 0.665 V, 125 C; ss with R and C at 0.8; ff with R and C at 1.2) and writes doc/crossings.md (about 15 minutes, three simulations at a time; not in CI).
 The datasheet is doc/datasheet.md, the core's power by block doc/power.md, the design review's
@@ -129,7 +129,7 @@ goes, bench by bench, doc/sim_cost.md.
   line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fails stands on
   the pending list, `signoff/pending`, with its reason.
 - ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI), Verilator 5 and
-  Yosys with read_slang (the logic bench), OpenROAD with OpenSTA and the OpenROAD flow scripts'
+  Yosys with read_slang (the logic bench), Icarus Verilog 13 (the reset test), OpenROAD with OpenSTA and the OpenROAD flow scripts'
   asap7 platform under `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE` (the flow bench and
   its picture), Python 3, and from PyPI numpy, scipy, control, matplotlib and pytest (`make deps`
   installs them).
@@ -139,7 +139,7 @@ goes, bench by bench, doc/sim_cost.md.
 | folder | what |
 |---|---|
 | `ip/` | the leaves (pfd pdwide reflost cp ota lpf vmid bias vtoi ring phase_buf div16 divload), `bosring_core.sp` connecting them, and `behav/`, the behavioural pfd, pump, oscillator and divider, and the ring with its buffers and divider in one block for the settle bench |
-| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `settle.py` with `settle.sp` and `settle_div.sp` (the static phase error by the two-run rule's settling run: the pump side on transistors, the ring, buffers and divider behavioural, `ip/behav/ringdiv_b.sp`, fitted at the corner, fb through the divider's own output stage), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `crossings.py` (`make crossings`: each leaf's shortest bench at the ranges' crossings), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
+| `bench/` | benches: `ring.py` with `ring_sweep.sp` and `ring.sp` (tuning, range, overlap, DR-1), `pump.py` with `pump_loop.sp` and `pump_spe.sp` (the transistor detector, pump and filter locked around the behavioural oscillator at the ring's gain: spur, window mismatch, static error estimate nominal and over 20 seeds), `pll.py` (the loop, step and wake benches: the whole core with the logic in Verilator through d_cosim, `cosim/core.sp` with the logic's wrapper and the host's register writes in `cosim/`, the open-loop deck `loop.sp`; `make search`; and the model bench, `model/`: the blocks measured at the corner, the models fitted and run with the RTL in Verilator, and `model/start.py`, the model from the step and wake benches' own start), `phases.py` with `phases.sp` (spacing, duty and tuned seeds over 20 fixed seeds), `settle.py` with `settle.sp` and `settle_div.sp` (the static phase error by the two-run rule's settling run: the pump side on transistors, the ring, buffers and divider behavioural, `ip/behav/ringdiv_b.sp`, fitted at the corner, fb through the divider's own output stage), `noise/` (the jitter estimate's decks), `drift.py` (fixed-code drift over temperature), `logic/` (the logic bench: lint, Yosys and the cases in Verilator; the reset test in Icarus, `reset.sh` with `reset_tb.sv`), `flow/` (the flow bench: Yosys, the ASAP7 OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, the routed block's picture), `wireload.py` (the wire-load report's generator), `crossings.py` (`make crossings`: each leaf's shortest bench at the ranges' crossings), `behav_loop.sp`/`.py` (the behavioural loop and the block swaps); `blocks/` holds each block's design deck (`blocks/run.sh DECK CORNER`) |
 | `signoff/` | `bosring.limits.toml` (the locked corners and rows, an equal copy), `bosring.toml` (cells and benches), `pending` |
 | `doc/` | `datasheet.md`, `design_review.rst` (the design review's findings, one row each, with the fix and the run that covers it), `failures.md` (the design failures), `power.md` (power by block), `wireload.md` (the doubled wire loads, from `make wireload`), `crossings.md` (the crossings, from `make crossings`), `plots/` |
 | `rtl/` | bosring_ctrl, the logic, in SystemVerilog (seq, band_search, lock_detect, ref_watch, regs, sync); its README holds the register map and the rules it keeps |

@@ -9,6 +9,10 @@ One build, one run a case (bench/logic/tb.sv, +case=NAME). bench/logic/run.sh ru
     bench/logic/run.sh                           # by hand; builds in build/logic/
     signoff sim signoff/bosring.toml logic       # builds in $SIGNOFF_DIR
 
+Beside it, the reset test (bench/logic/reset.sh, bench/logic/reset_tb.sv; row logic_reset_icarus):
+bosring_ctrl alone in Icarus Verilog, four-state, failing on a build error or any unknown output
+or register read-back as rst_n falls, while it is low and for 400 cycles after (`make reset`).
+
 It prints `failures = N` (every failed case, every warning or error of `verilator --lint-only
 -Wall` on rtl/, and 1 if Yosys's read_slang and synth fail, its check finds a problem or any latch
 is left; a tool that cannot run counts as a failure), `short_band_flagged` and
