@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 Every finding of the design reviews of bosring is one row below: DR-1 to DR-10 from the review
-of the plan, RV-1 to RV-38 from the reviews of later work, and cases 1 to 3 of the second review
+of the plan, RV-1 to RV-39 from the reviews of later work, and cases 1 to 3 of the second review
 of the plan. Severity is high where a row of the specification or the function of the part
 fails, medium where a budget or plan figure is missed or a test is missing, and low for
 documentation. Runs are named by command and commit, open items by their key in signoff/pending,
@@ -306,6 +306,12 @@ and the story behind each fix is in Design failures.
      - the ring sweep as the model bench's, the holdover droop deck to 10 ns after the missing edge, the fault reflost_no_gate on that deck alone, the settle deck with the V-to-I's input alone, the wake deck to 180 ns after the wake, abstol 0.1 nA and vntol 0.1 mV on the whole-core decks, the step 140 ns after a settled wake and 170 ns after it, bench budgets for a machine two times slower
      - .ci/run in a clean clone of fe223dd: SIGNOFF PASS in 64.7 minutes (108 for 708d221 on the same machine kind), spec runs 26,403 s of one core against about 33,200, faults 351 s; step at -0.3, -2.8 and 0.2 ps before the step (tt, ss, ff); the wake cut to 180 ns failed at ff in the run of f0f9f03 and was undone
      - built (pending: loop-step-cpu)
+   * - RV-39
+     - the logic did not build in Icarus (rtl/seq.sv line 119); STATUS0.REF_LOST read unknown until two reference edges of a reset
+     - medium
+     - if/else; lost_ref reads 0 in reset
+     - reset test (row logic_reset_icarus), fault status_flop_no_reset
+     - met
    * - Case 1
      - a band searched at one temperature extreme and kept leaves the window at the other, -757 mV at ss against 45 mV of drift budget
      - high

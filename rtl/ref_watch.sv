@@ -64,7 +64,11 @@ module ref_watch #(
 
   // reference side: a synchroniser whose two flops ref_lost_fb sets asynchronously (no reference
   // edge is needed to see the loss); once the reference is back and the fb domain has seen it, the
-  // reference clocks ref_lost_fb's 0 through. In reset, ref_lost_fb is 0 and the reference
-  // flushes both flops on the same two edges that release rst_ref_n.
-  sync #(.RST_VAL(1'b1)) u_lost (.clk(clk_ref), .rst_n(~ref_lost_fb), .d(ref_lost_fb), .q(lost_ref));
+  // reference clocks ref_lost_fb's 0 through. In reset ref_lost_fb is 0, but nothing clears these
+  // two flops: they hold their power-up value until two reference edges have clocked that 0
+  // through, so lost_ref reads 0 while the reference domain is in reset, as its other flops do
+  // (rst_ref_n is released two edges after rst_n, by when both flops hold 0).
+  logic lost_q;
+  sync #(.RST_VAL(1'b1)) u_lost (.clk(clk_ref), .rst_n(~ref_lost_fb), .d(ref_lost_fb), .q(lost_q));
+  assign lost_ref = lost_q & rst_ref_n;
 endmodule

@@ -116,7 +116,8 @@ module seq #(
         if (timer == 16'(RESET_CYC - 1)) begin
           // Asleep through reset: STANDBY, and the wake searches unless a band is written there,
           // because band holds the reset value 16, not a found band
-          nst = sleep_s ? STOP : FORCE;
+          if (sleep_s) nst = STOP;
+          else         nst = FORCE;
           ndo_search  = 1'b0;
           nneed_force = sleep_s;
           nend_try    = 1'b0;

@@ -968,6 +968,17 @@ block.
   vctrl was a little further from mid-rail at the count with the larger C1. Fix: band 0 5.5% fast
   (7 counts), which still reaches the target at 0.227 V; the case passes and still needs RV-23's
   acquisition.
+- **The logic did not build in Icarus Verilog, and its reset left one bit unknown.** Icarus 13
+  (`iverilog -g2012`) stopped at rtl/seq.sv's `nst = sleep_s ? STOP : FORCE;` with 'This
+  assignment requires an explicit cast': a conditional of two enum constants is not of the enum
+  type there, where Verilator and Yosys accept it; the project ran the logic in those two only.
+  With the line mended, the reset test (bench/logic/reset.sh) read STATUS0.REF_LOST unknown as
+  rst_n fell and after the first reference edge: the two flops of the loss synchroniser in
+  ref_watch have an asynchronous set and no reset, and hold their power-up value until two
+  reference edges clock ref_lost_fb's 0 through. Fix: an if/else in seq; lost_ref is the
+  synchroniser's output and rst_ref_n, so it reads 0 in reset (a flop with both a set and a
+  reset is refused by read_slang, above). The test then reads 417 samples with no unknown; a
+  status flop left without its reset (fault status_flop_no_reset) reads unknown in all 417.
 
 ## Jitter estimate
 

@@ -16,9 +16,12 @@ The control logic is synthesisable SystemVerilog on the reference clock, as the 
 Every output to the analog blocks (band, cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail)
 is a flop in seq, set from the state being entered, so the signals the plan moves together change
 on one reference edge. No latches, no initial blocks: every flop has an asynchronous reset (or,
-for the two flops that carry the loss of the reference, an asynchronous set), released on its own
-clock. `verilator --lint-only -Wall` is clean, and Yosys (read_slang, synth) finds no latch; the
-logic bench runs both and counts what they find.
+for the two flops that carry the loss of the reference, an asynchronous set, their output read as
+0 while the reference domain is in reset), released on its own clock. `verilator --lint-only
+-Wall` is clean, and Yosys (read_slang, synth) finds no latch; the logic bench runs both and
+counts what they find. Beside it, the reset test (bench/logic/reset.sh) builds every file in
+Icarus Verilog 13 and reads no output or register unknown as rst_n falls, while it is low or in
+the 400 reference cycles after its release.
 
 ## Ports
 
