@@ -25,9 +25,15 @@ sleeps and wakes it is SystemVerilog in `rtl/`.
 ## Results
 
 The last sign-off: `signoff run signoff/bosring.toml`, run by .ci/run in a clean clone of commit
-fe223dd on 2026-12-24 with an empty HOME, alone on the faster 8-core machine kind (a ring run at
-tt, 25 C took 251 s there, against 261 to 320 s in the earlier runs on that kind): SIGNOFF PASS (spec 34 of 34),
-64.7 minutes in all (its spec check 3454 s, the planted faults 351 s, 5 of 5 caught).
+9c04d78 on 2026-12-24 with an empty HOME, alone on an 8-core machine: SIGNOFF PASS (spec 35 of
+35), 117.8 minutes in all (its spec check 6184 s, the planted faults 715 s, 6 of 6 caught). Its
+first runs, the ring's (258 to 300 s), were about as fast as on the faster kind, but later ones ran
+1.4 to 2.3 times as long as in the run of fe223dd (loop 2323 to 2498 s, step 2479 to 2832, wake
+2096 to 2509) for the same simulated time and instances, and the spec runs summed 47,995 s of one
+core against 26,403; one ring run alone right after it took 356 s at tt, 25 C (251 s before the
+run of fe223dd), the slower machine's time. So the machine slowed during the run; the decks are
+unchanged (pending loop-step-cpu). Every figure equals that run's but the routed logic's slacks
+(857.61 and 22.42 ps, the logic changed by one gate) and the new row logic_reset_icarus (0).
 Its spec/table.md is printed below. Every row of the specification is met on the schematic at
 every corner, and the project's rows. The band kept over temperature holds with 76.6 mV to spare
 at worst (ff; 82.9 at tt, 79.9 at ss), and on the models with 64.7 mV (ff, 125 C). The static
@@ -68,11 +74,12 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 | band search with the model ring's bands all short of the target, and all beyond it: both end in the failure flag | at least 2 | 2 |  | tt | 2 | 2 | met |
 | lock flags raised in those two cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Yosys, OpenSTA and the stock ASAP7 OpenROAD flow steps that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 | 932.76 | ps | tt | 932.76 | 932.76 | met |
-| worst hold slack of the routed logic | at least 0 | 24.04 | ps | tt | 24.04 | 24.04 | met |
+| worst setup slack of the routed logic at the reference clock's 280 MHz | at least 0 | 857.61 | ps | tt | 857.61 | 857.61 | met |
+| worst hold slack of the routed logic | at least 0 | 22.42 | ps | tt | 22.42 | 22.42 | met |
 | detailed-route DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | slew, capacitance and fanout violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band searched at -40 or 125 C and kept: vctrl for 3.52, 4.0 and 4.48 GHz stays inside the window at the other extreme | at least 0 | 76.6 | mV | ff | 76.6 | 82.9 | met on the schematic |
+| the logic's reset test in Icarus: build errors, a run not ended, and samples with any output or register read-back unknown while rst_n is low or in the 400 cycles after its release | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RV-21: power-up asleep, 10 us, a wake with no band written: search and lock, from the wake | at most 20 | 7.27 | us | ff temp=125 | 6.238 | 7.27 | met on the schematic |
 | RV-23: cold locks at 220 MHz with reset held 10, 11 and 12 cycles that reach lock | at least 3 | 3 |  | tt temp=-40 | 3 | 3 | met on the schematic |
 | band searched at one temperature and kept through standby: the wake at the other extreme relocks with vctrl inside the window | at least 0 | 64.7 | mV | ff temp=125 | 64.7 | 140.6 | met on the schematic |
@@ -83,8 +90,7 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 Plots: doc/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench's tuning_tt_25.csv),
 doc/plots/lock_tt.png (the loop bench at tt) and doc/plots/pn_ss.png (phase noise by source,
 model/jitter.py in the model bench at ss, 125 C; an estimate), all three from the .ci/run of
-708d221; doc/plots/logic_layout.png (the flow bench) from the .ci/run of 2a50b41 (the logic is
-unchanged since). The .ci/run of fe223dd took 64.7 minutes on the faster machine kind, against 108
+708d221; doc/plots/logic_layout.png (the flow bench) from the .ci/run of 9c04d78. The .ci/run of fe223dd took 64.7 minutes on the faster machine kind, against 108
 for 708d221 on the same kind and 110.9 for 5df64cb on a machine 1.19 times slower. Its spec runs
 summed 26,403 s of one core (bench by bench in doc/sim_cost.md), against about 33,200 in the run of
 708d221 (from its benches' ranges) and about 40,800 in the review's run of 5df64cb. Each bench's

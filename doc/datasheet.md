@@ -391,8 +391,11 @@ and M6 stripes are the power grid; flow bench). From the sign-off run of commit 
   and reads cfg_rdata on it; inputs driven by BUFx2, outputs loaded with 5 fF. rst_n, sleep and
   pd_wide are synchronised inside; lock and fail come from clk_ref flops (lock is also cleared
   asynchronously), so a host on another clock synchronises them. Results: flow steps failed
-  0, worst setup slack 939.6 ps, worst hold slack 24.27 ps, detailed-route DRC violations 0,
-  slew, capacitance and fanout violations 0 (flow bench of the sign-off run named at the top).
+  0, worst setup slack 857.61 ps, worst hold slack 22.42 ps, detailed-route DRC violations 0,
+  slew, capacitance and fanout violations 0 (flow bench of the .ci/run of 9c04d78, after the
+  logic's one-gate change of that commit; every other figure of this datasheet is the same in both
+  runs). The reset test in Icarus Verilog (bench/logic/reset.sh) reads every output and
+  register known as rst_n falls, while it is low and for 400 reference cycles after (same run).
 - **Not provided.** There is no layout of the analog core: every transistor figure is pre-layout,
   with wire loads modelled as 0.15 fF on every local net. How each margin moves when those wire
   loads double is the wire-load report's subject (bosring: how every margin moves when the wire

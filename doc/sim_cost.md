@@ -113,3 +113,9 @@ decks, 21%) are not in these budgets.
 | holdover | 22 | 411 | 31% |
 | logic | 9 | 136 | 25% |
 | flow | 34 | 623 | 31% |
+
+The reset test (bench reset, 1 minute, Icarus Verilog, no ngspice) took 0 s of wall in the .ci/run
+of 9c04d78. That run's machine slowed during it: its ring runs took 258 to 300 s, its later runs
+1.4 to 2.3 times their walls above (loop 2323 to 2498 s, step 2479 to 2832, wake 2096 to 2509,
+spec runs 47,995 core-seconds), and a ring run alone after it 356 s; no limit was reached, the
+step at ff used 79% of its 60 minutes.
