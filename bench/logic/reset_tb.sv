@@ -10,8 +10,8 @@
 // rising clk_ref edge from the first one with rst_n low to the 400th after its release: every
 // output (band, cp_en, pfd_rst, force_mid, vtoi_fast, ring_en, div_rst, lock, fail) and cfg_rdata
 // at each of the 16 addresses, stepped 0.1 ns apart. Prints `samples = N` (417), `unknown_samples
-// = N` (samples with any bit unknown or high-impedance) and, for the first 20 unknown bits, which
-// output or address held them.
+// = N` (samples with any bit unknown or high-impedance) and, for the first 20 outputs or addresses
+// found unknown, which one and when.
 `timescale 1ns / 1ps
 module reset_tb;
   localparam int  RESET_CYCLES = 16;
