@@ -5,13 +5,13 @@ Run by signoff (command bench) at each corner and temperature of the range rows.
 (bench/ring_sweep.sp, in $SIGNOFF_DIR/runs/sweep) steps the band and vctrl through all 96
 points: the wrapper deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the sweep deck, and
 carries the PWL sources of b0..b4 and vctrl and one .meas pair a segment. Each segment measures
-f = N_PERIODS / span, the span of N_PERIODS periods of one lane from the first edge of any lane
-phase after the segment's wait, and the time that span ends, which must fall inside the
+f = RING_PERIODS / span, the span of RING_PERIODS periods of one lane from the first edge of any
+lane phase after the segment's wait, and the time that span ends, which must fall inside the
 segment. The wait is SETTLE after the step's ramp, SETTLE_CARRY after the ring's start and after
 a band step that flips four or five bits (7 to 8, 15 to 16, 23 to 24), as in the model bench
 (bench/model/run.py). Bands go up one by one and vctrl sweeps up and down in turn, so that a band
 change never comes with a vctrl change. The old bench's 96 runs of bench/ring.sp took 23 minutes
-of one core a corner and temperature (design review, RV-9). This one: 93.5 ns once, one
+of one core a corner and temperature (design review, RV-9). This one: about 60 ns once, one
 operating point.
 Prints f_low_ghz, f_high_ghz, overlap_min_pct, and for each band its step to the next, its span
 across the window and its Kvco/f (design review, DR-1).
@@ -38,8 +38,9 @@ BANDS = range(32)
 if os.environ.get("RING_BANDS"):  # design aid only: a subset of bands
     BANDS = [int(b) for b in os.environ["RING_BANDS"].split(",")]
 
-N_PERIODS = 2       # periods a measure (bench/ring.sp takes 4): two keep the bench within its
-                    # 10 minutes with the V-to-I of RV-6 (204 instances); compared below
+N_PERIODS = 2       # periods a measure for the other callers (bench/ring.sp takes 4)
+RING_PERIODS = 1    # the ring bench's own, as the model bench's: a point within 0.1% of a settled
+                    # measure, against the range rows' 12% and the overlap row's 6 points of margin
 RAMP = 20e-12       # band bits and vctrl move in 20 ps
 SETTLE = 200e-12    # the first measure after a ramp starts 200 ps on (bench/ring_sweep.sp)
 SETTLE_CARRY = 500e-12  # after the ring's start and a band step flipping four or five bits
@@ -190,15 +191,16 @@ def main():
     chunks = [[p for p in order if list(BANDS).index(p[0]) % jobs == i] for i in range(jobs)]
     with cf.ThreadPoolExecutor(jobs) as ex:
         runs = list(ex.map(lambda i: sweep(chunks[i], os.path.join(out, f"sweep{i}" if jobs > 1 else "sweep"),
-                                           f"ring sweep {i + 1} of {jobs}", settle=settle_after,
-                                           floor=f_floor_units, any_phase=True), range(jobs)))
+                                           f"ring sweep {i + 1} of {jobs}", n_periods=RING_PERIODS,
+                                           settle=settle_after, floor=f_floor_units, any_phase=True),
+                               range(jobs)))
     fv = {k: x for r, _ in runs for k, x in r.items()}
     f = {(b, t): fv[(b, v)] for b in BANDS for t, v in points.items()}
     window = points["high"] - points["low"]
     print(f"# ring bench at {os.environ.get('SIGNOFF_CORNER')} {os.environ.get('SIGNOFF_TEMP')} C, "
           f"window {points['low']:.3f}..{points['high']:.3f} V")
     print(f"# {len(order)} points in {jobs} transient(s) of {', '.join(f'{t * 1e9:.1f}' for _, t in runs)} ns, "
-          f"{N_PERIODS} periods a point from the first edge of any lane {SETTLE * 1e12:.0f} ps after each step "
+          f"{RING_PERIODS} period a point from the first edge of any lane {SETTLE * 1e12:.0f} ps after each step "
           f"({SETTLE_CARRY * 1e12:.0f} ps after the start and after a carry), "
           f"order {os.environ.get('RING_ORDER') or 'band by band'}")
     print("# band  f_low  f_mid  f_high (GHz)  span_pct  kvco_per_v  step_pct")
