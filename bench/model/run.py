@@ -5,12 +5,12 @@ loop run as RTL and models in Verilator (the architecture, "Benches and models":
 
 1. Measure, at this corner and temperature (ngspice, $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
    - the ring: every band at vctrl = 0.20 V, vdd/2 and vdd - 0.20 V, in one stepped transient of
-     bench/ring_sweep.sp (bench/ring.py's sweep, shortened: one period a point from the first edge
-     of any lane phase 200 ps after each step, 500 ps after the start and after bands 7, 15 and 23,
-     where the ring bench takes two periods of ph0 from its first rising edge 200 ps after each
-     step);
+     bench/ring_sweep.sp (bench/ring.py's sweep, as the ring bench's: one period a point from the
+     first edge of any lane phase 200 ps after each step, 500 ps after the start and after bands
+     7, 15 and 23);
    - the ring again at the far temperature (125 C when the run's is -40 or 25 C, -40 C when it is
-     125 C), the same points and waits with a .temp card after the header's;
+     125 C), with a .temp card after the header's, at the bands the search can keep at 220, 250
+     and 280 MHz (the pair at mid-rail around 16 fref in the near table) and band 16;
    - bench/model/blocks_dc.sp: Iup, Idn and Iup - Idn with both on (the pump), the net current
      into vctrl in standby (pump tristated, vmid off, the V-to-I's input, the OTA on), and vmid's
      source, each at the same three control voltages;
@@ -60,7 +60,7 @@ import gen_ring_table  # noqa: E402
 N = 16
 FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
-RING_PERIODS = 1              # periods a ring point (ring bench: 2)
+RING_PERIODS = 1              # periods a ring point, as the ring bench's
 # the ring's wait after a step and its floor are the ring bench's (bench/ring.py: settle_after,
 # f_floor_units); after 15 to 16 its periods ran 0.22 % slow from 240 ps and 0.02 % from 460 ps
 # (tt, 25 C), after 23 to 24 0.04 % slow from 160 ps and 0.003 % from 390 ps (ss, 125 C)
@@ -154,7 +154,14 @@ def ring_points(vdd):
     return [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
 
 
-def sweep_ring(vdd, out, order, folder="ring", temp=None):
+def settle_jump(previous, point):
+    """The far sweep's wait: as the ring bench's, and the longer one after a jump of bands."""
+    if previous is not None and abs(point[0] - previous[0]) > 1:
+        return ring.SETTLE_CARRY
+    return ring.settle_after(previous, point)
+
+
+def sweep_ring(vdd, out, order, folder="ring", temp=None, settle=ring.settle_after):
     """The ring at the points [(band, vctrl), ...] in one stepped transient of
     bench/ring_sweep.sp, at temp (C) if given, else the header's; returns ({(band, vctrl): f in
     GHz}, FIRST): FIRST is the ring's start, en rising to aux0's first rising edge (the divider's
@@ -165,11 +172,12 @@ def sweep_ring(vdd, out, order, folder="ring", temp=None):
     lines = [] if temp is None else [f".temp {temp:g}"]
     where = "" if temp is None else f" at {temp:g} C"
     f, tstop, ex = ring.sweep(order, os.path.join(out, "runs", folder), f"model bench: ring sweep{where}",
-                              lines=lines, n_periods=RING_PERIODS, settle=ring.settle_after, floor=ring.f_floor_units, any_phase=True,
+                              lines=lines, n_periods=RING_PERIODS, settle=settle, floor=ring.f_floor_units, any_phase=True,
                               extra_meas=[("aux0_first", ".meas tran aux0_first when v(aux0)={vdd/2} rise=1")])
     print(f"# ring{where}: {len(order)} points in one transient of {tstop * 1e9:.1f} ns, {RING_PERIODS} period a point "
           f"from the first edge of any lane {ring.SETTLE * 1e12:.0f} ps after each step "
-          f"({ring.SETTLE_CARRY * 1e12:.0f} ps after the start and after bands 7, 15 and 23), "
+          f"({ring.SETTLE_CARRY * 1e12:.0f} ps after the start, after a carry"
+          f"{'' if settle is ring.settle_after else ' and after a jump of bands'}), "
           f"{time.time() - t0:.0f} s")
     first = (ex["aux0_first"] - EN_50) * f[order[0]] * 1e9
     if not 0 < first < 3:
@@ -177,22 +185,62 @@ def sweep_ring(vdd, out, order, folder="ring", temp=None):
     return f, first
 
 
-def measure_ring(vdd, out, temp=None):
+def measure_ring(vdd, out, temp=None, bands=range(32)):
+    """The ring at the three points of each band in bands. A band not measured (the far table
+    only) is filled from its measured neighbours by their step ratio at each point; the model
+    never runs it (a temp_keep run that keeps such a band fails)."""
     pts = ring_points(vdd)
-    order = [(b, vc) for b in range(32) for vc in (pts if b % 2 == 0 else pts[::-1])]
+    bands = sorted(bands)
+    order = [(b, vc) for i, b in enumerate(bands) for vc in (pts if i % 2 == 0 else pts[::-1])]
     if temp is None:
         f, first = sweep_ring(vdd, out, order)
         csv = os.path.join(out, "fit", "ring_fit.csv")
     else:
-        f, first = sweep_ring(vdd, out, order, folder="ring_far", temp=temp)
+        f, first = sweep_ring(vdd, out, order, folder="ring_far", temp=temp, settle=settle_jump)
         csv = os.path.join(out, "fit", "ring_fit_far.csv")
+    rows = fill_bands({b: [f[(b, v)] for v in pts] for b in bands})
     with open(csv, "w") as fh:
         fh.write("band,vctrl,f_ghz\n")
         for b in range(32):
-            for v in pts:
-                fh.write(f"{b},{v:.4f},{f[(b, v)]:.6f}\n")
-    table = np.array([[f[(b, v)] * 1e9 for v in pts] for b in range(32)])
+            for k, v in enumerate(pts):
+                fh.write(f"{b},{v:.4f},{rows[b][k]:.6f}\n")
+    table = np.array([[x * 1e9 for x in rows[b]] for b in range(32)])
     return pts, table, csv, first
+
+
+def fill_bands(rows):
+    """All 32 bands from the measured ones, {band: [f at each point]}: a band between two measured
+    bands by their geometric step, one outside them by the nearest measured pair's step."""
+    meas = sorted(rows)
+    if len(meas) == 32:
+        return rows
+    if len(meas) < 2:
+        fail(f"ring: {len(meas)} band measured, two are needed to fill the table")
+    full = {}
+    for b in range(32):
+        if b in rows:
+            full[b] = rows[b]
+            continue
+        below = [m for m in meas if m < b]
+        above = [m for m in meas if m > b]
+        lo, hi = (below[-1], above[0]) if below and above else ((meas[0], meas[1]) if not below else (meas[-2], meas[-1]))
+        full[b] = [rows[lo][k] * (rows[hi][k] / rows[lo][k]) ** ((b - lo) / (hi - lo)) for k in range(3)]
+    return full
+
+
+def far_bands(table):
+    """The bands the search can keep at 220, 250 and 280 MHz, the pair whose frequencies at
+    mid-rail bracket N fref in the near table, and band 16, which the model's table check reads."""
+    mid = table[:, 1]
+    keep = {16}
+    for fref in FREFS:
+        below = [b for b in range(32) if mid[b] <= N * fref]
+        above = [b for b in range(32) if mid[b] > N * fref]
+        if below:
+            keep.add(max(below, key=lambda b: mid[b]))
+        if above:
+            keep.add(min(above, key=lambda b: mid[b]))
+    return sorted(keep)
 
 
 def run_dc(out):
@@ -553,12 +601,21 @@ def main():
     for d in downs:
         print(f"# ring: not monotonic: {d}")
 
-    # the ring at the other temperature extreme
+    # the ring at the other temperature extreme, at the bands the search can keep
     far_temp = -40.0 if float(spice.env("SIGNOFF_TEMP")) > 100 else 125.0
     t0 = time.time()
-    _, table_far, csv_far, _ = measure_ring(vdd, out, far_temp)
+    far_measured = far_bands(table)
+    _, table_far, csv_far, _ = measure_ring(vdd, out, far_temp, far_measured)
     far_sweep_s = time.time() - t0
-    downs = gen_ring_table.write(csv_far, os.path.join(fitdir, "ring_table_far.svh"), measured=True, far=True)
+    svh_far = os.path.join(fitdir, "ring_table_far.svh")
+    downs = gen_ring_table.write(csv_far, svh_far, measured=True, far=True)
+    note = (f"// Measured: bands {', '.join(str(b) for b in far_measured)} (the pairs around 16 x 220, 250 "
+            f"and 280 MHz at mid-rail, and band 16);\n// every other band filled from its measured "
+            f"neighbours by their step ratio, not used (bench/model/run.py, temp_keep).\n")
+    text = open(svh_far).read()
+    open(svh_far, "w").write(text.replace("\n\n", "\n" + note + "\n", 1))
+    print(f"# ring at {far_temp:g} C: bands {' '.join(str(b) for b in far_measured)} measured, "
+          f"the others filled and not used")
     for d in downs:
         print(f"# ring at {far_temp:g} C: not monotonic: {d}")
     blk = measure_blocks(out, pts)
@@ -659,6 +716,9 @@ def main():
         if "ASSERT_FAILS" in vals:
             assert_failures += int(vals["ASSERT_FAILS"])
         locked = re.search(r"^DONE$", log, re.M) is not None and vals.get("SEARCHES") == "1"
+        if locked and int(vals["BAND"]) not in far_measured:
+            fail(f"temp_keep, {fref / 1e6:.0f} MHz: band {vals['BAND']} kept, not measured at {far_temp:g} C "
+                 f"(bands {far_measured})")
         margin = None
         if locked:
             vc = float(vals["VCTRL_LOCKED"])
