@@ -11,7 +11,10 @@ buffer gives fb and the flop's clock q4 (cells pfd cp ota lpf vmid bias reflost 
 
 - the droop deck, bench/holdover.sp: the detector, pump, OTA, filter, vmid (off), bias, flop and
   divider, the reference a copy of fb (locked, phase 0) for NREF rising edges, then stopped,
-  lock = 1 and cp_en = 1 throughout the locked part. It runs TAFTER past the first missing edge's
+  lock = 1 and cp_en = 1 throughout the locked part. Four edges are enough: the filter, OTA and
+  bias start at their operating point with vctrl at mid-rail, and the divider and flop repeat from
+  their second cycle, so ten edges gave the same droop_mv, charge_fc, pump_on_ns, ref_lost_ns and
+  sample_ns to the printed digit (tt, 3.52 GHz). It runs TAFTER past the first missing edge's
   due time, past the pump's opening (pump_on_ns, under 3 ns), and reads the droop from the
   filter's charge (C1 and C2 together), so it need not wait for C2 to share with C1.
 - the trip deck, bench/holdover_trip.sp: the detector, pump (as the detector's load), flop and
@@ -23,7 +26,11 @@ buffer gives fb and the flop's clock q4 (cells pfd cp ota lpf vmid bias reflost 
   (sample_ns, measured by the droop deck) to 50 ps after it, 80 ps apart; each later run's six
   lags split the bracket (the largest lag that did not trip, the least that did) into seven, so
   two runs leave 11 ps. A first run that brackets nothing widens the next run's lags: down to
-  zero if every lag tripped, up to 0.85 of the reference period if none did.
+  zero if every lag tripped, up to 0.85 of the reference period if none did. The threshold's
+  distance before the flop's sampling edge does not depend on the frequency (the same 11 ps
+  bracket at both ends at every corner), so 4.48 GHz, whose decks are shorter, is searched first
+  and 3.52 GHz starts from its bracket: one run of six lags from 10 ps below it to 10 ps above,
+  about 6 ps apart. A start that brackets nothing falls back to the whole search.
 
 Prints, per frequency (suffix _3g52 or _4g48): the droop deck's figures (droop_mv, charge_fc,
 pump_opened, ref_lost_seen, false_trip, locked_drift_mv, settle_mv, charge_droop_mv,
@@ -48,13 +55,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
 FRINGS = [(3.52e9, "3g52"), (4.48e9, "4g48")]   # the ring at the range's ends; the reference at /16
-NREF = 10          # reference rising edges before it stops: lock is high over the last nine
+NREF = 4           # reference rising edges before it stops: lock is high over the last two
 TAFTER = 10e-9     # after the first missing edge's due time
 TSTEP = 1.5e-12    # maximum step: at 2 ps the droop deck aborted at ff (the divider, as its design deck)
 NLAG = 6           # lags a trip deck (bench/holdover_trip.sp's cycles)
 PASSES = 3         # trip decks a frequency at most (two when the first brackets the trip)
 RES = 15e-12       # a bracket this narrow ends the search
 DFB0 = 80e-12      # the first trip deck's guess of fb's delay after the trapezoid's edge 16
+PAD = 10e-12       # a search started from the other frequency's bracket: this much either side
 FIGURES = ["droop_mv", "charge_fc", "pump_opened", "ref_lost_seen", "false_trip", "locked_drift_mv",
            "settle_mv", "charge_droop_mv", "vctrl_before_v", "fb_high_ns", "sample_ns", "tdue_ns"]
 # printed by the deck only when the event came within it (pump_opened, ref_lost_seen = 1): a pump
@@ -143,13 +151,19 @@ def trip_run(base, fring, tag, k, lags, dfb):
     return res, clears, tstop, wall
 
 
-def margin(base, fring, tag, sample):
-    """Bracketing search for the least lag that trips; at most PASSES trip decks."""
+def margin(base, fring, tag, sample, start=None):
+    """Bracketing search for the least lag that trips; at most PASSES trip decks, one more when a
+    start (the other frequency's bracket, less its sample_ns, and its offset) misses."""
     tfb = 16 / fring
     lo, hi = None, None            # measured lags: the largest that did not trip, the least that did
-    lags, dfb = [sample + (-350 + 80 * i) * 1e-12 for i in range(NLAG)], DFB0
+    coarse = [sample + (-350 + 80 * i) * 1e-12 for i in range(NLAG)]
+    lags, dfb, passes = coarse, DFB0, PASSES
+    if start is not None:
+        low, high, off = start[0] - PAD, start[1] + PAD, start[2]
+        lags = [sample + low + (high - low) * i / (NLAG - 1) - off for i in range(NLAG)]
+        passes += 1
     sim, wall, runs, clears = 0.0, 0.0, 0, []
-    for k in range(1, PASSES + 1):
+    for k in range(1, passes + 1):
         res, cl, stop, w = trip_run(base, fring, tag, k, lags, dfb)
         sim, wall, runs, clears = sim + stop, wall + w, runs + 1, clears + cl
         pts = sorted(res)
@@ -167,11 +181,18 @@ def margin(base, fring, tag, sample):
         # the next lags split the bracket into NLAG + 1, programmed through this run's offset
         # (measured less programmed: fb's delay against dfb, the same in every cycle)
         off = sum(l for l, _ in res) / NLAG - sum(lags) / NLAG
+        if hi is not None and lo is not None and hi - lo <= RES:
+            break
+
+        # start missed: run the whole search
+        if start is not None and k == 1 and (lo is None or hi is None):
+            print(f"# {tag}: the start did not bracket the trip, coarse lags next")
+            lags = coarse
+            continue
+
         a = lo if lo is not None else 0.0
         b = hi if hi is not None else 0.85 * tfb
         if b <= a:                 # no trip up to 0.85 of the period: a bound, not a bracket
-            break
-        if hi is not None and lo is not None and hi - lo <= RES:
             break
         lags = [a - off + (b - a) * (i + 1) / (NLAG + 1) for i in range(NLAG)]
     found = hi is not None
@@ -184,7 +205,8 @@ def margin(base, fring, tag, sample):
         out["en_opened"] = 1.0 if len(opened) == len(clears) else 0.0
         if opened:
             out["en_return_ps"] = max(opened)
-    return out, sim, wall
+    bracket = (lo - sample, hi - sample, off) if found and lo is not None else None
+    return out, sim, wall, bracket
 
 
 def main():
@@ -194,15 +216,21 @@ def main():
           f"ring at {', '.join(f'{f / 1e9:g}' for f, _ in FRINGS)} GHz, reference stopped after {NREF} "
           f"edges, {TAFTER * 1e9:g} ns after; trip margin in at most {PASSES} decks of {NLAG} lags; "
           f"step {TSTEP * 1e12:g} ps")
-    per, sim_ns, sim_wall = {}, 0.0, 0.0
-    for fring, tag in FRINGS:
+    per, trip_names, sim_ns, sim_wall, start = {}, {}, 0.0, 0.0, None
+
+    # search the higher frequency first
+    for fring, tag in sorted(FRINGS, reverse=True):
         d, stop, w = droop(base, fring, tag)
         sim_ns, sim_wall = sim_ns + stop * 1e9, sim_wall + w
-        m, s, w = margin(base, fring, tag, d["sample_ns"] * 1e-9)
+        m, s, w, bracket = margin(base, fring, tag, d["sample_ns"] * 1e-9, start)
         sim_ns, sim_wall = sim_ns + s * 1e9, sim_wall + w
+        start = start or bracket
         d.update(m)
-        per[tag] = (fring, d)
-        names = FIGURES + [n for n, f in EVENTS if d[f] == 1.0] + list(m)
+        per[tag], trip_names[tag] = (fring, d), list(m)
+
+    for _, tag in FRINGS:
+        d = per[tag][1]
+        names = FIGURES + [n for n, f in EVENTS if d[f] == 1.0] + trip_names[tag]
         for name in names:
             print(f"{name}_{tag} = {d[name]:.6g}")
     worst_f, worst = max(per.values(), key=lambda p: p[1]["droop_mv"])
