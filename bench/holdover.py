@@ -59,7 +59,8 @@ NREF = 4           # reference rising edges before it stops: lock is high over t
 TAFTER = 10e-9     # after the first missing edge's due time
 TSTEP = 1.5e-12    # maximum step: at 2 ps the droop deck aborted at ff (the divider, as its design deck)
 NLAG = 6           # lags a trip deck (bench/holdover_trip.sp's cycles)
-PASSES = 3         # trip decks a frequency at most (two when the first brackets the trip)
+PASSES = 3         # trip decks a frequency at most (two when the first brackets the trip, one
+                   # more when a start from the other frequency misses)
 RES = 15e-12       # a bracket this narrow ends the search
 DFB0 = 80e-12      # the first trip deck's guess of fb's delay after the trapezoid's edge 16
 PAD = 10e-12       # a search started from the other frequency's bracket: this much either side
@@ -214,7 +215,8 @@ def main():
     base = os.path.join(spice.env("SIGNOFF_DIR"), "runs", "holdover")
     print(f"# holdover bench at {os.environ.get('SIGNOFF_CORNER')} {os.environ.get('SIGNOFF_TEMP')} C: "
           f"ring at {', '.join(f'{f / 1e9:g}' for f, _ in FRINGS)} GHz, reference stopped after {NREF} "
-          f"edges, {TAFTER * 1e9:g} ns after; trip margin in at most {PASSES} decks of {NLAG} lags; "
+          f"edges, {TAFTER * 1e9:g} ns after; trip margin in at most {PASSES} decks of {NLAG} lags, "
+          f"{FRINGS[0][0] / 1e9:g} GHz started from {FRINGS[1][0] / 1e9:g} GHz's bracket; "
           f"step {TSTEP * 1e12:g} ps")
     per, trip_names, sim_ns, sim_wall, start = {}, {}, 0.0, 0.0, None
 
