@@ -18,10 +18,13 @@ specification's supply range, 0.665 and 0.735 V, in place of T1 and T2 (the wind
 V2 - 0.20 V); prints supply_margin_mv, the least over the six. And the lock point's shift: the
 band searched for 4.000 GHz at the corner's supply, its vctrl for 4.000 GHz at that supply less
 and plus 10 mV; prints lock_shift_mv_per_10mv, (vctrl(vdd + 10 mV) - vctrl(vdd - 10 mV)) / 2.
-Each frequency is one short run of the ring bench's sweep deck (bench/ring_sweep.sp through
-bench/ring.py's sweep, one point, 2 periods as the ring bench), with a .temp card, or a .param vdd
-card, after the header's; the ring bench's own checks fail the run (exit 1). About 35 points a
-corner for the temperature cases, 45 more for the supply's.
+The searches at one temperature or supply run side by side, one step of each in the same
+stepped transient of the ring bench's sweep deck (bench/ring_sweep.sp through bench/ring.py's
+sweep, measured as the ring bench measures, 500 ps after a carry or a jump of bands), with a
+.temp card or a .param vdd card after the header's; the window's points of the kept bands are
+one more such transient a temperature or supply. The ring bench's own checks fail the run (exit
+1). About 35 points a corner for the temperature cases, 45 more for the supply's, in about 35
+transients.
 """
 import os, sys, time
 
@@ -43,35 +46,56 @@ class Ring:
     differs, then a .param vdd card after the header's)."""
 
     def __init__(self, out, vdd0):
-        self.out, self.vdd0, self.f = out, vdd0, {}
+        self.out, self.vdd0, self.f, self.runs = out, vdd0, {}, 0
 
-    def freq(self, band, vc, temp, vdd):
-        key = (band, round(vc, 5), temp, round(vdd, 4))
-        if key not in self.f:
-            lines, tag = [], f"b{band:02d}_v{vc:.4f}"
+    @staticmethod
+    def key(band, vc, temp, vdd):
+        return band, round(vc, 5), temp, round(vdd, 4)
+
+    def measure(self, points):
+        """Simulates the points [(band, vctrl, temp, vdd), ...] not yet known, one transient for
+        each temperature and supply."""
+        todo = [k for k in dict.fromkeys(self.key(*p) for p in points) if k not in self.f]
+        for temp, vdd in dict.fromkeys((k[2], k[3]) for k in todo):
+            # bands up, vctrl up in one band and down in the next, as the ring bench steps them
+            group = [(b, vc) for b, vc, t, v in todo if (t, v) == (temp, vdd)]
+            bands = sorted({b for b, _ in group})
+            group = [(b, vc) for i, b in enumerate(bands)
+                     for vc in sorted((x for c, x in group if c == b), reverse=i % 2 == 1)]
+            lines, tag = [], f"run{self.runs:02d}"
             if temp is not None:
                 lines.append(f".temp {temp}")
-                tag = f"t{temp}_{tag}"
+                tag += f"_t{temp}"
             if abs(vdd - self.vdd0) > 1e-6:
                 lines.append(f".param vdd={vdd:.4f}")
-                tag = f"vdd{vdd:.4f}_{tag}"
+                tag += f"_vdd{vdd:.4f}"
             where = f"{temp} C" if temp is not None else "the corner's temperature"
-            f, _ = ring_bench.sweep([(band, vc)], os.path.join(self.out, tag),
-                                    f"drift bench, band {band}, vctrl {vc:.4f} V, {where}, vdd {vdd:.4f} V",
-                                    lines=lines)
-            self.f[key] = f[(band, vc)] * 1e9
+            f, _ = ring_bench.sweep(group, os.path.join(self.out, tag),
+                                    f"drift bench, {len(group)} points, {where}, vdd {vdd:.4f} V",
+                                    lines=lines, n_periods=ring_bench.RING_PERIODS, settle=ring_bench.settle_jump,
+                                    floor=ring_bench.f_floor_units, any_phase=True)
+            self.runs += 1
+            for (b, vc), x in f.items():
+                self.f[(b, vc, temp, vdd)] = x * 1e9
+
+    def freq(self, band, vc, temp, vdd):
+        key = self.key(band, vc, temp, vdd)
+        if key not in self.f:
+            self.measure([key])
         return self.f[key]
 
 
-def search(ring, vdd, temp, target):
-    lo, hi = 0, 31
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if ring.freq(mid, vdd / 2, temp, vdd) < target:
-            lo = mid
-        else:
-            hi = mid
-    return min((lo, hi), key=lambda b: abs(ring.freq(b, vdd / 2, temp, vdd) - target))
+def search(ring, vdd, temp, targets):
+    """The logic's search for each target at once: binary over band at vctrl = vdd/2, then the
+    nearer of the bracketing pair. Returns {target: band}."""
+    span = {t: [0, 31] for t in targets}
+    while any(hi - lo > 1 for lo, hi in span.values()):
+        mids = {t: (lo + hi) // 2 for t, (lo, hi) in span.items() if hi - lo > 1}
+        ring.measure([(m, vdd / 2, temp, vdd) for m in mids.values()])
+        for t, m in mids.items():
+            span[t][ring.freq(m, vdd / 2, temp, vdd) >= t] = m
+    ring.measure([(b, vdd / 2, temp, vdd) for pair in span.values() for b in pair])
+    return {t: min(pair, key=lambda b: abs(ring.freq(b, vdd / 2, temp, vdd) - t)) for t, pair in span.items()}
 
 
 def vctrl_for(ring, vdd, band, temp, target):
@@ -82,11 +106,15 @@ def vctrl_for(ring, vdd, band, temp, target):
     return v[i] + (target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
 
 
-def case(ring, c1, c2, target):
-    """c1, c2: (temp, vdd) where the band is searched and where it is kept."""
-    band = search(ring, c1[1], c1[0], target)
-    vc = vctrl_for(ring, c2[1], band, c2[0], target)
-    return c1, c2, target, band, vc, 1e3 * min(vc - LOW, c2[1] - LOW - vc)
+def cases(ring, c1, c2, targets):
+    """c1, c2: (temp, vdd) where the bands are searched and where they are kept."""
+    bands = search(ring, c1[1], c1[0], targets)
+    ring.measure([(b, x, c2[0], c2[1]) for b in bands.values() for x in (LOW, c2[1] / 2, c2[1] - LOW)])
+    out = []
+    for target in targets:
+        vc = vctrl_for(ring, c2[1], bands[target], c2[0], target)
+        out.append((c1, c2, target, bands[target], vc, 1e3 * min(vc - LOW, c2[1] - LOW - vc)))
+    return out
 
 
 def table(kind, res):
@@ -102,10 +130,10 @@ def main():
     ring_bench.check_decks()
     ring = Ring(os.path.join(spice.env("SIGNOFF_DIR"), "runs"), vdd)
     pairs = ((0, 1), (1, 0))
-    res_t = [case(ring, (TEMPS[i], vdd), (TEMPS[j], vdd), f) for i, j in pairs for f in TARGETS]
-    res_v = [case(ring, (None, SUPPLIES[i]), (None, SUPPLIES[j]), f) for i, j in pairs for f in TARGETS]
+    res_t = [r for i, j in pairs for r in cases(ring, (TEMPS[i], vdd), (TEMPS[j], vdd), TARGETS)]
+    res_v = [r for i, j in pairs for r in cases(ring, (None, SUPPLIES[i]), (None, SUPPLIES[j]), TARGETS)]
     f0 = TARGETS[1]
-    band = search(ring, vdd, None, f0)
+    band = search(ring, vdd, None, [f0])[f0]
     vc_lo, vc_hi = (vctrl_for(ring, vdd + d, band, None, f0) for d in (-SHIFT_STEP, SHIFT_STEP))
     table("temperature", res_t)
     table("supply", res_v)
@@ -115,6 +143,7 @@ def main():
     print(f"supply_margin_mv = {min(r[5] for r in res_v):.1f}")
     print(f"lock_shift_mv_per_10mv = {1e3 * (vc_hi - vc_lo) / 2:.2f}")
     print(f"points = {len(ring.f)}")
+    print(f"transients = {ring.runs}")
     spice.print_cost()
     print(f"wall_s = {time.time() - t_start:.0f}")
 

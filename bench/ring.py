@@ -99,6 +99,14 @@ def settle_after(previous, point):
     return SETTLE
 
 
+def settle_jump(previous, point):
+    """As settle_after, and the longer wait after a step of more than one band (the model bench's
+    far sweep and the drift bench step across the band range)."""
+    if previous is not None and abs(point[0] - previous[0]) > 1:
+        return SETTLE_CARRY
+    return settle_after(previous, point)
+
+
 def pwl(name, node, pts):
     body = [f"+ {t * 1e12:.3f}p {v}" for t, v in pts]
     return "\n".join([f"{name} {node} 0 pwl("] + body + ["+ )"])

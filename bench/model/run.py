@@ -154,13 +154,6 @@ def ring_points(vdd):
     return [WIN_MARGIN, vdd / 2, vdd - WIN_MARGIN]
 
 
-def settle_jump(previous, point):
-    """The far sweep's wait: as the ring bench's, and the longer one after a jump of bands."""
-    if previous is not None and abs(point[0] - previous[0]) > 1:
-        return ring.SETTLE_CARRY
-    return ring.settle_after(previous, point)
-
-
 def sweep_ring(vdd, out, order, folder="ring", temp=None, settle=ring.settle_after):
     """The ring at the points [(band, vctrl), ...] in one stepped transient of
     bench/ring_sweep.sp, at temp (C) if given, else the header's; returns ({(band, vctrl): f in
@@ -196,7 +189,7 @@ def measure_ring(vdd, out, temp=None, bands=range(32)):
         f, first = sweep_ring(vdd, out, order)
         csv = os.path.join(out, "fit", "ring_fit.csv")
     else:
-        f, first = sweep_ring(vdd, out, order, folder="ring_far", temp=temp, settle=settle_jump)
+        f, first = sweep_ring(vdd, out, order, folder="ring_far", temp=temp, settle=ring.settle_jump)
         csv = os.path.join(out, "fit", "ring_fit_far.csv")
     rows = fill_bands({b: [f[(b, v)] for v in pts] for b in bands})
     with open(csv, "w") as fh:
