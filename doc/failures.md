@@ -313,6 +313,15 @@ block.
   against 8) is half the transistors' settling time. Fix: the deck back to 260 ns after the wake.
 - **The V-to-I input's load check read 0.35 pA at each pin.** Cause: rshunt = 1e12 on the driven
   node at 0.35 V. Fix: bench/settle_input.sp has no rshunt; it converges without one.
+- **A shorter plain-Newton start for the ring decks, tried and not kept.** Every stopped-ring
+  operating point of bench/ring_sweep.sp (the drift bench's points, tt, ss and ff) spent itl1's
+  1000 plain Newton iterations failing before gmin stepping found it in about 750, a third of a
+  short run. At itl1 = 100 the same decks gave the same readings to 7 digits with 1000
+  iterations fewer. But bench/noise/ring_cell.sp must stay card for card the sweep's circuit
+  (model/jitter.py checks it), and in its ring-noise deck (ff, -40 C) gmin stepping itself needs
+  more than 100 iterations a step: it failed there, as did source stepping. Kept: itl1 = 1000;
+  the drift bench now runs its points in 35 stepped transients in place of 87 runs, so that most
+  of the operating points are gone instead.
 
 ## Ring and V-to-I
 
