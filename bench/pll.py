@@ -10,11 +10,14 @@ Each of loop, step and wake runs one transistor deck of the whole core, bench/co
 around ip/bosring_core.sp, with the logic (rtl/) in Verilator through d_cosim
 (bench/cosim/bosring_cosim.sv, built here by `ngspice vlnggen` into the run folder), at most
 600 ns simulated (architecture, "Benches and models" and "Simulation cost"). Before it:
-1. Band: the script's own ring measurement at this corner (bench/ring.sp at vctrl = vdd/2), a
-   binary search over band[4:0] ending on the bracketing pair and keeping the nearer band (as the
-   logic's SEARCH, design review DR-2); the same deck at vdd/2 + 20 mV gives the band's gain, and
-   from both the control voltage v_est that gives N fref. The host (bench/cosim/cfg_loader.sv)
-   writes the band into CTRL with BAND_OVR.
+1. Band: the script's own ring measurement at this corner (bench/ring.sp at vctrl = vdd/2), the
+   band that the logic's binary search over band[4:0] keeps (SEARCH, design review DR-2), the
+   nearer of the bracketing pair; the search starts at band 15 as the logic does and then aims at
+   that pair, so it runs about three ring decks where the halving runs five or six. The same deck
+   at vdd/2 + 20 mV gives the band's gain, and from both the control voltage v_est that gives
+   N fref. Each ring deck stops once its measure must be over, from the slowest the band can run
+   beside the bands already measured. The host (bench/cosim/cfg_loader.sv) writes the band into
+   CTRL with BAND_OVR.
 2. Loop only: an open-loop run of the core (bench/loop.sp, ideal controls, the pump off, C1 and
    C2 at v_est) measures the core's own frequency and corrects v_est to v_lock, the locked vctrl
    of this corner (step and wake take v_lock from the real-number model fitted at the corner).
@@ -52,6 +55,7 @@ product (the plan's budget is about 150,000), and the wall and CPU seconds.
 Prints name = number; exits non-zero when a simulation fails or a figure cannot be made.
 Env (design aids, not for sign-off): BOSRING_SEARCH=1 turns the loop bench into make search's
 run; LOOP_MODEL_ONLY=1 runs the real-number model from the loop deck's start in place of the deck;
+START_ONLY=1 stops the step and wake benches once their start is chosen, before the logic build;
 LOOP_TSTEP (maximum step, default TSTEP), LOOP_TSTOP (the loop deck's stop
 time), LOOP_PLOT (a PNG path), SEARCH_TSTOP (make search's stop time).
 """
@@ -60,14 +64,26 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import ring  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 250e6
 N = 16
-T_OPEN = 13e-9            # open-loop run: the ring starts at 1 ns; its frequency from the lane
-                          # phase ph0 over the last 9 ns (36 periods; an edge's 0.1 ps is 1e-5)
-T_OPEN_SETTLE = 3e-9      # from the ring's start to the first edge counted: the start has passed
+T_OPEN = 7e-9             # open-loop run: the ring starts at 1 ns; its frequency from the lane
+                          # phase ph0 over the last 5 ns (20 periods). Its periods show no start
+                          # transient, and this window read within 4 ppm of a 13 ns run's last
+                          # 9 ns at tt and ff (6 uV of v_lock)
+T_OPEN_SETTLE = 1e-9      # from the ring's start to the first edge counted
 DV_GAIN = 0.02            # the band's gain from the ring deck at vdd/2 and vdd/2 + 20 mV
+RING_EN = 120e-12         # bench/ring.sp: en high, the ring started
+RING_SPAN = 6.5           # periods from the start to the end of the ring deck's measure (the sixth
+                          # rising ph0 edge; the first comes within a period of the start)
+BAND_STEP = 1.025         # the band step the search aims with
+BAND_STEP_MAX = 1.05      # a bound on one band step (the ring bench's largest is 3.5%)
+NO_OP_ITER = ".options noopiter"
+# The open-loop deck starts its operating point at gmin stepping, where plain Newton failed after
+# itl1's 1000 iterations in every run. The ring decks keep the plain start: gmin stepping moved
+# their edges by some fs, which shifted a printed edge and the gain by 0.1%.
 LOCK_PS = 10.0            # detector phase error bound for lock
 LOCK_CYCLES = 64
 SIGN_CYCLES = 10          # the comparisons after ACQUIRE whose correction's sign is checked
@@ -129,34 +145,66 @@ def env(name):
         fail(str(e))
 
 
-def ring_freq(band, vc, out, tag="mid"):
-    """The ring bench's deck at one band and control voltage: frequency in Hz."""
+def ring_freq(band, vc, out, tag="mid", f_low=None):
+    """The ring bench's deck at one band and control voltage: frequency in Hz. f_low (Hz), the
+    slowest the ring can run there, stops the deck once its measure must be over; a ring slower
+    than that leaves the measure open, and the deck runs again to the slowest band's stop time."""
     bits = " ".join(f"b{i}={(band >> i) & 1}" for i in range(5))
-    try:
-        log, _ = spice.run(os.path.join(out, f"ring_b{band:02d}_{tag}"), f"ring at band {band}",
-                           f"{bits} vc={vc:.5f}", ["bench/ring.sp"], spice.RING_TSTOP)
-        t1, t2 = spice.measures(log, ["t1", "t2"])
-    except spice.SimError as e:
-        fail(f"ring at band {band}: {e}")
-    return 4 / (t2 - t1)
+    stops = [spice.RING_TSTOP]
+    if f_low and RING_EN + RING_SPAN / f_low < spice.RING_TSTOP:
+        stops.insert(0, RING_EN + RING_SPAN / f_low)
+    for tstop in stops:
+        try:
+            log, _ = spice.run(os.path.join(out, f"ring_b{band:02d}_{tag}"), f"ring at band {band}",
+                               f"{bits} vc={vc:.5f} tstop={tstop:.4e}", ["bench/ring.sp"], tstop)
+            t1, t2 = spice.measures(log, ["t1", "t2"])
+            return 4 / (t2 - t1)
+        except spice.SimError as e:
+            if tstop == spice.RING_TSTOP:
+                fail(f"ring at band {band}: {e}")
+            print(f"# ring at band {band}: no sixth edge by {tstop * 1e9:.2f} ns, run again to "
+                  f"{spice.RING_TSTOP * 1e9:g} ns")
+
+
+def slowest(band, f):
+    """A floor under band's frequency at vdd/2 from the bands measured there (f, Hz)."""
+    below = [b for b in f if b < band]
+    above = [b for b in f if b > band]
+    floor = ring.f_floor_units(band)
+    if below:
+        return max(floor, f[max(below)])
+    if above:
+        return max(floor, f[min(above)] / BAND_STEP_MAX ** (min(above) - band))
+    return floor
 
 
 def search_band(vdd, target, out):
-    """Binary search at vctrl = vdd/2 as the logic does: keep the nearer of the bracketing pair."""
+    """The band the logic's binary search at vctrl = vdd/2 keeps: the nearer of the bracketing
+    pair. The ring rises with the band, so any search that measures both bands of the pair finds
+    the same one; this one starts where the logic does and then aims at the pair."""
     f = {}
-    lo, hi = 0, 31
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        f[mid] = ring_freq(mid, vdd / 2, out)
-        if f[mid] < target:
-            lo = mid
+    band = 15
+    while True:
+        f[band] = ring_freq(band, vdd / 2, out, f_low=slowest(band, f))
+        lo = max([b for b in f if f[b] < target], default=-1)
+        hi = min([b for b in f if f[b] >= target], default=32)
+        if hi - lo == 1:
+            break
+        if hi < lo:
+            fail(f"band search: the ring at vdd/2 does not rise with the band ({lo}, {hi})")
+
+        # aim between the nearest bands measured on either side, or by band steps from one side
+        if lo >= 0 and hi <= 31:
+            aim = lo + (hi - lo) * np.log(target / f[lo]) / np.log(f[hi] / f[lo])
+        elif lo >= 0:
+            aim = lo + np.log(target / f[lo]) / np.log(BAND_STEP)
         else:
-            hi = mid
-    for b in (lo, hi):
-        if b not in f:
-            f[b] = ring_freq(b, vdd / 2, out)
-    band = min((lo, hi), key=lambda b: abs(f[b] - target))
-    return band, f
+            aim = hi + np.log(target / f[hi]) / np.log(BAND_STEP)
+        band = int(min(max(np.floor(aim), lo + 1), hi - 1))
+        if band in f:
+            fail(f"band search: band {band} measured twice")
+    pair = [b for b in (lo, hi) if 0 <= b <= 31]
+    return min(pair, key=lambda b: abs(f[b] - target)), f
 
 
 def band_gain(vdd, out):
@@ -167,7 +215,8 @@ def band_gain(vdd, out):
           ", ".join(f"{b}: {fmeas[b]/1e9:.3f} GHz" for b in sorted(fmeas)))
     print(f"band = {band}")
     print(f"band_error_pct = {100 * (fmeas[band] / target - 1):.3f}")
-    kvco = (ring_freq(band, vdd / 2 + DV_GAIN, out, "gain") - fmeas[band]) / DV_GAIN
+    f_gain = ring_freq(band, vdd / 2 + DV_GAIN, out, "gain", f_low=fmeas[band])
+    kvco = (f_gain - fmeas[band]) / DV_GAIN
     if kvco <= 0:
         fail(f"band {band}: gain {kvco:g} Hz/V is not positive")
     v_est = vdd / 2 + (target - fmeas[band]) / kvco
@@ -230,7 +279,7 @@ def run_open(d, bits, tring, trel, tstop, tstep, v0):
     try:
         log, wall = spice.run(d, "loop deck, open loop", f"{bits} fref={FREF:g} tring={tring:.6e} "
                               f"trel={trel:.6e} tstop={tstop:.6e} tstep={tstep:g}",
-                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop, lines=[ic])
+                              ["ip/bosring_core.sp", "bench/loop.sp"], tstop, lines=[ic, NO_OP_ITER])
     except spice.SimError as e:
         fail(str(e))
     return np.loadtxt(os.path.join(d, "loop.dat"), skiprows=1).T, wall
@@ -363,6 +412,7 @@ def loop_bench(vdd, out, tstep):
     print(f"vctrl_start_v = {v0:.6f}")
     m = loop_model(start, fitted, band, v0, t_acq)
     if os.environ.get("LOOP_MODEL_ONLY") == "1":
+        print(f"# LOOP_MODEL_ONLY: {cpu_s():.0f} s of CPU, no deck")
         return True
     if "LOOP_TSTOP" in os.environ:
         tstop = float(os.environ["LOOP_TSTOP"])
@@ -375,6 +425,7 @@ def loop_bench(vdd, out, tstep):
     print(f"# the deck's stop time from the model's way into lock: {tstop * 1e9:.0f} ns")
     so = build_logic(out)
     n_inst = count_instances()
+    print(f"# before the deck: {cpu_s():.0f} s of CPU")
     c, wall = run_cosim(os.path.join(out, "loop"), "loop bench", so, band, tstop, tstep, sleep0=0,
                         v0=v0)
     t = c["t"]
@@ -538,8 +589,12 @@ def wake_run(vdd, out, tstep, case):
         print(f"standby_leak_na = {ilk * 1e9:.4f}")
         print(f"droop_mv = {droop * 1e3:.4f}")
     print(f"vctrl_start_v = {v0:.6f}")
+    if os.environ.get("START_ONLY") == "1":
+        print(f"# START_ONLY: {cpu_s():.0f} s of CPU, no deck")
+        return None
     so = build_logic(out)
     n_inst = count_instances()
+    print(f"# before the deck: {cpu_s():.0f} s of CPU")
     c, wall = run_cosim(os.path.join(out, case), f"{case} bench", so, band, tstop, tstep, sleep0=1,
                         twake=T_SLEEP, tshift=tshift, v0=v0)
     t = c["t"]
@@ -591,6 +646,8 @@ def print_compare(cmp):
 
 def step_bench(vdd, out, tstep):
     r = wake_run(vdd, out, tstep, "step")
+    if r is None:
+        return True
     tr, e, tshift, m = r["tr"], r["e"], r["tshift"], r["model"]
     pre = e[(tr < tshift)][-16:]
     if len(pre) < 16:
@@ -623,6 +680,8 @@ def step_bench(vdd, out, tstep):
 
 def wake_bench(vdd, out, tstep):
     r = wake_run(vdd, out, tstep, "wake")
+    if r is None:
+        return True
     tr, e, t_wake = r["tr"], r["e"], r["t_wake"]
     if len(e) < 32:
         fail("fewer than 32 comparisons after the wake")

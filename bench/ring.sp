@@ -1,6 +1,6 @@
 * ring bench: one band's frequency at one control voltage, ring loaded as in the core.
 * Included by bench/pll.py (its band search) after the signoff header and netlist, with .param band bits b0..b4
-* (0 or 1) and vc (the control voltage). Every ring node carries one lane buffer (20 fF) and one
+* (0 or 1), vc (the control voltage) and tstop. Every ring node carries one lane buffer (20 fF) and one
 * aux buffer; aux0 clocks a divider held in reset, aux1..aux4 drive dummy divider inputs; and
 * every net carries the wire load it has in ip/bosring_core.sp. (Without them the ring ran 7.5%
 * faster here than in the loop: 0.15 fF is some 7% of a ring node; Design failures, Ring and
@@ -67,7 +67,7 @@ Cw_aux3 aux3 0 {cwire*cscale}
 Cw_aux4 aux4 0 {cwire*cscale}
 Cw_fb fb 0 {cwire*cscale}
 Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
-.tran 2p 3n 0 2p
+.tran 2p {tstop} 0 2p
 * f = 4 / (t2 - t1): four periods of the lane phase ph0, from its 2nd rising edge
 .meas tran t1 when v(ph0)={vdd/2} rise=2
 .meas tran t2 when v(ph0)={vdd/2} rise=6
@@ -75,6 +75,7 @@ Cfb_logic fb 0 {2f*cscale}   $ the logic's fb input, as in the loop deck
 run
 let tend = tran1.time[length(tran1.time)-1]
 echo "t_end = $&tend"
+rusage all
 * quit: in batch mode ngspice would run the .tran card a second time after this block
 quit
 .endc
