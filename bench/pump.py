@@ -4,10 +4,12 @@
     python3 bench/pump.py      (run by signoff at each corner and temperature of reference_spur)
 
 1. The ring's gain at this corner and temperature, from bench/ring.py's sweep() (one stepped
-   transient of bench/ring_sweep.sp a call): the bands 0, 4, .., 28, 31 at vdd/2, then the bands
-   between the pair that brackets N fref, and the band nearest N fref at vdd/2 is kept (as the
+   transient of bench/ring_sweep.sp a call): the bands 0, 16 and 31 at vdd/2 and a parabola
+   through them place N fref, then the three bands nearest that place (one more band a deck
+   until two adjacent bands bracket N fref), and the band nearest N fref at vdd/2 is kept (as the
    logic's search keeps the nearer of its pair); then that band at v_est -+ DV_GAIN, v_est the
    vctrl for N fref by a first guess of Kvco/f = 0.45 per volt: Kvco and v4, the vctrl for N fref.
+   The settle bench still calls ring_gain, the older search over 12 bands at vdd/2.
 2. The locked loop (bench/pump_loop.sp): the transistor pfd, cp, ota, lpf, vmid (force off) and
    bias around ip/behav's vco_b (f0 = N fref at v0 = v4, gain Kvco) and div16_b; the reference
    is ideal (0..vdd, 20 ps edges, 250 MHz); C1 and C2 start at v4 and the oscillator and divider
@@ -39,7 +41,8 @@
    spe_seeds_ps, the worst |e| of any seed at either end (the stretch row static_error_seeds,
    design review RV-5), mismatch_seeds_sigma_pct, the spread of (Iup - Idn) / Icp, and
    locked_offset_seeds_ps, the worst |locked offset| of any seed at either end.
-About 8 minutes of one core (ring 46 to 76 s, loop 117 to 142 s, a part 11 to 20 s).
+About half of the bench's CPU time is the loop deck, a sixth the ring decks and the rest the 21
+part decks (tt, 25 C).
 Prints name = number; exits non-zero when a simulation fails or a measure is missing.
 Env (design aids): PUMP_SEEDS (default 20), PUMP_SKIP_LOOP=1 (no ring and loop: no spur printed).
 """
@@ -128,6 +131,50 @@ def ring_gain(vdd, out):
     return band, fb, kvco, v4, (va, fa, vb, fbb)
 
 
+def ring_gain_fitted(vdd, out):
+    """ring_gain's band, gain and v4 from 8 ring points in place of 14."""
+    target = N * FREF / 1e9
+    # Skip the plain Newton start. It spends itl1's 1000 iterations and falls to gmin stepping
+    # in every ring deck, so only the detour goes.
+    noop = [".options noopiter"]
+
+    # locate N fref on a parabola through three bands
+    coarse = [0, 16, 31]
+    f1, _ = ring.sweep([(b, vdd / 2) for b in coarse], os.path.join(out, "ring1"), "ring, coarse bands",
+                       lines=noop)
+    fit = np.polyfit(coarse, [f1[(b, vdd / 2)] for b in coarse], 2)
+    grid = np.linspace(-1, 32, 3301)
+    centre = int(round(grid[np.argmin(np.abs(np.polyval(fit, grid) - target))]))
+    centre = min(max(centre, 1), 30)
+
+    # measure the three bands around it, widening until they bracket N fref
+    # The floor only sizes the segments, and the sweep fails if a band runs slower than it.
+    floor = lambda b: 0.85 * 1e9 * np.polyval(fit, b)
+    fine = [centre - 1, centre, centre + 1]
+    fb, deck = {}, 0
+    while fine:
+        deck += 1
+        f2, _ = ring.sweep([(b, vdd / 2) for b in fine], os.path.join(out, f"ring2_{deck}"),
+                           "ring, bands near N fref", lines=noop, floor=floor)
+        fb.update({b: f2[(b, vdd / 2)] for b in fine})
+        lo, hi = min(fb), max(fb)
+        fine = [lo - 1] if fb[lo] >= target and lo > 0 else [hi + 1] if fb[hi] < target and hi < 31 else []
+    band = min(fb, key=lambda b: abs(fb[b] - target))
+
+    # gain of that band about the first guess of v4
+    v_est = vdd / 2 + (target - fb[band]) / (KVCO_GUESS * fb[band])
+    v_est = min(max(v_est, 0.20 + DV_GAIN), vdd - 0.20 - DV_GAIN)
+    pts = [(band, round(v_est - DV_GAIN, 5)), (band, round(v_est + DV_GAIN, 5))]
+    f3, _ = ring.sweep(pts, os.path.join(out, "ring_gain"), "ring, gain", lines=noop)
+    (va, fa), (vb, fbb) = [(p[1], f3[p]) for p in pts]
+    kvco = (fbb - fa) / (vb - va) * 1e9
+    if kvco <= 0:
+        fail(f"band {band}: gain {kvco:g} Hz/V is not positive")
+    v4 = va + (target * 1e9 - fa * 1e9) / kvco
+    fb.update({b: f1[(b, vdd / 2)] for b in coarse if b not in fb})
+    return band, fb, kvco, v4, (va, fa, vb, fbb)
+
+
 # ---- 2. the locked loop -------------------------------------------------------------------
 def loop(vdd, kvco, v4, out):
     f0 = N * FREF
@@ -178,6 +225,8 @@ def part(vdd, out, tag, seed=None):
     ends = ("lo", "hi")
     keys = ("net", "up", "ib") + (("leak1", "leak0") if seed is None else ())
     v = values(log, [f"op_{k}_{e}" for k in keys for e in ends])
+    if values(log, ["dc_path"])["dc_path"] != 3210:
+        fail(f"part {tag}: the DC sweep's points are not at vpath = 0, 1, 2 and 3")
     v.update(values(log, [f"t_end_{e}" for e in ends]))
     if min(v[f"t_end_{e}"] for e in ends) < T_PART * 0.999:
         fail(f"part {tag}: a transient stopped short")
@@ -259,7 +308,7 @@ def main():
 
     # 1. and 2. the ring's gain and the locked loop
     if os.environ.get("PUMP_SKIP_LOOP") != "1":
-        band, fbands, kvco, v4, (va, fa, vb, fbb) = ring_gain(vdd, out)
+        band, fbands, kvco, v4, (va, fa, vb, fbb) = ring_gain_fitted(vdd, out)
         print("# ring at vdd/2: " + ", ".join(f"{b}: {fbands[b]:.3f}" for b in sorted(fbands)) + " GHz")
         print(f"# band {band}: {fa:.4f} GHz at {va:.4f} V, {fbb:.4f} GHz at {vb:.4f} V")
         print(f"band = {band}")

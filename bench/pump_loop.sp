@@ -9,7 +9,9 @@
 *     first rising fb edge meets the reference edge after trel.
 *   trel: pfd_rst falls and cp_en rises, 40 ps after a reference rising edge (as from a flop).
 * fb carries the logic's 2 fF as in bench/loop.sp; every local net its wire load as in the core.
-.options rshunt=1e12 itl1=1000
+* Skip the plain Newton start of each operating point: it spends itl1's 1000 iterations and
+* falls to gmin stepping at every corner, which then finds the same point.
+.options rshunt=1e12 itl1=1000 noopiter
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 Vref    ref     0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})
@@ -46,6 +48,7 @@ run
 let tend = tran1.time[length(tran1.time)-1]
 echo "t_end = $&tend"
 wrdata pump_loop.dat v(ref) v(fb) v(vctrl)
+rusage all
 quit
 .endc
 .end
