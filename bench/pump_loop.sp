@@ -9,9 +9,7 @@
 *     first rising fb edge meets the reference edge after trel.
 *   trel: pfd_rst falls and cp_en rises, 40 ps after a reference rising edge (as from a flop).
 * fb carries the logic's 2 fF as in bench/loop.sp; every local net its wire load as in the core.
-* Skip the plain Newton start of each operating point: it spends itl1's 1000 iterations and
-* falls to gmin stepping at every corner, which then finds the same point.
-.options rshunt=1e12 itl1=1000 noopiter
+.options rshunt=1e12 itl1=1000
 Vdd     vdd     0 {vdd}
 Iibias  vdd     ibias 10u
 Vref    ref     0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})
