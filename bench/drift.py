@@ -62,7 +62,9 @@ class Ring:
             bands = sorted({b for b, _ in group})
             group = [(b, vc) for i, b in enumerate(bands)
                      for vc in sorted((x for c, x in group if c == b), reverse=i % 2 == 1)]
-            lines, tag = [], f"run{self.runs:02d}"
+            # skip the plain Newton start: it spends itl1's 1000 iterations on every stopped
+            # ring before gmin stepping, which finds the point anyway
+            lines, tag = [".options noopiter"], f"run{self.runs:02d}"
             if temp is not None:
                 lines.append(f".temp {temp}")
                 tag += f"_t{temp}"
