@@ -9,20 +9,25 @@ its own 15 mV threshold offset: `.param mm=1` after the header, and one fixed se
 
 Each run is one transient through a list of points (band, vctrl), one segment a point, as the
 ring bench steps them (bench/ring.py): the sources step in 20 ps, each segment's measures start
-SETTLE after the step. A frequency point measures N_F periods of ph0; a phase point measures the
-rising and falling crossings of ph0..ph4 at vdd/2 over N_PH periods.
+SETTLE after the step, or SETTLE_CARRY (the ring bench's) after a band step that flips four or five
+bits. A frequency point measures N_F periods of ph0; a phase point measures the first N_PH + 1
+rising and falling crossings of ph0..ph4 at vdd/2, which hold N_PH whole periods of every phase.
+A segment ends when its last measure must have come if the ring runs at its floor. Each run's
+operating point starts at gmin stepping, and a run whose operating point fails there is run again
+with the starts of bench/spice.py.
 
 For each seed:
 1. band, as the logic's search picks it at mid-rail (architecture, "Logic"): the search ends on
    the bracketing pair (c, c+1) around the target at vdd/2 and keeps the nearer. The bench finds
    the pair from the nominal part's table (mm = 0, every band at vdd/2, one run a corner) scaled
    by the seed's own frequency at the nominal part's nearest band, then measures the candidates
-   at vdd/2 until the pair is bracketed.
-2. vctrl: secant steps on ln f from vdd/2 (first slope KVF0 per volt, the ring bench's Kvco/f)
-   until |f / 4.000 GHz - 1| <= TOL, each step a phase point, kept inside the control window
-   (0.20 V to vdd - 0.20 V). If the kept band cannot reach 4.000 GHz inside the window, the other
-   band of the pair is tried (with monotonic bands no other band can); a seed that neither can
-   set is counted in untuned_seeds, not failed.
+   at vdd/2 (the predicted band and its two neighbours) until the pair is bracketed.
+2. vctrl: secant steps on ln f from vdd/2 until |f / 4.000 GHz - 1| <= TOL, each step a phase
+   point, kept inside the control window (0.20 V to vdd - 0.20 V). The first slope is a line over
+   band through the seeds already set, or KVF0 per volt (the ring bench's Kvco/f) until two bands
+   are known. If the kept band cannot reach 4.000 GHz inside the window, the other band of the
+   pair is tried (with monotonic bands no other band can); a seed that neither can set is
+   counted in untuned_seeds, not failed.
 3. at the set point, from the last phase point: each adjacent spacing (ph0->ph1, ..., ph3->ph4,
    ph4->next ph0, rising edges, each ideally 50 ps) as its mean over N_PH periods, and each
    phase's duty cycle (high time / period, crossings at vdd/2), mean over N_PH periods.
@@ -35,13 +40,14 @@ whose run finds no operating point in any start (bench/spice.py) is reported and
 seeds still run, so that their figures are printed; the bench then exits 1 all the same.
 
 Design aids, not for sign-off: PHASES_SEEDS=1,2,3 (a subset of seeds; figures are printed with a
-comment saying so), PHASES_JOBS=3 (seeds run side by side; signoff runs the corners side by side,
-one core each, so the default is 1).
+comment saying so), PHASES_JOBS=3 (seeds run side by side, so a seed's first step knows fewer
+slopes; signoff runs the corners side by side, one core each, so the default is 1).
 """
 import os, sys, time, math, resource, subprocess, concurrent.futures as cf
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from ring import SETTLE_CARRY, f_floor  # noqa: E402
 
 SEEDS = list(range(1, 21))     # the 20 fixed seeds (ngspice's .option seed)
 if os.environ.get("PHASES_SEEDS"):
@@ -56,6 +62,12 @@ N_PH = 3            # periods of a phase point
 RAMP = 20e-12       # sources step in 20 ps
 SETTLE = 200e-12    # measures start 200 ps after a step's ramp (bench/ring_sweep.sp)
 EN_UP = 120e-12     # the ring starts as en rises (bench/phases.sp)
+# Kvco/f at 4 GHz spreads from about 0.45 to 0.75 per volt over the seeds and rises with band, so
+# the first step takes its slope from the seeds already set, not from KVF0 alone.
+SLOPES = []         # (band, d ln f / d vctrl) of every seed set so far
+# Plain Newton (itl1 = 1000) failed every operating point of the bench and spent about 1000 of
+# its 1600 iterations before gmin stepping found the point, so runs start at gmin stepping.
+OP_FIRST = ".options noopiter"
 WINDOW_EDGE = 0.20  # control window: 0.20 V to vdd - 0.20 V
 PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4"]
 
@@ -88,6 +100,7 @@ def run(folder, title, seed, points, n_f=N_F):
     bit = lambda b, i: "{vdd}" if (b >> i) & 1 else "0"
     t = 0.0
     for k, (kind, b, vc, floor) in enumerate(points):
+        wait = SETTLE
         if k == 0:
             start = EN_UP
             vc_pts.append((0, f"{vc:.6f}"))
@@ -96,29 +109,38 @@ def run(folder, title, seed, points, n_f=N_F):
         else:
             start = t + RAMP
             _, pb, pvc, _ = points[k - 1]
+            # wait as the ring bench does after a carry: the V-to-I's bias nodes settle slowly
+            if bin(pb ^ b).count("1") >= 4:
+                wait = SETTLE_CARRY
             vc_pts += [(t, f"{pvc:.6f}"), (start, f"{vc:.6f}")]
             for i in range(5):
                 bit_pts[i] += [(t, bit(pb, i)), (start, bit(b, i))]
-        td = f"td={(start + SETTLE) * 1e12:.3f}p"
+        td = f"td={(start + wait) * 1e12:.3f}p"
         if kind == "f":
             at = f"v(ph0) val={{vdd/2}} {td}"
             meas.append(f".meas tran tp{k:03d} trig {at} rise=1 targ {at} rise={1 + n_f}")
             meas.append(f".meas tran te{k:03d} when v(ph0)={{vdd/2}} rise={1 + n_f} {td}")
-            t = start + SETTLE + (n_f + 1) / floor
+            t = start + wait + (n_f + 1) / floor
         else:
             for p in range(5):
-                for j in range(1, N_PH + 3):
+                for j in range(1, N_PH + 2):
                     meas.append(f".meas tran r{k:03d}_{p}_{j} when v(ph{p})={{vdd/2}} rise={j} {td}")
                     meas.append(f".meas tran f{k:03d}_{p}_{j} when v(ph{p})={{vdd/2}} fall={j} {td}")
-            t = start + SETTLE + (N_PH + 3) / floor
+            t = start + wait + (N_PH + 1) / floor
         segs.append(t)
     lines = ([pwl("Vctrl", "vctrl", vc_pts)] + [pwl(f"Vb{i}", f"b{i}", bit_pts[i]) for i in range(5)]
              + meas)
     pre = [f".option seed={seed}"] if seed else []
     params = f"tstop={t:.6e}" + (" mm=1" if seed else "")
     try:
-        log, _ = spice.run(folder, title, params, ["bench/phases.sp"], t, timeout=3600,
-                           lines=lines, pre=pre)
+        try:
+            log, _ = spice.run(folder, title, params, ["bench/phases.sp"], t, timeout=3600,
+                               lines=lines + [OP_FIRST], pre=pre)
+        except spice.SimError as e:
+            if "no operating point" not in str(e):
+                raise
+            log, _ = spice.run(os.path.join(folder, "newton"), title, params, ["bench/phases.sp"], t,
+                               timeout=3600, lines=lines, pre=pre)
     except (spice.SimError, subprocess.TimeoutExpired) as e:
         if "no operating point" in str(e):
             raise NoOperatingPoint(str(e))
@@ -128,7 +150,7 @@ def run(folder, title, seed, points, n_f=N_F):
         if kind == "f":
             names += [f"tp{k:03d}", f"te{k:03d}"]
         else:
-            names += [f"{x}{k:03d}_{p}_{j}" for p in range(5) for j in range(1, N_PH + 3) for x in "rf"]
+            names += [f"{x}{k:03d}_{p}_{j}" for p in range(5) for j in range(1, N_PH + 2) for x in "rf"]
     try:
         v = dict(zip(names, spice.measures(log, names)))
     except spice.SimError as e:
@@ -139,8 +161,8 @@ def run(folder, title, seed, points, n_f=N_F):
             span, te = v[f"tp{k:03d}"], v[f"te{k:03d}"]
             out.append({"f": n_f / span} if 0 < span and te < end else None)
             continue
-        rise = [[v[f"r{k:03d}_{p}_{j}"] for j in range(1, N_PH + 3)] for p in range(5)]
-        fall = [[v[f"f{k:03d}_{p}_{j}"] for j in range(1, N_PH + 3)] for p in range(5)]
+        rise = [[v[f"r{k:03d}_{p}_{j}"] for j in range(1, N_PH + 2)] for p in range(5)]
+        fall = [[v[f"f{k:03d}_{p}_{j}"] for j in range(1, N_PH + 2)] for p in range(5)]
         if max(max(r) for r in rise + fall) >= end:
             out.append(None)
             continue
@@ -184,12 +206,23 @@ def nominal_table():
     search: every seed's own band is chosen from its own measures)."""
     # bench/ring.py's floor (2.0 GHz in band 0 at 0.20 V, rising as the band's share): the
     # nominal part at vdd/2 runs above it at every corner and temperature
-    floor = lambda b: 2.0e9 * ((20 + b) / 20) ** 0.5
-    pts = [("f", b, VDD / 2, floor(b)) for b in range(32)]
+    pts = [("f", b, VDD / 2, f_floor(b)) for b in range(32)]
     res = run(os.path.join(OUT, "nominal"), "phases: nominal part, every band at vdd/2", 0, pts, n_f=1)
     if any(r is None for r in res):
         fail("nominal part: a band ran below its segment's floor")
     return [r["f"] for r in res]
+
+
+def first_slope(band):
+    """d ln f / d vctrl for a seed's first step: a line over band through the seeds already set."""
+    if len({b for b, _ in SLOPES}) < 2:
+        return KVF0
+    n = len(SLOPES)
+    mb = sum(b for b, _ in SLOPES) / n
+    ms = sum(s for _, s in SLOPES) / n
+    sbb = sum((b - mb) ** 2 for b, _ in SLOPES)
+    sbs = sum((b - mb) * (s - ms) for b, s in SLOPES)
+    return min(max(ms + sbs / sbb * (band - mb), 0.5 * KVF0), 2 * KVF0)
 
 
 def tune(seed, fnom):
@@ -205,7 +238,10 @@ def tune(seed, fnom):
     lo_v, hi_v = WINDOW_EDGE, VDD - WINDOW_EDGE
     b0 = min(range(32), key=lambda b: abs(fnom[b] - F_TARGET))
     # the seed's own speed against the nominal part's, at the nominal band nearest the target
-    r = go([("f", b0, mid, 0.4 * fnom[b0])], f"band {b0} at vdd/2")[0]
+    # seeds run 0.89 to 1.11 times the nominal part's speed at every corner
+    r = go([("f", b0, mid, 0.7 * fnom[b0])], f"band {b0} at vdd/2")[0]
+    if r is None:
+        r = go([("f", b0, mid, 0.4 * fnom[b0])], f"band {b0} at vdd/2, long")[0]
     if r is None:
         fail(f"seed {seed}: slower than 0.4 of the nominal part in band {b0}")
     fmid = {b0: r["f"]}
@@ -219,8 +255,13 @@ def tune(seed, fnom):
             break
         inside = range(lo_b + 1, hi_b)
         pred = min(inside, key=lambda b: abs(k * fnom[b] - F_TARGET))
-        want = [b for b in range(pred - 2, pred + 3) if b in inside and b not in fmid]
-        res = go([("f", b, mid, 0.6 * k * fnom[b]) for b in want], f"bands {want} at vdd/2")
+        # a seed's ratio to the nominal part holds within about 3% over its bands
+        want = [b for b in range(pred - 1, pred + 2) if b in inside and b not in fmid]
+        res = go([("f", b, mid, 0.85 * k * fnom[b]) for b in want], f"bands {want} at vdd/2")
+        slow = [b for b, x in zip(want, res) if x is None]
+        if slow:
+            again = go([("f", b, mid, 0.6 * k * fnom[b]) for b in slow], f"bands {slow} at vdd/2, long")
+            res = [again[slow.index(b)] if b in slow else x for b, x in zip(want, res)]
         for b, x in zip(want, res):
             if x is None:
                 fail(f"seed {seed}: band {b} slower than 0.6 of its prediction")
@@ -236,7 +277,7 @@ def tune(seed, fnom):
     # vctrl by secant steps on ln f, inside the window; the kept band first, then the other
     for band in pair:
         pts = [(mid, fmid[band])]
-        slope = KVF0
+        slope = first_slope(band)
         edge_hit = set()
         for step in range(MAX_STEPS):
             v, f = pts[-1]
@@ -251,13 +292,18 @@ def tune(seed, fnom):
                     break  # the window's end measured and still short: this band cannot
                 edge_hit.add(e)
                 vn = e
-            x = go([("ph", band, vn, 0.9 * F_TARGET)], f"band {band} vctrl {vn:.5f}")[0]
-            if x is None:  # slower than 3.6 GHz: measured again with a longer segment
+            x = go([("ph", band, vn, 0.95 * F_TARGET)], f"band {band} vctrl {vn:.5f}")[0]
+            if x is None:  # slower than 3.8 GHz: measured again with a longer segment
                 x = go([("ph", band, vn, 0.4 * F_TARGET)], f"band {band} vctrl {vn:.5f}, long")[0]
             if x is None:
                 fail(f"seed {seed}: band {band} at {vn:.5f} V ran below 1.6 GHz")
             pts.append((vn, x["f"]))
             if abs(x["f"] / F_TARGET - 1) <= TOL:
+                # keep the seed's slope; a span from the search's point must be wide, since that
+                # point is one period after a step and reads up to about 0.03% off a phase point
+                (va, fa), (vb, fb) = pts[-2:]
+                if va != vb and abs(math.log(fb / fa)) > (1e-4 if len(pts) > 2 else 2e-3):
+                    SLOPES.append((band, math.log(fb / fa) / (vb - va)))
                 return band, vn, x, pair[0], nrun[0]
             if vn in edge_hit and ((vn == hi_v and x["f"] < F_TARGET) or (vn == lo_v and x["f"] > F_TARGET)):
                 break
