@@ -90,6 +90,31 @@ and wake_relock from the step bench) and the model bench at nine runs (every mod
 three temperatures). Together they would take about 4,000 more core-seconds, to about a third
 below 708d221's.
 
+## Second round
+
+The .ci/run of 9c04d78 took 117.8 minutes, on a machine that slowed to about 1.8 times the faster
+kind's speed during it (spec runs 47,995 core-seconds, the planted faults 715 s, pytest 150 s
+after them), and the same commit did not finish CI's 120 minutes where it landed. Each cut below
+keeps every printed figure that a row judges within the stated tolerance, at tt and at the corner
+where the row is tightest (signoff sim, against that run's logs). Cost is compared by instance-ns
+and Newton iterations, as the machine's speed moved by two times within an hour.
+
+| cut | runs | figures, that run against the cut | cost, that run against the cut |
+|---|---|---|---|
+| ring bench: one period a point, as the model bench (93.5 to 60.4 ns) | tt, 25 C; ss, 125 C | f_low_ghz, f_high_ghz within 0.0002 GHz, overlap_min_pct within 0.004 points | 18,325 to 11,845 instance-ns |
+| model bench: the far temperature's ring at the bands the search can keep and band 16 (96 to 18 points, 60.4 to 12.2 to 13.1 ns); a kept band not measured fails the run | tt, 25 C; ss, 125 C | every figure equal but temp_keep_margin_mv, 110.4 to 110.2 mV (tt) | 220 to 235 s of the far sweep to 47 to 71 s on a loaded machine |
+| drift bench: the searches at one temperature or supply side by side, one stepped transient a step, measured as the ring bench (87 runs to 35 transients), no plain Newton start | tt, ff | every band the same, window_margin_mv 82.9 and 82.9, 76.6 and 76.5; each case within 0.8 mV | 26,283 to 15,642 instance-ns (tt), CPU 721 to 348 s |
+| holdover bench: four locked reference edges (ten gave the same droop to 0.03 uV), the 3.52 GHz trip search started from 4.48 GHz's bracket | tt, ss, ff | droop_mv within 0.0001 mV, trip_margin_ns (4.48 GHz) within 0.01 ps; the 3.52 GHz margin 3.7 ps higher inside the old 11.4 ps bracket | 39,261 to 24,865 instance-ns, iterations 35% fewer |
+| pump bench: the band from 8 ring points, the part deck's DC currents as one DC sweep, no plain Newton start there | all nine | window_mismatch_pct, static_error_window_ends_ps, spe_seeds_ps within 0.001; ref_spur_dbc within 4.5 dB (-87.8 dBc at worst against -35), whose 1 to 11 uV ripple sits near ngspice's 1 uV tolerance | iterations 382,263 to 218,543 (tt, 25 C), CPU 413 to 269 s side by side |
+| loop, step and wake pre-work: the band search aimed at the bracketing pair (2 or 3 ring decks and the gain deck in place of 5 and the gain), ring decks stopped after their measure, the open-loop run 13 to 7 ns | loop tt, ss, ff; step tt, ff; wake ff, up to the deck | band, Kvco, every fit and the start charge equal; v_lock within 6 uV | CPU 301 to 194 s (loop) and 230 to 173 s (step) before the deck |
+| phases bench: phase decks 1.99 to 1.37 ns (crossings 1 to 4, three periods of every phase, as before), the search's band and its two neighbours in place of five, a first secant slope from the seeds already set, no plain Newton start | tt, ss, ff | spacing_error_ps within 0.007 ps, duty within 0.002 points, untuned_seeds 0, every seed's band the same | 43,155 to 26,826 instance-ns (tt), iterations 559,900 to 309,947 |
+| make test: pytest beside the sign-off, not after it | | | 150 s of wall |
+
+Not kept: itl1 = 100 on the ring decks (Design failures), whose sweep deck must stay the
+ring-noise deck's circuit; a longer step, gear and looser tolerances for the whole-core decks,
+as in the first round. The nine whole-core decks are left as they were and are now over half of
+the sign-off's core time.
+
 ## Budgets
 
 Each bench's minutes in signoff/bosring.toml is three times its longest wall a run on the
