@@ -102,11 +102,8 @@ flow:
 behav: deps
 	$(PYTHON) bench/behav_loop.py tt
 
-# Run the tests beside the sign-off, so that their few minutes of one core overlap it instead of
-# following it. Each target's output is printed whole when it ends; build/signoff.log follows the
-# sign-off as it runs.
 test: deps
-	$(MAKE) -j2 --output-sync=target signoff pytest
+	$(MAKE) signoff pytest
 
 signoff:
 	mkdir -p build
