@@ -322,6 +322,12 @@ block.
   more than 100 iterations a step: it failed there, as did source stepping. Kept: itl1 = 1000;
   the drift bench now runs its points in 35 stepped transients in place of 87 runs, so that most
   of the operating points are gone instead.
+- **The flow bench stopped at floorplan when the tests ran beside the sign-off.** `make test` as
+  `$(MAKE) -j2 --output-sync=target signoff pytest` (to overlap pytest's 150 s) failed the flow's
+  five rows in the .ci/run of 32aa5e9: "No rule to make target ... 2_1_floorplan.sdc". Cause: the
+  outer make's MAKEFLAGS (-j2 and its jobserver) reach every command under it, so the flow
+  scripts' own make ran its steps side by side, which they do not allow for. Fix: `make test`
+  runs the sign-off and then the tests, as before.
 
 ## Ring and V-to-I
 

@@ -108,7 +108,6 @@ and Newton iterations, as the machine's speed moved by two times within an hour.
 | pump bench: the band from 8 ring points, the part deck's DC currents as one DC sweep, no plain Newton start there | all nine | window_mismatch_pct, static_error_window_ends_ps, spe_seeds_ps within 0.001; ref_spur_dbc within 4.5 dB (-87.8 dBc at worst against -35), whose 1 to 11 uV ripple sits near ngspice's 1 uV tolerance | iterations 382,263 to 218,543 (tt, 25 C), CPU 413 to 269 s side by side |
 | loop, step and wake pre-work: the band search aimed at the bracketing pair (2 or 3 ring decks and the gain deck in place of 5 and the gain), ring decks stopped after their measure, the open-loop run 13 to 7 ns | loop tt, ss, ff; step tt, ff; wake ff, up to the deck | band, Kvco, every fit and the start charge equal; v_lock within 6 uV | CPU 301 to 194 s (loop) and 230 to 173 s (step) before the deck |
 | phases bench: phase decks 1.99 to 1.37 ns (crossings 1 to 4, three periods of every phase, as before), the search's band and its two neighbours in place of five, a first secant slope from the seeds already set, no plain Newton start | tt, ss, ff | spacing_error_ps within 0.007 ps, duty within 0.002 points, untuned_seeds 0, every seed's band the same | 43,155 to 26,826 instance-ns (tt), iterations 559,900 to 309,947 |
-| make test: pytest beside the sign-off, not after it | | | 150 s of wall |
 
 Not kept: itl1 = 100 on the ring decks (Design failures), whose sweep deck must stay the
 ring-noise deck's circuit; a longer step, gear and looser tolerances for the whole-core decks,
