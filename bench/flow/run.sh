@@ -34,7 +34,10 @@ rm -rf results logs reports objects sta_*.log logic_layout.png   # a by-hand run
 
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long (known here, "Flow and logic")
 export TMPDIR=/tmp
-cores=$(nproc 2>/dev/null || echo 1)
+# Take two threads of the installed processors: sign-off sets OMP_NUM_THREADS=1 for every command,
+# which plain nproc follows, and the flow's detailed route, most of its time, runs on both. The
+# flow starts late in the sign-off, when cores fall idle.
+cores=$(nproc --all 2>/dev/null || echo 1)
 [ "$cores" -gt 2 ] && cores=2
 
 failures=0
