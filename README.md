@@ -87,6 +87,16 @@ supply range is not a row (pending drift-supply: -1.3 mV at ss).
 | RV-17: droop on C1 from a lost reference while locked, the lost-reference flop opening the pump (fb from the transistor divider at 3.52 and 4.48 GHz, the worse) | at most 10 | 5.3149 | mV | ff | 3.5203 | 5.3149 | met on the schematic |
 | RV-22: the least reference lag behind fb that sets ref_lost while locked (a false holdover), fb and q4 from the transistor divider at 3.52 and 4.48 GHz, the smaller | at least 1 | 1.6897 | ns | ss | 1.6897 | 1.7324 | met on the schematic |
 
+The sign-off's CPU was cut again in a second round (doc/sim_cost.md): the ring, drift, pump,
+phases and holdover benches, the model bench's far-temperature ring and the loop, step and wake
+benches' work before their decks, each figure within a stated tolerance of the run above. The
+.ci/run of 32aa5e9 with those cuts took 101 minutes on a slower and uneven machine (spec check
+5355 s against 6184, 40,356 core-seconds against 46,724) and ended in SIGNOFF FAIL on the flow's
+five rows alone: `make test` then ran the tests beside the sign-off under make -j2, which reached
+the flow's own make (Design failures). Every other row passed there. The commits after it run the
+tests after the sign-off, and the flow bench on two threads; run alone on them, it gave the five
+figures above (905 s). No whole .ci/run was made on those commits.
+
 Plots: doc/plots/tuning_tt.png (bench/plot_tuning.py on the ring bench's tuning_tt_25.csv),
 doc/plots/lock_tt.png (the loop bench at tt) and doc/plots/pn_ss.png (phase noise by source,
 model/jitter.py in the model bench at ss, 125 C; an estimate), all three from the .ci/run of

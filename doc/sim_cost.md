@@ -114,6 +114,40 @@ ring-noise deck's circuit; a longer step, gear and looser tolerances for the who
 as in the first round. The nine whole-core decks are left as they were and are now over half of
 the sign-off's core time.
 
+## After the second round
+
+The .ci/run of 32aa5e9 (these cuts, with `make test` then running the tests beside the sign-off
+under make -j2) took 101 minutes in a clean clone with an empty HOME on 8 cores: its spec check
+5355 s, the planted faults 668 s (6 of 6), pytest 863 passed beside it. It ended in SIGNOFF FAIL:
+the outer make's -j2 reached the flow bench's own make, which stopped at floorplan after 90 s
+(Design failures), so the flow's five rows gave no value; every other row passed, and later
+commits run the tests after the sign-off again. The machine ran slowly and unevenly: its ring runs
+took 1.5 times fe223dd's time per instance-ns, and the unchanged settle bench 993 to 1044 s against
+869 to 951 in the run of 9c04d78. Against that run, on the machine's own speed:
+
+| bench | runs | instance-ns a run, 9c04d78 to 32aa5e9 | core-s, 9c04d78 | core-s, 32aa5e9 |
+|---|---|---|---|---|
+| ring | 9 | 18,325 to 11,845 | 2,506 | 2,415 |
+| pump | 9 | 14,248 to 14,406, to 12,484 to 12,547 | 2,587 | 2,341 |
+| phases | 3 | 35,611 to 43,359, to 24,712 to 26,826 | 2,167 | 1,757 |
+| settle | 3 | 78,389 to 93,005 (unchanged) | 2,733 | 3,075 |
+| loop | 3 | 122,400 to 138,240 (unchanged) | 7,223 | 7,828 |
+| step | 3 | 130,144 (unchanged) | 7,828 | 7,687 |
+| wake | 3 | 111,064 (unchanged) | 6,815 | 6,331 |
+| model | 12 | 187,654 to 178,199 to 178,859 | 8,819 | 5,998 |
+| drift | 3 | 22,510 to 26,283, to 13,393 to 15,642 | 1,981 | 1,049 |
+| holdover | 3 | 39,261 to 24,865 | 2,382 | 1,532 |
+| logic, reset | 1 each | no ngspice | 278 | 253 |
+| flow | 1 | no ngspice | 1,405 | 90 (stopped) |
+| spec check | | | 46,724 | 40,356 |
+
+The flow bench alone on the later commits (signoff sim flow, clean clones side by side) gave the
+same five figures as in the run of 9c04d78, in 1349 s on one thread and 905 s on two; it now
+takes two (bench/flow/run.sh). The flow starts late in the sign-off, so on one thread it ended the
+spec check about 6 minutes after every other run. With it on two threads and the tests after the
+sign-off, the same machine would take about 105 minutes (an estimate from that run's times). The nine whole-core decks,
+unchanged, are 21,846 of the 40,356 core-seconds.
+
 ## Budgets
 
 Each bench's minutes in signoff/bosring.toml is three times its longest wall a run on the
