@@ -60,7 +60,7 @@ import gen_ring_table  # noqa: E402
 N = 16
 FREFS = (220e6, 250e6, 280e6)
 WIN_MARGIN = 0.20             # the control window: 0.20 V to vdd - 0.20 V
-RING_PERIODS = 1              # periods a ring point, as the ring bench's
+RING_PERIODS = ring.RING_PERIODS   # periods a ring point: the ring bench's own
 # the ring's wait after a step and its floor are the ring bench's (bench/ring.py: settle_after,
 # f_floor_units); after 15 to 16 its periods ran 0.22 % slow from 240 ps and 0.02 % from 460 ps
 # (tt, 25 C), after 23 to 24 0.04 % slow from 160 ps and 0.003 % from 390 ps (ss, 125 C)
